@@ -38,13 +38,14 @@ import spiloc_meas as sm  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N_DIV = 32
 STEPS_PER_CYCLE = 50          # trap, 50 steps a cycle of the 4 GHz oscillator (known traps)
-AMP_STEP_NS = 3.0             # tank settles in about 2Q/w = 0.8 ns; 3 ns a code
-BAND_STEP_NS = 3.0
+AMP_STEP_NS = 4.0             # envelope settles in about 2Q/w = 0.8 ns, but the header's MSB
+                              # change (15 -> 16) glitches the tank for about 2 ns: 4 ns a code
+BAND_STEP_NS = 2.5
 VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 RISE_THRESHOLD = 0.02         # the amplitude detector's 2 % step threshold
 REF_EDGE_10_90 = 300e-12      # REF from 50 ohm with 300 ps 10-90 % edges
 C_OUT = 100e-15               # output load, a side
-RUN_TIMEOUT_S = 900
+RUN_TIMEOUT_S = 2700           # 45 minutes; a run that takes longer is a failure
 
 
 class BenchError(Exception):
@@ -152,7 +153,9 @@ def header_lines(title, cells):
         ".include %s" % cells,
         ".include %s" % os.path.join(ROOT, "cells", "spiloc_top.spice"),
         ".include %s" % os.path.join(ROOT, "cells", "spiloc_coil.spice"),
-        ".options method=trap",
+        # trap (known traps); bypass skips re-evaluating a device whose terminal voltages did not
+        # move beyond the tolerances: the 570-device lock run took a third less time with it
+        ".options method=trap bypass=1",
     ]
 
 
@@ -160,6 +163,22 @@ def top_instance():
     return ("Xtop VDD 0 REF PD RSTB EN HOLD PRESET ICP1 ICP0 AMP4 AMP3 AMP2 AMP1 AMP0 "
             "BAND3 BAND2 BAND1 BAND0 OEN CLR DETCLK SAMPLE CLKP CLKN FB FB8 RISING GATED VCTRL TP TN "
             "spiloc_top")
+
+
+def fit_instances():
+    """The oscillator with its coil and its real tap loads (first divider, detector, buffer into
+    its 100 fF a side) and the bias that feeds them: the fit runs need no more of the top, and
+    run about twice as fast without the rest."""
+    return [
+        "xbias VDD 0 PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE spiloc_bias",
+        "xvco VDD 0 TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD spiloc_vco_core",
+        "xcoil TP TN 0 spiloc_coil",
+        "xdiv1 VDD 0 TP TN D1P D1N IB_CML1 PD spiloc_div_cml",
+        "xdet VDD 0 TP TN DETCLK SAMPLE RISING IB_DET spiloc_ampdet",
+        "xbuf VDD 0 TP TN OEN CLR CLKP CLKN GATED IB_BUF spiloc_outbuf",
+        "RIBCP IB_CP 0 30k",
+        "RIBC2 IB_CML2 0 30k",
+    ]
 
 
 def common_sources(vdd, en, hold, rstb, icp=1):
@@ -194,6 +213,7 @@ def tran_lines(tstop_s, f_hint, out, vectors):
         "save %s" % " ".join(vectors),
         "tran %.4g %.6g 0 %.4g" % (tstep, tstop_s, tstep),
         "wrdata %s %s" % (out, " ".join(vectors)),
+        "rusage totiter traniter tranpoints tranaccepts tranrejects trantime",
         ".endc",
         ".end",
     ]
@@ -225,6 +245,40 @@ def run_deck(work, name, lines):
 
 
 # --------------------------------------------------------------------------- measurements
+
+def op_table(logf):
+    """Node voltages of the initial transient solution, as ngspice prints it in the log."""
+    with open(logf) as f:
+        text = f.read()
+    i = text.find("Initial Transient Solution")
+    if i < 0:
+        raise BenchError("no initial transient solution in %s" % logf)
+    vals = {}
+    for line in text[i:].splitlines()[4:]:
+        p = line.split()
+        if len(p) != 2:
+            if vals:
+                break
+            continue
+        try:
+            vals[p[0].lower()] = float(p[1])
+        except ValueError:
+            if vals:
+                break
+    if not vals:
+        raise BenchError("the initial transient solution in %s could not be read" % logf)
+    return vals
+
+
+def check_bias(fit_op, logf):
+    """The whole-loop deck must start from the bias point the fit used."""
+    op = op_table(logf)
+    for node in ("vb_var", "vpre"):
+        a, b = fit_op[node], op.get("xtop." + node)
+        if b is None or abs(a - b) > 0.02:
+            raise BenchError("the loop deck's operating point has %s = %s V, the fit's %.4f V (%s)"
+                             % (node, b, a, logf))
+
 
 def seg_freq(t, v, t_from, t_to):
     edges = sm.crossings(t, v, 0.0, rising=True)
@@ -284,16 +338,27 @@ def main():
     deck += ["VVCTRL VCTRL 0 0.9"]
     deck += digital_sources("AMP", 5, codes, AMP_STEP_NS, vdd)
     deck += const_bus("BAND", 4, 8, vdd)
-    deck += ["VREF REF 0 0", top_instance()]
+    deck += fit_instances()
     out = os.path.join(work, "amp.txt")
     deck += tran_lines(t_amp, ftarget, out, ["time", tp, tn, "i(vdd)"])
     run_deck(work, "amp", deck)
+    # The bias's operating point in the fit deck, checked, then handed to the whole-loop decks
+    # as .nodeset: with the pump, detector and dividers around it, ngspice's operating point
+    # otherwise lands the constant-gm bias in a wrong state (22 mA, VPRE 0.75 V) that takes
+    # half a microsecond of transient to leave.
+    op = op_table(os.path.join(work, "amp.log"))
+    for node, lo, hi in (("vb_var", 0.5, 1.3), ("vpre", 0.6, 1.2)):
+        if node not in op or not lo < op[node] < hi:
+            raise BenchError("bias operating point off in the fit deck: %s = %s V" % (node, op.get(node)))
+    bias_nodeset = ".nodeset " + " ".join("v(xtop.%s)=%.6g" % (k, v) for k, v in sorted(op.items())
+                                          if (k.startswith("xbias.") and "#" not in k)
+                                          or k in ("vb_var", "vpre", "ib_cml1", "ib_det", "ib_buf"))
     d = sm.read_table(out)
     t, vd = d["time"], d[tp] - d[tn]
     amps = []
     for k in codes:
         t1 = (k + 1) * AMP_STEP_NS * 1e-9
-        amps.append(seg_amp(t, vd, t1 - 1.0e-9, t1 - 0.05e-9) / 2.0)   # single-ended peak
+        amps.append(seg_amp(t, vd, t1 - 1.0e-9, t1 - 0.05e-9) / 2.0)  # single-ended peak
     amp_code = choose_amp(amps)
     log("amplitude (V, a side) by code: " + " ".join("%d:%.3f" % (k, x) for k, x in enumerate(amps)))
     fig("amp_code", amp_code)
@@ -307,7 +372,7 @@ def main():
     deck += ["VVCTRL VCTRL 0 0.9"]
     deck += const_bus("AMP", 5, amp_code, vdd)
     deck += digital_sources("BAND", 4, bands, BAND_STEP_NS, vdd)
-    deck += ["VREF REF 0 0", top_instance()]
+    deck += fit_instances()
     out = os.path.join(work, "band.txt")
     deck += tran_lines(t_band, ftarget, out, ["time", tp, tn])
     run_deck(work, "band", deck)
@@ -335,7 +400,7 @@ def main():
     deck += ["VVCTRL VCTRL 0 PWL(%s)" % " ".join(pts)]
     deck += const_bus("AMP", 5, amp_code, vdd)
     deck += const_bus("BAND", 4, band, vdd)
-    deck += ["VREF REF 0 0", top_instance()]
+    deck += fit_instances()
     out = os.path.join(work, "vctrl.txt")
     deck += tran_lines(t_v, ftarget, out, ["time", tp, tn])
     run_deck(work, "vctrl", deck)
@@ -365,16 +430,17 @@ def main():
     tr = REF_EDGE_10_90 / 0.8          # a linear PULSE ramp: 10-90 % is 0.8 of it
     t_rstb = 2e-9                       # divider released once the tank swings
     common = const_bus("AMP", 5, amp_code, vdd) + const_bus("BAND", 4, band, vdd)
-    ic = [".ic v(VCTRL)=%.6f" % vpre]
+    ic = [".ic v(VCTRL)=%.6f" % vpre, bias_nodeset]
     vecs = ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(clkp)", "v(clkn)"]
 
     deck = header_lines("loop: open, to find the first FB edges", cells)
     deck += common_sources(vdd, en=0, hold=vdd, rstb="PWL(0 0 %g 0 %g %g)" % (t_rstb, t_rstb + 50e-12, vdd))
     deck += common + ["VREF REF 0 0", top_instance()] + ic
     out = os.path.join(work, "open.txt")
-    t_open = t_rstb + 3 * tref
+    t_open = t_rstb + 1.7 * tref
     deck += tran_lines(t_open, ftarget, out, vecs)
     run_deck(work, "open", deck)
+    check_bias(op, os.path.join(work, "open.log"))
     d = sm.read_table(out)
     fbe = sm.crossings(d["time"], d["v(fb)"], vdd / 2, rising=True)
     if len(fbe) < 2:
@@ -395,6 +461,7 @@ def main():
     out = os.path.join(work, "lock.txt")
     deck += tran_lines(t_stop, ftarget, out, vecs)
     dt = run_deck(work, "lock", deck)
+    check_bias(op, os.path.join(work, "lock.log"))
     fig("lock_run_s", dt)
     d = sm.read_table(out)
     t = d["time"]

@@ -1,0 +1,97 @@
+# SPILOC design failures
+
+Each failure met while building SPILOC, with its cause and fix, a few lines each. Newest last.
+
+## Closing the loop on behavioural stand-ins (`benches/loop.py --standin ...`)
+- **Stand-in oscillator ran at 4.3 to 8.8 GHz with garbage amplitude.** Cause: its tuning was a
+  B-source current `ddt(V)*C(VCTRL)` as the whole tank capacitance; with trap this rang and the
+  node had no real capacitance at the start kick. Fix: replaced by a two-integrator (quadrature)
+  oscillator driving TP/TN through 10 ohm; trap keeps its amplitude and its frequency within 0.1 %.
+- **Singular matrix at the operating point.** Cause: the stand-in bias fed ideal currents into
+  IB pins that had no load, and the quadrature integrator's capacitors had no DC path. Fix: each
+  stand-in terminates its IB pin in 30 kohm, and the integrators have 1 Gohm to ground. The bench
+  treats any "singular matrix" warning as a failed run.
+- **wrdata repeated the time column.** Cause: `time` was listed as a vector with
+  `set wr_singlescale`. Fix: the bench never lists `time`; the measurement module refuses a table
+  with a repeated name.
+
+## Kit and simulator
+- **`mult=` does not multiply kit devices.** Cause: the kit's subcircuits (nfet_01v8, pfet_01v8,
+  cap_mim_m3_1, res_high_po) use `mult` only in their mismatch terms. Found by four helpers at
+  once (an nfet with mult=4 carried the current of one). Fix: every multiplied device is written
+  with `m=N` (ngspice's instance multiplier; `mult=N` beside it where the mismatch should scale);
+  resistor values are set by length, since neither changes res_high_po.
+
+## Oscillator fit in the loop bench
+- **The amplitude trim stopped at AMP 15.** Cause: the bench stepped the code every 2.5 ns, and the
+  header's MSB change 15 -> 16 (four segments off, one on) dips the tank for about 2 ns, so code 16
+  read 0.5 % above code 15, under the 2 % step the trim asks for. Fix: 4 ns a code, amplitude read
+  over the last 1 ns of each (the sequencer itself steps every 128 ns).
+- **The transistor lock run timed out (900 s) on a loaded machine.** Cause: about 570 BSIM4
+  devices at 5 ps steps for 330 ns (65,000 points, 3.3 Newton iterations each, 9 us a device
+  evaluation). Fix: the fit runs use only the oscillator, its tap loads and the bias (half the
+  devices), `bypass=1` (a third less time), and the run's time-out is 45 minutes. The run time is
+  written down in the README (R12).
+
+## spiloc_div_cml, spiloc_div_cmos (first cut)
+- **Tails at a thirtieth of their current.** Cause: `mult=30` (see the kit trap below). Fix: `m=`.
+- **The first divider sat balanced and never divided.** Cause: 700 ohm loads with a w3 sense pair
+  and a w2 cross pair gave a latch loop gain of about 1. Fix: 1 kohm loads and wider pairs.
+- **Divider 2 failed at ss with 0.6 V input.** Cause: a 1.05 V clock bias with 33 fF coupling left
+  the tails in triode and the clock attenuated. Fix: 74 fF coupling, 1.2 V clock bias, wider tails.
+- **Divider 2 stalled with the clock bias at 1.3 V.** Cause: the smaller clock swing let it settle
+  in the balanced state. Fix: back to 1.2 V.
+- **Divider 2 had under 1.5x sensitivity margin at 2 GHz.** Cause: a sense pair larger than the
+  cross pair made it free-run near 7.6 GHz. Fix: cross pair 1.5x the sense pair, w8 clock
+  switches; 0.15 V threshold, free-running 5.3 GHz.
+
+## spiloc_pfd, spiloc_cp (first cut)
+- **"Timestep too small" at a pulse breakpoint.** Cause: `tran 2p` with no maximum step. Fix: a
+  maximum step equal to the print step.
+- **REF-to-UP 49 ps slower than FB-to-DN.** Cause: the Schmitt receiver's delay depends on the
+  input slope (300 ps REF edges against 80 ps FB edges). Fix: rising threshold at 0.92 V and an
+  identical receiver with a gate load on FB; skew within +-4.2 ps at every corner.
+- **Pulsed UP/DN mismatch of 3 to 10 %.** Cause: the servo's replica node was tied through 50 kohm
+  to the dummy node, which one-sided pulses disturb. Fix: the resistor removed, a Miller capacitor
+  for compensation.
+- **+8 fC a cycle (about 40 ps of static error) and a gain 1.5 Icp near zero.** Cause:
+  transmission-gate gating slowed the switch-gate edges and let both switches of a pair turn off
+  at once. Fix: a NAND/NOR driver for each switch, sized make-before-break.
+- **At ss and 1.4 V the dummy node sat 58 mV low (static error -68 ps).** Cause: narrow buffer
+  mirrors and weak turn-off edges. Fix: wider mirrors and stronger drivers; -5 ps now.
+- **PRESET cannot settle the filter's C1 in 500 ns.** Cause: R1 C1 = 363 ns. Fix: none in the pump;
+  the sequencer holds PRESET for about 2 us (a rule for the logic).
+
+## spiloc_bias, spiloc_lf, spiloc_ampdet (first cut)
+- **177 uA left flowing in power-down.** Cause: the VB_VAR output device's gate floated and fought
+  the PD pull-down. Fix: a pfet pulls that gate to VDD in PD (1.6 nA now).
+- **VB_VAR moved against the threshold.** Cause: a diode fed from the constant-gm current holds
+  its VGS near 0.785 V at every corner. Fix: a wide diode fed from the VDD/R current plus VDD/8
+  across matched resistors; VB_VAR - Vth within 0.287 to 0.296 V.
+- **Start-up overshoot to 137 uA at ff.** Cause: a strong kick device. Fix: w 0.42 l 4.
+- **Held amplitude 40 to 60 mV low.** Cause: an extra sink during SAMPLE doubled the followers'
+  current. Fix: one shared sink; the switch joins the hold node straight to the peak node.
+- **Comparator offset of several mV.** Cause: latch kickback recovered through the followers on one
+  side only. Fix: a static preamplifier before the latch.
+- **The comparator kept its previous verdict.** Cause: a NAND latch loaded the latch outputs by its
+  own state. Fix: equal inverters and a NOR latch.
+
+## spiloc_outbuf (first cut)
+- **The CML tail ran at 20 uA instead of 0.6 mA.** Cause: `mult=` (kit trap). Fix: `m=`.
+- **CML gate bias at VDD/2 left the tail in triode.** Cause: nfet Vth about 0.72 V. Fix: gate bias
+  at about 3/4 VDD.
+- **Duty 0.62 after the single-ended CML stage.** Cause: the tail ripples at twice the clock. Fix:
+  a capacitive divider to a third of the tank swing, a self-biased inverter tripping at the mean,
+  cross-coupled pairs.
+- **Duty 0.61 to 0.75 from the drivers.** Cause: p/n sized 2.6 from drive current while the nfet
+  threshold is 0.15 V above the pfet's. Fix: p/n 2 and a larger NAND pull-up.
+- **Outputs short of the rails at ss.** Cause: fan-out 3.4 tapers. Fix: fan-out about 2 at the end.
+- **"Both low" gated state left an equal duty error on both outputs.** Fix: complementary gating
+  (NAND/NOR) with cross-coupled pairs.
+- **The retimer's enable sat at 1.1 V.** Cause: latch, NOR and inverter did not settle in half a
+  period and the keeper restored the old value. Fix: two C2MOS latches giving EN and ENB in one
+  stage.
+- **A 0.66 CLKN pulse.** Cause: a weak TSPC output drove the latches. Fix: the TSPC output drives
+  one inverter, with static buffers after it.
+- **A sleep state on CLR broke wake-up** (clocks malformed for 5 ns, dynamic nodes decayed). Fix:
+  reverted; the cell draws about 0.5 mA with CLR high and the tank stopped (open, listed).
