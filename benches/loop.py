@@ -34,15 +34,15 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiloc_meas as sm  # noqa: E402
+import spiloc_trim as trim  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N_DIV = 32
 STEPS_PER_CYCLE = 50          # trap, 50 steps a cycle of the 4 GHz oscillator (known traps)
-AMP_STEP_NS = 4.0             # envelope settles in about 2Q/w = 0.8 ns, but the header's MSB
-                              # change (15 -> 16) glitches the tank for about 2 ns: 4 ns a code
-BAND_STEP_NS = 2.5
 VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
-RISE_THRESHOLD = 0.02         # the amplitude detector's 2 % step threshold
+FIT_RUN_NS = 6.0              # a band or VCTRL point: start-up from the kick, then settled
+FIT_MEASURE_NS = 2.0          # frequency from the rising zero crossings of its last 2 ns
+
 REF_EDGE_10_90 = 300e-12      # REF from 50 ohm with 300 ps 10-90 % edges
 C_OUT = 100e-15               # output load, a side
 RUN_TIMEOUT_S = 2700           # 45 minutes; a run that takes longer is a failure
@@ -127,20 +127,6 @@ def bits(value, width):
     return [(value >> (width - 1 - i)) & 1 for i in range(width)]
 
 
-def digital_sources(prefix, width, codes, step_ns, vdd, t0_ns=0.0):
-    """PWL sources for a bus stepped through `codes`, one code every step_ns (MSB first)."""
-    lines = []
-    for i in range(width):
-        name = "%s%d" % (prefix, width - 1 - i)
-        levels = [vdd * bits(c, width)[i] for c in codes]
-        pts = ["0 %g" % levels[0]]
-        for k in range(1, len(codes)):
-            t = (t0_ns + k * step_ns) * 1e-9
-            pts.append("%g %g %g %g" % (t - 20e-12, levels[k - 1], t, levels[k]))
-        lines.append("V%s %s 0 PWL(%s)" % (name, name, " ".join(pts)))
-    return lines
-
-
 def const_bus(prefix, width, code, vdd):
     return ["V%s%d %s%d 0 %g" % (prefix, width - 1 - i, prefix, width - 1 - i,
                                  vdd * bits(code, width)[i]) for i in range(width)]
@@ -153,9 +139,9 @@ def header_lines(title, cells):
         ".include %s" % cells,
         ".include %s" % os.path.join(ROOT, "cells", "spiloc_top.spice"),
         ".include %s" % os.path.join(ROOT, "cells", "spiloc_coil.spice"),
-        # trap (known traps); bypass skips re-evaluating a device whose terminal voltages did not
-        # move beyond the tolerances: the 570-device lock run took a third less time with it
-        ".options method=trap bypass=1",
+        # trap (known traps). No bypass: with it the varactor gates drifted 0.26 V in 40 ns and
+        # pulled 30 uA from VCTRL, an artefact of skipped device evaluations (docs/failures.md)
+        ".options method=trap",
     ]
 
 
@@ -217,6 +203,31 @@ def tran_lines(tstop_s, f_hint, out, vectors):
         ".endc",
         ".end",
     ]
+
+
+def point_runs(tstop_s, f_hint, out_stem, vectors, points):
+    """A control block that runs one transient a point from a fresh operating point: `points`
+    is a list of {source name: dc value}; point k is written to OUT_STEM_k.txt. A tank whose
+    varactor gates and off bank switches are biased through res_high_po takes tens of ns to
+    settle after a step of VCTRL or BAND, so each point starts from its own operating point."""
+    vectors = [v for v in vectors if v != "time"]
+    tstep = 1.0 / (f_hint * STEPS_PER_CYCLE)
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=12"]
+    for k, pt in enumerate(points):
+        if k:
+            lines.append("reset")
+        lines += ["alter %s dc = %g" % (src, val) for src, val in sorted(pt.items())]
+        lines += ["save %s" % " ".join(vectors),
+                  "tran %.4g %.6g 0 %.4g" % (tstep, tstop_s, tstep),
+                  "wrdata %s_%d.txt %s" % (out_stem, k, " ".join(vectors)),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def bus_values(prefix, width, code, vdd):
+    return {"V%s%d" % (prefix, width - 1 - i): vdd * bits(code, width)[i] for i in range(width)}
 
 
 def run_deck(work, name, lines):
@@ -288,23 +299,17 @@ def seg_freq(t, v, t_from, t_to):
     return (len(e) - 1) / (e[-1] - e[0])
 
 
+def point_freq(stem, k, tp, tn):
+    d = sm.read_table("%s_%d.txt" % (stem, k))
+    t, vd = d["time"], d[tp] - d[tn]
+    return seg_freq(t, vd, t[-1] - FIT_MEASURE_NS * 1e-9, t[-1])
+
+
 def seg_amp(t, v, t_from, t_to):
     m = (t >= t_from) & (t <= t_to)
     if m.sum() < 10:
         raise BenchError("too few points to measure amplitude")
     return 0.5 * (v[m].max() - v[m].min())
-
-
-def choose_amp(amps):
-    """The trim: step up from code 0, keep the last code whose step raised the amplitude by
-    more than the detector's threshold."""
-    kept = 0
-    for c in range(1, len(amps)):
-        if amps[c] > amps[c - 1] * (1.0 + RISE_THRESHOLD):
-            kept = c
-        else:
-            break
-    return kept
 
 
 # --------------------------------------------------------------------------- the bench
@@ -330,17 +335,15 @@ def main():
     tp = "v(tp)"
     tn = "v(tn)"
 
-    # 1. amplitude trim at BAND 8, VCTRL 0.9 V
-    codes = list(range(32))
-    t_amp = len(codes) * AMP_STEP_NS * 1e-9
+    # 1. amplitude trim at BAND 8, VCTRL 0.9 V (benches/spiloc_trim.py)
     deck = header_lines("loop fit: amplitude by AMP code", cells)
     deck += common_sources(vdd, en=0, hold=vdd, rstb=0)
     deck += ["VVCTRL VCTRL 0 0.9"]
-    deck += digital_sources("AMP", 5, codes, AMP_STEP_NS, vdd)
+    deck += trim.amp_pwl_sources(vdd)
     deck += const_bus("BAND", 4, 8, vdd)
     deck += fit_instances()
     out = os.path.join(work, "amp.txt")
-    deck += tran_lines(t_amp, ftarget, out, ["time", tp, tn, "i(vdd)"])
+    deck += tran_lines(trim.sweep_stop_s(), ftarget, out, ["time", tp, tn, "i(vdd)"])
     run_deck(work, "amp", deck)
     # The bias's operating point in the fit deck, checked, then handed to the whole-loop decks
     # as .nodeset: with the pump, detector and dividers around it, ngspice's operating point
@@ -354,62 +357,41 @@ def main():
                                           if (k.startswith("xbias.") and "#" not in k)
                                           or k in ("vb_var", "vpre", "ib_cml1", "ib_det", "ib_buf"))
     d = sm.read_table(out)
-    t, vd = d["time"], d[tp] - d[tn]
-    amps = []
-    for k in codes:
-        t1 = (k + 1) * AMP_STEP_NS * 1e-9
-        amps.append(seg_amp(t, vd, t1 - 1.0e-9, t1 - 0.05e-9) / 2.0)  # single-ended peak
-    amp_code = choose_amp(amps)
+    amps = trim.amplitudes(d["time"], d[tp] - d[tn])
+    amp_code = trim.choose_amp(amps)
     log("amplitude (V, a side) by code: " + " ".join("%d:%.3f" % (k, x) for k, x in enumerate(amps)))
     fig("amp_code", amp_code)
     fig("amp_v", amps[amp_code])
 
-    # 2. band at VCTRL = VPRE (0.9 V)
+    # 2. band at VCTRL = VPRE (0.9 V): one run a band, each from its own operating point
     bands = list(range(16))
-    t_band = len(bands) * BAND_STEP_NS * 1e-9
     deck = header_lines("loop fit: frequency by band", cells)
     deck += common_sources(vdd, en=0, hold=vdd, rstb=0)
     deck += ["VVCTRL VCTRL 0 0.9"]
     deck += const_bus("AMP", 5, amp_code, vdd)
-    deck += digital_sources("BAND", 4, bands, BAND_STEP_NS, vdd)
+    deck += const_bus("BAND", 4, 0, vdd)
     deck += fit_instances()
-    out = os.path.join(work, "band.txt")
-    deck += tran_lines(t_band, ftarget, out, ["time", tp, tn])
+    stem = os.path.join(work, "band")
+    deck += point_runs(FIT_RUN_NS * 1e-9, ftarget, stem, [tp, tn],
+                       [bus_values("BAND", 4, b, vdd) for b in bands])
     run_deck(work, "band", deck)
-    d = sm.read_table(out)
-    t, vd = d["time"], d[tp] - d[tn]
-    fb = []
-    for k in bands:
-        t1 = (k + 1) * BAND_STEP_NS * 1e-9
-        fb.append(seg_freq(t, vd, t1 - 1.5e-9, t1 - 0.05e-9))
+    fb = [point_freq(stem, k, tp, tn) for k in bands]
     log("frequency (GHz) by band at 0.9 V: " + " ".join("%d:%.4f" % (k, f / 1e9) for k, f in enumerate(fb)))
     band = int(np.argmin([abs(f - ftarget) for f in fb]))
     fig("band_code", band)
 
-    # 3. VCTRL preset at that band
-    t_v = len(VCTRL_POINTS) * BAND_STEP_NS * 1e-9
-    pts = []
-    for k, v in enumerate(VCTRL_POINTS):
-        t0 = k * BAND_STEP_NS * 1e-9
-        if k == 0:
-            pts.append("0 %g" % v)
-        else:
-            pts.append("%g %g %g %g" % (t0 - 20e-12, VCTRL_POINTS[k - 1], t0, v))
+    # 3. VCTRL preset at that band, one run a VCTRL point
     deck = header_lines("loop fit: frequency by VCTRL", cells)
     deck += common_sources(vdd, en=0, hold=vdd, rstb=0)
-    deck += ["VVCTRL VCTRL 0 PWL(%s)" % " ".join(pts)]
+    deck += ["VVCTRL VCTRL 0 0.9"]
     deck += const_bus("AMP", 5, amp_code, vdd)
     deck += const_bus("BAND", 4, band, vdd)
     deck += fit_instances()
-    out = os.path.join(work, "vctrl.txt")
-    deck += tran_lines(t_v, ftarget, out, ["time", tp, tn])
+    stem = os.path.join(work, "vctrl")
+    deck += point_runs(FIT_RUN_NS * 1e-9, ftarget, stem, [tp, tn],
+                       [{"VVCTRL": v} for v in VCTRL_POINTS])
     run_deck(work, "vctrl", deck)
-    d = sm.read_table(out)
-    t, vd = d["time"], d[tp] - d[tn]
-    fv = []
-    for k in range(len(VCTRL_POINTS)):
-        t1 = (k + 1) * BAND_STEP_NS * 1e-9
-        fv.append(seg_freq(t, vd, t1 - 1.5e-9, t1 - 0.05e-9))
+    fv = [point_freq(stem, k, tp, tn) for k in range(len(VCTRL_POINTS))]
     log("frequency (GHz) by VCTRL at band %d: " % band
         + " ".join("%.2f:%.4f" % (v, f / 1e9) for v, f in zip(VCTRL_POINTS, fv)))
     fv = np.array(fv)
@@ -507,6 +489,6 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, sm.MeasureError) as e:
+    except (BenchError, sm.MeasureError, ValueError) as e:
         print("loop bench: error: %s" % e, file=sys.stderr)
         sys.exit(1)

@@ -30,8 +30,8 @@ window on the cross pair, header, varactors (gate to VCTRL) and bank switches, o
 fwd_bias_v: the largest forward bias of a junction: p+ drains on TP/TN/VS against the nwell at
 VDD, n+ bank drains and varactor source/drain against the substrate (negative = none).
 
-AMP code: the trimmed code, AMP_TRIM below (override with SPILOC_AMP_CODE). The sequencer finds
-its own code on silicon; this bench reports the tuning at the code the trim is expected to pick.
+AMP code: the code the sequencer's trim keeps, found here first by the same rule as the loop
+bench (benches/spiloc_trim.py: one transient at band 8, VCTRL 0.9 V, stepping AMP 0..31).
 
 Prints `name = number` lines: cover_low_ghz, cover_high_ghz, overlap_frac, stress_v, fwd_bias_v,
 kvco_mhz_per_v, step_span_0..14, and also f_b8_ghz (band 8 at 0.9 V), span_b8_mhz, amp_v
@@ -48,8 +48,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 import spiloc_meas as meas  # noqa: E402
+import spiloc_trim as trim  # noqa: E402
 
-AMP_TRIM = int(os.environ.get("SPILOC_AMP_CODE", "8"))
+AMP_TRIM = None   # set by trim_amp(): the code the sequencer's trim keeps (benches/spiloc_trim.py)
 VPOINTS = [0.4, 1.4]                            # VCTRL points of every band: the window's ends
 VPOINTS_TT = [0.4, 0.9, 1.4]                    # at tt, the middle too, for the plot
 VPOINTS_B8 = [0.4, 0.8, 0.9, 1.0, 1.4]          # band 8: KVCO at 0.9 V
@@ -86,6 +87,11 @@ NODES_B = ["bd0", "bd1", "bd2", "bd3"]                            # bank switch 
 def deck(band, points):
     bits = "".join(f"VBAND{k} BAND{k} 0 {VDD * ((band >> k) & 1)}\n" for k in range(4))
     bits += "".join(f"VAMP{k} AMP{k} 0 {VDD * ((AMP_TRIM >> k) & 1)}\n" for k in range(5))
+    return deck_text(band, bits, points)
+
+
+def fixture(bits):
+    """The oscillator, its coil and its tap loads, with the bias's point held by sources."""
     bias = (f"VBVAR VB_VAR 0 {BIAS['vb_var']:.6g}\nIBC1 VDDA IB_CML1 {BIAS['ib_cml1']:.6g}\n"
             f"IBBF VDDA IB_BUF {BIAS['ib_buf']:.6g}\n")
     if HAS["spiloc_div_cml"]:
@@ -100,6 +106,22 @@ def deck(band, points):
     else:
         buf = ("XCBFP TP 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\nXCBFN TN 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n"
                + "RIB2 IB_BUF 0 10k\n")
+    return f"""VDDC VDDC 0 {{vdd}}
+VDDA VDDA 0 {{vdd}}
+VCT VCTRL 0 0.9
+VPD PD 0 0
+{bits}{bias}XC VDDC 0 TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD spiloc_vco_core
+XL TP TN 0 spiloc_coil
+{div}{buf}* amplitude detector stand-in, 15 fF a side
+XCDTP TP 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCDTN TN 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* start-up kick
+IKICK TP TN PWL(0 0 20p 2m 70p 2m 90p 0)
+.options method=trap
+"""
+
+
+def deck_text(band, bits, points):
     probes = " ".join(f"v(xc.{n})" for n in ["vs"] + NODES_G + NODES_D + NODES_B)
     runs = ""
     outs = []
@@ -112,19 +134,7 @@ def deck(band, points):
 .include {HEADER}
 .include {NETLIST}
 .include {COIL}
-VDDC VDDC 0 {{vdd}}
-VDDA VDDA 0 {{vdd}}
-VCT VCTRL 0 0.9
-VPD PD 0 0
-{bits}{bias}XC VDDC 0 TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD spiloc_vco_core
-XL TP TN 0 spiloc_coil
-{div}{buf}* amplitude detector stand-in, 15 fF a side
-XCDTP TP 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XCDTN TN 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-* start-up kick
-IKICK TP TN PWL(0 0 20p 2m 70p 2m 90p 0)
-.options method=trap
-.control
+{fixture(bits)}.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -215,6 +225,43 @@ echo "ib_buf $&i(vm2)" >> {out}
         sys.exit(f"osc.py: bias operating point out of range: {BIAS}")
 
 
+def trim_amp():
+    """The trim: one transient at band 8, VCTRL 0.9 V, AMP stepped 0..31 (benches/spiloc_trim.py)."""
+    global AMP_TRIM
+    bits = "".join(f"VBAND{k} BAND{k} 0 {VDD * ((8 >> k) & 1)}\n" for k in range(4))
+    bits += "\n".join(trim.amp_pwl_sources(VDD)) + "\n"
+    out = os.path.join(WORK, "osc_trim.txt")
+    text = f"""* osc bench: amplitude trim, band 8, VCTRL 0.9 V, corner {CORNER}
+.include {HEADER}
+.include {NETLIST}
+.include {COIL}
+{fixture(bits)}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {TSTEP} {trim.sweep_stop_s():.6g} 0 {TSTEP}
+wrdata {out} v(tp) v(tn)
+.endc
+.end
+"""
+    path = os.path.join(WORK, "osc_trim.sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=WORK)
+    with open(path[:-3] + ".log", "w") as fh:
+        fh.write(r.stdout + r.stderr)
+    if r.returncode != 0:
+        sys.exit(f"osc.py: ngspice failed on the trim sweep (exit {r.returncode}); see {path[:-3]}.log")
+    try:
+        tab = meas.read_table(out)
+        amps = trim.amplitudes(meas.scale_of(tab), tab["v(tp)"] - tab["v(tn)"])
+    except (meas.MeasureError, ValueError) as exc:
+        sys.exit(f"osc.py: trim sweep: {exc}")
+    AMP_TRIM = trim.choose_amp(amps)
+    print("osc.py: amplitude by code " + " ".join(f"{k}:{a:.3f}" for k, a in enumerate(amps))
+          + f"; kept code {AMP_TRIM}", file=sys.stderr)
+
+
 def run_band(band):
     if band == 8:
         points = VPOINTS_B8_TT if CORNER == "tt" else VPOINTS_B8
@@ -241,10 +288,11 @@ def run_band(band):
 
 def main():
     os.makedirs(WORK, exist_ok=True)
-    print(f"osc.py: corner {CORNER}, AMP {AMP_TRIM}, real cells: "
+    print(f"osc.py: corner {CORNER}, real cells: "
           + ", ".join(c for c, v in HAS.items() if v) + "; stand-ins for the rest", file=sys.stderr)
     bias_op()
     print("osc.py: bias " + ", ".join(f"{k} {v:.4g}" for k, v in BIAS.items()), file=sys.stderr)
+    trim_amp()
     table = {}
     try:
         with cf.ThreadPoolExecutor(JOBS) as ex:

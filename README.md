@@ -25,7 +25,21 @@ RESULTS_TABLE
 
 ## Status
 
-ISSUE_STATUS
+This is the first closure of the whole loop (the issue "The whole loop at typical"): every analog
+leaf is first-cut transistors on kit devices, the loop bench fits the transistor oscillator at the
+corner and runs the whole transistor loop from the preset codes, and the oscillator bench draws
+the tuning curves of all 16 bands. Not built yet, and listed in `signoff/pending` with reasons:
+the SystemVerilog logic and its bench and flow, the behavioural model (`model` bench), the pump
+and gate benches, the drawn oscillator core, and every planted fault. `docs/review.md` says which
+review findings are covered and which are not; `docs/failures.md` keeps each design failure met
+so far with its cause and fix.
+
+How the loop was closed: first on the behavioural stand-ins of `model/standin_cells.spice`
+(`python3 benches/loop.py --standin vco_core,div_cml,...` locked at tt: phase error 4 ps,
+frequency error 3 ppm), then with the transistor oscillator and stand-ins for the rest (locked:
+12 ps, -62 ppm), then with every block but the amplitude detector as transistors (not locked: the
+bias started in a wrong state; fixed), then all nine as transistors (see the table and
+`docs/failures.md` for what broke at each step).
 
 ## Tools this project needs
 - `signoff` (the machine's tested sign-off command, on PATH): it judges every row of the
@@ -51,7 +65,25 @@ One hand-written SPICE subcircuit a leaf under `cells/`, kit devices only, each 
 reason for its size beside it; `cells/spiloc_top.spice` joins them with the coil model
 `cells/spiloc_coil.spice` (a pi model, Q 10 at 4 GHz, scaled by the corner's `coil_l`).
 
-PORTS_TABLE
+| cell | ports (in order) | what | measured at tt by its helper's development deck (not kept; the cell's header gives the figures at three corners) |
+|---|---|---|---|
+| `spiloc_bias` | VDD VSS PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE | constant-gm (K = 4) with start-up; 20 uA sourced into each block's diode; IB_CP = VDD/(2 R) with R four filter-resistor units, so Icp R holds within +-4.9 % over corners (R1); VB_VAR = Vth + 0.29 V buffered; VPRE = VDD/2 | 0.46 mW |
+| `spiloc_vco_core` | VDD VSS TP TN VCTRL VB_VAR AMP4..AMP0 BAND3..BAND0 PD | PMOS cross-coupled pair (2 x 128 um), PMOS header DAC (96 um base + 1/2/4/8/16 units of 4 um), nfet varactor slices AC-coupled through MIM, 4-bit bank of 48.6 fF MIM units switched by nfets | 11.6 mW at AMP 0, 14.7 mW at AMP 8 |
+| `spiloc_coil` | TP TN CT | pi model, 2.0 nH, Q 10 at 4 GHz, L times `{coil_l}` | |
+| `spiloc_div_cml` (twice) | VDD VSS INP INN OUTP OUTN IB PD | CML divide-by-2, AC-coupled input, 0.6 mA tails, 1 kohm loads | 2.1 mW each |
+| `spiloc_div_cmos` | VDD VSS INP INN RSTB FB FB8 | CML-to-CMOS, TSPC /2 (FB8), two static /2 (FB), reset synchronised | 0.26 mW |
+| `spiloc_pfd` | VDD VSS REF FB EN UP UPB DN DNB | Schmitt REF receiver (0.92/0.64 V) and a matched FB receiver, tri-state PFD of dynamic flops with a reset delay | 83 uW; on-time 230 ps |
+| `spiloc_cp` | VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE | current-steering pump, Icp = 100 uA (1 + ICP), dummy held at VCTRL by a rail-to-rail buffer, replica servo of UP to DN | 0.19 mW beside Icp; mismatch under 0.9 % |
+| `spiloc_lf` | VCTRL VSS | R 22 kohm (res_high_po) in series with C1 16.5 pF, and C2 0.69 pF (MIM) | 0.0105 mm^2 |
+| `spiloc_ampdet` | VDD VSS TP TN CLK SAMPLE RISING IB | capacitively divided peak followers, hold capacitor with a threshold kick, preamplifier and StrongARM latch | 0.11 mW |
+| `spiloc_outbuf` | VDD VSS INP INN OEN CLR CLKP CLKN GATED IB | AC-coupled CML stage, CML-to-CMOS, NAND/NOR gating and tapered drivers into 100 fF a side; OEN synchronised by two TSPC flops and retimed by C2MOS latches on the oscillator clock | 7.9 mW |
+
+Changes to the plan's port table: `spiloc_outbuf` gains CLR (a static clear: forces the output
+gated and GATED = 1 with no clock; held in power-down and at power-up) and GATED (the gated flag
+that power-down waits for), from the second review's case 1; `spiloc_top` brings TP and TN out
+for probes. Budget changes: the oscillator core draws 11.6 to 15 mW at tt where the plan said 6 mW
+(with a Q 10, 2 nH coil the tank's 300 to 400 ohm cannot reach the regime boundary on less; see
+`docs/failures.md`); the whole loop stays under its 36 mW row.
 
 ## Layout of the project
 `cells/` leaf blocks, top and coil; `benches/` command benches (`loop.py`, `osc.py`) and the

@@ -30,8 +30,23 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
 - **The transistor lock run timed out (900 s) on a loaded machine.** Cause: about 570 BSIM4
   devices at 5 ps steps for 330 ns (65,000 points, 3.3 Newton iterations each, 9 us a device
   evaluation). Fix: the fit runs use only the oscillator, its tap loads and the bias (half the
-  devices), `bypass=1` (a third less time), and the run's time-out is 45 minutes. The run time is
-  written down in the README (R12).
+  devices), and the run's time-out is 45 minutes. The run time is written down in the README
+  (R12); it is over the plan's 10 minutes a run (listed).
+- **First whole-transistor loop, not locked: FB drifted 1.4 ns late, VCTRL fell 0.3 V.** Cause:
+  with the pump, detector and dividers around it, ngspice's operating point put the constant-gm
+  bias in a wrong state (22 mA, VPRE 0.75 V, VB_VAR 0.80 V against 0.89 V in the fit), so the
+  oscillator ran off the fitted frequency while the bias recovered. Fix: the bias's operating
+  point from the fit deck is handed to the loop decks as `.nodeset`, and the bench refuses a loop
+  deck whose VB_VAR or VPRE differ from the fit's by more than 20 mV.
+- **Fit by stepping VCTRL and BAND in one transient read a falling frequency (3.973 GHz at 0.5 V,
+  3.969 at 0.7 V).** Cause: the varactor gates and the off bank-switch drains are biased through
+  50 kohm and settle for tens of ns after a step, and the first point held the start-up. Fix: one
+  transient a point, each from its own operating point (`reset`, `alter`).
+- **Second whole-transistor loop, not locked: VCTRL fell from 0.96 to 0.5 V in 80 ns before
+  any pump pulse mattered.** Cause: `.options bypass=1`. With it, slice 3's varactor gate drifted
+  from 1.79 to 2.05 V in 40 ns and the oscillator pulled 10 to 34 uA from VCTRL; without it the
+  gate holds at 1.78 to 1.79 V (deck of the fit fixture with VCTRL forced, 40 ns, both ways).
+  Fix: no bypass in any bench, at the cost of a third more run time.
 
 ## spiloc_div_cml, spiloc_div_cmos (first cut)
 - **Tails at a thirtieth of their current.** Cause: `mult=30` (see the kit trap below). Fix: `m=`.
@@ -95,3 +110,24 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   one inverter, with static buffers after it.
 - **A sleep state on CLR broke wake-up** (clocks malformed for 5 ns, dynamic nodes decayed). Fix:
   reverted; the cell draws about 0.5 mA with CLR high and the tank stopped (open, listed).
+
+## spiloc_vco_core, spiloc_coil (first cut)
+- **The first cut ran at 6.1 GHz.** Cause: no fixed tank capacitance beside the bank and
+  varactors. Fix: a MIM to VSS on each side.
+- **AMP 0 barely ran (0.09 V a side).** Cause: too little pair gm and base current. Fix: a wider
+  pair and a doubled base segment.
+- **KVCO fell from 140 to 30 MHz/V across the window.** Cause: with slice gates at 0.9, 1.2 and
+  1.5 V the top slice stopped tuning below 1.4 V (body effect). Fix: slice gates at VB_VAR, the
+  midpoint and VDD, weighted 4:2:10.
+- **ff low end at 3.93 GHz and ss step/span 0.638 (limit 0.62).** Cause: the MIM and coil corners
+  shift every band by about 7 %. Fix: a smaller bank unit and a retuned fixed capacitor.
+- **At ss, band 15, AMP 0 did not start (0.04 V and decaying), and the bench timed the decaying
+  kick.** Fix: pair 128 um, base 96 um; the bench now checks that the oscillation is sustained.
+- **A larger swing smeared the varactors (band 8 span 85 MHz, step/span 0.60).** Fix: varactors
+  12 % larger.
+- **Repeating `tran` after `alter` in one control block gave a wrong operating point (TP at
+  2.7 V).** Fix: `reset` before each run.
+- **Open: the core's 6 mW budget cannot hold at the regime boundary with this coil.** Cause: Q 10
+  and 2 nH give an effective 300 to 400 ohm, so 0.9 V a side costs about 12 mW; AMP 0 alone draws
+  11.6 mW at tt so that it starts at ss, band 15. The whole loop's power row (36 mW) still holds;
+  the plan's 6 mW line is re-budgeted to about 15 mW in the README.
