@@ -245,8 +245,11 @@ def run_deck(work, name, lines):
     dt = time.time() - t0
     with open(logf) as f:
         text = f.read()
+    # A singular matrix met during gmin or source stepping is not a failure when the stepping
+    # completes (at ff the buffer's operating point needs source stepping); an error, a time
+    # step too small, an aborted run or a source stepping that failed is.
     bad = [l for l in text.splitlines()
-           if re.search(r"\berror\b|singular matrix|timestep too small|aborted", l, re.I)
+           if re.search(r"\berror\b|timestep too small|aborted|source stepping failed", l, re.I)
            and "no error" not in l.lower()]
     if p.returncode != 0 or bad:
         raise BenchError("ngspice run %s failed (exit %d): %s; see %s"
@@ -470,7 +473,14 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra):
         raise BenchError("matplotlib is needed for the lock transient plot: %s" % e)
     pe = sm.phase_errors(refe, fbe)
     fig_, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    ax[0].plot(d["time"] * 1e9, d["v(vctrl)"], lw=1)
+    # VCTRL carries the tank's second harmonic through the varactors (about 0.1 V peak to peak
+    # in the first cut): the plot shows it faintly and its mean over each reference cycle
+    t, v = d["time"], d["v(vctrl)"]
+    ax[0].plot(t * 1e9, v, lw=0.3, color="0.75", label="VCTRL")
+    tm = [0.5 * (a + b) for a, b in zip(refe[:-1], refe[1:])]
+    vm = [float(np.mean(v[(t >= a) & (t < b)])) for a, b in zip(refe[:-1], refe[1:])]
+    ax[0].plot(np.array(tm) * 1e9, vm, "o-", ms=3, label="mean over each reference cycle")
+    ax[0].legend(fontsize=7, loc="upper right")
     ax[0].set_ylabel("VCTRL (V)")
     ax[0].grid(True, alpha=0.3)
     ax[1].plot(refe * 1e9, pe * 1e12, "o-", ms=3)

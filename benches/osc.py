@@ -121,6 +121,32 @@ IKICK TP TN PWL(0 0 20p 2m 70p 2m 90p 0)
 """
 
 
+def deck_with(title, bits, control):
+    """A whole deck: the corner's models and cells, the fixture, and a control block."""
+    return f"""* osc bench: {title}, corner {CORNER}
+.include {HEADER}
+.include {NETLIST}
+.include {COIL}
+{fixture(bits)}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}.endc
+.end
+"""
+
+
+def run_spice(path, text, what):
+    """Write and run one deck, its log beside it; RuntimeError when ngspice fails."""
+    with open(path, "w") as fh:
+        fh.write(text)
+    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=WORK)
+    with open(path[:-3] + ".log", "w") as fh:
+        fh.write(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {what} (exit {r.returncode}); see {path[:-3]}.log")
+
+
 def deck_text(band, bits, points):
     probes = " ".join(f"v(xc.{n})" for n in ["vs"] + NODES_G + NODES_D + NODES_B)
     runs = ""
@@ -130,18 +156,7 @@ def deck_text(band, bits, points):
         outs.append(out)
         runs += (f"reset\nalter VCT dc = {vc}\ntran {TSTEP} {TSTOP}\n"
                  f"wrdata {out} v(tp) v(tn) i(vddc) v(vctrl) {probes}\ndestroy all\n")
-    text = f"""* osc bench: band {band}, AMP {AMP_TRIM}, corner {CORNER}
-.include {HEADER}
-.include {NETLIST}
-.include {COIL}
-{fixture(bits)}.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{runs}.endc
-.end
-"""
-    return text, outs
+    return deck_with(f"band {band}, AMP {AMP_TRIM}", bits, runs), outs
 
 
 def measure(out, vc):
@@ -231,27 +246,12 @@ def trim_amp():
     bits = "".join(f"VBAND{k} BAND{k} 0 {VDD * ((8 >> k) & 1)}\n" for k in range(4))
     bits += "\n".join(trim.amp_pwl_sources(VDD)) + "\n"
     out = os.path.join(WORK, "osc_trim.txt")
-    text = f"""* osc bench: amplitude trim, band 8, VCTRL 0.9 V, corner {CORNER}
-.include {HEADER}
-.include {NETLIST}
-.include {COIL}
-{fixture(bits)}.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {TSTEP} {trim.sweep_stop_s():.6g} 0 {TSTEP}
-wrdata {out} v(tp) v(tn)
-.endc
-.end
-"""
-    path = os.path.join(WORK, "osc_trim.sp")
-    with open(path, "w") as fh:
-        fh.write(text)
-    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=WORK)
-    with open(path[:-3] + ".log", "w") as fh:
-        fh.write(r.stdout + r.stderr)
-    if r.returncode != 0:
-        sys.exit(f"osc.py: ngspice failed on the trim sweep (exit {r.returncode}); see {path[:-3]}.log")
+    control = f"tran {TSTEP} {trim.sweep_stop_s():.6g} 0 {TSTEP}\nwrdata {out} v(tp) v(tn)\n"
+    try:
+        run_spice(os.path.join(WORK, "osc_trim.sp"),
+                  deck_with("amplitude trim, band 8, VCTRL 0.9 V", bits, control), "the trim sweep")
+    except RuntimeError as exc:
+        sys.exit(f"osc.py: {exc}")
     try:
         tab = meas.read_table(out)
         amps = trim.amplitudes(meas.scale_of(tab), tab["v(tp)"] - tab["v(tn)"])
@@ -268,14 +268,7 @@ def run_band(band):
     else:
         points = VPOINTS_TT if CORNER == "tt" else VPOINTS
     text, outs = deck(band, points)
-    path = os.path.join(WORK, f"osc_b{band:02d}.sp")
-    with open(path, "w") as fh:
-        fh.write(text)
-    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=WORK)
-    with open(path[:-3] + ".log", "w") as fh:
-        fh.write(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise RuntimeError(f"ngspice failed on band {band} (exit {r.returncode}); see {path[:-3]}.log")
+    run_spice(os.path.join(WORK, f"osc_b{band:02d}.sp"), text, f"band {band}")
     res = []
     for vc, out in zip(points, outs):
         try:

@@ -21,7 +21,50 @@ and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (locked in `signoff/spiloc.limits.toml`), with the figure measured
+so far and the run that made it. Runs: **osc-1221** is `signoff sim signoff/spiloc.toml osc`
+(all three corners) and **loop-1221** is `signoff sim signoff/spiloc.toml loop` (all three
+corners), both on 2026-12-21 on the cells of this commit; "schematic" means the transistor
+netlists of `cells/`, not yet extracted. The CI run (`signoff run`) remakes every figure.
+
+| row | limit | figure | run, corner | status |
+|---|---|---|---|---|
+| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.601 tt, 3.370 ss, 3.845 ff | osc-1221, schematic | met on the schematic; the extracted core is pending (layout not drawn) |
+| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.430 tt, 4.197 ss, 4.672 ff | osc-1221, schematic | met on the schematic; extraction pending |
+| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.484 tt, 0.429 ss, 0.534 ff | osc-1221, schematic | met on the schematic |
+| jitter (model.rj_ps) | at most 1.5 ps, ss | | | pending: bench model not built |
+| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | | | pending: bench pump not built |
+| static_phase (pump.spe_ps) | at most 30 ps | | | pending: bench pump not built (the pump cell's own deck gave +6 to +14 ps; not a sign-off figure) |
+| bandwidth (model.bw_mhz) | 2 to 4 MHz | | | pending: bench model not built |
+| peaking (model.peaking_db) | at most 2 dB | | | pending: bench model not built |
+| lock_time (model.lock_us) | at most 25 us | | | pending: bench model and logic not built |
+| power (loop.power_mw) | at most 36 mW, tt | 27.6 | loop-1221, tt | met |
+| model_match (loop.step_error_pct) | at most 20 % | | | pending: the model's phase step comes with the model |
+| lock_typical (loop.locked) | at least 1, tt | 1 (phase error 24.4 ps, frequency error 32 ppm over the last 8 cycles) | loop-1221, tt | met |
+| lock_corners (loop.locked) | at least 1 | LOCK_CORNERS | loop-1221 | LOCK_STATUS |
+| cal_fail_flagged (model.cal_fail) | at least 1 | | | pending: needs the logic and the model |
+| no_false_lock (model.locked) | at most 0 | | | pending: needs the logic and the model |
+| no_runt (gate.pulse_frac) | at least 0.8 | | | pending: bench gate not built (the buffer's own deck gave 0.82 to 0.93; not a sign-off figure) |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma | | | pending: bench pump not built |
+| logic_failures (logic.failures) | 0 | | | pending: no logic yet |
+| logic_coverage (logic.line_cov_pct) | at least 90 % | | | pending: no logic yet |
+| flow_setup, flow_hold, flow_drc, flow_lvs, flow_electrical | 0 or better | | | pending: no logic yet |
+| jitter_stretch (stretch) | at most 1.2 ps | | | pending: bench model not built |
+| supply_jitter (stretch) | at most 1 ps | | | pending: bench model not built |
+| oxide_stress (stretch, project's own) | at most 1.95 V | 2.546 tt, 2.322 ss, 2.776 ff | osc-1221, schematic | missed (stretch; listed in `signoff/pending`) |
+
+Other figures of the same runs: KVCO at the lock point 104.6 MHz/V (tt, band 7, VCTRL preset
+0.930 V, AMP code 7 kept by the trim); oscillator core 14.4 mW at the kept code (tt, osc-1221);
+worst step/span of adjacent bands 0.532 tt, 0.587 ss, 0.482 ff (R3: at most 0.62); largest
+forward junction bias 0.13 V tt, 0.10 V ss, 0.17 V ff (R10).
+
+Plots: `docs/loop_lock_tt.png` (lock transient, loop-1221 at tt) and `docs/osc_tuning_tt.png`
+(tuning curves of the 16 bands, osc-1221 at tt).
+
+Run times (R12), wall-clock on this machine with other runs beside them: bench `osc` 3 to
+5 minutes a corner (four ngspice processes at once); bench `loop` about 35 minutes a corner (fit
+runs about 6 minutes, the lock run about 20 minutes). The loop bench is over the plan's 10 minutes
+a run and stands in `signoff/pending` for it.
 
 ## Status
 
