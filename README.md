@@ -24,8 +24,11 @@ and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 Every row of the specification (locked in `signoff/spiloc.limits.toml`), with the figure measured
 so far and the run that made it. Runs: **osc-1221** is `signoff sim signoff/spiloc.toml osc`
 (all three corners) and **loop-1221** is `signoff sim signoff/spiloc.toml loop` (all three
-corners), both on 2026-12-21 on the cells of this commit; "schematic" means the transistor
-netlists of `cells/`, not yet extracted. The CI run (`signoff run`) remakes every figure.
+corners), both on 2026-12-21 on the cells of this commit; its ff run stopped on a singular-matrix
+warning that source stepping had cleared, so **loop-ff-1221** is `benches/loop.py` run by hand at ff
+on signoff's ff header and netlist after the bench learned to accept a completed source stepping.
+"Schematic" means the transistor netlists of `cells/`, not yet extracted. The CI run
+(`signoff run`) remakes every figure.
 
 | row | limit | figure | run, corner | status |
 |---|---|---|---|---|
@@ -38,10 +41,10 @@ netlists of `cells/`, not yet extracted. The CI run (`signoff run`) remakes ever
 | bandwidth (model.bw_mhz) | 2 to 4 MHz | | | pending: bench model not built |
 | peaking (model.peaking_db) | at most 2 dB | | | pending: bench model not built |
 | lock_time (model.lock_us) | at most 25 us | | | pending: bench model and logic not built |
-| power (loop.power_mw) | at most 36 mW, tt | 27.6 | loop-1221, tt | met |
+| power (loop.power_mw) | at most 36 mW, tt | 27.6 (24.1 at ss, for information) | loop-1221, tt | met |
 | model_match (loop.step_error_pct) | at most 20 % | | | pending: the model's phase step comes with the model |
 | lock_typical (loop.locked) | at least 1, tt | 1 (phase error 24.4 ps, frequency error 32 ppm over the last 8 cycles) | loop-1221, tt | met |
-| lock_corners (loop.locked) | at least 1 | LOCK_CORNERS | loop-1221 | LOCK_STATUS |
+| lock_corners (loop.locked) | at least 1 | 1 tt (24.4 ps, 32 ppm), 1 ss (5.1 ps, -37 ppm), 1 ff (11.7 ps, 28 ppm) | loop-1221 (tt, ss); loop-ff-1221 (ff) | met on the schematic |
 | cal_fail_flagged (model.cal_fail) | at least 1 | | | pending: needs the logic and the model |
 | no_false_lock (model.locked) | at most 0 | | | pending: needs the logic and the model |
 | no_runt (gate.pulse_frac) | at least 0.8 | | | pending: bench gate not built (the buffer's own deck gave 0.82 to 0.93; not a sign-off figure) |

@@ -26,8 +26,8 @@ node); TP TN (tank, for probes only).
 | tuning range, all 16 bands, VCTRL 0.4 to 1.4 V | 3.601 to 4.430 GHz tt; 3.370 to 4.197 ss; 3.845 to 4.672 ff | schematic, osc-1221 |
 | least band overlap (share of the narrower span) | 0.43 (ss) | schematic, osc-1221 |
 | KVCO at the lock point, tt | 104.6 MHz/V | schematic, loop-1221 |
-| lock from preset codes, tt, about 40 reference cycles | locked; REF-to-FB 24.4 ps, 32 ppm over the last 8 cycles | schematic, loop-1221 |
-| supply power, locked, output into 100 fF a side, tt | 27.6 mW | schematic, loop-1221 |
+| lock from preset codes, about 40 reference cycles | locked at tt (24.4 ps, 32 ppm over the last 8 cycles), ss (5.1 ps, -37 ppm), ff (11.7 ps, 28 ppm) | schematic, loop-1221 and loop-ff-1221 |
+| supply power, locked, output into 100 fF a side | 27.6 mW tt, 24.1 mW ss, 31.9 mW ff | schematic, loop-1221 and loop-ff-1221 |
 | oscillator core at the kept AMP code, tt | 14.4 mW | schematic, osc-1221 |
 | peak gate-to-channel voltage in the core | 2.3 to 2.8 V (stretch limit 1.95 V: missed) | schematic, osc-1221 |
 | jitter, spur, static phase error, bandwidth, peaking, lock time | not measured yet | model and pump bench pending |
