@@ -7,13 +7,14 @@ $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (t
 then cells/spiloc_top.spice and cells/spiloc_coil.spice.
 
 Steps, each one ngspice run on one thread:
-  1. amp:   the oscillator in the whole top at BAND 8, VCTRL 0.9 V, AMP stepped 0..31; the kept
-            code is the last one whose step still raised the tank amplitude by the detector's
-            threshold (the trim the sequencer makes with RISING).
-  2. band:  the kept AMP, VCTRL 0.9 V (VPRE), BAND stepped 0..15: the band whose frequency is
-            nearest 32 x fref.
-  3. vctrl: that band, VCTRL stepped over 0.5..1.3 V: the VCTRL preset for 32 x fref by
-            interpolation, and the gain KVCO there.
+  1. amp:   the oscillator with its real tap loads and the bias (fit_instances) at BAND 8,
+            VCTRL 0.9 V, AMP stepped 0..31; the kept code is the last one whose step still raised
+            the tank amplitude by the detector's threshold (benches/spiloc_trim.py, the trim the
+            sequencer makes with RISING).
+  2. band:  the kept AMP, VCTRL 0.9 V (VPRE), one transient a band from its own operating point:
+            the band whose frequency is nearest 32 x fref.
+  3. vctrl: that band, one transient a VCTRL point over 0.5..1.3 V: the VCTRL preset for
+            32 x fref by interpolation, and the gain KVCO there.
   4. phase: the loop deck open (detector disabled) until the first FB edges, to place the REF
             edges on them, so that the closed run starts near lock in phase as well.
   5. lock:  the closed transistor loop for about 40 reference cycles from those presets.
@@ -307,15 +308,6 @@ def point_freq(stem, k, tp, tn):
     t, vd = d["time"], d[tp] - d[tn]
     return seg_freq(t, vd, t[-1] - FIT_MEASURE_NS * 1e-9, t[-1])
 
-
-def seg_amp(t, v, t_from, t_to):
-    m = (t >= t_from) & (t <= t_to)
-    if m.sum() < 10:
-        raise BenchError("too few points to measure amplitude")
-    return 0.5 * (v[m].max() - v[m].min())
-
-
-# --------------------------------------------------------------------------- the bench
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

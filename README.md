@@ -84,8 +84,9 @@ How the loop was closed: first on the behavioural stand-ins of `model/standin_ce
 (`python3 benches/loop.py --standin vco_core,div_cml,...` locked at tt: phase error 4 ps,
 frequency error 3 ppm), then with the transistor oscillator and stand-ins for the rest (locked:
 12 ps, -62 ppm), then with every block but the amplitude detector as transistors (not locked: the
-bias started in a wrong state; fixed), then all nine as transistors (see the table and
-`docs/failures.md` for what broke at each step).
+bias started in a wrong state; fixed), then all nine (not locked: an ngspice option, bypass, made
+the varactor gates drift; removed), then all nine locked at tt, ss and ff. `docs/failures.md`
+keeps what broke at each swap.
 
 ## Tools this project needs
 - `signoff` (the machine's tested sign-off command, on PATH): it judges every row of the

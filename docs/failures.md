@@ -22,6 +22,16 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   with `m=N` (ngspice's instance multiplier; `mult=N` beside it where the mismatch should scale);
   resistor values are set by length, since neither changes res_high_po.
 
+## The swaps, one block group at a time (bench loop at tt)
+| step | transistors | stand-ins | result | what broke |
+|---|---|---|---|---|
+| 1 | none | all nine | locked, 4.0 ps, 3.4 ppm | the stand-in oscillator itself (below) |
+| 2 | oscillator core | the other eight | locked, 11.6 ps, -62 ppm | nothing |
+| 3 | all but the detector and the buffer | detector, buffer | the lock run timed out at 900 s | the lock run's length (below) |
+| 4 | all but the detector | detector | not locked, FB 1.4 ns late | the bias's operating point (below); `bypass=1` was also on in this run |
+| 5 | all nine | none | not locked, VCTRL fell 0.4 V | `bypass=1` (below) |
+| 6 | all nine | none | locked at tt, ss and ff | |
+
 ## Oscillator fit in the loop bench
 - **The amplitude trim stopped at AMP 15.** Cause: the bench stepped the code every 2.5 ns, and the
   header's MSB change 15 -> 16 (four segments off, one on) dips the tank for about 2 ns, so code 16
