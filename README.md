@@ -65,9 +65,10 @@ Plots: `docs/loop_lock_tt.png` (lock transient, loop-1221 at tt) and `docs/osc_t
 (tuning curves of the 16 bands, osc-1221 at tt).
 
 Run times (R12), wall-clock on this machine with other runs beside them: bench `osc` 3 to
-5 minutes a corner (four ngspice processes at once); bench `loop` about 35 minutes a corner (fit
-runs about 6 minutes, the lock run about 20 minutes). The loop bench is over the plan's 10 minutes
-a run and stands in `signoff/pending` for it.
+5 minutes a corner (four ngspice processes at once); bench `loop` 35 to 45 minutes a corner (fit
+runs 6 to 13 minutes, the lock run 20 to 31 minutes). The whole `signoff run` of the CI check on a
+clean clone took 2716 s with the three corners of each bench side by side on 8 cores. The loop
+bench is over the plan's 10 minutes a run and stands in `signoff/pending` for it.
 
 ## Status
 
