@@ -26,6 +26,7 @@ loop: setup
 
 osc: setup
 	signoff sim signoff/spiloc.toml osc --corner tt
+	cp $(SIM).osc/spec/osc/tt/osc_tuning.png docs/osc_tuning_tt.png
 
 pytest: setup
 	$(PY) -m pytest -q tests

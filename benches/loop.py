@@ -200,7 +200,7 @@ def tran_lines(tstop_s, f_hint, out, vectors):
         "save %s" % " ".join(vectors),
         "tran %.4g %.6g 0 %.4g" % (tstep, tstop_s, tstep),
         "wrdata %s %s" % (out, " ".join(vectors)),
-        "rusage totiter traniter tranpoints tranaccepts tranrejects trantime",
+        "rusage traniter tranpoints trantime",
         ".endc",
         ".end",
     ]

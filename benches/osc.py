@@ -19,8 +19,8 @@ The core has its own supply source, so its power is measured alone.
 Per band one ngspice run steps VCTRL over its points (0.4 and 1.4 V; band 8 also 0.8, 0.9,
 1.0 V; at tt every band also 0.9 V and band 8 0.6 and 1.2 V for the plot), with `reset` and a
 fresh operating point each; the tank is kicked by a 2 mA, 50 ps current pulse; trap, 5 ps step
-(50 a cycle at 4 GHz), 6 ns; frequency (rising zero crossings of TP-TN, spiloc_meas), amplitude,
-current and device voltages are read from 3 to 6 ns (start-up settles within 3 ns at AMP 16).
+(50 a cycle at 4 GHz), 7 ns; frequency (rising zero crossings of TP-TN, spiloc_meas), amplitude,
+current and device voltages are read from 4 to 7 ns (start-up settles within 3 ns at AMP 16).
 At most 4 ngspice processes run at once (SPILOC_JOBS lowers it).
 
 Definitions: a band's span is f(1.4 V) - f(0.4 V); the step between bands k and k+1 is the mean
@@ -36,7 +36,8 @@ bench (benches/spiloc_trim.py: one transient at band 8, VCTRL 0.9 V, stepping AM
 Prints `name = number` lines: cover_low_ghz, cover_high_ghz, overlap_frac, stress_v, fwd_bias_v,
 kvco_mhz_per_v, step_span_0..14, and also f_b8_ghz (band 8 at 0.9 V), span_b8_mhz, amp_v
 (single-ended peak on TP, band 8, 0.9 V), core_power_mw (band 8, 0.9 V), amp_code.
-At tt it also writes docs/osc_tuning_tt.png.
+At tt it also writes the tuning plot osc_tuning.png into $SIGNOFF_DIR (`make osc` copies it to
+docs/osc_tuning_tt.png).
 Exit status: non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures as cf
@@ -341,7 +342,7 @@ def plot(table):
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError:
-        sys.exit("osc.py: matplotlib is missing; cannot write docs/osc_tuning_tt.png")
+        sys.exit("osc.py: matplotlib is missing; cannot write the tuning plot")
     fig, ax = plt.subplots(figsize=(6, 4.2), dpi=90)
     for b in range(16):
         p, r = table[b]
@@ -354,8 +355,7 @@ def plot(table):
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()
-    os.makedirs(os.path.join(ROOT, "docs"), exist_ok=True)
-    fig.savefig(os.path.join(ROOT, "docs", "osc_tuning_tt.png"))
+    fig.savefig(os.path.join(WORK, "osc_tuning.png"))
 
 
 if __name__ == "__main__":
