@@ -10,6 +10,8 @@
 *   UPB  out  complement of UP, crossing aligned with UP (current-steering switch pair)
 *   DN   out  1 while FB leads (pump sinks from VCTRL)
 *   DNB  out  complement of DN, aligned with DN
+*   REFO out  the received REF (after the hysteresis receiver), rail to rail, for the logic's
+*             REF/2 domain (review L4); buffered so the logic's load does not touch the PFD path
 *
 * Structure: each input passes one identical Schmitt trigger and an inverter (the FB copy is
 * a dummy that matches the REF receiver's delay, so REF-to-UP equals FB-to-DN). Each side of the
@@ -29,7 +31,7 @@
 *   with spiloc_cp into the filter stand-in: charge vs REF/FB offset linear through zero, no dead
 *   zone (see spiloc_cp). Not run: runt-pulse burst on REF, mismatch (Monte Carlo), noise, layout.
 *
-.subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB
+.subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB REFO
 
 * ---- REF receiver: 6-transistor Schmitt trigger + inverter
 XMRP1 rp1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ upper PMOS of stack; W sets falling threshold with MRPF
@@ -51,6 +53,14 @@ XMFNF VDD fs fn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ copy of MRNF
 XMFIP fbi fs VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MRIP
 XMFIN fbi fs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ copy of MRIN
 XMFC VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 $ gate-cap load: FB edges are sharper than REF's 300 ps; adds the delay REF's slow ramp costs (skew within 5 ps tt ss ff)
+
+* ---- REFO: the received REF for the logic (L4), two inverters; the same first inverter loads fbi
+XMOA1 refob refi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ first REFO inverter, minimum: loads refi with about 1 fF
+XMOA2 refob refi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ first REFO inverter NMOS, minimum
+XMOB1 REFO refob VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ REFO driver: a few logic gates and wire, about 20 fF
+XMOB2 REFO refob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ REFO driver NMOS
+XMOC1 fbob fbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ dummy of XMOA1 on fbi: keeps REF-to-UP equal to FB-to-DN
+XMOC2 fbob fbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ dummy of XMOA2 on fbi
 
 * ---- UP flop: clock refi, reset rst, output bu (low after a REF edge)
 XMUP1 ua1 rst VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ precharge of A blocked in reset; minimum-ish, A has only 2 gates

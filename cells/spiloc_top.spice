@@ -16,12 +16,13 @@
 *   DETCLK SAMPLE           amplitude detector's comparator clock (REF/2) and sample strobe
 *   CLKP CLKN               differential output clock
 *   FB FB8                  divided clock (f/32) and the f/8 tap for the logic's counter
+*   REFO                    the received REF (hysteresis receiver's output) for the logic's REF/2
 *   RISING GATED            amplitude detector verdict; buffer's gated flag
 *   VCTRL                   control voltage (the loop filter's node)
 *   TP TN                   the tank, for probes (benches load nothing else on it)
 .subckt spiloc_top VDD VSS REF PD RSTB EN HOLD PRESET ICP1 ICP0
 + AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 OEN CLR DETCLK SAMPLE
-+ CLKP CLKN FB FB8 RISING GATED VCTRL TP TN
++ CLKP CLKN FB FB8 REFO RISING GATED VCTRL TP TN
 * bias: every block's current, the varactor bias and the preset voltage
 xbias VDD VSS PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE spiloc_bias
 * oscillator core and its coil; the centre tap sits on VSS, so TP/TN swing about 0 V
@@ -32,7 +33,7 @@ xdiv1 VDD VSS TP TN D1P D1N IB_CML1 PD spiloc_div_cml
 xdiv2 VDD VSS D1P D1N D2P D2N IB_CML2 PD spiloc_div_cml
 xdivc VDD VSS D2P D2N RSTB FB FB8 spiloc_div_cmos
 * detector, pump and filter
-xpfd VDD VSS REF FB EN UP UPB DN DNB spiloc_pfd
+xpfd VDD VSS REF FB EN UP UPB DN DNB REFO spiloc_pfd
 xcp VDD VSS UP UPB DN DNB VCTRL IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp
 xlf VCTRL VSS spiloc_lf
 * amplitude detector on the tank, and the output buffer

@@ -66,7 +66,7 @@ Bs VDD VSS I = 0.5m
 .ends spiloc_div_cmos
 
 * tri-state PFD: two flops with D = 1, cleared by UP.DN after an 80 ps delay, or by EN low
-.subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB
+.subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB REFO
 Ar [REF FB EN] [r f e] sb_adc
 Ah one sb_one
 Ae e ne sb_inv
@@ -76,6 +76,7 @@ Ao [rr ne] rst sb_or
 A1 one r NULL rst qu nqu sb_dff
 A2 one f NULL rst qd nqd sb_dff
 Ab [qu nqu qd nqd] [UP UPB DN DNB] sb_dac
+Ao2 [r] [REFO] sb_dac
 .ends spiloc_pfd
 
 * pump: ideal currents Icp = 100 uA x (1 + ICP); HOLD stops both; PRESET ties VCTRL to VPRE

@@ -1,11 +1,11 @@
-"""Netlist and log handling of the loop bench (benches/loop.py), without running ngspice."""
+"""Netlist and log handling of the shared fixture and fit (benches/spiloc_fit.py), without running ngspice."""
 import os
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import loop  # noqa: E402
+import spiloc_fit as loop  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
