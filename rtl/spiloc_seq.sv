@@ -1,0 +1,351 @@
+// spiloc_seq -- the start-up sequencer of SPILOC, on REF/2 (62.5 MHz at 125 MHz; one cycle 16 ns).
+//
+// States: OFF, WAKE, AMP_TRIM, BAND_SEARCH, CLOSE, LOCKED, HOLD, CAL_FAIL (STATUS[6:4]).
+//  WAKE       bias and oscillator on, VCTRL preset, BAND 8, AMP 0; divider released. After
+//             WAKE_CYC cycles (100: 1.56 us at 128.1 MHz, at least 1.5 us at every accepted REF;
+//             L3) one short count (OSC_WIN) checks that the oscillator runs (OSC_MIN counts);
+//             then CLR is released (request clr_rel, seen back as CLR low), then OEN rises; the
+//             output stays enabled from here on, gated only in power-down (R9). An oscillator
+//             that fails OSC_TRIES checks ends in CAL_FAIL with CLR held and OEN low.
+//  AMP_TRIM   BAND 8, VCTRL preset. One step every 8 cycles (L6): SAMPLE high for 4 cycles
+//             (changed on the falling edge of REF/2, never where the detector decides), AMP
+//             stepped one cycle after SAMPLE falls, RISING read from the detector's decision
+//             three edges (48 ns at 125 MHz, 46.8 ns at 128.1 MHz) after the step. The first step
+//             that does not raise the amplitude stops the trim; the code before it is kept.
+//  BAND_SEARCH VCTRL preset to VPRE. Bisection for p, the number of bands whose count is at or
+//             above TARGET (frequency falls with BAND): a band is counted (SETTLE, then a
+//             window of 128 REF cycles) and [lo, hi) narrowed until lo = hi = p; every count is
+//             stored as the bracket's end, so bands p-1 and p have both been counted when the
+//             search ends, and the one nearer TARGET is chosen (R6). p = 0 or 16 (beyond band 0
+//             or band 15) chooses that band. A chosen band that misses TARGET by more than
+//             REACH counts is CAL_FAIL; beyond band 0 or band 15 the limit is REACH_EDGE, smaller
+//             by the lock detector's blind spot: a loop railed at the outer band's edge within
+//             one lock-window count (0.8 %) of the target would pass the count-only lock
+//             detector, so such a target must fail here instead.
+//             Sub-phases of this state also carry the re-checks: leaving HOLD, REF back after a
+//             loss (count with VCTRL held) and loss of lock with REF present (S2: VCTRL preset,
+//             PRE_SETTLE, count): within REACH -> CLOSE again, else a search with AMP kept
+//             (MANUAL: CAL_FAIL); and the preset before a CLOSE on the pair's other band.
+//  CLOSE      pump and detector on; the lock detector runs. LOCKED when it locks. CLOSE_TO
+//             cycles (500: 8 us at 125 MHz) without lock: after a fresh calibration, the pair's
+//             other band once, then CAL_FAIL; after a re-check, the search once more (R7).
+//  LOCKED     LOCK high. Lock lost with REF present -> S2 re-check; REF lost and back ->
+//             re-check with VCTRL held; HOLD (written at any time) acts only here; START reruns
+//             the calibration.
+//  HOLD       pump off, VCTRL held; no flop of state or code moves until HOLD is cleared (R8):
+//             the only transition is the exit, to the held re-check.
+//  CAL_FAIL   flag high, loop open (EN low, VCTRL preset), LOCK low; left only by START, PD or
+//             reset.
+// MANUAL: no trims; CLOSE on the override codes (BAND/AMP registers), CAL_FAIL on a timeout.
+module spiloc_seq #(
+  parameter int CW = 11,
+  parameter int WAKE_CYC = 100,
+  parameter int OSC_WIN = 8,          // 16 REF cycles: 64 counts at lock
+  parameter int OSC_MIN = 32,         // counts: the oscillator runs (above half its frequency)
+  parameter int OSC_TRIES = 3,
+  parameter int SETTLE = 8,           // cycles after a band switch (128 ns)
+  parameter int PRE_SETTLE = 32,      // cycles for VCTRL to reach VPRE from anywhere (0.5 us)
+  parameter int CAL_WIN = 64,         // 128 REF cycles: 512 counts at N = 32, 7.8 MHz a count
+  parameter int TARGET = 512,
+  parameter int CLOSE_TO = 500,       // 8 us at 125 MHz
+  parameter int TRIM_BAND = 8
+) (
+  input  logic          clk,          // REF/2
+  input  logic          rst_n,        // u_x_rst_seq: reset, or power control not in P_UP/P_RUN
+  input  logic          hold_s,       // CTRL.HOLD (u_x_hold)
+  input  logic          start_ev,     // CTRL.START (u_x_start)
+  input  logic          lost_ev,      // REF was lost (u_x_lost)
+  input  logic          clr_low_s,    // the CLR pin is low (u_x_clr)
+  input  logic          manual,       // configuration (u_x_cfg)
+  input  logic [3:0]    band_ovr,
+  input  logic [4:0]    amp_ovr,
+  input  logic [3:0]    reach,        // counts: a band reaches TARGET from VPRE (S/2)
+  input  logic [3:0]    reach_edge,   // counts: the same beyond band 0 or band 15 (see below)
+  input  logic          rising,       // detector decision, valid 1 ns after a DETCLK edge
+  input  logic [CW-1:0] raw,          // calibration counter bits
+  input  logic          ack,          // its gate echo (u_x_ack_cal)
+  output logic          win,          // its window (u_x_win_cal)
+  input  logic          ld_locked,
+  output logic          ld_en,
+  output logic [2:0]    state,
+  output logic [3:0]    band,
+  output logic [4:0]    amp,
+  output logic          rstb,
+  output logic          en,
+  output logic          preset,
+  output logic          hold_o,
+  output logic          oen,
+  output logic          clr_rel,
+  output logic          sample,
+  output logic          lock_o,
+  output logic          calfail,
+  output logic          osc_dead,
+  output logic [CW-1:0] last_count
+);
+  localparam logic [2:0] OFF = 3'd0, WAKE = 3'd1, AMP_TRIM = 3'd2, BAND_SEARCH = 3'd3,
+                         CLOSE = 3'd4, LOCKED = 3'd5, HOLD = 3'd6, CAL_FAIL = 3'd7;
+  // sub-phases
+  localparam logic [2:0] W_BIAS = 3'd0, W_CHECK = 3'd1, W_CLR = 3'd2, W_OEN = 3'd3;
+  localparam logic [2:0] S_INIT = 3'd0, S_SET = 3'd1, S_SETTLE = 3'd2, S_COUNT = 3'd3,
+                         S_PICK = 3'd4, S_CHK = 3'd5, S_CHKC = 3'd6, S_PRE = 3'd7;
+
+  // ---- registers
+  logic [2:0]    ph, n_ph, n_state;
+  logic [9:0]    tm, n_tm;
+  logic [2:0]    tph, n_tph;
+  logic          stepped, n_stepped;
+  logic [3:0]    n_band, alt, n_alt;
+  logic [4:0]    n_amp, lo, hi, n_lo, n_hi;
+  logic [CW-1:0] cnt_a, cnt_b, n_cnt_a, n_cnt_b, n_last;
+  logic          alt_ok, n_alt_ok, alt_tried, n_alt_tried, fresh, n_fresh, chk_held, n_chk_held;
+  logic [1:0]    tries, n_tries;
+  logic          n_rstb, n_en, n_preset, n_hold_o, n_oen, n_clr_rel, n_lock, n_calfail, n_dead;
+  logic          samp_req, n_samp_req, n_ld_en, cal_go;
+
+  // ---- the calibration count
+  logic          fw_start, fw_abort, fw_busy, fw_done, fw_ok;
+  logic [7:0]    fw_len;
+  logic [CW-1:0] fw_count, c;
+
+  spiloc_fwin #(.CW(CW), .LW(8)) u_win (
+    .clk(clk), .rst_n(rst_n), .frz(state == HOLD), .start(fw_start), .abort(fw_abort),
+    .len(fw_len), .raw(raw), .ack(ack), .win(win), .busy(fw_busy), .done(fw_done), .ok(fw_ok),
+    .count(fw_count));
+
+  assign c = fw_ok ? fw_count : '0;
+
+  // distances to TARGET (CW + 1 bits, signed where needed)
+  logic [CW:0] da, db, dc;
+  logic [CW:0] reach_w, reach_e;
+  assign reach_w = (CW + 1)'(reach);
+  assign reach_e = (CW + 1)'(reach_edge);
+  assign da = {1'b0, cnt_a} - (CW + 1)'(TARGET);     // band p-1 counts at or above TARGET
+  assign db = (CW + 1)'(TARGET) - {1'b0, cnt_b};     // band p counts below TARGET
+  assign dc = (c >= CW'(TARGET)) ? {1'b0, c} - (CW + 1)'(TARGET) : (CW + 1)'(TARGET) - {1'b0, c};
+
+  // the trim stops: the step read now did not raise the amplitude, or the top code is reached
+  logic trim_stop;
+  assign trim_stop = (state == AMP_TRIM) && (tph == 3'd0) && stepped && (!rising || amp == 5'd31);
+
+  logic [3:0] mid;                                   // lo + hi <= 31: the sum fits 5 bits
+  assign mid = 4'((lo + hi) >> 1);
+
+  always_comb begin
+    n_state = state; n_ph = ph; n_tm = tm; n_tph = tph; n_stepped = stepped;
+    n_band = band; n_amp = amp; n_lo = lo; n_hi = hi; n_cnt_a = cnt_a; n_cnt_b = cnt_b;
+    n_alt = alt; n_alt_ok = alt_ok; n_alt_tried = alt_tried; n_fresh = fresh;
+    n_chk_held = chk_held; n_tries = tries; n_last = last_count;
+    n_rstb = rstb; n_oen = oen; n_clr_rel = clr_rel; n_calfail = calfail; n_dead = osc_dead;
+    n_samp_req = 1'b0;
+    fw_start = 1'b0; fw_abort = 1'b0; fw_len = 8'(CAL_WIN); cal_go = 1'b0;
+
+    case (state)
+      OFF: begin
+        n_state = WAKE; n_ph = W_BIAS; n_tm = '0; n_band = 4'(TRIM_BAND); n_amp = '0;
+      end
+
+      WAKE: case (ph)
+        W_BIAS: begin
+          n_tm = tm + 1'b1;
+          if (tm == 10'd1) n_rstb = 1'b1;                  // divider out of reset
+          if (tm >= 10'(WAKE_CYC - 1) && !fw_busy) begin
+            fw_start = 1'b1; fw_len = 8'(OSC_WIN); n_ph = W_CHECK;
+          end
+        end
+        W_CHECK: begin
+          fw_len = 8'(OSC_WIN);
+          if (lost_ev) begin
+            fw_abort = 1'b1; n_ph = W_BIAS;                 // REF gap: count again
+          end else if (fw_done) begin
+            if (c >= CW'(OSC_MIN)) begin
+              n_clr_rel = 1'b1; n_ph = W_CLR;
+            end else if (tries == 2'(OSC_TRIES - 1)) begin
+              n_state = CAL_FAIL; n_calfail = 1'b1; n_dead = 1'b1; n_tries = '0;
+            end else begin
+              n_tries = tries + 1'b1; fw_start = 1'b1;
+            end
+          end
+        end
+        W_CLR: if (clr_low_s) begin
+          n_oen = 1'b1; n_ph = W_OEN; n_tm = '0;
+        end
+        default: begin                                    // W_OEN
+          n_tm = tm + 1'b1;
+          if (tm == 10'd3) begin
+            n_tries = '0; cal_go = 1'b1;
+          end
+        end
+      endcase
+
+      AMP_TRIM: begin
+        n_tph = tph + 1'b1;
+        n_samp_req = (n_tph < 3'd4);
+        if (lost_ev) begin                                // REF gap: the hold is stale
+          n_tph = '0; n_stepped = 1'b0; n_amp = '0; n_samp_req = 1'b1;
+        end else if (trim_stop) begin
+          if (!rising) n_amp = amp - 1'b1;                // keep the last code that raised it
+          n_state = BAND_SEARCH; n_ph = S_INIT; n_samp_req = 1'b0;
+        end else if (tph == 3'd4) begin
+          n_amp = amp + 1'b1; n_stepped = 1'b1;           // one cycle after SAMPLE fell
+        end
+      end
+
+      BAND_SEARCH: begin
+        if (lost_ev && ph != S_INIT && ph != S_PICK) begin
+          fw_abort = 1'b1; n_tm = '0;
+          if (ph == S_SET || ph == S_SETTLE || ph == S_COUNT) n_ph = S_INIT;
+          else if (ph == S_CHKC) n_ph = S_CHK;
+        end else case (ph)
+          S_INIT: begin
+            n_lo = '0; n_hi = 5'd16; n_ph = S_SET;
+          end
+          S_SET: begin
+            n_band = mid; n_tm = '0; n_ph = S_SETTLE;
+          end
+          S_SETTLE: begin
+            n_tm = tm + 1'b1;
+            if (tm >= 10'(SETTLE - 1) && !fw_busy) begin
+              fw_start = 1'b1; n_ph = S_COUNT;
+            end
+          end
+          S_COUNT: if (fw_done) begin
+            n_last = c;
+            if (c >= CW'(TARGET)) begin n_lo = {1'b0, band} + 1'b1; n_cnt_a = c; end
+            else                  begin n_hi = {1'b0, band};        n_cnt_b = c; end
+            n_ph = (n_lo == n_hi) ? S_PICK : S_SET;
+          end
+          S_PICK: begin
+            n_fresh = 1'b1; n_alt_tried = 1'b0; n_tm = '0;
+            if (lo == 5'd0) begin                          // beyond band 0's centre
+              n_band = 4'd0; n_alt_ok = 1'b0;
+              n_state = (db > reach_e) ? CAL_FAIL : CLOSE;
+            end else if (lo == 5'd16) begin                // beyond band 15's centre
+              n_band = 4'd15; n_alt_ok = 1'b0;
+              n_state = (da > reach_e) ? CAL_FAIL : CLOSE;
+            end else begin
+              n_alt_ok = 1'b1;
+              if (da <= db) begin
+                n_band = 4'(lo - 1'b1); n_alt = lo[3:0];
+                n_state = (da > reach_w) ? CAL_FAIL : CLOSE;
+              end else begin
+                n_band = lo[3:0]; n_alt = 4'(lo - 1'b1);
+                n_state = (db > reach_w) ? CAL_FAIL : CLOSE;
+              end
+            end
+            if (n_state == CAL_FAIL) n_calfail = 1'b1;
+          end
+          S_CHK: begin
+            n_tm = tm + 1'b1;
+            if (tm >= (chk_held ? 10'(SETTLE - 1) : 10'(PRE_SETTLE - 1)) && !fw_busy) begin
+              fw_start = 1'b1; n_ph = S_CHKC;
+            end
+          end
+          S_CHKC: if (fw_done) begin
+            n_last = c; n_tm = '0;
+            if (dc <= reach_w) begin
+              n_state = CLOSE; n_fresh = 1'b0;             // re-close
+            end else if (manual) begin
+              n_state = CAL_FAIL; n_calfail = 1'b1;
+            end else begin
+              n_ph = S_INIT;                               // search again, AMP kept
+            end
+          end
+          default: begin                                   // S_PRE: preset, then CLOSE
+            n_tm = tm + 1'b1;
+            if (tm >= 10'(PRE_SETTLE - 1)) begin n_state = CLOSE; n_tm = '0; end
+          end
+        endcase
+      end
+
+      CLOSE: begin
+        n_tm = tm + 1'b1;
+        if (lost_ev) begin
+          n_state = BAND_SEARCH; n_ph = S_CHK; n_chk_held = 1'b1; n_tm = '0;
+        end else if (ld_locked) begin
+          n_state = LOCKED;
+        end else if (tm >= 10'(CLOSE_TO - 1)) begin
+          n_tm = '0;
+          if (fresh && alt_ok && !alt_tried) begin
+            n_band = alt; n_alt_tried = 1'b1; n_state = BAND_SEARCH; n_ph = S_PRE;
+          end else if (!fresh && !manual) begin
+            n_state = BAND_SEARCH; n_ph = S_INIT;
+          end else begin
+            n_state = CAL_FAIL; n_calfail = 1'b1;
+          end
+        end
+      end
+
+      LOCKED: begin
+        n_tm = '0;
+        if (lost_ev) begin
+          n_state = BAND_SEARCH; n_ph = S_CHK; n_chk_held = 1'b1;
+        end else if (!ld_locked) begin                     // S2: lock lost, REF present
+          n_state = BAND_SEARCH; n_ph = S_CHK; n_chk_held = 1'b0;
+        end else if (start_ev) begin
+          cal_go = 1'b1;                                   // rerun the calibration
+        end else if (hold_s) begin
+          n_state = HOLD;
+        end
+      end
+
+      HOLD: if (!hold_s) begin
+        n_state = BAND_SEARCH; n_ph = S_CHK; n_chk_held = 1'b1; n_tm = '0;
+      end
+
+      default: if (start_ev) begin                         // CAL_FAIL
+        n_calfail = 1'b0; n_tm = '0;
+        if (osc_dead) begin
+          n_dead = 1'b0; n_state = WAKE; n_ph = W_BIAS;
+        end else begin
+          cal_go = 1'b1;
+        end
+      end
+    endcase
+
+    // a fresh calibration: the trims, or MANUAL's codes after a preset
+    if (cal_go) begin
+      if (manual) begin
+        n_state = BAND_SEARCH; n_ph = S_PRE; n_tm = '0; n_band = band_ovr; n_amp = amp_ovr;
+        n_fresh = 1'b1; n_alt_ok = 1'b0;
+      end else begin
+        n_state = AMP_TRIM; n_tph = '0; n_stepped = 1'b0; n_amp = '0;
+        n_band = 4'(TRIM_BAND); n_samp_req = 1'b1;
+      end
+    end
+
+    // outputs, registered with the state they belong to
+    n_en     = (n_state == CLOSE) || (n_state == LOCKED);
+    n_ld_en  = n_en;
+    n_lock   = (n_state == LOCKED);
+    n_hold_o = (n_state == HOLD) ||
+               (n_state == BAND_SEARCH && (n_ph == S_CHK || n_ph == S_CHKC) && n_chk_held);
+    n_preset = (n_state == WAKE) || (n_state == AMP_TRIM) || (n_state == CAL_FAIL) ||
+               (n_state == BAND_SEARCH && !n_hold_o);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= OFF; ph <= '0; tm <= '0; tph <= '0; stepped <= 1'b0;
+      band <= 4'(TRIM_BAND); amp <= '0; lo <= '0; hi <= 5'd16; cnt_a <= '0; cnt_b <= '0;
+      alt <= '0; alt_ok <= 1'b0; alt_tried <= 1'b0; fresh <= 1'b0; chk_held <= 1'b0;
+      tries <= '0; last_count <= '0;
+      rstb <= 1'b0; en <= 1'b0; preset <= 1'b0; hold_o <= 1'b0; oen <= 1'b0; clr_rel <= 1'b0;
+      lock_o <= 1'b0; calfail <= 1'b0; osc_dead <= 1'b0; samp_req <= 1'b0; ld_en <= 1'b0;
+    end else if (!(state == HOLD && hold_s)) begin       // HOLD: every flop frozen (R8)
+      state <= n_state; ph <= n_ph; tm <= n_tm; tph <= n_tph; stepped <= n_stepped;
+      band <= n_band; amp <= n_amp; lo <= n_lo; hi <= n_hi; cnt_a <= n_cnt_a; cnt_b <= n_cnt_b;
+      alt <= n_alt; alt_ok <= n_alt_ok; alt_tried <= n_alt_tried; fresh <= n_fresh;
+      chk_held <= n_chk_held; tries <= n_tries; last_count <= n_last;
+      rstb <= n_rstb; en <= n_en; preset <= n_preset; hold_o <= n_hold_o; oen <= n_oen;
+      clr_rel <= n_clr_rel; lock_o <= n_lock; calfail <= n_calfail; osc_dead <= n_dead;
+      samp_req <= n_samp_req; ld_en <= n_ld_en;
+    end
+
+  // SAMPLE changes on the falling edge of REF/2, half a cycle after the request, so it never
+  // changes at a rising DETCLK edge, where the detector decides. The trim's last decision is
+  // already valid there (RISING settles 1 ns after the rising edge), so a stopping trim starts
+  // no SAMPLE it would cut short.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) sample <= 1'b0;
+    else        sample <= samp_req && !trim_stop;
+endmodule
