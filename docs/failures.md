@@ -141,3 +141,48 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   and 2 nH give an effective 300 to 400 ohm, so 0.9 V a side costs about 12 mW; AMP 0 alone draws
   11.6 mW at tt so that it starts at ss, band 15. The whole loop's power row (36 mW) still holds;
   the plan's 6 mW line is re-budgeted to about 15 mW in the README.
+
+## The logic (`rtl/`, bench `logic`)
+- **A cut SAMPLE at the end of the trim.** Cause: the last step's SAMPLE started one cycle before
+  the trim stopped, so the detector saw a one-cycle sample. Fix: the SAMPLE flop (falling edge)
+  is suppressed when the trim stops; RISING is already valid there.
+- **False lock just beyond the outer bands.** Cause: a target just beyond band 0 or band 15 passed
+  the reach check (6 counts); the loop then railed within 0.8 % of the target, which the
+  count-only lock detector cannot tell from lock (bench `logic`, band 15 at 3598 and 3600 MHz at tt
+  with a development table). Fix: a tighter reach beyond the outer bands (register REACH_EDGE,
+  4 counts at reset); it costs 20 to 30 MHz of reach at the extreme edges only.
+
+## The amplitude detector decides on a share (review L6)
+- **Read "rising" at a 0 % step.** Cause: the preamplifier's two inputs had unequal capacitance
+  (the divided peak node small, the hold 1.5 pF), so its kickback was differential (about 4 mV).
+  Fix: 0.75 pF on each (`benches/cells/ampdet_step.sp`).
+- **The share moved with the amplitude.** Cause: the replica follower that gives the no-swing
+  level sat at the wrong density (at 1x the followers' density its intercept was -70 mV, so the
+  share varied 1.25 to 1.57 times with amplitude; at 8x, +80 mV). Fix: 2x density (w = 1 um at
+  10 uA), intercept within 20 mV at every corner.
+
+## Operating point of the whole top (review L3)
+- **The top's operating point at ff leans on source stepping.** Cause: spiloc_outbuf's
+  self-biased inverter chain makes Newton and both gmin methods fail at ff; source stepping then
+  completes (a singular-matrix warning on the buffer's first stage on the way). Once, when source
+  stepping failed too, ngspice-45 fell back to a pseudo-transient "operating point", which is not
+  a DC solution: the likely origin of the first loop's wrong state (22 mA, VPRE 0.75 V), which no
+  deck of this round reproduced. Fix: none needed in the bias (it has one DC state); the loop bench
+  dropped its `.nodeset` and keeps its check that the loop deck starts from the fit's bias point
+  (`benches/cells/top_op_nonodeset.sp`: 14 cases right at tt, ss, ff with no nodeset).
+
+## The behavioural loop (`model/vco.va`, `model/xspice_blocks.cir`, `model/loop.cir`)
+- **Edges placed late.** Cause: ngspice's truncation-error control stepped 80 to 100 ps through
+  the oscillator model's tanh edges, so the adc_bridge saw them late. Fix: `$bound_step` from the
+  phase, 2 ps within 10 ps of each edge.
+- **Singular phase node at the operating point.** Cause: ngspice does not flag the transient's
+  own operating point as static, so the ddt phase capacitor had no DC solution. Fix: the phase is
+  held at 0 while `analysis("static")` or at time 0.
+- **"Too many analog/event-driven alternations".** Cause: REF and FB8 started exactly at mid-rail.
+  Fix: both start a quarter cycle before a rising edge.
+- **VCTRL driven to -0.6 V on closing.** Cause: the ideal pump had no compliance. Fix: its currents
+  fade at the rails, as the transistor pump's do.
+- **vlnggen's library named ".so".** Cause: vlnggen takes the name from `*.v` files only. Fix:
+  `model/behav.py` renames it.
+- **A lock flag pulse when REF returns.** Found by the behavioural loop (loss of REF, then REF back
+  at another frequency): LOCK rose for about 12 ns while the oscillator was 1 to 4 % off target.
