@@ -1,13 +1,18 @@
 * spiloc_ampdet: SPILOC amplitude detector for the header trim.
 *   - TP and TN (0 V DC, swinging below ground) are AC-coupled by 10 fF MIM into a 10:25 capacitive
 *     divider, biased at VBD through res_high_po: only MIM top plates touch the tank (no diffusion);
-*   - two nfet source followers share VPK (1 pF): VPK follows the larger of the two gate peaks;
+*   - two nfet source followers share VPK (1.5 pF): VPK follows the larger of the two gate peaks;
 *     a 20 uA sink lets VPK follow a falling amplitude;
-*   - SAMPLE = 1 joins VPK to the hold capacitor VH (1.5 pF, equal to VPK's) through a
-*     transmission gate; when SAMPLE falls, a delayed edge kicks VH up through a small MIM: that kick is
-*     the comparison threshold;
-*   - a static preamplifier and a StrongARM latch clocked by CLK compare VPK with VH on every
-*     rising CLK edge; a NOR latch holds the verdict: RISING = 1 when the present peak exceeds the held one plus the threshold.
+*   - a replica follower with no swing gives VZ, the level VPK extrapolates to at zero amplitude,
+*     so VPK - VZ is close to proportional to the tank amplitude;
+*   - SAMPLE = 1 joins VPK to the hold capacitor VH (0.75 pF) through a transmission gate;
+*   - a divider from VPK to VZ gives VPKD = VPK - SDET (VPK - VZ), SDET = 2.66 %;
+*   - a static preamplifier and a StrongARM latch clocked by CLK compare VPKD with VH on every
+*     rising CLK edge; a NOR latch holds the verdict. RISING = 1 when the present peak's
+*     VPK - VZ exceeds the held one by more than the share SDET / (1 - SDET): the decision is on
+*     a SHARE of the amplitude, s = 2.5 % nominal (review L6: the trim keeps a code while its
+*     amplitude step is above half its current step; the header is to add 5 % a code, so half
+*     of it; benches/spiloc_trim.py's RISE_THRESHOLD is the same 2.5 %).
 *
 * Ports (in order):
 *   VDD VSS  supply and ground
@@ -15,38 +20,36 @@
 *   CLK      in, 1.8 V CMOS comparator clock (REF/2, 62.5 MHz): decides on its rising edge
 *   SAMPLE   in, 1.8 V CMOS, 1 = copy the present peak onto the hold capacitor (a few CLK cycles)
 *   RISING   out, 1.8 V CMOS, valid from about 1 ns after a rising CLK edge until the next one
-*   IB       in, 20 uA sourced by spiloc_bias; the pin sits at VBD = 1.33 V tt (1.43 ss, 1.26 ff),
-*            above the usual 0.5..0.9 V: spiloc_bias still gives 19.8 / 19.7 / 20.5 uA there.
-*            IB = 0 turns the detector off (its only static current).
-* Use: SAMPLE at least 4 CLK cycles (the hold settles with tau about 10 ns; a stale hold, e.g. the
-* first SAMPLE after power-up, needs the whole 4 cycles); read RISING from an edge at least 40 ns
-* after an AMP step and not from an edge where SAMPLE changes. The threshold is fixed in volts at VPK
-* (about 8 mV), so in per cent of the tank amplitude it falls as the amplitude grows.
+*   IB       in, 20 uA sourced by spiloc_bias; the pin sits at VBD (about 1.33 V tt), above the
+*            usual 0.5..0.9 V. IB = 0 turns the detector off (its only static current).
+* Use: SAMPLE 4 CLK cycles; read RISING from an edge at least 40 ns after an AMP step (VPKD
+* follows VPK with tau about 10 ns) and not from an edge where SAMPLE changes.
 *
-* Measured (ngspice-45, /tmp/hdr headers, ideal 4 GHz differential sines on TP/TN, ideal 20 uA IB;
-* decks /tmp/h_bias/ad_step_<c>.sp from ad_gen.py, table by ad_tab.py; tap load ad_ac_<c>.sp;
-* latch alone cmp.sp; IB compliance comb_<c>.sp):
+* Measured (ngspice-45, run 2026-12-22, benches/cells/ampdet_step.sp through
+* benches/cells/run_cell_decks.py; ideal 4 GHz differential sines on TP/TN, ideal 20 uA IB,
+* SAMPLE for 4 cycles before each step; "base" = the same amplitude read after SAMPLE, every one 0):
 *   RISING after each amplitude step (peak a side, V)     tt  ss  ff
-*     0.80 -> 0.85  (+6.3 %)                              1   1   1
-*     0.85 -> 0.86  (+1.2 %)                              0   0   0
-*     0.86 -> 0.88  (+2.3 %)                              0   0   0
-*     0.88 -> 0.90  (+2.3 %)                              0   0   0
-*     0.90 -> 0.90, 0.90 -> 0.89                          0   0   0
-*     0.89 -> 0.95  (+6.7 %),  0.95 -> 1.00 (+5.3 %)      1   1   1
-*     0.50 -> 0.53  (+6.0 %)                              1   0   1
-*     0.53 -> 0.535 (+0.9 %)                              0   0   0
-*     1.40 -> 1.48  (+5.7 %)                              1   1   1
-*     1.48 -> 1.50  (+1.35 %)                             0   1   0
-*     falling steps (1.0 -> 0.5, 1.5 -> 1.45)             0   0   0
-*   threshold at VPK (kick): 8.1 mV tt, 8.5 ss, 7.5 ff; in tank amplitude about 2.5 % at 0.9 V,
-*     1.4 % at 1.5 V, 6 % at 0.5 V (detector gain dVPK/dA 0.28 to 0.38)
-*   VPK over 0.5..1.5 V peak: 0.65..0.98 V tt, 0.74..1.05 V ss, 0.60..0.93 V ff
-*   tap load a side (3.6..4.4 GHz, small signal): 5.9 fF tt, 7.1 ss, 4.9 ff; parallel R 520 kohm or more
-*   latch decision about 0.4 ns after the CLK edge; resolves 0.5 mV at VPK (tt)
-*   supply current 61.7 uA tt (0.11 mW, IB included), 63.1 uA ss, 59.6 uA ff
-* Not run: Monte Carlo (kit mismatch coefficients give about 1 mV sigma of threshold, mostly
-*   the preamplifier pair), a real oscillator on TP/TN, gate stress (the follower gates peak at
-*   about 1.97 V at 1.5 V a side, with the sources near 1 V).
+*     0.500 -> 0.508 (+1.5 %)                             0   0   0
+*     0.508 -> 0.518 (+2.0 %)                             0   0   1
+*     0.518 -> 0.533 (+3.0 %)                             1   0   1
+*     0.533 -> 0.552 (+3.5 %)                             1   1   1
+*     0.552 -> 0.552 (0),  0.552 -> 0.90                  0/1 0/1 0/1
+*     0.900 -> 0.914 (+1.5 %), 0.914 -> 0.932 (+2.0 %)    0,0 0,0 0,0
+*     0.932 -> 0.960 (+3.0 %)                             1   0   1
+*     0.960 -> 0.993 (+3.5 %)                             1   1   1
+*     0.993 -> 0.85 (falling),  0.85 -> 1.36              0/1 0/1 0/1
+*     1.360 -> 1.380 (+1.5 %), 1.380 -> 1.408 (+2.0 %)    0,0 0,0 0,0
+*     1.408 -> 1.450 (+3.0 %)                             1   0   1
+*     1.450 -> 1.501 (+3.5 %)                             1   1   1
+*     1.501 -> 1.45 (-3.4 %),  1.45 -> 0.50               0,0 0,0 0,0
+*   so the share at which RISING turns 1 lies in 2.0..3.0 % at tt (all three amplitudes),
+*   3.0..3.5 % at ss, 1.5..2.0 % at ff at 0.5 V and 2.0..3.0 % at ff at 0.9 and 1.4 V.
+*   The decision at VPKD is SDET (VPK - VZ); VPK - VZ and the offset's share of s are not yet
+*   printed by a committed deck (development runs: about 4 mV at 0.5 V a side, so a 1 mV offset
+*   is about a quarter of s there).
+* Not rerun on this cell (figures of the first cut dropped): tap load, supply current, latch
+*   delay, Monte Carlo (kit mismatch gives about 1 mV sigma at the preamplifier), a real
+*   oscillator on TP/TN, gate stress (the follower gates peak near 1.97 V at 1.5 V a side).
 .subckt spiloc_ampdet VDD VSS TP TN CLK SAMPLE RISING IB
 * --- bias: IB through RBD and a wide diode makes VBD = VGS + 20 uA x RBD, the followers' gate bias
 XRBD IB NIB VSS sky130_fd_pr__res_high_po_1p41 l=134 $ 31 kohm: VBD 1.33 V, so VPK sits at 0.65..1 V (hold gate conducts, preamp tail has room)
@@ -63,30 +66,35 @@ XRGN IB GN VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 95 kohm gate bias, same
 * --- present-peak detector: two followers share VPK, which follows the larger gate peak
 XMFP VDD GP VPK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ follower, 3 fF of gate on GP
 XMFN VDD GN VPK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ follower, same
-XCPK VPK VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF peak capacitor, equal to the hold: latch kickback stays common-mode
+XCPK VPK VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF peak capacitor: 1.7 mV ripple from the 20 uA sink between peaks
 * --- hold: while SAMPLE = 1 a transmission gate joins VH to VPK (VPK 0.65 to 1 V; the
 *     transmission gate conducts at every corner); the followers then carry the same 20 uA as with VPK alone,
-*     so VH takes the level VPK has, and a stale VH falls at 7 mV/ns (20 uA on 3 pF); VPK and VH
-*     carry equal capacitance so that the latch kickback is common-mode
+*     so VH takes the level VPK has, and a stale VH falls at 9 mV/ns (20 uA on 2.25 pF); VH and
+*     VPKD (the preamplifier's inputs) carry equal capacitance so that its kickback is common-mode
 XMSW VPK SG VH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ hold switch, nfet half: conducts at the low end of VPK
 XMSWP VPK SB VH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ hold switch, pfet half: conducts at the high end of VPK
-XCH VH VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF hold, equal to VPK: droop well below 1 mV over 1 us
+XCH VH VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF hold, equal to VPKD's: the preamp's kickback is common-mode
 XMSI1 SB SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ SAMPLE buffer, inverter 1
 XMSI2 SB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ SAMPLE buffer, inverter 1
 XMSI3 SG SB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ SAMPLE buffer, inverter 2
 XMSI4 SG SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ SAMPLE buffer, inverter 2
-* --- threshold: when SAMPLE falls, a delayed edge on K kicks VH up by VDD x CK/CH
-XMKI1 K1 SG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 $ slow inverter: the kick comes after the hold is off
-XMKI2 K1 SG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ slow inverter
-XMKI3 K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 $ slow inverter
-XMKI4 K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ slow inverter
-XMKI5 K K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 $ slow inverter: K = delayed, inverted SAMPLE
-XMKI6 K K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ slow inverter
-XCK K VH sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ kick cap 7.6 fF: VDD x CK/CH = 8 mV, 2 % of a 1.1 V peak
+* --- threshold as a share of the amplitude: VZ is the level VPK extrapolates to with no swing
+*     (a replica follower, DC gate at VBD), so VPK - VZ grows in proportion to the tank
+*     amplitude; the preamplifier compares VPKD = VPK - SDET (VPK - VZ) with VH, so that
+*     RISING = 1 when VPK - VZ > (VH - VZ) / (1 - SDET): a share of the amplitude, whatever it is.
+*     The followers conduct only near the peak, so they need more VGS than at their mean current:
+*     the replica runs at twice their mean density, which puts VZ where VPK - VZ extrapolates to 0
+*     with no swing (within 20 mV at tt, ss, ff), so VPK - VZ is close to proportional to the amplitude
+XMZ VDD IB VZ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ replica follower, gate at VBD (no swing), 2x the followers' mean density
+XMZS VZ NIB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 $ 10 uA, half the IB diode (the followers share 20 uA on 4 um)
+XCZ VZ VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: keeps VZ quiet against the divider and the supply
+XRS1 VPK VPKD VSS sky130_fd_pr__res_high_po_0p35 l=10 $ upper leg of the share divider, 10.9 kohm tt
+XRS2 VPKD VZ VSS sky130_fd_pr__res_high_po_0p35 l=400 $ lower leg, 398 kohm tt: SDET = RS1/(RS1+RS2) = 2.66 %; about 1 uA from VPK
+XCD VPKD VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF, equal to the hold: equal kickback on both preamp inputs; tau 10 ns with RS1
 * --- preamplifier: static pair with res_high_po loads (gain about 7); it keeps the latch's clocked
-*     kickback off VPK and VH (VPK is driven, VH floats, so kickback would not cancel), divides
+*     kickback off VPKD and VH (VPKD is driven through RS1, VH floats, so it would not cancel), divides
 *     the latch's offset by its gain, and sets the latch inputs near 1.5 V for a fast decision
-XMPA1 PA1 VPK NPT VSS sky130_fd_pr__nfet_01v8 w=32 l=1 $ input pair, large: 0.6 mV sigma each (kit mismatch)
+XMPA1 PA1 VPKD NPT VSS sky130_fd_pr__nfet_01v8 w=32 l=1 $ input pair, large: 0.6 mV sigma each (kit mismatch)
 XMPA2 PA2 VH NPT VSS sky130_fd_pr__nfet_01v8 w=32 l=1 $ input pair, same
 XMPT NPT NIB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 $ tail, 1:1 of the IB diode = 20 uA
 XRL1 VDD PA1 VSS sky130_fd_pr__res_high_po_1p41 l=130 $ load 30 kohm: 0.3 V drop at 10 uA

@@ -17,21 +17,28 @@
 *
 * Note: `mult` is ignored by the kit's subcircuits (used only in their mismatch terms):
 * multiples are written with `m` (ngspice's subcircuit multiplier).
-* Measured (ngspice-45, /tmp/hdr headers; decks in /tmp/h_bias/: b_corner_<c>.sp (.op, NMOS diode
-* loads w=4 l=1 on every IB pin), b_dc_<c>.sp (output sweeps), b_tran_<c>.sp (PD falling at 0.2 us,
-* PD rising at 3 us, gear), b_ramp_<c>_<r>.sp (supply ramp 10 ns and 1 us), b_step_tt_<cl>.sp):
+* Measured (ngspice-45, run 2026-12-22 with benches/cells/run_cell_decks.py at each corner's
+* own supply, temperature and res/cap corner: tt 1.8 V 25 C, ss 1.71 V 125 C high, ff 1.89 V
+* -40 C low). Deck benches/cells/bias_corner.sp (.op, NMOS diode w=4 l=1 on every IB pin):
 *                              tt        ss        ff
-*   IB_CML1/2, IB_DET, IB_BUF  20.0 uA   20.7 uA   20.7 uA   (pin 0.3..1.3 V: within -1 %, tt)
+*   IB_CML1/2, IB_DET, IB_BUF  20.0 uA   20.7 uA   20.7 uA
 *   IB_CP                      20.5 uA   16.3 uA   25.7 uA   (= (VDD/2)/(4 x 11 kohm unit), by design)
 *   R of spiloc_lf (2 units)   22.00 k   26.37 k   18.40 k
 *   10 x IB_CP x R_lf          4.51 V    4.29 V    4.73 V    (-4.9 % / +4.9 %: the VDD term only)
-*   VB_VAR                     0.894 V   0.836 V   0.936 V   (VB_VAR - Vth(nfet w2 l1) 0.287/0.296/0.291)
-*   VB_VAR at -/+20 uA load    -0.6/+0.9 mV (about 40 ohm), tt; settles in 50 ns after a 20 uA step
+*   VB_VAR                     0.894 V   0.836 V   0.936 V
+*   VB_VAR, 20 uA in / out     +0.9/-0.6 +1.1/-0.8 +0.7/-0.5 mV (about 40 ohm)
 *   VPRE                       0.902 V   0.857 V   0.946 V   (Thevenin 8.0 / 9.6 / 6.7 kohm)
-*   start from PD falling, 99 %: IB 95/335/51 ns, IB_CP 284/360/218 ns, VB_VAR 542/681/430 ns
-*   start with the supply ramp (10 ns, 1 us ramps, PD = 0): starts at all three corners
-*   supply current, PD = 0     257 uA    238 uA    291 uA    (0.46 mW at tt, IB pin currents included)
-*   supply current, PD = 1     1.6 nA    7.9 nA    1.1 nA    (IB pins 0.1 nA)
+*   supply current, PD = 0     257 uA    238 uA    291 uA    (IB pin currents included)
+*   supply current, PD = 1     0.35 nA   6.5 nA    0.12 nA   (IB pins 0.02 nA)
+* At ss and ff the process and resistor corners cancel the temperature's pull on the mirrors'
+* current (the review's 24.9 and 16.4 uA are not what these corners give).
+* Deck benches/cells/bias_start.sp, time after which every output (IB_CML1, IB_CP, VB_VAR, VPRE)
+* stays within 1 % of its operating point, from t = 0:
+*   supply ramp 1 us, PD = 0       1.13 us   1.21 us   1.05 us  (the logic's WAKE: 1.5 us)
+*   supply ramp 10 ns, PD = 0      0.35 us   0.45 us   0.28 us
+*   PD falling, supply on          0.54 us   0.68 us   0.44 us  (VB_VAR last; IB_CP 0.30/0.38/0.23)
+* In the whole top (benches/cells/top_op_nonodeset.sp, every leaf, no .nodeset, 14 code and mode
+* cases) the operating point has this cell at the figures above at tt, ss and ff.
 * Not run: Monte Carlo mismatch, a loop-gain (.ac) margin of the two amplifiers (step responses only).
 .subckt spiloc_bias VDD VSS PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE
 * --- power-down inverter

@@ -9,6 +9,18 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import spiloc_trim as trim  # noqa: E402
 
 
+def test_share_is_half_the_planned_current_step():
+    # review L6: keep a code while its amplitude step is above half its current step (5 % a code)
+    assert trim.RISE_THRESHOLD == pytest.approx(0.5 * 0.05)
+
+
+def test_keeps_the_code_whose_step_is_above_half_the_current_step():
+    # a 5 % current step a code: amplitude steps of 3 % (above half of it) are kept, the first
+    # step of 2 % (below half of it) stops the trim
+    amps = [0.5 * 1.03 ** min(c, 9) * 1.02 ** max(c - 9, 0) for c in range(32)]
+    assert trim.choose_amp(amps) == 9
+
+
 def test_keeps_last_code_that_still_rose():
     # rises 5 % a code up to code 6, then 1 % a code: the trim keeps 6
     amps = [0.5 * 1.05 ** min(c, 6) * 1.01 ** max(c - 6, 0) for c in range(32)]
