@@ -7,7 +7,8 @@
 * (Q = w L / R = 10.0 at 4 GHz), shunt oxide C 15 fF and substrate R 500 ohm each side
 * (they lower the differential Q to about 9.8 at 4 GHz: 29 kohm shunt against 503 ohm).
 * Corners: every L scales with {coil_l} (1.0 tt, 1.03 ss, 0.97 ff); R and C are held.
-* Check: /tmp/h_vco/t_coil.sp (tt, .ac at 4 GHz): L_diff 2.018 nH, Q 9.73 with the shunt branches.
+* Check: benches/cells/coil_ac.sp (.ac at 4 GHz, run 2026-12-22 by benches/cells/run_cell_decks.py):
+*   L_diff 2.018 / 2.079 / 1.956 nH and Q 9.73 / 10.01 / 9.45 at tt / ss / ff, shunt branches included.
 .subckt spiloc_coil TP TN CT
 L1 TP n1 {0.625n*coil_l}
 R1 n1 CT 2.515
