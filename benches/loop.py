@@ -7,7 +7,7 @@ $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (t
 then cells/spiloc_top.spice and cells/spiloc_coil.spice.
 
 Steps, each one ngspice run on one thread:
-  1. amp:   the oscillator with its real tap loads and the bias (fit_instances) at BAND 8,
+  1. amp:   the oscillator fixture of spiloc_fit (real tap loads and bias) at BAND 8,
             VCTRL 0.9 V, AMP stepped 0..31; the kept code is the last one whose step still raised
             the tank amplitude by the detector's threshold (benches/spiloc_trim.py, the trim the
             sequencer makes with RISING).
@@ -20,6 +20,13 @@ Steps, each one ngspice run on one thread:
   5. lock:  the closed transistor loop for about 40 reference cycles from those presets.
 Lock is judged from REF and FB edges (R11): over the last 8 reference cycles the REF-to-FB phase
 error stays within 50 ps and the FB frequency within 200 ppm of fref.
+
+VCTRL's ripple (review L2): VCTRL's component above 1 GHz over the last 8 reference cycles
+(spiloc_fit.hf_part: VCTRL resampled uniformly, its linear trend removed, the spectrum below 1 GHz
+zeroed). vctrl_ripple_mv is its peak-to-peak while the pump is idle, from 2 ns after each REF edge
+to 1 ns before the next: the tank's second harmonic that reaches the pump and filter.
+vctrl_edge_mv is its peak-to-peak in the rest, around the REF edges: the pump's own correction
+pulse and switching edges on the filter node (a pump and filter figure, printed for them).
 
 Prints `name = number` lines only (figures of rows: locked, power_mw).
 Exits non-zero when a simulation or a measurement fails.
@@ -34,7 +41,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiloc_meas as sm  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, cells_file, const_bus, header_lines,  # noqa: E402
                         top_instance, common_sources, tran_lines, run_deck, check_bias,
-                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, ROOT)
+                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, hf_part)
 
 N_DIV = 32
 VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
@@ -137,6 +144,12 @@ def main():
     fig("freq_err_ppm", j["freq_err_ppm"])
     fig("power_mw", p * 1e3)
     fig("vctrl_end_v", float(d["v(vctrl)"][-1]))
+    tu, hp, inner = hf_part(t, d["v(vctrl)"], t_from, refe[-1])
+    idle = np.zeros(len(tu), bool)
+    for r0, r1 in zip(refe[:-1], refe[1:]):
+        idle |= (tu >= r0 + 2e-9) & (tu <= r1 - 1e-9)
+    fig("vctrl_ripple_mv", float(np.ptp(hp[inner & idle])) * 1e3)
+    fig("vctrl_edge_mv", float(np.ptp(hp[inner & ~idle])) * 1e3)
     plot_lock(d, refe, fbe, corner, vdd, os.path.join(work, "lock_transient.png"), a.plot)
 
 
@@ -149,8 +162,8 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra):
         raise BenchError("matplotlib is needed for the lock transient plot: %s" % e)
     pe = sm.phase_errors(refe, fbe)
     fig_, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    # VCTRL carries the tank's second harmonic through the varactors (about 0.1 V peak to peak
-    # in the first cut): the plot shows it faintly and its mean over each reference cycle
+    # VCTRL with what is left of the tank's second harmonic (vctrl_ripple_mv), faint, and its
+    # mean over each reference cycle
     t, v = d["time"], d["v(vctrl)"]
     ax[0].plot(t * 1e9, v, lw=0.3, color="0.75", label="VCTRL")
     tm = [0.5 * (a + b) for a, b in zip(refe[:-1], refe[1:])]

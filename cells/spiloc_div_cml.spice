@@ -13,30 +13,39 @@
 *
 * Latch A tracks while INP is high, latch B while INN is high; B's output is fed back inverted to A.
 * OUTP/OUTN are latch B's outputs. The cross (hold) pairs are wider than the sense pairs: that slows
-* the self-oscillation to about 5 GHz (tt) so that a weak 2 GHz clock (div #2) still locks the divider.
+* the self-oscillation so that a weak 2 GHz clock (div #2) still locks the divider.
 *
-* Measured (schematic, ideal differential sine at 0 V DC into #1, #1 -> #2 -> spiloc_div_cmos, 10 fF on
-* FB/FB8, ideal 20 uA IB; deck /tmp/h_div/chain.sp via run.sh, table /tmp/h_div/table3.md):
-*   divides by 2 at tt 3.4..4.6 GHz, and at tt/ss/ff 3.6/4.0/4.4 GHz with 1.0 and 0.6 V peak a side;
-*   also with IB -20 % and +20 % (ss, ff) and without any start-up kick (ss, ff, tt).
-*   power at 4 GHz, 1 V pk (#1 / #2): tt 2.14 / 2.08 mW, ss 1.96 / 1.87 mW, ff 2.31 / 2.23 mW.
-*   output at tt 4 GHz: #1 1.14..1.87 V, CM 1.50 V, 0.63 V diff peak; #2 1.19..1.83 V, CM 1.51 V, 0.59 V.
-*   ss: #1 0.70 V, #2 0.66 V diff peak; ff: #1 0.56 V, #2 0.51 V diff peak.
-*   clock-to-output delay: #1 28 ps tt, 34 ps ss, 23 ps ff (FB-delay split in ach.py).
-*   input load on the tank: 15.3 fF a side, 47 kohm parallel (small signal, tt; /tmp/h_div/cin.sp).
-*   self-oscillation, inputs at DC: 5.3 GHz tt, 4.3 GHz ss, 6.6 GHz ff at the output (/tmp/h_div/so_*.sp).
-*   sensitivity, one divider with 16 fF loads (/tmp/h_div/sens.sp, se.sh): divides with 0.15 V peak a
-*   side at 2 and 4.4 GHz input (tt, ss, ff), 0.1 V at 8 GHz (tt); fails at 0.1 V at 2 and 4 GHz (tt).
-*   PD = 1: no current drawn by the cell except the IB current itself (tt op, /tmp/h_div/pd.sp).
-* Not run: mismatch/Monte Carlo, extracted layout, supply ripple, large-signal input load.
+* Junction areas (review L7): every device has ad/as/pd/ps from its drawn fingers. Diffusion length
+* 0.29 um for an inner diffusion shared by two fingers, 0.58 um at a row's ends. A row of m unit
+* fingers (m > 1) puts its drains on the inner diffusions (m even: m/2 inner drain strips, source
+* m/2 - 1 inner and 2 ends; m odd: each side (m-1)/2 inner and one end), given per unit; a single
+* device of minimum length and w >= 2 um is folded into nf = 2 (w > 6 um: nf = 2*ceil(w/12)) with
+* its drain inner; longer devices (mirrors) keep the unit finger of their mirror. Area = finger
+* width x diffusion length summed over the strips; perimeter = the gate edges (w) plus the strips'
+* other sides (0.58 um an inner strip, finger width + 1.16 um an end strip).
+*
+* Measured (schematic with junctions; deck benches/cells/div_cml_chain.sp, run with
+* benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-22): #1 driven by an ideal antiphase
+* sine at 0 V DC, #1 -> #2, 15 fF a side on #2's outputs, ideal 20 uA IB.
+*   divides by 2 (#1) and by 4 (#2 out) at 3.6, 4.0 and 4.4 GHz with 1.0 and 0.6 V peak a side, at
+*   tt, ss and ff (ratio 2.000 and 4.000 to 0.1 %).
+*   power at 4 GHz, 1 V pk (#1 / #2, IB not included): tt 2.19 / 2.10 mW, ss 2.00 / 1.86 mW,
+*   ff 2.35 / 2.25 mW.
+*   differential output peak at 4 GHz, 1 V pk (#1 / #2): tt 0.65 / 0.63 V, ss 0.71 / 0.69 V,
+*   ff 0.58 / 0.53 V; at 0.6 V pk: tt 0.63 / 0.62 V.
+*   input load on the tank at 4 GHz (small signal, inputs at rest): tt 15.6 fF with 147 kohm,
+*   ss 16.8 fF with 53 kohm, ff 14.7 fF with 147 kohm a side.
+* Not run since the junctions were added: clock-to-output delay, self-oscillation frequency,
+* sensitivity below 0.6 V peak, power-down current, IB +-20 %, start without a kick; mismatch,
+* extracted layout, supply ripple, large-signal input load.
 .subckt spiloc_div_cml VDD VSS INP INN OUTP OUTN IB PD
 * ---- bias: IB diode, x30 tails (0.6 mA each), PD clamp ----
-XMI0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=1 $ IB diode, 20 uA; w 3 keeps the tails' Vdsat near 0.15 V, l 0.5 for mirror match
-XMI1 IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 $ PD clamp: pulls the mirror gate to VSS so both tails are off
-XMTA TA IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=30 $ latch A tail, 30x the diode = 0.6 mA
-XMTB TB IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=30 $ latch B tail, 30x the diode = 0.6 mA
+XMI0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=1 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ IB diode, 20 uA; w 3 keeps the tails' Vdsat near 0.15 V, l 0.5 for mirror match
+XMI1 IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ PD clamp: pulls the mirror gate to VSS so both tails are off
+XMTA TA IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=30 ad=0.435 as=0.522 pd=3.29 ps=3.548 $ latch A tail, 30x the diode = 0.6 mA
+XMTB TB IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=30 ad=0.435 as=0.522 pd=3.29 ps=3.548 $ latch B tail, 30x the diode = 0.6 mA
 * ---- clock AC coupling and bias (about 1.2 V from a res_high_po divider, off in PD) ----
-XMPD VDDC PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 $ PD header of the bias divider; 30 uA needs little width
+XMPD VDDC PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ PD header of the bias divider; 30 uA needs little width
 XRD1 VDDC VCM VSS sky130_fd_pr__res_high_po_0p35 l=20 m=1 $ upper divider leg, about 21 kohm
 XRD2 VCM VSS VSS sky130_fd_pr__res_high_po_0p35 l=40 m=1 $ lower divider leg, about 42 kohm: VCM near 1.2 V lifts the tails out of triode
 XCCP INP CKP sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1 $ input coupling, about 74 fF: 0.75 of the swing reaches the gates, tank sees 15 fF
@@ -44,21 +53,21 @@ XCCN INN CKN sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1 $ input coupling, about 74 f
 XRBP VCM CKP VSS sky130_fd_pr__res_high_po_0p35 l=20 m=1 $ gate bias, about 21 kohm: high-pass corner below 100 MHz
 XRBN VCM CKN VSS sky130_fd_pr__res_high_po_0p35 l=20 m=1 $ gate bias, about 21 kohm
 * ---- latch A: tracks on CKP, holds on CKN; input = latch B output, inverted ----
-XMA1 SA1 CKP TA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 $ clock switch, track half; w 8: low Vov, steers 0.6 mA with 0.15 V pk a side
-XMA2 SA2 CKN TA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 $ clock switch, hold half
-XMA3 QAN OUTN SA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 $ sense pair: switches 0.6 mA with the 0.6 V swing, light load on latch B
-XMA4 QAP OUTP SA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 $ sense pair
-XMA5 QAN QAP SA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 $ cross pair, 1.5x the sense pair: strong hold, self-oscillation near 5 GHz
-XMA6 QAP QAN SA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 $ cross pair
+XMA1 SA1 CKP TA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ clock switch, track half; w 8: low Vov, steers 0.6 mA with 0.15 V pk a side
+XMA2 SA2 CKN TA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ clock switch, hold half
+XMA3 QAN OUTN SA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ sense pair: switches 0.6 mA with the 0.6 V swing, light load on latch B
+XMA4 QAP OUTP SA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ sense pair
+XMA5 QAN QAP SA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ cross pair, 1.5x the sense pair: strong hold, slows the self-oscillation
+XMA6 QAP QAN SA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ cross pair
 XRA1 VDD QAP VSS sky130_fd_pr__res_high_po_2p85 l=8 m=1 $ load about 1 kohm: 0.6 V swing at 0.6 mA; 2.85 wide for current density
 XRA2 VDD QAN VSS sky130_fd_pr__res_high_po_2p85 l=8 m=1 $ load about 1 kohm
 * ---- latch B: tracks on CKN, holds on CKP; input = latch A output ----
-XMB3 SB1 CKN TB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 $ clock switch, track half (as XMA1)
-XMB4 SB2 CKP TB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 $ clock switch, hold half
-XMB5 OUTN QAP SB1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 $ sense pair (as XMA3)
-XMB6 OUTP QAN SB1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 $ sense pair
-XMB7 OUTN OUTP SB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 $ cross pair (as XMA5)
-XMB8 OUTP OUTN SB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 $ cross pair
+XMB3 SB1 CKN TB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ clock switch, track half (as XMA1)
+XMB4 SB2 CKP TB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ clock switch, hold half
+XMB5 OUTN QAP SB1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ sense pair (as XMA3)
+XMB6 OUTP QAN SB1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ sense pair
+XMB7 OUTN OUTP SB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ cross pair (as XMA5)
+XMB8 OUTP OUTN SB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ cross pair
 XRB1 VDD OUTP VSS sky130_fd_pr__res_high_po_2p85 l=8 m=1 $ load about 1 kohm
 XRB2 VDD OUTN VSS sky130_fd_pr__res_high_po_2p85 l=8 m=1 $ load about 1 kohm
 .ends spiloc_div_cml

@@ -28,32 +28,37 @@
 * GATED = not EN. CLR clears both flops and forces EN low and ENB high, statically
 * (no clock needed).
 *
-* Measured (schematic, ngspice-45, trap, 50 steps a cycle; tank = ideal antiphase sines at 0 V DC;
-* 100 fF a side; decks /tmp/h_outbuf/ob.py + steady.py, phase.py, clr.py, pd.cir; run 2026-12-21):
-*   (a) steady, OEN=1 CLR=0: duty CLKP/CLKN, swing, power (all of VDD incl. IB's 20 uA)
-*     tt 4.0 GHz 1.0 Vpk: 0.477/0.464, -0.04..1.81 V, 10-90 % 72 ps, 7.86 mW
-*     tt 3.6 GHz 0.6 Vpk: 0.483/0.471, 7.24 mW;  tt 4.4 GHz 0.6 Vpk: 0.473/0.453, 1.76 V high, 8.32 mW
-*     ss 4.1 GHz 0.6 Vpk: 0.504/0.461, 0.00..1.62 V (of 1.71), 6.85 mW; ss 3.6: 0.501/0.477
-*     ss 4.4 GHz 0.6 Vpk: 0.514/0.449 (CLKN misses 0.45), CLKN high only 1.57 V (92 %)
-*     ff 4.0 GHz 1.0 Vpk: 0.480/0.465, -0.04..1.94 V, 8.88 mW; ff 4.4 GHz 1.4 Vpk: 0.477/0.460
-*     tank load 10.6 fF a side at tt (12.5 ss, 8.9 ff), in parallel with ~300 kohm
-*   (b) OEN toggled off and on at 10 phases a cycle apart by T/10: shortest pulse / half period
-*     tt 4.0 GHz 0.914, ss 4.1 GHz 0.6 Vpk 0.883, ff 4.0 GHz 1.4 Vpk 0.930; latency 2.5-4.8 cycles;
-*     GATED rises 22-35 ps BEFORE the last output edge crosses mid-rail (see notes)
-*   (c) .ic 'enabled', 'disabled' and two random mixes on A1 B1 Q1B A2 B2 Q2I Q2B Q2 EN ENB,
-*     CLR=1 with the tank running (op start) or growing from 0 (cold start, uic), released at 5
-*     phases with OEN=0, OEN up 3 ns later: output stayed gated (CLKP 0.00 V, CLKN at VDD) and
-*     GATED=1 in every case; shortest pulse after the enable tt 0.918, ss 0.820, ff 0.930
-*   static, tank stopped, CLR=1: 0.57 mA with IB=0, 0.91 mA with IB=20 uA (tt op: the CMOS chain
-*     idles at its trip point; a sleep input tried here broke the wake-up, see notes)
-* Not run: mismatch/Monte Carlo, supply noise, a real tank (coil + core) instead of ideal sines,
-* layout parasitics, OEN phases finer than T/10 around the flop's metastable window.
-
+* Junction areas (review L7): every device has ad/as/pd/ps from its drawn fingers. Diffusion length
+* 0.29 um for an inner diffusion shared by two fingers, 0.58 um at a row's ends. A row of m unit
+* fingers (m > 1) puts its drains on the inner diffusions (m even: m/2 inner drain strips, source
+* m/2 - 1 inner and 2 ends; m odd: each side (m-1)/2 inner and one end), given per unit; a single
+* device of minimum length and w >= 2 um is folded into nf = 2 (w > 6 um: nf = 2*ceil(w/12)) with
+* its drain inner; longer devices (mirrors) keep the unit finger of their mirror. Area = finger
+* width x diffusion length summed over the strips; perimeter = the gate edges (w) plus the strips'
+* other sides (0.58 um an inner strip, finger width + 1.16 um an end strip).
+* With the junctions the first sizes failed at ss with 0.6 V peak (docs/failures.md): the flops'
+* stage-2 nfets are now 2 um and the Y2 cross pair minimum.
+*
+* Measured (schematic with junctions; deck benches/cells/outbuf_steady.sp, run with
+* benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-22; tank = ideal antiphase sines at
+* 0 V DC, 100 fF a side, OEN=1 CLR=0, IB an ideal 20 uA): duty CLKP/CLKN, high level, 20-80 % rise,
+* power of all of VDD with IB's 20 uA
+*   tt 4.0 GHz 1.0 Vpk: 0.465/0.465, 1.78 V, 49 ps, 8.08 mW; 3.9 GHz 0.6 Vpk: 0.470/0.464;
+*      4.1 GHz 0.6 Vpk: 0.469/0.458, 8.11 mW; 3.6 GHz 1.4 Vpk: 0.473/0.477
+*   ss 4.0 GHz 1.0 Vpk: 0.464/0.474, 1.62 V (of 1.71), 57 ps, 6.92 mW; 3.9 GHz 0.6 Vpk:
+*      0.499/0.445, CLKN high 1.61 V; 4.1 GHz 0.6 Vpk: 0.468/0.494; 3.6 GHz 1.4 Vpk: 0.476/0.485
+*   ff 4.0 GHz 1.0 Vpk: 0.452/0.444, 1.92 V, 42 ps, 9.14 mW; 4.1 GHz 0.6 Vpk: 0.449/0.441
+*   tank load at 4 GHz, inputs at rest (small signal): 10.5 fF a side at tt (12.3 ss, 8.9 ff), in
+*   parallel with 459 kohm (524 ss, 398 ff)
+* Not run since the junctions were added (earlier runs were in decks not kept): OEN toggled at
+* phases across the cycle (shortest pulse, latency; bench gate, not built), CLR from every retimer
+* state, static current with CLR high, 4.4 GHz (beyond the ss tank's reach, not in the deck);
+* mismatch, supply noise, a real tank, layout parasitics.
 .subckt spiloc_outbuf VDD VSS INP INN OEN CLR CLKP CLKN GATED IB
 
 *** Bias: IB diode and CML tail mirror
-XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1 $ diode terminating IB (20 uA); l=0.5 for mirror match, w=2 for ~0.15 V overdrive
-XMB1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=17 m=17 $ tail 17 x 20 uA = 0.34 mA
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=1 m=1 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ diode terminating IB (20 uA); l=0.5 for mirror match, w=2 for ~0.15 V overdrive
+XMB1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=17 m=17 ad=0.3412 as=0.3412 pd=2.4588 ps=2.4588 $ tail 17 x 20 uA = 0.34 mA
 * gate bias of the CML pair, VG ~ 3/4 VDD from a poly divider (pair Vgs ~0.95 V + 0.4 V tail headroom), bypassed by MIM
 XRG1 VDD VG VSS sky130_fd_pr__res_xhigh_po_0p35 l=3 $ ~21 kohm upper: VG about 1.35 V
 XRG2 VG VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=9 $ ~62 kohm lower: 22 uA divider
@@ -68,8 +73,8 @@ XRIP GP VG VSS sky130_fd_pr__res_high_po_0p35 l=50 $ ~47 kohm: high-pass corner 
 XRIN GN VG VSS sky130_fd_pr__res_high_po_0p35 l=50 $ ~47 kohm, as XRIP
 
 *** CML stage: OP follows INP, ON follows INN
-XMP1 ON GP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 $ 4 um: switches fully at 0.4 V peak, ~7 fF on GP
-XMP2 OP GN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 $ 4 um, matched to XMP1
+XMP1 ON GP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.29 as=1.16 pd=2.29 ps=5.16 $ 4 um: switches fully at 0.4 V peak, ~7 fF on GP
+XMP2 OP GN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.29 as=1.16 pd=2.29 ps=5.16 $ 4 um, matched to XMP1
 XRLP VDD OP VSS sky130_fd_pr__res_high_po_1p41 l=7.9 $ ~2.1 kohm load: 0.7 V swing at 0.34 mA, ~30 ps with 14 fF
 XRLN VDD ON VSS sky130_fd_pr__res_high_po_1p41 l=7.9 $ ~2.1 kohm load, as XRLP
 
@@ -78,129 +83,129 @@ XCCP OP X1P sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF: 0.85 of the CML swin
 XCCN ON X1N sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, as XCCP
 XRFP X1P Y1P VSS sky130_fd_pr__res_xhigh_po_0p35 l=15 $ ~100 kohm feedback: input DC at the trip point, high-pass well below 3.6 GHz
 XRFN X1N Y1N VSS sky130_fd_pr__res_xhigh_po_0p35 l=15 $ ~100 kohm feedback, as XRFP
-XM1PN Y1P X1P VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 $ self-biased inverter: gain at 4 GHz with fan-out ~1.7, class-A current ~60 uA
-XM1PP Y1P X1P VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 $ p/n 2 balances edges (nfet Vth ~0.15 V above pfet's)
-XM1NN Y1N X1N VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 $ as XM1PN
-XM1NP Y1N X1N VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 $ as XM1PP
-XM2PN Y2P Y1P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ gain stage 2
-XM2PP Y2P Y1P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ p/n 2
-XM2NN Y2N Y1N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ as XM2PN
-XM2NP Y2N Y1N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ as XM2PP
-XMX2AN Y2N Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 $ cross pair at Y2, 1/3 of XM2: cannot latch against it
-XMX2AP Y2N Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 $ cross pair at Y2
-XMX2BN Y2P Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 $ cross pair at Y2
-XMX2BP Y2P Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 $ cross pair at Y2
+XM1PN Y1P X1P VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.696 as=0.696 pd=3.56 ps=3.56 $ self-biased inverter: gain at 4 GHz with fan-out ~1.7, class-A current ~60 uA
+XM1PP Y1P X1P VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=1.392 pd=2.98 ps=7.12 $ p/n 2 balances edges (nfet Vth ~0.15 V above pfet's)
+XM1NN Y1N X1N VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.696 as=0.696 pd=3.56 ps=3.56 $ as XM1PN
+XM1NP Y1N X1N VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=1.392 pd=2.98 ps=7.12 $ as XM1PP
+XM2PN Y2P Y1P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ gain stage 2
+XM2PP Y2P Y1P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ p/n 2
+XM2NN Y2N Y1N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ as XM2PN
+XM2NP Y2N Y1N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ as XM2PP
+XMX2AN Y2N Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ cross pair at Y2, minimum (1/5 of XM2): a 1/3 pair, with junctions, held Y2 against a 0.6 V input at ss
+XMX2AP Y2N Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ cross pair at Y2
+XMX2BN Y2P Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ cross pair at Y2
+XMX2BP Y2P Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ cross pair at Y2
 * clock drivers: CP (phase of INP) from the INN side, CN (phase of INN) from the INP side
-XM3PN CN Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ drives ~20 fF: NOR, dummy inverter, cross pair
-XM3PP CN Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ p/n 2
-XM3NN CP Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ drives ~20 fF: NAND, latch clocks, CPB inverter, cross pair
-XM3NP CP Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ p/n 2
-XMX3AN CN CP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ cross pair at CP/CN, 1/3 of XM3
-XMX3AP CN CP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ cross pair at CP/CN
-XMX3BN CP CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ cross pair at CP/CN
-XMX3BP CP CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ cross pair at CP/CN
+XM3PN CN Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ drives ~20 fF: NOR, dummy inverter, cross pair
+XM3PP CN Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ p/n 2
+XM3NN CP Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ drives ~20 fF: NAND, latch clocks, CPB inverter, cross pair
+XM3NP CP Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ p/n 2
+XMX3AN CN CP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ cross pair at CP/CN, 1/3 of XM3
+XMX3AP CN CP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ cross pair at CP/CN
+XMX3BN CP CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ cross pair at CP/CN
+XMX3BP CP CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ cross pair at CP/CN
 * flop clock CKF (phase of CP) from its own inverter; a dummy twin keeps Y2P and Y2N loads equal
-XM4NN CKF Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ drives the 8 clock gates of the two TSPC flops
-XM4NP CKF Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ p/n 2
-XM4PN CKD Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ dummy twin of XM4NN (load balance)
-XM4PP CKD Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ dummy twin of XM4NP
+XM4NN CKF Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ drives the 8 clock gates of the two TSPC flops
+XM4NP CKF Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ p/n 2
+XM4PN CKD Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ dummy twin of XM4NN (load balance)
+XM4PP CKD Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ dummy twin of XM4NP
 XCKD CKD VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF: about the flops' clock gate load
 
 *** Control input
-XMCLN CLRB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ CLR inverter, static only
-XMCLP CLRB CLR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ CLR inverter
+XMCLN CLRB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ CLR inverter, static only
+XMCLP CLRB CLR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ CLR inverter
 
 *** Synchroniser flop 1 (TSPC, CKF rising): Q1B = not OEN; CLR forces Q1B high
-XMA1P1 A1S OEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ TSPC stage 1, D pull-up
-XMA1P2 A1 CKF A1S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ TSPC stage 1, open while CKF low
-XMA1N1 A1 OEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ TSPC stage 1, D pull-down
-XMB1P B1 CKF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ TSPC stage 2 precharge while CKF low
-XMB1N1 B1 A1 B1S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ TSPC stage 2 evaluate
-XMB1N2 B1S CKF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ TSPC stage 2 foot
-XMC1P Q1B B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ TSPC stage 3 pull-up
-XMC1N1 Q1B CKF C1S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ TSPC stage 3, open while CKF high
-XMC1N2 C1S B1 C1T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ TSPC stage 3 pull-down
-XMC1N3 C1T CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ clear: cuts the pull-down
-XMC1R Q1B CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ clear: holds Q1B high (disabled)
+XMA1P1 A1S OEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 1, D pull-up
+XMA1P2 A1 CKF A1S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 1, open while CKF low
+XMA1N1 A1 OEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ TSPC stage 1, D pull-down
+XMB1P B1 CKF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 2 precharge while CKF low
+XMB1N1 B1 A1 B1S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ TSPC stage 2 evaluate: 2 um so B falls before stage 3 opens (its pull-down glitched the output low at ss with junctions, L7)
+XMB1N2 B1S CKF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ TSPC stage 2 foot: 2 um so B falls before stage 3 opens (its pull-down glitched the output low at ss with junctions, L7)
+XMC1P Q1B B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-up
+XMC1N1 Q1B CKF C1S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3, open while CKF high
+XMC1N2 C1S B1 C1T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-down
+XMC1N3 C1T CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ clear: cuts the pull-down
+XMC1R Q1B CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ clear: holds Q1B high (disabled)
 
 *** Synchroniser flop 2 (TSPC, CKF rising): Q2I = OEN two cycles late; CLR forces Q2I (and Q2) low
-XMA2P1 A2S Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ TSPC stage 1, D pull-up
-XMA2P2 A2 CKF A2S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ TSPC stage 1, open while CKF low
-XMA2N1 A2 Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ TSPC stage 1, D pull-down
-XMB2P B2 CKF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ TSPC stage 2 precharge while CKF low
-XMB2N1 B2 A2 B2S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ TSPC stage 2 evaluate
-XMB2N2 B2S CKF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ TSPC stage 2 foot
-XMC2P1 C2S B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ TSPC stage 3 pull-up, 2-stack: drives the 4.5 um Q2B inverter
-XMC2P2 Q2I CLR C2S VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ clear: cuts the pull-up
-XMC2N1 Q2I CKF C2T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ TSPC stage 3, open while CKF high
-XMC2N2 C2T B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ TSPC stage 3 pull-down
-XMC2R Q2I CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ clear: holds Q2I low (disabled)
+XMA2P1 A2S Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 1, D pull-up
+XMA2P2 A2 CKF A2S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 1, open while CKF low
+XMA2N1 A2 Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ TSPC stage 1, D pull-down
+XMB2P B2 CKF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 2 precharge while CKF low
+XMB2N1 B2 A2 B2S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ TSPC stage 2 evaluate: 2 um so B falls before stage 3 opens (its pull-down glitched the output low at ss with junctions, L7)
+XMB2N2 B2S CKF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ TSPC stage 2 foot: 2 um so B falls before stage 3 opens (its pull-down glitched the output low at ss with junctions, L7)
+XMC2P1 C2S B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ TSPC stage 3 pull-up, 2-stack: drives the 4.5 um Q2B inverter
+XMC2P2 Q2I CLR C2S VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ clear: cuts the pull-up
+XMC2N1 Q2I CKF C2T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3, open while CKF high
+XMC2N2 C2T B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-down
+XMC2R Q2I CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ clear: holds Q2I low (disabled)
 * static buffers: the dynamic TSPC node drives one inverter only; Q2 has a full period to reach the latches
-XMQBN Q2B Q2I VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ Q2B: drives latch A data (4.5 um) and the Q2 inverter
-XMQBP Q2B Q2I VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ Q2B inverter, p/n 2
-XMQN Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ Q2: drives latch B data (6 um)
-XMQP Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ Q2 inverter, p/n 2
+XMQBN Q2B Q2I VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ Q2B: drives latch A data (4.5 um) and the Q2 inverter
+XMQBP Q2B Q2I VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ Q2B inverter, p/n 2
+XMQN Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ Q2: drives latch B data (6 um)
+XMQP Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ Q2 inverter, p/n 2
 
 *** Retimer: two C2MOS latches, transparent while CP low, give EN and ENB directly
 * Their clocks are CP and a local CPB = not CP, never CN, so every latch is either transparent or
 * kept even when CP and CN are not complementary (start-up, a stopping tank). A dummy inverter on CN keeps the CP/CN loads equal.
-XMCBN CPB CP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ local complement of CP for the latches (~5 um load)
-XMCBP CPB CP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ CPB inverter, p/n 2
-XMCDN CND CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ dummy twin of XMCBN on CN (load balance; CN no longer clocks the latches)
-XMCDP CND CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ dummy twin of XMCBP
+XMCBN CPB CP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ local complement of CP for the latches (~5 um load)
+XMCBP CPB CP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ CPB inverter, p/n 2
+XMCDN CND CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ dummy twin of XMCBN on CN (load balance; CN no longer clocks the latches)
+XMCDP CND CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ dummy twin of XMCBP
 * (EN from Q2B, ENB from Q2), each held by a clocked keeper from the other while CP is high.
 * CP fall -> EN/ENB is one stage, so it settles well inside the CP-low half period at ss.
-XMLAP1 LAP Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ latch A clocked inverter, data: EN rise into ~6 um in ~25 ps
-XMLAP2 EN CP LAP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ latch A, on while CP low
-XMLAN2 EN CPB LAN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ latch A, on while CPB high
-XMLAN1 LAN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ latch A clocked inverter, data
-XMLBP1 LBP Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ latch B clocked inverter, data: ENB into the NOR's 6 um pfet
-XMLBP2 ENB CP LBP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ latch B, on while CP low
-XMLBN2 ENB CPB LBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ latch B, on while CPB high
-XMLBN1 LBN Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ latch B clocked inverter, data
-XMKAP1 KAP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper of EN from ENB, minimum
-XMKAP2 EN CPB KAP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper on while CPB low
-XMKAN2 EN CP KAN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ keeper on while CP high
-XMKAN1 KAN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ keeper, minimum
-XMKBP1 KBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper of ENB from EN, minimum
-XMKBP2 ENB CPB KBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper on while CPB low
-XMKBN2 ENB CP KBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ keeper on while CP high
-XMKBN1 KBN EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ keeper, minimum
-XMRA EN CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ clear: forces EN low statically, beats the 0.42 keeper
-XMRB ENB CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ clear: forces ENB high statically, beats the 0.42 keeper
-XMGTN GATED EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ GATED = not EN, small: the pin load stays off EN
-XMGTP GATED EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ GATED flag inverter
+XMLAP1 LAP Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ latch A clocked inverter, data: EN rise into ~6 um in ~25 ps
+XMLAP2 EN CP LAP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ latch A, on while CP low
+XMLAN2 EN CPB LAN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ latch A, on while CPB high
+XMLAN1 LAN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ latch A clocked inverter, data
+XMLBP1 LBP Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ latch B clocked inverter, data: ENB into the NOR's 6 um pfet
+XMLBP2 ENB CP LBP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ latch B, on while CP low
+XMLBN2 ENB CPB LBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ latch B, on while CPB high
+XMLBN1 LBN Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ latch B clocked inverter, data
+XMKAP1 KAP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper of EN from ENB, minimum
+XMKAP2 EN CPB KAP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper on while CPB low
+XMKAN2 EN CP KAN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper on while CP high
+XMKAN1 KAN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper, minimum
+XMKBP1 KBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper of ENB from EN, minimum
+XMKBP2 ENB CPB KBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper on while CPB low
+XMKBN2 ENB CP KBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper on while CP high
+XMKBN1 KBN EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper, minimum
+XMRA EN CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ clear: forces EN low statically, beats the 0.42 keeper
+XMRB ENB CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ clear: forces ENB high statically, beats the 0.42 keeper
+XMGTN GATED EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ GATED = not EN, small: the pin load stays off EN
+XMGTP GATED EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ GATED flag inverter
 
 *** Gates: GPO = nand(CP, EN) (high when gated), GNO = nor(CN, ENB) (low when gated): complementary
-XMGPP1 GPO CP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 $ NAND2 pull-up, clock; 3.5 sets CLKP duty equal to CLKN's
-XMGPP2 GPO EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ NAND2 pull-up, enable: only holds GPO high when gated, minimum keeps EN light
-XMGPN1 GPO CP GPS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ NAND2 stack, clock next to the output
-XMGPN2 GPS EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ NAND2 stack, enable
-XMGNP2 GNS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ NOR2 stack, enable
-XMGNP1 GNO CN GNS VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ NOR2 stack, clock next to the output
-XMGNN1 GNO CN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down, clock
-XMGNN2 GNO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ NOR2 pull-down, enable: only holds GNO low when gated, minimum
+XMGPP1 GPO CP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=2.03 pd=4.08 ps=9.32 $ NAND2 pull-up, clock; 3.5 sets CLKP duty equal to CLKN's
+XMGPP2 GPO EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ NAND2 pull-up, enable: only holds GPO high when gated, minimum keeps EN light
+XMGPN1 GPO CP GPS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ NAND2 stack, clock next to the output
+XMGPN2 GPS EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ NAND2 stack, enable
+XMGNP2 GNS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ NOR2 stack, enable
+XMGNP1 GNO CN GNS VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ NOR2 stack, clock next to the output
+XMGNN1 GNO CN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ NOR2 pull-down, clock
+XMGNN2 GNO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ NOR2 pull-down, enable: only holds GNO low when gated, minimum
 
 *** Drivers: three inverters a side into 100 fF, cross pairs between the sides
-XMDP1N DPA GPO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ taper stage 1
-XMDP1P DPA GPO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ taper stage 1, p/n 2
-XMDN1N DNA GNO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ taper stage 1
-XMDN1P DNA GNO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ taper stage 1, p/n 2
-XMXAAN DNA DPA VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 $ cross pair at stage 1, 1/3
-XMXAAP DNA DPA VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 $ cross pair at stage 1
-XMXABN DPA DNA VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 $ cross pair at stage 1
-XMXABP DPA DNA VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 $ cross pair at stage 1
-XMDP2N DPB DPA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 $ taper stage 2, fan-out 2 to the output stage
-XMDP2P DPB DPA VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 $ taper stage 2, p/n 2
-XMDN2N DNB DNA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 $ taper stage 2, fan-out 2
-XMDN2P DNB DNA VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 $ taper stage 2, p/n 2
-XMXBAN DNB DPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ cross pair at stage 2, minimum (a 1/3 pair cost 0.4 mW)
-XMXBAP DNB DPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ cross pair at stage 2
-XMXBBN DPB DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ cross pair at stage 2
-XMXBBP DPB DNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ cross pair at stage 2
-XMDP3N CLKP DPB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 mult=2 m=2 $ 9 um: ~70 ps edges (10-90) into 100 fF at tt, 95 % swing at ss 4.1 GHz; within the 8 mW
-XMDP3P CLKP DPB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 mult=2 m=2 $ 18 um, p/n 2
-XMDN3N CLKN DNB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 mult=2 m=2 $ 9 um: ~70 ps edges (10-90) into 100 fF at tt, 95 % swing at ss 4.1 GHz; within the 8 mW
-XMDN3P CLKN DNB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 mult=2 m=2 $ 18 um, p/n 2
+XMDP1N DPA GPO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ taper stage 1
+XMDP1P DPA GPO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ taper stage 1, p/n 2
+XMDN1N DNA GNO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ taper stage 1
+XMDN1P DNA GNO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ taper stage 1, p/n 2
+XMXAAN DNA DPA VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.406 as=0.406 pd=2.56 ps=2.56 $ cross pair at stage 1, 1/3
+XMXAAP DNA DPA VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.812 as=0.812 pd=3.96 ps=3.96 $ cross pair at stage 1
+XMXABN DPA DNA VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.406 as=0.406 pd=2.56 ps=2.56 $ cross pair at stage 1
+XMXABP DPA DNA VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.812 as=0.812 pd=3.96 ps=3.96 $ cross pair at stage 1
+XMDP2N DPB DPA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ taper stage 2, fan-out 2 to the output stage
+XMDP2P DPB DPA VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=5.22 pd=9.58 ps=20.32 $ taper stage 2, p/n 2
+XMDN2N DNB DNA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ taper stage 2, fan-out 2
+XMDN2P DNB DNA VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=5.22 pd=9.58 ps=20.32 $ taper stage 2, p/n 2
+XMXBAN DNB DPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ cross pair at stage 2, minimum (a 1/3 pair cost 0.4 mW)
+XMXBAP DNB DPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ cross pair at stage 2
+XMXBBN DPB DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ cross pair at stage 2
+XMXBBP DPB DNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ cross pair at stage 2
+XMDP3N CLKP DPB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 mult=2 m=2 ad=0.6525 as=2.61 pd=4.79 ps=10.16 $ 9 um: fast edges into 100 fF (49 ps 20-80 % at tt in outbuf_steady.sp)
+XMDP3P CLKP DPB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 mult=2 m=2 nf=2 ad=1.305 as=5.22 pd=9.58 ps=20.32 $ 18 um, p/n 2
+XMDN3N CLKN DNB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 mult=2 m=2 ad=0.6525 as=2.61 pd=4.79 ps=10.16 $ 9 um: fast edges into 100 fF (49 ps 20-80 % at tt in outbuf_steady.sp)
+XMDN3P CLKN DNB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 mult=2 m=2 nf=2 ad=1.305 as=5.22 pd=9.58 ps=20.32 $ 18 um, p/n 2
 
 .ends spiloc_outbuf
