@@ -12,7 +12,7 @@
 //   u_x_rst_fb   reset            rst_n and RSTB -> FB
 //   u_x_rst_f8   reset            rst_n and RSTB -> FB8
 //   u_x_cfg      handshake        pclk -> REF/2   {reach_edge, reach, amp_ovr, band_ovr, manual}
-//   u_x_stat     handshake        REF/2 -> pclk   {state, lock, cal_fail, osc_dead, band, amp, count}
+//   u_x_stat     handshake        REF/2 -> pclk   {state, cal_fail, osc_dead, band, amp, count}
 //   u_x_hold     two-flop         pclk -> REF/2   CTRL.HOLD
 //   u_x_start    toggle           pclk -> REF/2   CTRL.START
 //   u_x_lost     toggle           FB -> REF/2     REF lost (lor_fb rose)
@@ -21,6 +21,8 @@
 //   u_x_gated    two-flop         pad -> pclk     GATED from the buffer
 //   u_x_oen      two-flop         pad -> pclk     OEN pin, for STATUS.OE
 //   u_x_lor      two-flop         FB -> pclk      lor_fb, for STATUS.LOR
+//   u_x_lor_r2   reset            LOR -> REF/2    the lock flag's veto (lock_ok, below)
+//   u_x_lock     two-flop         pins -> pclk    LOCK, for STATUS.LOCK
 //   u_x_ref_fb   two-flop         REF/2 -> FB     REF/2 itself, for lor
 //   u_x_ref_p    two-flop         REF/2 -> pclk   REF/16, for the watchdog
 //   u_x_win_cal, u_x_ack_cal  request/acknowledge  REF/2 <-> FB8  calibration count window
@@ -28,7 +30,17 @@
 // Outputs to the analog combine flops of two domains only where the plan asks for it:
 // OEN = sequencer's enable AND power control's allow (PD acts from pclk at once, R8);
 // HOLD = sequencer's hold OR loss of reference (LOR holds the pump at once); LOCK = the
-// sequencer's LOCKED AND NOT LOR.
+// sequencer's LOCKED AND lock_ok (AND NOT LOR, the direct path).
+// The lock flag across a loss of REF: LOR drops LOCK at once, but it clears again a few FB
+// cycles after REF returns, while the "REF lost" event (u_x_lost) needs three REF/2 edges to
+// move the sequencer out of LOCKED, and a lock detector stopped with REF may lock on its first
+// edge back from a count taken before the gap. A mask of NOT LOR alone lets LOCK rise in that
+// interval with the oscillator off target. So LOR clears lock_ok at once (u_x_lor_r2 asserts
+// asynchronously), and lock_ok is set again on REF/2 only with LOR gone for two REF/2 edges
+// and the lock detector off (ld_en low: the sequencer outside CLOSE and LOCKED, which clears
+// the detector). After any loss LOCK therefore rises only when the sequencer enters LOCKED
+// from a detector that restarted after REF came back (NGOOD fresh windows), whatever the
+// order in which LOR's fall and the event reach REF/2.
 module spiloc_ctrl #(
   parameter int CW = 11
 ) (
@@ -87,7 +99,7 @@ module spiloc_ctrl #(
   logic [17:0] cfg_p, cfg_r;
   logic        gated_s, clr_rel_s, oen_s, lor_fb_s, lor_wd, ref_p_s;
   logic [2:0]  st_state;
-  logic        st_lock, st_calfail, st_dead;
+  logic        st_calfail, st_dead, lock_s;
   logic [3:0]  st_band;
   logic [4:0]  st_amp;
   logic [CW-1:0] st_count;
@@ -95,7 +107,7 @@ module spiloc_ctrl #(
   spiloc_regs #(.CW(CW)) u_regs (
     .pclk(pclk), .rst_n(rst_p_n), .psel(PSEL), .penable(PENABLE), .pwrite(PWRITE),
     .paddr(PADDR), .pwdata(PWDATA), .prdata(PRDATA),
-    .st_state(st_state), .st_lock(st_lock), .st_calfail(st_calfail), .st_dead(st_dead), .st_band(st_band),
+    .st_state(st_state), .lock_s(lock_s), .st_calfail(st_calfail), .st_dead(st_dead), .st_band(st_band),
     .st_amp(st_amp), .st_count(st_count),
     .gated_s(gated_s), .clr_rel_s(clr_rel_s), .oen_s(oen_s), .lor_fb_s(lor_fb_s), .lor_wd(lor_wd),
     .pd(pd_q), .clr(clr_q), .oen_allow(oen_allow), .run(run), .icp(ICP), .hold(hold_p),
@@ -110,16 +122,17 @@ module spiloc_ctrl #(
   logic          win_cal, win_ld, gate_cal, gate_ld, ack_cal, ack_ld;
   logic [CW-1:0] cnt_cal, cnt_ld;
   logic          lor_fb, lost_tgl, ref_fb_s, clr_n;
+  logic          lor_any, ref_ok, lock_ok;
 
   assign clr_n = ~clr_q;
 
   spiloc_hs_bus #(.W(18), .INIT({4'd4, 4'd6, 5'd0, 4'd8, 1'b0})) u_x_cfg (
     .s_clk(pclk), .s_rst_n(rst_p_n), .s_d(cfg_p), .d_clk(ref2), .d_rst_n(rst_r2_n), .d_q(cfg_r));
-  spiloc_hs_bus #(.W(15 + CW)) u_x_stat (
+  spiloc_hs_bus #(.W(14 + CW)) u_x_stat (
     .s_clk(ref2), .s_rst_n(rst_r2_n),
-    .s_d({seq_state, seq_lock, seq_calfail, seq_dead, BAND, AMP, last_count}),
+    .s_d({seq_state, seq_calfail, seq_dead, BAND, AMP, last_count}),
     .d_clk(pclk), .d_rst_n(rst_p_n),
-    .d_q({st_state, st_lock, st_calfail, st_dead, st_band, st_amp, st_count}));
+    .d_q({st_state, st_calfail, st_dead, st_band, st_amp, st_count}));
   spiloc_sync2  u_x_hold    (.clk(ref2), .rst_n(rst_r2_n), .d(hold_p),      .q(hold_s));
   spiloc_tgl_rx u_x_start   (.clk(ref2), .rst_n(rst_seq_n), .tgl(start_tgl), .pulse(start_ev));
   spiloc_tgl_rx u_x_lost    (.clk(ref2), .rst_n(rst_seq_n), .tgl(lost_tgl),  .pulse(lost_ev));
@@ -128,6 +141,7 @@ module spiloc_ctrl #(
   spiloc_sync2  u_x_gated   (.clk(pclk), .rst_n(rst_p_n),   .d(GATED),       .q(gated_s));
   spiloc_sync2  u_x_oen     (.clk(pclk), .rst_n(rst_p_n),   .d(OEN),         .q(oen_s));
   spiloc_sync2  u_x_lor     (.clk(pclk), .rst_n(rst_p_n),   .d(lor_fb),      .q(lor_fb_s));
+  spiloc_sync2  u_x_lock    (.clk(pclk), .rst_n(rst_p_n),   .d(LOCK),        .q(lock_s));
   spiloc_sync2  u_x_ref_fb  (.clk(FB),   .rst_n(rst_fb_n),  .d(ref2),        .q(ref_fb_s));
   spiloc_sync2  u_x_ref_p   (.clk(pclk), .rst_n(rst_p_n),   .d(rdiv[2]),     .q(ref_p_s));
   spiloc_sync2  u_x_win_cal (.clk(FB8),  .rst_n(rst_f8_n),  .d(win_cal),     .q(gate_cal));
@@ -157,6 +171,14 @@ module spiloc_ctrl #(
     .fb(FB), .fb_rst_n(rst_fb_n), .ref_fb(ref_fb_s), .lor_fb(lor_fb), .lost_tgl(lost_tgl),
     .pclk(pclk), .p_rst_n(rst_p_n), .ref_p(ref_p_s), .lor_wd(lor_wd));
 
+  // ---- the lock flag's veto (see the header): cleared at once by LOR, set on REF/2 only with
+  // LOR gone two edges and the lock detector off
+  assign lor_any = lor_fb | lor_wd;
+  spiloc_rst_sync u_x_lor_r2 (.clk(ref2), .arst_n(rst_n && !lor_any), .rst_n(ref_ok));
+  always_ff @(posedge ref2 or negedge ref_ok)
+    if (!ref_ok)     lock_ok <= 1'b0;
+    else if (!ld_en) lock_ok <= 1'b1;
+
   // ---- outputs
   assign PD       = pd_q;
   assign CLR      = clr_q;
@@ -164,8 +186,8 @@ module spiloc_ctrl #(
   assign RSTB     = seq_rstb;
   assign EN       = seq_en;
   assign PRESET   = seq_preset;
-  assign HOLD     = seq_hold | lor_fb | lor_wd;
-  assign LOR      = lor_fb | lor_wd;
-  assign LOCK     = seq_lock & ~(lor_fb | lor_wd);
+  assign HOLD     = seq_hold | lor_any;
+  assign LOR      = lor_any;
+  assign LOCK     = seq_lock & lock_ok & ~lor_any;
   assign CAL_FAIL = seq_calfail;
 endmodule

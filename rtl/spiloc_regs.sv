@@ -3,7 +3,7 @@
 //
 // Map (PADDR[3:0]; unmapped reads 0, writes ignored):
 //   0 CTRL    rw  [0] PD  [1] HOLD  [2] START (write 1: rerun the calibration; reads 0)  [3] MANUAL
-//   1 STATUS  ro  [0] LOCK  [1] LOR  [2] CAL_FAIL  [3] OE (the output enable as it stands)
+//   1 STATUS  ro  [0] LOCK (the pin)  [1] LOR  [2] CAL_FAIL  [3] OE (the output enable as it stands)
 //                 [6:4] STATE (0 OFF 1 WAKE 2 AMP_TRIM 3 BAND_SEARCH 4 CLOSE 5 LOCKED 6 HOLD 7 CAL_FAIL)
 //                 [7] PWRDN (analog powered down)
 //   2 BAND    w: [3:0] override (used with MANUAL); r: the band code in use (shadow)
@@ -43,7 +43,6 @@ module spiloc_regs #(
   output logic [7:0]  prdata,
   // status from REF/2 through the handshake u_x_stat
   input  logic [2:0]  st_state,
-  input  logic        st_lock,
   input  logic        st_calfail,
   input  logic        st_dead,
   input  logic [3:0]  st_band,
@@ -55,6 +54,7 @@ module spiloc_regs #(
   input  logic        oen_s,          // the OEN pin (u_x_oen)
   input  logic        lor_fb_s,       // lor_fb (u_x_lor)
   input  logic        lor_wd,         // watchdog, already on pclk
+  input  logic        lock_s,         // the LOCK pin (u_x_lock)
   // to the analog and the sequencer
   output logic        pd,             // PD pin
   output logic        clr,            // CLR pin
@@ -104,7 +104,7 @@ module spiloc_regs #(
       case (paddr)
         4'd0: prdata = {4'b0, c_manual, 1'b0, hold_q, c_pd};
         4'd1: prdata = {pst == P_DOWN, st_state, oen_s, st_calfail, lor_fb_s | lor_wd,
-                        st_lock & ~(lor_fb_s | lor_wd)};
+                        lock_s & ~(lor_fb_s | lor_wd)};
         4'd2: prdata = {4'b0, st_band};
         4'd3: prdata = {3'b0, st_amp};
         4'd4: prdata = {6'b0, icp};

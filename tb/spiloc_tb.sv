@@ -107,7 +107,8 @@ module spiloc_tb;
       REFO = 1'b1; #(0.5e9 / fref_hz);
       REFO = 1'b0; #(0.5e9 / fref_hz);
     end else begin
-      ref_idle = 1'b1; #1;
+      ref_idle = 1'b1;
+      wait (ref_on && !runt_mode);                        // REF restarts at once (any phase)
     end
   end
 
@@ -266,6 +267,27 @@ module spiloc_tb;
       lock_bad_ns += 20.0;
       if (lock_bad_ns == 2000.0) fail("LOCK high for 2 us with the frequency off by more than 1.2 %");
     end else lock_bad_ns = 0.0;
+  end
+
+  // (4b) the lock flag is honest where it rises: LOCK rises only with REF running and the
+  // oscillator within the lock detector's acceptance of the target, TOL = 1 count of TGT = 128
+  // plus one count of quantisation (each end of the gate is taken on an FB8 edge): 2/128 =
+  // 1.56 %; and, after a loss of REF, not before the detector could have counted NGOOD = 4
+  // windows of 32 REF cycles since LOR fell
+  localparam real LD_ACCEPT = 2.0 / 128.0;
+  realtime t_lor_fall = -1.0e9;
+  int      lock_rises = 0;
+  always @(negedge LOR) t_lor_fall = $realtime;
+  always @(posedge LOCK) begin
+    real err;
+    lock_rises++;
+    err = osc_on ? f_now() / (32.0 * fref_hz) - 1.0 : 1.0;
+    if (!ref_on || !osc_on || rabs(err) > LD_ACCEPT)
+      fail($sformatf("LOCK rose with the frequency %0.2f %% off the target (acceptance %0.2f %%, REF %s)",
+                     100.0 * err, 100.0 * LD_ACCEPT, ref_on ? "on" : "off"));
+    if ($realtime - t_lor_fall < 4.0 * 32.0e9 / fref_hz)
+      fail($sformatf("LOCK rose %0.1f ns after LOR fell (4 lock windows: %0.1f ns)",
+                     $realtime - t_lor_fall, 4.0 * 32.0e9 / fref_hz));
   end
 
   // (5) codes (and state) unchanged through HOLD
@@ -836,6 +858,119 @@ module spiloc_tb;
     end
   endtask
 
+  // REF lost and back around lock, in every order of events across the domains (the lock flag
+  // after a loss; found in the behavioural loop, LOCK high 13 ns as REF returned 1 to 4 % off).
+  // The oscillator is moved during each gap (REF back at another frequency, or the held VCTRL
+  // drifting: drift_hz), so a LOCK that rises before the detector has counted again trips (4b).
+  int ret_gap_fb = 0, ret_gap_wd = 0, ret_gap_none = 0, ret_stale = 0;
+  task automatic ref_gap(input real gap_ns, input real drift_to);
+    ref_on = 1'b0;
+    #(gap_ns);
+    if (dut.lor_wd) ret_gap_wd++;
+    else if (dut.lor_fb) ret_gap_fb++;
+    else ret_gap_none++;                                  // shorter than LOR's 16 FB cycles
+    drift_hz = drift_to;
+    ref_on = 1'b1;
+  endtask
+  // REF/2 edge by edge until the lock detector's 4th good window has just ended (it locks on
+  // the next edge) or the sequencer left CLOSE; REF stopped now sees no further REF/2 edge
+  task automatic wait_last_window();
+    do begin
+      @(posedge DETCLK); #0.1;
+    end while (st == CLOSE && !(dut.u_lockdet.done && dut.u_lockdet.armed && dut.u_lockdet.good &&
+                                !dut.u_lockdet.locked && dut.u_lockdet.ngood == 3'd3));
+  endtask
+  task automatic wait_ld_locked();
+    do begin
+      @(posedge DETCLK); #0.1;
+    end while (st == CLOSE && !dut.u_lockdet.locked);
+  endtask
+  task automatic relock(input string what);
+    expect_state(BAND_SEARCH, 2000.0, $sformatf("%s: the sequencer takes the loss", what));
+    check(!LOCK, $sformatf("%s: LOCK low once the sequencer took the loss", what));
+    wait_end(40000.0, s_end);
+    #300;
+    check_lock_right(what);
+  endtask
+
+  task automatic case_ref_return();
+    bit ok;
+    int n0;
+    use_table(0);
+    // locked; 2 us gap (lor_fb and the watchdog); REF back at 128.1 MHz (2.4 % above)
+    cname = "ref_return_stepped";
+    cold_start(125.0);
+    wait_end(30000.0, s_end);
+    n0 = lock_rises;
+    ref_gap(2000.0, 0.0);
+    fref_hz = 128.1e6;
+    #200;
+    check(!LOCK && lock_rises == n0, "LOCK low after REF came back 2.4 % off");
+    relock("REF back at 128.1 MHz");
+    // locked; 600 ns gap (lor_fb only) while the held frequency moves 2.5 %
+    cname = "ref_return_drifted";
+    fref_hz = 125.0e6;
+    start_cal(); wait_leave(1000.0, ok); wait_end(30000.0, s_end);
+    n0 = lock_rises;
+    ref_gap(600.0, 100.0e6);
+    #200;
+    check(!LOCK && lock_rises == n0, "LOCK low after REF came back 2.5 % off");
+    relock("REF back, frequency moved");
+    // CLOSE: the 4th good window has just ended when REF stops, so the detector locks on the
+    // first REF/2 edge after the gap, from a count taken before it
+    cname = "ref_return_stale_count";
+    start_cal(); wait_leave(1000.0, ok);
+    expect_state(CLOSE, 30000.0, "calibration");
+    wait_last_window();
+    check(st == CLOSE, "the detector's last window ended in CLOSE");
+    ref_gap(400.0, 0.0);
+    #200;
+    check(!LOCK, "LOCK low after a gap that followed the last good window");
+    relock("after the stale count");
+    // CLOSE: the detector has locked, the sequencer has not seen it yet when REF stops
+    cname = "ref_return_stale_locked";
+    drift_hz = 0.0;
+    start_cal(); wait_leave(1000.0, ok);
+    expect_state(CLOSE, 30000.0, "calibration");
+    wait_ld_locked();
+    check(st == CLOSE, "the detector locked in CLOSE");
+    ref_gap(2000.0, 100.0e6);
+    #200;
+    check(!LOCK, "LOCK low after a gap that followed the detector's lock");
+    relock("after the stale lock");
+    // every order: 48 gaps from 130 ns to 3 us (lor_fb alone or with the watchdog), each ending
+    // at a random phase of REF/2, FB, FB8 and pclk, taken in LOCKED, in CLOSE at a random time,
+    // or in CLOSE as the detector's last window ends; the frequency moves 2.5 % each time
+    cname = "ref_return_orders";
+    drift_hz = 0.0; ret_gap_fb = 0; ret_gap_wd = 0; ret_gap_none = 0;
+    start_cal(); wait_leave(1000.0, ok); wait_end(30000.0, s_end);
+    for (int i = 0; i < 48; i++) begin
+      real gap  = 130.0 + 0.001 * $urandom_range(0, 2870000);
+      real d_to = (i % 2 == 0) ? ((i % 4 == 0) ? 100.0e6 : -100.0e6) : 0.0;
+      int  mode = i % 3;
+      if (mode == 0) begin
+        wait_end(40000.0, s_end);
+        #(0.001 * $urandom_range(0, 2000000));
+      end else begin
+        expect_state(CLOSE, 40000.0, $sformatf("gap %0d: CLOSE", i));
+        if (mode == 1) #(0.001 * $urandom_range(0, 1500000));
+        else begin
+          wait_last_window();
+          if (st == CLOSE) ret_stale++;
+        end
+      end
+      ref_gap(gap, d_to);
+      expect_state(BAND_SEARCH, 2000.0, $sformatf("gap %0d: the sequencer takes the loss", i));
+      wait_end(40000.0, s_end);
+      #300;
+      check_lock_right($sformatf("gap %0d (%0.1f ns, mode %0d)", i, gap, mode));
+      if ((i + 1) % 3 != 0) start_cal();                  // the next gap is taken in CLOSE
+    end
+    $display("INFO [%s] 48 gaps: %0d without LOR, %0d with lor_fb only, %0d with the watchdog too; %0d just after the detector's last window; %0d LOCK rises in the bench so far",
+             cname, ret_gap_none, ret_gap_fb, ret_gap_wd, ret_stale, lock_rises);
+    drift_hz = 0.0;
+  endtask
+
   // every transition of the sequencer seen at least once
   task automatic check_transitions();
     int req [23][2] = '{'{OFF, WAKE}, '{WAKE, AMP_TRIM}, '{WAKE, BAND_SEARCH}, '{WAKE, CAL_FAIL_ST},
@@ -875,6 +1010,7 @@ module spiloc_tb;
     if (only == "" || only == "dead")   case_osc_dead();
     if (only == "" || only == "reset")  case_reset_each();
     if (only == "" || only == "loss")   case_ref_loss_each();
+    if (only == "" || only == "return") case_ref_return();
     for (int c = 0; c < 3; c++)
       if (tab_ok[c]) begin
         if (only == "" || only == "r5") case_r5(c);

@@ -186,3 +186,10 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   `model/behav.py` renames it.
 - **A lock flag pulse when REF returns.** Found by the behavioural loop (loss of REF, then REF back
   at another frequency): LOCK rose for about 12 ns while the oscillator was 1 to 4 % off target.
+  Cause: the pin was LOCKED and not LOR; LOR clears 16 to 24 ns after REF returns, before the
+  "REF lost" event reaches the sequencer, and a lock detector stopped by the gap could lock on its
+  first edge back from a count taken before it. Fix (`rtl/spiloc_ctrl.sv`): LOCK also needs
+  `lock_ok`, cleared by LOR at once and set again only while the lock detector is off, so LOCK
+  rises only from a detector restarted after REF returned; STATUS.LOCK is the pin, synchronised.
+  Bench `logic` cases `ref_return_*` and an assertion that LOCK never rises off target: 27 failures
+  on the old logic, 0 on the new.

@@ -40,6 +40,14 @@ REF/2's falling edge.
   again, else BAND_SEARCH with AMP kept (MANUAL: CAL_FAIL).
 - LOR: no REF/2 change in 16 FB cycles; watchdog: no REF/16 change in 64 pclk cycles (1.28 us,
   LOR within 1.4 us of reset with no REF, R8). LOR holds the pump at once (HOLD pin) and drops LOCK.
+- LOCK = LOCKED AND lock_ok (AND NOT LOR). LOR clears lock_ok at once (`u_x_lor_r2`, a reset
+  synchroniser: asserted asynchronously, released two REF/2 edges after LOR falls); lock_ok is set
+  again on REF/2 only while the lock detector is off (the sequencer outside CLOSE and LOCKED). LOR
+  falls a few FB cycles after REF returns, but the "REF lost" event needs three REF/2 edges to move
+  the sequencer out of LOCKED, and a detector stopped with REF may lock on its first edge back from
+  a count taken before the gap; a mask of NOT LOR alone let LOCK rise for 13 to 18 ns there, with
+  the oscillator 1 to 4 % off (behavioural loop). With lock_ok, LOCK rises after a loss only when the
+  sequencer enters LOCKED from a detector restarted after REF came back, in any order of arrival.
 
 ## Rules kept (from the reviews)
 - Loss of lock with REF present (second review, case 2): handled as above; a re-close or search
@@ -57,13 +65,14 @@ REF/2's falling edge.
 - HOLD (CTRL.HOLD) acts only in LOCKED; written during calibration it waits until LOCKED. In HOLD
   every flop of the sequencer holds its value (D = Q) until HOLD is cleared, so runt REF pulses
   cannot move state or codes; the freeze is logical (no clock gate on the REF/2 tree).
-- LOCK is high only in LOCKED, which only the lock detector's count match enters; never in CAL_FAIL.
+- LOCK is high only in LOCKED, which only the lock detector's count match enters; never in CAL_FAIL;
+  after a loss of REF, only once the detector has counted again (lock_ok above).
 
 ## Registers (APB-style on pclk: PSEL PENABLE PWRITE PADDR[3:0] PWDATA[7:0] PRDATA[7:0])
 | addr | name | bits |
 |---|---|---|
 | 0 | CTRL | [0] PD, [1] HOLD, [2] START (write 1: rerun the calibration from LOCKED or CAL_FAIL), [3] MANUAL |
-| 1 | STATUS (ro) | [0] LOCK, [1] LOR, [2] CAL_FAIL, [3] OE, [6:4] STATE (0 OFF .. 7 CAL_FAIL), [7] PWRDN |
+| 1 | STATUS (ro) | [0] LOCK (the pin, `u_x_lock`), [1] LOR, [2] CAL_FAIL, [3] OE, [6:4] STATE (0 OFF .. 7 CAL_FAIL), [7] PWRDN |
 | 2 | BAND | write: override (MANUAL); read: code in use |
 | 3 | AMP | write: override (MANUAL); read: code in use |
 | 4 | ICP | [1:0], reset 1 (200 uA) |
@@ -73,12 +82,19 @@ REF/2's falling edge.
 | 9 | REACH_EDGE | [3:0], reset 4 |
 
 Configuration crosses to REF/2 and status to pclk by request/acknowledge handshakes, so a write
-takes effect, and STATUS follows, only while REF runs; LOR, PD and OE are read on pclk directly.
+takes effect, and STATUS follows, only while REF runs; LOCK, LOR, PD and OE are read on pclk
+directly (through two-flop synchronisers).
 
 ## Bench, faults, cosim
 - `python3 benches/logic.py` (bench `logic`): Verilator bench `tb/spiloc_tb.sv` with a
   behavioural model of the analog top and the band tables `tests/cases/band_table_{tt,ss,ff}.csv`;
   prints `failures` and `line_cov_pct` (lines of `rtl/*.sv` with a coverage point that ran).
+  Among its assertions: LOCK rises only with REF running and the model's frequency within the
+  lock detector's acceptance (1 count of 128 plus one of quantisation: 1.56 %), and never within
+  4 lock windows of LOR's fall. Cases `ref_return_*` (`+only=return`) take REF away and back
+  around lock (locked; CLOSE as the detector's 4th window ends; the detector locked but not yet
+  the sequencer; 48 seeded gaps of 130 ns to 3 us at random phases), moving the oscillator 2.5 %
+  during each gap; before lock_ok the bench gave 27 failures there.
 - Planted faults: `tests/faults/logic_*.patch` (hold_codes, cal_fail_unflagged, lock_dishonest,
   lock_loss_ignored), each a deliberate test bug against `rtl/`.
 - `tb/spiloc_ctrl_cosim.sv`: one input vector `din[21:0]` and one output vector `dout[30:0]`
