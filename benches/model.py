@@ -1,0 +1,456 @@
+#!/usr/bin/env python3
+"""Bench `model`: the loop's gain measured on the blocks at the corner, then the phase-domain loop.
+
+A signoff command bench (signoff/spiloc.toml, name "model"). It starts in the project's root with
+SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_FREF_MHZ, ... set, works in $SIGNOFF_DIR, and builds every
+deck on $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the leaf
+cells). Each step is one ngspice run on one thread:
+
+  0. amp:    the amplitude trim (spiloc_fit.trim_amp: BAND 8, VCTRL 0.9 V, AMP stepped 0..31,
+             the rule the sequencer makes with RISING): the AMP code every later run holds.
+  1. band:   the oscillator with its real tap loads and the bias (benches/spiloc_fit.py) at
+             VCTRL 0.9 V (VPRE), at that AMP code: bands 0 and 15 first, then the bands that
+             1/f^2 linear in the band code predicts near 32 x fref, until the pair that brackets
+             the target is measured; the band nearest the target at 0.9 V is kept (the
+             sequencer's choice, R6).
+  2. vctrl:  that band at VCTRL 0.5, 0.7, 0.9, 1.1, 1.3 V: the lock VCTRL by interpolation.
+  3. kvco:   that band at the lock VCTRL -/+ 0.1 V: KVCO at the lock point (central difference).
+  4. pump:   spiloc_bias feeding spiloc_cp, ICP code 1, VCTRL forced at the lock VCTRL: .op with
+             UP held on, then DN held on (Icp = mean of the two), then the pump idle and an .ac
+             of its output capacitance on VCTRL.
+  5. lf:     benches/cells/lf_ac.sp (spiloc_lf alone, .ac, R C1 C2 fitted in closed form).
+  6. core:   spiloc_vco_core with its coil and the bias at its operating point (AMP, band, VCTRL
+             of the lock): .ac of the admittance into VCTRL and of the transfer to the varactor
+             node (the node the varactors' drains and sources share), 100 kHz .. 100 MHz, fitted
+             as Ccore at the pin, Rv in series to the varactor node and Cv there.
+  7. phase:  a copy of model/phase.cir with these values written into its .param lines, run:
+             bandwidth, peaking, crossover and phase margin, and the same at loop gain x0.5, x2.
+  8. budget: model/budget.py, the random jitter of the pump and the control path (10 kHz to
+             50 MHz): the PFD's on-time into the pump (transient), the pump's noise in its
+             on-state (.noise), and one .noise of the closed phase-domain loop with the pump's
+             noise gated by its duty, the filter cell and the core's series R. The oscillator's
+             and the divider/REF receiver's parts are not computed yet, so rj_ps is NOT printed;
+             the part is rj_pump_filter_ps (= rj_pump_ps and rj_filter_ps in quadrature).
+
+AMP code: the trim's, because the gain at lock moves with it (see AMP below); the trim is the
+longest run of the bench (a 128 ns transient, about 70 s at tt).
+
+A reference whose 32 x fref no band reaches (fref 100 or 150 MHz: the cal_fail rows) prints
+in_reach = 0, the band table's ends, the pump and the filter, and exits 0: the loop figures do not
+exist there, and the flag itself needs the logic (model with d_cosim, pending).
+
+Prints `name = number` lines: bw_mhz, peaking_db (rows bandwidth and peaking), fc_mhz, pm_deg,
+the same at x0.5 and x2 (bw_x0p5_mhz, peaking_x0p5_db, fc_x0p5_mhz, pm_x0p5_deg, bw_x2_mhz, ...),
+kvco_mhz_per_v, icp_ua, icp_up_ua, icp_dn_ua, icp_r_v (Icp x R, R1), r_kohm, c1_pf, c2_pf,
+c_pump_pf, c_core_pf, rv_kohm, cv_pf, core_fit_err_pct, band, vlock_v, f_band0_ghz,
+f_band15_ghz, target_ghz, in_reach, rj_pump_filter_ps, rj_pump_ps, rj_filter_ps, pfd_on_ps,
+pump_noise_floor_pa_rthz (the pump's on-state noise current at fref).
+Exits non-zero when a simulation or a measurement fails.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spiloc_fit import (BenchError, env, log, fig, header_lines, const_bus,  # noqa: E402
+                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, run_deck, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import budget  # noqa: E402
+
+N_DIV = 32
+# AMP code: the one the sequencer's trim keeps (spiloc_fit.trim_amp, the rule of
+# benches/spiloc_trim.py), found first. The gain at lock cannot be read at a held code: runs of
+# this bench with --amp at tt, fref 125 MHz (2026-12-22) gave KVCO 126, 111, 94, 110, 106 and
+# 93 MHz/V at AMP 0, 4, 8, 12, 16 and 31, because the amplitude moves the frequency and with it
+# the band and the lock VCTRL on the band's curve. --amp N holds a code instead (a check only).
+VCTRL_COARSE = [0.5, 0.7, 0.9, 1.1, 1.3]
+VCTRL_EDGE = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]    # the whole window, for a band at the table's end
+DV_KVCO = 0.1                                   # KVCO: central difference over lock -/+ 0.1 V
+ICP_CODE = 1                                    # 200 uA nominal: the code the sequencer sets
+CORE_FIT_BAND = (100e3, 100e6)                  # core admittance fit range: the loop up to 50 MHz, with margin
+PHASE_CIR = os.path.join(ROOT, "model", "phase.cir")
+LF_AC = os.path.join(ROOT, "benches", "cells", "lf_ac.sp")
+NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+# --------------------------------------------------------------------------- small helpers
+
+def ngspice(work, name, lines):
+    """Run a deck and return its log's text (spiloc_fit.run_deck checks it for failures)."""
+    run_deck(work, name, lines)
+    with open(os.path.join(work, name + ".log")) as f:
+        return f.read()
+
+
+def figures(text, names):
+    """The `name = number` lines of a log, for the names asked; every name must be there once."""
+    out = {}
+    for n in names:
+        m = re.findall(r"(?m)^\s*%s\s*=\s*%s\s*$" % (re.escape(n), NUM), text)
+        if len(m) != 1:
+            raise BenchError("the run printed %d values of %s" % (len(m), n))
+        v = float(m[0])
+        if not math.isfinite(v):
+            raise BenchError("%s is not a number (%s)" % (n, m[0]))
+        out[n] = v
+    return out
+
+
+def read_ac(path, count):
+    """A wrdata table of an .ac run (set wr_singlescale, wr_vecnames) holding `count` complex
+    vectors: columns frequency, then the real and imaginary part of each. Returns f and a list
+    of complex arrays."""
+    rows = []
+    with open(path) as f:
+        head = f.readline().split()
+        if not head or head[0].lower() != "frequency":
+            raise BenchError("%s: no frequency column" % path)
+        for line in f:
+            p = line.split()
+            if len(p) != 1 + 2 * count:
+                raise BenchError("%s: a row without frequency and %d complex values" % (path, count))
+            rows.append([float(x) for x in p])
+    a = np.array(rows)
+    if len(a) < 10 or not np.all(np.isfinite(a)) or not np.all(np.diff(a[:, 0]) > 0):
+        raise BenchError("%s: too few rows, a bad number or a frequency out of order" % path)
+    return a[:, 0], [a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k] for k in range(count)]
+
+
+def varactor_node(netlist, cell="spiloc_vco_core"):
+    """The node the core's varactors tune from: the node that the drain and the source of its
+    nfet_01v8 varactors share (drain = source). Returns the node's name inside the cell; it is
+    the VCTRL pin itself in a core without a local network there."""
+    with open(netlist) as f:
+        text = f.read()
+    m = re.search(r"(?ims)^\s*\.subckt\s+%s\b(.*?)^\s*\.ends" % cell, text)
+    if not m:
+        raise BenchError("%s has no subcircuit %s" % (netlist, cell))
+    body = re.sub(r"\n\+", " ", m.group(1))
+    nodes = set()
+    for line in body.splitlines():
+        p = line.split("$")[0].split()
+        if len(p) >= 6 and p[0][0] in "xXmM" and "nfet_01v8" in line.lower() \
+                and p[1].lower() == p[3].lower() and p[1].lower() != p[4].lower():
+            nodes.add(p[1].lower())
+    if len(nodes) != 1:
+        raise BenchError("expected one varactor node (nfet with drain = source) in %s, found %s"
+                         % (cell, sorted(nodes) or "none"))
+    return nodes.pop()
+
+
+def fit_core_input(f, y, t):
+    """The core's VCTRL input as Ccore at the pin, Rv in series to the varactor node and Cv
+    there, from the admittance Y into the pin and the transfer T = V(varactor node)/V(VCTRL):
+    Y = j w Ccore + (1 - T)/Rv (linear least squares in Ccore, 1/Rv), T = 1/(1 + j w Rv Cv).
+    Returns (Ccore, Rv, Cv, largest relative error of the modelled Y)."""
+    w = 2 * np.pi * np.asarray(f, float)
+    u = 1 - t
+    if np.max(np.abs(u)) < 1e-6:
+        # the varactors sit on the pin: all of it is Cv, and Rv is a 1 ohm wire
+        cv = float(np.median(y.imag / w))
+        rv, ccore = 1.0, 0.0
+    else:
+        sc = np.abs(y)
+        A = np.concatenate([np.stack([np.zeros_like(w), u.real], 1), np.stack([w, u.imag], 1)])
+        A = A / np.concatenate([sc, sc])[:, None]
+        B = np.concatenate([y.real, y.imag]) / np.concatenate([sc, sc])
+        (ccore, g), *_ = np.linalg.lstsq(A, B, rcond=None)
+        if not g > 0:
+            raise BenchError("the core's VCTRL input gives no series conductance (1/Rv = %.3g S)" % g)
+        rv = 1 / g
+        x = (1 / t - 1) / 1j                   # = w Rv Cv for a single pole
+        tau = float(np.sum(x.real * w) / np.sum(w * w))
+        cv = tau / rv
+    model = 1j * w * ccore + 1j * w * cv / (1 + 1j * w * rv * cv)
+    err = float(np.max(np.abs(model - y) / np.abs(y)))
+    if ccore < -1e-15 or cv <= 0:
+        raise BenchError("the core's VCTRL input fit is not physical (Ccore %.3g F, Cv %.3g F)"
+                         % (ccore, cv))
+    return max(float(ccore), 0.0), float(rv), float(cv), err
+
+
+# --------------------------------------------------------------------------- the measurements
+
+def find_band(work, cells, vdd, amp, ftarget):
+    """Band nearest the target at VCTRL 0.9 V. Returns (band, {band: f at 0.9 V}, in_table),
+    in_table False when the target lies beyond band 0 or band 15 at 0.9 V (the band returned is
+    then that end)."""
+    table = {}
+
+    def measure(bands, tag):
+        bands = [b for b in bands if b not in table]
+        if bands:
+            for b, fb in zip(bands, band_freqs(work, cells, vdd, amp, ftarget, bands,
+                                               name="band_%s" % tag)):
+                table[b] = fb
+                log("model: band %d at 0.9 V: %.4f GHz" % (b, fb / 1e9))
+
+    measure([0, 15], "ends")
+    if ftarget > table[0]:
+        return 0, table, False
+    if ftarget < table[15]:
+        return 15, table, False
+    for it in range(4):
+        known = sorted(table)
+        # frequency falls with the band code; 1/f^2 is close to linear in the bank's capacitance
+        hi = max(b for b in known if table[b] >= ftarget)
+        lo = min(b for b in known if table[b] < ftarget)
+        if lo == hi + 1:
+            break
+        x0, x1 = 1 / table[hi] ** 2, 1 / table[lo] ** 2
+        guess = hi + (lo - hi) * (1 / ftarget ** 2 - x0) / (x1 - x0)
+        c = int(min(max(math.floor(guess), hi), lo - 1))
+        measure([c, c + 1] if c > hi else [c + 1], "s%d" % it)
+    else:
+        raise BenchError("band search did not bracket the target")
+    known = sorted(table)
+    hi = max(b for b in known if table[b] >= ftarget)
+    lo = hi + 1
+    band = hi if table[hi] - ftarget <= ftarget - table[lo] else lo
+    return band, table, True
+
+
+def pump_deck(work, cells, vdd, vctrl):
+    """Icp (UP held on, then DN held on) into VCTRL forced at `vctrl`, and the idle pump's
+    output capacitance there. Returns (i_up, i_dn, c_pump) in A, A, F."""
+    deck = header_lines("model: pump current and output capacitance", cells)
+    deck += [
+        "VDD VDD 0 %g" % vdd,
+        "VPD PD 0 0",
+        "VHOLD HOLD 0 0",
+        "VPRESET PRESET 0 0",
+        "VUP UP 0 0", "VUPB UPB 0 %g" % vdd, "VDN DN 0 0", "VDNB DNB 0 %g" % vdd,
+        "VVCTRL VCTRL 0 dc %g ac 1" % vctrl,
+        "xbias VDD 0 PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE spiloc_bias",
+        "xcp VDD 0 UP UPB DN DNB VCTRL IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp",
+        # the other bias outputs into their usual pin voltage (20 uA x 30 kohm = 0.6 V)
+        "RIB1 IB_CML1 0 30k", "RIB2 IB_CML2 0 30k", "RIB3 IB_DET 0 30k", "RIB4 IB_BUF 0 30k",
+    ] + const_bus("ICP", 2, ICP_CODE, vdd) + [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let i_op = i(vvctrl)",
+        'echo "i_idle = $&i_op"',
+        "alter vup dc = %g" % vdd, "alter vupb dc = 0",
+        "op",
+        "let i_op = i(vvctrl)",
+        'echo "i_uphold = $&i_op"',
+        "alter vup dc = 0", "alter vupb dc = %g" % vdd,
+        "alter vdn dc = %g" % vdd, "alter vdnb dc = 0",
+        "op",
+        "let i_op = i(vvctrl)",
+        'echo "i_dnhold = $&i_op"',
+        "alter vdn dc = 0", "alter vdnb dc = %g" % vdd,
+        "ac dec 10 100k 10meg",
+        "let cpump = -imag(i(vvctrl))/(2*pi*frequency)",
+        "meas ac cpump_1m find cpump at=1meg",
+        'echo "c_pump = $&cpump_1m"',
+        ".endc",
+        ".end",
+    ]
+    # i(vvctrl) flows from VCTRL through the source to ground: current the pump pushes into VCTRL
+    v = figures(ngspice(work, "pump", deck), ["i_idle", "i_uphold", "i_dnhold", "c_pump"])
+    v["i_up"] = v["i_uphold"] - v["i_idle"]
+    v["i_dn"] = v["i_idle"] - v["i_dnhold"]
+    if not (20e-6 < v["i_up"] < 1e-3 and 20e-6 < v["i_dn"] < 1e-3):
+        raise BenchError("pump currents out of range: UP %.4g A, DN %.4g A" % (v["i_up"], v["i_dn"]))
+    return v["i_up"], v["i_dn"], v["c_pump"]
+
+
+def lf_fit(work, cells, vctrl):
+    """benches/cells/lf_ac.sp on this corner's header and netlist, biased at `vctrl`."""
+    with open(LF_AC) as f:
+        body = f.read().splitlines()
+    out, swapped = [], 0
+    for line in body:
+        if re.match(r"^\.include\s+cells/spiloc_lf\.spice\s*$", line):
+            line, swapped = ".include %s" % cells, swapped + 1
+        elif re.match(r"^\.param\s+vbias\s*=", line):
+            line, swapped = ".param vbias = %g" % vctrl, swapped + 1
+        out.append(line)
+    if swapped != 2:
+        raise BenchError("%s no longer has its cell .include and vbias .param lines" % LF_AC)
+    deck = ["* model: spiloc_lf fit (benches/cells/lf_ac.sp)", ".include %s" % env("SIGNOFF_HEADER")]
+    deck += [l for l in out if not l.startswith("*") and l.strip() != ".end"] + [".end"]
+    v = figures(ngspice(work, "lf_ac", deck),
+                ["r_kohm", "c1_pf", "c2_pf", "fz_mhz", "fp_mhz", "fit_err_pct"])
+    if v["fit_err_pct"] > 5:
+        raise BenchError("spiloc_lf does not fit R, C1, C2 (error %.2f %%)" % v["fit_err_pct"])
+    return v
+
+
+def core_ac(work, cells, vdd, amp, band, vctrl):
+    """Admittance into the core's VCTRL pin and the transfer to its varactor node at the
+    operating point; fitted as Ccore at the pin, Rv to the varactor node, Cv there."""
+    node = varactor_node(cells)
+    deck = header_lines("model: the core's VCTRL input (.ac at the operating point)", cells)
+    deck += [
+        "VDD VDD 0 %g" % vdd,
+        "VPD PD 0 0",
+        "VVCTRL VCTRL 0 dc %g ac 1" % vctrl,
+        "xbias VDD 0 PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE spiloc_bias",
+        "xvco VDD 0 TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD spiloc_vco_core",
+        "xcoil TP TN 0 spiloc_coil",
+        "RIB0 IB_CP 0 30k", "RIB1 IB_CML1 0 30k", "RIB2 IB_CML2 0 30k", "RIB3 IB_DET 0 30k",
+        "RIB4 IB_BUF 0 30k",
+    ] + const_bus("AMP", 5, amp, vdd) + const_bus("BAND", 4, band, vdd)
+    out = os.path.join(work, "core_ac.txt")
+    vnode = "v(vctrl)" if node == "vctrl" else "v(xvco.%s)" % node
+    deck += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "ac dec 20 %g %g" % CORE_FIT_BAND,
+        "let ycore = -i(vvctrl)",
+        "let tvar = %s" % vnode,
+        "wrdata %s ycore tvar" % out,
+        ".endc",
+        ".end",
+    ]
+    ngspice(work, "core_ac", deck)
+    f, (y, t) = read_ac(out, 2)
+    ccore, rv, cv, err = fit_core_input(f, y, t)
+    log("model: varactor node %s; Ccore %.4g pF, Rv %.4g kohm, Cv %.4g pF, fit error %.2g %%"
+        % (node, ccore * 1e12, rv / 1e3, cv * 1e12, err * 100))
+    return {"c_core": ccore, "cv": cv, "rv": rv, "err": err}
+
+
+def run_phase(work, params):
+    """A copy of model/phase.cir with the measured values in its .param lines, run."""
+    with open(PHASE_CIR) as f:
+        lines = f.read().splitlines()
+    done = set()
+    for i, line in enumerate(lines):
+        m = re.match(r"^\.param\s+(\w+)\s*=\s*\S+(.*)$", line)
+        if m and m.group(1) in params:
+            lines[i] = ".param %s = %.6g%s" % (m.group(1), params[m.group(1)], m.group(2))
+            done.add(m.group(1))
+    if done != set(params):
+        raise BenchError("model/phase.cir has no .param line for %s" % sorted(set(params) - done))
+    lines.insert(1, "* copy written by benches/model.py with the values measured at corner %s"
+                 % env("SIGNOFF_CORNER"))
+    names = []
+    for s in ("", "_x0p5", "_x2"):
+        names += ["bw%s_mhz" % s, "peaking%s_db" % s, "fc%s_mhz" % s, "pm%s_deg" % s]
+    return figures(ngspice(work, "phase", lines), names)
+
+
+# --------------------------------------------------------------------------- main
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--amp", type=int, default=None,
+                    help="hold this AMP code instead of the trim's (a check, not sign-off)")
+    a = ap.parse_args()
+    if a.amp is not None and not 0 <= a.amp <= 31:
+        raise BenchError("AMP code %d out of 0..31" % a.amp)
+
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    fref = float(env("SIGNOFF_FREF_MHZ", "125")) * 1e6
+    work = env("SIGNOFF_DIR")
+    cells = env("SIGNOFF_NETLIST")
+    os.makedirs(work, exist_ok=True)
+    ftarget = N_DIV * fref
+    log("model bench: corner %s, vdd %.3g V, fref %.4g MHz, target %.5g GHz"
+        % (corner, vdd, fref / 1e6, ftarget / 1e9))
+
+    # 0: the AMP code the trim keeps (or the one held by --amp)
+    if a.amp is None:
+        a.amp, amps, _ = trim_amp(work, cells, vdd, ftarget)
+        log("model: trim keeps AMP %d (amplitude %.3f V)" % (a.amp, amps[a.amp]))
+    else:
+        log("model: AMP %d held by --amp" % a.amp)
+
+    # 1..3: oscillator gain at the lock point
+    band, table, in_table = find_band(work, cells, vdd, a.amp, ftarget)
+    fig("target_ghz", ftarget / 1e9)
+    fig("f_band0_ghz", table[0] / 1e9)
+    fig("f_band15_ghz", table[15] / 1e9)
+    points = VCTRL_COARSE if in_table else VCTRL_EDGE
+    freqs = vctrl_freqs(work, cells, vdd, a.amp, band, points, ftarget, name="vctrl")
+    log("model: band %d, f by VCTRL %s: %s GHz" % (band, points, " ".join("%.4f" % (x / 1e9) for x in freqs)))
+    in_reach = bool(freqs[0] <= ftarget <= freqs[-1])
+    if not in_reach:
+        # no band reaches the target: the pump and filter at VPRE, and no loop
+        log("model: %.4f GHz is out of every band's reach (band %d spans %.4f..%.4f GHz)"
+            % (ftarget / 1e9, band, freqs[0] / 1e9, freqs[-1] / 1e9))
+        fig("in_reach", 0)
+        i_up, i_dn, c_pump = pump_deck(work, cells, vdd, 0.9)
+        lf = lf_fit(work, cells, 0.9)
+        fig("icp_ua", (i_up + i_dn) / 2 * 1e6)
+        fig("r_kohm", lf["r_kohm"])
+        fig("c1_pf", lf["c1_pf"])
+        fig("c2_pf", lf["c2_pf"])
+        return 0
+    vlock, _ = preset_and_gain(points, freqs, ftarget)
+    vlock = float(np.clip(vlock, 0.4 + DV_KVCO, 1.4 - DV_KVCO))
+    fk = vctrl_freqs(work, cells, vdd, a.amp, band, [vlock - DV_KVCO, vlock + DV_KVCO], ftarget,
+                     name="kvco")
+    kvco = (fk[1] - fk[0]) / (2 * DV_KVCO)
+    if not kvco > 0:
+        raise BenchError("KVCO at the lock point is not positive (%.4g Hz/V)" % kvco)
+
+    # 4..6: pump, filter, the core's VCTRL input at the lock point
+    i_up, i_dn, c_pump = pump_deck(work, cells, vdd, vlock)
+    icp = (i_up + i_dn) / 2
+    lf = lf_fit(work, cells, vlock)
+    core = core_ac(work, cells, vdd, a.amp, band, vlock)
+
+    # 7: the phase-domain loop
+    params = {"icp": icp, "kvco": kvco, "r": lf["r_kohm"] * 1e3, "c1": lf["c1_pf"] * 1e-12,
+              "c2": lf["c2_pf"] * 1e-12, "cpump": c_pump, "ccore": core["c_core"],
+              "rv": core["rv"], "cv": core["cv"], "n": N_DIV}
+    ph = run_phase(work, params)
+
+    # 8: the jitter budget's first part (model/budget.py): pump and control path
+    t_up, t_dn = budget.pfd_on_time(work, cells, vdd, fref, vlock)
+    nb = budget.control_path_jitter(work, cells, vdd, float(env("SIGNOFF_TEMP")), fref, params,
+                                    vlock, (t_up + t_dn) / 2)
+
+    fig("in_reach", 1)
+    for k in ("bw_mhz", "peaking_db", "fc_mhz", "pm_deg"):
+        fig(k, ph[k])
+    for s in ("_x0p5", "_x2"):
+        for k in ("bw%s_mhz", "peaking%s_db", "fc%s_mhz", "pm%s_deg"):
+            fig(k % s, ph[k % s])
+    fig("kvco_mhz_per_v", kvco / 1e6)
+    fig("band", band)
+    fig("vlock_v", vlock)
+    fig("amp_code", a.amp)
+    fig("icp_ua", icp * 1e6)
+    fig("icp_up_ua", i_up * 1e6)
+    fig("icp_dn_ua", i_dn * 1e6)
+    fig("icp_r_v", icp * lf["r_kohm"] * 1e3)
+    fig("r_kohm", lf["r_kohm"])
+    fig("c1_pf", lf["c1_pf"])
+    fig("c2_pf", lf["c2_pf"])
+    fig("fz_mhz", lf["fz_mhz"])
+    fig("c_pump_pf", c_pump * 1e12)
+    fig("c_core_pf", core["c_core"] * 1e12)
+    fig("rv_kohm", core["rv"] / 1e3)
+    fig("cv_pf", core["cv"] * 1e12)
+    fig("core_fit_err_pct", core["err"] * 100)
+    # rj_ps itself is not printed: the oscillator's and the divider/REF receiver's parts are not
+    # computed yet (model/budget.py)
+    fig("rj_pump_filter_ps", nb["rj_pump_filter_ps"])
+    fig("rj_pump_ps", nb["rj_pump_ps"])
+    fig("rj_filter_ps", nb["rj_filter_ps"])
+    fig("pfd_on_ps", (t_up + t_dn) / 2 * 1e12)
+    fig("pump_noise_floor_pa_rthz", math.sqrt(nb["s_floor"]) * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, OSError, ValueError, subprocess.SubprocessError) as e:
+        print("model bench failed: %s" % e, file=sys.stderr)
+        sys.exit(1)

@@ -1,8 +1,80 @@
-# SPILOC behavioural model (not built yet)
+# SPILOC behavioural model
 
-The model (`vco.va` compiled by OpenVAF, `loop.cir` with the logic in d_cosim, `phase.cir`,
-`budget.py`) is not written yet; it is listed in `signoff/pending`. The plan is in "SPILOC
-architecture", section "Model". Rule taken from the second review of the plan, beyond that plan:
+The plan is in "SPILOC architecture", section "Model". Built: `phase.cir`, `budget.py`, and the
+`model` bench (`benches/model.py`) that measures the loop's gain on the blocks and runs them. The behavioural loop (`vco.va`, `loop.cir` with the logic in
+d_cosim: lock time, cal_fail, no false lock) is other work.
+
+## phase.cir: the linear phase-domain loop
+
+Plain ngspice `.ac`; node voltages are phases in radians. It reads like the loop's equations:
+
+| block | equation in the deck |
+|---|---|
+| detector and pump | `Gpump`: current Icp / (2 pi) per radian of phase error into VCTRL |
+| filter `spiloc_lf` | `C2` from VCTRL, `R1` in series with `C1` |
+| pump's output | `Cpump`: the idle pump's capacitance on VCTRL |
+| core's VCTRL input | `Ccore` at the pin, `Rv` to the varactor node, `Cv` there (the local series R and MIM that keep the tank's second harmonic off the pump, L2, with the varactors) |
+| oscillator | `Gvco` into 1 F: phase = 2 pi KVCO / s x V(varactor node) |
+| divider | `Ediv`: 1/N, N = 32 |
+
+The forward path is one subcircuit, used closed (`Xcl`, H = th_fb / th_ref) and open (`Xol`,
+G = th_fb / th_err). It prints `bw_mhz` (closed-loop -3 dB), `peaking_db`, `fc_mhz` (open-loop
+unity gain), `pm_deg`, and the same four at loop gain x0.5 and x2 (`bw_x0p5_mhz`, ...,
+`pm_x2_deg`). Its own `.param` values are the first cut's; `ngspice -b model/phase.cir` runs them.
+
+## Bench `model` (benches/model.py)
+
+A signoff command bench (entry "model" in `signoff/spiloc.toml`, every leaf listed). At the
+corner and reference frequency, on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, one ngspice run a
+step:
+
+0. amp: the amplitude trim at BAND 8, VCTRL 0.9 V (the AMP code every later run holds);
+1. band: the band nearest 32 x fref at VCTRL 0.9 V (bands 0 and 15, then those that 1/f^2 linear
+   in the band code predicts, until the bracketing pair is measured; 4 to 5 band runs);
+2. vctrl: that band at 0.5 .. 1.3 V, the lock VCTRL by interpolation;
+3. kvco: the lock VCTRL -/+ 0.1 V, KVCO at the lock point;
+4. pump: spiloc_bias feeding spiloc_cp (ICP code 1), VCTRL forced at the lock point: UP held on,
+   then DN held on (.op), Icp their mean; the idle pump's capacitance (.ac);
+5. lf: `benches/cells/lf_ac.sp` (spiloc_lf, .ac, R C1 C2 fitted in closed form);
+6. core: spiloc_vco_core with its coil and the bias, .ac at the operating point of the lock: the
+   admittance into VCTRL and the transfer to the varactor node (the node the varactors' drain and
+   source share), fitted as Ccore, Rv, Cv: one RC section equivalent to the core's network
+   (the core has two sections; the fit over 100 kHz .. 100 MHz is printed as core_fit_err_pct);
+7. phase: a copy of `phase.cir` in the run folder with these values in its `.param` lines;
+8. budget: `budget.py`, the pump's and the control path's random jitter (below).
+
+It prints the rows' figures `bw_mhz` and `peaking_db`, the fit (`kvco_mhz_per_v`, `icp_ua`,
+`icp_up_ua`, `icp_dn_ua`, `icp_r_v`, `r_kohm`, `c1_pf`, `c2_pf`, `fz_mhz`, `c_pump_pf`,
+`c_core_pf`, `rv_kohm`, `cv_pf`, `core_fit_err_pct`, `band`, `vlock_v`, `amp_code`), `fc_mhz`,
+`pm_deg` and the gain sweep. A reference that no band reaches (fref 100 or 150 MHz) prints
+`in_reach = 0`, the band table's ends, the pump current and the filter, and exits 0; the cal_fail
+and no-false-lock rows need the logic in the behavioural loop (pending). A run is the trim, about
+12 oscillator transients of 6 ns, a PFD transient and short DC, .ac and .noise runs: about 2 to
+3 minutes.
+
+AMP code: the one the trim keeps (`spiloc_fit.trim_amp`, the sequencer's rule), found first. The
+gain at lock cannot be read at a held code: the amplitude moves the frequency, so the band and the
+lock VCTRL move along the band's curve with it (runs of the bench with `--amp N` at tt, 125 MHz,
+2026-12-22: KVCO 126, 111, 94, 110, 106, 93 MHz/V at AMP 0, 4, 8, 12, 16, 31). `--amp N` holds a
+code instead, as a check.
+
+Not taken into the model yet: the pump's gain in its pulsed use (the DC Icp is used; the pump
+helper's note `cp-gain_ss_1v4` says the effective gain falls at ss near 1.4 V), and the varactors'
+capacitance averaged over the oscillation cycle (the .ac is at the DC operating point).
+
+## budget.py: random jitter
+
+The budget's method and its parts are in `budget.py`'s own description. Bench `model` calls its
+`pfd_on_time` and `control_path_jitter` today and prints the pump's and the control path's part
+(`rj_pump_filter_ps`, `rj_pump_ps`, `rj_filter_ps`, `pfd_on_ps`, `pump_noise_floor_pa_rthz`) at
+every corner; `rj_ps` itself is not printed until every source is computed.
+
+## Runs
+
+The nine (corner, reference) cases of bench `model` that sized `cells/spiloc_lf.spice` are in
+that cell's header, with their date.
+
+## Rule taken from the second review of the plan, beyond that plan
 
 - The jitter budget counts every source (second review, case 3). `budget.py` adds the REF
   receiver's, the PFD's and the dividers' noise (their .noise at the switching points divided by
