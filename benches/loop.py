@@ -69,12 +69,9 @@ def main():
 
     # 1. amplitude trim at BAND 8, VCTRL 0.9 V (benches/spiloc_trim.py)
     amp_code, amps, op = trim_amp(work, cells, vdd, ftarget)
-    # The bias's operating point in the fit deck, handed to the whole-loop decks as .nodeset:
-    # with the pump, detector and dividers around it, ngspice's operating point otherwise lands
-    # the constant-gm bias in a wrong state (22 mA, VPRE 0.75 V; review L3, being fixed at its cause).
-    bias_nodeset = ".nodeset " + " ".join("v(xtop.%s)=%.6g" % (k, v) for k, v in sorted(op.items())
-                                          if (k.startswith("xbias.") and "#" not in k)
-                                          or k in ("vb_var", "vpre", "ib_cml1", "ib_det", "ib_buf"))
+    # No .nodeset (review L3): the whole top's operating point is right at tt, ss and ff without
+    # one (benches/cells/top_op_nonodeset.sp); check_bias below still guards that the loop decks
+    # start from the fit's bias point, so a wrong solution fails the bench instead of hiding.
     log("amplitude (V, a side) by code: " + " ".join("%d:%.3f" % (k, x) for k, x in enumerate(amps)))
     fig("amp_code", amp_code)
     fig("amp_v", amps[amp_code])
@@ -98,7 +95,7 @@ def main():
     tr = REF_EDGE_10_90 / 0.8          # a linear PULSE ramp: 10-90 % is 0.8 of it
     t_rstb = 2e-9                       # divider released once the tank swings
     common = const_bus("AMP", 5, amp_code, vdd) + const_bus("BAND", 4, band, vdd)
-    ic = [".ic v(VCTRL)=%.6f" % vpre, bias_nodeset]
+    ic = [".ic v(VCTRL)=%.6f" % vpre]
     vecs = ["time", "v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(clkp)", "v(clkn)"]
 
     deck = header_lines("loop: open, to find the first FB edges", cells)
