@@ -31,20 +31,60 @@ cells). Each step is one ngspice run on one thread:
              noise gated by its duty, the filter cell and the core's series R. The oscillator's
              and the divider/REF receiver's parts are not computed yet, so rj_ps is NOT printed;
              the part is rj_pump_filter_ps (= rj_pump_ps and rj_filter_ps in quadrature).
+  9. behav:  the behavioural cold start (model/behav.py: model/loop.cir with the logic spiloc_ctrl
+             in d_cosim, OpenVAF oscillator, XSPICE detector, divider and pump), 30 us from
+             power-down, filled with the figures measured above: lock_us, locked, cal_fail
+             (rows lock_time, cal_fail_flagged, no_false_lock). The band table for it: the bands
+             measured in step 1 (with 7 and 8, the bank's MSB step, while fewer than 4 are
+             measured), the others filled from 1/f^2 = a + b band fitted on them (fill_bands;
+             its error printed as band_fit_err_pct; two more bands measured above 0.3 %).
+ 10. events: at fref 125 MHz only (run time), three more behavioural runs, each from the cold
+             start with its event 2 us after the 125 MHz cold start locked: R7 "lost" (REF lost
+             at 128.1 MHz, back 1 us later at 121.9 MHz), R7 "hold" (HOLD written, REF stepped
+             125 -> 128.1 MHz in the middle, HOLD cleared 1 us after the write) and S2 (REF
+             stepped 121.9 -> 128.1 MHz while locked). Each is ok (1) when the run ends in
+             CAL_FAIL, or with LOCK high and the oscillator within 0.3 % of 32 x the new
+             reference, within 25 us of the event (REF back, HOLD cleared, the step); a run that
+             ends before that with neither is not ok (event_outcome). These are printed figures
+             that no locked row judges.
+At tt and fref 125 MHz the cold start's plot (frequency and VCTRL, BAND and AMP, LOCK and
+CAL_FAIL against time) is written as model_lock.png in $SIGNOFF_DIR.
+
+What the behavioural loop holds, from this bench's measurements at the corner: the 16 band
+frequencies at VCTRL 0.9 V (measured and filled), the lock band's curve (f quadratic in VCTRL
+through the five VCTRL points and the KVCO pair; a band searched out of reach uses the six edge
+points of its end band), the tank amplitude by header code (the trim sweep) with the detector's
+share RISE_THRESHOLD, Icp at code 1 as the mean of the UP and DN currents held on at DC, the
+filter R C1 C2, the pump's and the core's pin capacitance and the core's control network as one
+RC section (Rv, Cv), and VPRE of the corner's bias. What it does not hold: the pump's gain in its
+pulsed use and its UP/DN mismatch (ideal currents switched by the XSPICE PFD's 0.25 ns on-time;
+pump helper's note cp-gain_ss_1v4: the pulsed gain falls at ss near 1.4 V), the gain's change
+from band to band (the lock band's curve is used in every band: kexp 0), the frequency's shift
+with the header code (dfamp 0: the table is taken at the code the bench's trim keeps, which the
+model's trim keeps by the same rule: compare behav_amp_code with amp_code), the varactors'
+capacitance averaged over the cycle, the envelope's time constant (5 ns, not fitted), every
+noise, the supply and temperature drift (S2's drift case is not run).
 
 AMP code: the trim's, because the gain at lock moves with it (see AMP below); the trim is the
-longest run of the bench (a 128 ns transient, about 70 s at tt).
+longest of its transistor runs (a 128 ns transient, about 70 s at tt); each behavioural run takes
+70 to 100 s (2026-12-22: 147 to 253 s a bench run, 418 to 463 s at fref 125 MHz, every corner).
 
 A reference whose 32 x fref no band reaches (fref 100 or 150 MHz: the cal_fail rows) prints
-in_reach = 0, the band table's ends, the pump and the filter, and exits 0: the loop figures do not
-exist there, and the flag itself needs the logic (model with d_cosim, pending).
+in_reach = 0, the band table's ends, the pump and the filter, then runs the behavioural cold start
+(the core's control network fitted at the end band, VCTRL 0.9 V) and prints locked and cal_fail;
+the loop's small-signal figures do not exist there.
 
 Prints `name = number` lines: bw_mhz, peaking_db (rows bandwidth and peaking), fc_mhz, pm_deg,
 the same at x0.5 and x2 (bw_x0p5_mhz, peaking_x0p5_db, fc_x0p5_mhz, pm_x0p5_deg, bw_x2_mhz, ...),
 kvco_mhz_per_v, icp_ua, icp_up_ua, icp_dn_ua, icp_r_v (Icp x R, R1), r_kohm, c1_pf, c2_pf,
 c_pump_pf, c_core_pf, rv_kohm, cv_pf, core_fit_err_pct, band, vlock_v, f_band0_ghz,
 f_band15_ghz, target_ghz, in_reach, rj_pump_filter_ps, rj_pump_ps, rj_filter_ps, pfd_on_ps,
-pump_noise_floor_pa_rthz (the pump's on-state noise current at fref).
+pump_noise_floor_pa_rthz (the pump's on-state noise current at fref); from the behavioural run
+lock_us (nan when the flag never rose: the row then has no value and fails), locked, cal_fail,
+lock_end, lock_rises, behav_band, behav_amp_code, behav_vctrl_v, behav_f_end_ghz, behav_wall_s,
+and its inputs band_fit_err_pct, bands_measured, model_kvco0_mhz_per_v,
+model_kvco2_mhz_per_v2, vco_fit_err_mhz, vpre_v; at fref 125 MHz r7_lost_ok, r7_lost_relock_us,
+r7_hold_ok, r7_hold_relock_us, s2_ok, s2_relock_us (relock time from the event; nan when none).
 Exits non-zero when a simulation or a measurement fails.
 """
 import argparse
@@ -53,14 +93,17 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spiloc_fit import (BenchError, env, log, fig, header_lines, const_bus,  # noqa: E402
                         trim_amp, band_freqs, vctrl_freqs, preset_and_gain, run_deck, ROOT)
+import spiloc_trim  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import budget  # noqa: E402
+import behav  # noqa: E402
 
 N_DIV = 32
 # AMP code: the one the sequencer's trim keeps (spiloc_fit.trim_amp, the rule of
@@ -76,6 +119,15 @@ CORE_FIT_BAND = (100e3, 100e6)                  # core admittance fit range: the
 PHASE_CIR = os.path.join(ROOT, "model", "phase.cir")
 LF_AC = os.path.join(ROOT, "benches", "cells", "lf_ac.sp")
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+# the behavioural loop (model/behav.py)
+BAND_FIT_TOL = 0.003        # fill's fit error (share of f) above which two more bands are measured:
+                            # a quarter of a band step (about 1.2 % of f)
+TSTOP_US = 30               # a behavioural run simulates 30 us (R12's most)
+EVENT_WINDOW_S = 25e-6      # R7: LOCKED or CAL_FAIL within 25 us of the event
+EVENT_GAP_S = 1e-6          # REF absent 1 us (R7 lost); HOLD held 1 us, REF stepped in its middle
+EVENT_AFTER_LOCK_S = 2e-6   # the events start this long after the 125 MHz cold start locked
+F_TOL = 0.003               # a relocked run ends within 0.3 % of N x fref (the lock detector's
+                            # window is 0.8 %)
 
 
 # --------------------------------------------------------------------------- small helpers
@@ -342,6 +394,161 @@ def run_phase(work, params):
     return figures(ngspice(work, "phase", lines), names)
 
 
+# --------------------------------------------------------------------------- the behavioural loop
+
+def fill_bands(table, nbands=16):
+    """The 16 band frequencies at VCTRL 0.9 V for the behavioural loop from the measured ones
+    ({band: Hz}, bands 0 and 15 among them). 1/f^2 is linear in the bank's capacitance and the
+    bank is binary, so 1/f^2 = a + b band is fitted (least squares) on the measured bands. A
+    measured band keeps its value; a band not measured takes the fit plus the fit's residual
+    interpolated between its measured neighbours (so the fill runs through every measured band
+    and the table keeps falling). Returns (16 frequencies, the fit's largest error on the
+    measured bands as a share of f: how far the bank is from even steps)."""
+    known = sorted(table)
+    if len(known) < 2 or known[0] != 0 or known[-1] != nbands - 1:
+        raise BenchError("the band fill needs bands 0 and %d measured (have %s)" % (nbands - 1, known))
+    b = np.array(known, float)
+    f = np.array([table[k] for k in known], float)
+    if not np.all(np.isfinite(f)) or not np.all(f > 0):
+        raise BenchError("a measured band frequency is not a positive number: %s" % table)
+    y = 1 / f ** 2
+    slope, icpt = np.polyfit(b, y, 1)
+    resid = y - (icpt + slope * b)
+    err = float(np.max(np.abs(1 / np.sqrt(icpt + slope * b) - f) / f))
+    allb = np.arange(nbands, dtype=float)
+    yfill = icpt + slope * allb + np.interp(allb, b, resid)
+    out = [float(table[k]) if k in table else float(1 / math.sqrt(yfill[k])) for k in range(nbands)]
+    if not np.all(np.diff(out) < 0):
+        raise BenchError("the band table does not fall with the band code: %s GHz"
+                         % " ".join("%.4f" % (x / 1e9) for x in out))
+    return out, err
+
+
+def extra_bands(table, err, nbands=16):
+    """Bands to measure so that the fill has a check: 7 and 8 (the bank's MSB step, its largest
+    element) while fewer than 4 bands are measured; with a fit error above BAND_FIT_TOL, the
+    middles of the two widest gaps between measured bands. At most two."""
+    known = sorted(table)
+    if len(known) < 4:
+        return [c for c in (7, 8) if c not in table][:2]
+    if err <= BAND_FIT_TOL:
+        return []
+    gaps = sorted(((hi - lo, (lo + hi) // 2) for lo, hi in zip(known, known[1:]) if hi - lo > 1),
+                  reverse=True)
+    return [mid for _, mid in gaps[:2]]
+
+
+def vco_curve(points, freqs, v0=0.9):
+    """One band's tuning curve as the behavioural oscillator takes it:
+    f = f(v0) + k1 (v - v0) + k2 (v - v0)^2 (least squares). Returns (k1 Hz/V, k2 Hz/V^2,
+    largest error Hz). The fitted curve must rise over the model's tuning window 0.3..1.5 V."""
+    v = np.asarray(points, float) - v0
+    f = np.asarray(freqs, float)
+    if len(v) < 3:
+        raise BenchError("the tuning curve fit needs 3 points or more")
+    k2, k1, f0 = np.polyfit(v, f, 2)
+    err = float(np.max(np.abs(np.polyval([k2, k1, f0], v) - f)))
+    for vv in (0.3 - v0, 1.5 - v0):
+        if not k1 + 2 * k2 * vv > 0:
+            raise BenchError("the fitted tuning curve (%.4g Hz/V, %.4g Hz/V^2) does not rise at"
+                             " %.2f V" % (k1, k2, vv + v0))
+    return float(k1), float(k2), err
+
+
+def behav_params(f_band, k1, k2, amps, amp_code, icp, lf, c_pump, core, vpre, vdd):
+    """The fitted figures as model/behav.py's run() takes them (SI units)."""
+    return dict(f_band_hz=list(f_band), v0_v=0.9, kvco_hz_per_v=k1, kvco2_hz_per_v2=k2,
+                amp_by_code=list(amps), amp_ref_code=amp_code, icp_a=icp, icp_code=ICP_CODE,
+                r_ohm=lf["r_kohm"] * 1e3, c1_f=lf["c1_pf"] * 1e-12, c2_f=lf["c2_pf"] * 1e-12,
+                c_pump_f=c_pump, c_core_f=core["c_core"], r_loc_ohm=core["rv"],
+                c_loc_f=core["cv"], vpre_v=vpre, share=spiloc_trim.RISE_THRESHOLD, vdd_v=vdd)
+
+
+def run_behav(params, work, name, fref_hz, ref_events=None, writes=None):
+    """One behavioural run (model/behav.py) in work/name; a run that fails stops the bench."""
+    try:
+        res = behav.run(params, os.path.join(work, name), fref_hz, tstop_us=TSTOP_US,
+                        ref_events=ref_events, writes=writes)
+    except behav.BehavError as e:
+        raise BenchError("behavioural run %s: %s" % (name, e))
+    log("run %s (behavioural, fref %.4g MHz): %.1f s; locked %d, cal_fail %d, lock_end %d, "
+        "band %d, AMP %d, VCTRL %.3f V, f %.4f GHz" % (name, fref_hz / 1e6, res["wall_s"],
+        res["locked"], res["cal_fail"], res["lock_end"], res["band"], res["amp"],
+        res["vctrl_end_v"], res["f_end_hz"] / 1e9))
+    return res
+
+
+def cold_start_figures(res):
+    """The cold start's printed figures: lock_us (release of reset to the LOCK flag's first
+    rise; nan when it never rose, which leaves the lock_time row without a value: failed),
+    locked, cal_fail, and what the run ended with."""
+    return [("lock_us", res["lock_us"] if res["locked"] else float("nan")),
+            ("locked", res["locked"]), ("cal_fail", res["cal_fail"]),
+            ("lock_end", res["lock_end"]), ("lock_rises", res["lock_rises"]),
+            ("behav_band", res["band"]), ("behav_amp_code", res["amp"]),
+            ("behav_vctrl_v", res["vctrl_end_v"]), ("behav_f_end_ghz", res["f_end_hz"] / 1e9)]
+
+
+def event_outcome(t, lock, calf, fmon_ghz, t_pre, t_ev, f_final_hz, vdd, window_s=EVENT_WINDOW_S):
+    """How a run with an event ended (R7, S2), from its 1 ns waveforms (behav.read_wave).
+    t_pre: the first disturbance, before which LOCK must be high (else the case did not start
+    from lock: not ok); t_ev: the event the 25 us count from (REF back, HOLD cleared, REF
+    stepped). OK when the run ends with CAL_FAIL raised within the window after t_ev and LOCK
+    low, or with LOCK high, its last rise after t_pre (or no fall at all) within the window
+    after t_ev and the oscillator at N x the final reference (within F_TOL). A run that ends
+    before t_ev + window with neither is not ok. Returns (ok, relock_us or nan, reason)."""
+    t = np.asarray(t, float)
+    hi_lock = np.asarray(lock, float) > vdd / 2
+    hi_calf = np.asarray(calf, float) > vdd / 2
+    before = t < t_pre
+    if not before.any() or not hi_lock[before][-1]:
+        return 0, float("nan"), "LOCK was not high before the event"
+    after = t >= t_pre
+    ta, la, ca = t[after], hi_lock[after], hi_calf[after]
+    if ca[-1]:
+        tc = ta[np.argmax(ca)]
+        if la[-1]:
+            return 0, float("nan"), "CAL_FAIL and LOCK both high at the end"
+        dt = max(tc - t_ev, 0.0)
+        return (1 if dt <= window_s else 0), dt * 1e6, "CAL_FAIL"
+    if not la[-1]:
+        return 0, float("nan"), "neither LOCK nor CAL_FAIL at the end of the run"
+    rises = np.where(~la[:-1] & la[1:])[0]
+    dt = 0.0 if len(rises) == 0 else max(ta[rises[-1] + 1] - t_ev, 0.0)
+    ferr = abs(float(fmon_ghz[-1]) * 1e9 / (N_DIV * f_final_hz) - 1)
+    if ferr > F_TOL:
+        return 0, dt * 1e6, "LOCK high with the oscillator %.2f %% off" % (ferr * 100)
+    if dt > window_s:
+        return 0, dt * 1e6, "relocked %.2f us after the event" % (dt * 1e6)
+    return 1, dt * 1e6, "LOCKED" if len(rises) else "LOCKED, the flag never fell"
+
+
+def event_cases(params, work, t_ev):
+    """R7's two cases and S2's, each one behavioural run from the cold start with its event at
+    t_ev (after the cold start at 125 MHz had locked). Returns the printed figures."""
+    out = []
+    cases = [
+        # REF lost at 128.1 MHz, back EVENT_GAP_S later at 121.9 MHz (198 MHz away at 4 GHz)
+        ("r7_lost", 128.1e6, dict(tloss=t_ev, tback=t_ev + EVENT_GAP_S, fref2=121.9e6,
+                                  tfstep=t_ev + EVENT_GAP_S / 2), None, t_ev + EVENT_GAP_S, 121.9e6),
+        # HOLD written, REF stepped 125 -> 128.1 MHz (the accepted range's end) while held,
+        # HOLD cleared EVENT_GAP_S after the write
+        ("r7_hold", 125e6, dict(fref2=128.1e6, tfstep=t_ev + EVENT_GAP_S / 2),
+         [(t_ev, 0, 0x02), (t_ev + EVENT_GAP_S, 0, 0x00)], t_ev + EVENT_GAP_S, 128.1e6),
+        # S2: reference stepped 121.9 -> 128.1 MHz while locked, without stopping
+        ("s2", 121.9e6, dict(fref2=128.1e6, tfstep=t_ev), None, t_ev, 128.1e6),
+    ]
+    for name, f0, events, writes, t_from, f1 in cases:
+        run_behav(params, work, "behav_" + name, f0, ref_events=events, writes=writes)
+        w = behav.read_wave(os.path.join(work, "behav_" + name))
+        ok, dt_us, why = event_outcome(w["time"], w["v(lock)"], w["v(calf)"], w["v(fmon)"],
+                                       t_ev, t_from, f1, params["vdd_v"])
+        log("model: case %s (event at %.2f us, counted from %.2f us): %s, %s"
+            % (name, t_ev * 1e6, t_from * 1e6, "ok" if ok else "NOT ok", why))
+        out += [("%s_ok" % name, ok), ("%s_relock_us" % name, dt_us)]
+    return out
+
+
 # --------------------------------------------------------------------------- main
 
 def main():
@@ -362,15 +569,19 @@ def main():
     log("model bench: corner %s, vdd %.3g V, fref %.4g MHz, target %.5g GHz"
         % (corner, vdd, fref / 1e6, ftarget / 1e9))
 
-    # 0: the AMP code the trim keeps (or the one held by --amp)
+    # 0: the trim: amplitudes by code (the behavioural oscillator's too), the AMP code it keeps
+    # (or the one held by --amp), and VPRE of the corner from its operating point
+    kept, amps, op = trim_amp(work, cells, vdd, ftarget)
+    vpre = op["vpre"]
     if a.amp is None:
-        a.amp, amps, _ = trim_amp(work, cells, vdd, ftarget)
+        a.amp = kept
         log("model: trim keeps AMP %d (amplitude %.3f V)" % (a.amp, amps[a.amp]))
     else:
-        log("model: AMP %d held by --amp" % a.amp)
+        log("model: AMP %d held by --amp (the trim keeps %d)" % (a.amp, kept))
 
-    # 1..3: oscillator gain at the lock point
+    # 1..3: oscillator gain at the lock point; the band table for the behavioural loop
     band, table, in_table = find_band(work, cells, vdd, a.amp, ftarget)
+    f_band = band_table(work, cells, vdd, a.amp, ftarget, table)
     fig("target_ghz", ftarget / 1e9)
     fig("f_band0_ghz", table[0] / 1e9)
     fig("f_band15_ghz", table[15] / 1e9)
@@ -385,10 +596,16 @@ def main():
         fig("in_reach", 0)
         i_up, i_dn, c_pump = pump_deck(work, cells, vdd, 0.9)
         lf = lf_fit(work, cells, 0.9)
+        core = core_ac(work, cells, vdd, a.amp, band, 0.9)
         fig("icp_ua", (i_up + i_dn) / 2 * 1e6)
         fig("r_kohm", lf["r_kohm"])
         fig("c1_pf", lf["c1_pf"])
         fig("c2_pf", lf["c2_pf"])
+        # 9: the behavioural cold start: the search must end in CAL_FAIL, LOCK never high
+        k1, k2, verr = vco_curve(points, freqs)
+        bp = behav_params(f_band, k1, k2, amps, a.amp, (i_up + i_dn) / 2, lf, c_pump, core, vpre, vdd)
+        res = run_behav(bp, work, "behav", fref)
+        behav_figures(bp, verr, res)
         return 0
     vlock, _ = preset_and_gain(points, freqs, ftarget)
     vlock = float(np.clip(vlock, 0.4 + DV_KVCO, 1.4 - DV_KVCO))
@@ -445,7 +662,59 @@ def main():
     fig("rj_filter_ps", nb["rj_filter_ps"])
     fig("pfd_on_ps", (t_up + t_dn) / 2 * 1e12)
     fig("pump_noise_floor_pa_rthz", math.sqrt(nb["s_floor"]) * 1e12)
+
+    # 9: the behavioural cold start with the logic (lock_time), the lock band's curve from the
+    # VCTRL points and the KVCO pair
+    k1, k2, verr = vco_curve(points + [vlock - DV_KVCO, vlock + DV_KVCO], list(freqs) + list(fk))
+    bp = behav_params(f_band, k1, k2, amps, a.amp, icp, lf, c_pump, core, vpre, vdd)
+    res = run_behav(bp, work, "behav", fref)
+    behav_figures(bp, verr, res)
+    if corner == "tt" and abs(fref - 125e6) < 1e3:
+        behav.plot_run(os.path.join(work, "behav"), os.path.join(work, "model_lock.png"),
+                       "bench model (benches/model.py), behavioural cold start, %s, fref 125 MHz,"
+                       " run %s" % (corner, time.strftime("%Y-%m-%d")))
+    # 10: R7's cases and S2's, at fref 125 MHz only (run time)
+    if abs(fref - 125e6) < 1e3:
+        if res["locked"]:
+            t_ev = (res["t_rel_us"] + res["lock_us"]) * 1e-6 + EVENT_AFTER_LOCK_S
+            for k, v in event_cases(bp, work, t_ev):
+                fig(k, v)
+        else:
+            log("model: the cold start did not lock: R7's and S2's cases cannot start (not ok)")
+            for k in ("r7_lost", "r7_hold", "s2"):
+                fig(k + "_ok", 0)
     return 0
+
+
+def band_table(work, cells, vdd, amp, ftarget, table):
+    """find_band's table filled to 16 bands (fill_bands), with up to two rounds of two more
+    measured bands (extra_bands); prints the fit's error and how many bands were measured."""
+    for it in range(2):
+        f_band, err = fill_bands(table)
+        more = extra_bands(table, err)
+        if not more:
+            break
+        for b, fb in zip(more, band_freqs(work, cells, vdd, amp, ftarget, more,
+                                          name="band_fill%d" % it)):
+            table[b] = fb
+            log("model: band %d at 0.9 V: %.4f GHz (for the band fill)" % (b, fb / 1e9))
+    f_band, err = fill_bands(table)
+    log("model: band table at 0.9 V (measured %s): %s GHz; 1/f^2 fit error %.3f %%"
+        % (sorted(table), " ".join("%.4f" % (x / 1e9) for x in f_band), err * 100))
+    fig("band_fit_err_pct", err * 100)
+    fig("bands_measured", len(table))
+    return f_band
+
+
+def behav_figures(bp, verr, res):
+    """Print the behavioural run's inputs that were fitted here and its figures."""
+    fig("model_kvco0_mhz_per_v", bp["kvco_hz_per_v"] / 1e6)
+    fig("model_kvco2_mhz_per_v2", bp["kvco2_hz_per_v2"] / 1e6)
+    fig("vco_fit_err_mhz", verr / 1e6)
+    fig("vpre_v", bp["vpre_v"])
+    for k, v in cold_start_figures(res):
+        fig(k, v)
+    fig("behav_wall_s", res["wall_s"])
 
 
 if __name__ == "__main__":

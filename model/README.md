@@ -1,8 +1,10 @@
 # SPILOC behavioural model
 
-The plan is in "SPILOC architecture", section "Model". Built: `phase.cir`, `budget.py`, and the
-`model` bench (`benches/model.py`) that measures the loop's gain on the blocks and runs them. The behavioural loop (`vco.va`, `loop.cir` with the logic in
-d_cosim: lock time, cal_fail, no false lock) is other work.
+The plan is in "SPILOC architecture", section "Model". Built: `phase.cir`, `budget.py`, the
+behavioural loop (`vco.va`, `ref.va`, `xspice_blocks.cir`, `loop.cir` with the logic in d_cosim,
+run by `behav.py`), and the `model` bench (`benches/model.py`) that measures the loop's gain on
+the blocks and runs both loops with it: the phase-domain one for bandwidth and peaking, the
+behavioural one for lock time, cal_fail and no false lock (and R7's and S2's cases at 125 MHz).
 
 ## phase.cir: the linear phase-domain loop
 
@@ -41,16 +43,34 @@ step:
    source share), fitted as Ccore, Rv, Cv: one RC section equivalent to the core's network
    (the core has two sections; the fit over 100 kHz .. 100 MHz is printed as core_fit_err_pct);
 7. phase: a copy of `phase.cir` in the run folder with these values in its `.param` lines;
-8. budget: `budget.py`, the pump's and the control path's random jitter (below).
+8. budget: `budget.py`, the pump's and the control path's random jitter (below);
+9. behav: the behavioural cold start (`behav.run`, 30 us from power-down with the logic), filled
+   with the figures above: the band table (the measured bands, with bands 7 and 8 added while
+   fewer than 4 are measured, and the rest filled from 1/f^2 = a + b band fitted on them; the
+   fit's error is printed as `band_fit_err_pct`), the lock band's curve (quadratic in VCTRL
+   through the VCTRL points and the KVCO pair), the amplitudes of the trim sweep, Icp, the
+   filter, the pump's and core's capacitance, the core's Rv and Cv, and VPRE. It prints
+   `lock_us` (nan when LOCK never rose), `locked`, `cal_fail`, and what the run ended with;
+10. events (fref 125 MHz only): R7's two cases (REF lost at 128.1 MHz and back at 121.9 MHz;
+   HOLD written, REF stepped to 128.1 MHz, HOLD cleared) and S2's (REF stepped 121.9 -> 128.1
+   MHz while locked), one behavioural run each: `r7_lost_ok`, `r7_hold_ok`, `s2_ok` (1 when the
+   run ends in CAL_FAIL, or LOCKED at 32 x the new reference, within 25 us of the event) and
+   their relock times. No locked row judges them.
 
 It prints the rows' figures `bw_mhz` and `peaking_db`, the fit (`kvco_mhz_per_v`, `icp_ua`,
 `icp_up_ua`, `icp_dn_ua`, `icp_r_v`, `r_kohm`, `c1_pf`, `c2_pf`, `fz_mhz`, `c_pump_pf`,
 `c_core_pf`, `rv_kohm`, `cv_pf`, `core_fit_err_pct`, `band`, `vlock_v`, `amp_code`), `fc_mhz`,
 `pm_deg` and the gain sweep. A reference that no band reaches (fref 100 or 150 MHz) prints
-`in_reach = 0`, the band table's ends, the pump current and the filter, and exits 0; the cal_fail
-and no-false-lock rows need the logic in the behavioural loop (pending). A run is the trim, about
-12 oscillator transients of 6 ns, a PFD transient and short DC, .ac and .noise runs: about 2 to
-3 minutes.
+`in_reach = 0`, the band table's ends, the pump current and the filter, and runs the behavioural
+cold start (rows cal_fail_flagged and no_false_lock). A run is the trim, about 12 oscillator
+transients of 6 ns, a PFD transient, short DC, .ac and .noise runs and one behavioural run (about
+70 s): about 4 minutes; at fref 125 MHz three more behavioural runs. At tt and 125 MHz the cold
+start's plot is written as `model_lock.png` in the run folder.
+
+What the behavioural loop holds and does not is listed in the bench's docstring; in short, not
+held: the pump's pulsed gain and UP/DN mismatch, the gain's change from band to band, the
+frequency's shift with the header code, the varactors' cycle-averaged capacitance, noise, supply
+and temperature drift.
 
 AMP code: the one the trim keeps (`spiloc_fit.trim_amp`, the sequencer's rule), found first. The
 gain at lock cannot be read at a held code: the amplitude moves the frequency, so the band and the
@@ -58,7 +78,7 @@ lock VCTRL move along the band's curve with it (runs of the bench with `--amp N`
 2026-12-22: KVCO 126, 111, 94, 110, 106, 93 MHz/V at AMP 0, 4, 8, 12, 16, 31). `--amp N` holds a
 code instead, as a check.
 
-Not taken into the model yet: the pump's gain in its pulsed use (the DC Icp is used; the pump
+Not taken into either model yet: the pump's gain in its pulsed use (the DC Icp is used; the pump
 helper's note `cp-gain_ss_1v4` says the effective gain falls at ss near 1.4 V), and the varactors'
 capacitance averaged over the oscillation cycle (the .ac is at the DC operating point).
 
@@ -73,6 +93,23 @@ every corner; `rj_ps` itself is not printed until every source is computed.
 
 The nine (corner, reference) cases of bench `model` that sized `cells/spiloc_lf.spice` are in
 that cell's header, with their date.
+
+Behavioural part, bench `model` (`signoff sim signoff/spiloc.toml model --corner tt -j 2`, then
+`--corner ss,ff -j 2`, run 2026-12-22, schematics):
+
+| corner | lock_us at 121.9 / 125 / 128.1 MHz | band (bench / model) | 100 and 150 MHz | R7 lost, R7 hold, S2 (relock us) |
+|---|---|---|---|---|
+| tt | 9.44 / 9.22 / 8.69 | 9/9, 7/7, 5/5 | cal_fail 1, locked 0 | ok 8.06, ok 7.40, ok 8.50 |
+| ss | 9.57 / 9.34 / 10.33 | 4/4, 2/2, 0/0 | cal_fail 1, locked 0 | ok 8.06, ok 8.61, ok 9.39 |
+| ff | 8.84 / 8.64 / 8.75 | 15/15, 12/13, 10/10 | cal_fail 1, locked 0 | ok 7.73, ok 7.72, ok 8.49 |
+
+The band fill's fit error was 0.005 to 0.10 % (4 bands measured in every run). At ff and 125 MHz
+the logic kept band 13 where the bench's nearest band at 0.9 V is 12: the sequencer counts with
+VCTRL at VPRE (0.95 V at ff), not 0.9 V; both bands reach the target. Relock times count from REF's
+return (R7 lost: 1 us more from the loss), from HOLD's clearing (R7 hold) and from the step (S2).
+
+Run times (wall, two runs at once on the shared machine): 147 to 253 s a (corner, reference) with
+one behavioural run of 70 to 97 s; 418 to 463 s at 125 MHz with the three event runs.
 
 ## Rule taken from the second review of the plan, beyond that plan
 
