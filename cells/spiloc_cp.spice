@@ -27,29 +27,45 @@
 *     their outputs tied) holds VDUM at VCTRL; in PRESET its input is switched to VPRE and a
 *     transmission gate joins VDUM to VCTRL, so the buffer drives the filter.
 *   A2 (servo): replica branch (5-unit PMOS source and 5-unit NMOS sink, each with an always-on
-*     switch of 1/8 the main switch) meets at VREP; A2, the same rail-to-rail OTA, drives the PMOS
+*     switch, now 1/4 of the main one since L1 halved those) meets at VREP; A2, the same OTA, drives the PMOS
 *     gate VBP so that VREP = VCTRL: the PMOS unit then carries the NMOS unit's current at VCTRL's
 *     drain voltage, so UP equals DN over the compliance range. The servo is a two-stage loop (A2,
 *     then the replica PMOS as second stage) with Miller cap CC from VBP to VREP.
 *   Drivers: each switch gate has its own NAND/NOR driver (the gating by HOLD/PRESET), sized
-*     make-before-break; HOLD or PRESET parks all four with the pump current in the dummy.
+*     make-before-break: the switch turning on conducts before its partner lets go, on both edges
+*     (XMGD3/4 weakened for the DN dummy, which let go first); HOLD or PRESET parks all four with
+*     the pump current in the dummy. The drive strengths were set by the settled error of bench
+*     pump, not by a gate-charge rule: scaling the UP drivers by the 3x gate charge of its switch
+*     made the error +17 ps at 0.4 V and -22 ps at 1.4 V (tt) with the present filter.
 *
-* Measured (helper decks, not committed; IB an ideal 20 uA; /tmp/h_pump/):
-*   DC mismatch (Iup-Idn)/Icp, UP = DN = 1 into a forced VCTRL (cp_dcm_<corner>.sp), code 1 (200 uA),
-*     VCTRL 0.4 / 0.9 / 1.4 V: tt -0.13 / -0.49 / -0.34 %, ss -0.24 / -0.62 / +0.02 %,
-*     ff -0.12 / -0.41 / -0.63 %; every code and corner within 0.86 % (code 0 ff 1.4 V).
-*   Held VCTRL (HOLD, or idle): under 6 pA at every corner in simulation (the off switches see no
-*     drain-source voltage); budget 125 nA (5 ps at 200 uA).
-*   PRESET, VPRE through 10 kohm, 17 pF from 0.4 V to within 5 mV of 0.9 V: tt 320 ns, ss 375 ns.
-*     Into R 22k + C1 16.5 pF (+0.7 pF) VCTRL is at 0.87 V after 500 ns but C1 at 0.74 V
-*     (R1 C1 = 363 ns): hold PRESET about 2 us with the real filter.
-*   HOLD with UP pulses running: VCTRL unmoved (under 1 uV in 1.2 us, 17 pF).
-*   Supply current beside the pumped current: about 100 uA (0.18 mW tt).
-*   With spiloc_pfd into the filter stand-in, code 1 (lq_off_<corner>.sp, runvc2.sh): charge per
-*     cycle linear through zero; static phase error (offset of zero net charge, + = FB late):
-*     tt +14 ps (0.9 V), +6 ps (1.4 V); ss +10 ps (0.4 V), +12 ps (0.9 V), -5 ps (1.4 V); ff +7 ps (0.9 V).
-*   Not run: Monte Carlo mismatch, noise, codes other than 1 in the closed test, ff preset,
-*   VCTRL 0.4 V at tt/ff in the closed test, layout.
+* Measured, run 2026-12-22 (no mismatch unless said; IB_CP from spiloc_bias: 20.5 / 16.3 /
+* 25.7 uA tt / ss / ff, so Icp follows VDD/R by design, R1):
+*   DC currents into a forced VCTRL, UP alone / DN alone (benches/cells/cp_dc.sp), code 1, VCTRL
+*     0.4 / 0.9 / 1.4 V: tt 190.5 / 202.7 / 204.8 uA, (Iup-Idn)/Idn -0.29 / -0.41 / -0.09 %;
+*     ss 151.5 / 160.3 / 161.4 uA, -0.16 / -0.33 / -0.16 %; ff 238.1 / 255.7 / 259.2 uA, -0.45 /
+*     -0.48 / -0.32 %. Code 3: tt 376 / 400 / 402 uA, ss 300 / 317 / 311 uA (Iup -2.5 % at 1.4 V:
+*     the halved UP switch costs headroom there), ff 470 / 504 / 510 uA.
+*   Settled static phase error in the loop (bench pump: spiloc_pfd, this pump, spiloc_lf, the
+*     core's VCTRL load fitted from its .ac, a behavioural oscillator with the fitted gain; + = FB
+*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +5.9 / +8.3 / -0.6 ps, ss +0.2 / +8.5 / -9.1 ps,
+*     ff +8.0 / +9.4 / -6.2 ps (signoff sim signoff/spiloc.toml pump --samples 0).
+*   The same offset with VCTRL held by an ideal source (benches/cells/cp_offset.sp: the pump's own
+*     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt +0.0 / +8.2 / +5.8 ps,
+*     ss -8.9 / +0.9 / -1.3 ps, ff -1.6 / +5.8 / +3.6 ps; its slope dQ/dt (the pump's gain): tt
+*     207 / 222 / 209 uA, ss 177 / 187 / 171 uA, ff 258 / 280 / 269 uA.
+*   Why the switches are 12 / 4 um (L1): spiloc_lf's C2 is 0.21 pF, so the on-time's current
+*     pulses move VCTRL by tens of mV, comparable with the triode drop across a 24 um UP switch at
+*     200 uA; in the make-before-break overlap the VCTRL and dummy switches split the current by
+*     their drain voltages, and the error swung from + at 0.4 V to - at 1.4 V. Halving the
+*     switches doubles the drop (trials in docs/failures.md).
+*   A1's offset VDUM - VCTRL is not removed (see docs/failures.md); benches/cells/cp_dc.sp prints it.
+* Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
+* PRESET settling, HOLD with pulses running, supply current. Not run: drain/source areas (L7),
+* noise, preset at ff, layout.
+* Mismatch (bench pump at tt, signoff sim ... --samples 8, then --samples 4 --seed 2, 2026-12-22):
+*   spe_signed_ps +65.7, +18.0, +48.2, -55.7, -24.7, +12.6, -14.0, -26.1, -61.7 ps (three more
+*   samples stopped on the bench's tail check): sigma 44 ps, mean -4 ps; row static_phase_mismatch
+*   (3 sigma within +-30 ps) NOT met (signoff/pending).
 *
 .subckt spiloc_cp VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE
 
@@ -91,10 +107,10 @@ XMH2B gp2 IC1B VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ segment gate swit
 XMH2C gp2 ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ parks the off segment gate at VDD
 
 * ---- steering switches (sized for 400 uA: drop about 50 mV in triode at the compliance ends)
-XMSUV VCTRL gupv NU VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 $ UP switch to VCTRL, minimum L for speed; 24 um keeps code 3 at VCTRL 1.4 V, ss, within 0.7 %
-XMSUD VDUM gupd NU VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 $ UP switch to dummy, equal to MSUV
-XMSDV VCTRL gdnv ND VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 $ DN switch to VCTRL, minimum L for speed
-XMSDD VDUM gdnd ND VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 $ DN switch to dummy, equal to MSDV
+XMSUV VCTRL gupv NU VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 $ UP switch to VCTRL, minimum L for speed; 12 um (not 24): twice the drop in triode, so VCTRL glitches on the small C2 steer less of the current (L1, bench pump)
+XMSUD VDUM gupd NU VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 $ UP switch to dummy, equal to MSUV
+XMSDV VCTRL gdnv ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to VCTRL, minimum L for speed; 4 um, 1/3 of the UP switch (its gate charge 1/3), halved like it
+XMSDD VDUM gdnd ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to dummy, equal to MSDV
 
 * ---- switch-gate drivers, with HOLD/PRESET gating. Make-before-break: every driver falls fast and
 *      rises slowly on the PMOS pair, rises fast and falls slowly on the NMOS pair, so the switch
@@ -114,10 +130,11 @@ XMGC3 gdnv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NOR pull-down, weak:
 XMGC4 gdnv HP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NOR pull-down (HP parks the DN switch off)
 XMGD1 gdnd DN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NAND pull-up, strong: fast turn-on of the DN dummy switch
 XMGD2 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NAND pull-up (ENP low parks the dummy switch on)
-XMGD3 gdnd DN gd3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NAND pull-down, weak series pair: slow turn-off of the DN dummy switch
-XMGD4 gd3 ENP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NAND pull-down series device
+XMGD3 gdnd DN gd3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ NAND pull-down, weak series pair: slow turn-off of the DN dummy switch; 0.6 um lets it go after MSDV takes over (at 1.5 um it let go first: break before make, L1)
+XMGD4 gd3 ENP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ NAND pull-down series device, equal to XMGD3
 
-* ---- replica branch: 1/4 of the base segment, switches 1/8 of the main ones (same density at 200 uA)
+* ---- replica branch: 1/4 of the base segment; switches 1/4 of the main ones since L1 halved those (left as
+*      they were: half the main switch's drop; cp_dc.sp holds the DC match within 0.5 % at code 1)
 XMPR RP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=5 m=5 $ replica source, 25 uA
 XMSPR VREP VSS RP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ replica UP switch, always on
 XMSNR VREP VDD RN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ replica DN switch, always on

@@ -22,24 +22,26 @@
 * output paths of equal delay (inverter + inverter / transmission gate + inverter), tied by weak
 * cross-coupled inverters so that UP/UPB (DN/DNB) cross together.
 *
-* Measured (helper decks, not committed; REF through 50 ohm + 0.5 pF with 300 ps edges, FB with
-* 80 ps edges, 15 fF on each output; delays from each pin's VDD/2 crossing; /tmp/h_pump/runpfd.sh):
-*   on-time with coincident edges: tt 230 ps, ss 317 ps, ff 173 ps
-*   REF->UP / FB->DN: tt 281 / 277 ps, ss 352 / 355 ps, ff 227 / 224 ps; skew +4.2 / -2.6 / +2.2 ps
-*   REF Schmitt thresholds rising/falling: tt 0.92/0.64 V, ss 0.89/0.66 V, ff 0.94/0.66 V
-*   power at 125 MHz: tt 83 uW, ss 76 uW, ff 92 uW
-*   with spiloc_cp into the filter stand-in: charge vs REF/FB offset linear through zero, no dead
-*   zone (see spiloc_cp). Not run: runt-pulse burst on REF, mismatch (Monte Carlo), noise, layout.
+* Measured (deck benches/cells/pfd_ontime.sp, run 2026-12-22 with benches/cells/run_cell_decks.py
+* at tt, ss, ff; REF from 50 ohm with 300 ps 10-90 % edges, FB from an ideal source with 80 ps edges,
+* their VDD/2 crossings at the pins coincident; 15 fF on each output, 20 fF on REFO):
+*   on-time with coincident edges, UP / DN: tt 230 / 234 ps, ss 320 / 316 ps, ff 173 / 174 ps (R4)
+*   REF->UP / FB->DN: tt 285 / 282 ps, ss 357 / 361 ps, ff 230 / 228 ps; skew +3.5 / -3.7 / +1.6 ps
+* REF thresholds rising / falling (deck benches/cells/pfd_schmitt.sp, run 2026-12-22, 50 ns ramps):
+*   tt 0.93 / 0.62 V, ss 0.91 / 0.64 V, ff 0.95 / 0.63 V (hysteresis 314 / 266 / 317 mV)
+* In the loop with spiloc_cp and spiloc_lf: see spiloc_cp (benches/cells/cp_offset.sp, bench pump).
+* Not re-measured with a kept deck (first-cut figure withdrawn, review L5): the power at 125 MHz.
+* Not run: runt-pulse burst on REF, noise, layout.
 *
 .subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB REFO
 
 * ---- REF receiver: 6-transistor Schmitt trigger + inverter
 XMRP1 rp1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ upper PMOS of stack; W sets falling threshold with MRPF
 XMRP2 rs REF rp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ lower PMOS of stack, same size for a symmetric stack
-XMRPF rp1 rs VSS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ hysteresis feedback, strong: puts the falling threshold 0.28 V below the rising one (0.64 V tt)
+XMRPF rp1 rs VSS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ hysteresis feedback, strong: puts the falling threshold 0.31 V below the rising one (0.62 V tt, pfd_schmitt.sp)
 XMRN1 rn1 REF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ lower NMOS of stack; strong so the rising threshold stays near mid-rail
 XMRN2 rs REF rn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ upper NMOS of stack, same size as MRN1
-XMRNF VDD rs rn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ hysteresis feedback, weak (long): keeps the rising threshold near mid-rail (0.92 V tt)
+XMRNF VDD rs rn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ hysteresis feedback, weak (long): keeps the rising threshold near mid-rail (0.93 V tt, pfd_schmitt.sp)
 XMRIP refi rs VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ restoring inverter, 2:1 P/N for equal edges
 XMRIN refi rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ restoring inverter NMOS
 
@@ -52,7 +54,7 @@ XMFN2 fs FB fn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ copy of MRN2
 XMFNF VDD fs fn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ copy of MRNF
 XMFIP fbi fs VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MRIP
 XMFIN fbi fs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ copy of MRIN
-XMFC VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 $ gate-cap load: FB edges are sharper than REF's 300 ps; adds the delay REF's slow ramp costs (skew within 5 ps tt ss ff)
+XMFC VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 $ gate-cap load: FB edges are sharper than REF's 300 ps; adds the delay REF's slow ramp costs (skew within 4 ps tt ss ff, pfd_ontime.sp)
 
 * ---- REFO: the received REF for the logic (L4), two inverters; the same first inverter loads fbi
 XMOA1 refob refi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ first REFO inverter, minimum: loads refi with about 1 fF
