@@ -16,7 +16,8 @@ Steps, each one ngspice run on one thread:
   3. vctrl: that band, one transient a VCTRL point over 0.5..1.3 V: the VCTRL preset for
             32 x fref by interpolation, and the gain KVCO there.
   4. phase: the loop deck open (detector disabled) until the first FB edges, to place the REF
-            edges on them, so that the closed run starts near lock in phase as well.
+            edges on them, so that the closed run starts near lock in phase as well (then
+            STEP_S earlier: the phase step, below).
   5. lock:  the closed transistor loop for about 40 reference cycles from those presets.
 Lock is judged from REF and FB edges (R11): over the last 8 reference cycles the REF-to-FB phase
 error stays within 50 ps and the FB frequency within 200 ppm of fref.
@@ -28,12 +29,52 @@ to 1 ns before the next: the tank's second harmonic that reaches the pump and fi
 vctrl_edge_mv is its peak-to-peak in the rest, around the REF edges: the pump's own correction
 pulse and switching edges on the filter node (a pump and filter figure, printed for them).
 
-Prints `name = number` lines only (figures of rows: locked, power_mw).
+The reference phase step (row model_match, figure step_error_pct): the closed run's first REF
+edge is placed STEP_S = 100 ps EARLY of the place above (REF's mid-rail crossing one period before
+FB's second edge of the open run), so the loop starts with FB lagging REF by the static error plus
+100 ps. 100 ps is three to five times the static error (20 to 35 ps), so the step, not the offset,
+sets the response's peak; it stays small against the pump's and detector's linear range (an 8 ns
+period). REF early, not late: the error's slow tail (the closed-loop pole near the filter zero)
+then has the sign opposite to the static error (FB lags REF), so the last 8 cycles sit BELOW the
+static error, not above it, and the 50 ps lock window is judged as before. model/step.cir with
+this bench's tt figures (run 2026-12-22) ends at 42 ps with no step, 30 ps with REF 100 ps early
+and 53 ps with REF 100 ps late (largest error over the last 8 cycles): a tail of about 12 ps.
+
+  6. model: the behavioural loop of model/step.cir (model/vco.va, the XSPICE PFD, divider, pump
+            and filter of model/xspice_blocks.cir; fixed codes, no logic) with the same presets:
+            AMP and BAND of steps 1 and 2, ICP code 1, VCTRL from vpre, RSTB and EN as the
+            transistor deck. The oscillator: a quadratic through the three VCTRL points of step 3
+            nearest vpre (frequency, KVCO and curvature at vpre). Pump, filter and the core's
+            control input measured at the corner at vpre by benches/model.py (pump_deck: Icp as
+            the mean of UP and DN, their difference and the idle pump's current, which set the
+            static error; lf_fit: R, C1, C2; core_ac: Ccore, Rv, Cv). One open run (the detector
+            held cleared) finds the model's own first FB edges, and the closed run places REF's
+            first edge from them by the same rule and the same STEP_S as the transistor run.
+Cycle alignment: in each closed run, cycle k is its k-th REF edge (k = 0: the step), whose phase
+error is the nearest FB edge minus that REF edge, both read at mid-rail (FB positive when it lags,
+spiloc_meas.phase_errors). Both runs start REF by the same rule from their own first FB edges, so
+cycle k of the one is compared with cycle k of the other; REF edges past the last FB edge are
+left out, and the comparison stops at the shorter run:
+    step_error_pct = 100 max_k |phi_model(k) - phi_tr(k)| / max_k |phi_tr(k)|.
+What the model leaves out (`signoff sim signoff/spiloc.toml loop`, run 2026-12-22: tt 14.8 %,
+worst at cycle 10, 15 ps of a 103 ps peak; ss 23.3 %, worst at cycle 16, 23 ps of 98 ps):
+  - the static error: the model settles near 40 ps (spiloc_rx_x's fixed 40 ps REF receiver), the
+    transistors lower (last 8 cycles with the step: tt 18.6 against 29.4 ps, ss 16.7 against
+    36.5 ps);
+  - the start: the transistor deck starts its oscillator at t = 0, and the tank's start-up lifts
+    VCTRL by 30 to 40 mV within 4 ns, which decays over some 20 cycles and pulls FB early;
+  - the oscillator in the loop: the transistor loop settles with VCTRL about 20 mV above the
+    model's (tt 1.050 V against 1.028 V), so the fixture's tuning curve, which sets vpre and the
+    model's oscillator, runs about 2 MHz faster than the oscillator in the loop.
+
+Prints `name = number` lines only (figures of rows: locked, power_mw, step_error_pct).
 Exits non-zero when a simulation or a measurement fails.
 """
 import argparse
 import os
+import re
 import sys
+import time
 
 import numpy as np
 
@@ -41,11 +82,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiloc_meas as sm  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, cells_file, const_bus, header_lines,  # noqa: E402
                         top_instance, common_sources, tran_lines, run_deck, check_bias,
-                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, hf_part)
+                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, hf_part, ROOT)
+import model as blocks  # noqa: E402  (benches/model.py: pump_deck, lf_fit, core_ac)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import behav  # noqa: E402  (model/behav.py: compile_va, fill_params, absolute_includes, run_cmd)
 
 N_DIV = 32
 VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 REF_EDGE_10_90 = 300e-12      # REF from 50 ohm with 300 ps 10-90 % edges
+STEP_S = 100e-12              # the phase step: the closed run's first REF edge this much EARLY
+STEP_CIR = os.path.join(ROOT, "model", "step.cir")
+MIN_CYCLES = 20               # fewer REF cycles with an FB edge in either run: no comparison
+MODEL_TIMEOUT_S = 300         # one behavioural run (about a second at tt)
 
 
 def main():
@@ -110,12 +158,11 @@ def main():
     fbe = sm.crossings(d["time"], d["v(fb)"], vdd / 2, rising=True)
     if len(fbe) < 2:
         raise BenchError("the divider gave fewer than 2 FB edges in the open run")
-    # REF's mid-rail crossing placed on FB's second edge, one period back for the first REF edge
-    t_ref0 = fbe[1] - tref
-    td = t_ref0 - tr / 2
-    while td < 0:
-        td += tref
-    log("first FB edges at %s ns; REF delay %.4g ns" % (" ".join("%.4f" % (x * 1e9) for x in fbe[:3]), td * 1e9))
+    # REF's mid-rail crossing placed on FB's second edge, one period back for the first REF edge,
+    # then STEP_S earlier: the phase step at the closed loop's start (row model_match)
+    td = ref_delay(fbe, tref, tr, STEP_S)
+    log("first FB edges at %s ns; REF delay %.4g ns (REF %.0f ps early: the phase step)"
+        % (" ".join("%.4f" % (x * 1e9) for x in fbe[:3]), td * 1e9, STEP_S * 1e12))
 
     t_stop = td + a.cycles * tref + 0.5e-9
     deck = header_lines("loop: closed, from preset codes", cells)
@@ -147,10 +194,197 @@ def main():
         idle |= (tu >= r0 + 2e-9) & (tu <= r1 - 1e-9)
     fig("vctrl_ripple_mv", float(np.ptp(hp[inner & idle])) * 1e3)
     fig("vctrl_edge_mv", float(np.ptp(hp[inner & ~idle])) * 1e3)
-    plot_lock(d, refe, fbe, corner, vdd, os.path.join(work, "lock_transient.png"), a.plot)
+
+    # 6. the behavioural loop with the same presets and the same phase step, cycle by cycle
+    t0 = time.time()
+    m = model_step(os.path.join(work, "step"), cells, vdd, fref, amp_code, amps[amp_code], band,
+                   VCTRL_POINTS, fv, vpre, t_rstb, t_open, a.cycles)
+    c = step_compare(refe, fbe, m["ref"], m["fb"], fref)
+    fig("model_step_s", time.time() - t0)
+    fig("step_ps", STEP_S * 1e12)
+    fig("step_error_pct", c["step_error_pct"])
+    fig("step_diff_ps", c["max_diff_ps"])
+    fig("step_worst_cycle", c["worst_cycle"])
+    fig("step_cycles", c["cycles"])
+    fig("step_peak_tr_ps", c["peak_tr_ps"])
+    fig("step_peak_model_ps", c["peak_model_ps"])
+    fig("step_end_tr_ps", c["end_tr_ps"])
+    fig("step_end_model_ps", c["end_model_ps"])
+    for k in ("fosc_ghz", "kvco_mhz_per_v", "kvco2_mhz_per_v2", "icp_ua", "dicp_ua", "ileak_na",
+              "r_kohm", "c1_pf", "c2_pf", "c_pump_pf", "c_core_pf", "rv_kohm", "cv_pf"):
+        fig("model_" + k, m["fit"][k])
+    log("phase error by cycle (ps), transistors: " + " ".join("%.1f" % x for x in c["phi_tr_ps"]))
+    log("phase error by cycle (ps), model:       " + " ".join("%.1f" % x for x in c["phi_model_ps"]))
+    plot_lock(d, refe, fbe, corner, vdd, os.path.join(work, "lock_transient.png"), a.plot, c)
 
 
-def plot_lock(d, refe, fbe, corner, vdd, path, extra):
+def ref_delay(fb_open, tref, tr, step):
+    """Delay of the PULSE source of REF (start of its first rising ramp) that puts REF's first
+    mid-rail crossing `step` before FB's second edge of the open run less one period."""
+    if len(fb_open) < 2:
+        raise BenchError("the divider gave fewer than 2 FB edges in the open run")
+    td = fb_open[1] - tref - step - tr / 2
+    while td < 0:
+        td += tref
+    return td
+
+
+# --------------------------------------------------------------------------- the model's step
+
+def osc_quadratic(points, freqs, v0):
+    """The quadratic through the three consecutive VCTRL points whose middle one is nearest v0:
+    returns (f(v0), df/dv at v0, half the curvature: f = f0 + k1 (v - v0) + k2 (v - v0)^2)."""
+    vv, fv = np.asarray(points, float), np.asarray(freqs, float)
+    if len(vv) < 3 or len(vv) != len(fv) or not np.all(np.diff(vv) > 0):
+        raise BenchError("the oscillator quadratic needs 3 or more rising VCTRL points")
+    i = int(np.clip(np.argmin(np.abs(vv - v0)), 1, len(vv) - 2))
+    k2, k1, f0 = np.polyfit(vv[i - 1:i + 2] - v0, fv[i - 1:i + 2], 2)
+    if not k1 > 0:
+        raise BenchError("the oscillator's gain at %.3f V is not positive (%.4g Hz/V)" % (v0, k1))
+    return float(f0), float(k1), float(k2)
+
+
+def model_fit(work, cells, vdd, amp_code, band, points, freqs, vpre):
+    """The model's figures at the corner: the oscillator from the fit's VCTRL points, the pump,
+    the filter and the core's control input measured at vpre (benches/model.py)."""
+    f0, k1, k2 = osc_quadratic(points, freqs, vpre)
+    i_up, i_dn, c_pump = blocks.pump_deck(work, cells, vdd, vpre)
+    i_idle = logged_figure(os.path.join(work, "pump.log"), "i_idle")   # pushed into VCTRL, idle
+    lf = blocks.lf_fit(work, cells, vpre)
+    core = blocks.core_ac(work, cells, vdd, amp_code, band, vpre)
+    return {"fosc_ghz": f0 / 1e9, "kvco_mhz_per_v": k1 / 1e6, "kvco2_mhz_per_v2": k2 / 1e6,
+            "icp_ua": (i_up + i_dn) / 2 * 1e6, "dicp_ua": (i_up - i_dn) * 1e6,
+            "ileak_na": i_idle * 1e9, "r_kohm": lf["r_kohm"], "c1_pf": lf["c1_pf"],
+            "c2_pf": lf["c2_pf"], "c_pump_pf": c_pump * 1e12, "c_core_pf": core["c_core"] * 1e12,
+            "rv_kohm": core["rv"] / 1e3, "cv_pf": core["cv"] * 1e12}
+
+
+def logged_figure(path, name):
+    """The one `name = number` line of an ngspice log (pump_deck echoes i_idle into pump.log)."""
+    with open(path) as f:
+        vals = re.findall(r"(?m)^\s*%s\s*=\s*(\S+)\s*$" % re.escape(name), f.read())
+    try:
+        v = float(vals[0]) if len(vals) == 1 else float("nan")
+    except ValueError:
+        v = float("nan")
+    if not np.isfinite(v):
+        raise BenchError("%s: expected one finite value of %s, found %s" % (path, name, vals))
+    return v
+
+
+def step_values(fit, vdd, fref, amp_code, amp_v, band, vpre, t_rstb):
+    """The .param values of model/step.cir (SI units) from model_fit's figures."""
+    return {"vdd": vdd, "fref": fref, "tr_ref": REF_EDGE_10_90 / 0.8, "trstb": t_rstb,
+            "amp": amp_code, "band": band, "icpc": 1, "ampl": amp_v, "v0": vpre,
+            "fosc": fit["fosc_ghz"] * 1e9, "kvco": fit["kvco_mhz_per_v"] * 1e6,
+            "kvco2": fit["kvco2_mhz_per_v2"] * 1e6, "icp": fit["icp_ua"] * 1e-6,
+            "dicp": fit["dicp_ua"] * 1e-6, "ileak": fit["ileak_na"] * 1e-9,
+            "r": fit["r_kohm"] * 1e3, "c1": fit["c1_pf"] * 1e-12, "c2": fit["c2_pf"] * 1e-12,
+            "cpump": fit["c_pump_pf"] * 1e-12, "ccore": fit["c_core_pf"] * 1e-12,
+            "rloc": fit["rv_kohm"] * 1e3, "cloc": fit["cv_pf"] * 1e-12}
+
+
+def run_step(work, values, name):
+    """model/step.cir with `values` in its .param lines, run in `work` (vco.osdi compiled there);
+    returns its wave table (spiloc_meas.read_table)."""
+    with open(STEP_CIR) as f:
+        text = f.read()
+    text = behav.absolute_includes(behav.fill_params(text, values))
+    text = text.replace("* SPILOC behavioural", "* (written by benches/loop.py, corner %s) SPILOC behavioural"
+                        % os.environ.get("SIGNOFF_CORNER", "?"), 1)
+    with open(os.path.join(work, name + ".cir"), "w") as f:
+        f.write(text)
+    wave = os.path.join(work, "step_wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    rc = behav.run_cmd(["ngspice", "-b", name + ".cir"], work, name + ".log", MODEL_TIMEOUT_S)
+    with open(os.path.join(work, name + ".log"), errors="replace") as f:
+        text = f.read()
+    bad = [b for b in ("Transient solution failed", "simulation(s) aborted", "Timestep too small",
+                       "Error", "error:", "singular matrix") if b in text]
+    if rc != 0 or bad or not os.path.exists(wave):
+        raise BenchError("behavioural run %s failed (exit %d%s); see %s"
+                         % (name, rc, ": " + ", ".join(bad) if bad else "",
+                            os.path.join(work, name + ".log")))
+    out = os.path.join(work, name + ".txt")
+    os.replace(wave, out)
+    return sm.read_table(out)
+
+
+def model_step(work, cells, vdd, fref, amp_code, amp_v, band, points, freqs, vpre, t_rstb,
+               t_open, cycles, step=STEP_S):
+    """The behavioural loop's phase step with the transistor run's presets: the model's figures
+    at the corner, an open run (detector cleared) to its first FB edges, REF placed from them by
+    the rule of the transistor run, the closed run. Returns {"ref", "fb": edges (s), "fit"}."""
+    os.makedirs(work, exist_ok=True)
+    fit = model_fit(work, cells, vdd, amp_code, band, points, freqs, vpre)
+    try:
+        behav.compile_va(work)
+    except behav.BehavError as e:
+        raise BenchError(str(e))
+    tref, tr = 1.0 / fref, REF_EDGE_10_90 / 0.8
+    values = step_values(fit, vdd, fref, amp_code, amp_v, band, vpre, t_rstb)
+    half = vdd / 2
+    d = run_step(work, dict(values, en=0, tref0=t_open, tstop=t_open), "step_open")
+    fb_open = sm.crossings(d["time"], d["v(fbm)"], half, rising=True)
+    td = ref_delay(fb_open, tref, tr, step)
+    log("model: first FB edges at %s ns; REF delay %.4g ns"
+        % (" ".join("%.4f" % (x * 1e9) for x in fb_open[:3]), td * 1e9))
+    t_stop = td + cycles * tref + 0.5e-9
+    d = run_step(work, dict(values, en=1, tref0=td + tr / 2, tstop=t_stop), "step_closed")
+    return {"ref": sm.crossings(d["time"], d["v(ref)"], half, rising=True),
+            "fb": sm.crossings(d["time"], d["v(fbm)"], half, rising=True), "fit": fit}
+
+
+def cycle_errors(ref_edges, fb_edges, fref):
+    """Phase error of each REF cycle of a closed run: entry k is the FB edge nearest REF edge k
+    minus that REF edge (positive: FB lags), k = 0 the run's first REF edge. REF edges later than
+    half a period past the last FB edge (their FB edge fell past the run's end) are left out.
+    Raises BenchError for irregular REF edges or an error beyond a quarter period (no lock to
+    compare), and for a REF edge before the first FB edge less half a period."""
+    ref = np.asarray(ref_edges, float)
+    fb = np.asarray(fb_edges, float)
+    tref = 1.0 / fref
+    if len(ref) < 2 or len(fb) < 2:
+        raise BenchError("a run with fewer than 2 REF or FB edges")
+    p = np.diff(ref)
+    if np.max(np.abs(p / tref - 1)) > 0.01:
+        raise BenchError("REF edges not 1/fref apart (periods %.4g..%.4g ns)" % (p.min() * 1e9, p.max() * 1e9))
+    if ref[0] < fb[0] - tref / 2:
+        raise BenchError("the first REF edge (%.4g ns) has no FB edge near it" % (ref[0] * 1e9))
+    ref = ref[ref <= fb[-1] + tref / 2]
+    phi = sm.phase_errors(ref, fb)
+    if np.max(np.abs(phi)) > tref / 4:
+        k = int(np.argmax(np.abs(phi)))
+        raise BenchError("phase error %.4g ns at cycle %d: not near lock" % (phi[k] * 1e9, k))
+    return phi
+
+
+def step_compare(ref_tr, fb_tr, ref_m, fb_m, fref, n_end=8):
+    """The transistors' and the model's response to the same phase step, cycle by cycle (see the
+    module's docstring): step_error_pct = 100 max_k |phi_m(k) - phi_tr(k)| / max_k |phi_tr(k)|
+    over the cycles both runs have. Also the peaks, the largest difference (ps) and its cycle,
+    and the mean of the last n_end compared cycles of each."""
+    a = cycle_errors(ref_tr, fb_tr, fref)
+    b = cycle_errors(ref_m, fb_m, fref)
+    n = min(len(a), len(b))
+    if n < MIN_CYCLES:
+        raise BenchError("only %d cycles to compare (%d needed)" % (n, MIN_CYCLES))
+    a, b = a[:n], b[:n]
+    peak = float(np.max(np.abs(a)))
+    if not peak > 0:
+        raise BenchError("the transistors' phase error is zero in every cycle")
+    diff = np.abs(b - a)
+    k = int(np.argmax(diff))
+    return {"step_error_pct": 100 * float(diff[k]) / peak, "max_diff_ps": float(diff[k]) * 1e12,
+            "worst_cycle": k, "cycles": n, "peak_tr_ps": peak * 1e12,
+            "peak_model_ps": float(np.max(np.abs(b))) * 1e12,
+            "end_tr_ps": float(np.mean(a[-n_end:])) * 1e12,
+            "end_model_ps": float(np.mean(b[-n_end:])) * 1e12,
+            "phi_tr_ps": a * 1e12, "phi_model_ps": b * 1e12}
+
+
+def plot_lock(d, refe, fbe, corner, vdd, path, extra, cmp=None):
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -169,12 +403,19 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra):
     ax[0].legend(fontsize=7, loc="upper right")
     ax[0].set_ylabel("VCTRL (V)")
     ax[0].grid(True, alpha=0.3)
-    ax[1].plot(refe * 1e9, pe * 1e12, "o-", ms=3)
+    ax[1].plot(refe * 1e9, pe * 1e12, "o-", ms=3, label="transistors")
+    if cmp is not None:
+        # the model's cycle k drawn at the transistors' REF edge k (the cycles are aligned so)
+        k = np.arange(cmp["cycles"])
+        ax[1].plot(refe[k] * 1e9, cmp["phi_model_ps"], "s--", ms=3, mfc="none",
+                   label="behavioural model (model/step.cir), %.0f %% apart" % cmp["step_error_pct"])
+        ax[1].legend(fontsize=7, loc="upper right")
     ax[1].axhspan(-50, 50, color="g", alpha=0.1)
     ax[1].set_ylabel("FB - REF (ps)")
     ax[1].set_xlabel("time (ns)")
     ax[1].grid(True, alpha=0.3)
-    ax[0].set_title("SPILOC transistor loop from preset codes, corner %s (bench loop)" % corner)
+    ax[0].set_title("SPILOC loop from preset codes, REF %.0f ps early, %s (bench loop)"
+                    % (STEP_S * 1e12, corner), fontsize=10)
     fig_.tight_layout()
     fig_.savefig(path, dpi=80)
     if extra:
