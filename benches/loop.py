@@ -16,9 +16,10 @@ Steps, each one ngspice run on one thread:
   3. vctrl: that band, one transient a VCTRL point over 0.5..1.3 V: the VCTRL preset for
             32 x fref by interpolation, and the gain KVCO there.
   4. phase: the loop deck open (detector disabled) until the first FB edges, to place the REF
-            edges on them, so that the closed run starts near lock in phase as well (then
-            STEP_S earlier: the phase step, below).
-  5. lock:  the closed transistor loop for about 40 reference cycles from those presets.
+            edges on them, so that the closed runs start near lock in phase as well.
+  5. lock and step: two closed transistor runs of about 40 reference cycles from those presets,
+            side by side: "lock" with REF placed on the FB edges, and "step" with REF's first
+            edge STEP_S earlier (the reference phase step).
 Lock is judged from REF and FB edges (R11): over the last 8 reference cycles the REF-to-FB phase
 error stays within 50 ps and the FB frequency within 200 ppm of fref.
 
@@ -29,48 +30,43 @@ to 1 ns before the next: the tank's second harmonic that reaches the pump and fi
 vctrl_edge_mv is its peak-to-peak in the rest, around the REF edges: the pump's own correction
 pulse and switching edges on the filter node (a pump and filter figure, printed for them).
 
-The reference phase step (row model_match, figure step_error_pct): the closed run's first REF
-edge is placed STEP_S = 100 ps EARLY of the place above (REF's mid-rail crossing one period before
-FB's second edge of the open run), so the loop starts with FB lagging REF by the static error plus
-100 ps. 100 ps is three to five times the static error (20 to 35 ps), so the step, not the offset,
-sets the response's peak; it stays small against the pump's and detector's linear range (an 8 ns
-period). REF early, not late: the error's slow tail (the closed-loop pole near the filter zero)
-then has the sign opposite to the static error (FB lags REF), so the last 8 cycles sit BELOW the
-static error, not above it, and the 50 ps lock window is judged as before. model/step.cir with
-this bench's tt figures (run 2026-12-22) ends at 42 ps with no step, 30 ps with REF 100 ps early
-and 53 ps with REF 100 ps late (largest error over the last 8 cycles): a tail of about 12 ps.
+The reference phase step (row model_match, figure step_error_pct): the step run's first REF edge
+is placed STEP_S = 100 ps EARLY of the lock run's, so the loop starts with FB lagging REF by
+100 ps more. Each side's response to the step is its phase error with the step less its phase error
+without it, cycle by cycle: the start-up of the tank and divider and the static error, common to
+both runs of a side, cancel, and what is compared is the loop's dynamics. 100 ps is three to five
+times the static error and small against the detector's linear range (an 8 ns period).
 
   6. model: the behavioural loop of model/step.cir (model/vco.va, the XSPICE PFD, divider, pump
             and filter of model/xspice_blocks.cir; fixed codes, no logic) with the same presets:
             AMP and BAND of steps 1 and 2, ICP code 1, VCTRL from vpre, RSTB and EN as the
-            transistor deck. The oscillator: a quadratic through the three VCTRL points of step 3
+            transistor decks. The oscillator: a quadratic through the three VCTRL points of step 3
             nearest vpre (frequency, KVCO and curvature at vpre). Pump, filter and the core's
             control input measured at the corner at vpre by benches/model.py (pump_deck: Icp as
-            the mean of UP and DN, their difference and the idle pump's current, which set the
-            static error; lf_fit: R, C1, C2; core_ac: Ccore, Rv, Cv). One open run (the detector
-            held cleared) finds the model's own first FB edges, and the closed run places REF's
-            first edge from them by the same rule and the same STEP_S as the transistor run.
-Cycle alignment: in each closed run, cycle k is its k-th REF edge (k = 0: the step), whose phase
-error is the nearest FB edge minus that REF edge, both read at mid-rail (FB positive when it lags,
-spiloc_meas.phase_errors). Both runs start REF by the same rule from their own first FB edges, so
-cycle k of the one is compared with cycle k of the other; REF edges past the last FB edge are
-left out, and the comparison stops at the shorter run:
-    step_error_pct = 100 max_k |phi_model(k) - phi_tr(k)| / max_k |phi_tr(k)|.
-What the model leaves out (`signoff sim signoff/spiloc.toml loop`, run 2026-12-22: tt 14.8 %,
-worst at cycle 10, 15 ps of a 103 ps peak; ss 23.3 %, worst at cycle 16, 23 ps of 98 ps):
-  - the static error: the model settles near 40 ps (spiloc_rx_x's fixed 40 ps REF receiver), the
-    transistors lower (last 8 cycles with the step: tt 18.6 against 29.4 ps, ss 16.7 against
-    36.5 ps);
-  - the start: the transistor deck starts its oscillator at t = 0, and the tank's start-up lifts
-    VCTRL by 30 to 40 mV within 4 ns, which decays over some 20 cycles and pulls FB early;
-  - the oscillator in the loop: the transistor loop settles with VCTRL about 20 mV above the
-    model's (tt 1.050 V against 1.028 V), so the fixture's tuning curve, which sets vpre and the
-    model's oscillator, runs about 2 MHz faster than the oscillator in the loop.
+            the mean of UP and DN, their difference and the idle pump's current; lf_fit: R, C1,
+            C2; core_ac: Ccore, Rv, Cv). One open run (the detector held cleared) finds the
+            model's own first FB edges; two closed runs place REF's first edge from them by the
+            same rule, with no step and with the same STEP_S as the transistor runs.
+Cycle alignment: in each closed run, cycle k is its k-th REF edge, whose phase error is the
+nearest FB edge minus that REF edge, both read at mid-rail (FB positive when it lags,
+spiloc_meas.phase_errors). All four closed runs start REF by the same rule from their own side's
+first FB edges, so cycle k is compared with cycle k; REF edges past the last FB edge are left out,
+and the comparison stops at the shortest run:
+    r(k) = phi_step(k) - phi_nostep(k) on each side,
+    step_error_pct = 100 max_k |r_model(k) - r_tr(k)| / max_k |r_tr(k)|.
+The static errors of both sides are printed beside it (static_tr_ps, static_model_ps): the model
+holds the pump's DC UP/DN difference and idle current, not its switching offset (row static_phase
+is bench pump's).
+What the model leaves out: the pump's switching offset (its static error sits elsewhere than the
+transistors'; both are printed), the tank's start-up (it cancels in the response), and the
+fixture's tuning curve against the oscillator in the loop (the transistor loop settles with VCTRL
+about 20 mV above the model's at tt: the fit runs about 2 MHz fast).
 
 Prints `name = number` lines only (figures of rows: locked, power_mw, step_error_pct).
 Exits non-zero when a simulation or a measurement fails.
 """
 import argparse
+import concurrent.futures as cf
 import os
 import re
 import sys
@@ -90,7 +86,7 @@ import behav  # noqa: E402  (model/behav.py: compile_va, fill_params, absolute_i
 N_DIV = 32
 VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 REF_EDGE_10_90 = 300e-12      # REF from 50 ohm with 300 ps 10-90 % edges
-STEP_S = 100e-12              # the phase step: the closed run's first REF edge this much EARLY
+STEP_S = 100e-12              # the phase step: the step run's first REF edge this much EARLY
 STEP_CIR = os.path.join(ROOT, "model", "step.cir")
 MIN_CYCLES = 20               # fewer REF cycles with an FB edge in either run: no comparison
 MODEL_TIMEOUT_S = 300         # one behavioural run (about a second at tt)
@@ -158,24 +154,31 @@ def main():
     fbe = sm.crossings(d["time"], d["v(fb)"], vdd / 2, rising=True)
     if len(fbe) < 2:
         raise BenchError("the divider gave fewer than 2 FB edges in the open run")
-    # REF's mid-rail crossing placed on FB's second edge, one period back for the first REF edge,
-    # then STEP_S earlier: the phase step at the closed loop's start (row model_match)
-    td = ref_delay(fbe, tref, tr, STEP_S)
-    log("first FB edges at %s ns; REF delay %.4g ns (REF %.0f ps early: the phase step)"
-        % (" ".join("%.4f" % (x * 1e9) for x in fbe[:3]), td * 1e9, STEP_S * 1e12))
+    # Two closed runs from the same presets, side by side (one ngspice thread each): "lock" with
+    # REF's mid-rail crossing on FB's second edge, one period back for the first REF edge (the
+    # lock run: locked, power, ripple), and "step" with REF STEP_S earlier (the phase step).
+    td0 = ref_delay(fbe, tref, tr, 0.0)
+    td1 = ref_delay(fbe, tref, tr, STEP_S)
+    log("first FB edges at %s ns; REF delay %.4g ns (lock run), %.4g ns (step run, REF %.0f ps early)"
+        % (" ".join("%.4f" % (x * 1e9) for x in fbe[:3]), td0 * 1e9, td1 * 1e9, STEP_S * 1e12))
 
-    t_stop = td + a.cycles * tref + 0.5e-9
-    deck = header_lines("loop: closed, from preset codes", cells)
-    deck += common_sources(vdd, en=vdd, hold=0, rstb="PWL(0 0 %g 0 %g %g)" % (t_rstb, t_rstb + 50e-12, vdd))
-    deck += common
-    deck += ["VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)" % (vdd, td, tr, tr, tref / 2 - tr, tref),
-             "RREF REFS REF 50", top_instance()] + ic
-    out = os.path.join(work, "lock.txt")
-    deck += tran_lines(t_stop, ftarget, out, vecs)
-    dt = run_deck(work, "lock", deck)
-    check_bias(op, os.path.join(work, "lock.log"))
-    fig("lock_run_s", dt)
-    d = sm.read_table(out)
+    def closed(name, td):
+        t_stop = td + a.cycles * tref + 0.5e-9
+        deck = header_lines("loop: closed, from preset codes (%s run)" % name, cells)
+        deck += common_sources(vdd, en=vdd, hold=0, rstb="PWL(0 0 %g 0 %g %g)" % (t_rstb, t_rstb + 50e-12, vdd))
+        deck += common
+        deck += ["VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)" % (vdd, td, tr, tr, tref / 2 - tr, tref),
+                 "RREF REFS REF 50", top_instance()] + ic
+        deck += tran_lines(t_stop, ftarget, os.path.join(work, name + ".txt"), vecs)
+        dt = run_deck(work, name, deck)
+        check_bias(op, os.path.join(work, name + ".log"))
+        return dt
+
+    with cf.ThreadPoolExecutor(2) as ex:
+        runs = {n: ex.submit(closed, n, td) for n, td in (("lock", td0), ("step", td1))}
+        dts = {n: r.result() for n, r in runs.items()}
+    fig("lock_run_s", dts["lock"])
+    d = sm.read_table(os.path.join(work, "lock.txt"))
     t = d["time"]
     refe = sm.crossings(t, d["v(ref)"], vdd / 2, rising=True)
     fbe = sm.crossings(t, d["v(fb)"], vdd / 2, rising=True)
@@ -194,12 +197,15 @@ def main():
         idle |= (tu >= r0 + 2e-9) & (tu <= r1 - 1e-9)
     fig("vctrl_ripple_mv", float(np.ptp(hp[inner & idle])) * 1e3)
     fig("vctrl_edge_mv", float(np.ptp(hp[inner & ~idle])) * 1e3)
+    ds = sm.read_table(os.path.join(work, "step.txt"))
+    refs = sm.crossings(ds["time"], ds["v(ref)"], vdd / 2, rising=True)
+    fbs = sm.crossings(ds["time"], ds["v(fb)"], vdd / 2, rising=True)
 
-    # 6. the behavioural loop with the same presets and the same phase step, cycle by cycle
+    # 6. the behavioural loop with the same presets, without and with the same phase step
     t0 = time.time()
     m = model_step(os.path.join(work, "step"), cells, vdd, fref, amp_code, amps[amp_code], band,
                    VCTRL_POINTS, fv, vpre, t_rstb, t_open, a.cycles)
-    c = step_compare(refe, fbe, m["ref"], m["fb"], fref)
+    c = step_compare(refe, fbe, refs, fbs, m["ref0"], m["fb0"], m["ref"], m["fb"], fref)
     fig("model_step_s", time.time() - t0)
     fig("step_ps", STEP_S * 1e12)
     fig("step_error_pct", c["step_error_pct"])
@@ -208,13 +214,13 @@ def main():
     fig("step_cycles", c["cycles"])
     fig("step_peak_tr_ps", c["peak_tr_ps"])
     fig("step_peak_model_ps", c["peak_model_ps"])
-    fig("step_end_tr_ps", c["end_tr_ps"])
-    fig("step_end_model_ps", c["end_model_ps"])
+    fig("static_tr_ps", c["end_tr_ps"])
+    fig("static_model_ps", c["end_model_ps"])
     for k in ("fosc_ghz", "kvco_mhz_per_v", "kvco2_mhz_per_v2", "icp_ua", "dicp_ua", "ileak_na",
               "r_kohm", "c1_pf", "c2_pf", "c_pump_pf", "c_core_pf", "rv_kohm", "cv_pf"):
         fig("model_" + k, m["fit"][k])
-    log("phase error by cycle (ps), transistors: " + " ".join("%.1f" % x for x in c["phi_tr_ps"]))
-    log("phase error by cycle (ps), model:       " + " ".join("%.1f" % x for x in c["phi_model_ps"]))
+    log("step response by cycle (ps), transistors: " + " ".join("%.1f" % x for x in c["phi_tr_ps"]))
+    log("step response by cycle (ps), model:       " + " ".join("%.1f" % x for x in c["phi_model_ps"]))
     plot_lock(d, refe, fbe, corner, vdd, os.path.join(work, "lock_transient.png"), a.plot, c)
 
 
@@ -315,7 +321,8 @@ def model_step(work, cells, vdd, fref, amp_code, amp_v, band, points, freqs, vpr
                t_open, cycles, step=STEP_S):
     """The behavioural loop's phase step with the transistor run's presets: the model's figures
     at the corner, an open run (detector cleared) to its first FB edges, REF placed from them by
-    the rule of the transistor run, the closed run. Returns {"ref", "fb": edges (s), "fit"}."""
+    the rule of the transistor run, the closed runs with no step and with `step`. Returns
+    {"ref0", "fb0": edges (s) with no step, "ref", "fb": with the step, "fit"}."""
     os.makedirs(work, exist_ok=True)
     fit = model_fit(work, cells, vdd, amp_code, band, points, freqs, vpre)
     try:
@@ -327,13 +334,17 @@ def model_step(work, cells, vdd, fref, amp_code, amp_v, band, points, freqs, vpr
     half = vdd / 2
     d = run_step(work, dict(values, en=0, tref0=t_open, tstop=t_open), "step_open")
     fb_open = sm.crossings(d["time"], d["v(fbm)"], half, rising=True)
-    td = ref_delay(fb_open, tref, tr, step)
-    log("model: first FB edges at %s ns; REF delay %.4g ns"
-        % (" ".join("%.4f" % (x * 1e9) for x in fb_open[:3]), td * 1e9))
-    t_stop = td + cycles * tref + 0.5e-9
-    d = run_step(work, dict(values, en=1, tref0=td + tr / 2, tstop=t_stop), "step_closed")
-    return {"ref": sm.crossings(d["time"], d["v(ref)"], half, rising=True),
-            "fb": sm.crossings(d["time"], d["v(fbm)"], half, rising=True), "fit": fit}
+    out = {"fit": fit}
+    for tag, st in (("0", 0.0), ("", step)):
+        td = ref_delay(fb_open, tref, tr, st)
+        log("model: first FB edges at %s ns; REF delay %.4g ns (step %.0f ps)"
+            % (" ".join("%.4f" % (x * 1e9) for x in fb_open[:3]), td * 1e9, st * 1e12))
+        t_stop = td + cycles * tref + 0.5e-9
+        d = run_step(work, dict(values, en=1, tref0=td + tr / 2, tstop=t_stop),
+                     "step_closed" if tag == "" else "step_nostep")
+        out["ref" + tag] = sm.crossings(d["time"], d["v(ref)"], half, rising=True)
+        out["fb" + tag] = sm.crossings(d["time"], d["v(fbm)"], half, rising=True)
+    return out
 
 
 def cycle_errors(ref_edges, fb_edges, fref):
@@ -360,27 +371,31 @@ def cycle_errors(ref_edges, fb_edges, fref):
     return phi
 
 
-def step_compare(ref_tr, fb_tr, ref_m, fb_m, fref, n_end=8):
+def step_compare(ref_tr0, fb_tr0, ref_tr, fb_tr, ref_m0, fb_m0, ref_m, fb_m, fref, n_end=8):
     """The transistors' and the model's response to the same phase step, cycle by cycle (see the
-    module's docstring): step_error_pct = 100 max_k |phi_m(k) - phi_tr(k)| / max_k |phi_tr(k)|
-    over the cycles both runs have. Also the peaks, the largest difference (ps) and its cycle,
-    and the mean of the last n_end compared cycles of each."""
-    a = cycle_errors(ref_tr, fb_tr, fref)
-    b = cycle_errors(ref_m, fb_m, fref)
-    n = min(len(a), len(b))
+    module's docstring). Each side's response is its phase error with the step less its phase
+    error without it, cycle k against cycle k (so the start-up and the static error, common to
+    both runs of a side, cancel): r(k) = phi_step(k) - phi_nostep(k), and
+    step_error_pct = 100 max_k |r_m(k) - r_tr(k)| / max_k |r_tr(k)| over the cycles all four runs
+    have. Also the peaks, the largest difference (ps) and its cycle, and each side's static error
+    (the mean of the last n_end cycles of its run with no step)."""
+    runs = [cycle_errors(r, f, fref) for r, f in ((ref_tr0, fb_tr0), (ref_tr, fb_tr),
+                                                  (ref_m0, fb_m0), (ref_m, fb_m))]
+    n = min(len(x) for x in runs)
     if n < MIN_CYCLES:
         raise BenchError("only %d cycles to compare (%d needed)" % (n, MIN_CYCLES))
-    a, b = a[:n], b[:n]
+    t0, t1, m0, m1 = (x[:n] for x in runs)
+    a, b = t1 - t0, m1 - m0
     peak = float(np.max(np.abs(a)))
     if not peak > 0:
-        raise BenchError("the transistors' phase error is zero in every cycle")
+        raise BenchError("the transistors' response to the step is zero in every cycle")
     diff = np.abs(b - a)
     k = int(np.argmax(diff))
     return {"step_error_pct": 100 * float(diff[k]) / peak, "max_diff_ps": float(diff[k]) * 1e12,
             "worst_cycle": k, "cycles": n, "peak_tr_ps": peak * 1e12,
             "peak_model_ps": float(np.max(np.abs(b))) * 1e12,
-            "end_tr_ps": float(np.mean(a[-n_end:])) * 1e12,
-            "end_model_ps": float(np.mean(b[-n_end:])) * 1e12,
+            "end_tr_ps": float(np.mean(t0[-n_end:])) * 1e12,
+            "end_model_ps": float(np.mean(m0[-n_end:])) * 1e12,
             "phi_tr_ps": a * 1e12, "phi_model_ps": b * 1e12}
 
 
@@ -392,7 +407,7 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra, cmp=None):
     except ImportError as e:
         raise BenchError("matplotlib is needed for the lock transient plot: %s" % e)
     pe = sm.phase_errors(refe, fbe)
-    fig_, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    fig_, ax = plt.subplots(3 if cmp is not None else 2, 1, figsize=(7, 6.5 if cmp else 5), sharex=True)
     # VCTRL with what is left of the tank's second harmonic (vctrl_ripple_mv), faint, and its
     # mean over each reference cycle
     t, v = d["time"], d["v(vctrl)"]
@@ -403,18 +418,23 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra, cmp=None):
     ax[0].legend(fontsize=7, loc="upper right")
     ax[0].set_ylabel("VCTRL (V)")
     ax[0].grid(True, alpha=0.3)
-    ax[1].plot(refe * 1e9, pe * 1e12, "o-", ms=3, label="transistors")
-    if cmp is not None:
-        # the model's cycle k drawn at the transistors' REF edge k (the cycles are aligned so)
-        k = np.arange(cmp["cycles"])
-        ax[1].plot(refe[k] * 1e9, cmp["phi_model_ps"], "s--", ms=3, mfc="none",
-                   label="behavioural model (model/step.cir), %.0f %% apart" % cmp["step_error_pct"])
-        ax[1].legend(fontsize=7, loc="upper right")
+    ax[1].plot(refe * 1e9, pe * 1e12, "o-", ms=3, label="lock run (no step)")
     ax[1].axhspan(-50, 50, color="g", alpha=0.1)
     ax[1].set_ylabel("FB - REF (ps)")
-    ax[1].set_xlabel("time (ns)")
     ax[1].grid(True, alpha=0.3)
-    ax[0].set_title("SPILOC loop from preset codes, REF %.0f ps early, %s (bench loop)"
+    ax[1].legend(fontsize=7, loc="upper right")
+    if cmp is not None:
+        # each side's response to the step (with the step less without it), cycle k drawn at the
+        # lock run's REF edge k
+        k = np.arange(cmp["cycles"])
+        ax[2].plot(refe[k] * 1e9, cmp["phi_tr_ps"], "o-", ms=3, label="transistors")
+        ax[2].plot(refe[k] * 1e9, cmp["phi_model_ps"], "s--", ms=3, mfc="none",
+                   label="behavioural model (model/step.cir), %.0f %% apart" % cmp["step_error_pct"])
+        ax[2].set_ylabel("response to the step (ps)")
+        ax[2].grid(True, alpha=0.3)
+        ax[2].legend(fontsize=7, loc="upper right")
+    ax[-1].set_xlabel("time (ns)")
+    ax[0].set_title("SPILOC loop from preset codes, and REF %.0f ps early, %s (bench loop)"
                     % (STEP_S * 1e12, corner), fontsize=10)
     fig_.tight_layout()
     fig_.savefig(path, dpi=80)

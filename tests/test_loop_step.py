@@ -31,45 +31,77 @@ def settle(n, step_ps, static_ps, tau_cycles):
     return static_ps + (step_ps - static_ps) * np.exp(-k / tau_cycles)
 
 
+def nostep(n, static_ps, tau_cycles, start_ps=0.0):
+    """A run with no step: the same static error, reached from `start_ps`."""
+    k = np.arange(n)
+    return static_ps + (start_ps - static_ps) * np.exp(-k / tau_cycles)
+
+
 def test_identical_runs_give_zero():
-    phi = settle(40, 100, 30, 6)
+    phi0, phi = nostep(40, 30, 6), settle(40, 100, 30, 6)
+    r0, f0 = edges(phi0)
     r, f = edges(phi)
-    c = loop.step_compare(r, f, r + 1e-9, f + 1e-9, FREF)
+    c = loop.step_compare(r0, f0, r, f, r0 + 1e-9, f0 + 1e-9, r + 1e-9, f + 1e-9, FREF)
     assert c["step_error_pct"] == pytest.approx(0, abs=1e-6)
     assert c["cycles"] == 40
-    assert c["peak_tr_ps"] == pytest.approx(100, abs=1e-6)
+    assert c["peak_tr_ps"] == pytest.approx(100, abs=1e-6)     # with the step less without it
+
+
+def test_static_errors_and_start_up_cancel():
+    """Each side's own static error and start-up transient, common to its two runs, cancel: the
+    model settling 36 ps away from the transistors compares equal when its step response is."""
+    n = 40
+    resp = 100 * np.exp(-np.arange(n) / 6)
+    t0 = nostep(n, 17, 8, start_ps=-30)                     # transistors: start-up bump, 17 ps static
+    m0 = nostep(n, -19, 5)                                   # model: -19 ps static, no bump
+    r0, f0 = edges(t0)
+    r1, f1 = edges(t0 + resp)
+    q0, g0 = edges(m0, t0=5.123e-9)
+    q1, g1 = edges(m0 + resp, t0=5.123e-9)
+    c = loop.step_compare(r0, f0, r1, f1, q0, g0, q1, g1, FREF)
+    assert c["step_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert c["end_tr_ps"] == pytest.approx(np.mean(t0[-8:]), abs=1e-6)
+    assert c["end_model_ps"] == pytest.approx(np.mean(m0[-8:]), abs=1e-6)
 
 
 def test_one_cycle_off_gives_its_share_of_the_peak():
-    phi_tr = settle(40, 100, 30, 6)
-    phi_m = phi_tr.copy()
-    phi_m[7] += 12.5          # 12.5 ps of a 100 ps peak
-    phi_m[20] -= 4.0
-    r, f = edges(phi_tr)
-    rm, fm = edges(phi_m, t0=5.123e-9)       # the model's own time base
-    c = loop.step_compare(r, f, rm, fm, FREF)
+    n = 40
+    resp = 100 * np.exp(-np.arange(n) / 6)
+    base = nostep(n, 30, 6)
+    resp_m = resp.copy()
+    resp_m[7] += 12.5          # 12.5 ps of a 100 ps peak
+    resp_m[20] -= 4.0
+    r0, f0 = edges(base)
+    r1, f1 = edges(base + resp)
+    q0, g0 = edges(base, t0=5.123e-9)                        # the model's own time base
+    q1, g1 = edges(base + resp_m, t0=5.123e-9)
+    c = loop.step_compare(r0, f0, r1, f1, q0, g0, q1, g1, FREF)
     assert c["step_error_pct"] == pytest.approx(12.5, abs=1e-6)
     assert c["max_diff_ps"] == pytest.approx(12.5, abs=1e-6)
     assert c["worst_cycle"] == 7
-    assert c["end_tr_ps"] == pytest.approx(np.mean(phi_tr[-8:]), abs=1e-6)
 
 
 def test_the_peak_is_the_transistors_largest_magnitude_with_either_sign():
-    phi_tr = settle(30, -80, 25, 5)            # REF late: FB leads first
-    phi_m = phi_tr + 8.0                        # 8 ps apart everywhere
-    r, f = edges(phi_tr)
-    rm, fm = edges(phi_m)
-    c = loop.step_compare(r, f, rm, fm, FREF)
+    n = 30
+    resp = -80 * np.exp(-np.arange(n) / 5)                  # REF late: FB leads first
+    base = nostep(n, 25, 5)
+    r0, f0 = edges(base)
+    r1, f1 = edges(base + resp)
+    q0, g0 = edges(base)
+    q1, g1 = edges(base + resp + 8.0)                        # 8 ps apart everywhere
+    c = loop.step_compare(r0, f0, r1, f1, q0, g0, q1, g1, FREF)
     assert c["peak_tr_ps"] == pytest.approx(80, abs=1e-6)
     assert c["step_error_pct"] == pytest.approx(10.0, abs=1e-6)
     assert c["peak_model_ps"] == pytest.approx(72, abs=1e-6)
 
 
 def test_cycles_stop_at_the_shorter_run_and_ref_edges_past_fb_are_left_out():
-    phi = settle(40, 100, 30, 6)
+    phi, phi0 = settle(40, 100, 30, 6), nostep(40, 30, 6)
     r, f = edges(phi, extra_ref=2)              # the last two REF edges have no FB edge
+    r0, f0 = edges(phi0)
     rm, fm = edges(phi[:33])
-    c = loop.step_compare(r, f, rm, fm, FREF)
+    rm0, fm0 = edges(phi0[:35])
+    c = loop.step_compare(r0, f0, r, f, rm0, fm0, rm, fm, FREF)
     assert c["cycles"] == 33
     assert c["step_error_pct"] == pytest.approx(0, abs=1e-6)
     assert len(loop.cycle_errors(r, f, FREF)) == 40
@@ -85,7 +117,7 @@ def test_cycle_errors_sign_follows_spiloc_meas():
 def test_too_few_cycles_are_refused():
     r, f = edges(settle(10, 100, 30, 3))
     with pytest.raises(BenchError, match="cycles to compare"):
-        loop.step_compare(r, f, r, f, FREF)
+        loop.step_compare(r, f, r, f, r, f, r, f, FREF)
 
 
 def test_irregular_ref_edges_are_refused():
