@@ -25,12 +25,13 @@ cells). Each step is one ngspice run on one thread:
              as Ccore at the pin, Rv in series to the varactor node and Cv there.
   7. phase:  a copy of model/phase.cir with these values written into its .param lines, run:
              bandwidth, peaking, crossover and phase margin, and the same at loop gain x0.5, x2.
-  8. budget: model/budget.py, the random jitter of the pump and the control path (10 kHz to
-             50 MHz): the PFD's on-time into the pump (transient), the pump's noise in its
-             on-state (.noise), and one .noise of the closed phase-domain loop with the pump's
-             noise gated by its duty, the filter cell and the core's series R. The oscillator's
-             and the divider/REF receiver's parts are not computed yet, so rj_ps is NOT printed;
-             the part is rj_pump_filter_ps (= rj_pump_ps and rj_filter_ps in quadrature).
+  8. budget: at ss only (the corner of the jitter rows), model/budget.py: the random jitter of
+             the output, 10 kHz to 50 MHz, from the pump and PFD (.noise, gated by the on-time
+             and folded from each harmonic of fref), the filter's and the core's resistors, the
+             oscillator (impulse sensitivity from charge kicks, .noise at the cycle's bias
+             points, slow noise on the varactor gates and VB_VAR, header flicker) and the
+             dividers and REF receiver (noise over slope at each edge), each through the loop's
+             transfer functions (rj_ps, its parts, phase_noise_by_source.png).
   9. behav:  the behavioural cold start (model/behav.py: model/loop.cir with the logic spiloc_ctrl
              in d_cosim, OpenVAF oscillator, XSPICE detector, divider and pump), 30 us from
              power-down, filled with the figures measured above: lock_us, locked, cal_fail
@@ -78,8 +79,10 @@ Prints `name = number` lines: bw_mhz, peaking_db (rows bandwidth and peaking), f
 the same at x0.5 and x2 (bw_x0p5_mhz, peaking_x0p5_db, fc_x0p5_mhz, pm_x0p5_deg, bw_x2_mhz, ...),
 kvco_mhz_per_v, icp_ua, icp_up_ua, icp_dn_ua, icp_r_v (Icp x R, R1), r_kohm, c1_pf, c2_pf,
 c_pump_pf, c_core_pf, rv_kohm, cv_pf, core_fit_err_pct, band, vlock_v, f_band0_ghz,
-f_band15_ghz, target_ghz, in_reach, rj_pump_filter_ps, rj_pump_ps, rj_filter_ps, pfd_on_ps,
-pump_noise_floor_pa_rthz (the pump's on-state noise current at fref); from the behavioural run
+f_band15_ghz, target_ghz, in_reach; at ss rj_ps (row jitter, printed only when every part was
+computed) and its parts rj_pump_pfd_ps, rj_filter_ps, rj_osc_ps, rj_div_refrx_ps and pieces
+rj_pump_ps, rj_pfd_ps, rj_rloc_ps, rj_osc_devices_ps, rj_osc_tuning_ps, rj_divider_ps,
+rj_refrx_ps, budget_s; from the behavioural run
 lock_us (nan when the flag never rose: the row then has no value and fails), locked, cal_fail,
 lock_end, lock_rises, behav_band, behav_amp_code, behav_vctrl_v, behav_f_end_ghz, behav_wall_s,
 and its inputs band_fit_err_pct, bands_measured, model_kvco0_mhz_per_v,
@@ -90,6 +93,7 @@ Exits non-zero when a simulation or a measurement fails.
 import argparse
 import math
 import os
+import shutil
 import re
 import subprocess
 import sys
@@ -627,11 +631,6 @@ def main():
               "rv": core["rv"], "cv": core["cv"], "n": N_DIV}
     ph = run_phase(work, params)
 
-    # 8: the jitter budget's first part (model/budget.py): pump and control path
-    t_up, t_dn = budget.pfd_on_time(work, cells, vdd, fref, vlock)
-    nb = budget.control_path_jitter(work, cells, vdd, float(env("SIGNOFF_TEMP")), fref, params,
-                                    vlock, (t_up + t_dn) / 2)
-
     fig("in_reach", 1)
     for k in ("bw_mhz", "peaking_db", "fc_mhz", "pm_deg"):
         fig(k, ph[k])
@@ -655,13 +654,24 @@ def main():
     fig("rv_kohm", core["rv"] / 1e3)
     fig("cv_pf", core["cv"] * 1e12)
     fig("core_fit_err_pct", core["err"] * 100)
-    # rj_ps itself is not printed: the oscillator's and the divider/REF receiver's parts are not
-    # computed yet (model/budget.py)
-    fig("rj_pump_filter_ps", nb["rj_pump_filter_ps"])
-    fig("rj_pump_ps", nb["rj_pump_ps"])
-    fig("rj_filter_ps", nb["rj_filter_ps"])
-    fig("pfd_on_ps", (t_up + t_dn) / 2 * 1e12)
-    fig("pump_noise_floor_pa_rthz", math.sqrt(nb["s_floor"]) * 1e12)
+    # 8: the random-jitter budget (model/budget.py), at the slow corner only: the row jitter (and
+    # its stretch row) is judged there, and a model run computes nothing it does not use
+    if corner == "ss":
+        loop = {"icp_a": icp, "kvco_hz_per_v": kvco, "r_ohm": lf["r_kohm"] * 1e3,
+                "c1_f": lf["c1_pf"] * 1e-12, "c2_f": lf["c2_pf"] * 1e-12, "c_pump_f": c_pump,
+                "c_core_f": core["c_core"], "r_loc_ohm": core["rv"], "c_loc_f": core["cv"],
+                "band": band, "vctrl_v": vlock, "amp_code": a.amp, "n": N_DIV}
+        nb = budget.budget(os.path.join(work, "budget"), env("SIGNOFF_HEADER"), cells, vdd, fref, loop,
+                           temp_c=float(env("SIGNOFF_TEMP")))
+        if nb.get("missing"):
+            log("model: the jitter budget lacks %s: rj_ps is not printed" % ", ".join(nb["missing"]))
+        for k in ("rj_ps", "rj_pump_pfd_ps", "rj_filter_ps", "rj_osc_ps", "rj_div_refrx_ps",
+                  "rj_pump_ps", "rj_pfd_ps", "rj_rloc_ps", "rj_osc_devices_ps", "rj_osc_tuning_ps",
+                  "rj_divider_ps", "rj_refrx_ps", "budget_s"):
+            if k in nb and nb[k] is not None and math.isfinite(nb[k]):
+                fig(k, nb[k])
+        if nb.get("plot") and os.path.exists(nb["plot"]):
+            shutil.copy(nb["plot"], os.path.join(work, "phase_noise_by_source.png"))
 
     # 9: the behavioural cold start with the logic (lock_time), the lock band's curve from the
     # VCTRL points and the KVCO pair
