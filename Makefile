@@ -3,6 +3,8 @@
 #   make osc    the oscillator bench at tt (tuning curves of all 16 bands, and their plot)
 #   make band-tables  the osc bench at tt, ss, ff; copies each corner's band table into tests/cases/
 #               (generated files: the logic bench's band search cases read them)
+#   make model  bench model at tt and at ss, 125 MHz: the behavioural cold start plot and the phase
+#               noise by source (docs/model_lock_tt.png, docs/phase_noise_ss.png)
 #   make test   the pytest cases, then the whole sign-off (signoff run signoff/spiloc.toml)
 # Both set up the Python environment first (.venv, from requirements.txt).
 
@@ -13,7 +15,7 @@ SYSPY ?= /usr/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 SIM   := build/signoff/spiloc.sim
 
-.PHONY: setup loop osc band-tables test pytest signoff clean
+.PHONY: setup loop osc model band-tables test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -29,6 +31,12 @@ loop: setup
 osc: setup
 	signoff sim signoff/spiloc.toml osc --corner tt
 	cp $(SIM).osc/spec/osc/tt/osc_tuning.png docs/osc_tuning_tt.png
+
+model: setup
+	signoff sim signoff/spiloc.toml model --corner tt --at fref_mhz=125
+	cp $(SIM).model/spec/model/tt_fref_mhz_125*/model_lock.png docs/model_lock_tt.png
+	signoff sim signoff/spiloc.toml model --corner ss --at fref_mhz=125
+	cp $(SIM).model/spec/model/ss_fref_mhz_125*/phase_noise_by_source.png docs/phase_noise_ss.png
 
 band-tables: setup
 	signoff sim signoff/spiloc.toml osc

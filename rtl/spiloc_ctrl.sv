@@ -11,10 +11,9 @@
 //   u_x_rst_p    reset            rst_n -> pclk
 //   u_x_rst_fb   reset            rst_n and RSTB -> FB
 //   u_x_rst_f8   reset            rst_n and RSTB -> FB8
-//   u_x_cfg      handshake        pclk -> REF/2   {reach_edge, reach, amp_ovr, band_ovr, manual}
-//   u_x_stat     handshake        REF/2 -> pclk   {state, cal_fail, osc_dead, band, amp, count}
+//   u_x_cfg      handshake        pclk -> REF/2   {start, reach_edge, reach, amp_ovr, band_ovr, manual}
+//   u_x_stat     handshake        REF/2 -> pclk   {state, cal_fail, osc_dead, band, amp, count, start seen}
 //   u_x_hold     two-flop         pclk -> REF/2   CTRL.HOLD
-//   u_x_start    toggle           pclk -> REF/2   CTRL.START
 //   u_x_lost     toggle           FB -> REF/2     REF lost (lor_fb rose)
 //   u_x_clr      two-flop         pclk -> REF/2   CLR pin low (acknowledge of clr_rel)
 //   u_x_clr_rel  two-flop         REF/2 -> pclk   release CLR (request)
@@ -95,11 +94,11 @@ module spiloc_ctrl #(
     else           rdiv <= rdiv + 1'b1;
 
   // ---- pclk side
-  logic        pd_q, clr_q, oen_allow, hold_p, start_tgl;
-  logic [17:0] cfg_p, cfg_r;
+  logic        pd_q, clr_q, oen_allow, hold_p;
+  logic [18:0] cfg_p, cfg_r;
   logic        gated_s, clr_rel_s, oen_s, lor_fb_s, lor_wd, ref_p_s;
   logic [2:0]  st_state;
-  logic        st_calfail, st_dead, lock_s;
+  logic        st_calfail, st_dead, lock_s, st_start;
   logic [3:0]  st_band;
   logic [4:0]  st_amp;
   logic [CW-1:0] st_count;
@@ -108,13 +107,13 @@ module spiloc_ctrl #(
     .pclk(pclk), .rst_n(rst_p_n), .psel(PSEL), .penable(PENABLE), .pwrite(PWRITE),
     .paddr(PADDR), .pwdata(PWDATA), .prdata(PRDATA),
     .st_state(st_state), .lock_s(lock_s), .st_calfail(st_calfail), .st_dead(st_dead), .st_band(st_band),
-    .st_amp(st_amp), .st_count(st_count),
+    .st_amp(st_amp), .st_count(st_count), .st_start(st_start),
     .gated_s(gated_s), .clr_rel_s(clr_rel_s), .oen_s(oen_s), .lor_fb_s(lor_fb_s), .lor_wd(lor_wd),
     .pd(pd_q), .clr(clr_q), .oen_allow(oen_allow), .run(run), .icp(ICP), .hold(hold_p),
-    .start_tgl(start_tgl), .cfg(cfg_p));
+    .cfg(cfg_p));
 
   // ---- REF/2 side
-  logic          hold_s, start_ev, lost_ev, clr_low_s;
+  logic          hold_s, start_ev, start_seen, lost_ev, clr_low_s;
   logic          seq_en, seq_preset, seq_hold, seq_oen, seq_clr_rel, seq_lock, seq_calfail;
   logic          seq_dead, ld_en, ld_locked;
   logic [2:0]    seq_state;
@@ -126,15 +125,21 @@ module spiloc_ctrl #(
 
   assign clr_n = ~clr_q;
 
-  spiloc_hs_bus #(.W(18), .INIT({4'd4, 4'd6, 5'd0, 4'd8, 1'b0})) u_x_cfg (
+  spiloc_hs_bus #(.W(19), .INIT({1'b0, 4'd4, 4'd6, 5'd0, 4'd8, 1'b0})) u_x_cfg (
     .s_clk(pclk), .s_rst_n(rst_p_n), .s_d(cfg_p), .d_clk(ref2), .d_rst_n(rst_r2_n), .d_q(cfg_r));
-  spiloc_hs_bus #(.W(14 + CW)) u_x_stat (
+  spiloc_hs_bus #(.W(15 + CW)) u_x_stat (
     .s_clk(ref2), .s_rst_n(rst_r2_n),
-    .s_d({seq_state, seq_calfail, seq_dead, BAND, AMP, last_count}),
+    .s_d({seq_state, seq_calfail, seq_dead, BAND, AMP, last_count, start_seen}),
     .d_clk(pclk), .d_rst_n(rst_p_n),
-    .d_q({st_state, st_calfail, st_dead, st_band, st_amp, st_count}));
+    .d_q({st_state, st_calfail, st_dead, st_band, st_amp, st_count, st_start}));
+  // START: a change of the toggle in the configuration word, so it arrives with (or after) the
+  // registers written before it (spiloc_regs). start_seen is reset with the word (rst_r2_n), so
+  // neither a reset nor a power-down (which resets only the sequencer) makes a false event.
+  always_ff @(posedge ref2 or negedge rst_r2_n)
+    if (!rst_r2_n) start_seen <= 1'b0;
+    else           start_seen <= cfg_r[18];
+  assign start_ev = cfg_r[18] ^ start_seen;
   spiloc_sync2  u_x_hold    (.clk(ref2), .rst_n(rst_r2_n), .d(hold_p),      .q(hold_s));
-  spiloc_tgl_rx u_x_start   (.clk(ref2), .rst_n(rst_seq_n), .tgl(start_tgl), .pulse(start_ev));
   spiloc_tgl_rx u_x_lost    (.clk(ref2), .rst_n(rst_seq_n), .tgl(lost_tgl),  .pulse(lost_ev));
   spiloc_sync2  u_x_clr     (.clk(ref2), .rst_n(rst_seq_n), .d(clr_n),       .q(clr_low_s));
   spiloc_sync2  u_x_clr_rel (.clk(pclk), .rst_n(rst_p_n),   .d(seq_clr_rel), .q(clr_rel_s));

@@ -16,6 +16,13 @@
 //                 lock detector's blind spot; spiloc_seq)
 // There is no writable output enable (R9): OE is status only.
 //
+// START is an event toggle (start_tgl) carried in the configuration word (u_x_cfg), not by a
+// crossing of its own: a handshake moves the whole word at once, so a START reaches the
+// sequencer together with, or after, every register written before it (a START written after
+// CTRL.MANUAL or the override codes acts with them). A START written while the last one has not
+// yet come back as seen (st_start, the sequencer side's copy of the toggle, through u_x_stat)
+// joins it: two toggles before one transfer would cancel, and no START is lost.
+//
 // Power control (pclk): P_GATE -> P_DOWN -> P_UP -> P_RUN.
 //   P_RUN   the sequencer runs; OEN is the sequencer's.
 //   P_GATE  entered when PD is written or at reset: OEN forced low at once (retimed by the
@@ -48,6 +55,7 @@ module spiloc_regs #(
   input  logic [3:0]  st_band,
   input  logic [4:0]  st_amp,
   input  logic [CW-1:0] st_count,
+  input  logic        st_start,       // START toggle as seen on REF/2 (u_x_stat)
   // synchronised levels
   input  logic        gated_s,        // buffer's GATED (u_x_gated)
   input  logic        clr_rel_s,      // sequencer asks to release CLR (u_x_clr_rel)
@@ -62,20 +70,19 @@ module spiloc_regs #(
   output logic        run,            // 0 = sequencer held in OFF (asynchronous, u_x_rst_seq)
   output logic [1:0]  icp,
   output logic        hold,           // level, to u_x_hold
-  output logic        start_tgl,      // event toggle, to u_x_start
-  output logic [17:0] cfg             // {reach_edge, reach, amp_ovr, band_ovr, manual}, to u_x_cfg
+  output logic [18:0] cfg             // {start_tgl, reach_edge, reach, amp_ovr, band_ovr, manual}, to u_x_cfg
 );
   localparam logic [1:0] P_GATE = 2'd0, P_DOWN = 2'd1, P_UP = 2'd2, P_RUN = 2'd3;
 
   logic [1:0] pst;
   logic [4:0] tmo;
-  logic       c_pd, c_manual;
+  logic       c_pd, c_manual, start_tgl;
   logic [3:0] band_ovr, reach, reach_edge;
   logic [4:0] amp_ovr;
   logic       wr;
 
   assign wr  = psel && penable && pwrite;
-  assign cfg = {reach_edge, reach, amp_ovr, band_ovr, c_manual};
+  assign cfg = {start_tgl, reach_edge, reach, amp_ovr, band_ovr, c_manual};
   logic       hold_q;
   assign hold = hold_q;
 
@@ -87,7 +94,7 @@ module spiloc_regs #(
       case (paddr)
         4'd0: begin
           c_pd <= pwdata[0]; hold_q <= pwdata[1]; c_manual <= pwdata[3];
-          if (pwdata[2]) start_tgl <= ~start_tgl;
+          if (pwdata[2] && start_tgl == st_start) start_tgl <= ~start_tgl;  // else joins the one in flight
         end
         4'd2: band_ovr <= pwdata[3:0];
         4'd3: amp_ovr  <= pwdata[4:0];

@@ -53,7 +53,7 @@ module spiloc_seq #(
   input  logic          clk,          // REF/2
   input  logic          rst_n,        // u_x_rst_seq: reset, or power control not in P_UP/P_RUN
   input  logic          hold_s,       // CTRL.HOLD (u_x_hold)
-  input  logic          start_ev,     // CTRL.START (u_x_start)
+  input  logic          start_ev,     // CTRL.START (toggle in u_x_cfg)
   input  logic          lost_ev,      // REF was lost (u_x_lost)
   input  logic          clr_low_s,    // the CLR pin is low (u_x_clr)
   input  logic          manual,       // configuration (u_x_cfg)

@@ -314,6 +314,14 @@ module spiloc_tb;
     @(posedge pclk); #1; PENABLE = 1'b1;
     @(posedge pclk); #1; PSEL = 1'b0; PENABLE = 1'b0; PWRITE = 1'b0;
   endtask
+  // writes back to back, two cycles each (SETUP, ACCESS; no idle cycle between): 40 ns apart
+  task automatic apb_write_b2b(input logic [3:0] a [], input logic [7:0] d []);
+    foreach (a[i]) begin
+      @(posedge pclk); #1; PSEL = 1'b1; PWRITE = 1'b1; PADDR = a[i]; PWDATA = d[i]; PENABLE = 1'b0;
+      @(posedge pclk); #1; PENABLE = 1'b1;
+    end
+    @(posedge pclk); #1; PSEL = 1'b0; PENABLE = 1'b0; PWRITE = 1'b0;
+  endtask
   task automatic apb_read(input logic [3:0] a, output logic [7:0] d);
     @(posedge pclk); #1; PSEL = 1'b1; PWRITE = 1'b0; PADDR = a; PENABLE = 1'b0;
     @(posedge pclk); #1; PENABLE = 1'b1; #5; d = PRDATA;
@@ -776,6 +784,53 @@ module spiloc_tb;
     end
   endtask
 
+  // START written right after the registers it should act with: the override codes and MANUAL
+  // (each write a new word for the configuration handshake, which may still be busy with the one
+  // before), then START, at four phases of pclk against REF/2; and MANUAL cleared, then START.
+  // START must act with every write before it. Two STARTs back to back must not cancel.
+  task automatic case_start_order();
+    bit ok;
+    int b, code;
+    cname = "start_order";
+    use_table(0);
+    cold_start(125.0);
+    wait_end(30000.0, s_end);
+    b = best_band(32.0 * fref_hz);
+    for (int k = 0; k < 8; k++) begin
+      code = b + (k % 2);
+      repeat (k) @(posedge pclk);                         // 20 ns against 16 ns: 4 phases
+      apb_write(4'd2, 8'(code)); apb_write(4'd3, 8'(20 - (k % 2)));
+      set_ctrl(1'b0, 1'b0, 1'b1);
+      start_cal();
+      wait_leave(1000.0, ok);
+      check(ok && st == BAND_SEARCH && int'(BAND) == code && int'(AMP) == 20 - (k % 2),
+            $sformatf("phase %0d: START after MANUAL and the codes: state %s, BAND %0d, AMP %0d",
+                      k, SNAME[st], BAND, AMP));
+      wait_end(30000.0, s_end);
+      check(s_end == LOCKED && int'(BAND) == code, $sformatf("phase %0d: manual band %0d locks", k, code));
+      repeat (k) @(posedge pclk);
+      set_ctrl(1'b0, 1'b0, 1'b0);
+      start_cal();
+      wait_leave(1000.0, ok);
+      check(ok && st == AMP_TRIM, $sformatf("phase %0d: START after MANUAL cleared: state %s", k, SNAME[st]));
+      wait_end(30000.0, s_end);
+      check(s_end == LOCKED, $sformatf("phase %0d: automatic calibration locks", k));
+    end
+    // two STARTs from LOCKED, 40 ns apart, behind a write of REACH that keeps the handshake
+    // busy, at four phases: they must not cancel (one calibration)
+    for (int k = 0; k < 4; k++) begin
+      logic [3:0] wa [] = '{4'd5, 4'd0, 4'd0};
+      logic [7:0] wd [] = '{8'(REACH - 1 + (k % 2)), ctrl_v | 8'h04, ctrl_v | 8'h04};
+      repeat (k) @(posedge pclk);
+      apb_write_b2b(wa, wd);
+      wait_leave(1000.0, ok);
+      check(ok && st == AMP_TRIM, $sformatf("phase %0d: two STARTs back to back: state %s", k, SNAME[st]));
+      wait_end(30000.0, s_end);
+      check_lock_right($sformatf("phase %0d: after two STARTs", k));
+    end
+    apb_write(4'd5, 8'(REACH));
+  endtask
+
   task automatic case_osc_dead();
     cname = "osc_dead";
     use_table(0);
@@ -1007,6 +1062,7 @@ module spiloc_tb;
     if (only == "" || only == "noref")  case_no_ref_cold();
     if (only == "" || only == "pd")     case_pd_locked();
     if (only == "" || only == "manual") case_manual();
+    if (only == "" || only == "start")  case_start_order();
     if (only == "" || only == "dead")   case_osc_dead();
     if (only == "" || only == "reset")  case_reset_each();
     if (only == "" || only == "loss")   case_ref_loss_each();

@@ -1,6 +1,6 @@
 """Tests of benches/spiloc_meas.py on the cases of tests/cases/make_cases.py.
 
-Run: cd /work/main && python3 -m pytest -q tests/test_meas.py
+Run from the project root: python3 -m pytest -q tests/test_meas.py
 """
 
 import os

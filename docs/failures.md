@@ -193,3 +193,89 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   rises only from a detector restarted after REF returned; STATUS.LOCK is the pin, synchronised.
   Bench `logic` cases `ref_return_*` and an assertion that LOCK never rises off target: 27 failures
   on the old logic, 0 on the new.
+
+## Junction capacitance and the varactors' control node (review L7, L2)
+- **The buffer stopped at ss once its junctions were in.** Cause: with 0.6 V peak at ss a glitch of
+  the third TSPC stage gated the enable, and the Y2 cross pair latched against a weak Y1. Fix:
+  stage-2 nfets 1 to 2 um, the Y2 cross pair down to minimum (`benches/cells/outbuf_steady.sp`).
+- **The first junction rule overstated drain areas two to four times.** Cause: every device was
+  given end diffusions, so the buffer failed at tt and 4.4 GHz. Fix: the folding rule as drawn
+  (minimum-length devices of 2 um and more folded to two fingers with the drain inside; mirrors
+  keep their unit finger), written once in each cell's header.
+- **One local RC section left 8 mV (tt) and 14 mV (ff) of the tank's second harmonic at the pump.**
+  Cause: the filter's C2 fell to 0.21 pF with the new filter, so less of it was shunted at the
+  pump. Fix: two sections of 1 kohm and 0.25 pF (the same 0.86 pF load), five times less at 8 GHz
+  (`benches/cells/vco_core_vctrl_ripple.sp`: 3.2 mV tt, 1.5 mV ss, 6.0 mV ff).
+- **The trim's current scattered d ln a / d ln I from 0.48 to 1.39.** Cause: the supply current
+  was averaged over part-cycles. Fix: whole tank cycles.
+- **VCTRL's ripple figure read 43 mV.** Cause: the plain above-1 GHz content of VCTRL is mostly the
+  pump's own correction pulse. Fix: the ripple is read while the pump is idle (`vctrl_ripple_mv`,
+  2.3 mV at tt), the edges are printed apart (`vctrl_edge_mv`).
+
+## The pump's static phase error (review L1) and bench pump
+- **Drivers retuned on a held-VCTRL deck made the loop worse.** Cause: that deck ignores VCTRL
+  moving during the pulse, which shifts the loop's error by up to 30 ps at 1.4 V; scaling the UP
+  drivers to their gate charge gave +17 / -22 ps at tt and -48 ps at ss, 1.4 V in bench pump.
+  Fix: tune in bench pump; those driver changes were dropped.
+- **The error at 1.4 V came from the filter's smaller C2.** Cause: with C2 at 0.21 pF, VCTRL jumps
+  tens of mV during a pulse, about the drop across a 24 um switch, so the split between the VCTRL
+  and dummy switches swung the error with VCTRL. Fix: switches halved (UP 12 um, DN 4 um).
+- **The DN edge broke before it made.** Cause: the DN dummy switch let go about 28 ps before the
+  VCTRL switch turned on, and its source node fell 0.4 V. Fix: its driver's pull-down 0.6 um.
+- **A one-exponential tail fit could not follow the new filter's overshoot.** Fix: two
+  exponentials over 200 cycles, fitted from 400 ns.
+- **Open: the error's spread over mismatch.** Bench pump over mismatch samples at tt: sigma about
+  44 ps against a settled error within +-9.4 ps at every corner without mismatch. Cause, from a
+  bisection that removed the mismatch of one block at a time on the bench's own sample (development
+  decks, not kept, so no figure of theirs is quoted here): mostly the pump's DC UP/DN mismatch, set
+  by the small replica branch (1/4 of the base segment, minimum-area mirror units), nearly doubled
+  by the dummy buffer A1, whose output resistance of some kilohms lets the dummy node move with
+  the current difference so that each switch-over dumps charge into VCTRL; the PFD's minimum-size
+  output stages add a smaller share. An earlier reading that the DC mismatch explains only a
+  quarter of it came from a side deck whose devices drew other mismatch values: ngspice draws the
+  kit's mismatch per device in deck order, so a side deck must keep the bench's order.
+  Next attempt: larger mirror units and replica, a stiffer A1, larger PFD output devices
+  (`signoff/pending`, attempt 1).
+
+## The loop filter and the model bench (review L8)
+- **The first fit of the core's control input gave 33 deg of phase margin.** Cause: fitting a shunt
+  C with a series RC and tuning from the RC's node picked up the varactor gates' bias path. Fix:
+  find the varactor node (the nfet whose drain is its source) and fit the transfer to it.
+- **A held AMP code moved the gain at lock from 93 to 126 MHz/V.** Cause: the amplitude moves the
+  band and the lock VCTRL along the tuning curve. Fix: the model bench runs the trim first.
+- **The pump's noise counted 25 times over.** Cause: gating a white noise by the square root of the
+  duty; slow noise gated at duty d takes d squared in power, and the white part folds in at
+  d - d squared. Fix: as stated, and each harmonic of fref folded with its sinc squared.
+- **"Timestep too small" in the PFD's on-time transient.** Cause: an ideal REF source with a 2 ps
+  step limit. Fix: REF through 50 ohm, 20 fF on REFO, 5 ps steps.
+
+## The jitter budget (`model/budget.py`)
+- **Edge noise read 0.2 to 1 ps a node.** Cause: a circuit frozen at DC with each node's noise
+  voltage read amplifies upstream and cross-coupled noise. Fix: hold every MOSFET node with a
+  source and take each node's own short-circuit noise current over its capacitance times slope.
+- **Stack nodes and AC-coupled clock nodes read picoseconds.** Fix: only nodes that drive a gate
+  count, with their capacitance from an .ac.
+- **The REF pin (50 ohm) read 8 ps.** Cause: a node restored faster than it ramps forgets its noise
+  charge. Fix: weight it by 1/(1 + (tau/tau_n)^2).
+- **An alternating, wrong impulse sensitivity.** Cause: a polynomial drift fit of the kicked run,
+  while the varactor gates settle over 15 ns. Fix: a kick-free twin run on the same time points.
+
+## The phase step of the loop bench (row model_match)
+- **The model settled 40 ps away from the transistors.** Cause: the step model received REF
+  through a 40 ps receiver and FB through none, while the PFD receives both through matched
+  Schmitt triggers; and the transistor run's tank start-up lifted VCTRL 30 to 40 mV. First figure
+  of the comparison (phase error with the step, side against side): tt 14.8 %, ss 23.3 %. Fix:
+  FB received with the same delay, and each side's response taken as its run with the step less
+  its run without it, so start-up and static errors cancel: tt 3.8 %, ss 4.1 %, ff 6.0 %.
+- **The lock run's phase error is still rising at the end (26 to 30 ps over the last 8 cycles).**
+  Cause: the fit's tuning curve runs about 2 MHz fast against the oscillator in the loop, so VCTRL
+  must move 20 mV through the filter's slow pole (zero at 0.28 MHz with the new filter); the
+  charge into C1 that this takes is a phase error. Not a static error: bench pump gives the
+  settled figure (within +-9.4 ps). Lock is still judged within 50 ps.
+- **A manual START took the automatic calibration.** Found when the band tables were renewed from
+  the re-centred core (bench logic, case `manual`, 3 failures). Cause: START crossed into the
+  REF/2 domain on its own toggle receiver in three REF/2 edges, while CTRL.MANUAL and the override
+  codes were still queued in the configuration handshake; the old tables had hidden it by timing.
+  Fix (`rtl/spiloc_regs.sv`, `rtl/spiloc_ctrl.sv`): START is a toggle inside the configuration
+  word, so it arrives with everything written before it; a START not yet seen merges with the
+  next. Bench case `start_order` checks it at four clock phases (12 failures on the old logic).

@@ -1,25 +1,37 @@
 # SPILOC review table
 
-Each finding of the plan's design review (R1 to R12, in "SPILOC design review of the plan") and of
-the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan"),
-with the test or run that covers it and its status now. "Built" means the test exists and runs in
+Each finding of the plan's design review (R1 to R12, in "SPILOC design review of the plan"), of
+the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan")
+and of the review of the first whole loop (L1 to L8, G1, G2, in the same document), with the test
+or run that covers it and its status now. Run ci-1222 is the CI check's `signoff run` of
+2026-12-22 (see the README); figures are tt / ss / ff unless said. "Built" means the test exists and runs in
 CI; a finding whose test is not built yet also stands in `signoff/pending` under a key with no
 colon (`review:R1` and so on).
 
 | id | finding (short) | test or run that covers it | status |
 |---|---|---|---|
-| R1 | loop-gain spread breaks bandwidth and peaking | `phase.cir` at the nine (corner, reference) cases with KVCO fitted at the lock VCTRL, gain sweep x0.5 to x2; a bias bench printing Icp R at three corners | not built: the model and its phase-domain deck come with the logic, model and corners work. The first-cut bias makes IB_CP = k VDD/R with R the filter's res_high_po (see `cells/spiloc_bias.spice`), and bench `loop` prints the fitted KVCO at each corner |
-| R2 | spur allocation misses by its own arithmetic | bench `pump` at ss: the ripple's 125 MHz component, fitted KVCO, beta and spur_dbc agreeing within 1 dB | not built (bench `pump` is pending) |
-| R3 | band overlap sits at the row's minimum | bench `osc` at tt, ss, ff prints step and span of all 15 adjacent pairs (`step_span_0` .. `step_span_14`) and `overlap_frac` | built: worst step/span 0.532 tt, 0.587 ss, 0.482 ff; least overlap 0.484 tt, 0.429 ss, 0.534 ff (osc-1221; limit 0.62 and 1/3) |
-| R4 | kit flip-flop PFD gives 38 to 50 ps static phase error at ss | the PFD alone at tt and ss with coincident edges printing its on-time; bench `pump` at ss with VCTRL 0.4, 0.9, 1.4 V printing spe_ps | partly: the first-cut PFD is a fast-reset transistor PFD (no kit flops), its on-time measured stand-alone by a development deck (figures in the cell's header); bench `pump` is pending |
-| R5 | band search cannot resolve a band | model cold-start sweep of the reference 121.9 to 128.1 MHz at each corner, logging counts, band, VCTRL and lock | not built (model and logic pending) |
-| R6 | band choice can skip the right band | logic-bench case with each corner's band table, target swept through every band boundary in 1 MHz steps | not built (logic pending) |
-| R7 | closing the loop has no exit | model with the logic in d_cosim, both failing cases; a logic assertion that every entry to CLOSE reaches LOCKED or CAL_FAIL within the timeout | not built (logic pending) |
-| R8 | control hangs on the clock that fails | PD after loss of REF; cold start with no REF flags within 2 us; burst of 0.3 to 1 ns REF pulses during hold | not built (logic pending). The first-cut PFD's REF receiver has hysteresis |
-| R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start at ss and ff, at AMP 0 and the kept code; logic assertion that the enable is low only in power-down | respected in the first cut: `spiloc_outbuf` has no writable enable, only OEN from the logic, retimed on the oscillator clock, plus the static clear of S1. Bench `gate` and the logic assertion are pending |
-| R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code at every corner | built: stress 2.55 tt, 2.32 ss, 2.78 ff V (stretch limit 1.95 V missed, listed); forward bias 0.13, 0.10, 0.17 V (osc-1221). Respected in the first cut: no n+ diffusion on TP/TN (varactors, bank, dividers, detector and buffer are AC-coupled through MIM); OFF bank switch nodes are biased so that no junction forward-biases |
-| R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles and prints the phase error (`phase_err_ps`, `mean_phase_ps`) and frequency error (`freq_err_ppm`) it judged | built: 24.4 ps and 32 ppm at tt, 5.1 ps and -37 ppm at ss (loop-1221), 11.7 ps and 28 ppm at ff (loop-ff-1221) |
-| R12 | CI would run past its two hours | `signoff sim` times of each bench run, written down in the README ("Run times") | partly: times written down for benches `loop` (about 35 minutes a corner, over the 10 minute budget: listed) and `osc` (3 to 5 minutes); the `model` bench's times are pending with that bench |
-| S1 | the output retimer has no reset, so it can wake enabled and pass runt pulses | `spiloc_outbuf` has a static clear CLR (forces the output gated and GATED = 1 with no clock) and a GATED flag port; a stand-alone deck of the buffer with both initial states of the retimer; bench `gate` with both initial states | fixed in the cell (ports changed: see the README's port table); bench `gate` is pending |
-| S2 | losing lock while REF is present has no way out of LOCKED | logic: on unlock with REF present leave LOCKED, preset VCTRL to VPRE, count, re-close or rerun band search, else CAL_FAIL; model cases for a reference step of 121.9 to 128.1 MHz and for temperature drift | not built (logic pending); the rule is written into the logic's description in `rtl/README.md` |
-| S3 | the jitter figure leaves out the divider and REF receiver (0.6 ps budget) | `budget.py` adds REF receiver, PFD and divider noise (from .noise at their switching points divided by edge slope) through the loop's transfer function | not built (model pending); the rule is written into the model's description in `model/README.md` |
+| R1 | loop-gain spread breaks bandwidth and peaking | bench `model`: `model/phase.cir` at the nine (corner, reference) cases with KVCO fitted at the lock VCTRL, Icp R printed, gain x0.5 and x2 | built: bandwidth 2.83 to 3.48 MHz, peaking at most 1.17 dB at the nine cases; Icp R 3.92 / 3.70 / 4.11 V; at x0.5 and x2 the bandwidth spans 1.41 to 6.70 MHz with peaking at most 1.89 dB (ci-1222) |
+| R2 | spur allocation misses by its own arithmetic | bench `pump` at ss: the 125 MHz ripple on VCTRL, fitted KVCO, beta and spur_dbc | built: ripple 0.87 mV, KVCO 67.9 MHz/V at 1.4 V, beta 4.7e-4, spur -72.7 dBc from the oscillator's phase and -72.5 dBc from beta: 0.25 dB apart (ci-1222) |
+| R3 | band overlap sits at the row's minimum | bench `osc` at tt, ss, ff: step and span of all 15 adjacent pairs and `overlap_frac` | built: worst step/span 0.468 / 0.520 / 0.422, least overlap 0.547 / 0.494 / 0.593 (ci-1222) |
+| R4 | kit flip-flop PFD gives 38 to 50 ps static phase error at ss | the PFD alone with coincident edges (`benches/cells/pfd_ontime.sp`); bench `pump` at VCTRL 0.4, 0.9, 1.4 V | built: on-time 230 / 320 / 173 ps (fast-reset transistor PFD, no kit flops; deck run 2026-12-22); settled error at ss +0.2, +8.5, -9.1 ps (ci-1222) |
+| R5 | band search cannot resolve a band | bench `model`: the cold start at 121.9, 125 and 128.1 MHz at each corner; bench `logic`: 121.9 to 128.1 MHz with each corner's band table | built: locks at all nine cases on the band the bench measured nearest (ff 125 MHz took band 13 against the bench's 12, both in reach); the counts are not logged by bench model |
+| R6 | band choice can skip the right band | bench `logic`: the target swept through every band boundary in 1 MHz steps with each corner's band table (`tests/cases/band_table_*.csv` from bench osc) | built: no failure; CAL_FAIL only at the outer edges (bench logic, 2026-12-22) |
+| R7 | closing the loop has no exit | bench `model` at 125 MHz: REF lost at 128.1 MHz and back at 121.9 MHz, REF moved during HOLD; bench `logic`: every entry to CLOSE ends in LOCKED or CAL_FAIL within the timeout (assertion) | built: both cases relock at every corner (`r7_lost_ok`, `r7_hold_ok` = 1, ci-1222); the assertion holds |
+| R8 | control hangs on the clock that fails | bench `logic`: PD after loss of REF, cold start with no REF (LOR within 2 us), runt REF pulses in HOLD | built in bench logic: LOR 1.31 us after reset with no REF; state and codes unchanged by 0.3 to 1 ns pulses in HOLD. The transistor-level PD current after loss of REF waits for bench gate |
+| R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down | partly: the assertion is built (bench logic); bench `gate` is a later issue (pending) |
+| R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1222) |
+| R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 31 / 28 / 29 ps, frequency error under 45 ppm (ci-1222) |
+| R12 | CI would run past its two hours | run times of each bench written in the README | partly: written (ci-1222); bench loop takes about 20 minutes a corner, over the plan's 10 minutes a run (pending) |
+| S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | partly: fixed in the cell; bench `gate` is a later issue (pending) |
+| S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1222); the temperature-drift case is not run (pending) |
+| S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.06 ps of a total 0.52 ps (ci-1222) |
+| L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | partly: the settled error is within 9.4 ps at every corner (switches halved, the DN dummy made make-before-break); over mismatch sigma is about 44 ps, not met (pending, attempt 1; cause in `docs/failures.md`); the dummy buffer's offset not removed (pending); the lock run's mean phase 30 / 27 / 28 ps is unfinished settling (README) |
+| L2 | the varactors put the tank's second harmonic on the filter node | bench `loop` prints `vctrl_ripple_mv` (pump idle); `benches/cells/vco_core_vctrl_ripple.sp` | built: two RC sections of 1 kohm and 0.25 pF at the varactors' control node; 2.3 / 1.7 / 3.2 mV at the pump (ci-1222) |
+| L3 | the top's operating point needs a nodeset | `benches/cells/top_op_nonodeset.sp` (14 cases, every corner, no nodeset); `benches/cells/bias_start.sp` (supply ramp) | built: right at every corner with no nodeset (ff with ngspice's standard source stepping); the loop bench dropped its nodeset and checks the bias point; the bias settles in 1.13 / 1.21 / 1.05 us from a 1 us ramp, under the logic's WAKE of 100 REF/2 cycles (1.56 us at 128.1 MHz) |
+| L4 | the logic's REF/2 domain has no clean clock | `spiloc_pfd` port REFO; `rtl/spiloc_ctrl.sv` makes REF/2 from it | built |
+| L5 | cell figures from decks that were not kept | every cell header names a deck under `benches/cells/` or a bench, and its run | built: headers rewritten from decks run 2026-12-22 (the bias at the corners' own temperatures); no machine path in any file |
+| L6 | the amplitude trim stops on an artefact | detector decides on a share; `benches/spiloc_trim.py` the same rule; bench `osc` prints a, I and d ln a / d ln I by code | partly: detector and trim decide on 2.5 %; its share turns at 2.0 to 3.0 % tt, 3.0 to 3.5 % ss, 1.5 to 3.0 % ff (`benches/cells/ampdet_step.sp`, pending); d ln a / d ln I stays 0.69 to 0.93 at every code: the header that crosses the regime boundary comes with the drawn core |
+| L7 | the schematics have no junction capacitance | drain and source areas on the 4 GHz path; bench `osc` re-centred | partly: areas on the core, both dividers and the buffer; range and overlap met at every corner with 47 MHz of margin at each binding end (ci-1222); the pump's switch nodes have none yet (pending) |
+| L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.9 to 2.2 MHz, phase margin 62 to 68 deg, bandwidth 2.83 to 3.48 MHz (ci-1222) |
+| G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | not built: bench gate is a later issue (pending) |
+| G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | partly: the assertion holds (bench logic); bench gate is a later issue (pending) |

@@ -84,10 +84,21 @@ capacitance averaged over the oscillation cycle (the .ac is at the DC operating 
 
 ## budget.py: random jitter
 
-The budget's method and its parts are in `budget.py`'s own description. Bench `model` calls its
-`pfd_on_time` and `control_path_jitter` today and prints the pump's and the control path's part
-(`rj_pump_filter_ps`, `rj_pump_ps`, `rj_filter_ps`, `pfd_on_ps`, `pump_noise_floor_pa_rthz`) at
-every corner; `rj_ps` itself is not printed until every source is computed.
+The budget's method and its parts are in `budget.py`'s own description: pump and PFD (.noise,
+gated by the on-time and folded from each harmonic of fref), the filter's and the core's
+resistors, the oscillator (impulse sensitivity from charge kicks, .noise at the cycle's bias
+points, slow noise on the varactor gates and VB_VAR, header flicker) and the dividers and REF
+receiver (second review, case 3), each through the loop's transfer functions. Bench `model` calls
+`budget()` at ss only, the corner of the jitter rows, and prints `rj_ps` (only when every source
+was computed) with its parts, and `phase_noise_by_source.png` (copied to `docs/phase_noise_ss.png`).
+
+## step.cir: the phase step against the transistors
+
+The behavioural loop with fixed codes and no logic (`vco.va`, the PFD, divider, pump and filter of
+`xspice_blocks.cir`), run by bench `loop` with its own fit and the same presets as its transistor
+runs, without and with a 100 ps reference step: `step_error_pct` compares the two sides' responses
+(with the step less without it) cycle by cycle (row model_match). FB passes a receiver of the same
+delay as REF's, as in `spiloc_pfd`.
 
 ## Runs
 

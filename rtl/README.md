@@ -84,6 +84,13 @@ REF/2's falling edge.
 Configuration crosses to REF/2 and status to pclk by request/acknowledge handshakes, so a write
 takes effect, and STATUS follows, only while REF runs; LOCK, LOR, PD and OE are read on pclk
 directly (through two-flop synchronisers).
+START travels as a toggle inside the configuration word (`u_x_cfg`), not on a crossing of its
+own, so it reaches the sequencer with or after every register written before it: a START written
+after CTRL.MANUAL or the BAND/AMP overrides acts with them. (With START on a toggle receiver of
+its own, three REF/2 edges, it overtook a MANUAL still queued behind the override codes' transfer,
+up to two round trips of the handshake, and the calibration ran automatic.) A START written
+before the last one has come back as seen (through `u_x_stat`) joins it, so two STARTs in one
+transfer cannot cancel.
 
 ## Bench, faults, cosim
 - `python3 benches/logic.py` (bench `logic`): Verilator bench `tb/spiloc_tb.sv` with a
