@@ -36,7 +36,7 @@ yet extracted; "model" the behavioural and phase-domain models fitted on them at
 | jitter (model.rj_ps) | at most 1.5 ps, ss | 0.506 / 0.516 / 0.531 at 121.9 / 125 / 128.1 MHz | model | met (stretch 1.2 ps met too) |
 | ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -72.7 (R2: -72.5 from beta, 0.87 mV at 125 MHz) | schematic, bench pump | met |
 | static_phase (pump.spe_ps) | at most 30 ps | 8.3 / 9.1 / 9.4 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic, bench pump | met |
-| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | sigma about 44 ps (see `signoff/pending`) | schematic, bench pump | **not met** (attempt 1) |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | 3 sigma -83.2 to +101.7 ps (mean +9.3, sigma 30.8 over 20 samples) | schematic, bench pump | **not met** (attempt 1) |
 | bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.83 to 2.97 / 2.94 to 3.48 / 3.00 to 3.29 over the three references | model | met |
 | peaking (model.peaking_db) | at most 2 dB | 0.94 to 0.96 / 0.72 to 0.78 / 1.09 to 1.17 | model | met |
 | lock_time (model.lock_us) | at most 25 us | 8.7 to 9.4 / 9.3 to 10.3 / 8.6 to 8.8 | model with the logic | met |
@@ -47,7 +47,7 @@ yet extracted; "model" the behavioural and phase-domain models fitted on them at
 | lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | schematic, whole loop | met |
 | no_runt (gate.pulse_frac) | at least 0.8 | | | pending: bench gate is a later issue |
 | logic_failures (logic.failures) | 0 | 0 | bench logic (RTL) | met |
-| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.1 | bench logic (RTL) | met |
+| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.4 | bench logic (RTL) | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_electrical | 0 or better | | | pending: the logic's flow is a later issue |
 | jitter_stretch (stretch) | at most 1.2 ps, ss | 0.506 to 0.531 | model | met |
 | supply_jitter (stretch) | at most 1 ps | | | not measured yet (later issue) |
@@ -72,13 +72,14 @@ source, bench model at ss, 125 MHz) and `docs/osc_tuning_tt.png` (the 16 tuning 
 at tt), all from runs of 2026-12-22 on the cells of this commit.
 
 Run times (R12), wall-clock in ci-1222 with the benches side by side on 8 cores: bench `loop`
-14 to 16 minutes a corner (fit 3 minutes, then the lock and step runs side by side, about 8
-minutes each, and the model's step in seconds); bench `pump` about 6 minutes a run (23 runs: three
-corners and 20 mismatch samples at tt); bench `model` 4 to 8 minutes a run at tt and ff, 11 at ss
-and over 15 at ss, 125 MHz (the jitter budget, 6.5 minutes, runs at ss only, and R7's and S2's
+14 to 17 minutes a corner (fit 3 minutes, then the lock and step runs side by side, about 8
+minutes each, and the model's step in seconds); bench `pump` 5 to 6 minutes a run (23 runs: three
+corners and 20 mismatch samples at tt); bench `model` 3 to 7 minutes a run at tt and ff, 10 at ss
+and 13.5 at ss, 125 MHz (the jitter budget, about 6.5 minutes, runs at ss only, and R7's and S2's
 event runs at 125 MHz), 15 runs; bench `osc` 2 to 3 minutes a corner (four ngspice processes);
-bench `logic` about 1.5 minutes; the four planted faults 85 s together. Sign-off's spec check took
-about 35 minutes in all.
+bench `logic` about 1.5 minutes; the four planted faults 79 s together. Sign-off's spec check took
+1966 s, and the whole `.ci/run` about 35 minutes. On a 2-core machine the same work would take
+roughly three to four times as long.
 
 ## Status
 

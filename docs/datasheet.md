@@ -51,7 +51,7 @@ in `rtl/README.md`.
 | integrated random jitter, 10 kHz to 50 MHz, ss | 0.51 to 0.53 ps (pump and PFD 0.41, dividers and REF receiver 0.27, oscillator 0.13, filter 0.10 at 125 MHz) | model, ci-1222; plot `docs/phase_noise_ss.png` |
 | reference spur, ss | -72.7 dBc | schematic (PFD, pump, filter) with the fitted gain, bench pump, ci-1222 |
 | static phase error, settled, no mismatch | within +-9.4 ps at every corner, VCTRL 0.4 to 1.4 V | schematic, bench pump, ci-1222 |
-| static phase error over mismatch | sigma about 44 ps at tt: **not met** (limit 30 ps at 3 sigma) | schematic, bench pump, ci-1222 |
+| static phase error over mismatch | mean +9.3 ps, sigma 30.8 ps over 20 samples at tt, 3 sigma -83 to +102 ps: **not met** (limit +-30 ps) | schematic, bench pump, ci-1222 |
 | cold start to lock, both calibrations | 8.6 to 10.3 us | model with the logic, ci-1222; plot `docs/model_lock_tt.png` |
 | unreachable reference (100, 150 MHz) | CAL_FAIL set, LOCK never high, every corner | model with the logic, ci-1222 |
 | lock from preset codes, about 40 reference cycles | locked at tt, ss and ff | schematic, whole loop, bench loop, ci-1222; plot `docs/loop_lock_tt.png` |
@@ -59,6 +59,6 @@ in `rtl/README.md`.
 | supply power, locked, output into 100 fF a side | 26.4 mW tt, 22.7 mW ss, 30.8 mW ff | schematic, bench loop, ci-1222 |
 | oscillator core at the kept AMP code | 12.9 mW tt, 11.4 ss, 14.7 ff | schematic, bench osc, ci-1222 |
 | peak gate-to-channel voltage in the core | 2.36 V tt, 2.15 ss, 2.56 ff (stretch limit 1.95 V: missed) | schematic, bench osc, ci-1222 |
-| logic | 0 failures of bench logic, 98.1 % line coverage | RTL, bench logic, ci-1222 |
+| logic | 0 failures of bench logic, 98.4 % line coverage | RTL, bench logic, ci-1222 |
 | frequency and amplitude shift by extraction | not measured yet | extraction is a later issue |
 | jitter added by supply ripple | not measured yet | later issue |

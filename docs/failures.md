@@ -224,8 +224,8 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   VCTRL switch turned on, and its source node fell 0.4 V. Fix: its driver's pull-down 0.6 um.
 - **A one-exponential tail fit could not follow the new filter's overshoot.** Fix: two
   exponentials over 200 cycles, fitted from 400 ns.
-- **Open: the error's spread over mismatch.** Bench pump over mismatch samples at tt: sigma about
-  44 ps against a settled error within +-9.4 ps at every corner without mismatch. Cause, from a
+- **Open: the error's spread over mismatch.** Bench pump over 20 mismatch samples at tt: mean +9.3 ps,
+  sigma 30.8 ps (ci-1222) against a settled error within +-9.4 ps at every corner without mismatch. Cause, from a
   bisection that removed the mismatch of one block at a time on the bench's own sample (development
   decks, not kept, so no figure of theirs is quoted here): mostly the pump's DC UP/DN mismatch, set
   by the small replica branch (1/4 of the base segment, minimum-area mirror units), nearly doubled

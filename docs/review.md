@@ -25,7 +25,7 @@ colon (`review:R1` and so on).
 | S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | partly: fixed in the cell; bench `gate` is a later issue (pending) |
 | S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1222); the temperature-drift case is not run (pending) |
 | S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.06 ps of a total 0.52 ps (ci-1222) |
-| L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | partly: the settled error is within 9.4 ps at every corner (switches halved, the DN dummy made make-before-break); over mismatch sigma is about 44 ps, not met (pending, attempt 1; cause in `docs/failures.md`); the dummy buffer's offset not removed (pending); the lock run's mean phase 30 / 27 / 28 ps is unfinished settling (README) |
+| L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | partly: the settled error is within 9.4 ps at every corner (switches halved, the DN dummy made make-before-break); over 20 mismatch samples sigma is 30.8 ps (3 sigma -83 to +102 ps, ci-1222), not met (pending, attempt 1; cause in `docs/failures.md`); the dummy buffer's offset not removed (pending); the lock run's mean phase 30 / 27 / 28 ps is unfinished settling (README) |
 | L2 | the varactors put the tank's second harmonic on the filter node | bench `loop` prints `vctrl_ripple_mv` (pump idle); `benches/cells/vco_core_vctrl_ripple.sp` | built: two RC sections of 1 kohm and 0.25 pF at the varactors' control node; 2.3 / 1.7 / 3.2 mV at the pump (ci-1222) |
 | L3 | the top's operating point needs a nodeset | `benches/cells/top_op_nonodeset.sp` (14 cases, every corner, no nodeset); `benches/cells/bias_start.sp` (supply ramp) | built: right at every corner with no nodeset (ff with ngspice's standard source stepping); the loop bench dropped its nodeset and checks the bias point; the bias settles in 1.13 / 1.21 / 1.05 us from a 1 us ramp, under the logic's WAKE of 100 REF/2 cycles (1.56 us at 128.1 MHz) |
 | L4 | the logic's REF/2 domain has no clean clock | `spiloc_pfd` port REFO; `rtl/spiloc_ctrl.sv` makes REF/2 from it | built |
