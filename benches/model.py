@@ -102,8 +102,9 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spiloc_fit import run_log as ngspice, log_figures as figures  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, header_lines, const_bus,  # noqa: E402
-                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, run_deck, ROOT)
+                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, ROOT)
 import spiloc_trim  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import budget  # noqa: E402
@@ -122,7 +123,6 @@ ICP_CODE = 1                                    # 200 uA nominal: the code the s
 CORE_FIT_BAND = (100e3, 100e6)                  # core admittance fit range: the loop up to 50 MHz, with margin
 PHASE_CIR = os.path.join(ROOT, "model", "phase.cir")
 LF_AC = os.path.join(ROOT, "benches", "cells", "lf_ac.sp")
-NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 # the behavioural loop (model/behav.py)
 BAND_FIT_TOL = 0.003        # fill's fit error (share of f) above which two more bands are measured:
                             # a quarter of a band step (about 1.2 % of f)
@@ -135,27 +135,6 @@ F_TOL = 0.003               # a relocked run ends within 0.3 % of N x fref (the 
 
 
 # --------------------------------------------------------------------------- small helpers
-
-def ngspice(work, name, lines):
-    """Run a deck and return its log's text (spiloc_fit.run_deck checks it for failures)."""
-    run_deck(work, name, lines)
-    with open(os.path.join(work, name + ".log")) as f:
-        return f.read()
-
-
-def figures(text, names):
-    """The `name = number` lines of a log, for the names asked; every name must be there once."""
-    out = {}
-    for n in names:
-        m = re.findall(r"(?m)^\s*%s\s*=\s*%s\s*$" % (re.escape(n), NUM), text)
-        if len(m) != 1:
-            raise BenchError("the run printed %d values of %s" % (len(m), n))
-        v = float(m[0])
-        if not math.isfinite(v):
-            raise BenchError("%s is not a number (%s)" % (n, m[0]))
-        out[n] = v
-    return out
-
 
 def read_ac(path, count):
     """A wrdata table of an .ac run (set wr_singlescale, wr_vecnames) holding `count` complex

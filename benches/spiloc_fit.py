@@ -22,6 +22,7 @@ The fit steps, each one ngspice run on one thread:
   vctrl_freqs: one band, one transient a VCTRL point; preset_and_gain interpolates the VCTRL
               preset for the target and the gain KVCO there.
 """
+import math
 import os
 import re
 import subprocess
@@ -332,6 +333,31 @@ def run_deck(work, name, lines):
                          % (name, p.returncode, "; ".join(bad[:3]), logf))
     log("run %s: %.1f s" % (name, dt))
     return dt
+
+
+NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"   # a number as ngspice prints it
+
+
+def run_log(work, name, lines):
+    """run_deck, then the text of the run's log."""
+    run_deck(work, name, lines)
+    with open(os.path.join(work, name + ".log")) as f:
+        return f.read()
+
+
+def log_figures(text, names):
+    """The `name = number` lines of a log, for the names asked; every name must be there once,
+    with a finite value (a failed measure prints none, or a nan)."""
+    out = {}
+    for n in names:
+        m = re.findall(r"(?m)^\s*%s\s*=\s*%s\s*$" % (re.escape(n), NUM), text)
+        if len(m) != 1:
+            raise BenchError("the run printed %d values of %s" % (len(m), n))
+        v = float(m[0])
+        if not math.isfinite(v):
+            raise BenchError("%s is not a number (%s)" % (n, m[0]))
+        out[n] = v
+    return out
 
 
 # --------------------------------------------------------------------------- measurements

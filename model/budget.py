@@ -90,6 +90,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+from spiloc_fit import run_log as _run, log_figures as _values, NUM  # noqa: E402
 from spiloc_fit import (BenchError, run_deck, const_bus, fixture, common_sources,  # noqa: E402
                         point_runs, point_freq, FIT_RUN_NS)
 import spiloc_meas as sm  # noqa: E402
@@ -109,7 +110,6 @@ SETTLE_NS = 6.0                    # the tank starts from its kick and settles (
 JITTER_STEPS = 200                 # steps a cycle for jitter (known traps)
 N_PHASE = 32                       # bias points over one cycle for the oscillator's sources
 L_PIN = 1e6                        # henry: pins a node's DC, leaves it free above a few kHz
-NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 _trapz = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
 
@@ -127,22 +127,6 @@ def _head(title, header, netlist, coil=False):
     if coil:
         lines.append(".include %s" % os.path.join(ROOT, "cells", "spiloc_coil.spice"))
     return lines
-
-
-def _run(work, name, lines):
-    run_deck(work, name, lines)
-    with open(os.path.join(work, name + ".log")) as f:
-        return f.read()
-
-
-def _values(text, names):
-    out = {}
-    for n in names:
-        m = re.findall(r"(?m)^\s*%s\s*=\s*%s\s*$" % (re.escape(n), NUM), text)
-        if len(m) != 1 or not math.isfinite(float(m[0])):
-            raise BenchError("the run printed no single value of %s" % n)
-        out[n] = float(m[0])
-    return out
 
 
 def _table(path):

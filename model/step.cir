@@ -106,12 +106,7 @@ Rref refs ref 50
 * ---- blocks (model/xspice_blocks.cir)
 Xrx ref refo_d spiloc_rx_x
 Xdiv fb8 rstb_d fb8_d fb_d spiloc_div4_x
-* FB passes a receiver of the same delay as REF's: spiloc_pfd receives FB through a copy of
-* its REF Schmitt trigger (skew within 5 ps, benches/cells/pfd_ontime.sp), so the detector
-* compares the two after equal delays and the pins lock aligned, as on the transistors
-.model fbrx d_buffer(rise_delay=40p fall_delay=40p input_load=1e-15)
-Afbrx fb_d fbr_d fbrx
-Xpfd refo_d fbr_d en_d up_d dn_d spiloc_pfd_x
+Xpfd refo_d fb_d en_d up_d dn_d spiloc_pfd_x
 Aupdn [up_d dn_d] [up dn] bx_dac_cp
 Xcp up dn vctrl hold preset icp1 icp0 vpre spiloc_cp_x icp={icp} icp_code={icpc} vdd={vdd}
 * the measured pump's two currents (UP: icp + dicp/2, DN: icp - dicp/2) and its idle current,

@@ -33,8 +33,12 @@ A2 nq2_d nq1_d NULL rst_d FB_D nq2_d dv_ff
 
 * ---- spiloc_pfd: tri-state detector. Two flops with D = 1 on REFO and FB; UP AND DN clears
 * both after the reset delay (AND 200 ps + flop reset 30 ps: on-time about 0.25 ns, as the
-* cell's 230 ps); EN low holds them cleared.
+* cell's 230 ps); EN low holds them cleared. FB passes a receiver of the same 40 ps as REF's
+* (spiloc_rx_x): the cell receives FB through a copy of its REF Schmitt trigger (skew within 5 ps,
+* benches/cells/pfd_ontime.sp), so the flops compare the two after equal delays.
 .subckt spiloc_pfd_x REFO_D FB_D EN_D UP_D DN_D
+.model pf_fbrx d_buffer(rise_delay=40p fall_delay=40p input_load=1e-15)
+Afbrx FB_D fbr_d pf_fbrx
 .model pf_ff d_dff(clk_delay=20p set_delay=20p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p
 + data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15)
 .model pf_and d_and(rise_delay=200p fall_delay=20p input_load=1e-15)
@@ -45,7 +49,7 @@ Aen EN_D nen_d pf_inv
 Aand [UP_D DN_D] both_d pf_and
 Aor [both_d nen_d] rst_d pf_or
 Aup one_d REFO_D NULL rst_d UP_D nup_d pf_ff
-Adn one_d FB_D NULL rst_d DN_D ndn_d pf_ff
+Adn one_d fbr_d NULL rst_d DN_D ndn_d pf_ff
 .ends spiloc_pfd_x
 
 * ---- spiloc_cp: ideal currents Icp (1 + ICP) / (1 + icp_code) steered by UP and DN (levels 0..1),

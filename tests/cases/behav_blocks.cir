@@ -1,6 +1,8 @@
 * XSPICE blocks of the behavioural loop (model/xspice_blocks.cir) alone, for tests/test_behav.py.
 * The test writes the include's absolute path. Cases:
-*   PFD and pump: REF at 10 ns, FB 1 ns later: UP about 1.25 ns, DN the on-time (about 0.25 ns);
+*   PFD and pump: REF at 10 ns, FB 1 ns later at the pins; REF through the REF receiver and FB
+*     through the PFD's own matched receiver (40 ps each, as the cell's Schmitt triggers): UP about
+*     1.25 ns, DN the on-time (about 0.25 ns);
 *     the pump (200 uA at code 1) puts Icp x 1 ns = 0.2 pC on a 1 pF VCTRL: +0.2 V.
 *   divider: FB8 at 500 MHz from 5 ns -> FB at 125 MHz (period 8 ns).
 *   detector (share 2 %): peak 1.00 V held, then 1.03 V -> RISING 1 at the next CLK edge;
@@ -12,7 +14,8 @@
 Vref refa 0 PULSE(0 1.8 10n 10p 10p 2n 100n)
 Vfb fba 0 PULSE(0 1.8 11n 10p 10p 2n 100n)
 Ven ena 0 1.8
-Ain [refa fba ena] [ref_d fb_d en_d] bx_adc
+Xrx refa ref_d spiloc_rx_x
+Ain [fba ena] [fb_d en_d] bx_adc
 Xpfd ref_d fb_d en_d up_d dn_d spiloc_pfd_x
 Aud [up_d dn_d] [up dn] bx_dac_cp
 Vz z 0 0

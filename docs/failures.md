@@ -265,7 +265,8 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   through a 40 ps receiver and FB through none, while the PFD receives both through matched
   Schmitt triggers; and the transistor run's tank start-up lifted VCTRL 30 to 40 mV. First figure
   of the comparison (phase error with the step, side against side): tt 14.8 %, ss 23.3 %. Fix:
-  FB received with the same delay, and each side's response taken as its run with the step less
+  FB received with the same delay inside the shared PFD block (`model/xspice_blocks.cir`, so the
+  cold-start loop has it too), and each side's response taken as its run with the step less
   its run without it, so start-up and static errors cancel: tt 3.8 %, ss 4.1 %, ff 6.0 %.
 - **The lock run's phase error is still rising at the end (26 to 30 ps over the last 8 cycles).**
   Cause: the fit's tuning curve runs about 2 MHz fast against the oscillator in the loop, so VCTRL

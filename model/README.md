@@ -97,8 +97,8 @@ was computed) with its parts, and `phase_noise_by_source.png` (copied to `docs/p
 The behavioural loop with fixed codes and no logic (`vco.va`, the PFD, divider, pump and filter of
 `xspice_blocks.cir`), run by bench `loop` with its own fit and the same presets as its transistor
 runs, without and with a 100 ps reference step: `step_error_pct` compares the two sides' responses
-(with the step less without it) cycle by cycle (row model_match). FB passes a receiver of the same
-delay as REF's, as in `spiloc_pfd`.
+(with the step less without it) cycle by cycle (row model_match). The PFD block (`xspice_blocks.cir`) receives FB with the
+same delay as REF, as `spiloc_pfd` does.
 
 ## Runs
 
