@@ -251,15 +251,28 @@ def find_band(work, cells, vdd, amp, ftarget):
 
 
 def pump_deck(work, cells, vdd, vctrl):
-    """Icp (UP held on, then DN held on) into VCTRL forced at `vctrl`, and the idle pump's
-    output capacitance there. Returns (i_up, i_dn, c_pump) in A, A, F."""
+    """Icp into VCTRL forced at `vctrl`, and the idle pump's output capacitance there. Returns
+    (i_up, i_dn, c_pump) in A, A, F.
+
+    The pump's servo sets its PMOS sources equal to the NMOS sinks while both flow into the dummy
+    node, so a static UP = 1 would run it to a rail: the currents are read in transients from the
+    idle operating point instead, averaged over the last 10 ns of a 40 ns pulse. DN alone gives
+    I_dn (the servo moves only the PMOS gate); UP and DN on together give I_up - I_dn at VCTRL with
+    the dummy node undisturbed, as in lock. (UP alone is printed too, as i_upalone: the dummy
+    node swings in a long one-sided pulse and the servo's zero passes that to VBP at once, so it
+    reads a few per cent high; the model does not use it.)"""
     deck = header_lines("model: pump current and output capacitance", cells)
+    pulse = "PULSE(%s %s 2n 50p 50p 1u 2u)"
     deck += [
+        ".param cu=0 cd=0",
         "VDD VDD 0 %g" % vdd,
         "VPD PD 0 0",
         "VHOLD HOLD 0 0",
         "VPRESET PRESET 0 0",
-        "VUP UP 0 0", "VUPB UPB 0 %g" % vdd, "VDN DN 0 0", "VDNB DNB 0 %g" % vdd,
+        "VUP UP 0 " + pulse % ("0", "{%g*cu}" % vdd),
+        "VUPB UPB 0 " + pulse % ("%g" % vdd, "{%g*(1-cu)}" % vdd),
+        "VDN DN 0 " + pulse % ("0", "{%g*cd}" % vdd),
+        "VDNB DNB 0 " + pulse % ("%g" % vdd, "{%g*(1-cd)}" % vdd),
         "VVCTRL VCTRL 0 dc %g ac 1" % vctrl,
         "xbias VDD 0 PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE spiloc_bias",
         "xcp VDD 0 UP UPB DN DNB VCTRL IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp",
@@ -271,27 +284,25 @@ def pump_deck(work, cells, vdd, vctrl):
         "op",
         "let i_op = i(vvctrl)",
         'echo "i_idle = $&i_op"',
-        "alter vup dc = %g" % vdd, "alter vupb dc = 0",
-        "op",
-        "let i_op = i(vvctrl)",
-        'echo "i_uphold = $&i_op"',
-        "alter vup dc = 0", "alter vupb dc = %g" % vdd,
-        "alter vdn dc = %g" % vdd, "alter vdnb dc = 0",
-        "op",
-        "let i_op = i(vvctrl)",
-        'echo "i_dnhold = $&i_op"',
-        "alter vdn dc = 0", "alter vdnb dc = %g" % vdd,
         "ac dec 10 100k 10meg",
         "let cpump = -imag(i(vvctrl))/(2*pi*frequency)",
         "meas ac cpump_1m find cpump at=1meg",
         'echo "c_pump = $&cpump_1m"',
-        ".endc",
-        ".end",
     ]
+    for name, cu, cd in (("i_dnhold", 0, 1), ("i_bothhold", 1, 1), ("i_upalone", 1, 0)):
+        deck += [
+            "alterparam cu = %d" % cu, "alterparam cd = %d" % cd, "reset",
+            "tran 10p 42n",
+            "meas tran i_avg avg i(vvctrl) from=32n to=42n",
+            'echo "%s = $&i_avg"' % name,
+            "destroy all",
+        ]
+    deck += [".endc", ".end"]
     # i(vvctrl) flows from VCTRL through the source to ground: current the pump pushes into VCTRL
-    v = figures(ngspice(work, "pump", deck), ["i_idle", "i_uphold", "i_dnhold", "c_pump"])
-    v["i_up"] = v["i_uphold"] - v["i_idle"]
+    v = figures(ngspice(work, "pump", deck), ["i_idle", "i_dnhold", "i_bothhold", "i_upalone",
+                                              "c_pump"])
     v["i_dn"] = v["i_idle"] - v["i_dnhold"]
+    v["i_up"] = v["i_dn"] + (v["i_bothhold"] - v["i_idle"])
     if not (20e-6 < v["i_up"] < 1e-3 and 20e-6 < v["i_dn"] < 1e-3):
         raise BenchError("pump currents out of range: UP %.4g A, DN %.4g A" % (v["i_up"], v["i_dn"]))
     return v["i_up"], v["i_dn"], v["c_pump"]

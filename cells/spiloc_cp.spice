@@ -1,4 +1,4 @@
-* spiloc_cp -- current-steering charge pump with replica servo, hold and preset
+* spiloc_cp -- current-steering charge pump with a dummy-node servo, hold and preset
 *
 * Ports (in order):
 *   VDD    supply, {vdd} of the corner
@@ -24,48 +24,65 @@
 *     the dummy node VDUM. The sources never switch off; the switches, at VCTRL's level on both
 *     sides, see no drain-source voltage when off, so the held VCTRL leaks almost nothing.
 *   A1 (buffer): rail-to-rail unity-gain OTA (NMOS-input and PMOS-input five-transistor OTAs with
-*     their outputs tied) holds VDUM at VCTRL; in PRESET its input is switched to VPRE and a
-*     transmission gate joins VDUM to VCTRL, so the buffer drives the filter.
-*   A2 (servo): replica branch (5-unit PMOS source and 5-unit NMOS sink, each with an always-on
-*     switch, now 1/4 of the main one since L1 halved those) meets at VREP; A2, the same OTA, drives the PMOS
-*     gate VBP so that VREP = VCTRL: the PMOS unit then carries the NMOS unit's current at VCTRL's
-*     drain voltage, so UP equals DN over the compliance range. The servo is a two-stage loop (A2,
-*     then the replica PMOS as second stage) with Miller cap CC from VBP to VREP.
+*     their outputs tied at VA1) holds VDUM near VCTRL through RS while one-sided pulses (frequency
+*     acquisition) load the dummy node; in PRESET its input is switched to VPRE and a transmission
+*     gate joins VA1 to VCTRL, so the buffer drives the filter. A1's offset and output resistance do
+*     not set the pump's match: the servo removes the current A1 would carry.
+*   A2 (servo, no replica): a slow rail-to-rail OTA compares VDUM with VCTRL and moves the PMOS
+*     gate VBP (through the second stage MSV into the diode MPD) until no DC current flows in RS.
+*     Between pulses every source and sink current flows into VDUM, so the servo sets the PMOS
+*     sources equal to the NMOS sinks at VCTRL's voltage, with the very devices that switch: UP
+*     equals DN whatever the mirrors' mismatch, and VDUM sits at VCTRL within A2's offset, so the
+*     make-before-break overlap moves no charge between VCTRL and VDUM. (The first cut's replica
+*     servo left the main-to-replica mismatch, and A1's output resistance turned that current
+*     difference into a VDUM offset of some mV, which the overlap turned into static phase error:
+*     sigma 30.8 ps over 20 samples, docs/failures.md.) The servo is sized to
+*     cross over well under 1 MHz, slow against the loop's 3 MHz, so it tracks only the DC match;
+*     RZ puts a zero under CB so the loop stays stable when A1 slews and VDUM is a bare capacitor.
 *   Drivers: each switch gate has its own NAND/NOR driver (the gating by HOLD/PRESET), sized
 *     make-before-break: the switch turning on conducts before its partner lets go, on both edges
 *     (XMGD3/4 weakened for the DN dummy, which let go first); HOLD or PRESET parks all four with
-*     the pump current in the dummy. The drive strengths were set by the settled error of bench
-*     pump, not by a gate-charge rule: scaling the UP drivers by the 3x gate charge of its switch
-*     made the error +17 ps at 0.4 V and -22 ps at 1.4 V (tt) with the present filter.
+*     the pump current in the dummy. The drive strengths are set by the settled error of bench
+*     pump, not by a gate-charge rule: with the servo (VDUM at VCTRL) the UP drivers at the first
+*     cut's widths gave +6.3 / +7.6 / -8.9 ps at VCTRL 0.4 / 0.9 / 1.4 V (tt); at half those widths
+*     the slower UP edges bring the error to one sign over the compliance range (below).
 *
 * Measured, run 2026-12-22 (no mismatch unless said; IB_CP from spiloc_bias: 20.5 / 16.3 /
 * 25.7 uA tt / ss / ff, so Icp follows VDD/R by design, R1):
-*   DC currents into a forced VCTRL, UP alone / DN alone (benches/cells/cp_dc.sp), code 1, VCTRL
-*     0.4 / 0.9 / 1.4 V: tt 190.5 / 202.7 / 204.8 uA, (Iup-Idn)/Idn -0.29 / -0.41 / -0.09 %;
-*     ss 151.5 / 160.3 / 161.4 uA, -0.16 / -0.33 / -0.16 %; ff 238.1 / 255.7 / 259.2 uA, -0.45 /
-*     -0.48 / -0.32 %. Code 3: tt 376 / 400 / 402 uA, ss 300 / 317 / 311 uA (Iup -2.5 % at 1.4 V:
-*     the halved UP switch costs headroom there), ff 470 / 504 / 510 uA.
+*   Currents into a forced VCTRL, UP alone / DN alone, read 40 ns into a one-sided pulse from the
+*     servo's idle point (benches/cells/cp_dc.sp), code 1, VCTRL 0.4 / 0.9 / 1.4 V: tt Iup 190.2 /
+*     205.2 / 209.3 uA, (Iup-Idn)/Idn -0.52 / +0.82 / +2.06 %; ss 151.0 / 161.4 / 164.1 uA, -0.63 /
+*     +0.34 / +1.59 %; ff 238.2 / 259.6 / 265.3 uA, -0.45 / +1.06 / +2.02 %; code 3 within -0.43 to
+*     +1.27 %. The spread at 1.4 V is the servo's own answer to the swing of the dummy node in a
+*     long one-sided pulse (RZ passes it to VBP at once); with VDUM at VCTRL (lock) it is not there.
+*   Servo offset VDUM - VCTRL, pump idle (cp_dc.sp), 0.4 / 0.9 / 1.4 V: tt -1.46 / -0.77 / -0.68 mV,
+*     ss -0.95 / -0.61 / -0.62 mV, ff -1.82 / -0.85 / -0.78 mV; A1's own offset (VA1 - VCTRL, +1.2
+*     to -7.9 mV) is carried by RS and removed by the servo.
 *   Settled static phase error in the loop (bench pump: spiloc_pfd, this pump, spiloc_lf, the
 *     core's VCTRL load fitted from its .ac, a behavioural oscillator with the fitted gain; + = FB
-*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +5.9 / +8.3 / -0.6 ps, ss +0.2 / +8.5 / -9.1 ps,
-*     ff +8.0 / +9.4 / -6.2 ps (signoff sim signoff/spiloc.toml pump --samples 0).
+*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +7.8 / +8.0 / +2.0 ps, ss -1.6 / +7.2 / -13.9 ps,
+*     ff +7.9 / +7.6 / -5.2 ps (signoff sim signoff/spiloc.toml pump --samples 0). At ss, 1.4 V the
+*     PMOS sources have about 0.25 V left and the error is over the 10 ps aimed at (review L1);
+*     slower UP drivers (x1.2) and wider UP switches (16 um) were tried and left it at -14 ps.
 *   The same offset with VCTRL held by an ideal source (benches/cells/cp_offset.sp: the pump's own
-*     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt +0.0 / +8.2 / +5.8 ps,
-*     ss -8.9 / +0.9 / -1.3 ps, ff -1.6 / +5.8 / +3.6 ps; its slope dQ/dt (the pump's gain): tt
-*     207 / 222 / 209 uA, ss 177 / 187 / 171 uA, ff 258 / 280 / 269 uA.
+*     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt +3.8 / +8.6 / +2.0 ps,
+*     ss -4.1 / +3.2 / -6.4 ps, ff +2.9 / +7.1 / +2.7 ps; its slope dQ/dt (the pump's gain): tt
+*     225 / 246 / 219 uA, ss 185 / 204 / 175 uA, ff 270 / 301 / 283 uA.
+*   Servo loop: sized (RZ, CB) with a development deck that opened the loop at A2's VDUM input
+*     (not kept: it edits the cell), so no margin figure is quoted here; the kept runs in which it
+*     works are benches pump and loop at tt, ss and ff.
 *   Why the switches are 12 / 4 um (L1): spiloc_lf's C2 is 0.21 pF, so the on-time's current
 *     pulses move VCTRL by tens of mV, comparable with the triode drop across a 24 um UP switch at
 *     200 uA; in the make-before-break overlap the VCTRL and dummy switches split the current by
 *     their drain voltages, and the error swung from + at 0.4 V to - at 1.4 V. Halving the
 *     switches doubles the drop (trials in docs/failures.md).
-*   A1's offset VDUM - VCTRL is not removed (see docs/failures.md); benches/cells/cp_dc.sp prints it.
 * Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
 * PRESET settling, HOLD with pulses running, supply current. Not run: drain/source areas (L7),
-* noise, preset at ff, layout.
-* Mismatch (bench pump at tt, signoff sim ... --samples 8, then --samples 4 --seed 2, 2026-12-22):
-*   spe_signed_ps +65.7, +18.0, +48.2, -55.7, -24.7, +12.6, -14.0, -26.1, -61.7 ps (three more
-*   samples stopped on the bench's tail check): sigma 44 ps, mean -4 ps; row static_phase_mismatch
-*   (3 sigma within +-30 ps) NOT met (signoff/pending).
+* noise of A2 on its own, preset at ff, layout.
+* Mismatch (bench pump, signoff sim ... --samples 20, 2026-12-22): spe_signed_ps over 20 samples at
+*   tt, mean +0.5 ps, 3 sigma -39.8 to +40.8 ps (first cut -83.2 to +101.7 ps); per VCTRL point
+*   the spread is 6 / 7 / 10 ps at 0.4 / 0.9 / 1.4 V with the detector's mismatch included. Row
+*   static_phase_mismatch NOT met (signoff/pending, attempt 2; docs/failures.md).
 *
 .subckt spiloc_cp VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE
 
@@ -116,14 +133,14 @@ XMSDD VDUM gdnd ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to dummy, 
 *      rises slowly on the PMOS pair, rises fast and falls slowly on the NMOS pair, so the switch
 *      turning on conducts before its partner lets go and NU/ND never float (no charge dumped).
 *      gupv = NAND(UP,ENP)  gupd = NOR(UPB,HP)  gdnv = NOR(DNB,HP)  gdnd = NAND(DN,ENP)
-XMGA1 gupv UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ NAND pull-up, weak: slow turn-off of the UP switch
-XMGA2 gupv ENP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ NAND pull-up (ENP low parks the UP switch off)
-XMGA3 gupv UP ga3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ NAND pull-down, strong: fast turn-on of the UP switch
-XMGA4 ga3 ENP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ NAND pull-down series device
-XMGB1 gb1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NOR pull-up, weak series pair: slow turn-off of the UP dummy switch
-XMGB2 gupd HP gb1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NOR pull-up series device
-XMGB3 gupd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR pull-down, strong: fast turn-on of the UP dummy switch
-XMGB4 gupd HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR pull-down (HP parks the dummy switch on)
+XMGA1 gupv UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 $ NAND pull-up, weak: slow turn-off of the UP switch
+XMGA2 gupv ENP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 $ NAND pull-up (ENP low parks the UP switch off)
+XMGA3 gupv UP ga3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NAND pull-down, strong: fast turn-on of the UP switch
+XMGA4 ga3 ENP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NAND pull-down series device
+XMGB1 gb1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ NOR pull-up, weak series pair: slow turn-off of the UP dummy switch
+XMGB2 gupd HP gb1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ NOR pull-up series device
+XMGB3 gupd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 $ NOR pull-down, strong: fast turn-on of the UP dummy switch
+XMGB4 gupd HP VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 $ NOR pull-down (HP parks the dummy switch on)
 XMGC1 gc1 DNB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ NOR pull-up, strong series pair: fast turn-on of the DN switch
 XMGC2 gdnv HP gc1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ NOR pull-up series device
 XMGC3 gdnv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NOR pull-down, weak: slow turn-off of the DN switch
@@ -133,47 +150,78 @@ XMGD2 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NAND pull-up (ENP lo
 XMGD3 gdnd DN gd3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ NAND pull-down, weak series pair: slow turn-off of the DN dummy switch; 0.6 um lets it go after MSDV takes over (at 1.5 um it let go first: break before make, L1)
 XMGD4 gd3 ENP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ NAND pull-down series device, equal to XMGD3
 
-* ---- replica branch: 1/4 of the base segment; switches 1/4 of the main ones since L1 halved those (left as
-*      they were: half the main switch's drop; cp_dc.sp holds the DC match within 0.5 % at code 1)
-XMPR RP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=5 m=5 $ replica source, 25 uA
-XMSPR VREP VSS RP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ replica UP switch, always on
-XMSNR VREP VDD RN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ replica DN switch, always on
-XMNR RN IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=5 m=5 $ replica sink, 25 uA
-XCC VREP VBP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Miller cap, 1 pF: splits the poles at VBP and VREP (servo stable in every transient run; no AC margin run yet)
+* ---- RS: A1's output VA1 to the dummy node; the servo nulls the DC current in it
+XRS VA1 VDUM VSS sky130_fd_pr__res_high_po_1p41 l=9 $ about 2 kohm: with A1's own 3 kohm it holds VDUM through acquisition, and keeps VDUM apart from VA1 in PRESET so the servo still sees the pump's currents
 
 * ---- PMOS tail bias for the OTAs
 XMNT VBPT IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 $ 20 uA into the PMOS diode
 XMPT VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=4 m=4 $ PMOS diode, 4 units of 5 uA
 
-* ---- A1: rail-to-rail unity-gain buffer, VDUM follows A1P (VCTRL, or VPRE in preset)
-XM1T a1t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=8 m=8 $ NMOS-pair tail, 40 uA: slews 0.8 pF dummy and the filter in preset
-XM1A a1 A1P a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 $ NMOS pair, + input; L 0.5 for offset
-XM1B VDUM VDUM a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 $ NMOS pair, - input tied to the output
-XM1L1 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 $ PMOS mirror diode, wide (low Vov): VDUM follows VCTRL up to 1.4 V at 1.71 V ss
-XM1L2 VDUM a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 $ PMOS mirror output, wide like XM1L1
+* ---- A1: rail-to-rail unity-gain buffer, VA1 follows A1P (VCTRL, or VPRE in preset); RS to VDUM
+XM1T a1t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=8 m=8 $ NMOS-pair tail, 40 uA: slews the filter in preset
+XM1A a1 A1P a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 $ NMOS pair, + input
+XM1B VA1 VA1 a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 $ NMOS pair, - input tied to the output
+XM1L1 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 $ PMOS mirror diode, wide (low Vov): VA1 follows up to 1.4 V at 1.71 V ss
+XM1L2 VA1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 $ PMOS mirror output, wide like XM1L1
 XM1U b1t VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=8 m=8 $ PMOS-pair tail, 40 uA
 XM1C b1 A1P b1t VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 $ PMOS pair, + input (works at low VCTRL)
-XM1D VDUM VDUM b1t VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 $ PMOS pair, - input tied to the output
-XM1M1 b1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 $ NMOS mirror diode, wide (low Vov): VDUM follows VCTRL down to 0.4 V
-XM1M2 VDUM b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 $ NMOS mirror output, wide like XM1M1
-XCDUM VDUM VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds VDUM within 0.1 V through a 1 ns one-sided pulse; A1's dominant pole
+XM1D VA1 VA1 b1t VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 $ PMOS pair, - input tied to the output
+XM1M1 b1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 $ NMOS mirror diode, wide (low Vov): VA1 follows down to 0.4 V
+XM1M2 VA1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 $ NMOS mirror output, wide like XM1M1
+XCA1 VA1 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: A1's dominant pole, now that RS parts A1 from CDUM
+XCDUM VDUM VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds VDUM within 0.1 V through a 1 ns one-sided pulse
 XMXA1 A1P PRB VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ input mux: VCTRL in normal use (gate only, minimum)
 XMXA2 A1P PRESET VCTRL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ input mux PMOS half
 XMXB1 A1P PRESET VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ input mux: VPRE in preset
 XMXB2 A1P PRB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ input mux PMOS half
-XMXC1 VCTRL PRESET VDUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ preset gate VDUM to VCTRL, about 300 ohm: 17 pF in 5 ns
-XMXC2 VCTRL PRB VDUM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 $ preset gate PMOS half
+XMXC1 VCTRL PRESET VA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ preset gate VA1 to VCTRL, about 300 ohm: 17 pF in 5 ns
+XMXC2 VCTRL PRB VA1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 $ preset gate PMOS half
 
-* ---- A2: servo OTA, VBP moves so that VREP = VCTRL (+ input VREP, - input VCTRL)
-XM2T a2t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=1 m=1 $ NMOS-pair tail, 5 uA: low gm keeps the servo slow
-XM2A a2 VREP a2t VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 $ NMOS pair, + input; narrow and long: gm about 10 uS sets the servo's GBW with CC
-XM2B VBP VCTRL a2t VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 $ NMOS pair, - input (VCTRL: gate only, no leakage)
-XM2L1 a2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 $ PMOS mirror diode
-XM2L2 VBP a2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 $ PMOS mirror output
-XM2U b2t VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=1 m=1 $ PMOS-pair tail, 5 uA
-XM2C b2 VREP b2t VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 $ PMOS pair, + input; long for low gm like MA2A
-XM2D VBP VCTRL b2t VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 $ PMOS pair, - input
-XM2M1 b2 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 $ NMOS mirror diode
-XM2M2 VBP b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 $ NMOS mirror output
+* ---- A2: servo OTA, VDUM against VCTRL, output S2 integrated on CB (with the zero RZ); MSV sinks
+*      the current of the diode MPD, whose gate is VBP. VDUM low -> S2 up -> more current in MPD ->
+*      VBP down -> more UP current -> VDUM up. Rail-to-rail: an NMOS half (works from VCTRL 0.7 V up)
+*      and a PMOS half (up to about 1 V at ss), each a symmetrical OTA whose output currents reach
+*      S2 through mirrors, so S2 (about 1.1 V) is free of both pairs' headroom. LVT pairs and first
+*      mirrors: the standard PMOS needs 1.2 to 1.3 V of VSG at these currents, which would crush the
+*      NMOS pair at VCTRL 1.4 V and 1.71 V supply. Offset by Pelgrom: large pairs in weak inversion
+*      (high gm), long mirrors in strong inversion (low gm): VDUM - VCTRL over 16 samples at tt,
+*      VCTRL 0.4 / 0.9 / 1.4 V, mean -1.93 / -1.15 / -1.06 mV, sigma 1.10 / 0.85 / 0.92 mV
+*      (benches/cells/cp_dc.sp --seeds 1-16, 2026-12-22; the pulsed UP/DN match at 0.9 V over the same
+*      samples +0.09 to +1.15 %).
+* NMOS half, 2 uA tail: pair into two LVT PMOS diodes; pa (VCTRL side) mirrored to source into S2,
+* pb (VDUM side) mirrored into the NMOS diode qb, whose mirror sinks from S2.
+XM2T a2t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 $ NMOS-pair tail, about 2 uA: low current sets a slow servo
+XM2A pa VCTRL a2t VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 $ NMOS pair, VCTRL side (gate only: no load on the filter); 128 um2 in weak inversion for offset
+XM2B pb VDUM a2t VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 $ NMOS pair, VDUM side, equal to XM2A
+XM2PA pa pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ LVT PMOS diode: VSG about 0.7 V leaves the pair 0.18 V at VCTRL 1.4 V, ss; long for low gm (offset)
+XM2PB pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ LVT PMOS diode, equal to XM2PA
+XM2PC S2 pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ mirror of pa: sources into S2
+XM2PD qb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ mirror of pb into qb
+XM2QB qb qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 $ NMOS diode, long (low gm: offset)
+XM2QS S2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 $ mirror of qb: sinks from S2
+* PMOS half, 0.5 uA tail: pair into two LVT NMOS diodes; m2d (VDUM side) mirrored into the PMOS
+* diode qd, whose mirror sources into S2; m2c (VCTRL side) mirrored to sink from S2.
+XM2U b2t VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2.5 $ PMOS-pair tail, about 0.5 uA
+XM2C m2c VCTRL b2t VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 $ PMOS pair, VCTRL side; LVT so it works up to about 1 V at ss; 128 um2 for offset
+XM2D m2d VDUM b2t VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 $ PMOS pair, VDUM side, equal to XM2C
+XM2NC m2c m2c VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ LVT NMOS diode: 0.5 V, under the pair's drain at VCTRL 0.4 V
+XM2ND m2d m2d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ LVT NMOS diode, equal to XM2NC
+XM2NS S2 m2c VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ mirror of m2c: sinks from S2
+XM2NQ qd m2d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ mirror of m2d into qd
+XM2QD qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 $ PMOS diode, long (low gm: offset)
+XM2QT S2 qd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 $ mirror of qd: sources into S2
+XRZ S2 s2z VSS sky130_fd_pr__res_high_po_0p35 l=9.2 $ RZ, about 10 kohm: zero at about 0.7 MHz, for margin when A1 slews (VDUM then a bare capacitor)
+XCB VSS s2z VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 mult=32 m=32 $ CB, about 20 pF MOS capacitor (gate at s2z, about 1.1 V: inverted): the servo's integrator
+XMSV VBP S2 svs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 $ second stage, about 10 uA: sets S2 near 1.1 V, where both halves' mirrors have headroom
+XRD svs VSS VSS sky130_fd_pr__res_high_po_0p35 l=18 $ RD, about 19 kohm: degenerates MSV so the servo's gain (and crossover) hardly moves over the corners
+XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 $ PMOS diode of two source units: VBP at a low impedance (its pole far above the crossover)
+* start: in PRESET (WAKE and calibration) S2 is held at S2R, the level at which a copy of MSV and RD
+* sinks the current of two PMOS source units, i.e. the servo's own operating point within the
+* copy's mismatch; CB at 20 pF would otherwise take about 10 us to slew from 0 V on A2's 2.5 uA
+XMSRP s2r VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 $ two source units from VBPT: 10 uA, MPD's current at balance (code-independent: MPD is 2 of the 40 or 80 units' per-unit current)
+XMSR s2r s2r svr VSS sky130_fd_pr__nfet_01v8 w=1.7 l=2 $ diode copy of MSV, 1.7 um (not 2): S2R within -12 / +9 / -26 mV of the servo's S2 at VCTRL 0.9 V, tt / ss / ff (the copy's drain sits higher than MSV's)
+XRDR svr VSS VSS sky130_fd_pr__res_high_po_0p35 l=18 $ copy of RD
+XMPS1 S2 PRESET s2r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ PRESET holds S2 at S2R (NMOS half of the gate)
+XMPS2 S2 PRB s2r VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ PMOS half: S2 near 1.1 V, where the PMOS conducts best
 
 .ends spiloc_cp

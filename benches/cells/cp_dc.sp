@@ -1,11 +1,16 @@
-* cp_dc: spiloc_cp's DC currents into a forced VCTRL, UP alone and DN alone, codes 1 and 3
+* cp_dc: spiloc_cp's currents into a forced VCTRL, UP alone and DN alone, codes 1 and 3
 *
 * Run from the project's root: python3 benches/cells/run_cell_decks.py --corner ss benches/cells/cp_dc.sp
-* IB_CP from spiloc_bias; the detector inputs held static (UP = 1 or DN = 1, the other side steered
-* to the dummy). Prints iup_ua_T, idn_ua_T and mis_pct_T = (Iup - Idn) / Idn in %, the tag T
-* = 100 x code + 10 x VCTRL (104, 109, 114 for code 1 at 0.4, 0.9, 1.4 V; 304, 309, 314 for
-* code 3): the compliance of each side and the servo's DC match; then a1_offset_mv_vNN = VDUM -
-* VCTRL with the pump idle (buffer A1's offset, review L1).
+* IB_CP from spiloc_bias. The servo (A2) sets the PMOS sources equal to the NMOS sinks while both
+* flow into the dummy node, so a static UP = 1 would run it to a rail: each current is read in a
+* transient instead, from the idle operating point (UP = DN = 0, servo settled), with one side
+* switched to VCTRL for 40 ns (the servo moves S2 by a few mV in that time) and the current
+* averaged over its last 10 ns. Prints iup_ua_T, idn_ua_T and mis_pct_T = (Iup - Idn) / Idn in %,
+* the tag T = 100 x code + 10 x VCTRL (104, 109, 114 for code 1 at 0.4, 0.9, 1.4 V; 304, 309, 314
+* for code 3): the compliance of each side and the servo's match; then, with the pump idle at
+* code 1, servo_offset_mv_vNN = VDUM - VCTRL (A2's offset, which the make-before-break overlap
+* turns into static phase error) and a1_offset_mv_vNN = VA1 - VCTRL (A1's offset, carried by RS
+* and removed by the servo).
 .include cells/spiloc_bias.spice
 .include cells/spiloc_cp.spice
 .param vc=0.9 cu=1 cd=0 ic0=1 ic1=0
@@ -16,10 +21,10 @@ RIB1 IB1 0 30k
 RIB2 IB2 0 30k
 RIB3 IB3 0 30k
 RIB4 IB4 0 30k
-VUP UP 0 {vdd*cu}
-VUPB UPB 0 {vdd*(1-cu)}
-VDN DN 0 {vdd*cd}
-VDNB DNB 0 {vdd*(1-cd)}
+VUP UP 0 PULSE(0 {vdd*cu} 2n 50p 50p 1u 2u)
+VUPB UPB 0 PULSE({vdd} {vdd*(1-cu)} 2n 50p 50p 1u 2u)
+VDN DN 0 PULSE(0 {vdd*cd} 2n 50p 50p 1u 2u)
+VDNB DNB 0 PULSE({vdd} {vdd*(1-cd)} 2n 50p 50p 1u 2u)
 VICP1 ICP1 0 {vdd*ic1}
 VICP0 ICP0 0 {vdd*ic0}
 VHOLD HOLD 0 0
@@ -42,20 +47,24 @@ foreach ct 104 109 114 304 309 314
   alterparam cu = 1
   alterparam cd = 0
   reset
-  op
-  let iu = 1e6 * i(vvc)
+  tran 10p 42n
+  meas tran iua avg i(vvc) from=32n to=42n
+  let iu = 1e6 * iua
   set iuv = "$&iu"
+  destroy all
   alterparam cu = 0
   alterparam cd = 1
   reset
-  op
-  let id = -1e6 * i(vvc)
+  tran 10p 42n
+  meas tran ida avg i(vvc) from=32n to=42n
+  let id = -1e6 * ida
   let mis = 100 * ($iuv - id) / id
   echo iup_ua_$ct = $iuv
   echo idn_ua_$ct = $&id
   echo mis_pct_$ct = $&mis
+  destroy all
 end
-* A1's offset with the pump idle (UP = DN = 0, both currents in the dummy), code 1
+* the servo's and A1's offsets with the pump idle (UP = DN = 0, both currents in the dummy), code 1
 alterparam ic1 = 0
 alterparam cu = 0
 alterparam cd = 0
@@ -64,7 +73,9 @@ foreach tag 04 09 14
   alterparam vc = $&vcv
   reset
   op
-  let a1off = 1000 * (v(xcp.vdum) - v(vctrl))
+  let svoff = 1000 * (v(xcp.vdum) - v(vctrl))
+  let a1off = 1000 * (v(xcp.va1) - v(vctrl))
+  echo servo_offset_mv_v$tag = $&svoff
   echo a1_offset_mv_v$tag = $&a1off
 end
 .endc

@@ -3,11 +3,15 @@
 
     python3 benches/cells/run_cell_decks.py --corner ss benches/cells/bias_corner.sp [...]
     python3 benches/cells/run_cell_decks.py --corner tt --header $SIGNOFF_HEADER DECK
+    python3 benches/cells/run_cell_decks.py --corner tt --seeds 1-20 DECK     (mismatch samples)
 
 A deck holds no models: this runner writes the corner's header the way signoff does (the kit's
 combined library section written out, res/cap sections swapped for the corner's, .temp, .param
 vdd and the corner's own .param coil_l, all from signoff/spiloc.limits.toml), or takes the
-header given with --header. Each deck runs in build/cells/<deck>_<corner>/ as
+header given with --header. With --seeds, each seed is one mismatch sample: the header's
+MC_MM_SWITCH set to 1 and `.option seed=N`, as signoff writes a sample's header (ngspice draws the
+kit's mismatch per device in deck order, so a deck's sample is not the bench's sample of the same
+seed; compare spreads, not samples). Each deck runs in build/cells/<deck>_<corner>/ as
 <deck>_<corner>.sp = title, .include header, .include deck; ngspice -b, one thread, its log
 beside it. The deck .includes the cells it needs by their path from the project's root.
 
@@ -67,8 +71,30 @@ def header_text(c):
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def run(deck, corner, header):
-    stem = os.path.splitext(os.path.basename(deck))[0] + "_" + corner
+def sample_header(header, seed):
+    """A copy of the corner's header for one mismatch sample."""
+    with open(header) as f:
+        text = f.read()
+    if ".param MC_MM_SWITCH=0" not in text:
+        raise SystemExit("header %s holds no '.param MC_MM_SWITCH=0' to switch" % header)
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    path = "%s_s%d.spice" % (os.path.splitext(header)[0], seed)
+    with open(path, "w") as f:
+        f.write(text + ".option seed=%d\n" % seed)
+    return path
+
+
+def seed_list(text):
+    """'1-20' or '3,5,9' -> list of ints."""
+    out = []
+    for part in text.split(","):
+        lo, _, hi = part.partition("-")
+        out += list(range(int(lo), int(hi or lo) + 1))
+    return out
+
+
+def run(deck, corner, header, tag=""):
+    stem = os.path.splitext(os.path.basename(deck))[0] + "_" + corner + tag
     work = os.path.join(ROOT, "build", "cells", stem)
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as f:
@@ -97,6 +123,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", required=True, choices=sorted(corners()))
     ap.add_argument("--header", default="", help="header to use instead of the one written here")
+    ap.add_argument("--seeds", default="", help="mismatch samples, e.g. 1-20 or 3,5")
     ap.add_argument("decks", nargs="+")
     a = ap.parse_args()
     header = a.header
@@ -105,7 +132,11 @@ def main():
         os.makedirs(os.path.dirname(header), exist_ok=True)
         with open(header, "w") as f:
             f.write(header_text(corners()[a.corner]))
-    ok = all([run(d, a.corner, os.path.abspath(header)) for d in a.decks])
+    if a.seeds:
+        ok = all([run(d, a.corner, os.path.abspath(sample_header(header, n)), "_s%d" % n)
+                  for n in seed_list(a.seeds) for d in a.decks])
+    else:
+        ok = all([run(d, a.corner, os.path.abspath(header)) for d in a.decks])
     sys.exit(0 if ok else 1)
 
 

@@ -3,8 +3,8 @@
 SPILOC multiplies a 125 MHz reference (121.9 to 128.1 MHz accepted, through 50 ohm) by N = 32 to a
 3.9 to 4.1 GHz differential clock, for a mixed-signal SoC whose multi-GHz logic needs lower jitter
 than a ring oscillator gives. Its oscillator is a PMOS-only cross-coupled LC tank with a PMOS header
-DAC and a 4-bit band bank; a tri-state phase detector, a current-steering charge pump with a
-replica amplifier and a second-order filter close the loop. SystemVerilog logic at half the
+DAC and a 4-bit band bank; a tri-state phase detector, a current-steering charge pump whose
+servo holds the dummy node at VCTRL, and a second-order filter close the loop. SystemVerilog logic at half the
 reference rate starts it up (amplitude trim, band search, loop closure), watches lock and loss of
 reference, and holds the modes and registers. A behavioural model (an OpenVAF oscillator, XSPICE
 blocks and the logic itself in d_cosim) and a phase-domain model give lock time, bandwidth and
@@ -12,7 +12,7 @@ jitter. It runs from 1.8 V +-5 % over -40 to 125 C. The limits are the specifica
 of work and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 
 ```
- REF 50 ohm -> [pfd: rx + tri-state PFD] -UP/DN-> [cp + replica] -> VCTRL -> [lf: R, C1, C2]
+ REF 50 ohm -> [pfd: rx + tri-state PFD] -UP/DN-> [cp + servo  ] -> VCTRL -> [lf: R, C1, C2]
                   ^ FB      | REFO                                      |  (local RC at the varactors)
   [div_cmos /8] <- [div_cml /2] <- [div_cml /2] <-AC- TP/TN [vco_core + coil] -AC-> [outbuf] -> CLKP/CLKN
    | FB8 (f/8)              |                    AMP[4:0] BAND[3:0] ^      ^ OEN, CLR -> GATED
@@ -139,7 +139,7 @@ model, Q 10 at 4 GHz, scaled by the corner's `coil_l`).
 | `spiloc_div_cml` (twice) | VDD VSS INP INN OUTP OUTN IB PD | CML divide-by-2, AC-coupled input |
 | `spiloc_div_cmos` | VDD VSS INP INN RSTB FB FB8 | CML-to-CMOS, TSPC /2 (FB8), two static /2 (FB), reset synchronised |
 | `spiloc_pfd` | VDD VSS REF FB EN UP UPB DN DNB REFO | Schmitt REF receiver and a matched FB receiver, tri-state PFD of dynamic flops with a reset delay; REFO, the received REF, for the logic (L4) |
-| `spiloc_cp` | VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE | current-steering pump, Icp = 100 uA (1 + ICP), dummy held at VCTRL by a buffer, replica servo of UP to DN |
+| `spiloc_cp` | VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE | current-steering pump, Icp = 100 uA (1 + ICP); a servo holds the dummy node at VCTRL, which sets UP equal to DN on the switching devices themselves |
 | `spiloc_lf` | VCTRL VSS | R 19.2 kohm (res_high_po, 1.75 units), C1 29.4 pF and C2 0.21 pF (MIM) at tt, set from the measured gain (L8) |
 | `spiloc_ampdet` | VDD VSS TP TN CLK SAMPLE RISING IB | peak followers with a replica of the no-swing level, hold capacitor, a 2.5 % divider and a clocked comparator: RISING when the amplitude rose by more than 2.5 % (L6) |
 | `spiloc_outbuf` | VDD VSS INP INN OEN CLR CLKP CLKN GATED IB | AC-coupled CML stage, CML-to-CMOS, NAND/NOR gating and tapered drivers into 100 fF a side; OEN synchronised and retimed on the oscillator clock; static clear CLR and flag GATED |

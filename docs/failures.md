@@ -224,18 +224,65 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   VCTRL switch turned on, and its source node fell 0.4 V. Fix: its driver's pull-down 0.6 um.
 - **A one-exponential tail fit could not follow the new filter's overshoot.** Fix: two
   exponentials over 200 cycles, fitted from 400 ns.
-- **Open: the error's spread over mismatch.** Bench pump over 20 mismatch samples at tt: mean +9.3 ps,
-  sigma 30.8 ps (ci-1222) against a settled error within +-9.4 ps at every corner without mismatch. Cause, from a
-  bisection that removed the mismatch of one block at a time on the bench's own sample (development
-  decks, not kept, so no figure of theirs is quoted here): mostly the pump's DC UP/DN mismatch, set
-  by the small replica branch (1/4 of the base segment, minimum-area mirror units), nearly doubled
-  by the dummy buffer A1, whose output resistance of some kilohms lets the dummy node move with
-  the current difference so that each switch-over dumps charge into VCTRL; the PFD's minimum-size
-  output stages add a smaller share. An earlier reading that the DC mismatch explains only a
-  quarter of it came from a side deck whose devices drew other mismatch values: ngspice draws the
-  kit's mismatch per device in deck order, so a side deck must keep the bench's order.
-  Next attempt: larger mirror units and replica, a stiffer A1, larger PFD output devices
-  (`signoff/pending`, attempt 1).
+- **The error's spread over mismatch (attempt 1: sigma 30.8 ps).** Bench pump over 20 mismatch
+  samples at tt: mean +9.3 ps, sigma 30.8 ps (ci-1222) against a settled error within +-9.4 ps at
+  every corner without mismatch. Cause, from a bisection that removed the mismatch of one block at
+  a time on the bench's own sample (development decks, not kept, so no figure of theirs is quoted
+  here): mostly the pump's UP/DN mismatch, set by the small replica branch (1/4 of the base
+  segment, minimum-area mirror units), nearly doubled by the dummy buffer A1, whose output
+  resistance of some kilohms let the dummy node move with the current difference; in the
+  make-before-break overlap both switches of a pair conduct, so any VDUM - VCTRL moves charge
+  between the two nodes on every edge. The PFD's minimum-size output stages added a smaller share.
+  ngspice draws the kit's mismatch per device in deck order, so a side deck must keep the bench's
+  order to reproduce a bench sample (an earlier reading from a side deck was wrong for that).
+  Fix (attempt 2): no replica. The servo A2 now compares the dummy node itself with VCTRL and
+  moves VBP; between pulses every source and sink current flows into VDUM, so the servo matches
+  the very devices that switch, at VCTRL's voltage, and VDUM sits at VCTRL within A2's offset
+  (mean -1.1 to -1.9 mV, sigma 0.85 to 1.1 mV over 16 samples at tt, benches/cells/cp_dc.sp
+  --seeds 1-16). A1 drives VDUM through RS and only holds it in transients. Result (bench pump,
+  20 samples at tt, 2026-12-22): 3 sigma -39.8 to +40.8 ps, still not met (`signoff/pending`,
+  attempt 2): per VCTRL point the spread is 6 to 10 ps; the detector's own mismatch (sigma 5.7 ps
+  of UP-DN width, benches/cells/pfd_mismatch.sp) and the worst point switching between +8 ps at
+  0.9 V and -10 to -19 ps at 1.4 V from sample to sample make the rest.
+- **A detector resized for timing match broke the pump's make-before-break.** A resize of
+  spiloc_pfd (wide devices at minimum length on every edge path, the cross-coupled output pairs
+  removed, a poly resistor for the FB receiver's delay) brought the UP-DN width mismatch from
+  sigma 5.7 to 1.2 ps over 20 samples (benches/cells/pfd_mismatch.sp). With it bench pump's
+  settled error went to +0.8 / -0.6 / -23.9 ps at tt and -28.5 ps at ss, 1.4 V, and over mismatch
+  it fell into states about 9 ps apart, three samples not settling at all. Cause: the pump's
+  drivers were tuned with the first cut's crossings (UPB 12 ps after UP on its rising edge, set by
+  the cross-coupled pairs; 0.4 ps after the resize), so in some samples a switch pair breaks
+  before it makes. Not adopted this round; the resize also loaded FB with about 45 fF, for which
+  spiloc_div_cmos's FB driver (279 ps edges) would need 4x devices. Next: drivers that make
+  before they break whatever the detector's skew, then the resize (`signoff/pending`).
+- **Lengthening the detector's devices made its mismatch worse.** Cause: doubling W and L kept
+  the current but quadrupled the next stage's gate load (REF to UP 315 to 603 ps) and sigma did not
+  move. Fix: widen at minimum length on the edge paths; area (5/0.3) only on the receivers' NMOS
+  stacks, which sit on REF's 300 ps ramp anyway (benches/cells/pfd_mismatch.sp).
+- **A retuned gate-capacitor load on the FB receiver could not hold the REF/FB skew within 4 ps
+  at every corner.** Cause: REF's ramp adds 16 % more delay at ss, a capacitor driven by the
+  Schmitt 37 %. Fix: a poly resistor (XRFB) into the FB inverter's gates, whose delay tracks
+  REF's within 2.5 ps over tt, ss, ff.
+- **The resized FB receiver loads FB with about 45 fF, not 10.** Found with the detector's resize;
+  spiloc_div_cmos's driver gave a 279 ps FB edge into it (benches/cells/div_cmos_alone.sp at tt).
+  Fix: its last two FB stages 2x and 4x: 77 / 92 / 64 ps at tt / ss / ff.
+- **The first servo oscillated rail to rail.** Cause: the MOS capacitor CB was written with its
+  gate on VSS and its drain on S2, so S2 had no capacitor and the servo loop crossed over far
+  above its design with no phase margin (a development deck that opened the loop, not kept). Fix: gate on S2. Even then, once A1 slews the dummy node is a bare capacitor
+  and the loop a double integrator; RZ puts a zero under CB.
+- **The first rail-to-rail servo amplifier had no headroom.** Cause: standard PMOS mirror diodes
+  need 1.2 to 1.4 V of VSG at these currents, which crushed the NMOS pair at VCTRL 1.4 V (the dummy
+  node some 100 mV off in development decks), and no pair worked between about 0.5 and 0.85 V.
+  Fix: LVT input pairs and first mirrors, each half a symmetrical OTA whose output currents reach
+  S2 through mirrors, so S2's level is free of both pairs' headroom.
+- **The servo would take about 10 us to start.** Cause: CB (20 pF) slews on A2's 2.5 uA of tail
+  current from 0 V. Fix: in PRESET (WAKE and calibration) S2 is held at the level of a copy of
+  MSV and RD carrying the operating current; the servo then starts within a few per cent.
+- **A node named nd was the pump's ND.** Cause: SPICE names are not case-sensitive. Fix: renamed.
+- **At ss, VCTRL 1.4 V the settled error is -13.9 ps.** Cause: the PMOS sources have about
+  0.25 V left there, and the servo no longer leaves A1's -16 mV offset at 1.4 V, which had pulled
+  that point positive. Slower UP drivers and wider UP switches left it at -14 ps; it is within
+  the 30 ps row, over the 10 ps aimed at in review L1 (`signoff/pending`).
 
 ## The loop filter and the model bench (review L8)
 - **The first fit of the core's control input gave 33 deg of phase margin.** Cause: fitting a shunt
