@@ -258,9 +258,8 @@ def pump_deck(work, cells, vdd, vctrl):
     node, so a static UP = 1 would run it to a rail: the currents are read in transients from the
     idle operating point instead, averaged over the last 10 ns of a 40 ns pulse. DN alone gives
     I_dn (the servo moves only the PMOS gate); UP and DN on together give I_up - I_dn at VCTRL with
-    the dummy node undisturbed, as in lock. (UP alone is printed too, as i_upalone: the dummy
-    node swings in a long one-sided pulse and the servo's zero passes that to VBP at once, so it
-    reads a few per cent high; the model does not use it.)"""
+    the dummy node undisturbed, as in lock. UP alone is not read: the dummy node swings in a long
+    one-sided pulse and the servo's zero passes that to VBP at once, so it would read high."""
     deck = header_lines("model: pump current and output capacitance", cells)
     pulse = "PULSE(%s %s 2n 50p 50p 1u 2u)"
     deck += [
@@ -289,7 +288,7 @@ def pump_deck(work, cells, vdd, vctrl):
         "meas ac cpump_1m find cpump at=1meg",
         'echo "c_pump = $&cpump_1m"',
     ]
-    for name, cu, cd in (("i_dnhold", 0, 1), ("i_bothhold", 1, 1), ("i_upalone", 1, 0)):
+    for name, cu, cd in (("i_dnhold", 0, 1), ("i_bothhold", 1, 1)):
         deck += [
             "alterparam cu = %d" % cu, "alterparam cd = %d" % cd, "reset",
             "tran 10p 42n",
@@ -299,8 +298,7 @@ def pump_deck(work, cells, vdd, vctrl):
         ]
     deck += [".endc", ".end"]
     # i(vvctrl) flows from VCTRL through the source to ground: current the pump pushes into VCTRL
-    v = figures(ngspice(work, "pump", deck), ["i_idle", "i_dnhold", "i_bothhold", "i_upalone",
-                                              "c_pump"])
+    v = figures(ngspice(work, "pump", deck), ["i_idle", "i_dnhold", "i_bothhold", "c_pump"])
     v["i_dn"] = v["i_idle"] - v["i_dnhold"]
     v["i_up"] = v["i_dn"] + (v["i_bothhold"] - v["i_idle"])
     if not (20e-6 < v["i_up"] < 1e-3 and 20e-6 < v["i_dn"] < 1e-3):

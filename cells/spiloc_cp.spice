@@ -219,7 +219,7 @@ XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 $ PMOS diode o
 * sinks the current of two PMOS source units, i.e. the servo's own operating point within the
 * copy's mismatch; CB at 20 pF would otherwise take about 10 us to slew from 0 V on A2's 2.5 uA
 XMSRP s2r VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 $ two source units from VBPT: 10 uA, MPD's current at balance (code-independent: MPD is 2 of the 40 or 80 units' per-unit current)
-XMSR s2r s2r svr VSS sky130_fd_pr__nfet_01v8 w=1.7 l=2 $ diode copy of MSV, 1.7 um (not 2): S2R within -12 / +9 / -26 mV of the servo's S2 at VCTRL 0.9 V, tt / ss / ff (the copy's drain sits higher than MSV's)
+XMSR s2r s2r svr VSS sky130_fd_pr__nfet_01v8 w=1.7 l=2 $ diode copy of MSV, 1.7 um (not 2): the copy's drain sits higher than MSV's, so a narrower copy lands nearer the servo's S2 at VCTRL 0.9 V (set with development decks, not kept; the servo settles the rest after PRESET)
 XRDR svr VSS VSS sky130_fd_pr__res_high_po_0p35 l=18 $ copy of RD
 XMPS1 S2 PRESET s2r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ PRESET holds S2 at S2R (NMOS half of the gate)
 XMPS2 S2 PRB s2r VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ PMOS half: S2 near 1.1 V, where the PMOS conducts best

@@ -277,7 +277,7 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   S2 through mirrors, so S2's level is free of both pairs' headroom.
 - **The servo would take about 10 us to start.** Cause: CB (20 pF) slews on A2's 2.5 uA of tail
   current from 0 V. Fix: in PRESET (WAKE and calibration) S2 is held at the level of a copy of
-  MSV and RD carrying the operating current; the servo then starts within a few per cent.
+  MSV and RD carrying the operating current, so the servo starts near its operating point.
 - **A node named nd was the pump's ND.** Cause: SPICE names are not case-sensitive. Fix: renamed.
 - **At ss, VCTRL 1.4 V the settled error is -13.9 ps.** Cause: the PMOS sources have about
   0.25 V left there, and the servo no longer leaves A1's -16 mV offset at 1.4 V, which had pulled
