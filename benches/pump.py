@@ -252,6 +252,10 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out):
     tref = 1.0 / fref
     t_mid = REF_DELAY + REF_RAMP / 2          # first REF mid-rail crossing at the source
     deck = header_lines("pump: loop at VCTRL %.2f V" % v0, cells)
+    # reltol 1e-4 (default 1e-3): the settled error is a few ps out of 8 ns, and at the default
+    # the edges wandered by steps of about 1 ps and the settled value moved by 3 ps (ff, 1.4 V:
+    # 0.8 ps against 4.1 ps at 1e-4, with a smooth exponential tail; docs/failures.md)
+    deck += [".options reltol=1e-4"]
     deck += bias_lines(vdd)
     deck += [
         "VREFS refs 0 PULSE(0 %g %g %g %g %g %g)" % (vdd, REF_DELAY, REF_RAMP, REF_RAMP,

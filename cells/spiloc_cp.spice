@@ -4,9 +4,9 @@
 *   VDD    supply, {vdd} of the corner
 *   VSS    ground
 *   UP     in   from spiloc_pfd: 1 = source Icp into VCTRL
-*   UPB    in   complement of UP (aligned)
+*   UPB    in   complement of UP (its skew to UP needs no alignment: see Drivers)
 *   DN     in   from spiloc_pfd: 1 = sink Icp from VCTRL
-*   DNB    in   complement of DN (aligned)
+*   DNB    in   complement of DN (the same)
 *   VCTRL  out  control voltage into spiloc_lf and the oscillator; compliance 0.4..1.4 V
 *   IB     in   bias current, 20 uA tt SOURCED into this pin by spiloc_bias (k VDD/R); ended here by
 *               a diode-connected nfet to VSS
@@ -26,8 +26,10 @@
 *   A1 (buffer): rail-to-rail unity-gain OTA (NMOS-input and PMOS-input five-transistor OTAs with
 *     their outputs tied at VA1) holds VDUM near VCTRL through RS while one-sided pulses (frequency
 *     acquisition) load the dummy node; in PRESET its input is switched to VPRE and a transmission
-*     gate joins VA1 to VCTRL, so the buffer drives the filter. A1's offset and output resistance do
-*     not set the pump's match: the servo removes the current A1 would carry.
+*     gate joins VA1 to VCTRL, so the buffer drives the filter. A1's output resistance does not set
+*     the pump's match, but its offset does: with VDUM held at VCTRL by the servo, the offset across
+*     RS is a current that the servo supplies as a difference of UP and DN (measured below;
+*     signoff/pending, cp-a1_offset).
 *   A2 (servo, no replica): a slow rail-to-rail OTA compares VDUM with VCTRL and moves the PMOS
 *     gate VBP (through the second stage MSV into the diode MPD) until no DC current flows in RS.
 *     Between pulses every source and sink current flows into VDUM, so the servo sets the PMOS
@@ -39,35 +41,42 @@
 *     sigma 30.8 ps over 20 samples, docs/failures.md.) The servo is sized to
 *     cross over well under 1 MHz, slow against the loop's 3 MHz, so it tracks only the DC match;
 *     RZ puts a zero under CB so the loop stays stable when A1 slews and VDUM is a bare capacitor.
-*   Drivers: each switch gate has its own NAND/NOR driver (the gating by HOLD/PRESET), sized
-*     make-before-break: the switch turning on conducts before its partner lets go, on both edges
-*     (XMGD3/4 weakened for the DN dummy, which let go first); HOLD or PRESET parks all four with
-*     the pump current in the dummy. The drive strengths are set by the settled error of bench
-*     pump, not by a gate-charge rule: with the servo (VDUM at VCTRL) the UP drivers at the first
-*     cut's widths gave +6.3 / +7.6 / -8.9 ps at VCTRL 0.4 / 0.9 / 1.4 V (tt); at half those widths
-*     the slower UP edges bring the error to one sign over the compliance range (below).
+*   Drivers: each switch pair has a first stage that gates it with HOLD/PRESET and a cross-coupled
+*     pair of equal gates (NOR2 for the PMOS pair, NAND2 for the NMOS pair): a switch is let go
+*     only once its partner's gate has crossed the feedback input's threshold, so each pair makes
+*     before it breaks by itself, whatever the skew of the detector's complementary outputs. The
+*     two halves of a pair are one circuit with one load, so the delay from a detector edge to the
+*     moment the current changes sides is the same on both edges of a pulse and drops out of the
+*     width the pump delivers, at every VCTRL; both pairs are turned on by the complement's
+*     falling edge and off by the true output's falling edge, so the detector's complement lags
+*     cancel between them. (The first cut's single NAND/NOR drivers, fast on and slow off, depended
+*     on the detector's UP-to-UPB crossing and on where each switch's threshold fell in its gate
+*     ramp, i.e. on VCTRL: docs/failures.md.) HOLD or PRESET parks both pairs with the pump current
+*     in the dummy.
 *
-* Measured, run 2026-12-22 (no mismatch unless said; IB_CP from spiloc_bias: 20.5 / 16.3 /
+* Measured, runs of 2026-12-22 (no mismatch unless said; IB_CP from spiloc_bias: 20.5 / 16.3 /
 * 25.7 uA tt / ss / ff, so Icp follows VDD/R by design, R1):
-*   Currents into a forced VCTRL, UP alone / DN alone, read 40 ns into a one-sided pulse from the
-*     servo's idle point (benches/cells/cp_dc.sp), code 1, VCTRL 0.4 / 0.9 / 1.4 V: tt Iup 190.2 /
-*     205.2 / 209.3 uA, (Iup-Idn)/Idn -0.52 / +0.82 / +2.06 %; ss 151.0 / 161.4 / 164.1 uA, -0.63 /
-*     +0.34 / +1.59 %; ff 238.2 / 259.6 / 265.3 uA, -0.45 / +1.06 / +2.02 %; code 3 within -0.43 to
-*     +1.27 %. The spread at 1.4 V is the servo's own answer to the swing of the dummy node in a
-*     long one-sided pulse (RZ passes it to VBP at once); with VDUM at VCTRL (lock) it is not there.
+*   Currents into a forced VCTRL (benches/cells/cp_dc.sp: DN alone, and UP with DN, each 40 ns
+*     from the servo's idle point), code 1, VCTRL 0.4 / 0.9 / 1.4 V: tt Iup 190.0 / 203.9 / 208.0 uA,
+*     (Iup-Idn)/Idn -0.62 / +0.18 / +1.43 %; ss 151.1 / 161.1 / 163.5 uA, -0.56 / +0.16 / +1.22 %;
+*     ff 237.6 / 257.3 / 263.3 uA, -0.70 / +0.17 / +1.25 %; code 3 within -0.38 to +0.70 %. The
+*     spread follows A1's offset (VA1 - VCTRL, below): the servo holds VDUM at VCTRL, so A1's offset
+*     across RS is a current that the servo supplies as a difference of UP and DN (-7.9 mV over
+*     2 kohm is about 4 uA at 1.4 V, tt).
 *   Servo offset VDUM - VCTRL, pump idle (cp_dc.sp), 0.4 / 0.9 / 1.4 V: tt -1.46 / -0.77 / -0.68 mV,
-*     ss -0.95 / -0.61 / -0.62 mV, ff -1.82 / -0.85 / -0.78 mV; A1's own offset (VA1 - VCTRL, +1.2
-*     to -7.9 mV) is carried by RS and removed by the servo.
+*     ss -0.95 / -0.61 / -0.62 mV, ff -1.82 / -0.85 / -0.78 mV; A1's own offset (VA1 - VCTRL) +1.2
+*     to -7.9 mV at tt.
 *   Settled static phase error in the loop (bench pump: spiloc_pfd, this pump, spiloc_lf, the
 *     core's VCTRL load fitted from its .ac, a behavioural oscillator with the fitted gain; + = FB
-*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +7.8 / +8.0 / +2.0 ps, ss -1.6 / +7.2 / -13.9 ps,
-*     ff +7.9 / +7.6 / -5.2 ps (signoff sim signoff/spiloc.toml pump --samples 0). At ss, 1.4 V the
-*     PMOS sources have about 0.25 V left and the error is over the 10 ps aimed at (review L1);
-*     slower UP drivers (x1.2) and wider UP switches (16 um) were tried and left it at -14 ps.
+*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +1.2 / +0.4 / +3.6 ps, ss -3.8 / -2.9 / -1.3 ps,
+*     ff +2.4 / +0.9 / +5.2 ps (signoff sim signoff/spiloc.toml pump --samples 0).
 *   The same offset with VCTRL held by an ideal source (benches/cells/cp_offset.sp: the pump's own
-*     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt +3.8 / +8.6 / +2.0 ps,
-*     ss -4.1 / +3.2 / -6.4 ps, ff +2.9 / +7.1 / +2.7 ps; its slope dQ/dt (the pump's gain): tt
-*     225 / 246 / 219 uA, ss 185 / 204 / 175 uA, ff 270 / 301 / 283 uA.
+*     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt -0.2 / -0.6 / +5.0 ps,
+*     ss -3.6 / -0.2 / +4.1 ps, ff +1.3 / -1.1 / +4.3 ps; its slope dQ/dt (the pump's gain): tt
+*     195 / 215 / 211 uA, ss 147 / 161 / 155 uA, ff 246 / 275 / 273 uA.
+*   HOLD with the detector running (benches/cells/cp_hold.sp, FB 1 ns late so UP pulses 1.2 ns a
+*     cycle): charge into VCTRL per cycle 140 to 252 fC before HOLD, within -0.8 to +1.5 fC in
+*     HOLD at tt, ss and ff (both VCTRL switches parked off, the current in the dummy).
 *   Servo loop: sized (RZ, CB) with a development deck that opened the loop at A2's VDUM input
 *     (not kept: it edits the cell), so no margin figure is quoted here; the kept runs in which it
 *     works are benches pump and loop at tt, ss and ff.
@@ -77,12 +86,13 @@
 *     their drain voltages, and the error swung from + at 0.4 V to - at 1.4 V. Halving the
 *     switches doubles the drop (trials in docs/failures.md).
 * Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
-* PRESET settling, HOLD with pulses running, supply current. Not run: drain/source areas (L7),
-* noise of A2 on its own, preset at ff, layout.
-* Mismatch (bench pump, signoff sim ... --samples 20, 2026-12-22): spe_signed_ps over 20 samples at
-*   tt, mean +0.5 ps, 3 sigma -39.8 to +40.8 ps (first cut -83.2 to +101.7 ps); per VCTRL point
-*   the spread is 6 / 7 / 10 ps at 0.4 / 0.9 / 1.4 V with the detector's mismatch included. Row
-*   static_phase_mismatch NOT met (signoff/pending, attempt 2; docs/failures.md).
+* PRESET settling, supply current. Not run: drain/source areas (L7), noise of A2 on its own,
+* preset at ff, layout.
+* Mismatch (bench pump, signoff sim ... --samples 20 at tt, run a3 of 2026-12-22): the signed error
+*   at each sample's worst point, with the mean of the last 8 cycles in the three runs that the
+*   bench's tail fit does not judge settled (their last 32 cycles moved by 0.003 to 0.11 ps): mean
+*   +0.8 ps, sigma 4.1 ps, 3 sigma -11.3 to +13.0 ps (attempt 2: -39.8 to +40.8 ps). The row
+*   static_phase_mismatch has no value until the bench's judgement is mended (signoff/pending).
 *
 .subckt spiloc_cp VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE
 
@@ -129,26 +139,71 @@ XMSUD VDUM gupd NU VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 $ UP switch to dummy,
 XMSDV VCTRL gdnv ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to VCTRL, minimum L for speed; 4 um, 1/3 of the UP switch (its gate charge 1/3), halved like it
 XMSDD VDUM gdnd ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to dummy, equal to MSDV
 
-* ---- switch-gate drivers, with HOLD/PRESET gating. Make-before-break: every driver falls fast and
-*      rises slowly on the PMOS pair, rises fast and falls slowly on the NMOS pair, so the switch
-*      turning on conducts before its partner lets go and NU/ND never float (no charge dumped).
-*      gupv = NAND(UP,ENP)  gupd = NOR(UPB,HP)  gdnv = NOR(DNB,HP)  gdnd = NAND(DN,ENP)
-XMGA1 gupv UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 $ NAND pull-up, weak: slow turn-off of the UP switch
-XMGA2 gupv ENP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 $ NAND pull-up (ENP low parks the UP switch off)
-XMGA3 gupv UP ga3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NAND pull-down, strong: fast turn-on of the UP switch
-XMGA4 ga3 ENP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NAND pull-down series device
-XMGB1 gb1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ NOR pull-up, weak series pair: slow turn-off of the UP dummy switch
-XMGB2 gupd HP gb1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 $ NOR pull-up series device
-XMGB3 gupd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 $ NOR pull-down, strong: fast turn-on of the UP dummy switch
-XMGB4 gupd HP VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 $ NOR pull-down (HP parks the dummy switch on)
-XMGC1 gc1 DNB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ NOR pull-up, strong series pair: fast turn-on of the DN switch
-XMGC2 gdnv HP gc1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ NOR pull-up series device
-XMGC3 gdnv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NOR pull-down, weak: slow turn-off of the DN switch
-XMGC4 gdnv HP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NOR pull-down (HP parks the DN switch off)
-XMGD1 gdnd DN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NAND pull-up, strong: fast turn-on of the DN dummy switch
-XMGD2 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ NAND pull-up (ENP low parks the dummy switch on)
-XMGD3 gdnd DN gd3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ NAND pull-down, weak series pair: slow turn-off of the DN dummy switch; 0.6 um lets it go after MSDV takes over (at 1.5 um it let go first: break before make, L1)
-XMGD4 gd3 ENP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 $ NAND pull-down series device, equal to XMGD3
+* ---- switch-gate drivers: each switch pair is driven by a cross-coupled pair of equal gates, so it
+*      makes before it breaks by itself, whatever the skew of the detector's complementary outputs:
+*      a switch is let go only once its partner's gate has crossed the feedback gate's threshold.
+*      The two halves of a pair are the same circuit with the same load, so the delay from a
+*      detector edge to the moment the current changes sides is the same on both edges of a pulse
+*      and cancels from the width the pump delivers; what stays is the detector's own UP-to-UPB
+*      (DN-to-DNB) timing. The UP pair's gates are active low, the DN pair's active high:
+*        upg  = NOR(UPB, HP)   upbg = NOR(UP, HP)      (= UP and UPB while the pump runs; both low in HP)
+*        gupv = NOR(upg, gupd)      gupd = NOR(upbg, gupv), pulled low by HP (parks the dummy on)
+*        dnbh = DNB or HP      dnh  = DN or HP         (= DNB and DN while the pump runs; both high in HP)
+*        gdnv = NAND(dnbh, gdnd)    gdnd = NAND(dnh, gdnv), pulled high by HP (parks the dummy on)
+*      In HP both first-stage outputs are inactive, so a pair holds its state; a parking device on
+*      the dummy's gate then turns the pair over. Each parking device has an always-off twin on the
+*      partner's gate: the two halves stay alike.
+* UP pair, first stage: two equal NOR2
+XMIA1 ia1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS, 4 um: drives the pair's 6 um + 3 um input in about 60 ps; rising upg starts the UP switch's turn-on
+XMIA2 upg HP ia1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS
+XMIA3 upg UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
+XMIA4 upg HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
+XMIB1 ib1 UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIA1
+XMIB2 upbg HP ib1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIA2
+XMIB3 upbg UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIA3
+XMIB4 upbg HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIA4
+* UP pair, cross-coupled NOR2: pull-down on the input = fast turn-on; the two-PMOS stack = the
+* turn-off, which starts only when the partner's gate falls below VDD - |Vtp|. Both edges must be
+* over well inside the detector's shortest pulse (about 170 ps at ff): a NOR3 with the gating in
+* its stack let the dummy go only 230 ps after UPB, past the end of the pulse (cp_offset.sp: +26 ps)
+XMGA1 ga1 upg VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ stack PMOS, input; 6 um x2 in series: the switch's 20 fF in about 50 ps
+XMGA2 gupv gupd ga1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ stack PMOS, feedback (the later input, next to the output)
+XMGA3 gupv upg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ pull-down on the input: fast turn-on of the UP switch
+XMGA4 gupv gupd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ pull-down on the feedback: holds the gate low (not timed)
+XMGA5 gupv VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ always off: the twin of the parking device XMGB5, so both gates see the same load
+XMGB1 gb1 upbg VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ equal to XMGA1
+XMGB2 gupd gupv gb1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ equal to XMGA2
+XMGB3 gupd upbg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ equal to XMGA3: fast turn-on of the dummy switch
+XMGB4 gupd gupv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ equal to XMGA4
+XMGB5 gupd HP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ parking: HP pulls the dummy's gate low (it outdrives the 6 um stack, equal to a 3 um PMOS), then the pair latches with the dummy on; no current once latched
+* DN pair, first stage: two equal OR2 (NOR2 + inverter), so that, as in the UP pair, the VCTRL
+* switch is turned on by the complement's falling edge (DNB) and off by the true output's falling
+* edge (DN): the detector's UP and DN output paths are alike, so their complement lags cancel
+* between the two pairs (cp_offset.sp with NAND2 here, driven from DN's rising edge: +33 to +37 ps)
+XMIC1 ic1 DNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS, equal to XMIA1: the detector's four outputs see the same load (with DN's lighter, UP came 11 ps later, cp_offset.sp)
+XMIC2 dnx HP ic1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS
+XMIC3 dnx DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
+XMIC4 dnx HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
+XMIC5 dnbh dnx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ inverter: dnbh = DNB or HP; its fall starts the DN switch's turn-on
+XMIC6 dnbh dnx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ inverter, NMOS strong: the falling edge is the timed one
+XMID1 id1 DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIC1
+XMID2 dpx HP id1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIC2
+XMID3 dpx DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIC3
+XMID4 dpx HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIC4
+XMID5 dnh dpx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ equal to XMIC5: dnh = DN or HP
+XMID6 dnh dpx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIC6
+* DN pair, cross-coupled NAND2: pull-up on the input = fast turn-on; the two-NMOS stack = the
+* turn-off, which starts only when the partner's gate rises above Vtn
+XMGC1 gdnv dnbh VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ pull-up on the input: fast turn-on of the DN switch (4 um NMOS, about 8 fF)
+XMGC2 gdnv gdnd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ pull-up on the feedback: holds the gate high (not timed)
+XMGC3 gdnv VDD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ always off: the twin of the parking device XMGD3
+XMGC4 gdnv gdnd gc4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ stack NMOS, feedback (the later input, next to the output)
+XMGC5 gc4 dnbh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ stack NMOS, input; 2 um x2 in series
+XMGD1 gdnd dnh VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ equal to XMGC1: fast turn-on of the dummy switch
+XMGD2 gdnd gdnv VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ equal to XMGC2
+XMGD3 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ parking: ENP low pulls the dummy's gate high (it outdrives the 2 um stack, equal to a 2 um PMOS... x2), then the pair latches with the dummy on
+XMGD4 gdnd gdnv gd4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ equal to XMGC4
+XMGD5 gd4 dnh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ equal to XMGC5
 
 * ---- RS: A1's output VA1 to the dummy node; the servo nulls the DC current in it
 XRS VA1 VDUM VSS sky130_fd_pr__res_high_po_1p41 l=9 $ about 2 kohm: with A1's own 3 kohm it holds VDUM through acquisition, and keeps VDUM apart from VA1 in PRESET so the servo still sees the pump's currents

@@ -9,7 +9,7 @@
 *   INN   in,  CML clock -
 *   RSTB  in,  1.8 V CMOS, 0 = hold the counters in reset (FB = FB8 = 0); asynchronous assert,
 *              release synchronised inside (two flops clocked on CKB, the falling edge of CK)
-*   FB    out, f_in/8, CMOS rail to rail, drives about 10 fF (PFD)
+*   FB    out, f_in/8, CMOS rail to rail, drives spiloc_pfd's FB receiver, about 57 fF
 *   FB8   out, f_in/2 (f_tank/8), CMOS rail to rail, drives about 10 fF (logic counter)
 *
 * Chain: MIM coupling + self-biased inverters (both sides, weakly cross-coupled to stay complementary)
@@ -24,16 +24,20 @@
 * Drain and source areas on every device, from its one finger: ad = as = w x 0.29 um (a contacted
 * diffusion strip: licon 0.17 um plus 0.06 um each side), pd = ps = 2 (w + 0.29) um; the same
 * rule on shared (series) diffusions, which over-counts them a little.
-* Measured (ngspice-45, run 2026-12-22, benches/cells/div_cmos_alone.sp through
-* benches/cells/run_cell_decks.py; this cell alone, ideal differential sine at 1.5 V common
-* mode, 10 fF on FB and FB8, RSTB rising at 5.2 ns):        tt      ss      ff
+* Measured (ngspice-45, runs of 2026-12-22, benches/cells/div_cmos_alone.sp through
+* benches/cells/run_cell_decks.py at tt, ss, ff; this cell alone, ideal differential sine at 1.5 V
+* common mode, 57 fF on FB (the PFD's FB input, below), 10 fF on FB8, RSTB rising at 5.2 ns):
+*                                                           tt      ss      ff
 *   divides by 2 (FB8) and 8 (FB): 1.0 GHz 0.30 V a side,
 *     1.0 GHz 0.08 V a side, 1.1 GHz 0.30 V a side          yes     yes     yes
 *   FB8 duty / FB duty, 1.0 GHz 0.30 V                      0.46/0.49 0.45/0.49 0.47/0.49
-*   power at 1.0 GHz, 0.30 V a side (mW)                    0.29    0.26    0.34
-*   power at 1.0 GHz, 0.08 V a side (mW)                    0.33    0.29    0.40
-*   first FB rising edge (ns; RSTB rises at 5.2 ns)         8.44    8.78    8.18
+*   FB 10-90 % rise / fall (ps), 1.0 GHz 0.30 V             68/47   81/62   57/35
+*   power at 1.0 GHz, 0.30 V a side (mW)                    0.33    0.30    0.38
+*   power at 1.0 GHz, 0.08 V a side (mW)                    0.36    0.32    0.44
+*   first FB rising edge (ns; RSTB rises at 5.2 ns)         8.48    8.82    8.21
 *   FB and FB8 with RSTB low and the clock running          below 0.2 mV
+*   spiloc_pfd's FB input: charge of an 80 ps rising edge
+*     over VDD (fF; the deck's pfd_fb_load_ff)              57.3    57.5    58.0
 * The first cut's figures through the whole chain (tank -> two spiloc_div_cml -> this cell:
 * edge delays, RSTB phase sweep, tank range) came from decks that were not kept and are not
 * given here; they were not rerun.
@@ -126,8 +130,8 @@ XMFBA Q3B Q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMFBB Q3B Q3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB buffer stage 1 p
 XMFBC FBI Q3B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB buffer stage 2
 XMFBD FBI Q3B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ FB buffer stage 2 p
-XMFBE FBX FBI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB buffer stage 3
-XMFBF FBX FBI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ FB buffer stage 3 p
-XMFBG FB FBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FB driver: 10 fF PFD input, sharp edge
-XMFBH FB FBX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ FB driver p
+XMFBE FBX FBI VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ FB buffer stage 3, 3x: drives the driver's 18 um of gates at fan-out 2
+XMFBF FBX FBI VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ FB buffer stage 3 p
+XMFBG FB FBX VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ FB driver, 6x: the PFD's FB receiver (57 fF) with edges under 100 ps at ss (div_cmos_alone.sp)
+XMFBH FB FBX VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ FB driver p: FB's rising edge is the one the PFD times
 .ends spiloc_div_cmos

@@ -4,130 +4,142 @@
 *   VDD  supply, {vdd} of the corner
 *   VSS  ground
 *   REF  in   reference from the 50 ohm pad, 0..VDD square, 125 MHz, 300 ps edges
-*   FB   in   feedback from spiloc_div_cmos, CMOS rail to rail, 125 MHz
+*   FB   in   feedback from spiloc_div_cmos, CMOS rail to rail, 125 MHz; loads FB with about
+*             57 fF (charge of a rising edge over VDD, benches/cells/div_cmos_alone.sp)
 *   EN   in   1 = detector runs; 0 = held in reset: UP = DN = 0, UPB = DNB = 1
 *   UP   out  1 while REF leads (pump sources into VCTRL), rail to rail
-*   UPB  out  complement of UP, crossing aligned with UP (current-steering switch pair)
+*   UPB  out  complement of UP, one inverter after it (crosses 15 to 27 ps after UP)
 *   DN   out  1 while FB leads (pump sinks from VCTRL)
-*   DNB  out  complement of DN, aligned with DN
+*   DNB  out  complement of DN, one inverter after it
 *   REFO out  the received REF (after the hysteresis receiver), rail to rail, for the logic's
 *             REF/2 domain (review L4); buffered so the logic's load does not touch the PFD path
 *
 * Structure: each input passes one identical Schmitt trigger and an inverter (the FB copy is
-* a dummy that matches the REF receiver's delay, so REF-to-UP equals FB-to-DN). Each side of the
-* detector is a dynamic rising-edge flop with asynchronous reset (precharged node A, output node
-* B = not Q). Reset = NOR(BU, BD), i.e. both Q high, gated with EN, through inverters and a
-* NAND (NOR, five inverters, NAND): the delay from the later edge to the end of both pulses sets the on-time
-* with coincident edges (no kit flip-flop; see design review R4). Each B drives a pair of
-* output paths of equal delay (inverter + inverter / transmission gate + inverter), tied by weak
-* cross-coupled inverters so that UP/UPB (DN/DNB) cross together.
+* a dummy that matches the REF receiver's delay, so REF-to-UP equals FB-to-DN). REF's 300 ps
+* ramp delays its Schmitt's output; a poly resistor (XRFB) between the FB Schmitt and its
+* inverter adds that delay to FB, and tracks it over corners better than a gate load on the
+* Schmitt did (docs/failures.md). Each side of the detector is a dynamic rising-edge flop with
+* asynchronous reset (precharged node A, output node B = not Q). Reset = NOR(BU, BD), i.e. both
+* Q high, gated with EN, through inverters and a NAND (NOR, three inverters, NAND): the delay
+* from the later edge to the end of both pulses sets the on-time with coincident edges (no kit
+* flip-flop; see design review R4). B drives UP (DN) through one inverter, and UPB (DNB) is UP
+* (DN) inverted once more; no cross-coupled pair, so UPB's crossing lags UP's by one inverter.
+* Sizing for UP/DN timing match: the kit's Vth mismatch is about 3.4 mV um (NMOS) and
+* 5.9 mV um (PMOS) over sqrt(W L), and more for small devices (the kit's width and length
+* factors: 97 mV for a 0.42/0.15 PMOS). Every device that moves a timed edge (REF and FB
+* rising, the reset of A and B, UP/DN both ways, DNB) is wide at minimum length, and is driven by
+* a sharp edge, since a gate's threshold error costs its input's transition time; area
+* (8/0.3) only on the receivers' NMOS stacks, which sit on REF's ramp. The reset chain is common to
+* both pulses and stays small. The kit's sigma is given beside the devices that set the match.
+* Junction areas: every MOS device has ad/as/pd/ps from its drawn fingers, the rule of
+* spiloc_outbuf and spiloc_div_cml (review L7): a device of minimum length and w >= 2 um is
+* folded into nf = 2 (w > 6 um: nf = 2*ceil(w/12)) with its drain inner; the others are one
+* finger with 0.58 um end diffusions. Shared (series) diffusions are counted on both devices.
 *
-* Measured (deck benches/cells/pfd_ontime.sp, run 2026-12-22 with benches/cells/run_cell_decks.py
-* at tt, ss, ff; REF from 50 ohm with 300 ps 10-90 % edges, FB from an ideal source with 80 ps edges,
-* their VDD/2 crossings at the pins coincident; 15 fF on each output, 20 fF on REFO):
-*   on-time with coincident edges, UP / DN: tt 230 / 234 ps, ss 320 / 316 ps, ff 173 / 174 ps (R4)
-*   REF->UP / FB->DN: tt 285 / 282 ps, ss 357 / 361 ps, ff 230 / 228 ps; skew +3.5 / -3.7 / +1.6 ps
-* REF thresholds rising / falling (deck benches/cells/pfd_schmitt.sp, run 2026-12-22, 50 ns ramps):
-*   tt 0.93 / 0.62 V, ss 0.91 / 0.64 V, ff 0.95 / 0.63 V (hysteresis 314 / 266 / 317 mV)
-* In the loop with spiloc_cp and spiloc_lf: see spiloc_cp (benches/cells/cp_offset.sp, bench pump).
-* Not re-measured with a kept deck (first-cut figure withdrawn, review L5): the power at 125 MHz.
-* Not run: runt-pulse burst on REF, noise, layout.
+* Measured (benches/cells/run_cell_decks.py, runs of 2026-12-22; REF from 50 ohm with 300 ps
+* 10-90 % edges, FB from an ideal source with 80 ps edges, their VDD/2 crossings at the pins
+* coincident; 15 fF on each output, 20 fF on REFO):                 tt        ss        ff
+*   benches/cells/pfd_ontime.sp:
+*     on-time with coincident edges, UP / DN (ps, R4)             235/235   313/312   181/181
+*     REF->UP / FB->DN (ps)                                       211/211   264/265   166/166
+*     skew REF->UP - FB->DN (ps)                                  -0.1      -0.7      +0.2
+*   benches/cells/pfd_mismatch.sp, no mismatch:
+*     UP width - DN width, dw_ps (ps)                             +0.2      +0.8      -0.2
+*     the widths spiloc_cp's switch pairs deliver, dwp_ps (ps)    +0.2      +0.8      -0.2
+*     UPB after UP on UP's rising / falling edge (ps)             20.0/20.8 27.3/25.3 15.0/16.0
+*     DNB after DN: the same within 0.1 ps
+*     supply current at 125 MHz with the loads above (uA)         157       157       160
+*   benches/cells/pfd_mismatch.sp, 20 mismatch samples (--seeds 1-20), mean / sigma (ps):
+*     dw_ps                                                       +0.29/0.80 +0.92/0.99 not run
+*     dwp_ps (tt rerun with the deck's dwp_ps, same seeds)       +0.28/0.86 not run   not run
+* REF thresholds rising / falling (benches/cells/pfd_schmitt.sp, same runs, 50 ns ramps):
+*   tt 0.93 / 0.62 V, ss 0.90 / 0.63 V, ff 0.97 / 0.65 V (hysteresis 313 / 269 / 316 mV)
+* In the loop with spiloc_cp and spiloc_lf: see spiloc_cp (benches/cells/cp_offset.sp and bench
+* pump, runs of 2026-12-22 with these sizes).
+* Not re-measured with a kept deck (first-cut figure withdrawn, review L5): the power at 125 MHz
+* in the loop.
+* Not run: runt-pulse burst on REF, noise, layout, mismatch at ff. Not measured with a kept deck:
+* the skew with FB edges other than the decks' 80 ps (the FB Schmitt's delay depends on FB's slope).
 *
 .subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB REFO
 
-* ---- REF receiver: 6-transistor Schmitt trigger + inverter
-XMRP1 rp1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ upper PMOS of stack; W sets falling threshold with MRPF
-XMRP2 rs REF rp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ lower PMOS of stack, same size for a symmetric stack
-XMRPF rp1 rs VSS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ hysteresis feedback, strong: puts the falling threshold 0.31 V below the rising one (0.62 V tt, pfd_schmitt.sp)
-XMRN1 rn1 REF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ lower NMOS of stack; strong so the rising threshold stays near mid-rail
-XMRN2 rs REF rn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ upper NMOS of stack, same size as MRN1
-XMRNF VDD rs rn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ hysteresis feedback, weak (long): keeps the rising threshold near mid-rail (0.93 V tt, pfd_schmitt.sp)
-XMRIP refi rs VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ restoring inverter, 2:1 P/N for equal edges
-XMRIN refi rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ restoring inverter NMOS
+* ---- REF receiver: 6-transistor Schmitt trigger + inverter. Only REF's rising edge is timed, so
+*      the devices that move it (NMOS stack, restoring PMOS) carry the area; the rest set the
+*      thresholds.
+XMRP1 rp1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ upper PMOS of stack; 8 um against the 8/0.3 NMOS stack keeps the rising threshold near 0.93 V (tt, pfd_schmitt.sp)
+XMRP2 rs REF rp1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ lower PMOS of stack, same size as MRP1
+XMRPF rp1 rs VSS VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=2 ad=0.3915 as=1.566 pd=3.28 ps=7.72 $ hysteresis feedback: sets the falling threshold (0.62 V tt, pfd_schmitt.sp)
+XMRN1 rn1 REF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ lower NMOS of stack: its threshold sets REF's timed edge on a 300 ps ramp (4.8 mV/ps), so area: kit Vth sigma 2.7 mV; l 0.3 and a strong stack switch rs fast, which keeps the REF/FB skew flat over corners
+XMRN2 rs REF rn1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ upper NMOS of stack, same as MRN1
+XMRNF VDD rs rn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ hysteresis feedback, long: lifts the rising threshold to 0.93 V (tt, pfd_schmitt.sp)
+XMRIP refi rs VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=5.8 pd=17.16 ps=26.9 $ restoring inverter PMOS: makes refi's rising (timed) edge into the flop's clock gates; 16 um for 5.4 mV sigma on the slow rs edge
+XMRIN refi rs VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ restoring inverter NMOS: only REF's falling edge (untimed), small to keep rs light
 
-* ---- FB receiver: identical copy, so FB-to-DN delay matches REF-to-UP
-XMFP1 fp1 FB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MRP1 for delay match
-XMFP2 fs FB fp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MRP2
-XMFPF fp1 fs VSS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ copy of MRPF
-XMFN1 fn1 FB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ copy of MRN1
-XMFN2 fs FB fn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ copy of MRN2
-XMFNF VDD fs fn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 $ copy of MRNF
-XMFIP fbi fs VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MRIP
-XMFIN fbi fs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ copy of MRIN
-XMFC VSS fs VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 $ gate-cap load: FB edges are sharper than REF's 300 ps; adds the delay REF's slow ramp costs (skew within 4 ps tt ss ff, pfd_ontime.sp)
+* ---- FB receiver: identical copy, so FB-to-DN delay matches REF-to-UP, plus XRFB
+XMFP1 fp1 FB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ copy of MRP1
+XMFP2 fs FB fp1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ copy of MRP2
+XMFPF fp1 fs VSS VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=2 ad=0.3915 as=1.566 pd=3.28 ps=7.72 $ copy of MRPF
+XMFN1 fn1 FB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ copy of MRN1
+XMFN2 fs FB fn1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ copy of MRN2
+XMFNF VDD fs fn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ copy of MRNF
+XRFB fs fsr VSS sky130_fd_pr__res_high_po_1p41 l=12.7 $ about 3.2 kohm into the inverter's gates: the delay REF's slow ramp costs its receiver (skew within 1 ps at tt, ss, ff, pfd_ontime.sp)
+XMFIP fbi fsr VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=5.8 pd=17.16 ps=26.9 $ copy of MRIP
+XMFIN fbi fsr VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ copy of MRIN
 
 * ---- REFO: the received REF for the logic (L4), two inverters; the same first inverter loads fbi
-XMOA1 refob refi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ first REFO inverter, minimum: loads refi with about 1 fF
-XMOA2 refob refi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ first REFO inverter NMOS, minimum
-XMOB1 REFO refob VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ REFO driver: a few logic gates and wire, about 20 fF
-XMOB2 REFO refob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ REFO driver NMOS
-XMOC1 fbob fbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ dummy of XMOA1 on fbi: keeps REF-to-UP equal to FB-to-DN
-XMOC2 fbob fbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ dummy of XMOA2 on fbi
+XMOA1 refob refi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ first REFO inverter, minimum: loads refi with about 1 fF
+XMOA2 refob refi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ first REFO inverter NMOS, minimum
+XMOB1 REFO refob VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ REFO driver: a few logic gates and wire, about 20 fF
+XMOB2 REFO refob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ REFO driver NMOS
+XMOC1 fbob fbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ dummy of XMOA1 on fbi: keeps REF-to-UP equal to FB-to-DN
+XMOC2 fbob fbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ dummy of XMOA2 on fbi
 
 * ---- UP flop: clock refi, reset rst, output bu (low after a REF edge)
-XMUP1 ua1 rst VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ precharge of A blocked in reset; minimum-ish, A has only 2 gates
-XMUP2 ua refi ua1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ precharge of A while clock low
-XMUN3 ua rst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ reset discharges A: on the on-time path, 1 um for speed
-XMUP4 bu refi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ precharge of B while clock low
-XMUP7 bu ua VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ reset pulls B high: on the on-time path, 2 um for speed
-XMUN5 bu ua ub1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ evaluate: B falls on the clock edge; sets REF-to-UP delay
-XMUN6 ub1 refi VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ evaluate foot, clocked
+XMUP1 ua1 rst VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ precharge of A blocked in reset; untimed
+XMUP2 ua refi ua1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ precharge of A while clock low; untimed
+XMUN3 ua rst VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=5.8 pd=10.58 ps=22.32 $ reset discharges A: starts UP's falling edge, so wide (4.0 mV sigma) and fast against MUP7's and MUN5's gates
+XMUP4 bu refi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ precharge of B while clock low; untimed, small: light load on refi
+XMUP7 bu ua VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=6.525 pd=19.16 ps=29.9 $ reset pulls B high: UP's falling edge; 18 um for 5.0 mV sigma and a sharp bu edge into the UP driver
+XMUN5 bu ua ub1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=5.8 pd=10.58 ps=22.32 $ evaluate: B falls on the clock edge; UP's rising edge, 10 um against bu's 27 um of driver gates
+XMUN6 ub1 refi VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=5.8 pd=10.58 ps=22.32 $ evaluate foot, clocked; same as MUN5
 
 * ---- DN flop: identical, clock fbi
-XMDP1 da1 rst VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ copy of MUP1
-XMDP2 da fbi da1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ copy of MUP2
-XMDN3 da rst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ copy of MUN3
-XMDP4 bd fbi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ copy of MUP4
-XMDP7 bd da VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MUP7
-XMDN5 bd da db1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ copy of MUN5
-XMDN6 db1 fbi VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ copy of MUN6
+XMDP1 da1 rst VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ copy of MUP1
+XMDP2 da fbi da1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ copy of MUP2
+XMDN3 da rst VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=5.8 pd=10.58 ps=22.32 $ copy of MUN3
+XMDP4 bd fbi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ copy of MUP4
+XMDP7 bd da VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=6.525 pd=19.16 ps=29.9 $ copy of MUP7
+XMDN5 bd da db1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=5.8 pd=10.58 ps=22.32 $ copy of MUN5
+XMDN6 db1 fbi VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=5.8 pd=10.58 ps=22.32 $ copy of MUN6
 
-* ---- reset: rst = NOR(bu, bd) or not EN  (NOR -> 5 INV -> NAND with EN)
-XMRS1 rs1 bu VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ NOR series PMOS, 2x for the stack
-XMRS2 rn bd rs1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ NOR series PMOS
-XMRS3 rn bu VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ NOR pull-down, small: only the rising edge of rn is timed
-XMRS4 rn bd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ NOR pull-down
-XMRD1 rd1 rn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ reset delay inverter 1: sets the on-time (about 0.3 ns ss)
-XMRD2 rd1 rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ reset delay inverter 1
-XMRD3 rd2 rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ reset delay inverter 2
-XMRD4 rd2 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ reset delay inverter 2
-XMRD5 rd3 rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ reset delay inverter 3: on-time 0.3 ns ss lets the pump switches reach full current
-XMRD6 rd3 rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ reset delay inverter 3
-XMRD7 rd4 rd3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ reset delay inverter 4
-XMRD8 rd4 rd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ reset delay inverter 4
-XMRS5 rnb rd4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ inverter
-XMRS6 rnb rd4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ inverter, NMOS strong: its falling edge starts the reset
-XMRS7 rst rnb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ NAND PMOS: rst rises when rnb falls; drives 4 reset gates
-XMRS8 rst EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ NAND PMOS: EN low holds reset
-XMRS9 rst rnb rs9 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series NMOS
-XMRS10 rs9 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ NAND series NMOS
+* ---- reset: rst = NOR(bu, bd) or not EN  (NOR -> 3 INV -> NAND with EN). Common to both
+*      pulses, so its mismatch moves both widths alike and its devices stay small; its delay from
+*      the later edge sets the on-time with coincident edges (R4).
+XMRS1 rs1 bu VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ NOR series PMOS, 2x for the stack
+XMRS2 rn bd rs1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ NOR series PMOS
+XMRS3 rn bu VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ NOR pull-down, small: only the rising edge of rn is timed
+XMRS4 rn bd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ NOR pull-down
+XMRD1 rd1 rn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ reset delay inverter 1, small: light load on rn
+XMRD2 rd1 rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ reset delay inverter 1
+XMRD3 rd2 rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ reset delay inverter 2: with inverter 1 sets the on-time (235 ps tt, 312 ps ss, pfd_ontime.sp)
+XMRD4 rd2 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.435 as=0.435 pd=2.66 ps=2.66 $ reset delay inverter 2
+XMRS5 rnb rd2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ inverter into the NAND's 18 um of gates
+XMRS6 rnb rd2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ inverter, NMOS strong: its falling edge starts the reset
+XMRS7 rst rnb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=6.96 pd=12.58 ps=26.32 $ NAND PMOS: rst rises when rnb falls; drives MUN3, MDN3, MUP1, MDP1 (24 um of gates) with a sharp edge
+XMRS8 rst EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ NAND PMOS: EN low holds reset
+XMRS9 rst rnb rs9 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ NAND series NMOS: ends the reset
+XMRS10 rs9 EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ NAND series NMOS
 
-* ---- UP outputs: UP = not bu (TG + inverter), UPB = bu (two inverters)
-XMUT1 bug bu VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 $ first inverter of the UPB path, small: loads bu lightly
-XMUT2 bug bu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ first inverter of the UPB path
-XMUT3 UPB bug VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ UPB driver: pump PMOS switch gates
-XMUT4 UPB bug VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ UPB driver
-XMUT5 bup VSS bu VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 $ always-on pass gate PMOS: delay equal to the first inverter
-XMUT6 bup VDD bu VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ always-on pass gate NMOS
-XMUT7 UP bup VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ UP driver
-XMUT8 UP bup VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ UP driver
-XMUX1 UP UPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ weak cross-coupled pair: aligns UP/UPB crossing
-XMUX2 UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ weak cross-coupled pair
-XMUX3 UPB UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ weak cross-coupled pair
-XMUX4 UPB UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ weak cross-coupled pair
+* ---- UP outputs: UP = not bu (one inverter), UPB = not UP
+XMUT7 UP bu VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=6.525 pd=19.16 ps=29.9 $ UP driver PMOS: UP's rising edge into the pump's gate and UPB's inverter; 18 um for 5.0 mV sigma and a sharp edge
+XMUT8 UP bu VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=5.22 pd=9.58 ps=20.32 $ UP driver NMOS: UP's falling edge; 4.2 mV sigma
+XMUT3 UPB UP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=6.96 pd=12.58 ps=26.32 $ UPB inverter on UP: UPB crosses 15 to 27 ps after UP (tt, ss, ff, pfd_mismatch.sp); fed from UP's sharp edges so its mismatch adds little
+XMUT4 UPB UP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ UPB inverter NMOS
 
 * ---- DN outputs: identical
-XMDT1 bdg bd VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 $ copy of MUT1
-XMDT2 bdg bd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ copy of MUT2
-XMDT3 DNB bdg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MUT3
-XMDT4 DNB bdg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ copy of MUT4
-XMDT5 bdp VSS bd VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 $ copy of MUT5
-XMDT6 bdp VDD bd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ copy of MUT6
-XMDT7 DN bdp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ copy of MUT7
-XMDT8 DN bdp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ copy of MUT8
-XMDX1 DN DNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ copy of MUX1
-XMDX2 DN DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ copy of MUX2
-XMDX3 DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ copy of MUX3
-XMDX4 DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ copy of MUX4
+XMDT7 DN bd VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=6.525 pd=19.16 ps=29.9 $ copy of MUT7
+XMDT8 DN bd VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=5.22 pd=9.58 ps=20.32 $ copy of MUT8
+XMDT3 DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=6.96 pd=12.58 ps=26.32 $ copy of MUT3
+XMDT4 DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ copy of MUT4
 
 .ends spiloc_pfd

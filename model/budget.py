@@ -193,10 +193,11 @@ def _split_element(tokens):
 
 class Flat:
     """A flattened circuit: element lines with node names `inst_node`, the MOSFETs as
-    (d, g, s, b), and two-node capacitors, for the path graph and the pinning."""
+    (d, g, s, b), two-node capacitors and resistors, for the path graph and the pinning."""
 
     def __init__(self):
         self.lines, self.fets, self.caps, self.nodes = [], [], [], set()
+        self.res = []
 
 
 def flatten(subs, instances, flat=None):
@@ -236,6 +237,8 @@ def flatten(subs, instances, flat=None):
                 flat.fets.append(tuple(mapped[:4]))
             elif (kind == "x" and "cap" in model.lower()) or kind == "c":
                 flat.caps.append(tuple(mapped[:2]))
+            elif (kind == "x" and "__res" in model.lower()) or kind == "r":
+                flat.res.append(tuple(mapped[:2]))
     return flat
 
 
@@ -249,7 +252,7 @@ def fet_nodes(flat, fixed):
 
 def path_nodes(flat, sources, targets, fixed):
     """Nodes reached from `sources` and reaching `targets` through MOSFET gate->channel and
-    channel<->channel steps and capacitor couplings (fixed nodes not crossed); with each node's
+    channel<->channel steps, capacitor couplings and resistors (fixed nodes not crossed); with each node's
     gate depth from the sources."""
     fixed = (set(fixed) | {"0"}) - set(sources)     # a source pin is a start, never a stop
     edges = {}
@@ -261,8 +264,8 @@ def path_nodes(flat, sources, targets, fixed):
 
     for d, g, s, _ in flat.fets:
         add(g, d, 1), add(g, s, 1), add(d, s, 0), add(s, d, 0)
-    for a, b in flat.caps:
-        add(a, b, 0), add(b, a, 0)
+    for a, b in flat.caps + flat.res:     # a resistor carries an edge like a channel (the
+        add(a, b, 0), add(b, a, 0)         # detector's FB receiver has one, XRFB)
     depth = {s: 0 for s in sources}
     todo = list(sources)
     while todo:                      # 0-1 breadth first: gate depth
@@ -301,7 +304,7 @@ def edge_path(flat, data, sources, targets, fixed, t_from, min_swing):
         for a, b in ((g, d), (g, s_), (d, s_), (s_, d)):
             if a not in fx and b not in fx and a != b:
                 back.setdefault(b, set()).add(a)
-    for a, b in flat.caps:
+    for a, b in flat.caps + flat.res:
         if a not in fx and b not in fx:
             back.setdefault(a, set()).add(b)
             back.setdefault(b, set()).add(a)

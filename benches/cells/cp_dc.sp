@@ -1,11 +1,14 @@
-* cp_dc: spiloc_cp's currents into a forced VCTRL, UP alone and DN alone, codes 1 and 3
+* cp_dc: spiloc_cp's currents into a forced VCTRL, DN alone and UP with DN, codes 1 and 3
 *
 * Run from the project's root: python3 benches/cells/run_cell_decks.py --corner ss benches/cells/cp_dc.sp
 * IB_CP from spiloc_bias. The servo (A2) sets the PMOS sources equal to the NMOS sinks while both
 * flow into the dummy node, so a static UP = 1 would run it to a rail: each current is read in a
-* transient instead, from the idle operating point (UP = DN = 0, servo settled), with one side
-* switched to VCTRL for 40 ns (the servo moves S2 by a few mV in that time) and the current
-* averaged over its last 10 ns. Prints iup_ua_T, idn_ua_T and mis_pct_T = (Iup - Idn) / Idn in %,
+* transient instead, from the idle operating point (UP = DN = 0, servo settled): DN alone switched
+* to VCTRL for 40 ns gives Idn (the servo moves only the PMOS gate, a few mV of S2 in that time),
+* UP and DN together give Iup - Idn with the dummy node undisturbed, as in lock; each averaged
+* over the last 10 ns. UP alone is not read: the dummy node swings in a long one-sided pulse and
+* the servo's zero passes that to VBP at once, so it would read high (the model's pump deck, in
+* benches/model.py, reads the currents the same way). Prints iup_ua_T, idn_ua_T and mis_pct_T = (Iup - Idn) / Idn in %,
 * the tag T = 100 x code + 10 x VCTRL (104, 109, 114 for code 1 at 0.4, 0.9, 1.4 V; 304, 309, 314
 * for code 3): the compliance of each side and the servo's match; then, with the pump idle at
 * code 1, servo_offset_mv_vNN = VDUM - VCTRL (A2's offset, which the make-before-break overlap
@@ -44,21 +47,30 @@ foreach ct 104 109 114 304 309 314
   else
     alterparam ic1 = 0
   end
-  alterparam cu = 1
+  alterparam cu = 0
   alterparam cd = 0
   reset
-  tran 10p 42n
-  meas tran iua avg i(vvc) from=32n to=42n
-  let iu = 1e6 * iua
-  set iuv = "$&iu"
+  op
+  let iidle = i(vvc)
+  set iidv = "$&iidle"
   destroy all
   alterparam cu = 0
   alterparam cd = 1
   reset
   tran 10p 42n
   meas tran ida avg i(vvc) from=32n to=42n
-  let id = -1e6 * ida
-  let mis = 100 * ($iuv - id) / id
+  let id = 1e6 * ($iidv - ida)
+  set idv = "$&id"
+  destroy all
+  alterparam cu = 1
+  alterparam cd = 1
+  reset
+  tran 10p 42n
+  meas tran iba avg i(vvc) from=32n to=42n
+  let iu = $idv + 1e6 * (iba - $iidv)
+  set iuv = "$&iu"
+  let id = $idv
+  let mis = 100 * (iu - id) / id
   echo iup_ua_$ct = $iuv
   echo idn_ua_$ct = $&id
   echo mis_pct_$ct = $&mis

@@ -8,10 +8,12 @@
 * 15 fF on each output, 20 fF on REFO.
 * In lock the loop makes the charge of the UP and DN pulses equal, so a difference of the two
 * widths with coincident edges is a static phase error of the same size (slope 1 while both
-* pulses exist). spiloc_cp switches VCTRL's UP switch from UP and its DN switch from DNB.
+* pulses exist). spiloc_cp turns each VCTRL switch on at the complement's falling edge (UPB, DNB)
+* and off at the true output's falling edge (UP, DN).
 * Prints, each the mean over the settled cycles 8 to 10 (VDD/2 crossings):
 *   dw_ps          UP width - DN width (the detector's share of the static phase error)
-*   dwx_ps         UP width - DNB low width (the widths spiloc_cp's two VCTRL switches see)
+*   dwp_ps         (UP fall - UPB fall) - (DN fall - DNB fall): the widths spiloc_cp's two switch
+*                  pairs deliver (the detector's share of the loop's static phase error)
 *   ontime_up_ps, ontime_dn_ps   the two widths
 *   ref_to_up_ps, fb_to_dn_ps    rising-edge delays from the pins
 *   pin_offset_ps  FB pin crossing - REF pin crossing (0 when the placement held)
@@ -50,6 +52,7 @@ meas tran upf8 when v(up)=$&hv fall=8
 meas tran dnr8 when v(dn)=$&hv rise=8
 meas tran dnf8 when v(dn)=$&hv fall=8
 meas tran dbf8 when v(dnb)=$&hv fall=8
+meas tran ubf8 when v(upb)=$&hv fall=8
 meas tran dbr8 when v(dnb)=$&hv rise=8
 meas tran tr9 when v(ref)=$&hv rise=9
 meas tran tf9 when v(fb)=$&hv rise=9
@@ -58,6 +61,7 @@ meas tran upf9 when v(up)=$&hv fall=9
 meas tran dnr9 when v(dn)=$&hv rise=9
 meas tran dnf9 when v(dn)=$&hv fall=9
 meas tran dbf9 when v(dnb)=$&hv fall=9
+meas tran ubf9 when v(upb)=$&hv fall=9
 meas tran dbr9 when v(dnb)=$&hv rise=9
 meas tran tr10 when v(ref)=$&hv rise=10
 meas tran tf10 when v(fb)=$&hv rise=10
@@ -66,14 +70,15 @@ meas tran upf10 when v(up)=$&hv fall=10
 meas tran dnr10 when v(dn)=$&hv rise=10
 meas tran dnf10 when v(dn)=$&hv fall=10
 meas tran dbf10 when v(dnb)=$&hv fall=10
+meas tran ubf10 when v(upb)=$&hv fall=10
 meas tran dbr10 when v(dnb)=$&hv rise=10
 let ontime_up_ps = 1e12 * ((upf8 - upr8) + (upf9 - upr9) + (upf10 - upr10)) / 3
 let ontime_dn_ps = 1e12 * ((dnf8 - dnr8) + (dnf9 - dnr9) + (dnf10 - dnr10)) / 3
-let dnb_low_ps = 1e12 * ((dbr8 - dbf8) + (dbr9 - dbf9) + (dbr10 - dbf10)) / 3
+let wp_up_ps = 1e12 * ((upf8 - ubf8) + (upf9 - ubf9) + (upf10 - ubf10)) / 3
+let wp_dn_ps = 1e12 * ((dnf8 - dbf8) + (dnf9 - dbf9) + (dnf10 - dbf10)) / 3
 let ref_to_up_ps = 1e12 * ((upr8 - tr8) + (upr9 - tr9) + (upr10 - tr10)) / 3
 let fb_to_dn_ps = 1e12 * ((dnr8 - tf8) + (dnr9 - tf9) + (dnr10 - tf10)) / 3
 let pin_offset_ps = 1e12 * ((tf8 - tr8) + (tf9 - tr9) + (tf10 - tr10)) / 3
-meas tran ubf10 when v(upb)=$&hv fall=10
 meas tran ubr10 when v(upb)=$&hv rise=10
 let upb_lag_rise_ps = 1e12 * (ubf10 - upr10)
 let upb_lag_fall_ps = 1e12 * (ubr10 - upf10)
@@ -82,9 +87,9 @@ let dnb_lag_fall_ps = 1e12 * (dbr10 - dnf10)
 meas tran idd_avg avg i(vdd) from=57n to=81n
 let idd_ua = -1e6 * idd_avg
 let dw_ps = ontime_up_ps - ontime_dn_ps
-let dwx_ps = ontime_up_ps - dnb_low_ps
+let dwp_ps = wp_up_ps - wp_dn_ps
 echo dw_ps = $&dw_ps
-echo dwx_ps = $&dwx_ps
+echo dwp_ps = $&dwp_ps
 echo ontime_up_ps = $&ontime_up_ps
 echo ontime_dn_ps = $&ontime_dn_ps
 echo ref_to_up_ps = $&ref_to_up_ps

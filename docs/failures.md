@@ -252,13 +252,26 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   it fell into states about 9 ps apart, three samples not settling at all. Cause: the pump's
   drivers were tuned with the first cut's crossings (UPB 12 ps after UP on its rising edge, set by
   the cross-coupled pairs; 0.4 ps after the resize), so in some samples a switch pair breaks
-  before it makes. Not adopted this round; the resize also loaded FB with about 45 fF, for which
-  spiloc_div_cmos's FB driver (279 ps edges) would need 4x devices. Next: drivers that make
-  before they break whatever the detector's skew, then the resize (`signoff/pending`).
+  before it makes. Not adopted in attempt 2; the resize also loaded FB with about 45 fF, for which
+  spiloc_div_cmos's FB driver (279 ps edges) would need 4x devices. Fix (attempt 3): the pump's
+  cross-coupled drivers (below), then a resize redone (sigma 0.80 ps of UP-DN width at tt over
+  20 samples, benches/cells/pfd_mismatch.sp) with the divider's FB stages 3x and 6x.
 - **Lengthening the detector's devices made its mismatch worse.** Cause: doubling W and L kept
   the current but quadrupled the next stage's gate load (REF to UP 315 to 603 ps) and sigma did not
   move. Fix: widen at minimum length on the edge paths; area (5/0.3) only on the receivers' NMOS
   stacks, which sit on REF's 300 ps ramp anyway (benches/cells/pfd_mismatch.sp).
+- **The first resistor-matched FB receiver left -6 ps of REF/FB skew at ss.** Found in the redone
+  resize (development decks, not kept): with 6/0.4 NMOS stacks and 6 um PMOS, a resistor after the
+  restoring inverter or at the FB input was worse (about -14 and -19 ps), and so was a gate load on
+  either Schmitt. Fix: stronger 8/0.3 stacks with 8 um PMOS and the feedback retuned (-0.7 ps at
+  ss, benches/cells/pfd_ontime.sp).
+- **Wider restoring inverters widened the hysteresis to 324 / 328 mV (tt / ff).** Fix: the PMOS
+  feedback device at 2.7 um (313 / 316 mV, benches/cells/pfd_schmitt.sp).
+- **A one-inverter reset chain made the on-time too short (183 / 237 ps at tt / ss).** Fix: three
+  inverters (235 / 313 ps).
+- **The jitter budget's edge paths stopped at the FB receiver's resistor.** Cause: model/budget.py
+  walked only transistors and capacitors, so the nodes after XRFB dropped out of the FB edge's
+  noise path. Fix: resistors are steps of the path graph too.
 - **A retuned gate-capacitor load on the FB receiver could not hold the REF/FB skew within 4 ps
   at every corner.** Cause: REF's ramp adds 16 % more delay at ss, a capacitor driven by the
   Schmitt 37 %. Fix: a poly resistor (XRFB) into the FB inverter's gates, whose delay tracks
@@ -279,10 +292,44 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   current from 0 V. Fix: in PRESET (WAKE and calibration) S2 is held at the level of a copy of
   MSV and RD carrying the operating current, so the servo starts near its operating point.
 - **A node named nd was the pump's ND.** Cause: SPICE names are not case-sensitive. Fix: renamed.
+- **The drivers made before they broke only by their relative speeds (attempt 3).** Cause: each
+  switch gate had its own NAND/NOR, one fast and one slow, driven from UP or UPB; the moment the
+  current changed sides depended on the detector's UP-to-UPB skew and on where each switch's
+  threshold (set by VCTRL through the source node) fell in its gate ramp. Fix: a cross-coupled
+  pair of equal gates for each switch pair, after a gating first stage; the halves are alike, so
+  the delay to the change of sides drops out of the pulse width at every VCTRL. The trials, each
+  with benches/cells/cp_offset.sp at tt (VCTRL 0.4 / 0.9 / 1.4 V): NOR3/NAND3 pairs with the
+  gating in their stacks, the DN pair started by DN's rising edge and the UP pair by UPB's falling
+  edge, +37 / +33 / +35 ps; both pairs started by the complement's falling edge, +29 / +26 /
+  +29 ps, because the NOR3 let the UP dummy go 230 ps after UPB, past the end of the detector's
+  pulse; NOR2/NAND2 pairs with the parking beside them, +5 / +4 / +8 ps (kept).
+- **A1's offset is a UP/DN mismatch.** Found when benches/cells/cp_dc.sp was moved to the model's
+  way of reading the currents (UP with DN, not UP alone): Iup - Idn was still +1.2 to +1.4 % at
+  VCTRL 1.4 V at every corner. Cause: the servo holds VDUM at VCTRL, so A1's offset (-7.9 mV at
+  1.4 V, tt) across RS is a current of about 4 uA that the servo supplies by setting UP above DN.
+  Its share of the static phase error is about the mismatch times the on-time (some 3 ps at
+  1.4 V). Not mended: A1 would need to carry no DC current (a series capacitor, which makes the
+  servo loop a double integrator at low frequency), a change for its own round.
+- **The pump bench's loop decks were not accurate to the ps.** At the default reltol (1e-3) the
+  errors at ff, VCTRL 1.4 V moved in steps of about 1 ps and settled near 0.8 ps; at 1e-4 they
+  followed a smooth exponential to 4.1 ps (a development copy of the bench's deck, not kept). Fix:
+  the loop decks run at reltol 1e-4 (about 1.5 times the run time). A tighter charge tolerance
+  (chgtol 1e-17) ran over three times slower and was not kept.
+- **The tail fit can read a large 'tail left' from a settled record.** Found with the first
+  detector in a mismatch sample at tt, 0.4 V (a development run): the errors moved by 0.03 ps
+  over their last 32 cycles, but with the slowest fitted mode at the grid's end (3 us against a
+  1.2 us record) its amplitude is the difference of two large fitted terms, -24.5 ps, and the run
+  failed as not settled. A judgement by the end of the record (the drift of the last 32 errors
+  against what a 3 us tail with the allowed 2 ps left would give) was tried and not kept: it
+  failed a sample of the resized detector whose errors fell 0.28 ps over their last 32 cycles,
+  which the fit's own rule passed (1.3 ps left). Not mended: the bench keeps its rule
+  (`signoff/pending`); none of attempt 3's runs read so far (three corners, the first nine
+  samples at tt) met the case.
 - **At ss, VCTRL 1.4 V the settled error is -13.9 ps.** Cause: the PMOS sources have about
   0.25 V left there, and the servo no longer leaves A1's -16 mV offset at 1.4 V, which had pulled
   that point positive. Slower UP drivers and wider UP switches left it at -14 ps; it is within
-  the 30 ps row, over the 10 ps aimed at in review L1 (`signoff/pending`).
+  the 30 ps row, over the 10 ps aimed at in review L1. Fixed with attempt 3's cross-coupled
+  drivers and the resized detector: -1.3 ps (bench pump at ss, 2026-12-22).
 
 ## The loop filter and the model bench (review L8)
 - **The first fit of the core's control input gave 33 deg of phase margin.** Cause: fitting a shunt
