@@ -69,7 +69,7 @@
 *   Settled static phase error in the loop (bench pump: spiloc_pfd, this pump, spiloc_lf, the
 *     core's VCTRL load fitted from its .ac, a behavioural oscillator with the fitted gain; + = FB
 *     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +1.2 / +0.4 / +3.6 ps, ss -3.8 / -2.9 / -1.3 ps,
-*     ff +2.4 / +0.9 / +5.2 ps (signoff sim signoff/spiloc.toml pump --samples 0).
+*     ff +2.4 / +0.9 / +5.2 ps (signoff sim signoff/spiloc.toml pump --samples 0, run a3).
 *   The same offset with VCTRL held by an ideal source (benches/cells/cp_offset.sp: the pump's own
 *     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt -0.2 / -0.6 / +5.0 ps,
 *     ss -3.6 / -0.2 / +4.1 ps, ff +1.3 / -1.1 / +4.3 ps; its slope dQ/dt (the pump's gain): tt
@@ -201,7 +201,7 @@ XMGC4 gdnv gdnd gc4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ stack NMOS, feedbac
 XMGC5 gc4 dnbh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ stack NMOS, input; 2 um x2 in series
 XMGD1 gdnd dnh VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ equal to XMGC1: fast turn-on of the dummy switch
 XMGD2 gdnd gdnv VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ equal to XMGC2
-XMGD3 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ parking: ENP low pulls the dummy's gate high (it outdrives the 2 um stack, equal to a 2 um PMOS... x2), then the pair latches with the dummy on
+XMGD3 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ parking: ENP low pulls the dummy's gate high (6 um outdrives the two 2 um NMOS in series, about a 1 um NMOS or a 2 to 3 um PMOS), then the pair latches with the dummy on; no current once latched (benches/cells/cp_hold.sp)
 XMGD4 gdnd gdnv gd4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ equal to XMGC4
 XMGD5 gd4 dnh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ equal to XMGC5
 

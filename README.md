@@ -23,9 +23,10 @@ of work and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 ## Results
 
 Every row of the specification (locked in `signoff/spiloc.limits.toml`) with its figure and the
-run that made it. **a3** is the runs of benches pump, loop and model on this commit's cells
+run that made it. **a3** is the runs of benches pump, loop and model on the cells of commit 0ff71cb
 (`signoff sim signoff/spiloc.toml BENCH --corner tt,ss,ff`, and bench pump's 20 mismatch samples
-at tt with `--samples 20`), 2026-12-22, after attempt 3 on the pump and detector. **ci-1222** is
+at tt with `--samples 20`), 2026-12-22, after attempt 3 on the pump and detector; the clean-clone
+CI check of that commit (`.ci/run`, exit 0, SIGNOFF OPEN) gave the same figures for every row. **ci-1222** is
 `signoff run signoff/spiloc.toml` as `.ci/run` ran it on a clean clone on 2026-12-22: the rows of
 benches osc and logic are from it (their cells and the RTL are unchanged since; the clean-clone
 check of the previous commit gave the same figures). "Schematic" means the transistor netlists of
@@ -79,8 +80,9 @@ at tt), the first three from a3, the last from ci-1222, all on the cells of this
 Run times (R12), wall-clock in ci-1222 with the benches side by side on 8 cores: bench `loop`
 14 to 17 minutes a corner (fit 3 minutes, then the lock and step runs side by side, about 8
 minutes each, and the model's step in seconds); bench `pump` 5 to 6 minutes a run (23 runs: three
-corners and 20 mismatch samples at tt; since attempt 3 its loop decks run at reltol 1e-4, about
-1.5 times as long: the next CI check's times will say); bench `model` 3 to 7 minutes a run at tt and ff, 10 at ss
+corners and 20 mismatch samples at tt; since attempt 3 its loop decks run at reltol 1e-4: 4 to 9
+minutes a run in the clean-clone check of commit 0ff71cb, whose spec check took 2525 s and whose
+whole `.ci/run` about 54 minutes, bench loop 13 to 15 minutes a corner); bench `model` 3 to 7 minutes a run at tt and ff, 10 at ss
 and 13.5 at ss, 125 MHz (the jitter budget, about 6.5 minutes, runs at ss only, and R7's and S2's
 event runs at 125 MHz), 15 runs; bench `osc` 2 to 3 minutes a corner (four ngspice processes);
 bench `logic` about 1.5 minutes; the four planted faults 79 s together. Sign-off's spec check took
