@@ -323,8 +323,10 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   against what a 3 us tail with the allowed 2 ps left would give) was tried and not kept: it
   failed a sample of the resized detector whose errors fell 0.28 ps over their last 32 cycles,
   which the fit's own rule passed (1.3 ps left). Not mended: the bench keeps its rule
-  (`signoff/pending`); none of attempt 3's runs read so far (three corners, the first nine
-  samples at tt) met the case.
+  (`signoff/pending`). It met the case three times in attempt 3's 20 samples at tt (samples 7
+  and 20 at 0.9 V, 13 at 0.4 V, run a3 and the clean-clone check of 0ff71cb alike: -4.0,
+  +5.0 and -5.3 ps "left" on records whose last 32 cycles moved by 0.003 to 0.11 ps), so the row
+  static_phase_mismatch has no value yet.
 - **At ss, VCTRL 1.4 V the settled error is -13.9 ps.** Cause: the PMOS sources have about
   0.25 V left there, and the servo no longer leaves A1's -16 mV offset at 1.4 V, which had pulled
   that point positive. Slower UP drivers and wider UP switches left it at -14 ps; it is within
