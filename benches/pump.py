@@ -30,7 +30,8 @@ $SIGNOFF_NETLIST (the leaf cells). Each step is one ngspice run on one thread.
             from VCTRL on a 1 F capacitor, d ph/dt = KVCO (VCTRL - V0), so f = f0 + KVCO
             (VCTRL - V0) with f0 = 32 fref; FB = f/32 as a square with tanh edges (about 80 ps
             10-90 %). VCTRL and the filter start at V0 (.ic), REF and FB edges coincident; the
-            loop runs RUN_CYCLES reference cycles.
+            loop runs RUN_CYCLES reference cycles, and again for LONG_CYCLES where the first
+            record cannot tell its settled error (below).
 
 Figures (`name = number`):
   spe_ps          the row static_phase: the LARGEST settled |REF-to-FB error| over the three
@@ -45,11 +46,17 @@ Figures (`name = number`):
                   beta = KVCO x ripple / fref and 20 log10(beta/2); agree with spur_dbc within 1 dB
                   by construction of the oscillator (the check is of the measurement chain)
   band_vNN, kvco_mhz_per_v_vNN, load_ca_ff, load_c_ff (total, at 0.9 V)   the fit
-Settled phase: the edge errors after FIT_FROM_S are fitted with a + b1 exp(-t/tau1) +
-b2 exp(-t/tau2) (the closed loop's slow modes near the filter zero: an overshoot and its slow
-return); a is the settled error. The run fails when the fit is poor (residual above FIT_RMS_MAX)
-or when its slowest mode sits at TAU_MAX with more than TAIL_LEFT_MAX (plus TAIL_LEFT_SHARE of the
-settled error) still left at the end.
+  cycles_vNN      the reference cycles of the record the point was judged on (RUN_CYCLES, or
+                  LONG_CYCLES after a rerun); spe_left_max_ps_vNN its left_max (below)
+Settled phase: the REF-to-FB error of each REF edge; the settled error is the mean of the last
+N_LAST of them, once the record has stopped moving. A straight line through the last N_DRIFT
+errors gives the slope at the record's end, and a decaying mode with that slope and a time
+constant up to TAU_MAX has at most |slope| x TAU_MAX still to go (left_max); the point is judged
+settled when left_max is at most TAIL_LEFT_MAX plus TAIL_LEFT_SHARE of the settled error. A point
+that is not is run again for LONG_CYCLES reference cycles and judged by the same rule; the run
+fails when the longer record still moves. No tail is extrapolated: a fit of two exponentials
+with modes up to 3 us read sub-ps steps of the edges (the solver's time points) on settled
+records as up to 5 ps "left" (attempt 3's samples 7, 13 and 20 at tt; docs/failures.md).
 
 Exits non-zero when a simulation or a measurement fails.
 """
@@ -77,12 +84,17 @@ REF_RAMP = 375e-12                  # linear 0..VDD ramp = 300 ps 10-90 %
 REF_DELAY = 1e-9
 FB_EDGE_GAIN = 35.0                 # FB = VDD/2 (1 + tanh(G sin(phase))): 80 ps 10-90 % at 125 MHz
 RUN_CYCLES = 200                    # 1.6 us at 125 MHz: about 2 to 3 time constants of the zero
+LONG_CYCLES = 500                   # the rerun of a point whose record still moves at its end: 4 us,
+                                    # over five times the slowest filter zero (ss)
 TMAX_S = 40e-12                     # largest time step of the loop decks
-FIT_FROM_S = 400e-9                 # the tail fit starts here (the fast closed-loop poles are gone)
-FIT_RMS_MAX = 1e-12                 # a tail fit with a larger residual fails the run (FB edges on the
-                                    # solver's steps wobble by about 1 ps; TMAX_S)
-TAU_MAX = 3e-6                      # slowest time constant fitted (the filter zero: R C1 < 1 us)
-TAIL_LEFT_MAX = 2e-12               # a tail at TAU_MAX may hold no more than this at the end,
+N_LAST = 8                          # the settled error: mean of the last 8 REF edges' errors
+N_DRIFT = 32                        # the slope at the record's end: a line through the last 32 errors
+TAU_MAX = 3e-6                      # slowest mode the judgement allows for: the filter zero R C1 is
+                                    # 0.42 / 0.56 / 0.76 us at ff / tt / ss (cells/spiloc_lf.spice, from
+                                    # benches/cells/lf_ac.sp) and the closed loop's slow pole is faster
+                                    # than it; a slower mode (the pump's servo, which no kept deck has
+                                    # timed) shows as a slope at the record's end
+TAIL_LEFT_MAX = 2e-12               # left_max allowed at the end,
 TAIL_LEFT_SHARE = 0.05              # plus this share of the settled error
 SPUR_CYCLES = 32                    # settled window of the spur and ripple, reference cycles
 AC_FROM, AC_TO = 1e5, 2e9           # .ac range of the load fit
@@ -94,46 +106,19 @@ def tag(v):
 
 # --------------------------------------------------------------------------- measurements
 
-def settled_phase(ref_edges, fb_edges, t_from, taus=None):
-    """Settled REF-to-FB error from the edges: the errors of the REF edges after t_from (t0 the
-    first of them) fitted with a + b1 exp(-(t - t0)/tau1) + b2 exp(-(t - t0)/tau2), tau1 < tau2 on
-    a log grid (one exponential is a candidate too) and a, b1, b2 by least squares: the closed
-    loop's slow modes near the filter zero (an overshoot and its slow return). Returns dict(spe,
-    tau, rms, last, n, tail_left, drift) in seconds; tau is the slowest fitted time constant,
-    `last` the mean of the last 8 errors, `tail_left` the fitted tail still left at the last edge,
-    `drift` the change of a straight line through the last 32 errors over their span."""
+def settled_phase(ref_edges, fb_edges):
+    """Settled REF-to-FB error from the edges: the error of each REF edge (+ = FB late); spe the
+    mean of the last N_LAST, slope the slope (s/s) of a straight line through the last N_DRIFT,
+    left_max = |slope| x TAU_MAX (the most that a decaying mode with that slope and a time constant
+    up to TAU_MAX has still to go), last_span the spread of the last N_DRIFT errors. Seconds."""
     ref = np.asarray(ref_edges, float)
     err = sm.phase_errors(ref, fb_edges)
-    keep = ref >= t_from
-    t, e = ref[keep], err[keep]
-    if len(t) < 12:
-        raise sm.MeasureError("settled_phase: %d edges after %.3g s, 12 needed" % (len(t), t_from))
-    t0 = t[0]
-    if taus is None:
-        taus = np.geomspace(20e-9, TAU_MAX, 60)
-    ex = [np.exp(-(t - t0) / tau) for tau in taus]
-    one = np.ones_like(t)
-    best = None
-
-    def consider(cols, tl):
-        nonlocal best
-        m = np.column_stack(cols)
-        coef, *_ = np.linalg.lstsq(m, e, rcond=None)
-        r = e - m @ coef
-        rms = float(np.sqrt(np.mean(r * r)))
-        if best is None or rms < best[0] - 1e-18:
-            best = (rms, tl, coef)
-
-    for i, x1 in enumerate(ex):
-        consider([one, x1], [taus[i]])
-        for k in range(i + 1, len(taus)):
-            consider([one, x1, ex[k]], [taus[i], taus[k]])
-    rms, tl, coef = best
-    left = float(sum(b * math.exp(-(t[-1] - t0) / tau) for b, tau in zip(coef[1:], tl)))
-    nl = min(32, len(t))
-    drift = float(np.polyfit(t[-nl:], e[-nl:], 1)[0] * (t[-1] - t[-nl]))
-    return {"spe": float(coef[0]), "tau": float(max(tl)), "rms": rms,
-            "last": float(np.mean(e[-8:])), "n": int(len(t)), "tail_left": left, "drift": drift}
+    if len(ref) < N_DRIFT:
+        raise sm.MeasureError("settled_phase: %d REF edges, %d needed" % (len(ref), N_DRIFT))
+    t, e = ref[-N_DRIFT:], err[-N_DRIFT:]
+    slope = float(np.polyfit(t - t[0], e, 1)[0])
+    return {"spe": float(np.mean(err[-N_LAST:])), "slope": slope, "left_max": abs(slope) * TAU_MAX,
+            "last_span": float(np.max(e) - np.min(e)), "n": int(len(ref))}
 
 
 def tone(t, x, f, t_from, t_to, per_cycle=128):
@@ -247,7 +232,7 @@ def load_ac(work, cells, vdd, bands):
     return res
 
 
-def loop_deck(cells, vdd, fref, v0, kvco, load, name, out):
+def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES):
     """The loop deck of one point (see the docstring, step 4)."""
     tref = 1.0 / fref
     t_mid = REF_DELAY + REF_RAMP / 2          # first REF mid-rail crossing at the source
@@ -288,7 +273,7 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out):
         % (vdd / 2, FB_EDGE_GAIN, fref, t_mid, N_DIV),
         ".ic " + " ".join(ics),
     ]
-    tstop = RUN_CYCLES * tref + REF_DELAY
+    tstop = cycles * tref + REF_DELAY
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=12",
              "save v(ref) v(fb) v(vctrl) v(ph)",
@@ -299,24 +284,55 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out):
     return deck
 
 
+class NotSettled(BenchError):
+    """The record does not tell its settled error (see the docstring)."""
+
+
+def judge_settled(sp):
+    """Raise NotSettled when the record's end still moves: left_max above TAIL_LEFT_MAX +
+    TAIL_LEFT_SHARE x |settled error|."""
+    allowed = TAIL_LEFT_MAX + TAIL_LEFT_SHARE * abs(sp["spe"])
+    if sp["left_max"] > allowed:
+        raise NotSettled("not settled: the last %d errors move %.3g ps/us, up to %.3g ps still to go "
+                         "with modes up to %.3g us (allowed %.3g ps); %.3g ps over the last %d"
+                         % (N_DRIFT, sp["slope"] * 1e12 * 1e-6, sp["left_max"] * 1e12, TAU_MAX * 1e6,
+                            allowed * 1e12, sp["spe"] * 1e12, N_LAST))
+
+
 def measure_point(path, vdd, fref, kvco):
     d = sm.read_table(path)
     t = d["time"]
     ref = sm.rising_edges(t, d["v(ref)"], vdd / 2)
     fb = sm.rising_edges(t, d["v(fb)"], vdd / 2)
-    sp = settled_phase(ref, fb, FIT_FROM_S)
-    if sp["rms"] > FIT_RMS_MAX:
-        raise BenchError("tail fit residual %.3g ps above %.3g ps" % (sp["rms"] * 1e12, FIT_RMS_MAX * 1e12))
-    if sp["tau"] >= TAU_MAX * 0.999 and abs(sp["tail_left"]) > TAIL_LEFT_MAX + TAIL_LEFT_SHARE * abs(sp["spe"]):
-        # the slowest mode sits on the grid's end: too slow to extrapolate from this run
-        raise BenchError("not settled: %.3g ps of a tail slower than %.3g us left at the end"
-                         % (sp["tail_left"] * 1e12, TAU_MAX * 1e6))
+    sp = settled_phase(ref, fb)
+    judge_settled(sp)
     tref = 1.0 / fref
     t_to = REF_DELAY + (math.floor((t[-1] - REF_DELAY) / tref)) * tref
     t_from = t_to - SPUR_CYCLES * tref
     beta = tone(t, 2 * np.pi * d["v(ph)"], fref, t_from, t_to)
     ripple = tone(t, d["v(vctrl)"], fref, t_from, t_to)
     return sp, beta, ripple
+
+
+def loop_point(run, measure, work, v0):
+    """The loop at one point: run(name, out, cycles) makes the record, measure(out) judges it.
+    A record that cannot tell its settled error (NotSettled) is made again over LONG_CYCLES and
+    judged by the same rule; prints cycles_vNN, the cycles of the record judged."""
+    for cycles, suffix in ((RUN_CYCLES, ""), (LONG_CYCLES, "_long")):
+        name = "loop_" + tag(v0) + suffix
+        out = os.path.join(work, name + ".txt")
+        run(name, out, cycles)
+        try:
+            r = measure(out)
+        except NotSettled as exc:
+            if cycles == LONG_CYCLES:
+                raise BenchError("point %.2f V, %d cycles: %s" % (v0, cycles, exc))
+            log("VCTRL %.2f V, %d cycles: %s; run again for %d cycles" % (v0, cycles, exc, LONG_CYCLES))
+            continue
+        except sm.MeasureError as exc:
+            raise BenchError("point %.2f V: %s" % (v0, exc))
+        fig("cycles_" + tag(v0), cycles)
+        return r
 
 
 def main():
@@ -386,20 +402,16 @@ def main():
     # 4. the loop at each point
     res = {}
     for v0 in POINTS:
-        name = "loop_" + tag(v0)
-        out = os.path.join(work, name + ".txt")
-        run_deck(work, name, loop_deck(cells, vdd, fref, v0, kvco[v0], loads[v0], name, out))
-        try:
-            res[v0] = measure_point(out, vdd, fref, kvco[v0])
-        except sm.MeasureError as exc:
-            raise BenchError("point %.2f V: %s" % (v0, exc))
+        res[v0] = loop_point(lambda name, out, cycles: run_deck(
+            work, name, loop_deck(cells, vdd, fref, v0, kvco[v0], loads[v0], name, out, cycles)),
+            lambda out: measure_point(out, vdd, fref, kvco[v0]), work, v0)
         sp, beta, ripple = res[v0]
-        log("VCTRL %.2f V: spe %.2f ps (last 8 cycles %.2f ps, tau %.0f ns, rms %.3f ps), beta %.3g, "
-            "ripple %.3g mV" % (v0, sp["spe"] * 1e12, sp["last"] * 1e12, sp["tau"] * 1e9,
-                                sp["rms"] * 1e12, beta, ripple * 1e3))
+        log("VCTRL %.2f V: spe %.2f ps (last %d cycles; the last %d span %.3f ps, left_max %.3f ps), "
+            "beta %.3g, ripple %.3g mV" % (v0, sp["spe"] * 1e12, N_LAST, N_DRIFT, sp["last_span"] * 1e12,
+                                           sp["left_max"] * 1e12, beta, ripple * 1e3))
         fig("spe_ps_" + tag(v0), abs(sp["spe"]) * 1e12)
         fig("spe_signed_ps_" + tag(v0), sp["spe"] * 1e12)
-        fig("spe_last_ps_" + tag(v0), sp["last"] * 1e12)
+        fig("spe_left_max_ps_" + tag(v0), sp["left_max"] * 1e12)
         fig("spur_dbc_" + tag(v0), 20 * math.log10(beta / 2))
     worst = max(POINTS, key=lambda v: abs(res[v][0]["spe"]))
     fig("spe_ps", abs(res[worst][0]["spe"]) * 1e12)

@@ -85,9 +85,14 @@
 *     200 uA; in the make-before-break overlap the VCTRL and dummy switches split the current by
 *     their drain voltages, and the error swung from + at 0.4 V to - at 1.4 V. Halving the
 *     switches doubles the drop (trials in docs/failures.md).
+* Junction areas (review L7): every MOS device has ad/as/pd/ps from its drawn fingers, the rule of
+*   spiloc_div_cml: diffusion 0.29 um for an inner strip shared by two fingers, 0.58 um at a row's
+*   ends; a row of m unit fingers (the mirrors, m > 1) puts its drains on the inner strips, given per
+*   unit; a single device of minimum length and w >= 2 um is folded into nf = 2 (w > 6 um:
+*   nf = 2 ceil(w/12)) with its drain inner; the others are one finger. The switch nodes NU and ND
+*   carry the junctions of 80 source (sink) units and two switches: some tens of fF.
 * Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
-* PRESET settling, supply current. Not run: drain/source areas (L7), noise of A2 on its own,
-* preset at ff, layout.
+* PRESET settling, supply current. Not run: noise of A2 on its own, preset at ff, layout.
 * Mismatch (bench pump, signoff sim ... --samples 20 at tt, run a3 of 2026-12-22): the signed error
 *   at each sample's worst point, with the mean of the last 8 cycles in the three runs that the
 *   bench's tail fit does not judge settled (their last 32 cycles moved by 0.003 to 0.11 ps): mean
@@ -97,47 +102,47 @@
 .subckt spiloc_cp VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE
 
 * ---- control logic: ENP = pump runs (not HOLD and not PRESET), code complements
-XMLG1 lg1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ NOR series PMOS, static control, near minimum
-XMLG2 ENP PRESET lg1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ NOR series PMOS
-XMLG3 ENP HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ NOR pull-down, minimum
-XMLG4 ENP PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ NOR pull-down, minimum
-XMLG5 HP ENP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ inverter: HP = HOLD or PRESET, drives 8 gates
-XMLG6 HP ENP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ inverter
-XMLG7 PRB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ inverter: PRESET complement for its gates
-XMLG8 PRB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ inverter
-XMLG9 IC0B ICP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ inverter: ICP0 complement, static
-XMLG10 IC0B ICP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ inverter
-XMLG11 IC1B ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ inverter: ICP1 complement, static
-XMLG12 IC1B ICP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ inverter
+XMLG1 lg1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ NOR series PMOS, static control, near minimum
+XMLG2 ENP PRESET lg1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ NOR series PMOS
+XMLG3 ENP HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ NOR pull-down, minimum
+XMLG4 ENP PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ NOR pull-down, minimum
+XMLG5 HP ENP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ inverter: HP = HOLD or PRESET, drives 8 gates
+XMLG6 HP ENP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ inverter
+XMLG7 PRB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ inverter: PRESET complement for its gates
+XMLG8 PRB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ inverter
+XMLG9 IC0B ICP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ inverter: ICP0 complement, static
+XMLG10 IC0B ICP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ inverter
+XMLG11 IC1B ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84 $ inverter: ICP1 complement, static
+XMLG12 IC1B ICP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ inverter
 
 * ---- NMOS mirror: unit w=1 l=0.5, 5 uA (Vov about 0.2 V tt: headroom at VCTRL 0.4 V with the switch)
-XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 $ diode ending IB: 4 units at 20 uA
-XMN0 ND IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=20 m=20 $ base sink segment, 100 uA, always on
-XMN1 ND gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=20 m=20 $ ICP0 sink segment, 100 uA
-XMN2 ND gn2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=40 m=40 $ ICP1 sink segment, 200 uA
-XMG1A gn1 ICP0 IB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ segment gate switch NMOS, static: minimum
-XMG1B gn1 IC0B IB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ segment gate switch PMOS, static: minimum
-XMG1C gn1 IC0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ parks the off segment gate at VSS
-XMG2A gn2 ICP1 IB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ segment gate switch NMOS, static: minimum
-XMG2B gn2 IC1B IB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ segment gate switch PMOS, static: minimum
-XMG2C gn2 IC1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ parks the off segment gate at VSS
+XMNB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.145 as=0.3625 pd=1.29 ps=2.225 $ diode ending IB: 4 units at 20 uA
+XMN0 ND IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=20 m=20 ad=0.145 as=0.1885 pd=1.29 ps=1.477 $ base sink segment, 100 uA, always on
+XMN1 ND gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=20 m=20 ad=0.145 as=0.1885 pd=1.29 ps=1.477 $ ICP0 sink segment, 100 uA
+XMN2 ND gn2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=40 m=40 ad=0.145 as=0.1668 pd=1.29 ps=1.3835 $ ICP1 sink segment, 200 uA
+XMG1A gn1 ICP0 IB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch NMOS, static: minimum
+XMG1B gn1 IC0B IB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch PMOS, static: minimum
+XMG1C gn1 IC0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ parks the off segment gate at VSS
+XMG2A gn2 ICP1 IB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch NMOS, static: minimum
+XMG2B gn2 IC1B IB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch PMOS, static: minimum
+XMG2C gn2 IC1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ parks the off segment gate at VSS
 
 * ---- PMOS sources: unit w=3 l=0.5, 5 uA at the servoed VBP
-XMP0 NU VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=20 m=20 $ base source segment, 100 uA, always on
-XMP1 NU gp1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=20 m=20 $ ICP0 source segment, 100 uA
-XMP2 NU gp2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=40 m=40 $ ICP1 source segment, 200 uA
-XMH1A gp1 ICP0 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ segment gate switch NMOS, static: minimum
-XMH1B gp1 IC0B VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ segment gate switch PMOS, static: minimum
-XMH1C gp1 ICP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ parks the off segment gate at VDD
-XMH2A gp2 ICP1 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ segment gate switch NMOS, static: minimum
-XMH2B gp2 IC1B VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ segment gate switch PMOS, static: minimum
-XMH2C gp2 ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ parks the off segment gate at VDD
+XMP0 NU VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=20 m=20 ad=0.435 as=0.5655 pd=3.29 ps=3.677 $ base source segment, 100 uA, always on
+XMP1 NU gp1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=20 m=20 ad=0.435 as=0.5655 pd=3.29 ps=3.677 $ ICP0 source segment, 100 uA
+XMP2 NU gp2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=40 m=40 ad=0.435 as=0.5002 pd=3.29 ps=3.4835 $ ICP1 source segment, 200 uA
+XMH1A gp1 ICP0 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch NMOS, static: minimum
+XMH1B gp1 IC0B VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch PMOS, static: minimum
+XMH1C gp1 ICP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ parks the off segment gate at VDD
+XMH2A gp2 ICP1 VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch NMOS, static: minimum
+XMH2B gp2 IC1B VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ segment gate switch PMOS, static: minimum
+XMH2C gp2 ICP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ parks the off segment gate at VDD
 
 * ---- steering switches (sized for 400 uA: drop about 50 mV in triode at the compliance ends)
-XMSUV VCTRL gupv NU VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 $ UP switch to VCTRL, minimum L for speed; 12 um (not 24): twice the drop in triode, so VCTRL glitches on the small C2 steer less of the current (L1, bench pump)
-XMSUD VDUM gupd NU VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 $ UP switch to dummy, equal to MSUV
-XMSDV VCTRL gdnv ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to VCTRL, minimum L for speed; 4 um, 1/3 of the UP switch (its gate charge 1/3), halved like it
-XMSDD VDUM gdnd ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to dummy, equal to MSDV
+XMSUV VCTRL gupv NU VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=6.96 pd=12.58 ps=26.32 $ UP switch to VCTRL, minimum L for speed; 12 um (not 24): twice the drop in triode, so VCTRL glitches on the small C2 steer less of the current (L1, bench pump)
+XMSUD VDUM gupd NU VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=6.96 pd=12.58 ps=26.32 $ UP switch to dummy, equal to MSUV
+XMSDV VCTRL gdnv ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ DN switch to VCTRL, minimum L for speed; 4 um, 1/3 of the UP switch (its gate charge 1/3), halved like it
+XMSDD VDUM gdnd ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ DN switch to dummy, equal to MSDV
 
 * ---- switch-gate drivers: each switch pair is driven by a cross-coupled pair of equal gates, so it
 *      makes before it breaks by itself, whatever the skew of the detector's complementary outputs:
@@ -154,83 +159,83 @@ XMSDD VDUM gdnd ND VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch to dummy, 
 *      the dummy's gate then turns the pair over. Each parking device has an always-off twin on the
 *      partner's gate: the two halves stay alike.
 * UP pair, first stage: two equal NOR2
-XMIA1 ia1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS, 4 um: drives the pair's 6 um + 3 um input in about 60 ps; rising upg starts the UP switch's turn-on
-XMIA2 upg HP ia1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS
-XMIA3 upg UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
-XMIA4 upg HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
-XMIB1 ib1 UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIA1
-XMIB2 upbg HP ib1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIA2
-XMIB3 upbg UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIA3
-XMIB4 upbg HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIA4
+XMIA1 ia1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ NOR2 series PMOS, 4 um: drives the pair's 6 um + 3 um input in about 60 ps; rising upg starts the UP switch's turn-on
+XMIA2 upg HP ia1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ NOR2 series PMOS
+XMIA3 upg UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ NOR2 pull-down
+XMIA4 upg HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ NOR2 pull-down
+XMIB1 ib1 UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ equal to XMIA1
+XMIB2 upbg HP ib1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ equal to XMIA2
+XMIB3 upbg UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ equal to XMIA3
+XMIB4 upbg HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ equal to XMIA4
 * UP pair, cross-coupled NOR2: pull-down on the input = fast turn-on; the two-PMOS stack = the
 * turn-off, which starts only when the partner's gate falls below VDD - |Vtp|. Both edges must be
 * over well inside the detector's shortest pulse (about 170 ps at ff): a NOR3 with the gating in
 * its stack let the dummy go only 230 ps after UPB, past the end of the pulse (cp_offset.sp: +26 ps)
-XMGA1 ga1 upg VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ stack PMOS, input; 6 um x2 in series: the switch's 20 fF in about 50 ps
-XMGA2 gupv gupd ga1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ stack PMOS, feedback (the later input, next to the output)
-XMGA3 gupv upg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ pull-down on the input: fast turn-on of the UP switch
-XMGA4 gupv gupd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ pull-down on the feedback: holds the gate low (not timed)
-XMGA5 gupv VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ always off: the twin of the parking device XMGB5, so both gates see the same load
-XMGB1 gb1 upbg VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ equal to XMGA1
-XMGB2 gupd gupv gb1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ equal to XMGA2
-XMGB3 gupd upbg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ equal to XMGA3: fast turn-on of the dummy switch
-XMGB4 gupd gupv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ equal to XMGA4
-XMGB5 gupd HP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 $ parking: HP pulls the dummy's gate low (it outdrives the 6 um stack, equal to a 3 um PMOS), then the pair latches with the dummy on; no current once latched
+XMGA1 ga1 upg VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ stack PMOS, input; 6 um x2 in series: the switch's 20 fF in about 50 ps
+XMGA2 gupv gupd ga1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ stack PMOS, feedback (the later input, next to the output)
+XMGA3 gupv upg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ pull-down on the input: fast turn-on of the UP switch
+XMGA4 gupv gupd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ pull-down on the feedback: holds the gate low (not timed)
+XMGA5 gupv VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ always off: the twin of the parking device XMGB5, so both gates see the same load
+XMGB1 gb1 upbg VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ equal to XMGA1
+XMGB2 gupd gupv gb1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ equal to XMGA2
+XMGB3 gupd upbg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ equal to XMGA3: fast turn-on of the dummy switch
+XMGB4 gupd gupv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ equal to XMGA4
+XMGB5 gupd HP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ parking: HP pulls the dummy's gate low (it outdrives the 6 um stack, equal to a 3 um PMOS), then the pair latches with the dummy on; no current once latched
 * DN pair, first stage: two equal OR2 (NOR2 + inverter), so that, as in the UP pair, the VCTRL
 * switch is turned on by the complement's falling edge (DNB) and off by the true output's falling
 * edge (DN): the detector's UP and DN output paths are alike, so their complement lags cancel
 * between the two pairs (cp_offset.sp with NAND2 here, driven from DN's rising edge: +33 to +37 ps)
-XMIC1 ic1 DNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS, equal to XMIA1: the detector's four outputs see the same load (with DN's lighter, UP came 11 ps later, cp_offset.sp)
-XMIC2 dnx HP ic1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ NOR2 series PMOS
-XMIC3 dnx DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
-XMIC4 dnx HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ NOR2 pull-down
-XMIC5 dnbh dnx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ inverter: dnbh = DNB or HP; its fall starts the DN switch's turn-on
-XMIC6 dnbh dnx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ inverter, NMOS strong: the falling edge is the timed one
-XMID1 id1 DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIC1
-XMID2 dpx HP id1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ equal to XMIC2
-XMID3 dpx DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIC3
-XMID4 dpx HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIC4
-XMID5 dnh dpx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ equal to XMIC5: dnh = DN or HP
-XMID6 dnh dpx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ equal to XMIC6
+XMIC1 ic1 DNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ NOR2 series PMOS, equal to XMIA1: the detector's four outputs see the same load (with DN's lighter, UP came 11 ps later, cp_offset.sp)
+XMIC2 dnx HP ic1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ NOR2 series PMOS
+XMIC3 dnx DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ NOR2 pull-down
+XMIC4 dnx HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ NOR2 pull-down
+XMIC5 dnbh dnx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ inverter: dnbh = DNB or HP; its fall starts the DN switch's turn-on
+XMIC6 dnbh dnx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ inverter, NMOS strong: the falling edge is the timed one
+XMID1 id1 DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ equal to XMIC1
+XMID2 dpx HP id1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ equal to XMIC2
+XMID3 dpx DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ equal to XMIC3
+XMID4 dpx HP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ equal to XMIC4
+XMID5 dnh dpx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ equal to XMIC5: dnh = DN or HP
+XMID6 dnh dpx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ equal to XMIC6
 * DN pair, cross-coupled NAND2: pull-up on the input = fast turn-on; the two-NMOS stack = the
 * turn-off, which starts only when the partner's gate rises above Vtn
-XMGC1 gdnv dnbh VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ pull-up on the input: fast turn-on of the DN switch (4 um NMOS, about 8 fF)
-XMGC2 gdnv gdnd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ pull-up on the feedback: holds the gate high (not timed)
-XMGC3 gdnv VDD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ always off: the twin of the parking device XMGD3
-XMGC4 gdnv gdnd gc4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ stack NMOS, feedback (the later input, next to the output)
-XMGC5 gc4 dnbh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ stack NMOS, input; 2 um x2 in series
-XMGD1 gdnd dnh VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 $ equal to XMGC1: fast turn-on of the dummy switch
-XMGD2 gdnd gdnv VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ equal to XMGC2
-XMGD3 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ parking: ENP low pulls the dummy's gate high (6 um outdrives the two 2 um NMOS in series, about a 1 um NMOS or a 2 to 3 um PMOS), then the pair latches with the dummy on; no current once latched (benches/cells/cp_hold.sp)
-XMGD4 gdnd gdnv gd4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ equal to XMGC4
-XMGD5 gd4 dnh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ equal to XMGC5
+XMGC1 gdnv dnbh VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ pull-up on the input: fast turn-on of the DN switch (4 um NMOS, about 8 fF)
+XMGC2 gdnv gdnd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ pull-up on the feedback: holds the gate high (not timed)
+XMGC3 gdnv VDD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ always off: the twin of the parking device XMGD3
+XMGC4 gdnv gdnd gc4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ stack NMOS, feedback (the later input, next to the output)
+XMGC5 gc4 dnbh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ stack NMOS, input; 2 um x2 in series
+XMGD1 gdnd dnh VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ equal to XMGC1: fast turn-on of the dummy switch
+XMGD2 gdnd gdnv VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ equal to XMGC2
+XMGD3 gdnd ENP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=3.48 pd=6.58 ps=14.32 $ parking: ENP low pulls the dummy's gate high (6 um outdrives the two 2 um NMOS in series, about a 1 um NMOS or a 2 to 3 um PMOS), then the pair latches with the dummy on; no current once latched (benches/cells/cp_hold.sp)
+XMGD4 gdnd gdnv gd4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ equal to XMGC4
+XMGD5 gd4 dnh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ equal to XMGC5
 
 * ---- RS: A1's output VA1 to the dummy node; the servo nulls the DC current in it
 XRS VA1 VDUM VSS sky130_fd_pr__res_high_po_1p41 l=9 $ about 2 kohm: with A1's own 3 kohm it holds VDUM through acquisition, and keeps VDUM apart from VA1 in PRESET so the servo still sees the pump's currents
 
 * ---- PMOS tail bias for the OTAs
-XMNT VBPT IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 $ 20 uA into the PMOS diode
-XMPT VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=4 m=4 $ PMOS diode, 4 units of 5 uA
+XMNT VBPT IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.145 as=0.3625 pd=1.29 ps=2.225 $ 20 uA into the PMOS diode
+XMPT VBPT VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=4 m=4 ad=0.435 as=1.0875 pd=3.29 ps=5.225 $ PMOS diode, 4 units of 5 uA
 
 * ---- A1: rail-to-rail unity-gain buffer, VA1 follows A1P (VCTRL, or VPRE in preset); RS to VDUM
-XM1T a1t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=8 m=8 $ NMOS-pair tail, 40 uA: slews the filter in preset
-XM1A a1 A1P a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 $ NMOS pair, + input
-XM1B VA1 VA1 a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 $ NMOS pair, - input tied to the output
-XM1L1 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 $ PMOS mirror diode, wide (low Vov): VA1 follows up to 1.4 V at 1.71 V ss
-XM1L2 VA1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 $ PMOS mirror output, wide like XM1L1
-XM1U b1t VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=8 m=8 $ PMOS-pair tail, 40 uA
-XM1C b1 A1P b1t VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 $ PMOS pair, + input (works at low VCTRL)
-XM1D VA1 VA1 b1t VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 $ PMOS pair, - input tied to the output
-XM1M1 b1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 $ NMOS mirror diode, wide (low Vov): VA1 follows down to 0.4 V
-XM1M2 VA1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 $ NMOS mirror output, wide like XM1M1
+XM1T a1t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=8 m=8 ad=0.145 as=0.2537 pd=1.29 ps=1.7575 $ NMOS-pair tail, 40 uA: slews the filter in preset
+XM1A a1 A1P a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=6.96 as=6.96 pd=25.16 ps=25.16 $ NMOS pair, + input
+XM1B VA1 VA1 a1t VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=6.96 as=6.96 pd=25.16 ps=25.16 $ NMOS pair, - input tied to the output
+XM1L1 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=9.28 as=9.28 pd=33.16 ps=33.16 $ PMOS mirror diode, wide (low Vov): VA1 follows up to 1.4 V at 1.71 V ss
+XM1L2 VA1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=9.28 as=9.28 pd=33.16 ps=33.16 $ PMOS mirror output, wide like XM1L1
+XM1U b1t VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=8 m=8 ad=0.435 as=0.7612 pd=3.29 ps=4.2575 $ PMOS-pair tail, 40 uA
+XM1C b1 A1P b1t VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=13.92 as=13.92 pd=49.16 ps=49.16 $ PMOS pair, + input (works at low VCTRL)
+XM1D VA1 VA1 b1t VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=13.92 as=13.92 pd=49.16 ps=49.16 $ PMOS pair, - input tied to the output
+XM1M1 b1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=3.48 as=3.48 pd=13.16 ps=13.16 $ NMOS mirror diode, wide (low Vov): VA1 follows down to 0.4 V
+XM1M2 VA1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=3.48 as=3.48 pd=13.16 ps=13.16 $ NMOS mirror output, wide like XM1M1
 XCA1 VA1 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: A1's dominant pole, now that RS parts A1 from CDUM
 XCDUM VDUM VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds VDUM within 0.1 V through a 1 ns one-sided pulse
-XMXA1 A1P PRB VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ input mux: VCTRL in normal use (gate only, minimum)
-XMXA2 A1P PRESET VCTRL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ input mux PMOS half
-XMXB1 A1P PRESET VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ input mux: VPRE in preset
-XMXB2 A1P PRB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ input mux PMOS half
-XMXC1 VCTRL PRESET VA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ preset gate VA1 to VCTRL, about 300 ohm: 17 pF in 5 ns
-XMXC2 VCTRL PRB VA1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 $ preset gate PMOS half
+XMXA1 A1P PRB VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ input mux: VCTRL in normal use (gate only, minimum)
+XMXA2 A1P PRESET VCTRL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ input mux PMOS half
+XMXB1 A1P PRESET VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ input mux: VPRE in preset
+XMXB2 A1P PRB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ input mux PMOS half
+XMXC1 VCTRL PRESET VA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ preset gate VA1 to VCTRL, about 300 ohm: 17 pF in 5 ns
+XMXC2 VCTRL PRB VA1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=4.64 pd=8.58 ps=18.32 $ preset gate PMOS half
 
 * ---- A2: servo OTA, VDUM against VCTRL, output S2 integrated on CB (with the zero RZ); MSV sinks
 *      the current of the diode MPD, whose gate is VBP. VDUM low -> S2 up -> more current in MPD ->
@@ -245,38 +250,38 @@ XMXC2 VCTRL PRB VA1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 $ preset gate PMOS ha
 *      samples +0.09 to +1.15 %).
 * NMOS half, 2 uA tail: pair into two LVT PMOS diodes; pa (VCTRL side) mirrored to source into S2,
 * pb (VDUM side) mirrored into the NMOS diode qb, whose mirror sinks from S2.
-XM2T a2t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 $ NMOS-pair tail, about 2 uA: low current sets a slow servo
-XM2A pa VCTRL a2t VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 $ NMOS pair, VCTRL side (gate only: no load on the filter); 128 um2 in weak inversion for offset
-XM2B pb VDUM a2t VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 $ NMOS pair, VDUM side, equal to XM2A
-XM2PA pa pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ LVT PMOS diode: VSG about 0.7 V leaves the pair 0.18 V at VCTRL 1.4 V, ss; long for low gm (offset)
-XM2PB pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ LVT PMOS diode, equal to XM2PA
-XM2PC S2 pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ mirror of pa: sources into S2
-XM2PD qb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 $ mirror of pb into qb
-XM2QB qb qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 $ NMOS diode, long (low gm: offset)
-XM2QS S2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 $ mirror of qb: sinks from S2
+XM2T a2t IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ NMOS-pair tail, about 2 uA: low current sets a slow servo
+XM2A pa VCTRL a2t VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16 $ NMOS pair, VCTRL side (gate only: no load on the filter); 128 um2 in weak inversion for offset
+XM2B pb VDUM a2t VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=9.28 as=9.28 pd=33.16 ps=33.16 $ NMOS pair, VDUM side, equal to XM2A
+XM2PA pa pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ LVT PMOS diode: VSG about 0.7 V leaves the pair 0.18 V at VCTRL 1.4 V, ss; long for low gm (offset)
+XM2PB pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ LVT PMOS diode, equal to XM2PA
+XM2PC S2 pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ mirror of pa: sources into S2
+XM2PD qb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ mirror of pb into qb
+XM2QB qb qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ NMOS diode, long (low gm: offset)
+XM2QS S2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ mirror of qb: sinks from S2
 * PMOS half, 0.5 uA tail: pair into two LVT NMOS diodes; m2d (VDUM side) mirrored into the PMOS
 * diode qd, whose mirror sources into S2; m2c (VCTRL side) mirrored to sink from S2.
-XM2U b2t VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2.5 $ PMOS-pair tail, about 0.5 uA
-XM2C m2c VCTRL b2t VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 $ PMOS pair, VCTRL side; LVT so it works up to about 1 V at ss; 128 um2 for offset
-XM2D m2d VDUM b2t VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 $ PMOS pair, VDUM side, equal to XM2C
-XM2NC m2c m2c VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ LVT NMOS diode: 0.5 V, under the pair's drain at VCTRL 0.4 V
-XM2ND m2d m2d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ LVT NMOS diode, equal to XM2NC
-XM2NS S2 m2c VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ mirror of m2c: sinks from S2
-XM2NQ qd m2d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 $ mirror of m2d into qd
-XM2QD qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 $ PMOS diode, long (low gm: offset)
-XM2QT S2 qd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 $ mirror of qd: sources into S2
+XM2U b2t VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2.5 ad=1.74 as=1.74 pd=7.16 ps=7.16 $ PMOS-pair tail, about 0.5 uA
+XM2C m2c VCTRL b2t VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=18.56 as=18.56 pd=65.16 ps=65.16 $ PMOS pair, VCTRL side; LVT so it works up to about 1 V at ss; 128 um2 for offset
+XM2D m2d VDUM b2t VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=18.56 as=18.56 pd=65.16 ps=65.16 $ PMOS pair, VDUM side, equal to XM2C
+XM2NC m2c m2c VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ LVT NMOS diode: 0.5 V, under the pair's drain at VCTRL 0.4 V
+XM2ND m2d m2d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ LVT NMOS diode, equal to XM2NC
+XM2NS S2 m2c VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ mirror of m2c: sinks from S2
+XM2NQ qd m2d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ mirror of m2d into qd
+XM2QD qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ PMOS diode, long (low gm: offset)
+XM2QT S2 qd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ mirror of qd: sources into S2
 XRZ S2 s2z VSS sky130_fd_pr__res_high_po_0p35 l=9.2 $ RZ, about 10 kohm: zero at about 0.7 MHz, for margin when A1 slews (VDUM then a bare capacitor)
-XCB VSS s2z VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 mult=32 m=32 $ CB, about 20 pF MOS capacitor (gate at s2z, about 1.1 V: inverted): the servo's integrator
-XMSV VBP S2 svs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 $ second stage, about 10 uA: sets S2 near 1.1 V, where both halves' mirrors have headroom
+XCB VSS s2z VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 mult=32 m=32 ad=1.45 as=1.7219 pd=10.29 ps=10.9694 $ CB, about 20 pF MOS capacitor (gate at s2z, about 1.1 V: inverted): the servo's integrator
+XMSV VBP S2 svs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ second stage, about 10 uA: sets S2 near 1.1 V, where both halves' mirrors have headroom
 XRD svs VSS VSS sky130_fd_pr__res_high_po_0p35 l=18 $ RD, about 19 kohm: degenerates MSV so the servo's gain (and crossover) hardly moves over the corners
-XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 $ PMOS diode of two source units: VBP at a low impedance (its pole far above the crossover)
+XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 ad=0.435 as=1.74 pd=3.29 ps=7.16 $ PMOS diode of two source units: VBP at a low impedance (its pole far above the crossover)
 * start: in PRESET (WAKE and calibration) S2 is held at S2R, the level at which a copy of MSV and RD
 * sinks the current of two PMOS source units, i.e. the servo's own operating point within the
 * copy's mismatch; CB at 20 pF would otherwise take about 10 us to slew from 0 V on A2's 2.5 uA
-XMSRP s2r VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 $ two source units from VBPT: 10 uA, MPD's current at balance (code-independent: MPD is 2 of the 40 or 80 units' per-unit current)
-XMSR s2r s2r svr VSS sky130_fd_pr__nfet_01v8 w=1.7 l=2 $ diode copy of MSV, 1.7 um (not 2): the copy's drain sits higher than MSV's, so a narrower copy lands nearer the servo's S2 at VCTRL 0.9 V (set with development decks, not kept; the servo settles the rest after PRESET)
+XMSRP s2r VBPT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 mult=2 m=2 ad=0.435 as=1.74 pd=3.29 ps=7.16 $ two source units from VBPT: 10 uA, MPD's current at balance (code-independent: MPD is 2 of the 40 or 80 units' per-unit current)
+XMSR s2r s2r svr VSS sky130_fd_pr__nfet_01v8 w=1.7 l=2 ad=0.986 as=0.986 pd=4.56 ps=4.56 $ diode copy of MSV, 1.7 um (not 2): the copy's drain sits higher than MSV's, so a narrower copy lands nearer the servo's S2 at VCTRL 0.9 V (set with development decks, not kept; the servo settles the rest after PRESET)
 XRDR svr VSS VSS sky130_fd_pr__res_high_po_0p35 l=18 $ copy of RD
-XMPS1 S2 PRESET s2r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ PRESET holds S2 at S2R (NMOS half of the gate)
-XMPS2 S2 PRB s2r VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ PMOS half: S2 near 1.1 V, where the PMOS conducts best
+XMPS1 S2 PRESET s2r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ PRESET holds S2 at S2R (NMOS half of the gate)
+XMPS2 S2 PRB s2r VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ PMOS half: S2 near 1.1 V, where the PMOS conducts best
 
 .ends spiloc_cp

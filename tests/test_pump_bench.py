@@ -21,34 +21,111 @@ def edges(n, err_of_t):
 
 # --------------------------------------------------------------------------- settled phase
 
-def test_settled_phase_exponential_tail():
-    # FB 12 ps late when settled, a -30 ps tail with a 270 ns time constant on top
-    ref, fb = edges(140, lambda t: 12e-12 - 30e-12 * np.exp(-t / 270e-9))
-    r = pump.settled_phase(ref, fb, 300e-9)
-    assert r["spe"] == pytest.approx(12e-12, abs=0.05e-12)
-    assert r["tau"] == pytest.approx(270e-9, rel=0.05)
-    assert r["rms"] < 0.01e-12
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def record(name):
+    """The end of a record of bench pump (tests/cases/pump_edges.py): REF edges and FB edges."""
+    d = np.loadtxt(os.path.join(CASES, name), comments="#", skiprows=2)
+    return d[:, 0], d[:, 0] + d[:, 1] * 1e-12
+
+
+def test_settled_phase_exponential_tail_settled():
+    # FB 12 ps late when settled, a -30 ps tail with a 270 ns time constant, 400 cycles (3.2 us)
+    ref, fb = edges(400, lambda t: 12e-12 - 30e-12 * np.exp(-t / 270e-9))
+    r = pump.settled_phase(ref, fb)
+    assert r["spe"] == pytest.approx(12e-12, abs=0.01e-12)
+    assert r["left_max"] < 0.01e-12
+    pump.judge_settled(r)
 
 
 def test_settled_phase_negative_and_settled():
     ref, fb = edges(100, lambda t: np.full_like(t, -7.5e-12))
-    r = pump.settled_phase(ref, fb, 200e-9)
+    r = pump.settled_phase(ref, fb)
     assert r["spe"] == pytest.approx(-7.5e-12, abs=0.01e-12)
-    assert r["last"] == pytest.approx(-7.5e-12, abs=0.01e-12)
+    assert r["left_max"] == pytest.approx(0, abs=1e-16)
+    assert r["last_span"] == pytest.approx(0, abs=1e-16)
+    pump.judge_settled(r)
 
 
-def test_settled_phase_extrapolates_beyond_last_cycles():
-    # the last cycles still hold 5 ps of the tail; the fit finds the settled value
+def test_settled_phase_still_moving_is_not_judged():
+    # the last cycles still hold 2.5 ps of a 400 ns tail: its slope at the end (6 ps/us) allows
+    # up to 19 ps still to go with modes up to 3 us, so the bench runs the point again
     ref, fb = edges(140, lambda t: 3e-12 + 40e-12 * np.exp(-t / 400e-9))
-    r = pump.settled_phase(ref, fb, 300e-9)
-    assert abs(r["last"] - 3e-12) > 2e-12
-    assert r["spe"] == pytest.approx(3e-12, abs=0.1e-12)
+    r = pump.settled_phase(ref, fb)
+    slope = -40e-12 / 400e-9 * np.exp(-ref[-pump.N_DRIFT:] / 400e-9).mean()
+    assert r["left_max"] == pytest.approx(abs(slope) * pump.TAU_MAX, rel=0.05)
+    with pytest.raises(pump.NotSettled):
+        pump.judge_settled(r)
+
+
+def test_settled_phase_allows_share_of_error():
+    # 2 ps plus 5 % of the settled error: a slope that leaves 2.4 ps passes at -10 ps, not at -1 ps
+    for spe, ok in ((-10e-12, True), (-1e-12, False)):
+        slope = 2.4e-12 / pump.TAU_MAX
+        ref, fb = edges(100, lambda t: spe + slope * (t - t[-1]))
+        r = pump.settled_phase(ref, fb)
+        if ok:
+            pump.judge_settled(r)
+        else:
+            with pytest.raises(pump.NotSettled):
+                pump.judge_settled(r)
 
 
 def test_settled_phase_needs_edges():
-    ref, fb = edges(20, lambda t: np.zeros_like(t))
+    ref, fb = edges(pump.N_DRIFT - 1, lambda t: np.zeros_like(t))
     with pytest.raises(sm.MeasureError):
-        pump.settled_phase(ref, fb, 150e-9)
+        pump.settled_phase(ref, fb)
+
+
+def test_settled_record_with_steps_is_read_at_its_end():
+    # the end of bench pump's own record (tests/cases/pump_edges.py): sample 7 at 0.9 V, tt. Its errors step
+    # by hundredths of a ps to the end; the earlier tail fit read -3.97 ps still to go here and
+    # failed the run. Read at its end, it is judged: the mean of the last 8 errors
+    ref, fb = record("pump_tt_s7_v09.edges")
+    r = pump.settled_phase(ref, fb)
+    err = fb - ref
+    assert r["spe"] == pytest.approx(np.mean(err[-8:]), abs=1e-16)
+    assert r["spe"] == pytest.approx(2.461e-12, abs=0.005e-12)
+    assert r["left_max"] < 0.5e-12
+    pump.judge_settled(r)
+
+
+def test_record_still_moving_at_its_end_is_not_judged():
+    # the end of bench pump's own record: sample 1 at 1.4 V, tt; its errors fall 0.28 ps over the last 32
+    # cycles, so it is not judged on 200 cycles (the bench runs it again for LONG_CYCLES)
+    ref, fb = record("pump_tt_s1_v14.edges")
+    r = pump.settled_phase(ref, fb)
+    assert r["left_max"] > 2.5e-12
+    with pytest.raises(pump.NotSettled):
+        pump.judge_settled(r)
+
+
+def test_loop_point_runs_again_only_when_not_settled(tmp_path):
+    runs = []
+
+    def run(name, out, cycles):
+        runs.append((name, cycles))
+
+    def measure_settles_late(out):
+        if "_long" not in out:
+            raise pump.NotSettled("not settled")
+        return "long record"
+
+    assert pump.loop_point(run, measure_settles_late, str(tmp_path), 1.4) == "long record"
+    assert runs == [("loop_v14", pump.RUN_CYCLES), ("loop_v14_long", pump.LONG_CYCLES)]
+    runs.clear()
+    assert pump.loop_point(run, lambda out: "first record", str(tmp_path), 0.4) == "first record"
+    assert runs == [("loop_v04", pump.RUN_CYCLES)]
+
+
+def test_loop_point_fails_when_the_long_record_still_moves(tmp_path):
+    def never(out):
+        raise pump.NotSettled("not settled")
+
+    with pytest.raises(pump.BenchError, match="%d cycles" % pump.LONG_CYCLES) as exc:
+        pump.loop_point(lambda *a: None, never, str(tmp_path), 0.9)
+    assert not isinstance(exc.value, pump.NotSettled)
 
 
 # --------------------------------------------------------------------------- tone and spur
