@@ -54,12 +54,13 @@
 *     ramp, i.e. on VCTRL: docs/failures.md.) HOLD or PRESET parks both pairs with the pump current
 *     in the dummy.
 *
-* Measured, runs of 2026-12-22 (no mismatch unless said; IB_CP from spiloc_bias: 20.5 / 16.3 /
-* 25.7 uA tt / ss / ff, so Icp follows VDD/R by design, R1):
+* Measured with the junction areas, runs of 2026-12-22 (benches/cells/run_cell_decks.py at tt, ss
+* and ff; no mismatch unless said; IB_CP from spiloc_bias: 20.5 / 16.3 / 25.7 uA tt / ss / ff, so
+* Icp follows VDD/R by design, R1):
 *   Currents into a forced VCTRL (benches/cells/cp_dc.sp: DN alone, and UP with DN, each 40 ns
-*     from the servo's idle point), code 1, VCTRL 0.4 / 0.9 / 1.4 V: tt Iup 190.0 / 203.9 / 208.0 uA,
-*     (Iup-Idn)/Idn -0.62 / +0.18 / +1.43 %; ss 151.1 / 161.1 / 163.5 uA, -0.56 / +0.16 / +1.22 %;
-*     ff 237.6 / 257.3 / 263.3 uA, -0.70 / +0.17 / +1.25 %; code 3 within -0.38 to +0.70 %. The
+*     from the servo's idle point), code 1, VCTRL 0.4 / 0.9 / 1.4 V: tt Iup 189.9 / 203.6 / 207.5 uA,
+*     (Iup-Idn)/Idn -0.62 / +0.18 / +1.43 %; ss 150.9 / 160.8 / 163.2 uA, -0.56 / +0.16 / +1.22 %;
+*     ff 237.3 / 256.8 / 262.2 uA, -0.70 / +0.17 / +1.25 %; code 3 within -0.38 to +0.70 %. The
 *     spread follows A1's offset (VA1 - VCTRL, below): the servo holds VDUM at VCTRL, so A1's offset
 *     across RS is a current that the servo supplies as a difference of UP and DN (-7.9 mV over
 *     2 kohm is about 4 uA at 1.4 V, tt).
@@ -68,14 +69,19 @@
 *     to -7.9 mV at tt.
 *   Settled static phase error in the loop (bench pump: spiloc_pfd, this pump, spiloc_lf, the
 *     core's VCTRL load fitted from its .ac, a behavioural oscillator with the fitted gain; + = FB
-*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +1.2 / +0.4 / +3.6 ps, ss -3.8 / -2.9 / -1.3 ps,
-*     ff +2.4 / +0.9 / +5.2 ps (signoff sim signoff/spiloc.toml pump --samples 0, run a3).
+*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +5.8 / +4.8 / +6.4 ps, ss +1.9 / +3.3 / +1.9 ps,
+*     ff +8.7 / +5.0 / +8.2 ps (signoff run of the CI check of commit 1089c0b, ci-1089; before
+*     the junction areas +1.2 / +0.4 / +3.6, -3.8 / -1.6 / -1.3, +3.5 / +1.0 / +5.3 ps, bench
+*     pump as committed in 1089c0b on the cells of commit 748d2e0, signoff sim signoff/spiloc.toml
+*     pump).
 *   The same offset with VCTRL held by an ideal source (benches/cells/cp_offset.sp: the pump's own
-*     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt -0.2 / -0.6 / +5.0 ps,
-*     ss -3.6 / -0.2 / +4.1 ps, ff +1.3 / -1.1 / +4.3 ps; its slope dQ/dt (the pump's gain): tt
-*     195 / 215 / 211 uA, ss 147 / 161 / 155 uA, ff 246 / 275 / 273 uA.
+*     timing, without the VCTRL movement of the loop), 0.4 / 0.9 / 1.4 V: tt +3.7 / +3.4 / +7.4 ps,
+*     ss +1.1 / +3.6 / +6.6 ps, ff +5.0 / +2.5 / +6.9 ps (without the junction areas -0.2 / -0.6 /
+*     +5.0, -3.6 / -0.2 / +4.1, +1.3 / -1.1 / +4.3 ps: they moved it by +2.4 to +4.7 ps,
+*     docs/failures.md); its slope dQ/dt (the pump's gain): tt 197 / 219 / 212 uA, ss 147 / 162 /
+*     155 uA, ff 253 / 282 / 278 uA.
 *   HOLD with the detector running (benches/cells/cp_hold.sp, FB 1 ns late so UP pulses 1.2 ns a
-*     cycle): charge into VCTRL per cycle 140 to 252 fC before HOLD, within -0.8 to +1.5 fC in
+*     cycle): charge into VCTRL per cycle 137 to 249 fC before HOLD, within -0.7 to +1.5 fC in
 *     HOLD at tt, ss and ff (both VCTRL switches parked off, the current in the dummy).
 *   Servo loop: sized (RZ, CB) with a development deck that opened the loop at A2's VDUM input
 *     (not kept: it edits the cell), so no margin figure is quoted here; the kept runs in which it
@@ -93,11 +99,9 @@
 *   carry the junctions of 80 source (sink) units and two switches: some tens of fF.
 * Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
 * PRESET settling, supply current. Not run: noise of A2 on its own, preset at ff, layout.
-* Mismatch (bench pump, signoff sim ... --samples 20 at tt, run a3 of 2026-12-22): the signed error
-*   at each sample's worst point, with the mean of the last 8 cycles in the three runs that the
-*   bench's tail fit does not judge settled (their last 32 cycles moved by 0.003 to 0.11 ps): mean
-*   +0.8 ps, sigma 4.1 ps, 3 sigma -11.3 to +13.0 ps (attempt 2: -39.8 to +40.8 ps). The row
-*   static_phase_mismatch has no value until the bench's judgement is mended (signoff/pending).
+* Mismatch (bench pump's 20 samples at tt, ci-1089): the signed error at each sample's worst point,
+*   mean +5.8 ps, sigma 3.5 ps, 3 sigma -4.6 to +16.2 ps, the row static_phase_mismatch met
+*   (attempt 3; attempt 2: -39.8 to +40.8 ps).
 *
 .subckt spiloc_cp VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE
 

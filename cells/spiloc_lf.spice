@@ -31,15 +31,16 @@
 *   tt: R 19.24 kohm, C1 29.41 pF, C2 0.212 pF (zero 0.281 MHz, pole 39.2 MHz, fit error 0.07 %)
 *   ss: R 23.06 kohm, C1 33.00 pF, C2 0.242 pF (zero 0.209 MHz, pole 28.8 MHz, fit error 0.10 %)
 *   ff: R 16.09 kohm, C1 26.01 pF, C2 0.185 pF (zero 0.380 MHz, pole 53.8 MHz, fit error 0.04 %)
-* The loop with this filter: bench `model` (signoff sim signoff/spiloc.toml model, schematic, the
-* core with its two-section local network at VCTRL), run 2026-12-22 at the nine cases (fref
-* 121.9 / 125 / 128.1 MHz):
-*           AMP  KVCO MHz/V        Icp R V  bw MHz             peaking dB         PM deg
-*   tt       3   115 / 116 / 120   3.94     3.19 / 3.22 / 3.33  0.91 / 0.90 / 0.88  65.5 / 65.8 / 65.8
-*   ss       4   121 / 127 / 102   3.73     3.20 / 3.35 / 2.67  0.75 / 0.73 / 0.80  63.4 / 62.6 / 66.9
-*   ff       1   105 / 104 / 118   4.13     3.01 / 3.01 / 3.40  1.18 / 1.15 / 1.08  66.4 / 67.2 / 66.2
-*   rows: bandwidth 2..4 MHz, peaking at most 2 dB: met at all nine. Loop gain x0.5: 1.30 to
-*   1.72 MHz, peaking at most 1.90 dB; x2: 5.32 to 6.86 MHz, peaking at most 1.35 dB.
+* The loop with this filter: bench `model` (schematic, the core with its two-section local network
+* at VCTRL) in the signoff run of the CI check of commit 1089c0b (ci-1089, 2026-12-22), at the nine
+* cases (fref 121.9 / 125 / 128.1 MHz):
+*           AMP  KVCO MHz/V        Icp R V      bw MHz              peaking dB         PM deg
+*   tt       3   109 / 104 / 106   3.92..3.93   3.04 / 2.92 / 2.96  1.02 / 1.03 / 1.02  62.8 / 63.6 / 63.8
+*   ss       4   112 / 120 / 133   3.69..3.71   2.96 / 3.16 / 3.44  0.86 / 0.84 / 0.85  60.9 / 59.8 / 58.0
+*   ff       1   105 / 111 / 114   4.06..4.13   3.08 / 3.23 / 3.37  1.25 / 1.23 / 1.18  63.3 / 62.7 / 63.1
+*   rows: bandwidth 2..4 MHz, peaking at most 2 dB: met at all nine. Loop gain x0.5: 1.45 to
+*   1.73 MHz, peaking at most 1.98 dB; x2: 5.33 to 6.51 MHz, peaking at most 2.15 dB (ss,
+*   128.1 MHz).
 *   area: resistor 5 x 1.41 x 46.6 um, C1 16 x 30.15^2 um^2, C2 10 x 10 um^2:
 *         about 14,970 um^2 of devices, about 0.018 mm^2 with spacing (budget 0.03 mm^2)
 .subckt spiloc_lf VCTRL VSS

@@ -23,82 +23,85 @@ of work and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 ## Results
 
 Every row of the specification (locked in `signoff/spiloc.limits.toml`) with its figure and the
-run that made it. **a3** is the runs of benches pump, loop and model on the cells of commit 0ff71cb
-(`signoff sim signoff/spiloc.toml BENCH --corner tt,ss,ff`, and bench pump's 20 mismatch samples
-at tt with `--samples 20`), 2026-12-22, after attempt 3 on the pump and detector; the clean-clone
-CI check of that commit (`.ci/run`, exit 0, SIGNOFF OPEN) gave the same figures for every row. **ci-1222** is
-`signoff run signoff/spiloc.toml` as `.ci/run` ran it on a clean clone on 2026-12-22: the rows of
-benches osc and logic are from it (their cells and the RTL are unchanged since; the clean-clone
-check of the previous commit gave the same figures). "Schematic" means the transistor netlists of
+run that made it. **ci-1089** is `signoff run signoff/spiloc.toml` as `.ci/run` ran it on a clean
+clone of commit 1089c0b (HOME empty, CI=true, exit 0, SIGNOFF OPEN), 2026-12-22: every bench at
+every corner, bench pump's 20 mismatch samples at tt, and the planted faults. It is the first run
+with bench pump's settle judgement read at the record's end and with junction areas in the pump;
+the rows of benches osc and logic, whose cells and RTL did not change, gave the figures of the
+runs before it. "Schematic" means the transistor netlists of
 `cells/`, not yet extracted; "model" the behavioural and phase-domain models fitted on them at the
 corner.
 
 | row | limit | figure (tt / ss / ff unless said) | source | status |
 |---|---|---|---|---|
-| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.609 / 3.377 / 3.853 | schematic, ci-1222 | met; the extracted core is a later issue |
-| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.384 / 4.147 / 4.628 | schematic, ci-1222 | met |
-| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.547 / 0.494 / 0.593 | schematic, ci-1222 | met |
-| jitter (model.rj_ps) | at most 1.5 ps, ss | 0.583 / 0.596 / 0.612 at 121.9 / 125 / 128.1 MHz | model, a3 | met (stretch 1.2 ps met too) |
-| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -81.8 (R2: -82.5 from beta, 0.18 mV at 125 MHz) | schematic, bench pump, a3 | met |
-| static_phase (pump.spe_ps) | at most 30 ps | 3.6 / 3.8 / 5.2 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic, bench pump, a3 | met |
-| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | no value: bench pump's tail fit judges 3 of the 20 sample runs not settled (their last 32 cycles moved by 0.003 to 0.11 ps); with the last 8 cycles' mean in those three: mean +0.8, sigma 4.1, 3 sigma -11.3 to +13.0 ps (attempt 2: -39.8 to +40.8) | schematic, bench pump, a3 | **pending**: the bench's settle judgement (`pump-tail_fit`), not the design |
-| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.92 to 3.04 / 2.96 to 3.45 / 3.08 to 3.38 over the three references | model, a3 | met |
-| peaking (model.peaking_db) | at most 2 dB | 1.01 to 1.03 / 0.84 to 0.86 / 1.18 to 1.25 | model, a3 | met |
-| lock_time (model.lock_us) | at most 25 us | 8.7 to 9.4 / 9.3 to 10.3 / 8.6 to 8.8 | model with the logic, a3 | met |
-| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, a3 | met |
-| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, a3 | met |
-| power (loop.power_mw) | at most 36 mW, tt | 26.7 (23.0 ss, 31.1 ff) | schematic, whole loop, a3 | met |
-| model_match (loop.step_error_pct) | at most 20 % | 7.8 / 10.1 / 5.9 | schematic against model, a3 | met (was 3.8 to 6.0 before attempt 3: the model's detector not refitted, `signoff/pending`) |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | schematic, whole loop, a3 | met |
+| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.609 / 3.377 / 3.853 | schematic, ci-1089 | met; the extracted core is a later issue |
+| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.384 / 4.147 / 4.628 | schematic, ci-1089 | met |
+| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.547 / 0.494 / 0.593 | schematic, ci-1089 | met |
+| jitter (model.rj_ps) | at most 1.5 ps, ss | 0.580 / 0.594 / 0.610 at 121.9 / 125 / 128.1 MHz | model, ci-1089 | met (stretch 1.2 ps met too) |
+| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -87.3 (R2: -87.4 from beta, 0.16 mV at 125 MHz) | schematic, bench pump, ci-1089 | met |
+| static_phase (pump.spe_ps) | at most 30 ps | 6.4 / 3.3 / 8.7 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic, bench pump, ci-1089 | met |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | -4.6 to +16.2 (mean +5.8, sigma 3.5; 5 of the 60 points judged on a 500-cycle rerun) | schematic, bench pump, ci-1089 | met (attempt 3; attempts 1 and 2: -83.2 to +101.7 and -39.8 to +40.8) |
+| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.92 to 3.04 / 2.96 to 3.44 / 3.08 to 3.37 over the three references | model, ci-1089 | met |
+| peaking (model.peaking_db) | at most 2 dB | 1.02 to 1.03 / 0.84 to 0.86 / 1.18 to 1.25 | model, ci-1089 | met |
+| lock_time (model.lock_us) | at most 25 us | 8.7 to 9.4 / 9.3 to 10.3 / 8.6 to 8.8 | model with the logic, ci-1089 | met |
+| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-1089 | met |
+| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-1089 | met |
+| power (loop.power_mw) | at most 36 mW, tt | 26.7 (23.0 ss, 31.1 ff) | schematic, whole loop, ci-1089 | met |
+| model_match (loop.step_error_pct) | at most 20 % | 6.7 / 9.5 / 4.5 | schematic against model, ci-1089 | met (3.8 to 6.0 before attempt 3: the model's detector not refitted to the resized one, `signoff/pending`) |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | schematic, whole loop, ci-1089 | met |
 | no_runt (gate.pulse_frac) | at least 0.8 | | | pending: bench gate is a later issue |
-| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-1222 | met |
-| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.4 | bench logic (RTL), ci-1222 | met |
+| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-1089 | met |
+| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.4 | bench logic (RTL), ci-1089 | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_electrical | 0 or better | | | pending: the logic's flow is a later issue |
-| jitter_stretch (stretch) | at most 1.2 ps, ss | 0.583 to 0.612 | model, a3 | met |
+| jitter_stretch (stretch) | at most 1.2 ps, ss | 0.580 to 0.610 | model, ci-1089 | met |
 | supply_jitter (stretch) | at most 1 ps | | | not measured yet (later issue) |
-| oxide_stress (stretch, project's own) | at most 1.95 V | 2.36 / 2.15 / 2.56 | schematic, ci-1222 | missed (stretch) |
+| oxide_stress (stretch, project's own) | at most 1.95 V | 2.36 / 2.15 / 2.56 | schematic, ci-1089 | missed (stretch) |
 
-Other figures of ci-1222 (bench osc): the trim keeps AMP 3 / 5 / 0 (d ln a / d ln I at the kept
+Other figures of ci-1089. Bench osc: the trim keeps AMP 3 / 5 / 0 (d ln a / d ln I at the kept
 code 0.79 / 0.86 / 0.72: the present header never reaches the voltage-limited regime, see
 `signoff/pending`); oscillator core 12.9 / 11.4 / 14.7 mW at the kept code; worst step/span of
-adjacent bands 0.468 / 0.520 / 0.422 (R3: at most 0.62). Of a3: KVCO at the lock point 104 to
-109 / 112 to 133 / 105 to 114 MHz/V (bench model), Icp R 3.93 to 3.94 / 3.70 to 3.72 / 4.07 to
-4.14 V (R1: within +-6 %); bandwidth at loop gain x0.5 and x2: 1.45 to 1.73 MHz and 5.34 to
-6.53 MHz, peaking at most 2.15 dB (ss, 128.1 MHz, x2; datasheet); VCTRL ripple with the pump idle
-0.82 / 0.65 / 1.03 mV (L2: at most 10 mV); the lock run's phase error over its last 8 cycles
-32 / 38 / 23 ps (still settling: the fit's tuning curve runs about 2 MHz fast against the loop, and
-VCTRL's 20 mV move goes through the filter's slow pole; bench pump gives the settled error); R7's
-two cases and S2's reference step relock at every corner (bench model at 125 MHz, `r7_lost_ok`,
+adjacent bands 0.468 / 0.520 / 0.422 (R3: at most 0.62). Bench model: KVCO at the lock point 104 to
+109 / 112 to 133 / 105 to 114 MHz/V, Icp R 3.92 to 3.93 / 3.69 to 3.71 / 4.06 to 4.13 V (R1:
+within +-6 %); bandwidth at loop gain x0.5 and x2: 1.45 to 1.73 MHz and 5.33 to 6.51 MHz, peaking
+at most 2.15 dB (ss, 128.1 MHz, x2; datasheet). Bench loop: VCTRL ripple with the pump idle
+0.96 / 0.90 / 0.98 mV (L2: at most 10 mV); the lock run's phase error over its last 8 cycles
+36 / 43 / 27 ps, within the lock judgement's 50 ps (R11) with 6 ps to spare at ss (still settling:
+the fit's tuning curve runs about 2 MHz fast against the loop, and VCTRL's 20 mV move goes through
+the filter's slow pole; bench pump gives the settled error, and a run long enough to settle is
+review M4's, a later issue). Bench pump, settled error at VCTRL 0.4 / 0.9 / 1.4 V: tt +5.8 / +4.8 /
++6.4, ss +1.9 / +3.3 / +1.9, ff +8.7 / +5.0 / +8.2 ps (review L1's aim: within 10 ps). R7's two
+cases and S2's reference step relock at every corner (bench model at 125 MHz, `r7_lost_ok`,
 `r7_hold_ok`, `s2_ok`).
 
 Plots: `docs/loop_lock_tt.png` (the transistor loop's lock run and its response to a 100 ps
 reference step against the model's, bench loop at tt), `docs/model_lock_tt.png` (the behavioural
 cold start with the logic, bench model at tt, 125 MHz), `docs/phase_noise_ss.png` (phase noise by
 source, bench model at ss, 125 MHz) and `docs/osc_tuning_tt.png` (the 16 tuning curves, bench osc
-at tt), the first three from a3, the last from ci-1222, all on the cells of this commit.
+at tt), all four from ci-1089, on the cells of this commit.
 
-Run times (R12), wall-clock in ci-1222 with the benches side by side on 8 cores: bench `loop`
-14 to 17 minutes a corner (fit 3 minutes, then the lock and step runs side by side, about 8
-minutes each, and the model's step in seconds); bench `pump` 5 to 6 minutes a run (23 runs: three
-corners and 20 mismatch samples at tt; since attempt 3 its loop decks run at reltol 1e-4: 4 to 9
-minutes a run in the clean-clone check of commit 0ff71cb, whose spec check took 2525 s and whose
-whole `.ci/run` about 54 minutes, bench loop 13 to 15 minutes a corner); bench `model` 3 to 7 minutes a run at tt and ff, 10 at ss
-and 13.5 at ss, 125 MHz (the jitter budget, about 6.5 minutes, runs at ss only, and R7's and S2's
-event runs at 125 MHz), 15 runs; bench `osc` 2 to 3 minutes a corner (four ngspice processes);
-bench `logic` about 1.5 minutes; the four planted faults 79 s together. Sign-off's spec check took
-1966 s, and the whole `.ci/run` about 35 minutes. On a 2-core machine the same work would take
-roughly three to four times as long.
+Run times (R12), wall-clock in ci-1089 with the benches side by side on 8 cores: bench `loop`
+14.5 to 17.5 minutes a corner (fit 3 minutes, then the lock and step runs side by side, about 8
+minutes each, and the model's step in seconds); bench `pump` 7.5 to 18 minutes a run (23 runs:
+three corners and 20 mismatch samples at tt; its loop decks run at reltol 1e-4, and a point whose
+record still moves at its end is run again for 500 cycles, which met 2 of the 9 corner points and
+5 of the 60 sample points); bench `model` 3.3 to 7 minutes a run without the jitter budget or the
+event runs, 8.2 to 8.6 at tt and ff, 125 MHz (R7's and S2's event runs), 10.6 to 11.2 at ss,
+121.9 and 128.1 MHz and 15 at ss, 125 MHz (the jitter budget, about 7 minutes, runs at ss at each
+reference), 15 runs; bench `osc` 1.7 to 2.4 minutes a corner (four ngspice
+processes); bench `logic` about 1.3 minutes; the four planted faults 76 s together. Sign-off's
+spec check took 3114 s, and the whole `.ci/run` about 54 minutes. On a 2-core machine the same work would take roughly three
+to four times as long.
 
 ## Status
 
 This round ("Logic, model and corners") built the logic, the models and the pump bench, and
 repaired the loop after its review (L1 to L8, `docs/review.md`). Met at every corner on the
-schematic and the model: every row but the static phase error over mismatch, the gate bench and
-the logic's flow (later issues) and the stretch rows listed. The static phase error over mismatch
-took three attempts (a servo on the dummy node itself; then cross-coupled make-before-break drivers
-in the pump and a detector sized for timing match, `docs/failures.md`): with the third its spread
-is well inside the row, but bench pump's tail fit judges three of the 20 sample runs not settled,
-so the row has no value yet and stays pending until the bench's judgement is mended. `signoff/pending` holds every row, bench, review finding and budget not met or not built,
+schematic and the model: every row but the gate bench and the logic's flow (later issues) and the
+stretch rows listed. The static phase error over mismatch took three attempts (a servo on the
+dummy node itself; then cross-coupled make-before-break drivers in the pump and a detector sized
+for timing match, `docs/failures.md`); its figure came once bench pump read the settled error at
+the record's end, where its earlier two-exponential tail fit read sub-ps steps of settled records
+as several ps still to go. `signoff/pending` holds every row, bench, review finding and budget not met or not built,
 with its reason; `docs/failures.md` keeps each design failure met so far with its cause and fix.
 
 ## Tools this project needs
@@ -137,7 +140,7 @@ On a fresh machine these set everything up:
 
 ## Blocks and ports
 One hand-written SPICE subcircuit a leaf under `cells/`, kit devices only, each device with the
-reason for its size beside it and, on the 4 GHz path, its drain and source areas; each cell's
+reason for its size beside it and, on the 4 GHz path and in the pump, its drain and source areas; each cell's
 header gives its measured figures with the committed deck (`benches/cells/`) or bench that made
 them. `cells/spiloc_top.spice` joins them with the coil model `cells/spiloc_coil.spice` (a pi
 model, Q 10 at 4 GHz, scaled by the corner's `coil_l`).

@@ -319,19 +319,45 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   detector in a mismatch sample at tt, 0.4 V (a development run): the errors moved by 0.03 ps
   over their last 32 cycles, but with the slowest fitted mode at the grid's end (3 us against a
   1.2 us record) its amplitude is the difference of two large fitted terms, -24.5 ps, and the run
-  failed as not settled. A judgement by the end of the record (the drift of the last 32 errors
-  against what a 3 us tail with the allowed 2 ps left would give) was tried and not kept: it
-  failed a sample of the resized detector whose errors fell 0.28 ps over their last 32 cycles,
-  which the fit's own rule passed (1.3 ps left). Not mended: the bench keeps its rule
-  (`signoff/pending`). It met the case three times in attempt 3's 20 samples at tt (samples 7
-  and 20 at 0.9 V, 13 at 0.4 V, run a3 and the clean-clone check of 0ff71cb alike: -4.0,
-  +5.0 and -5.3 ps "left" on records whose last 32 cycles moved by 0.003 to 0.11 ps), so the row
-  static_phase_mismatch has no value yet.
+  failed as not settled. It met the case three times in attempt 3's 20 samples at tt (samples 7
+  and 20 at 0.9 V, 13 at 0.4 V: -4.0, +5.0 and -5.3 ps "left" on records whose last 32 cycles
+  moved by 0.003 to 0.11 ps), so the row static_phase_mismatch had no value. Cause: the errors
+  step by hundredths to tenths of a ps as the solver's time points slide past the edges (sample 3
+  at 0.4 V: a 0.65 ps step between 1.1 and 1.35 us, flat before and after); two exponentials with
+  modes up to 3 us, nearly straight lines over the record, fit such steps with large terms of
+  opposite sign, and the settled value they extrapolate moves by ps (sample 7 at 0.9 V: 6.43 ps
+  "settled" against 2.46 ps over its last 8 cycles, which the record had held for 300 ns). Where
+  the fit passed it was off by up to 1.2 ps too (sample 1 at 1.4 V: -0.42 against 0.80 ps over the
+  last 8). A judgement by the slope at the record's end, tried before, was dropped then because it
+  failed sample 1 at 1.4 V (0.28 ps over the last 32 cycles). Fix: no extrapolation. The settled
+  error is the mean of the last 8 errors once a straight line through the last 32 leaves at most
+  2 ps (plus 5 % of the error) still to go with modes up to 3 us; a point that still moves is run
+  again for 500 cycles and judged by the same rule (bench pump as committed in 1089c0b, on the
+  cells of commit 748d2e0, `signoff sim signoff/spiloc.toml pump` with its 20 samples at tt,
+  2026-12-22: all 20 samples
+  judged, sample 1 at 1.4 V on its 500-cycle rerun, 0.74 ps against 0.80 ps over the last 8 of
+  200; 3 sigma -11.7 to +13.5 ps, mean +0.9, sigma 4.2; at tt, ss and ff, VCTRL 0.4 / 0.9 /
+  1.4 V: +1.2 / +0.4 / +3.6, -3.8 / -1.6 / -1.3, +3.5 / +1.0 / +5.3 ps, where the fit of run a3
+  had read ss at 0.9 V and ff at 0.4 V 1.3 and 1.1 ps away from the records' ends). The ends of two
+  of these records are test cases (tests/cases/pump_edges.py).
 - **At ss, VCTRL 1.4 V the settled error is -13.9 ps.** Cause: the PMOS sources have about
   0.25 V left there, and the servo no longer leaves A1's -16 mV offset at 1.4 V, which had pulled
   that point positive. Slower UP drivers and wider UP switches left it at -14 ps; it is within
   the 30 ps row, over the 10 ps aimed at in review L1. Fixed with attempt 3's cross-coupled
   drivers and the resized detector: -1.3 ps (bench pump at ss, 2026-12-22).
+- **The pump's junction areas moved its offset by +2.4 to +4.7 ps (review L7).** With drain and
+  source areas on every device of spiloc_cp (the rule of spiloc_div_cml), the offset with VCTRL
+  held went from -0.2 / -0.6 / +5.0 to +3.7 / +3.4 / +7.4 ps at tt (VCTRL 0.4 / 0.9 / 1.4 V; ss
+  +1.1 / +3.6 / +6.6, ff +5.0 / +2.5 / +6.9 ps, `benches/cells/cp_offset.sp`, 2026-12-22), and the
+  loop's settled error to +5.8 / +4.8 / +6.4 ps at tt and at most +8.7 ps (ff, 0.4 V) in bench pump
+  (ci-1089); the DC currents moved by at most 1.1 uA (`benches/cells/cp_dc.sp`). Likely cause, not traced
+  device by device: the source and sink nodes NU and ND now carry tens of fF of junction, whose
+  charge the make-before-break overlap shares between VCTRL and the dummy on each edge, and the
+  UP switches' junctions are three times the DN switches'. Not mended: the error stays within the
+  10 ps that review L1 aims at and the mismatch row holds (3 sigma -4.6 to +16.2 ps); the detector
+  and pump are reworked next (the review of the logic and model round, M2), where the pairs'
+  junctions can be matched. The records also move more at their end, so 7 of the 69 points of
+  ci-1089 were judged on their 500-cycle rerun.
 
 ## The loop filter and the model bench (review L8)
 - **The first fit of the core's control input gave 33 deg of phase margin.** Cause: fitting a shunt

@@ -3,36 +3,35 @@
 Each finding of the plan's design review (R1 to R12, in "SPILOC design review of the plan"), of
 the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan")
 and of the review of the first whole loop (L1 to L8, G1, G2, in the same document), with the test
-or run that covers it and its status now. Runs a3 (benches pump, loop and model on this commit's
-cells) and ci-1222 (the CI check's `signoff run`, for benches osc and logic) are of 2026-12-22
-(see the README); figures are tt / ss / ff unless said. "Built" means the test exists and runs in
+or run that covers it and its status now. Run ci-1089 is the CI check's `signoff run` on a clean
+clone of commit 1089c0b, 2026-12-22 (see the README); figures are tt / ss / ff unless said. "Built" means the test exists and runs in
 CI; a finding whose test is not built yet also stands in `signoff/pending` under a key with no
 colon (`review:R1` and so on).
 
 | id | finding (short) | test or run that covers it | status |
 |---|---|---|---|
-| R1 | loop-gain spread breaks bandwidth and peaking | bench `model`: `model/phase.cir` at the nine (corner, reference) cases with KVCO fitted at the lock VCTRL, Icp R printed, gain x0.5 and x2 | built: bandwidth 2.92 to 3.45 MHz, peaking at most 1.25 dB at the nine cases; Icp R 3.93 to 3.94 / 3.70 to 3.72 / 4.07 to 4.14 V; at x0.5 and x2 the bandwidth spans 1.45 to 6.53 MHz with peaking at most 2.15 dB (ss, 128.1 MHz, x2) (a3) |
-| R2 | spur allocation misses by its own arithmetic | bench `pump` at ss: the 125 MHz ripple on VCTRL, fitted KVCO, beta and spur_dbc | built: ripple 0.18 mV, KVCO 105.5 MHz/V at 0.4 V, beta 1.5e-4, spur -81.8 dBc from the oscillator's phase and -82.5 dBc from beta: 0.64 dB apart (a3) |
-| R3 | band overlap sits at the row's minimum | bench `osc` at tt, ss, ff: step and span of all 15 adjacent pairs and `overlap_frac` | built: worst step/span 0.468 / 0.520 / 0.422, least overlap 0.547 / 0.494 / 0.593 (ci-1222) |
-| R4 | kit flip-flop PFD gives 38 to 50 ps static phase error at ss | the PFD alone with coincident edges (`benches/cells/pfd_ontime.sp`); bench `pump` at VCTRL 0.4, 0.9, 1.4 V | built: on-time 235 / 313 / 181 ps (fast-reset transistor PFD, no kit flops; `benches/cells/pfd_ontime.sp`, run 2026-12-22); settled error at ss -3.8, -2.9, -1.3 ps (a3) |
+| R1 | loop-gain spread breaks bandwidth and peaking | bench `model`: `model/phase.cir` at the nine (corner, reference) cases with KVCO fitted at the lock VCTRL, Icp R printed, gain x0.5 and x2 | built: bandwidth 2.92 to 3.45 MHz, peaking at most 1.25 dB at the nine cases; Icp R 3.92 to 3.93 / 3.69 to 3.71 / 4.06 to 4.13 V; at x0.5 and x2 the bandwidth spans 1.45 to 6.51 MHz with peaking at most 2.15 dB (ss, 128.1 MHz, x2) (ci-1089) |
+| R2 | spur allocation misses by its own arithmetic | bench `pump` at ss: the 125 MHz ripple on VCTRL, fitted KVCO, beta and spur_dbc | built: ripple 0.16 mV, KVCO 67.9 MHz/V at 1.4 V, beta 8.5e-5, spur -87.3 dBc from the oscillator's phase and -87.4 dBc from beta: 0.13 dB apart (ci-1089) |
+| R3 | band overlap sits at the row's minimum | bench `osc` at tt, ss, ff: step and span of all 15 adjacent pairs and `overlap_frac` | built: worst step/span 0.468 / 0.520 / 0.422, least overlap 0.547 / 0.494 / 0.593 (ci-1089) |
+| R4 | kit flip-flop PFD gives 38 to 50 ps static phase error at ss | the PFD alone with coincident edges (`benches/cells/pfd_ontime.sp`); bench `pump` at VCTRL 0.4, 0.9, 1.4 V | built: on-time 235 / 313 / 181 ps (fast-reset transistor PFD, no kit flops; `benches/cells/pfd_ontime.sp`, run 2026-12-22); settled error at ss +1.9, +3.3, +1.9 ps (ci-1089) |
 | R5 | band search cannot resolve a band | bench `model`: the cold start at 121.9, 125 and 128.1 MHz at each corner; bench `logic`: 121.9 to 128.1 MHz with each corner's band table | built: locks at all nine cases on the band the bench measured nearest (ff 125 MHz took band 13 against the bench's 12, both in reach); the counts are not logged by bench model |
 | R6 | band choice can skip the right band | bench `logic`: the target swept through every band boundary in 1 MHz steps with each corner's band table (`tests/cases/band_table_*.csv` from bench osc) | built: no failure; CAL_FAIL only at the outer edges (bench logic, 2026-12-22) |
-| R7 | closing the loop has no exit | bench `model` at 125 MHz: REF lost at 128.1 MHz and back at 121.9 MHz, REF moved during HOLD; bench `logic`: every entry to CLOSE ends in LOCKED or CAL_FAIL within the timeout (assertion) | built: both cases relock at every corner (`r7_lost_ok`, `r7_hold_ok` = 1, a3); the assertion holds |
+| R7 | closing the loop has no exit | bench `model` at 125 MHz: REF lost at 128.1 MHz and back at 121.9 MHz, REF moved during HOLD; bench `logic`: every entry to CLOSE ends in LOCKED or CAL_FAIL within the timeout (assertion) | built: both cases relock at every corner (`r7_lost_ok`, `r7_hold_ok` = 1, ci-1089); the assertion holds |
 | R8 | control hangs on the clock that fails | bench `logic`: PD after loss of REF, cold start with no REF (LOR within 2 us), runt REF pulses in HOLD | built in bench logic: LOR 1.31 us after reset with no REF; state and codes unchanged by 0.3 to 1 ns pulses in HOLD. The transistor-level PD current after loss of REF waits for bench gate |
 | R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down | partly: the assertion is built (bench logic); bench `gate` is a later issue (pending) |
-| R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1222) |
-| R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 32 / 38 / 23 ps, frequency error under 56 ppm (a3) |
-| R12 | CI would run past its two hours | run times of each bench written in the README | partly: written (ci-1222); bench loop takes about 20 minutes a corner, over the plan's 10 minutes a run (pending) |
+| R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1089) |
+| R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps, frequency error under 63 ppm (ci-1089); the junction areas of the pump took 6 ps of the margin at ss |
+| R12 | CI would run past its two hours | run times of each bench written in the README | partly: written (ci-1089); bench loop takes 14.5 to 17.5 minutes a corner and bench pump up to 18 minutes a run, over the plan's 10 minutes a run (pending) |
 | S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | partly: fixed in the cell; bench `gate` is a later issue (pending) |
-| S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, a3); the temperature-drift case is not run (pending) |
-| S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.60 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (a3) |
-| L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | partly: attempt 3 (cross-coupled make-before-break drivers, detector sized for timing match): settled error within 5.2 ps at every corner (a3); over 20 mismatch samples 3 sigma -11.3 to +13.0 ps, but bench pump's tail fit judges three of the runs not settled, so the row has no value (pending `pump-tail_fit`); A1's offset is a UP/DN mismatch of +1.2 to +1.4 % at 1.4 V (pending `cp-a1_offset`); HOLD with the detector running parks both switch pairs (`benches/cells/cp_hold.sp`); the lock run's mean phase 32 / 38 / 23 ps is unfinished settling (README) |
-| L2 | the varactors put the tank's second harmonic on the filter node | bench `loop` prints `vctrl_ripple_mv` (pump idle); `benches/cells/vco_core_vctrl_ripple.sp` | built: two RC sections of 1 kohm and 0.25 pF at the varactors' control node; 0.82 / 0.65 / 1.03 mV at the pump (a3) |
+| S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case is not run (pending) |
+| S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.59 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-1089) |
+| L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | built: attempt 3 (cross-coupled make-before-break drivers, detector sized for timing match), then junction areas in the pump (L7): settled error +5.8 / +4.8 / +6.4, +1.9 / +3.3 / +1.9, +8.7 / +5.0 / +8.2 ps at tt / ss / ff, VCTRL 0.4 / 0.9 / 1.4 V, within the 10 ps aimed at (ci-1089); over 20 mismatch samples 3 sigma -4.6 to +16.2 ps, row met (bench pump reads the settled error at the record's end and runs a point that still moves again for 500 cycles; its earlier tail fit read settled records as not settled, docs/failures.md); A1's offset is a UP/DN mismatch of +1.2 to +1.4 % at 1.4 V (pending `cp-a1_offset`); HOLD with the detector running parks both switch pairs (`benches/cells/cp_hold.sp`); the lock run's mean phase 36 / 43 / 27 ps is unfinished settling (README; review M4) |
+| L2 | the varactors put the tank's second harmonic on the filter node | bench `loop` prints `vctrl_ripple_mv` (pump idle); `benches/cells/vco_core_vctrl_ripple.sp` | built: two RC sections of 1 kohm and 0.25 pF at the varactors' control node; 0.96 / 0.90 / 0.98 mV at the pump (ci-1089) |
 | L3 | the top's operating point needs a nodeset | `benches/cells/top_op_nonodeset.sp` (14 cases, every corner, no nodeset); `benches/cells/bias_start.sp` (supply ramp) | built: right at every corner with no nodeset (ff with ngspice's standard source stepping); the loop bench dropped its nodeset and checks the bias point; the bias settles in 1.13 / 1.21 / 1.05 us from a 1 us ramp, under the logic's WAKE of 100 REF/2 cycles (1.56 us at 128.1 MHz) |
 | L4 | the logic's REF/2 domain has no clean clock | `spiloc_pfd` port REFO; `rtl/spiloc_ctrl.sv` makes REF/2 from it | built |
 | L5 | cell figures from decks that were not kept | every cell header names a deck under `benches/cells/` or a bench, and its run | built: headers rewritten from decks run 2026-12-22 (the bias at the corners' own temperatures); no machine path in any file |
 | L6 | the amplitude trim stops on an artefact | detector decides on a share; `benches/spiloc_trim.py` the same rule; bench `osc` prints a, I and d ln a / d ln I by code | partly: detector and trim decide on 2.5 %; its share turns at 2.0 to 3.0 % tt, 3.0 to 3.5 % ss, 1.5 to 3.0 % ff (`benches/cells/ampdet_step.sp`, pending); d ln a / d ln I stays 0.69 to 0.93 at every code: the header that crosses the regime boundary comes with the drawn core |
-| L7 | the schematics have no junction capacitance | drain and source areas on the 4 GHz path; bench `osc` re-centred | partly: areas on the core, both dividers, the buffer and the detector; range and overlap met at every corner with 47 MHz of margin at each binding end (ci-1222); the pump's switch nodes have none yet (pending) |
-| L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.45 MHz (a3) |
+| L7 | the schematics have no junction capacitance | drain and source areas on the 4 GHz path and the pump's switch nodes; bench `osc` re-centred | built: areas on the core, both dividers, the buffer, the detector and the pump (every device); range and overlap met at every corner with 47 MHz of margin at each binding end (ci-1089); the pump's held-VCTRL offset moved by +2.4 to +4.7 ps with its areas (`benches/cells/cp_offset.sp`, docs/failures.md) |
+| L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.44 MHz (ci-1089) |
 | G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | not built: bench gate is a later issue (pending) |
 | G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | partly: the assertion holds (bench logic); bench gate is a later issue (pending) |
