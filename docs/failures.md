@@ -315,31 +315,31 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   followed a smooth exponential to 4.1 ps (a development copy of the bench's deck, not kept). Fix:
   the loop decks run at reltol 1e-4 (about 1.5 times the run time). A tighter charge tolerance
   (chgtol 1e-17) ran over three times slower and was not kept.
-- **The tail fit can read a large 'tail left' from a settled record.** Found with the first
-  detector in a mismatch sample at tt, 0.4 V (a development run): the errors moved by 0.03 ps
-  over their last 32 cycles, but with the slowest fitted mode at the grid's end (3 us against a
-  1.2 us record) its amplitude is the difference of two large fitted terms, -24.5 ps, and the run
-  failed as not settled. It met the case three times in attempt 3's 20 samples at tt (samples 7
-  and 20 at 0.9 V, 13 at 0.4 V: -4.0, +5.0 and -5.3 ps "left" on records whose last 32 cycles
-  moved by 0.003 to 0.11 ps), so the row static_phase_mismatch had no value. Cause: the errors
-  step by hundredths to tenths of a ps as the solver's time points slide past the edges (sample 3
-  at 0.4 V: a 0.65 ps step between 1.1 and 1.35 us, flat before and after); two exponentials with
-  modes up to 3 us, nearly straight lines over the record, fit such steps with large terms of
-  opposite sign, and the settled value they extrapolate moves by ps (sample 7 at 0.9 V: 6.43 ps
-  "settled" against 2.46 ps over its last 8 cycles, which the record had held for 300 ns). Where
-  the fit passed it was off by up to 1.2 ps too (sample 1 at 1.4 V: -0.42 against 0.80 ps over the
-  last 8). A judgement by the slope at the record's end, tried before, was dropped then because it
-  failed sample 1 at 1.4 V (0.28 ps over the last 32 cycles). Fix: no extrapolation. The settled
-  error is the mean of the last 8 errors once a straight line through the last 32 leaves at most
-  2 ps (plus 5 % of the error) still to go with modes up to 3 us; a point that still moves is run
-  again for 500 cycles and judged by the same rule (bench pump as committed in 1089c0b, on the
-  cells of commit 748d2e0, `signoff sim signoff/spiloc.toml pump` with its 20 samples at tt,
-  2026-12-22: all 20 samples
-  judged, sample 1 at 1.4 V on its 500-cycle rerun, 0.74 ps against 0.80 ps over the last 8 of
-  200; 3 sigma -11.7 to +13.5 ps, mean +0.9, sigma 4.2; at tt, ss and ff, VCTRL 0.4 / 0.9 /
-  1.4 V: +1.2 / +0.4 / +3.6, -3.8 / -1.6 / -1.3, +3.5 / +1.0 / +5.3 ps, where the fit of run a3
-  had read ss at 0.9 V and ff at 0.4 V 1.3 and 1.1 ps away from the records' ends). The ends of two
-  of these records are test cases (tests/cases/pump_edges.py).
+- **The tail fit can read a large 'tail left' from a settled record.** Found with the first detector
+  in a mismatch sample at tt, 0.4 V (a development run): the errors moved by 0.03 ps over their last
+  32 cycles, but with the slowest fitted mode at the grid's end (3 us against a 1.2 us record) its
+  amplitude is the difference of two large fitted terms, -24.5 ps, and the run failed as not
+  settled. It met the case three times in attempt 3's 20 samples at tt (samples 7 and 20 at 0.9 V,
+  13 at 0.4 V: -4.0, +5.0 and -5.3 ps "left" on records whose last 32 cycles moved by 0.003 to 0.11
+  ps), so the row static_phase_mismatch had no value. Cause: the errors step by hundredths to tenths
+  of a ps as the solver's time points slide past the edges (sample 3 at 0.4 V: a 0.65 ps step
+  between 1.1 and 1.35 us, flat before and after); two exponentials with modes up to 3 us, nearly
+  straight lines over the record, fit such steps with large terms of opposite sign, and the settled
+  value they extrapolate moves by ps (sample 7 at 0.9 V: 6.43 ps "settled" against 2.46 ps over its
+  last 8 cycles, which the record had held for 300 ns). Where the fit passed it was off by up to 1.2
+  ps too (sample 1 at 1.4 V: -0.42 ps, against 0.80 ps over the last 8 and 0.74 ps on the 500-cycle
+  rerun below). A judgement by the slope at the record's end, tried before, was dropped then because
+  it failed sample 1 at 1.4 V (0.28 ps over the last 32 cycles); with a rerun of such a point it
+  serves. Fix: no extrapolation. The settled error is the mean of the last 8 errors once a straight
+  line through the last 32 leaves at most 2 ps (plus 5 % of the error) still to go with modes up to
+  3 us; a point that still moves is run again for 500 cycles and judged by the same rule (bench pump
+  as committed in 1089c0b, on the cells of commit 748d2e0, `signoff sim signoff/spiloc.toml pump`
+  with its 20 samples at tt, 2026-12-22: all 20 samples judged, sample 1 at 1.4 V on its 500-cycle
+  rerun, 0.74 ps against 0.80 ps over the last 8 of 200; 3 sigma -11.7 to +13.5 ps, mean +0.9, sigma
+  4.2; at tt, ss and ff, VCTRL 0.4 / 0.9 / 1.4 V: +1.2 / +0.4 / +3.6, -3.8 / -1.6 / -1.3, +3.5 /
+  +1.0 / +5.3 ps, where the fit of run a3 had read ss at 0.9 V and ff at 0.4 V 1.3 and 1.1 ps away
+  from the records' ends). The ends of two of these records are test cases
+  (tests/cases/pump_edges.py).
 - **At ss, VCTRL 1.4 V the settled error is -13.9 ps.** Cause: the PMOS sources have about
   0.25 V left there, and the servo no longer leaves A1's -16 mV offset at 1.4 V, which had pulled
   that point positive. Slower UP drivers and wider UP switches left it at -14 ps; it is within
