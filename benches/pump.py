@@ -52,7 +52,9 @@ Settled phase: the REF-to-FB error of each REF edge; the settled error is the me
 N_LAST of them, once the record has stopped moving. A straight line through the last N_DRIFT
 errors gives the slope at the record's end, and a decaying mode with that slope and a time
 constant up to TAU_MAX has at most |slope| x TAU_MAX still to go (left_max); the point is judged
-settled when left_max is at most TAIL_LEFT_MAX plus TAIL_LEFT_SHARE of the settled error. A point
+settled when left_max is at most TAIL_LEFT_MAX plus TAIL_LEFT_SHARE of the settled error, and the
+run fails when the last N_DRIFT errors scatter about their line by more than RMS_MAX (a record
+that wobbles or slips, not a settled loop, whatever its mean slope). A point
 that is not is run again for LONG_CYCLES reference cycles and judged by the same rule; the run
 fails when the longer record still moves. No tail is extrapolated: a fit of two exponentials
 with modes up to 3 us read sub-ps steps of the edges (the solver's time points) on settled
@@ -94,6 +96,9 @@ TAU_MAX = 3e-6                      # slowest mode the judgement allows for: the
                                     # benches/cells/lf_ac.sp) and the closed loop's slow pole is faster
                                     # than it; a slower mode (the pump's servo, which no kept deck has
                                     # timed) shows as a slope at the record's end
+RMS_MAX = 1e-12                     # scatter of the last N_DRIFT errors about their line that fails the
+                                    # run (as the tail fit's residual did; the edges on the solver's
+                                    # steps wobble by hundredths to tenths of a ps: TMAX_S)
 TAIL_LEFT_MAX = 2e-12               # left_max allowed at the end,
 TAIL_LEFT_SHARE = 0.05              # plus this share of the settled error
 SPUR_CYCLES = 32                    # settled window of the spur and ripple, reference cycles
@@ -110,14 +115,17 @@ def settled_phase(ref_edges, fb_edges):
     """Settled REF-to-FB error from the edges: the error of each REF edge (+ = FB late); spe the
     mean of the last N_LAST, slope the slope (s/s) of a straight line through the last N_DRIFT,
     left_max = |slope| x TAU_MAX (the most that a decaying mode with that slope and a time constant
-    up to TAU_MAX has still to go), last_span the spread of the last N_DRIFT errors. Seconds."""
+    up to TAU_MAX has still to go), rms the scatter of those errors about that line, last_span their
+    spread. Seconds."""
     ref = np.asarray(ref_edges, float)
     err = sm.phase_errors(ref, fb_edges)
     if len(ref) < N_DRIFT:
         raise sm.MeasureError("settled_phase: %d REF edges, %d needed" % (len(ref), N_DRIFT))
     t, e = ref[-N_DRIFT:], err[-N_DRIFT:]
-    slope = float(np.polyfit(t - t[0], e, 1)[0])
-    return {"spe": float(np.mean(err[-N_LAST:])), "slope": slope, "left_max": abs(slope) * TAU_MAX,
+    line = np.polyfit(t - t[0], e, 1)
+    r = e - np.polyval(line, t - t[0])
+    return {"spe": float(np.mean(err[-N_LAST:])), "slope": float(line[0]),
+            "left_max": abs(float(line[0])) * TAU_MAX, "rms": float(np.sqrt(np.mean(r * r))),
             "last_span": float(np.max(e) - np.min(e)), "n": int(len(ref))}
 
 
@@ -289,8 +297,12 @@ class NotSettled(BenchError):
 
 
 def judge_settled(sp):
-    """Raise NotSettled when the record's end still moves: left_max above TAIL_LEFT_MAX +
-    TAIL_LEFT_SHARE x |settled error|."""
+    """Raise BenchError when the last errors scatter about their line by more than RMS_MAX, and
+    NotSettled when the record's end still moves: left_max above TAIL_LEFT_MAX + TAIL_LEFT_SHARE x
+    |settled error|."""
+    if sp["rms"] > RMS_MAX:
+        raise BenchError("the last %d errors scatter by %.3g ps rms about their line, above %.3g ps"
+                         % (N_DRIFT, sp["rms"] * 1e12, RMS_MAX * 1e12))
     allowed = TAIL_LEFT_MAX + TAIL_LEFT_SHARE * abs(sp["spe"])
     if sp["left_max"] > allowed:
         raise NotSettled("not settled: the last %d errors move %.3g ps/us, up to %.3g ps still to go "

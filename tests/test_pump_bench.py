@@ -72,6 +72,17 @@ def test_settled_phase_allows_share_of_error():
                 pump.judge_settled(r)
 
 
+def test_scattered_record_fails_whatever_its_slope():
+    # +-3 ps alternating about a flat mean: not a settled loop; the run fails (BenchError), and is
+    # not run again as a record still settling would be
+    ref, fb = edges(100, lambda t: 4e-12 + 3e-12 * (-1.0) ** np.arange(len(t)))
+    r = pump.settled_phase(ref, fb)
+    assert r["rms"] == pytest.approx(3e-12, rel=0.01)
+    with pytest.raises(pump.BenchError) as exc:
+        pump.judge_settled(r)
+    assert not isinstance(exc.value, pump.NotSettled)
+
+
 def test_settled_phase_needs_edges():
     ref, fb = edges(pump.N_DRIFT - 1, lambda t: np.zeros_like(t))
     with pytest.raises(sm.MeasureError):

@@ -1,8 +1,9 @@
 # SPILOC review table
 
 Each finding of the plan's design review (R1 to R12, in "SPILOC design review of the plan"), of
-the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan")
-and of the review of the first whole loop (L1 to L8, G1, G2, in the same document), with the test
+the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan"),
+of the review of the first whole loop (L1 to L8, G1, G2, in the same document) and of the review
+of the logic and model round (M1 to M9, the same document), with the test
 or run that covers it and its status now. Run ci-1089 is the CI check's `signoff run` on a clean
 clone of commit 1089c0b, 2026-12-22 (see the README); figures are tt / ss / ff unless said. "Built" means the test exists and runs in
 CI; a finding whose test is not built yet also stands in `signoff/pending` under a key with no
@@ -35,3 +36,12 @@ colon (`review:R1` and so on).
 | L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.44 MHz (ci-1089) |
 | G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | not built: bench gate is a later issue (pending) |
 | G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | partly: the assertion holds (bench logic); bench gate is a later issue (pending) |
+| M1 | the jitter budget takes the pump's noise at a bias point that never occurs (servo railed) | `model/budget.py` at ss: the pump's `.noise` with the servo's nodes held at their idle values, the servo's own noise as a source, `servo_rail_margin_v` printed | not covered: the next issue (detector, pump noise, calibration's configuration); rj_ps of ci-1089 still takes the on-state `.noise` with UP = DN = 1 held (pending) |
+| M2 | the detector has no frequency memory, but the model's does | `benches/cells/pfd_freq.sp` (FB 5 % slow and fast; REF duty 40 and 60 %); bench `pump`'s acquisition from 1 % off against the model's (`acq_us`, `acq_model_us`) | not covered: the next issue; lock time, R7, S2, cal_fail and no_false_lock of ci-1089 stand on the model's tri-state detector (pending) |
+| M3 | START lost in six states; a live MANUAL flags a calibration that had not failed | bench `logic`: START in each state, MANUAL and ICP written in each state, HOLD with START | not covered: the next issue (pending) |
+| M4 | the lock run never shows the settled phase | the whole transistor loop at tt run long enough to settle, once outside CI | not covered: the next issue; the lock run ends 36 / 43 / 27 ps late and still moving (ci-1089), bench pump gives the settled error (pending) |
+| M5 | `step_error_pct` alone can pass a model with a 40 % bandwidth error | bench `loop` prints each response's time to fall below 10 ps beside `step_error_pct` | not covered: the next issue (pending) |
+| M6 | PRESET releases before C1 reaches VPRE | PRESET of three R C1 at ss, or C1 preset too; cold-start lock time rerun | not covered: the next issue (pending) |
+| M7 | bench pump starts the servo only at its DC balance | one bench `pump` case from the level PRESET leaves | not covered: the next issue (pending) |
+| M8 | ICP writable while LOCKED | ICP taken at a calibration's start (bench `logic`) | not covered: the next issue (pending) |
+| M9 | power-down entry sets AMP 0 while the retimer still gates; the budget states no reference noise; the dividers' corner runs use an ideal bias | bench `gate`; `rj_with_ref_ps`; the dividers' decks with the bias's own current | not covered: the next issue and bench gate (pending) |
