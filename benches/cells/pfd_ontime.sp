@@ -14,7 +14,9 @@ VDD VDD 0 {vdd}
 VREF refs 0 PULSE(0 {vdd} 1n 375p 375p 3.625n 8n)
 RREF refs REF 50
 VFB FB 0 PULSE(0 {vdd} {1.1375n+dt} 100p 100p 3.9n 8n)
-VEN EN 0 {vdd}
+* EN low until 0.5 ns: the detector starts from reset (its flops hold their state, so the operating
+* point alone may leave them anywhere, even mid-rail)
+VEN EN 0 PWL(0 0 0.5n 0 0.6n {vdd})
 xpfd VDD 0 REF FB EN UP UPB DN DNB REFO spiloc_pfd
 CUP UP 0 15f
 CUPB UPB 0 15f
