@@ -63,7 +63,11 @@
 *     DNB after DN: the same within 0.1 ps
 *     supply current at 125 MHz with the loads above (uA)         161       160       164
 *   benches/cells/pfd_mismatch.sp, 20 mismatch samples (--seeds 1-20), mean / sigma (ps):
-*     dw_ps                                                       not run yet with this cell
+*     dw_ps                                                       +0.18/0.88 +0.81/1.09 -0.26/0.68
+*     dwp_ps                                                      +0.22/0.82 +0.87/0.98 -0.24/0.63
+*     on-time UP, sigma (ps)                                      3.7       6.4       2.3
+*     UPB after UP, rising / falling, sample range (ps)  19.7-20.3/20.8-21.1 27.0-27.8/25.2-25.6
+*                                                                 ff 14.8-15.3/16.0-16.2
 *   benches/cells/pfd_freq.sp (REF 125 MHz; mean duty over two cycle slips, 20 to 340 ns):
 *     UP - DN, FB 5 % slow (by hand, ideal tri-state: +0.525; less one cycle lost a slip: +0.475)
 *                                                                 +0.450    +0.400    +0.450
@@ -71,11 +75,12 @@
 *       (the first cut, the same deck at tt: +0.076 and -0.050)
 *     REF 40 % / 60 % duty, FB 5 ns late: UP width (ns)           5.24/5.24 5.31/5.31 5.18/5.18
 *       UP width - DN width - offset (ps)                         +9.1/+9.2 +12.1/+12.2 +6.4/+6.6
-*       (the first cut at tt: UP 0.24 ns with DN 3.24 ns at 40 %, and 5.15 ns at 60 %, where REF
-*       falls only 0.2 ns before FB rises; its B's slow precharge had not yet cleared UP)
-*       The 6 to 12 ps: A of the early side, kicked down by B's fall, is back near VDD when the
-*       late edge resets, and so starts its discharge higher (next entry); near lock both A are
-*       kicked alike.
+*       (the first cut, the same deck at tt: at 40 % UP 0.24 ns and DN 3.24 ns, i.e. REF 5 ns ahead
+*       read as FB 3 ns ahead; at 60 % UP 5.15 ns only because REF falls 0.2 ns before FB rises
+*       and its B's slow precharge had not yet cleared UP)
+*       The 6 to 12 ps (UP ends later than DN) are probably A's kick (pfd_hold.sp, below): the
+*       early side's A has crept back towards VDD when the late edge resets, so it starts its
+*       discharge higher; near lock both A are kicked alike. Not isolated by a run.
 *   benches/cells/pfd_hold.sp, at 125 C whatever the corner; each state held 16 ns with the
 *   clock idle (both clocks low; UP held with REF high and with REF low; DN the same; the state
 *   after a reset with the late clock left high):
@@ -91,8 +96,10 @@
 * cp_offset.sp: runs of 2026-12-22 were with the first cut).
 * Not re-measured with a kept deck (first-cut figure withdrawn, review L5): the power at 125 MHz
 * in the loop.
-* Not run: runt-pulse burst on REF, noise, layout, mismatch at ff. Not measured with a kept deck:
-* the skew with FB edges other than the decks' 80 ps (the FB Schmitt's delay depends on FB's slope).
+* Not run: runt-pulse burst on REF, noise, layout, mismatch in pfd_freq.sp and pfd_hold.sp, the
+* first cut in pfd_freq.sp at ss and ff. Not measured with a kept deck: the skew with FB edges
+* other than the decks' 80 ps (the FB Schmitt's delay depends on FB's slope); the blind time near
+* 2 pi by itself (pfd_freq.sp shows its effect: ss loses more of the slow-FB duty).
 *
 .subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB REFO
 
