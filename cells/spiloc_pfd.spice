@@ -72,12 +72,12 @@
 *     UP - DN, FB 5 % slow (by hand, ideal tri-state: +0.525; less one cycle lost a slip: +0.475)
 *                                                                 +0.450    +0.400    +0.450
 *     UP - DN, FB 5 % fast                                        -0.453    -0.406    -0.453
-*       (the first cut, the same deck at tt: +0.076 and -0.050)
+*       (the first cut, the same deck: +0.076/-0.050 tt, +0.077/-0.050 ss, +0.076/-0.050 ff)
 *     REF 40 % / 60 % duty, FB 5 ns late: UP width (ns)           5.24/5.24 5.31/5.31 5.18/5.18
 *       UP width - DN width - offset (ps)                         +9.1/+9.2 +12.1/+12.2 +6.4/+6.6
-*       (the first cut, the same deck at tt: at 40 % UP 0.24 ns and DN 3.24 ns, i.e. REF 5 ns ahead
-*       read as FB 3 ns ahead; at 60 % UP 5.15 ns only because REF falls 0.2 ns before FB rises
-*       and its B's slow precharge had not yet cleared UP)
+*       (the first cut, the same deck: at 40 % UP 0.24 ns and DN 3.24 ns at tt (0.32/3.32 ss,
+*       0.19/3.19 ff), i.e. REF 5 ns ahead read as FB 3 ns ahead; at 60 % UP 5.15 ns at tt only
+*       because REF falls 0.2 ns before FB rises and its B's slow precharge had not yet cleared UP)
 *       The 6 to 12 ps (UP ends later than DN) are probably A's kick (pfd_hold.sp, below): the
 *       early side's A has crept back towards VDD when the late edge resets, so it starts its
 *       discharge higher; near lock both A are kicked alike. Not isolated by a run.
@@ -96,8 +96,8 @@
 * cp_offset.sp: runs of 2026-12-22 were with the first cut).
 * Not re-measured with a kept deck (first-cut figure withdrawn, review L5): the power at 125 MHz
 * in the loop.
-* Not run: runt-pulse burst on REF, noise, layout, mismatch in pfd_freq.sp and pfd_hold.sp, the
-* first cut in pfd_freq.sp at ss and ff. Not measured with a kept deck: the skew with FB edges
+* Not run: runt-pulse burst on REF, noise, layout, mismatch in pfd_freq.sp and pfd_hold.sp.
+* Not measured with a kept deck: the skew with FB edges
 * other than the decks' 80 ps (the FB Schmitt's delay depends on FB's slope); the blind time near
 * 2 pi by itself (pfd_freq.sp shows its effect: ss loses more of the slow-FB duty).
 *
