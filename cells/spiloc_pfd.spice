@@ -97,9 +97,9 @@
 * Not re-measured with a kept deck (first-cut figure withdrawn, review L5): the power at 125 MHz
 * in the loop.
 * Not run: runt-pulse burst on REF, noise, layout, mismatch in pfd_freq.sp and pfd_hold.sp.
-* Not measured with a kept deck: the skew with FB edges
-* other than the decks' 80 ps (the FB Schmitt's delay depends on FB's slope); the blind time near
-* 2 pi by itself (pfd_freq.sp shows its effect: ss loses more of the slow-FB duty).
+* Not measured with a kept deck: the skew with FB edges other than the decks' 80 ps (the FB
+* Schmitt's delay depends on FB's slope); the blind time near 2 pi by itself (pfd_freq.sp shows
+* its effect: ss loses more of the slow-FB duty).
 *
 .subckt spiloc_pfd VDD VSS REF FB EN UP UPB DN DNB REFO
 
