@@ -11,9 +11,11 @@
 //   u_x_rst_p    reset            rst_n -> pclk
 //   u_x_rst_fb   reset            rst_n and RSTB -> FB
 //   u_x_rst_f8   reset            rst_n and RSTB -> FB8
-//   u_x_cfg      handshake        pclk -> REF/2   {start, reach_edge, reach, amp_ovr, band_ovr, manual}
-//   u_x_stat     handshake        REF/2 -> pclk   {state, cal_fail, osc_dead, band, amp, count, start seen}
-//   u_x_hold     two-flop         pclk -> REF/2   CTRL.HOLD
+//   u_x_cfg      handshake        pclk -> REF/2   {start, hold, icp, reach_edge, reach, amp_ovr,
+//                                                  band_ovr, manual}
+//   u_x_stat     handshake        REF/2 -> pclk   {state, cal_fail, osc_dead, band, amp, count,
+//                                                  start decided, start refused, manual and icp
+//                                                  in force}
 //   u_x_lost     toggle           FB -> REF/2     REF lost (lor_fb rose)
 //   u_x_clr      two-flop         pclk -> REF/2   CLR pin low (acknowledge of clr_rel)
 //   u_x_clr_rel  two-flop         REF/2 -> pclk   release CLR (request)
@@ -27,7 +29,8 @@
 //   u_x_win_cal, u_x_ack_cal  request/acknowledge  REF/2 <-> FB8  calibration count window
 //   u_x_win_ld,  u_x_ack_ld   request/acknowledge  REF/2 <-> FB8  lock detector window
 // Outputs to the analog combine flops of two domains only where the plan asks for it:
-// OEN = sequencer's enable AND power control's allow (PD acts from pclk at once, R8);
+// OEN = sequencer's enable AND power control's allow (PD acts from pclk at once, R8); ICP =
+// the code in force, taken by the sequencer at a calibration's start (review M8);
 // HOLD = sequencer's hold OR loss of reference (LOR holds the pump at once); LOCK = the
 // sequencer's LOCKED AND lock_ok (AND NOT LOR, the direct path).
 // The lock flag across a loss of REF: LOR drops LOCK at once, but it clears again a few FB
@@ -94,11 +97,12 @@ module spiloc_ctrl #(
     else           rdiv <= rdiv + 1'b1;
 
   // ---- pclk side
-  logic        pd_q, clr_q, oen_allow, hold_p;
-  logic [18:0] cfg_p, cfg_r;
+  logic        pd_q, clr_q, oen_allow;
+  logic [21:0] cfg_p, cfg_r;
   logic        gated_s, clr_rel_s, oen_s, lor_fb_s, lor_wd, ref_p_s;
   logic [2:0]  st_state;
-  logic        st_calfail, st_dead, lock_s, st_start;
+  logic        st_calfail, st_dead, lock_s, st_start, st_refused, st_manual;
+  logic [1:0]  st_icp;
   logic [3:0]  st_band;
   logic [4:0]  st_amp;
   logic [CW-1:0] st_count;
@@ -107,13 +111,14 @@ module spiloc_ctrl #(
     .pclk(pclk), .rst_n(rst_p_n), .psel(PSEL), .penable(PENABLE), .pwrite(PWRITE),
     .paddr(PADDR), .pwdata(PWDATA), .prdata(PRDATA),
     .st_state(st_state), .lock_s(lock_s), .st_calfail(st_calfail), .st_dead(st_dead), .st_band(st_band),
-    .st_amp(st_amp), .st_count(st_count), .st_start(st_start),
+    .st_amp(st_amp), .st_count(st_count), .st_start(st_start), .st_refused(st_refused),
+    .st_manual(st_manual), .st_icp(st_icp),
     .gated_s(gated_s), .clr_rel_s(clr_rel_s), .oen_s(oen_s), .lor_fb_s(lor_fb_s), .lor_wd(lor_wd),
-    .pd(pd_q), .clr(clr_q), .oen_allow(oen_allow), .run(run), .icp(ICP), .hold(hold_p),
-    .cfg(cfg_p));
+    .pd(pd_q), .clr(clr_q), .oen_allow(oen_allow), .run(run), .cfg(cfg_p));
 
   // ---- REF/2 side
-  logic          hold_s, start_ev, start_seen, lost_ev, clr_low_s;
+  logic          hold_s, start_ev, start_seen, start_take, start_refused, lost_ev, clr_low_s;
+  logic          seq_manual;
   logic          seq_en, seq_preset, seq_hold, seq_oen, seq_clr_rel, seq_lock, seq_calfail;
   logic          seq_dead, ld_en, ld_locked;
   logic [2:0]    seq_state;
@@ -125,21 +130,31 @@ module spiloc_ctrl #(
 
   assign clr_n = ~clr_q;
 
-  spiloc_hs_bus #(.W(19), .INIT({1'b0, 4'd4, 4'd6, 5'd0, 4'd8, 1'b0})) u_x_cfg (
+  spiloc_hs_bus #(.W(22), .INIT({1'b0, 1'b0, 2'd1, 4'd4, 4'd6, 5'd0, 4'd8, 1'b0})) u_x_cfg (
     .s_clk(pclk), .s_rst_n(rst_p_n), .s_d(cfg_p), .d_clk(ref2), .d_rst_n(rst_r2_n), .d_q(cfg_r));
-  spiloc_hs_bus #(.W(15 + CW)) u_x_stat (
+  spiloc_hs_bus #(.W(19 + CW), .INIT({3'd0, 1'b0, 1'b0, 4'd8, 5'd0, CW'(0), 1'b0, 1'b0, 1'b0, 2'd1}))
+  u_x_stat (
     .s_clk(ref2), .s_rst_n(rst_r2_n),
-    .s_d({seq_state, seq_calfail, seq_dead, BAND, AMP, last_count, start_seen}),
+    .s_d({seq_state, seq_calfail, seq_dead, BAND, AMP, last_count, start_seen, start_refused,
+          seq_manual, ICP}),
     .d_clk(pclk), .d_rst_n(rst_p_n),
-    .d_q({st_state, st_calfail, st_dead, st_band, st_amp, st_count, st_start}));
+    .d_q({st_state, st_calfail, st_dead, st_band, st_amp, st_count, st_start, st_refused,
+          st_manual, st_icp}));
   // START: a change of the toggle in the configuration word, so it arrives with (or after) the
-  // registers written before it (spiloc_regs). start_seen is reset with the word (rst_r2_n), so
-  // neither a reset nor a power-down (which resets only the sequencer) makes a false event.
+  // registers written before it, and with the HOLD bit of the same write (spiloc_regs).
+  // start_seen is reset with the word (rst_r2_n), so neither a reset nor a power-down (which
+  // resets only the sequencer) makes a false event. The sequencer decides each START on the
+  // edge it arrives (start_take; spiloc_seq's header); start_refused keeps the last decision and
+  // travels to STATUS with start_seen in one word.
   always_ff @(posedge ref2 or negedge rst_r2_n)
-    if (!rst_r2_n) start_seen <= 1'b0;
-    else           start_seen <= cfg_r[18];
-  assign start_ev = cfg_r[18] ^ start_seen;
-  spiloc_sync2  u_x_hold    (.clk(ref2), .rst_n(rst_r2_n), .d(hold_p),      .q(hold_s));
+    if (!rst_r2_n) begin
+      start_seen <= 1'b0; start_refused <= 1'b0;
+    end else begin
+      start_seen <= cfg_r[21];
+      if (start_ev) start_refused <= !start_take;
+    end
+  assign start_ev = cfg_r[21] ^ start_seen;
+  assign hold_s   = cfg_r[20];                         // CTRL.HOLD, in the same word as START
   spiloc_tgl_rx u_x_lost    (.clk(ref2), .rst_n(rst_seq_n), .tgl(lost_tgl),  .pulse(lost_ev));
   spiloc_sync2  u_x_clr     (.clk(ref2), .rst_n(rst_seq_n), .d(clr_n),       .q(clr_low_s));
   spiloc_sync2  u_x_clr_rel (.clk(pclk), .rst_n(rst_p_n),   .d(seq_clr_rel), .q(clr_rel_s));
@@ -155,13 +170,14 @@ module spiloc_ctrl #(
   spiloc_sync2  u_x_ack_ld  (.clk(ref2), .rst_n(rst_seq_n), .d(gate_ld),     .q(ack_ld));
 
   spiloc_seq #(.CW(CW)) u_seq (
-    .clk(ref2), .rst_n(rst_seq_n), .hold_s(hold_s), .start_ev(start_ev), .lost_ev(lost_ev),
-    .clr_low_s(clr_low_s), .manual(cfg_r[0]), .band_ovr(cfg_r[4:1]), .amp_ovr(cfg_r[9:5]),
-    .reach(cfg_r[13:10]), .reach_edge(cfg_r[17:14]), .rising(RISING), .raw(cnt_cal), .ack(ack_cal), .win(win_cal),
+    .clk(ref2), .rst_n(rst_seq_n), .hold_s(hold_s), .start_ev(start_ev), .start_take(start_take),
+    .lost_ev(lost_ev), .clr_low_s(clr_low_s), .manual(cfg_r[0]), .band_ovr(cfg_r[4:1]),
+    .amp_ovr(cfg_r[9:5]), .icp_w(cfg_r[19:18]), .reach(cfg_r[13:10]), .reach_edge(cfg_r[17:14]),
+    .rising(RISING), .raw(cnt_cal), .ack(ack_cal), .win(win_cal),
     .ld_locked(ld_locked), .ld_en(ld_en), .state(seq_state), .band(BAND), .amp(AMP),
     .rstb(seq_rstb), .en(seq_en), .preset(seq_preset), .hold_o(seq_hold), .oen(seq_oen),
     .clr_rel(seq_clr_rel), .sample(SAMPLE), .lock_o(seq_lock), .calfail(seq_calfail),
-    .osc_dead(seq_dead), .last_count(last_count));
+    .osc_dead(seq_dead), .last_count(last_count), .manual_q(seq_manual), .icp(ICP));
 
   spiloc_lockdet #(.CW(CW)) u_lockdet (
     .clk(ref2), .rst_n(rst_seq_n), .en(ld_en), .raw(cnt_ld), .ack(ack_ld), .win(win_ld),

@@ -13,8 +13,8 @@
 //             three edges (48 ns at 125 MHz, 46.8 ns at 128.1 MHz) after the step. The first step
 //             that does not raise the amplitude stops the trim; the code before it is kept.
 //  BAND_SEARCH VCTRL preset to VPRE. Bisection for p, the number of bands whose count is at or
-//             above TARGET (frequency falls with BAND): a band is counted (SETTLE, then a
-//             window of 128 REF cycles) and [lo, hi) narrowed until lo = hi = p; every count is
+//             above TARGET (frequency falls with BAND): a band is counted (SETTLE, and PRESET
+//             high PRE_SETTLE cycles, then a window of 128 REF cycles) and [lo, hi) narrowed until lo = hi = p; every count is
 //             stored as the bracket's end, so bands p-1 and p have both been counted when the
 //             search ends, and the one nearer TARGET is chosen (R6). p = 0 or 16 (beyond band 0
 //             or band 15) chooses that band. A chosen band that misses TARGET by more than
@@ -25,18 +25,41 @@
 //             Sub-phases of this state also carry the re-checks: leaving HOLD, REF back after a
 //             loss (count with VCTRL held) and loss of lock with REF present (S2: VCTRL preset,
 //             PRE_SETTLE, count): within REACH -> CLOSE again, else a search with AMP kept
-//             (MANUAL: CAL_FAIL); and the preset before a CLOSE on the pair's other band.
+//             (MANUAL: CAL_FAIL); and the preset (PRE_SETTLE) before a CLOSE on the pair's other
+//             band or on MANUAL's codes.
 //  CLOSE      pump and detector on; the lock detector runs. LOCKED when it locks. CLOSE_TO
 //             cycles (500: 8 us at 125 MHz) without lock: after a fresh calibration, the pair's
 //             other band once, then CAL_FAIL; after a re-check, the search once more (R7).
 //  LOCKED     LOCK high. Lock lost with REF present -> S2 re-check; REF lost and back ->
-//             re-check with VCTRL held; HOLD (written at any time) acts only here; START reruns
-//             the calibration.
+//             re-check with VCTRL held; HOLD (written at any time) acts only here.
 //  HOLD       pump off, VCTRL held; no flop of state or code moves until HOLD is cleared (R8):
-//             the only transition is the exit, to the held re-check.
+//             the only transition is the exit, to the held re-check (or, with a START that
+//             arrives with HOLD cleared, to a new calibration).
 //  CAL_FAIL   flag high, loop open (EN low, VCTRL preset), LOCK low; left only by START, PD or
 //             reset.
 // MANUAL: no trims; CLOSE on the override codes (BAND/AMP registers), CAL_FAIL on a timeout.
+//
+// The configuration (review M3, M8): MANUAL, the BAND and AMP overrides and ICP are taken from
+// the configuration word at a calibration's start (cal_go: the end of WAKE, or a START) and held
+// until the next one; re-checks and renewed searches use the codes taken then (manual_q, icp).
+// A register written meanwhile waits for the next calibration. REACH and REACH_EDGE are read
+// where they are used (one comparison each, in S_PICK and S_CHKC).
+// START (start_ev, one cycle; start_take says it acted, else spiloc_ctrl reports it refused):
+//   OFF        refused (the sequencer is held in power-down or reset, or leaves OFF for WAKE on
+//              the next edge: the power-up calibrates anyway).
+//   WAKE       taken: WAKE runs on (its bias wait, oscillator check and CLR release are not
+//              repeated) and the calibration that ends it takes the configuration then.
+//   AMP_TRIM, BAND_SEARCH, CLOSE, LOCKED, CAL_FAIL: taken: the calibration restarts at once with
+//              the configuration now; a count in progress is aborted (fw_abort, its result
+//              dropped) and the lock detector stops (ld_en falls on the next edge, which aborts
+//              its window and clears it). From CAL_FAIL after a dead oscillator: WAKE again.
+//   HOLD       taken only when it arrives with HOLD cleared (both come in one configuration word,
+//              so one CTRL write is one decision): the calibration restarts instead of the held
+//              re-check. With HOLD still set every flop is frozen (R8): refused.
+// START acts before HOLD: a write of HOLD and START together in LOCKED (or during a calibration)
+// reruns the calibration, and HOLD, a level, acts when it reaches LOCKED.
+// The preset (review M6): a count taken at VPRE and a CLOSE after a preset wait until PRESET has
+// been high for PRE_SETTLE cycles in a row (pre_tm), counted from the end of WAKE's bias wait.
 module spiloc_seq #(
   parameter int CW = 11,
   parameter int WAKE_CYC = 100,
@@ -44,7 +67,17 @@ module spiloc_seq #(
   parameter int OSC_MIN = 32,         // counts: the oscillator runs (above half its frequency)
   parameter int OSC_TRIES = 3,
   parameter int SETTLE = 8,           // cycles after a band switch (128 ns)
-  parameter int PRE_SETTLE = 32,      // cycles for VCTRL to reach VPRE from anywhere (0.5 us)
+  // PRE_SETTLE: PRESET high this many cycles before a count at VPRE or a CLOSE (review M6). C1
+  // is charged through R and the pump's preset gate (XMXC1/XMXC2 in spiloc_cp, about 300 ohm at
+  // tt: 0.5 kohm allowed at ss) from A1, whose tail (40 uA tt, 32 uA ss) covers the largest
+  // current the step asks, 0.9 V / 23.6 kohm = 38 uA, all but the first 0.02 us. At ss (spiloc_lf
+  // header, benches/cells/lf_ac.sp, run of 2026-12-22: R 23.06 kohm, C1 33.00 pF):
+  // tau = (23.06 + 0.5) kohm x 33.0 pF = 0.78 us, 3 tau = 2.33 us; at the highest accepted REF,
+  // 128.1 MHz, a REF/2 cycle is 15.61 ns: 149 cycles. 160 cycles = 2.50 us at 128.1 MHz
+  // (2.56 us at 125 MHz) = 3.2 tau: from either rail (0.94 V from VPRE at most) 37 mV remain,
+  // 4.9 MHz at KVCO 133 MHz/V, under one count (8.0 MHz). In WAKE the count starts after the bias
+  // wait (W_BIAS): VPRE itself settles within 1 % 0.68 us after PD falls at ss (spiloc_bias).
+  parameter int PRE_SETTLE = 160,
   parameter int CAL_WIN = 64,         // 128 REF cycles: 512 counts at N = 32, 7.8 MHz a count
   parameter int TARGET = 512,
   parameter int CLOSE_TO = 500,       // 8 us at 125 MHz
@@ -52,13 +85,15 @@ module spiloc_seq #(
 ) (
   input  logic          clk,          // REF/2
   input  logic          rst_n,        // u_x_rst_seq: reset, or power control not in P_UP/P_RUN
-  input  logic          hold_s,       // CTRL.HOLD (u_x_hold)
-  input  logic          start_ev,     // CTRL.START (toggle in u_x_cfg)
+  input  logic          hold_s,       // CTRL.HOLD (in u_x_cfg, with START)
+  input  logic          start_ev,     // CTRL.START (toggle in u_x_cfg), one cycle
+  output logic          start_take,   // START acted on (else refused): see the header
   input  logic          lost_ev,      // REF was lost (u_x_lost)
   input  logic          clr_low_s,    // the CLR pin is low (u_x_clr)
-  input  logic          manual,       // configuration (u_x_cfg)
+  input  logic          manual,       // configuration (u_x_cfg), as written: taken at cal_go
   input  logic [3:0]    band_ovr,
   input  logic [4:0]    amp_ovr,
+  input  logic [1:0]    icp_w,
   input  logic [3:0]    reach,        // counts: a band reaches TARGET from VPRE (S/2)
   input  logic [3:0]    reach_edge,   // counts: the same beyond band 0 or band 15 (see below)
   input  logic          rising,       // detector decision, valid 1 ns after a DETCLK edge
@@ -80,7 +115,9 @@ module spiloc_seq #(
   output logic          lock_o,
   output logic          calfail,
   output logic          osc_dead,
-  output logic [CW-1:0] last_count
+  output logic [CW-1:0] last_count,
+  output logic          manual_q,     // MANUAL in force (taken at the calibration's start)
+  output logic [1:0]    icp           // ICP in force, to the pump (taken at the calibration's start)
 );
   localparam logic [2:0] OFF = 3'd0, WAKE = 3'd1, AMP_TRIM = 3'd2, BAND_SEARCH = 3'd3,
                          CLOSE = 3'd4, LOCKED = 3'd5, HOLD = 3'd6, CAL_FAIL = 3'd7;
@@ -101,11 +138,19 @@ module spiloc_seq #(
   logic [1:0]    tries, n_tries;
   logic          n_rstb, n_en, n_preset, n_hold_o, n_oen, n_clr_rel, n_lock, n_calfail, n_dead;
   logic          samp_req, n_samp_req, n_ld_en, cal_go;
+  logic          n_manual_q, frz;
+  logic [1:0]    n_icp;
+  logic [7:0]    pre_tm, n_pre_tm;
+  logic          pre_ok;
 
   // ---- the calibration count
   logic          fw_start, fw_abort, fw_busy, fw_done, fw_ok;
   logic [7:0]    fw_len;
   logic [CW-1:0] fw_count, c;
+
+  assign frz        = (state == HOLD) && hold_s;     // HOLD: every flop frozen (R8)
+  assign start_take = start_ev && !frz && (state != OFF);
+  assign pre_ok     = (pre_tm == 8'(PRE_SETTLE));
 
   spiloc_fwin #(.CW(CW), .LW(8)) u_win (
     .clk(clk), .rst_n(rst_n), .frz(state == HOLD), .start(fw_start), .abort(fw_abort),
@@ -135,11 +180,20 @@ module spiloc_seq #(
     n_band = band; n_amp = amp; n_lo = lo; n_hi = hi; n_cnt_a = cnt_a; n_cnt_b = cnt_b;
     n_alt = alt; n_alt_ok = alt_ok; n_alt_tried = alt_tried; n_fresh = fresh;
     n_chk_held = chk_held; n_tries = tries; n_last = last_count;
+    n_manual_q = manual_q; n_icp = icp;
     n_rstb = rstb; n_oen = oen; n_clr_rel = clr_rel; n_calfail = calfail; n_dead = osc_dead;
     n_samp_req = 1'b0;
     fw_start = 1'b0; fw_abort = 1'b0; fw_len = 8'(CAL_WIN); cal_go = 1'b0;
 
-    case (state)
+    if (start_take && state != WAKE) begin
+      // START (see the header): the calibration restarts; a count in progress ends unused
+      fw_abort = 1'b1; n_calfail = 1'b0; n_tm = '0;
+      if (state == CAL_FAIL && osc_dead) begin
+        n_dead = 1'b0; n_state = WAKE; n_ph = W_BIAS;
+      end else begin
+        cal_go = 1'b1;
+      end
+    end else case (state)
       OFF: begin
         n_state = WAKE; n_ph = W_BIAS; n_tm = '0; n_band = 4'(TRIM_BAND); n_amp = '0;
       end
@@ -204,7 +258,7 @@ module spiloc_seq #(
           end
           S_SETTLE: begin
             n_tm = tm + 1'b1;
-            if (tm >= 10'(SETTLE - 1) && !fw_busy) begin
+            if (tm >= 10'(SETTLE - 1) && pre_ok && !fw_busy) begin
               fw_start = 1'b1; n_ph = S_COUNT;
             end
           end
@@ -236,7 +290,7 @@ module spiloc_seq #(
           end
           S_CHK: begin
             n_tm = tm + 1'b1;
-            if (tm >= (chk_held ? 10'(SETTLE - 1) : 10'(PRE_SETTLE - 1)) && !fw_busy) begin
+            if ((chk_held ? tm >= 10'(SETTLE - 1) : pre_ok) && !fw_busy) begin
               fw_start = 1'b1; n_ph = S_CHKC;
             end
           end
@@ -244,15 +298,14 @@ module spiloc_seq #(
             n_last = c; n_tm = '0;
             if (dc <= reach_w) begin
               n_state = CLOSE; n_fresh = 1'b0;             // re-close
-            end else if (manual) begin
+            end else if (manual_q) begin
               n_state = CAL_FAIL; n_calfail = 1'b1;
             end else begin
               n_ph = S_INIT;                               // search again, AMP kept
             end
           end
           default: begin                                   // S_PRE: preset, then CLOSE
-            n_tm = tm + 1'b1;
-            if (tm >= 10'(PRE_SETTLE - 1)) begin n_state = CLOSE; n_tm = '0; end
+            if (pre_ok) begin n_state = CLOSE; n_tm = '0; end
           end
         endcase
       end
@@ -267,7 +320,7 @@ module spiloc_seq #(
           n_tm = '0;
           if (fresh && alt_ok && !alt_tried) begin
             n_band = alt; n_alt_tried = 1'b1; n_state = BAND_SEARCH; n_ph = S_PRE;
-          end else if (!fresh && !manual) begin
+          end else if (!fresh && !manual_q) begin
             n_state = BAND_SEARCH; n_ph = S_INIT;
           end else begin
             n_state = CAL_FAIL; n_calfail = 1'b1;
@@ -281,8 +334,6 @@ module spiloc_seq #(
           n_state = BAND_SEARCH; n_ph = S_CHK; n_chk_held = 1'b1;
         end else if (!ld_locked) begin                     // S2: lock lost, REF present
           n_state = BAND_SEARCH; n_ph = S_CHK; n_chk_held = 1'b0;
-        end else if (start_ev) begin
-          cal_go = 1'b1;                                   // rerun the calibration
         end else if (hold_s) begin
           n_state = HOLD;
         end
@@ -292,18 +343,13 @@ module spiloc_seq #(
         n_state = BAND_SEARCH; n_ph = S_CHK; n_chk_held = 1'b1; n_tm = '0;
       end
 
-      default: if (start_ev) begin                         // CAL_FAIL
-        n_calfail = 1'b0; n_tm = '0;
-        if (osc_dead) begin
-          n_dead = 1'b0; n_state = WAKE; n_ph = W_BIAS;
-        end else begin
-          cal_go = 1'b1;
-        end
-      end
+      default: ;                                          // CAL_FAIL: left by START (above)
     endcase
 
-    // a fresh calibration: the trims, or MANUAL's codes after a preset
+    // a fresh calibration: the configuration is taken here and held until the next one; then
+    // the trims, or MANUAL's codes after a preset
     if (cal_go) begin
+      n_manual_q = manual; n_icp = icp_w;
       if (manual) begin
         n_state = BAND_SEARCH; n_ph = S_PRE; n_tm = '0; n_band = band_ovr; n_amp = amp_ovr;
         n_fresh = 1'b1; n_alt_ok = 1'b0;
@@ -321,6 +367,10 @@ module spiloc_seq #(
                (n_state == BAND_SEARCH && (n_ph == S_CHK || n_ph == S_CHKC) && n_chk_held);
     n_preset = (n_state == WAKE) || (n_state == AMP_TRIM) || (n_state == CAL_FAIL) ||
                (n_state == BAND_SEARCH && !n_hold_o);
+    // cycles of PRESET high in a row, from the end of WAKE's bias wait
+    if (!preset || (state == WAKE && ph == W_BIAS)) n_pre_tm = '0;
+    else if (!pre_ok)                               n_pre_tm = pre_tm + 1'b1;
+    else                                            n_pre_tm = pre_tm;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -331,7 +381,8 @@ module spiloc_seq #(
       tries <= '0; last_count <= '0;
       rstb <= 1'b0; en <= 1'b0; preset <= 1'b0; hold_o <= 1'b0; oen <= 1'b0; clr_rel <= 1'b0;
       lock_o <= 1'b0; calfail <= 1'b0; osc_dead <= 1'b0; samp_req <= 1'b0; ld_en <= 1'b0;
-    end else if (!(state == HOLD && hold_s)) begin       // HOLD: every flop frozen (R8)
+      manual_q <= 1'b0; icp <= 2'd1; pre_tm <= '0;
+    end else if (!frz) begin                             // HOLD: every flop frozen (R8)
       state <= n_state; ph <= n_ph; tm <= n_tm; tph <= n_tph; stepped <= n_stepped;
       band <= n_band; amp <= n_amp; lo <= n_lo; hi <= n_hi; cnt_a <= n_cnt_a; cnt_b <= n_cnt_b;
       alt <= n_alt; alt_ok <= n_alt_ok; alt_tried <= n_alt_tried; fresh <= n_fresh;
@@ -339,6 +390,7 @@ module spiloc_seq #(
       rstb <= n_rstb; en <= n_en; preset <= n_preset; hold_o <= n_hold_o; oen <= n_oen;
       clr_rel <= n_clr_rel; lock_o <= n_lock; calfail <= n_calfail; osc_dead <= n_dead;
       samp_req <= n_samp_req; ld_en <= n_ld_en;
+      manual_q <= n_manual_q; icp <= n_icp; pre_tm <= n_pre_tm;
     end
 
   // SAMPLE changes on the falling edge of REF/2, half a cycle after the request, so it never

@@ -239,7 +239,8 @@ module spiloc_tb;
     end
   end
   always @(st) begin
-    if (prev_st == CLOSE && !(st == LOCKED || st == CAL_FAIL_ST || st == BAND_SEARCH || st == OFF))
+    if (prev_st == CLOSE && !(st == LOCKED || st == CAL_FAIL_ST || st == BAND_SEARCH || st == OFF ||
+                              st == AMP_TRIM))                     // AMP_TRIM: a START
       fail($sformatf("CLOSE left for %s", SNAME[st]));
     if (prev_st == WAKE && (st == AMP_TRIM || st == BAND_SEARCH)) wake_us = ($realtime - t_pd_fall) / 1000.0;
     if (prev_st == WAKE && (st == AMP_TRIM || st == BAND_SEARCH) && $realtime - t_pd_fall < 1500.0)
@@ -307,6 +308,117 @@ module spiloc_tb;
     end
   end
 
+
+  // (6) START (review M3): decided on the REF/2 edge it reaches the sequencer (dut.start_ev,
+  // sampled mid-cycle at the falling edge). Refused exactly in OFF and in HOLD with HOLD still
+  // set, and then reported refused with nothing moved; taken in every other state, and then the
+  // calibration restarts at once (WAKE: runs on, its end is the calibration) with the
+  // configuration of that edge, the count in progress dropped and the lock detector stopped.
+  // Never reported taken without acting.
+  bit         ev_pend = 1'b0, ev_take, ev_hold, ev_man, ev_dead;
+  int         ev_st, ev_ph;
+  logic [1:0] ev_icp;
+  logic [3:0] ev_band, ev_hb;
+  logic [4:0] ev_amp, ev_ha;
+  int         n_start_taken = 0, n_start_refused = 0;
+  bit  [7:0]  start_in_state = '0;                    // a START decided in each state (taken or refused)
+  int         last_dec_state = -1;
+  bit         last_dec_take = 1'b0;
+  always @(negedge DETCLK) begin
+    if (ev_pend) begin
+      ev_pend = 1'b0;
+      check(dut.start_refused == !ev_take,
+            $sformatf("START in %s: refused flag %0d, taken %0d", SNAME[ev_st], dut.start_refused, ev_take));
+      if (!ev_take) begin
+        if (ev_st == HOLD_ST)
+          check(st == HOLD_ST && BAND == ev_hb && AMP == ev_ha, "START refused in HOLD moved state or codes");
+        else
+          check(st == OFF || st == WAKE, $sformatf("START refused in OFF: state %s", SNAME[st]));
+      end else if (ev_st == WAKE) begin
+        check(st == WAKE || st == AMP_TRIM || st == BAND_SEARCH || st == CAL_FAIL_ST,
+              $sformatf("START taken in WAKE: state %s", SNAME[st]));
+      end else begin
+        if (ev_st == CAL_FAIL_ST && ev_dead)
+          check(st == WAKE && !CAL_FAIL, $sformatf("START after a dead oscillator: state %s", SNAME[st]));
+        else if (ev_man)
+          check(st == BAND_SEARCH && int'(dut.u_seq.ph) == 7 && BAND == ev_band && AMP == ev_amp,
+                $sformatf("START taken in %s (MANUAL): state %s ph %0d BAND %0d AMP %0d, written %0d %0d",
+                          SNAME[ev_st], SNAME[st], dut.u_seq.ph, BAND, AMP, ev_band, ev_amp));
+        else
+          check(st == AMP_TRIM && BAND == 4'd8 && AMP == 5'd0,
+                $sformatf("START taken in %s: state %s, not a new trim", SNAME[ev_st], SNAME[st]));
+        check(!(dut.u_seq.fw_busy && !dut.u_seq.u_win.drop),
+              $sformatf("START taken in %s: a count runs on and would be used", SNAME[ev_st]));
+        check(!dut.ld_en && !LOCK && !EN, $sformatf("START taken in %s: lock detector or loop still on", SNAME[ev_st]));
+        check(ICP == ev_icp && dut.u_seq.manual_q == ev_man,
+              $sformatf("START taken in %s: ICP %0d MANUAL %0d in force, written %0d %0d", SNAME[ev_st],
+                        ICP, dut.u_seq.manual_q, ev_icp, ev_man));
+      end
+    end
+    if (dut.start_ev && rst_n) begin
+      ev_pend = 1'b1; ev_st = st; ev_ph = int'(dut.u_seq.ph); ev_take = dut.start_take;
+      ev_hold = dut.hold_s; ev_man = dut.cfg_r[0]; ev_band = dut.cfg_r[4:1]; ev_amp = dut.cfg_r[9:5];
+      ev_icp = dut.cfg_r[19:18]; ev_dead = dut.u_seq.osc_dead; ev_hb = BAND; ev_ha = AMP;
+      start_in_state[st] = 1'b1; last_dec_state = st; last_dec_take = ev_take;
+      if (ev_take) n_start_taken++; else n_start_refused++;
+      check(ev_take == !(st == OFF || (st == HOLD_ST && ev_hold)),
+            $sformatf("START in %s (HOLD %0d): %s", SNAME[st], ev_hold, ev_take ? "taken" : "refused"));
+    end
+  end
+
+  // (7) the configuration in force (MANUAL, ICP; in MANUAL the BAND and AMP codes) changes only on
+  // the edge a calibration starts (cal_go, sampled mid-cycle), where it takes the written value,
+  // or in the sequencer's reset (power-down: ICP 1, MANUAL 0); reviews M3 and M8
+  bit         cf_go = 1'b0, cf_run = 1'b0, cf_man;
+  logic [1:0] cf_icp, cf_icp_w;
+  bit         cf_man_w;
+  logic [3:0] cf_band;
+  logic [4:0] cf_amp;
+  always @(negedge DETCLK) begin
+    if (!dut.rst_seq_n) cf_run = 1'b0;
+    else begin
+      if (cf_run) begin
+        if (cf_go) begin
+          check(ICP == cf_icp_w && dut.u_seq.manual_q == cf_man_w,
+                $sformatf("calibration start: ICP %0d MANUAL %0d in force, written %0d %0d",
+                          ICP, dut.u_seq.manual_q, cf_icp_w, cf_man_w));
+        end else begin
+          check(ICP == cf_icp && dut.u_seq.manual_q == cf_man,
+                $sformatf("configuration in force changed outside a calibration's start (state %s): ICP %0d->%0d MANUAL %0d->%0d",
+                          SNAME[st], cf_icp, ICP, cf_man, dut.u_seq.manual_q));
+          if (cf_man && dut.u_seq.manual_q)
+            check(BAND == cf_band && AMP == cf_amp,
+                  $sformatf("MANUAL codes moved mid-calibration: BAND %0d->%0d AMP %0d->%0d", cf_band, BAND, cf_amp, AMP));
+        end
+      end
+      cf_run = 1'b1;
+      cf_go = dut.u_seq.cal_go && !dut.u_seq.frz;
+      cf_icp = ICP; cf_man = dut.u_seq.manual_q; cf_icp_w = dut.cfg_r[19:18]; cf_man_w = dut.cfg_r[0];
+      cf_band = BAND; cf_amp = AMP;
+    end
+  end
+
+  // (8) the preset (review M6): a calibration count at VPRE, and a CLOSE that follows a preset,
+  // only after PRESET has been high PRE_MIN REF/2 cycles in a row (WAKE's bias wait not counted):
+  // three R C1 at ss (R 23.06 kohm plus the preset gate, C1 33.0 pF: 0.78 us; spiloc_seq's
+  // PRE_SETTLE) is 2.33 us, 150 cycles of REF/2 at 128.1 MHz
+  localparam int PRE_MIN = 150;
+  int pre_cyc = 0, pre_st = 0, n_pre_checks = 0;
+  bit pre_was = 1'b0, win_was = 1'b0;
+  always @(negedge DETCLK) begin
+    if (dut.rst_seq_n && st == CLOSE && pre_st == BAND_SEARCH && pre_was) begin
+      n_pre_checks++;
+      check(pre_cyc >= PRE_MIN, $sformatf("CLOSE after %0d cycles of PRESET (at least %0d)", pre_cyc, PRE_MIN));
+    end
+    if (dut.rst_seq_n && dut.win_cal && !win_was && st == BAND_SEARCH && PRESET) begin
+      n_pre_checks++;
+      check(pre_cyc >= PRE_MIN, $sformatf("count at VPRE after %0d cycles of PRESET (at least %0d)", pre_cyc, PRE_MIN));
+    end
+    if (PRESET && dut.rst_seq_n && !(st == WAKE && dut.u_seq.ph == 3'd0)) pre_cyc++;
+    else pre_cyc = 0;
+    pre_was = PRESET; pre_st = st; win_was = dut.win_cal;
+  end
+
   // ---------------------------------------------------------------- register port
   logic [7:0] ctrl_v = 8'h00;
   task automatic apb_write(input logic [3:0] a, input logic [7:0] d);
@@ -333,6 +445,22 @@ module spiloc_tb;
   endtask
   task automatic start_cal();
     apb_write(4'd0, ctrl_v | 8'h04);
+  endtask
+  // wait until no START is pending (CAL[4]); returns CAL (register 10)
+  task automatic start_wait(output logic [7:0] cal);
+    realtime t0 = $realtime;
+    do apb_read(4'd10, cal); while (cal[4] && $realtime - t0 < 2000.0);
+    if (cal[4]) fail("START still pending 2 us after the write");
+  endtask
+  // one CTRL write (START set, HOLD and MANUAL as given, PD 0); checks the status against the
+  // expected outcome
+  task automatic start_expect(input bit hold, input bit take, input string what);
+    logic [7:0] cal;
+    ctrl_v = {4'b0, ctrl_v[3], 1'b0, hold, 1'b0};
+    apb_write(4'd0, ctrl_v | 8'h04);
+    start_wait(cal);
+    check(cal[5] == !take, $sformatf("%s: START %s, expected %s", what, cal[5] ? "refused" : "taken",
+                                     take ? "taken" : "refused"));
   endtask
 
   // ---------------------------------------------------------------- helpers
@@ -462,7 +590,12 @@ module spiloc_tb;
       check(cnt >= 512 - 3 * REACH && cnt <= 512 + 3 * REACH, $sformatf("CNT %0d", cnt));
     end
     apb_read(4'd4, rd); check(rd == 8'd1 && ICP == 2'd1, "ICP reset 1");
-    apb_write(4'd4, 8'd3); #100; check(ICP == 2'd3, "ICP written"); apb_write(4'd4, 8'd1);
+    // ICP written while LOCKED waits for the next calibration (review M8)
+    apb_write(4'd4, 8'd3); #1000;
+    check(ICP == 2'd1 && st == LOCKED, "ICP written while LOCKED: the pump keeps code 1");
+    apb_read(4'd4, rd); check(rd == 8'd3, "ICP reads back as written");
+    apb_read(4'd10, rd); check(rd[2:1] == 2'd1 && !rd[0], $sformatf("CAL 0x%02x: ICP 1 in force", rd));
+    apb_write(4'd4, 8'd1);
     apb_read(4'd5, rd); check(rd == 8'd6, "REACH reset 6");
     apb_read(4'd8, rd); check(rd == 8'd0, "DIAG 0");
     apb_read(4'd9, rd); check(rd == 8'd4, "REACH_EDGE reset 4");
@@ -640,7 +773,7 @@ module spiloc_tb;
     expect_state(CLOSE, 20000.0, "cold start");
     drift_hz = 150.0e6;                                   // a jump no band of the pair reaches
     expect_state(BAND_SEARCH, 9000.0, "CLOSE timeout: the other band");
-    expect_state(CLOSE, 2000.0, "other band");
+    expect_state(CLOSE, 4000.0, "other band");             // after the preset: 160 cycles, 2.56 us
     expect_state(CAL_FAIL_ST, 9000.0, "second timeout");
     check(CAL_FAIL && !LOCK, "CAL_FAIL flagged");
     drift_hz = 0.0;
@@ -755,7 +888,12 @@ module spiloc_tb;
       wait_state(BAND_SEARCH, 1000.0, ok);
       wait_end(30000.0, s_end);
       check(s_end == CAL_FAIL_ST, "unreachable manual band: CAL_FAIL");
-      // a reference step while locked on a manual band: the re-check fails, CAL_FAIL
+      // a reference step while locked on a manual band. Band b, railed at 1.4 V, ends within
+      // the lock detector's window of 128.1 MHz x 32 (0.76 % low with the tt table), where no
+      // loss of lock is seen (the blind spot REACH_EDGE covers in the search): the loop may stay
+      // LOCKED, the flag within the detector's acceptance (assertions 4 and 4b), or lose lock,
+      // re-check and end in CAL_FAIL. (The case expected CAL_FAIL alone; it held only by the
+      // timing of the detector's windows against the step: docs/failures.md.)
       apb_write(4'd2, 8'(b));
       start_cal();
       wait_state(BAND_SEARCH, 1000.0, ok);
@@ -763,6 +901,23 @@ module spiloc_tb;
       check(s_end == LOCKED, "manual band locks again");
       fref_hz = 128.1e6;
       wait_state(BAND_SEARCH, 3000.0, ok);
+      wait_end(30000.0, s_end);
+      #300;
+      check(s_end == CAL_FAIL_ST ||
+            (st == LOCKED && rabs(f_now() / (32.0 * fref_hz) - 1.0) <= LD_ACCEPT),
+            $sformatf("manual band %0d after the step to 128.1 MHz: %s, %0.2f %% off", b,
+                      s_end < 0 ? "none" : SNAME[s_end], 100.0 * (f_now() / (32.0 * fref_hz) - 1.0)));
+      fref_hz = 125.0e6;
+      // the same step on band b + 1, which locks at 125 MHz and misses 128.1 MHz x 32 by more
+      // than the detector's window at its rail: lock lost, the re-check fails, CAL_FAIL
+      apb_write(4'd2, 8'(b + 1));
+      start_cal();
+      wait_state(BAND_SEARCH, 1000.0, ok);
+      wait_end(30000.0, s_end);
+      check(s_end == LOCKED && int'(BAND) == b + 1, "manual band b + 1 locks at 125 MHz");
+      fref_hz = 128.1e6;
+      wait_state(BAND_SEARCH, 3000.0, ok);
+      check(ok, "the step to 128.1 MHz loses lock on band b + 1");
       wait_end(30000.0, s_end);
       check(s_end == CAL_FAIL_ST, "manual re-check out of reach: CAL_FAIL");
       fref_hz = 125.0e6;
@@ -1026,15 +1181,222 @@ module spiloc_tb;
     drift_hz = 0.0;
   endtask
 
+
+  // ---------------------------------------------------------------- START and the configuration
+  // (review M3, M8; pending logic-hold_start). The monitors (6) and (7) above judge every START
+  // and every change of the configuration in force in the whole bench; these cases put a START,
+  // and writes of MANUAL and ICP, in each of the eight states, and HOLD with START in one write.
+  task automatic reach_for_start(input int s);
+    bit ok;
+    case (s)
+      OFF: begin
+        cold_start(125.0); wait_end(30000.0, s_end); set_ctrl(1'b1, 1'b0, 1'b0); #1000;
+      end
+      HOLD_ST: begin
+        cold_start(125.0); wait_end(30000.0, s_end);
+        set_ctrl(1'b0, 1'b1, 1'b0); wait_state(HOLD_ST, 2000.0, ok);
+      end
+      CAL_FAIL_ST: begin
+        cold_start(150.0); wait_state(CAL_FAIL_ST, 40000.0, ok); fref_hz = 125.0e6;
+      end
+      LOCKED: begin
+        cold_start(125.0); wait_end(30000.0, s_end);
+      end
+      default: begin
+        cold_start(125.0); wait_state(s, 25000.0, ok);
+        #(s == BAND_SEARCH ? 1500 : 100);
+      end
+    endcase
+    check(st == s, $sformatf("reached %s (at %s)", SNAME[s], SNAME[st]));
+  endtask
+
+  task automatic case_start_each();
+    logic [7:0] cal;
+    logic [3:0] b0;
+    logic [4:0] a0;
+    use_table(0);
+    for (int s = 0; s < 8; s++) begin
+      cname = $sformatf("start_in_%s", SNAME[s]);
+      reach_for_start(s);
+      b0 = BAND; a0 = AMP;
+      last_dec_state = -1;
+      if (s == OFF) begin
+        // power-down: the sequencer is held in OFF; the START is refused and says so
+        apb_write(4'd0, 8'h05);
+        start_wait(cal);
+        check(cal[5], "START in power-down: refused");
+        check(last_dec_state == OFF, $sformatf("decided in %s", last_dec_state < 0 ? "none" : SNAME[last_dec_state]));
+        #500;
+        check(st == OFF && PD, "still powered down after the START");
+        set_ctrl(1'b0, 1'b0, 1'b0);
+      end else if (s == HOLD_ST) begin
+        start_expect(1'b1, 1'b0, "START with HOLD kept, in HOLD");
+        check(last_dec_state == HOLD_ST, "decided in HOLD");
+        #500;
+        check(st == HOLD_ST && BAND == b0 && AMP == a0, "HOLD kept, state and codes unchanged");
+        last_dec_state = -1;
+        start_expect(1'b0, 1'b1, "START with HOLD cleared, in HOLD");
+        check(last_dec_state == HOLD_ST && last_dec_take, "decided (taken) in HOLD");
+      end else begin
+        start_expect(1'b0, 1'b1, $sformatf("START in %s", SNAME[s]));
+        check(last_dec_state == s, $sformatf("decided in %s", last_dec_state < 0 ? "none" : SNAME[last_dec_state]));
+      end
+      wait_end(40000.0, s_end);
+      #300;
+      check_lock_right($sformatf("after START in %s", SNAME[s]));
+      start_cal();                                        // one more from LOCKED, for the status
+      start_wait(cal);
+      check(!cal[5], "START from LOCKED taken");
+      wait_end(40000.0, s_end);
+    end
+  endtask
+
+  // MANUAL (with override codes) and ICP written in each state: read back as written at once,
+  // in force only from the next calibration's start (the calibration under way ends as it began)
+  task automatic case_cfg_each();
+    logic [7:0] rd2;
+    int b;
+    bit cal_ahead, cal_ok;
+    use_table(0);
+    for (int s = 0; s < 8; s++) begin
+      cname = $sformatf("cfg_in_%s", SNAME[s]);
+      reach_for_start(s);
+      b = best_band(32.0 * fref_hz);
+      ctrl_v = (s == OFF) ? 8'h09 : (s == HOLD_ST) ? 8'h0A : 8'h08;
+      apb_write(4'd2, 8'(b)); apb_write(4'd3, 8'd20); apb_write(4'd4, 8'd3); apb_write(4'd0, ctrl_v);
+      apb_read(4'd4, rd2);  check(rd2 == 8'd3, "ICP reads back as written");
+      apb_read(4'd11, rd2); check(rd2 == 8'(b), "BAND_W reads back as written");
+      apb_read(4'd12, rd2); check(rd2 == 8'd20, "AMP_W reads back as written");
+      apb_read(4'd0, rd2);  check(rd2 == ctrl_v, "CTRL reads back as written");
+      // WAKE (and OFF, after power-up) end in a calibration that takes the new configuration
+      cal_ahead = (s == OFF || s == WAKE);
+      if (!cal_ahead) begin
+        apb_read(4'd10, rd2);
+        check(rd2[2:0] == 3'b010 && ICP == 2'd1, $sformatf("CAL 0x%02x: MANUAL 0, ICP 1 still in force", rd2));
+      end
+      if (s == OFF) set_ctrl(1'b0, 1'b0, 1'b1);
+      if (s == HOLD_ST) begin #1000; set_ctrl(1'b0, 1'b0, 1'b1); end
+      wait_end(40000.0, s_end);
+      #300;
+      apb_read(4'd10, rd2);
+      if (cal_ahead) begin
+        check(s_end == LOCKED && int'(BAND) == b && AMP == 5'd20 && ICP == 2'd3 && rd2[2:0] == 3'b111,
+              $sformatf("the calibration after %s took MANUAL and ICP: %s BAND %0d AMP %0d ICP %0d CAL 0x%02x",
+                        SNAME[s], SNAME[s_end], BAND, AMP, ICP, rd2));
+      end else begin
+        if (s == CAL_FAIL_ST)
+          check(s_end == CAL_FAIL_ST, "CAL_FAIL kept until START");
+        else
+          check_lock_right($sformatf("the calibration under way when MANUAL was written in %s", SNAME[s]));
+        check(rd2[2:0] == 3'b010 && ICP == 2'd1, $sformatf("CAL 0x%02x: MANUAL 0, ICP 1 still in force", rd2));
+        start_cal();
+        wait_leave(1000.0, cal_ok);
+        check(cal_ok, "START taken");
+        wait_end(40000.0, s_end);
+        #300;
+        apb_read(4'd10, rd2);
+        check(s_end == LOCKED && int'(BAND) == b && AMP == 5'd20 && ICP == 2'd3 && rd2[2:0] == 3'b111,
+              $sformatf("after START: %s BAND %0d AMP %0d ICP %0d CAL 0x%02x (MANUAL on band %0d, ICP 3)",
+                        s_end < 0 ? "none" : SNAME[s_end], BAND, AMP, ICP, rd2, b));
+      end
+    end
+  endtask
+
+  // review M3's failing case: MANUAL written during a re-close whose timeout searches again (R7);
+  // the search must run (automatic, as the calibration began) and lock on another band
+  task automatic case_manual_in_reclose();
+    int b;
+    bit ok;
+    cname = "manual_written_in_reclose";
+    use_table(0);
+    cold_start(125.0);
+    wait_end(30000.0, s_end);
+    set_ctrl(1'b0, 1'b1, 1'b0);
+    expect_state(HOLD_ST, 2000.0, "HOLD");
+    b = int'(BAND);
+    dead_band = b;
+    set_ctrl(1'b0, 1'b0, 1'b0);
+    expect_state(CLOSE, 3000.0, "re-close");
+    apb_write(4'd2, 8'(b)); apb_write(4'd0, 8'h08);      // MANUAL written in CLOSE
+    ctrl_v = 8'h08;
+    expect_state(BAND_SEARCH, 9000.0, "re-close timeout searches again (MANUAL not in force)");
+    wait_end(40000.0, s_end);
+    check(s_end == LOCKED && int'(BAND) != b, $sformatf("locks on another band after the search (%s, band %0d)",
+                                                        s_end < 0 ? "none" : SNAME[s_end], BAND));
+    dead_band = -1;
+  endtask
+
+  // HOLD and START in one CTRL write (pending logic-hold_start): START acts first (the
+  // calibration reruns), then HOLD at LOCKED; in HOLD, a START with HOLD kept is refused and one
+  // with HOLD cleared reruns the calibration; at four phases of pclk against REF/2
+  task automatic case_hold_start();
+    bit ok;
+    logic [3:0] b0;
+    logic [4:0] a0;
+    use_table(0);
+    cname = "hold_start_one_write";
+    cold_start(125.0);
+    wait_end(30000.0, s_end);
+    for (int k = 0; k < 4; k++) begin
+      repeat (k) @(posedge pclk);
+      last_dec_state = -1;
+      start_expect(1'b1, 1'b1, $sformatf("phase %0d: HOLD and START in LOCKED", k));
+      check(last_dec_state == LOCKED && last_dec_take, $sformatf("phase %0d: decided (taken) in LOCKED", k));
+      expect_state(LOCKED, 30000.0, $sformatf("phase %0d: the calibration reruns", k));
+      check_lock_right($sformatf("phase %0d: after HOLD and START", k));
+      expect_state(HOLD_ST, 1000.0, $sformatf("phase %0d: HOLD acts at LOCKED", k));
+      b0 = BAND; a0 = AMP;
+      start_expect(1'b1, 1'b0, $sformatf("phase %0d: HOLD and START in HOLD", k));
+      #300;
+      check(st == HOLD_ST && BAND == b0 && AMP == a0, $sformatf("phase %0d: HOLD kept", k));
+      if (k % 2 == 0) begin
+        last_dec_state = -1;
+        start_expect(1'b0, 1'b1, $sformatf("phase %0d: HOLD cleared with START", k));
+        check(last_dec_state == HOLD_ST, $sformatf("phase %0d: decided in HOLD", k));
+      end else begin
+        set_ctrl(1'b0, 1'b0, 1'b0);                       // HOLD cleared alone: the held re-check
+        expect_state(BAND_SEARCH, 1000.0, $sformatf("phase %0d: held re-check", k));
+        check(HOLD && !PRESET, $sformatf("phase %0d: re-check with VCTRL held", k));
+      end
+      wait_end(30000.0, s_end);
+      #300;
+      check_lock_right($sformatf("phase %0d: after HOLD", k));
+    end
+    // during a calibration: HOLD and START in one write in BAND_SEARCH
+    cname = "hold_start_in_search";
+    start_cal();
+    expect_state(BAND_SEARCH, 5000.0, "calibration");
+    #1000;
+    last_dec_state = -1;
+    start_expect(1'b1, 1'b1, "HOLD and START in BAND_SEARCH");
+    check(last_dec_state == BAND_SEARCH, "decided in BAND_SEARCH");
+    expect_state(LOCKED, 30000.0, "the calibration reruns");
+    expect_state(HOLD_ST, 1000.0, "HOLD at LOCKED");
+    set_ctrl(1'b0, 1'b0, 1'b0);
+    wait_end(30000.0, s_end);
+    #300;
+    check_lock_right("after HOLD in search");
+  endtask
+
+  // the tallies of the START monitor (6)
+  task automatic check_start_states();
+    cname = "start_states";
+    for (int s = 0; s < 8; s++)
+      check(start_in_state[s], $sformatf("no START decided in %s", SNAME[s]));
+    $display("INFO [%s] STARTs decided: %0d taken, %0d refused; %0d preset checks", cname,
+             n_start_taken, n_start_refused, n_pre_checks);
+  endtask
+
   // every transition of the sequencer seen at least once
   task automatic check_transitions();
-    int req [23][2] = '{'{OFF, WAKE}, '{WAKE, AMP_TRIM}, '{WAKE, BAND_SEARCH}, '{WAKE, CAL_FAIL_ST},
+    int req [26][2] = '{'{OFF, WAKE}, '{WAKE, AMP_TRIM}, '{WAKE, BAND_SEARCH}, '{WAKE, CAL_FAIL_ST},
                       '{AMP_TRIM, BAND_SEARCH}, '{BAND_SEARCH, CLOSE}, '{BAND_SEARCH, CAL_FAIL_ST},
                       '{CLOSE, LOCKED}, '{CLOSE, BAND_SEARCH}, '{CLOSE, CAL_FAIL_ST},
                       '{LOCKED, HOLD_ST}, '{LOCKED, BAND_SEARCH}, '{LOCKED, AMP_TRIM},
                       '{HOLD_ST, BAND_SEARCH}, '{CAL_FAIL_ST, AMP_TRIM}, '{CAL_FAIL_ST, WAKE},
                       '{WAKE, OFF}, '{AMP_TRIM, OFF}, '{BAND_SEARCH, OFF}, '{CLOSE, OFF},
-                      '{LOCKED, OFF}, '{HOLD_ST, OFF}, '{CAL_FAIL_ST, OFF}};
+                      '{LOCKED, OFF}, '{HOLD_ST, OFF}, '{CAL_FAIL_ST, OFF},
+                      '{BAND_SEARCH, AMP_TRIM}, '{CLOSE, AMP_TRIM}, '{HOLD_ST, AMP_TRIM}};
     cname = "transitions";
     foreach (req[i])
       check(seen_tr[req[i][0]][req[i][1]], $sformatf("transition %s -> %s never seen",
@@ -1067,12 +1429,17 @@ module spiloc_tb;
     if (only == "" || only == "reset")  case_reset_each();
     if (only == "" || only == "loss")   case_ref_loss_each();
     if (only == "" || only == "return") case_ref_return();
+    if (only == "" || only == "startst") case_start_each();
+    if (only == "" || only == "cfg")     case_cfg_each();
+    if (only == "" || only == "cfg")     case_manual_in_reclose();
+    if (only == "" || only == "holdstart") case_hold_start();
     for (int c = 0; c < 3; c++)
       if (tab_ok[c]) begin
         if (only == "" || only == "r5") case_r5(c);
         if ((only == "" || only == "r6") && r6 != 0) case_r6(c);
       end
     if (only == "") check_transitions();
+    if (only == "" || only == "startst") check_start_states();
     $display("TB_FAILURES %0d", failures);
     $display("TB_END t=%0.1f us", $realtime / 1000.0);
     $finish;
