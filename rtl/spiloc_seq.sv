@@ -14,10 +14,10 @@
 //             that does not raise the amplitude stops the trim; the code before it is kept.
 //  BAND_SEARCH VCTRL preset to VPRE. Bisection for p, the number of bands whose count is at or
 //             above TARGET (frequency falls with BAND): a band is counted (SETTLE, and PRESET
-//             high PRE_SETTLE cycles, then a window of 128 REF cycles) and [lo, hi) narrowed until lo = hi = p; every count is
-//             stored as the bracket's end, so bands p-1 and p have both been counted when the
-//             search ends, and the one nearer TARGET is chosen (R6). p = 0 or 16 (beyond band 0
-//             or band 15) chooses that band. A chosen band that misses TARGET by more than
+//             high PRE_SETTLE cycles, then a window of 128 REF cycles) and [lo, hi) narrowed
+//             until lo = hi = p; every count is stored as the bracket's end, so bands p-1 and
+//             p have both been counted when the search ends, and the one nearer TARGET is
+//             chosen (R6). p = 0 or 16 (beyond band 0 or band 15) chooses that band. A chosen band that misses TARGET by more than
 //             REACH counts is CAL_FAIL; beyond band 0 or band 15 the limit is REACH_EDGE, smaller
 //             by the lock detector's blind spot: a loop railed at the outer band's edge within
 //             one lock-window count (0.8 %) of the target would pass the count-only lock

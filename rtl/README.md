@@ -27,8 +27,15 @@ REF/2's falling edge.
   falling edge; AMP stepped half a cycle after SAMPLE falls; RISING taken from the detector's
   decision 48 ns after the step (46.8 ns at 128.1 MHz); the first step that does not raise the
   amplitude stops the trim and the code before it is kept (L6).
+- PRESET (review M6): a count at VPRE, and a CLOSE after a preset, wait until PRESET has been
+  high PRE_SETTLE = 160 cycles in a row, counted from the end of WAKE's bias wait: 2.50 us at
+  128.1 MHz (the shortest REF/2 cycle), 3.2 times R C1 at ss (R 23.06 kohm and C1 33.00 pF from
+  spiloc_lf's header, benches/cells/lf_ac.sp, run of 2026-12-22, plus 0.5 kohm allowed for the
+  pump's preset gate, about 300 ohm at tt: 0.78 us; 3 R C1 = 2.33 us = 149 cycles). From either
+  rail 37 mV remain, 4.9 MHz at ss's gain, under one count. The arithmetic is in `spiloc_seq`'s
+  parameter comment. Before: 32 cycles (0.5 us), shorter than R C1 at tt (0.57 us).
 - BAND_SEARCH: windows of 128 REF cycles (512 counts at N = 32, 7.8 MHz a count), 8 cycles to
-  settle after each band switch; bisection for the bracketing pair, whose two counts are both
+  settle after each band switch (and the preset above); bisection for the bracketing pair, whose two counts are both
   taken during the search; the nearer band is chosen (R5, R6). Reach: REACH counts (register,
   reset 6, about S/2); beyond band 0 or band 15, REACH_EDGE counts (register, reset 4): the lock
   detector cannot tell a loop railed at the outer band's edge from lock when the target lies
@@ -36,8 +43,8 @@ REF/2's falling edge.
 - CLOSE timeout 500 cycles (8 us at 125 MHz). After a fresh calibration a timeout tries the
   other band of the pair once, then CAL_FAIL; after a re-check, a timeout searches again (R7).
 - Re-checks (one window each): leaving HOLD and REF back after a loss count with VCTRL held;
-  loss of lock with REF present (S2) presets VCTRL (32 cycles) and counts; within REACH: CLOSE
-  again, else BAND_SEARCH with AMP kept (MANUAL: CAL_FAIL).
+  loss of lock with REF present (S2) presets VCTRL (PRE_SETTLE, 160 cycles) and counts;
+  within REACH: CLOSE again, else BAND_SEARCH with AMP kept (MANUAL in force: CAL_FAIL).
 - LOR: no REF/2 change in 16 FB cycles; watchdog: no REF/16 change in 64 pclk cycles (1.28 us,
   LOR within 1.4 us of reset with no REF, R8). LOR holds the pump at once (HOLD pin) and drops LOCK.
 - LOCK = LOCKED AND lock_ok (AND NOT LOR). LOR clears lock_ok at once (`u_x_lor_r2`, a reset
@@ -64,33 +71,66 @@ REF/2's falling edge.
   an oscillator that never started; there is no writable output enable (STATUS.OE is status, R9).
 - HOLD (CTRL.HOLD) acts only in LOCKED; written during calibration it waits until LOCKED. In HOLD
   every flop of the sequencer holds its value (D = Q) until HOLD is cleared, so runt REF pulses
-  cannot move state or codes; the freeze is logical (no clock gate on the REF/2 tree).
+  cannot move state or codes; the freeze is logical (no clock gate on the REF/2 tree). A START
+  that arrives with HOLD still set is refused (below).
 - LOCK is high only in LOCKED, which only the lock detector's count match enters; never in CAL_FAIL;
   after a loss of REF, only once the detector has counted again (lock_ok above).
 
 ## Registers (APB-style on pclk: PSEL PENABLE PWRITE PADDR[3:0] PWDATA[7:0] PRDATA[7:0])
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL | [0] PD, [1] HOLD, [2] START (write 1: rerun the calibration from LOCKED or CAL_FAIL), [3] MANUAL |
+| 0 | CTRL | [0] PD, [1] HOLD, [2] START (write 1: rerun the calibration; below), [3] MANUAL (as written) |
 | 1 | STATUS (ro) | [0] LOCK (the pin, `u_x_lock`), [1] LOR, [2] CAL_FAIL, [3] OE, [6:4] STATE (0 OFF .. 7 CAL_FAIL), [7] PWRDN |
 | 2 | BAND | write: override (MANUAL); read: code in use |
 | 3 | AMP | write: override (MANUAL); read: code in use |
-| 4 | ICP | [1:0], reset 1 (200 uA) |
+| 4 | ICP | [1:0] as written, reset 1 (200 uA); in force: CAL[2:1] |
 | 5 | REACH | [3:0], reset 6 |
 | 6, 7 | CNT_L, CNT_H (ro) | last calibration count [10:0] |
 | 8 | DIAG (ro) | [0] OSC_DEAD |
 | 9 | REACH_EDGE | [3:0], reset 4 |
+| 10 | CAL (ro) | [0] MANUAL in force, [2:1] ICP in force (the pins), [4] START_PENDING, [5] START_REFUSED |
+| 11 | BAND_W (ro) | [3:0] the BAND override as written |
+| 12 | AMP_W (ro) | [4:0] the AMP override as written |
 
 Configuration crosses to REF/2 and status to pclk by request/acknowledge handshakes, so a write
 takes effect, and STATUS follows, only while REF runs; LOCK, LOR, PD and OE are read on pclk
 directly (through two-flop synchronisers).
 START travels as a toggle inside the configuration word (`u_x_cfg`), not on a crossing of its
 own, so it reaches the sequencer with or after every register written before it: a START written
-after CTRL.MANUAL or the BAND/AMP overrides acts with them. (With START on a toggle receiver of
+after CTRL.MANUAL or the BAND/AMP overrides acts with them. CTRL.HOLD travels in the same word
+(it had a two-flop synchroniser of its own, which let HOLD overtake a START written with it). (With START on a toggle receiver of
 its own, three REF/2 edges, it overtook a MANUAL still queued behind the override codes' transfer,
 up to two round trips of the handshake, and the calibration ran automatic.) A START written
 before the last one has come back as seen (through `u_x_stat`) joins it, so two STARTs in one
 transfer cannot cancel.
+
+## START and the configuration
+The rule (reviews M3, M8; the pending item logic-hold_start), kept by `spiloc_seq` and
+`spiloc_ctrl`, judged by bench `logic`:
+- MANUAL, the BAND and AMP overrides and ICP are taken when a calibration starts (the end of WAKE,
+  or a START that is taken) and held until the next one. The search, the other band after a
+  CLOSE timeout and every re-check (S2, REF back, leaving HOLD) belong to the calibration that
+  took them. A write meanwhile reads back at once as written (CTRL.MANUAL, ICP, BAND_W, AMP_W)
+  and comes into force with the next calibration: CAL[0] and CAL[2:1] (and the ICP pins) show
+  what is in force; BAND and AMP read the codes in use. ICP written while LOCKED waits for the
+  next calibration. REACH and REACH_EDGE are read where they are used (one comparison each).
+- The sequencer decides each START on the REF/2 edge it arrives, with the HOLD bit of the same
+  configuration word:
+  | state | START |
+  |---|---|
+  | OFF | refused (held in power-down or reset; the power-up's WAKE calibrates anyway) |
+  | WAKE | taken: WAKE runs on (bias wait, oscillator check and CLR release are not repeated); the calibration at its end takes the configuration then |
+  | AMP_TRIM, BAND_SEARCH, CLOSE, LOCKED | taken: the calibration restarts at once; a count in progress is aborted and its result dropped, and the lock detector stops (its enable falls on the next edge, which aborts its window and clears it) |
+  | HOLD | taken if it comes with HOLD cleared (the calibration restarts instead of the held re-check); refused while HOLD stays set (the freeze, R8) |
+  | CAL_FAIL | taken: the calibration restarts (WAKE again after a dead oscillator) |
+- One CTRL write with HOLD and START: START first, then HOLD when the calibration reaches LOCKED
+  (as HOLD written during any calibration). In HOLD, HOLD and START together are refused; START
+  with HOLD cleared reruns the calibration.
+- The status says which: CAL[4] START_PENDING is high from the write until the sequencer has
+  decided; then CAL[5] START_REFUSED gives the decision (1 refused, 0 taken); both come back in
+  one status word, so they agree. A START is never reported taken without acting. A START
+  written while one is pending joins it. A START written with PD cleared in the same write may
+  reach OFF (refused) or WAKE (taken): either way the power-up calibrates.
 
 ## Bench, faults, cosim
 - `python3 benches/logic.py` (bench `logic`): Verilator bench `tb/spiloc_tb.sv` with a
@@ -102,6 +142,16 @@ transfer cannot cancel.
   around lock (locked; CLOSE as the detector's 4th window ends; the detector locked but not yet
   the sequencer; 48 seeded gaps of 130 ns to 3 us at random phases), moving the oscillator 2.5 %
   during each gap; before lock_ok the bench gave 27 failures there.
+  START and the configuration: cases `start_in_*` (`+only=startst`: START in each of the eight
+  states), `cfg_in_*` and `manual_written_in_reclose` (`+only=cfg`: MANUAL with override codes
+  and ICP written in each state; review M3's failing case), `hold_start_*` (`+only=holdstart`:
+  HOLD and START in one write, in LOCKED at four pclk phases, in HOLD and during the search).
+  Monitors over the whole bench: every START decided is refused exactly in OFF and in HOLD with
+  HOLD set and then moves nothing, else the calibration restarts with the configuration of that
+  edge, no count in progress is used and the lock detector stops; the configuration in force
+  (MANUAL, ICP; in MANUAL the codes) changes only on a calibration's start, to the written
+  value, or in the sequencer's reset; a count at VPRE or a CLOSE after a preset comes only after
+  PRESET has been high 150 REF/2 cycles (3 R C1 at ss at 128.1 MHz).
 - Planted faults: `tests/faults/logic_*.patch` (hold_codes, cal_fail_unflagged, lock_dishonest,
   lock_loss_ignored), each a deliberate test bug against `rtl/`.
 - `tb/spiloc_ctrl_cosim.sv`: one input vector `din[21:0]` and one output vector `dout[30:0]`
