@@ -15,8 +15,9 @@ Steps:
  4. line coverage of rtl/ only: verilator_coverage writes an lcov file, and line_cov_pct is
     100 x (lines of rtl/*.sv with a count > 0) / (lines of rtl/*.sv with a coverage point).
 
-Prints on stdout exactly `failures = N` (bench failures plus missing tables) and
-`line_cov_pct = X`. Exits non-zero when the build or the run fails or the coverage cannot be read.
+Prints on stdout exactly `failures = N` (bench failures plus missing tables),
+`line_cov_pct = X` and `known_misses = M` (the bench's listed misses: expectations the design does
+not meet yet, each a row of signoff/pending; no row judges the figure, and each MISS line is logged). Exits non-zero when the build or the run fails or the coverage cannot be read.
 --tables DIR reads the band tables from DIR instead (development only).
 """
 import argparse
@@ -107,6 +108,12 @@ def parse_sim_failures(text):
     return int(found[-1]) if found else None
 
 
+def parse_sim_misses(text):
+    """The bench's listed-miss count (its last TB_MISSES line), or None when it did not finish."""
+    found = re.findall(r"^TB_MISSES (\d+)\s*$", text, flags=re.M)
+    return int(found[-1]) if found else None
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--tables", default=os.path.join(ROOT, "tests", "cases"))
@@ -165,10 +172,11 @@ def main():
     with open(os.path.join(work, "logic_sim.log"), "w") as fh:
         fh.write(simlog)
     for line in simlog.splitlines():
-        if line.startswith(("FAIL", "INFO", "TB_")):
+        if line.startswith(("FAIL", "MISS", "INFO", "TB_")):
             log(line)
     tb_fail = parse_sim_failures(simlog)
-    if res.returncode != 0 or tb_fail is None:
+    tb_miss = parse_sim_misses(simlog)
+    if res.returncode != 0 or tb_fail is None or tb_miss is None:
         log(f"simulation failed (exit {res.returncode}); see {work}/logic_sim.log")
         sys.exit(1)
     failures += tb_fail
@@ -187,6 +195,7 @@ def main():
     log(f"rtl line coverage: {hit} of {total} lines")
     print(f"failures = {failures}")
     print(f"line_cov_pct = {100.0 * hit / total:.2f}")
+    print(f"known_misses = {tb_miss}")
 
 
 if __name__ == "__main__":

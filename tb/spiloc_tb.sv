@@ -62,6 +62,16 @@ module spiloc_tb;
   task automatic check(input bit cond, input string msg);
     if (!cond) fail(msg);
   endtask
+  // a listed miss: an expectation the design does not meet yet, printed as "MISS" and counted in
+  // TB_MISSES (bench logic prints it as known_misses; each is a row of the pending list); it does
+  // not add to `failures`, and the case's own invariants stay checks
+  int misses = 0;
+  task automatic miss_unless(input bit cond, input string msg);
+    if (!cond) begin
+      misses++;
+      $display("MISS [%s] t=%0.1f ns: %s", cname, $realtime, msg);
+    end
+  endtask
 
   // ---------------------------------------------------------------- model variables
   real  f_lo [16], f_hi [16];            // active band table, Hz
@@ -907,6 +917,11 @@ module spiloc_tb;
             (st == LOCKED && rabs(f_now() / (32.0 * fref_hz) - 1.0) <= LD_ACCEPT),
             $sformatf("manual band %0d after the step to 128.1 MHz: %s, %0.2f %% off", b,
                       s_end < 0 ? "none" : SNAME[s_end], 100.0 * (f_now() / (32.0 * fref_hz) - 1.0)));
+      // the case's first expectation, kept as a listed miss (pending logic-manual_edge_lock): a
+      // manual band that cannot reach the new reference ends in CAL_FAIL, not LOCKED 0.76 % off
+      miss_unless(s_end == CAL_FAIL_ST,
+                  $sformatf("manual band %0d railed after the step to 128.1 MHz ends %s, %0.2f %% off, not CAL_FAIL",
+                            b, s_end < 0 ? "none" : SNAME[s_end], 100.0 * (f_now() / (32.0 * fref_hz) - 1.0)));
       fref_hz = 125.0e6;
       // the same step on band b + 1, which locks at 125 MHz and misses 128.1 MHz x 32 by more
       // than the detector's window at its rail: lock lost, the re-check fails, CAL_FAIL
@@ -1440,6 +1455,7 @@ module spiloc_tb;
       end
     if (only == "") check_transitions();
     if (only == "" || only == "startst") check_start_states();
+    $display("TB_MISSES %0d", misses);
     $display("TB_FAILURES %0d", failures);
     $display("TB_END t=%0.1f us", $realtime / 1000.0);
     $finish;

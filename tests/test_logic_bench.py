@@ -48,3 +48,9 @@ def test_lcov_rtl_only():
 def test_sim_failures():
     assert logic.parse_sim_failures(read("logic_sim_ok.log")) == 1
     assert logic.parse_sim_failures(read("logic_sim_truncated.log")) is None
+
+
+def test_sim_misses():
+    # a listed miss is counted apart from the failures; a log that stops early has no count
+    assert logic.parse_sim_misses(read("logic_sim_ok.log")) == 1
+    assert logic.parse_sim_misses(read("logic_sim_truncated.log")) is None
