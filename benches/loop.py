@@ -87,6 +87,7 @@ N_DIV = 32
 VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 REF_EDGE_10_90 = 300e-12      # REF from 50 ohm with 300 ps 10-90 % edges
 STEP_S = 100e-12              # the phase step: the step run's first REF edge this much EARLY
+T_EN_S = 0.5e-9                # the detector held in reset (EN low) until 0.5 ns in the closed runs
 STEP_CIR = os.path.join(ROOT, "model", "step.cir")
 MIN_CYCLES = 20               # fewer REF cycles with an FB edge in either run: no comparison
 MODEL_TIMEOUT_S = 300         # one behavioural run (about a second at tt)
@@ -165,7 +166,11 @@ def main():
     def closed(name, td):
         t_stop = td + a.cycles * tref + 0.5e-9
         deck = header_lines("loop: closed, from preset codes (%s run)" % name, cells)
-        deck += common_sources(vdd, en=vdd, hold=0, rstb="PWL(0 0 %g 0 %g %g)" % (t_rstb, t_rstb + 50e-12, vdd))
+        # EN low until T_EN_S: the tri-state detector keeps any state, and the operating point can
+        # start it with UP or DN high or mid-rail (a 0.16 V kick on VCTRL before the first edges at
+        # tt, bench loop run of 2026-12-23); the logic likewise holds EN low until CLOSE
+        deck += common_sources(vdd, en="PWL(0 0 %g 0 %g %g)" % (T_EN_S, T_EN_S + 50e-12, vdd), hold=0,
+                               rstb="PWL(0 0 %g 0 %g %g)" % (t_rstb, t_rstb + 50e-12, vdd))
         deck += common
         deck += ["VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)" % (vdd, td, tr, tr, tref / 2 - tr, tref),
                  "RREF REFS REF 50", top_instance()] + ic
