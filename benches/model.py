@@ -26,8 +26,9 @@ cells). Each step is one ngspice run on one thread:
   7. phase:  a copy of model/phase.cir with these values written into its .param lines, run:
              bandwidth, peaking, crossover and phase margin, and the same at loop gain x0.5, x2.
   8. budget: at ss only (the corner of the jitter rows), model/budget.py: the random jitter of
-             the output, 10 kHz to 50 MHz, from the pump and PFD (.noise, gated by the on-time
-             and folded from each harmonic of fref), the filter's and the core's resistors, the
+             the output, 10 kHz to 50 MHz, from the pump and PFD (.noise at a real cycle's
+             bias, the servo's nodes held at their idle values; gated by the on-time and folded
+             from each harmonic of fref), the pump's servo, the filter's and the core's resistors, the
              oscillator (impulse sensitivity from charge kicks, .noise at the cycle's bias
              points, slow noise on the varactor gates and VB_VAR, header flicker) and the
              dividers and REF receiver (noise over slope at each edge), each through the loop's
@@ -79,10 +80,14 @@ Prints `name = number` lines: bw_mhz, peaking_db (rows bandwidth and peaking), f
 the same at x0.5 and x2 (bw_x0p5_mhz, peaking_x0p5_db, fc_x0p5_mhz, pm_x0p5_deg, bw_x2_mhz, ...),
 kvco_mhz_per_v, icp_ua, icp_up_ua, icp_dn_ua, icp_r_v (Icp x R, R1), r_kohm, c1_pf, c2_pf,
 c_pump_pf, c_core_pf, rv_kohm, cv_pf, core_fit_err_pct, band, vlock_v, f_band0_ghz,
-f_band15_ghz, target_ghz, in_reach; at ss rj_ps (row jitter, printed only when every part was
-computed) and its parts rj_pump_pfd_ps, rj_filter_ps, rj_osc_ps, rj_div_refrx_ps and pieces
-rj_pump_ps, rj_pfd_ps, rj_rloc_ps, rj_osc_devices_ps, rj_osc_tuning_ps, rj_divider_ps,
-rj_refrx_ps, budget_s; from the behavioural run
+f_band15_ghz, target_ghz, in_reach; at ss rj_ps (row jitter, the IP's own, printed only when
+every part was computed), rj_with_ref_ps (with a stated reference floor of -150 dBc/Hz through
+the loop, for the datasheet; rj_ref_ps that floor's part alone) and its parts rj_pump_pfd_ps,
+rj_filter_ps, rj_osc_ps, rj_div_refrx_ps and pieces rj_pump_ps, rj_servo_ps (the pump's servo),
+rj_pfd_ps, rj_rloc_ps, rj_osc_devices_ps, rj_osc_tuning_ps, rj_divider_ps, rj_refrx_ps,
+servo_rail_margin_v (the pump's servo nodes' least distance from a rail in the on-state's
+operating point: under 0.1 V the run fails), servo_offset_mv (VDUM - VCTRL in the pump's idle
+state), budget_s; from the behavioural run
 lock_us (nan when the flag never rose: the row then has no value and fails), locked, cal_fail,
 lock_end, lock_rises, behav_band, behav_amp_code, behav_vctrl_v, behav_f_end_ghz, behav_wall_s,
 and its inputs band_fit_err_pct, bands_measured, model_kvco0_mhz_per_v,
@@ -649,13 +654,18 @@ def main():
                 "c1_f": lf["c1_pf"] * 1e-12, "c2_f": lf["c2_pf"] * 1e-12, "c_pump_f": c_pump,
                 "c_core_f": core["c_core"], "r_loc_ohm": core["rv"], "c_loc_f": core["cv"],
                 "band": band, "vctrl_v": vlock, "amp_code": a.amp, "n": N_DIV}
-        nb = budget.budget(os.path.join(work, "budget"), env("SIGNOFF_HEADER"), cells, vdd, fref, loop,
-                           temp_c=float(env("SIGNOFF_TEMP")))
+        try:
+            nb = budget.budget(os.path.join(work, "budget"), env("SIGNOFF_HEADER"), cells, vdd,
+                               fref, loop, temp_c=float(env("SIGNOFF_TEMP")))
+        except budget.ServoRailError as e:      # the pump's servo railed: the run fails (M1)
+            fig("servo_rail_margin_v", e.margin_v)
+            raise
         if nb.get("missing"):
             log("model: the jitter budget lacks %s: rj_ps is not printed" % ", ".join(nb["missing"]))
-        for k in ("rj_ps", "rj_pump_pfd_ps", "rj_filter_ps", "rj_osc_ps", "rj_div_refrx_ps",
-                  "rj_pump_ps", "rj_pfd_ps", "rj_rloc_ps", "rj_osc_devices_ps", "rj_osc_tuning_ps",
-                  "rj_divider_ps", "rj_refrx_ps", "budget_s"):
+        for k in ("rj_ps", "rj_with_ref_ps", "rj_ref_ps", "rj_pump_pfd_ps", "rj_filter_ps",
+                  "rj_osc_ps", "rj_div_refrx_ps", "rj_pump_ps", "rj_servo_ps", "rj_pfd_ps",
+                  "rj_rloc_ps", "rj_osc_devices_ps", "rj_osc_tuning_ps", "rj_divider_ps",
+                  "rj_refrx_ps", "servo_rail_margin_v", "servo_offset_mv", "budget_s"):
             if k in nb and nb[k] is not None and math.isfinite(nb[k]):
                 fig(k, nb[k])
         if nb.get("plot") and os.path.exists(nb["plot"]):

@@ -18,11 +18,23 @@ The loop (phase domain, s = j 2 pi f):
 Sources and their paths to the output phase:
   pump:  noise current into VCTRL, i_n -> (2 pi N / Icp) T. The pump feeds VCTRL only while the
          PFD pulses (UP and DN both on for t_on each cycle in lock, d = t_on fref); between edges
-         its switches steer both currents to the dummy node. ASSUMPTION: the on-state's noise
-         current (.noise, UP = DN = 1, VCTRL held at the lock point) gated by the duty d: its slow
-         part d^2 S_on(f) plus the noise folded from the gate's harmonics, d^2 sinc^2(k d)
-         S_on(k fref) for each k != 0 (pump_spectrum); likewise the idle state's with 1 - d. The
-         charge the switches share between VDUM and VCTRL at each edge is not counted.
+         its switches steer both currents to the dummy node VDUM, where the servo (A1 buffers
+         VCTRL onto VA1, RS to VDUM; A2 integrates VDUM - VCTRL on CB and sets the PMOS gate VBP)
+         nulls the current in RS. Its crossover is far below fref, so it sees the cycle's
+         average, whose balance is the idle state's (pump_noise). Taken at that real bias
+         (design review M1): (a) the slow part, d^2/(1 - d)^2 times the noise of Iup - Idn in
+         the idle state with the servo closed (a probe between the dummy switches and VDUM,
+         by device): below the servo's crossover the servo makes UP follow DN, and near it the
+         servo's peaking shows; (b) the pulsed part, the on-state's noise current (.noise,
+         UP = DN = 1, VCTRL held at the lock point, the servo's nodes VBP, S2 and VDUM held at
+         their idle values for DC: left free, the on-state cuts the servo's loop through RS and
+         its integrator rails) folded from the gate's harmonics, d^2 sinc^2(k d) S_on(k fref)
+         for each k != 0 (pump_spectrum); likewise the idle state's noise into VCTRL with 1 - d.
+         The on-state's servo nodes must stay RAIL_MIN_V from both rails (servo_rail_margin_v),
+         or the run fails. The charge the switches share between VDUM and VCTRL at each edge is
+         not counted.
+  servo: the servo's own devices' share of (a) (A1, A2, RS, CB, RZ and their bias; below the
+         servo's crossover, A1's and A2's noise over RS), gated as (a): a source of its own.
   PFD:   timing noise of the edges that start UP and DN (the PFD's flops, drivers and FB
          receiver copy, and the pump's switch-gate drivers): 2 pi f0 dt -> T.
   filter resistor: 4kT R in series with C1 -> current v_n/(R + 1/sC1) into VCTRL -> as the pump;
@@ -30,8 +42,10 @@ Sources and their paths to the output phase:
   oscillator: free-running phase noise S_phi,osc(f) -> E.
   divider and REF receiver: timing noise of the edge that makes FB (both CML dividers and
          spiloc_div_cmos) and of the REF receiver's two stages: 2 pi f0 dt -> T.
-  Not counted: the reference's own phase noise (ideal REF source behind the pad's 50 ohm, whose
-         noise is counted), supply noise.
+  Not counted: supply noise, and the reference's own phase noise (ideal REF source behind the
+         pad's 50 ohm, whose noise is counted): it is not the IP's. rj_ps is the IP's own;
+         beside it rj_with_ref_ps adds a stated reference floor of REF_FLOOR_DBC (-150 dBc/Hz
+         at 125 MHz, flat) through the loop, 2 10^(L/10) N^2 |T|^2, for the datasheet.
 
 Oscillator (impulse sensitivity, Hajimiri and Lee): the real core in the fixture of
 benches/spiloc_fit.py (coil, first CML divider, detector, buffer, bias) at the lock point
@@ -427,29 +441,231 @@ def pfd_on_time_at(work, header, netlist, vdd, fref, vlock):
     return v["on_up"], v["on_dn"]
 
 
-def pump_noise(work, header, netlist, vdd, vlock, f_lo, f_hi):
-    """Short-circuit noise current PSD (A^2/Hz) of the pump into VCTRL held at the lock point,
-    in its idle state (switches to the dummy) and its on-state (UP = DN = 1), f_lo..f_hi:
-    returns {"f": frequencies, "idle": PSD, "on": PSD}."""
+# The pump's servo (spiloc_cp: A1 buffers VCTRL onto VA1, RS to the dummy node VDUM; A2 compares
+# VDUM with VCTRL and integrates on CB (S2, zero node S2Z); MSV and the diode MPD turn S2 into
+# the PMOS sources' gate VBP). Its nodes are held at the idle operating point in the on-state;
+# the rail check reads them (and the buffer's and the zero's) in the on-state's operating point.
+SERVO_HELD = ("vbp", "s2", "vdum")
+SERVO_WATCH = ("vbp", "s2", "s2z", "vdum", "va1")
+RAIL_MIN_V = 0.1                   # V: least distance of a servo node from either rail
+# The servo's own devices (cell-local names): A1 with its input mux and preset gate, RS, A2, RZ,
+# CB, the OTAs' tail bias, and S2's preset copy. The second stage (MSV, RD, MPD) is the pump's:
+# it sits after the integrator, so its noise reaches the sources as the mirrors' does.
+SERVO_DEVICE_RE = re.compile(r"^(m1|mx|m2|mps\d|rs$|rz$|cb$|mnt$|mpt$|msrp$|msr$|rdr$)")
+# A device's own total in ngspice's per-device noise vectors (pts_per_summary given): a MOSFET's
+# onoise.m.<instance path>.m<model>, a kit resistor's onoise_r.<instance path>.x0.rbody / .rhead
+NOISE_DEV_RE = re.compile(r"^onoise(?:\.m\.|_r\.)(\S+?)\.(?:m|x0\.r)(?:sky130\w*|body|head)$")
+
+
+class ServoRailError(BenchError):
+    """A servo node of the pump within RAIL_MIN_V of a rail in the on-state's operating point:
+    the pump's noise would be taken at a bias the cycle never has (design review M1). Not a
+    missing part: the run fails."""
+
+    def __init__(self, margin_v, node, values):
+        self.margin_v, self.node, self.values = margin_v, node, values
+        super().__init__(
+            "the pump's servo node %s sits %.3f V from a rail in the on-state's operating point "
+            "(servo_rail_margin_v = %.3f < %.2f V; %s): its noise would be taken at a bias that "
+            "the cycle never has" % (node, margin_v, margin_v, RAIL_MIN_V,
+                                     ", ".join("%s %.3f V" % kv for kv in sorted(values.items()))))
+
+
+def rail_margin(values, vdd):
+    """(margin, node): the least distance (V) of the nodes' voltages from 0 and from vdd."""
+    if not values:
+        raise BenchError("no servo node voltages to check")
+    bad = [n for n in values if not math.isfinite(values[n])]
+    if bad:
+        return float("nan"), bad[0]
+    node = min(values, key=lambda n: min(values[n], vdd - values[n]))
+    return min(values[node], vdd - values[node]), node
+
+
+def check_rail(values, vdd, least=RAIL_MIN_V):
+    """The margin (V) when every node is at least `least` from both rails; else ServoRailError."""
+    margin, node = rail_margin(values, vdd)
+    if not margin >= least:                        # a nan fails too
+        raise ServoRailError(margin, node, values)
+    return margin
+
+
+def cp_device(key):
+    """The spiloc_cp-local device name (lower case, no leading x) of a noise vector's instance
+    path: `xcp.xm2a` (the cell as an instance) or `x_xcp_m2a` (flattened by flatten()); None for a
+    device of another instance (the bias)."""
+    key = key.lower()
+    for pre in ("xcp.x", "x_xcp_"):
+        if key.startswith(pre) and "." not in key[len(pre):]:
+            return key[len(pre):]
+    return None
+
+
+def device_noise(path):
+    """ngspice's per-device output noise (wrdata `all` of a noise1 plot, written with
+    wr_singlescale and wr_vecnames) -> (f, total PSD, {instance path: PSD}); PSDs in (unit)^2/Hz.
+    The devices' parts must sum to the total (within 1 %)."""
+    try:
+        with open(path) as fh:
+            names = fh.readline().split()
+    except OSError as e:
+        raise BenchError("cannot read %s: %s" % (path, e))
+    a = _table_skip(path)
+    if a.shape[1] != len(names) or "onoise_spectrum" not in names:
+        raise BenchError("%s: %d names for %d columns, or no onoise_spectrum"
+                         % (path, len(names), a.shape[1]))
+    dev = {}
+    for i, n in enumerate(names):
+        m = NOISE_DEV_RE.match(n)
+        if m:
+            dev[m.group(1)] = dev.get(m.group(1), 0.0) + a[:, i] ** 2
+    total = a[:, names.index("onoise_spectrum")] ** 2
+    if not dev or np.max(np.abs(sum(dev.values()) / total - 1)) > 0.01:
+        raise BenchError("%s: the devices' noise does not sum to the total" % path)
+    return a[:, 0], total, dev
+
+
+def _table_skip(path):
+    try:
+        a = np.loadtxt(path, ndmin=2, skiprows=1)
+    except (OSError, ValueError) as e:
+        raise BenchError("cannot read %s: %s" % (path, e))
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise BenchError("%s is empty or holds a bad number" % path)
+    return a
+
+
+def split_servo(dev):
+    """{instance path: PSD} -> (the pump's devices' sum, the servo's own devices' sum)."""
+    pump = servo = 0.0
+    for k, v in dev.items():
+        name = cp_device(k)
+        if name is not None and SERVO_DEVICE_RE.match(name):
+            servo = servo + v
+        else:
+            pump = pump + v
+    if np.isscalar(servo) or np.isscalar(pump):
+        raise BenchError("the per-device noise names no servo device or no pump device")
+    return pump, servo
+
+
+def _probe_pump(subs):
+    """spiloc_cp flattened as instance xcp, with a 0 V source VPROBE between the two dummy
+    switches' drains and VDUM: its current is the net current the sources and sinks deliver into
+    the dummy node, Iup - Idn."""
+    flat = flatten(subs, [("xcp", "spiloc_cp", ["VDD", "0", "UP", "UPB", "DN", "DNB", "PCP",
+                                                 "IB_CP", "ICP1", "ICP0", "HOLD", "PRESET",
+                                                 "VPRE"])])
+    out, moved = [], 0
+    for l in flat.lines:
+        tok = l.split()
+        if tok[0].lower() in ("x_xcp_msud", "x_xcp_msdd"):
+            if tok[1].lower() != "xcp_vdum":
+                raise BenchError("spiloc_cp's dummy switch %s has its drain on %s, not VDUM"
+                                 % (tok[0], tok[1]))
+            tok[1] = "xcp_vdsw"
+            moved += 1
+        out.append(" ".join(tok))
+    if moved != 2:
+        raise BenchError("spiloc_cp's dummy switches XMSUD and XMSDD not found (%d)" % moved)
+    return out + ["VPROBE xcp_vdsw xcp_vdum 0"]
+
+
+def _pump_sense(vlock):
+    # VCTRL held at the lock point for DC (1 MH), shorted to the sense source above 1 Hz
+    return ["VLOCK PBIAS 0 %g" % vlock, "LFEED PBIAS PCP %g" % L_PIN,
+            "CBLOCK PCP PSN 1", "VSENSE PSN 0 0", "HMEAS PM 0 VSENSE 1"]
+
+
+def _state_lines(vdd, up, dn):
+    return ["VUP UP 0 %g" % (vdd * up), "VUPB UPB 0 %g" % (vdd * (1 - up)),
+            "VDN DN 0 %g" % (vdd * dn), "VDNB DNB 0 %g" % (vdd * (1 - dn))]
+
+
+def _echo_nodes(prefix, sep, nodes):
+    out = []
+    for n in nodes:
+        out += ["let op_%s = v(%s%s%s)" % (n, prefix, sep, n), 'echo "srv_%s = $&op_%s"' % (n, n)]
+    return out
+
+
+def pump_noise(work, header, netlist, vdd, vlock, f_lo, f_hi, subs=None):
+    """The pump's noise at a real cycle's bias, VCTRL held at the lock point (design review M1).
+
+    Idle state (UP = DN = 0; the switches steer both currents into the dummy): the servo's own
+    operating point. Its crossover is far below fref, so it settles to the cycle's average, and
+    the average's balance (no DC current in RS) is the idle state's: the on-time steers Iup and
+    Idn together to VCTRL and leaves RS's current to the idle part. In this state, with the servo
+    closed: the short-circuit noise current into VCTRL ("idle"), and the net current of the
+    sources and sinks into the dummy node, Iup - Idn (a 0 V probe between the dummy switches and
+    VDUM in a flattened copy of the cell), by device: its slow noise with the servo's loop closed,
+    split into the pump's devices ("slow") and the servo's own ("servo": A1, A2, RS, CB, RZ and
+    their bias; below the servo's crossover this is A1's and A2's noise over RS), F_LO..F_HI.
+    On-state (UP = DN = 1): the servo's nodes VBP, S2 and VDUM held at their idle values for DC
+    (1 MH to sources: the on-state cuts the servo's loop through RS, and left free its integrator
+    rails, review M1); the short-circuit noise current into VCTRL ("on"), f_lo..f_hi, and the
+    servo's nodes in its operating point (ServoRailError under RAIL_MIN_V from a rail).
+    Returns {"f", "idle", "on" (A^2/Hz on f), "f_slow", "slow", "servo" (A^2/Hz on f_slow),
+    "idle_op", "on_op" ({node: V}), "margin_v", "pin_ua" (the largest DC current in a hold),
+    "offset_mv" (VDUM - VCTRL in the idle state: a servo that cannot balance shows here before
+    its nodes near a rail, e.g. -31 mV at VCTRL 1.6 V at ss, outside the pump's compliance)}."""
+    if subs is None:
+        subs = read_subckts(netlist)
     out = {}
-    for state, (up, dn) in (("idle", (0, 0)), ("on", (1, 1))):
-        deck = _head("budget: the pump's noise current into VCTRL, %s" % state, header, netlist)
-        deck += _bias_pump_lines(vdd) + [
-            "VUP UP 0 %g" % (vdd * up), "VUPB UPB 0 %g" % (vdd * (1 - up)),
-            "VDN DN 0 %g" % (vdd * dn), "VDNB DNB 0 %g" % (vdd * (1 - dn)),
-            "xcp VDD 0 UP UPB DN DNB PCP IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp",
-            # VCTRL held at the lock point for DC (1 MH), shorted to the sense source above 1 Hz
-            "VLOCK PBIAS 0 %g" % vlock, "LFEED PBIAS PCP %g" % L_PIN,
-            "CBLOCK PCP PSN 1", "VSENSE PSN 0 0", "HMEAS PM 0 VSENSE 1",
-            ".options sparse",
-            ".control", "set num_threads=1",
+    # idle state: operating point, noise into VCTRL, and Iup - Idn by device
+    deck = _head("budget: the pump's noise in its idle state (servo closed)", header, netlist)
+    deck += _bias_pump_lines(vdd) + _state_lines(vdd, 0, 0) + _probe_pump(subs) \
+        + _pump_sense(vlock) + ["HPROBE PQ 0 VPROBE 1",
+                                ".options sparse",
+                                ".control", "set num_threads=1", "op"] \
+        + _echo_nodes("xcp", "_", SERVO_WATCH) + [
             "noise v(PM) vdd dec 10 %g %g" % (f_lo, f_hi),
-            "setplot previous",
-            "wrdata %s onoise_spectrum" % os.path.join(work, "bud_pump_%s.txt" % state),
+            "setplot noise1",
+            "wrdata %s onoise_spectrum" % os.path.join(work, "bud_pump_idle.txt"),
+            "noise v(PQ) vdd dec 10 %g %g 1" % (F_LO, F_HI),
+            "setplot noise3",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata %s all" % os.path.join(work, "bud_pump_slow.txt"),
             ".endc", ".end"]
-        _run(work, "bud_pump_%s" % state, deck)
-        a = _table(os.path.join(work, "bud_pump_%s.txt" % state))
-        out["f"], out[state] = a[:, 0], a[:, 1] ** 2
+    text = _run(work, "bud_pump_idle", deck)
+    v = _values(text, ["srv_%s" % n for n in SERVO_WATCH])
+    idle_op = {n: v["srv_%s" % n] for n in SERVO_WATCH}
+    a = _table(os.path.join(work, "bud_pump_idle.txt"))
+    out["f"], out["idle"] = a[:, 0], a[:, 1] ** 2
+    fs, _, dev = device_noise(os.path.join(work, "bud_pump_slow.txt"))
+    out["f_slow"] = fs
+    out["slow"], out["servo"] = split_servo(dev)
+    # on-state: the servo's nodes held at their idle values for DC
+    deck = _head("budget: the pump's noise in its on-state (servo nodes held at idle)", header,
+                 netlist)
+    deck += _bias_pump_lines(vdd) + _state_lines(vdd, 1, 1) + [
+        "xcp VDD 0 UP UPB DN DNB PCP IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp"]
+    for k, n in enumerate(SERVO_HELD):
+        deck += ["LHOLD%d xcp.%s hold%d %g" % (k, n, k, L_PIN),
+                 "VHOLD%d hold%d 0 %.9g" % (k, k, idle_op[n])]
+    deck += _pump_sense(vlock) + [".options sparse", ".control", "set num_threads=1", "op"] \
+        + _echo_nodes("xcp", ".", SERVO_WATCH) \
+        + ["let i_hold%d = i(vhold%d)" % (k, k) for k in range(len(SERVO_HELD))] \
+        + ['echo "hold%d_a = $&i_hold%d"' % (k, k) for k in range(len(SERVO_HELD))] + [
+            "noise v(PM) vdd dec 10 %g %g" % (f_lo, f_hi),
+            "setplot noise1",
+            "wrdata %s onoise_spectrum" % os.path.join(work, "bud_pump_on.txt"),
+            ".endc", ".end"]
+    text = _run(work, "bud_pump_on", deck)
+    v = _values(text, ["srv_%s" % n for n in SERVO_WATCH]
+                + ["hold%d_a" % k for k in range(len(SERVO_HELD))])
+    on_op = {n: v["srv_%s" % n] for n in SERVO_WATCH}
+    out.update(idle_op=idle_op, on_op=on_op, offset_mv=(idle_op["vdum"] - vlock) * 1e3,
+               pin_ua=max(abs(v["hold%d_a" % k]) for k in range(len(SERVO_HELD))) * 1e6)
+    log("budget: the pump's servo nodes, idle: %s; on-state (VBP, S2, VDUM held): %s; "
+        "largest hold current %.3g uA"
+        % (", ".join("%s %.4f" % kv for kv in idle_op.items()),
+           ", ".join("%s %.4f" % kv for kv in on_op.items()), out["pin_ua"]))
+    out["margin_v"] = check_rail(on_op, vdd)
+    a = _table(os.path.join(work, "bud_pump_on.txt"))
+    if len(a) != len(out["f"]) or not np.allclose(a[:, 0], out["f"]):
+        raise BenchError("the pump's on-state and idle noise runs have different frequencies")
+    out["on"] = a[:, 1] ** 2
     return out
 
 
@@ -936,25 +1152,72 @@ def pump_harmonics(d):
     return int(math.ceil(3.0 / d))
 
 
+def _loglog(x, xp, fp):
+    return np.exp(np.interp(np.log(x), np.log(xp), np.log(fp)))
+
+
+def _pump_gain(loop, lf):
+    """|phase out / current into VCTRL|^2: (2 pi N / Icp)^2 |T|^2."""
+    return np.abs(2 * np.pi * loop["n"] / loop["icp_a"] * lf["t"]) ** 2
+
+
 def pump_spectrum(loop, lf, f, d, pn, fref):
     """Output phase PSD (rad^2/Hz, one-sided) of the pump's noise current. The on-state's noise
     S_on gated by pulses of duty d: a window w(t) of Fourier coefficients |c_k|^2 =
     d^2 sinc^2(k d) gives d^2 S_on(f) (the slow part) plus sum over k != 0 of |c_k|^2
     S_on(k fref) (white noise folded from each harmonic; the rest of d - d^2 beyond
     pump_harmonics() at the last one's level); the idle state's likewise with 1 - d.
-    pn from pump_noise() (interpolated in log f)."""
+    When pn holds "slow" (the pump's devices' share of Iup - Idn with the servo closed, on
+    pn["f_slow"]), the slow part is slow_part(d) x that instead of d^2 S_on(f): the on-state's own
+    slow noise has the servo's loop open. pn from pump_noise() (interpolated in log f)."""
     def at(state, x):
-        return np.exp(np.interp(np.log(x), np.log(pn["f"]), np.log(pn[state])))
+        return _loglog(x, pn["f"], pn[state])
 
-    def gated(state, duty):
+    def gated(state, duty, slow=True):
         kk = np.arange(1, pump_harmonics(d) + 1)
         ck2 = (duty * np.sinc(kk * duty)) ** 2
         fold = 2 * np.sum(ck2 * at(state, kk * fref))
         fold += max(duty - duty * duty - 2 * np.sum(ck2), 0.0) * at(state, kk[-1] * fref)
-        return duty * duty * at(state, f) + fold
+        return (duty * duty * at(state, f) if slow else 0.0) + fold
 
-    s_i = gated("on", d) + gated("idle", 1 - d)
-    return np.abs(2 * np.pi * loop["n"] / loop["icp_a"] * lf["t"]) ** 2 * s_i
+    if "slow" in pn:
+        s_i = gated("on", d, slow=False) + slow_part(d) * _loglog(f, pn["f_slow"], pn["slow"])
+    else:
+        s_i = gated("on", d)
+    s_i = s_i + gated("idle", 1 - d)
+    return _pump_gain(loop, lf) * s_i
+
+
+def slow_part(d):
+    """The slow part's gate of a difference current Iup - Idn taken with the servo closed in the
+    idle state: (d / (1 - d))^2. The on-time steers it to VCTRL for d of each cycle; the servo
+    nulls the dummy's current over the other 1 - d, so below its crossover the difference it
+    leaves is 1 / (1 - d) of the idle state's (taken for every frequency: an upper estimate by at
+    most (1 - d)^-2 above the crossover, 0.4 dB at d = 0.05)."""
+    if not 0 < d < 1:
+        raise BenchError("the pump's duty %.4g is not within 0..1" % d)
+    return (d / (1 - d)) ** 2
+
+
+def servo_spectrum(loop, lf, f, d, pn):
+    """Output phase PSD (rad^2/Hz) of the servo's own noise (pn["servo"]: A1's and A2's noise as
+    Iup - Idn with the servo closed, on pn["f_slow"]): a slow current, gated like the pump's slow
+    part, into VCTRL."""
+    return _pump_gain(loop, lf) * slow_part(d) * _loglog(f, pn["f_slow"], pn["servo"])
+
+
+REF_FLOOR_DBC = -150.0             # dBc/Hz: the stated reference floor at 125 MHz (not the IP's)
+
+
+def reference_spectrum(loop, lf, l_dbc=REF_FLOOR_DBC):
+    """Output phase PSD (rad^2/Hz, one-sided) of a reference with a flat phase noise floor of
+    l_dbc (L(f) = S/2) through the loop: 2 10^(l_dbc/10) N^2 |T|^2."""
+    return 2 * 10 ** (l_dbc / 10) * loop["n"] ** 2 * np.abs(lf["t"]) ** 2
+
+
+def rj_with_reference(rj_ps, s_ref, f, f0):
+    """The IP's rj (ps) with a reference's own output PSD s_ref added (independent): ps."""
+    return math.sqrt(rj_ps ** 2 + (_rj(s_ref, f, f0) * 1e12) ** 2)
 
 
 def filter_spectra(loop, lf, temp_c):
@@ -974,6 +1237,9 @@ def filter_spectra(loop, lf, temp_c):
     return s_r, s_rl
 
 
+SOURCES = ("pump", "servo", "pfd", "filter", "oscillator", "divider", "refrx")   # the IP's own
+
+
 def budget(work, header, netlist, vdd, fref_hz, loop, temp_c=None, plot=True):
     """The random-jitter budget (see the module's docstring), its decks and figures in `work`.
     `loop`: icp_a (A), kvco_hz_per_v, r_ohm, c1_f, c2_f (the filter), n (32); optional c_pump_f,
@@ -981,10 +1247,13 @@ def budget(work, header, netlist, vdd, fref_hz, loop, temp_c=None, plot=True):
     node and the capacitance there), and the operating point band, vctrl_v (default 0.9 V),
     amp_code (default AMP_DEFAULT); without band the oscillator's and the divider's parts are
     missing. temp_c defaults to the header's .temp.
-    Returns a dict: rj_ps (only when every part was computed; `missing` names the others), the
-    budget's four parts rj_pump_pfd_ps, rj_filter_ps, rj_osc_ps, rj_div_refrx_ps, their pieces
-    (rj_pump_ps, rj_pfd_ps, rj_rloc_ps, rj_osc_devices_ps, rj_osc_tuning_ps, rj_divider_ps,
-    rj_refrx_ps), side figures, budget_s (run time) and plot (phase_noise_by_source.png)."""
+    Returns a dict: rj_ps (the IP's own, only when every part was computed; `missing` names the
+    others) and rj_with_ref_ps (with the stated reference floor; rj_ref_ps its part), the
+    budget's four parts rj_pump_pfd_ps (pump, its servo and the PFD), rj_filter_ps, rj_osc_ps,
+    rj_div_refrx_ps, their pieces (rj_pump_ps, rj_servo_ps, rj_pfd_ps, rj_rloc_ps,
+    rj_osc_devices_ps, rj_osc_tuning_ps, rj_divider_ps, rj_refrx_ps), servo_rail_margin_v,
+    side figures, budget_s (run time) and plot (phase_noise_by_source.png). A servo node of the
+    pump under RAIL_MIN_V from a rail raises ServoRailError (the run fails)."""
     t_start = time.time()
     os.makedirs(work, exist_ok=True)
     if temp_c is None:
@@ -1005,26 +1274,38 @@ def budget(work, header, netlist, vdd, fref_hz, loop, temp_c=None, plot=True):
     def part(name, fn):
         try:
             return fn()
+        except ServoRailError:                 # a railed servo fails the run, not one part
+            raise
         except BenchError as e:
             log("budget: part %s not computed: %s" % (name, e))
             missing.append(name)
             return None
 
-    # --- pump (and the PFD's on-time that gates it)
+    # --- pump (and the PFD's on-time that gates it), and its servo's own noise
     def pump():
         t_up, t_dn = pfd_on_time_at(work, header, netlist, vdd, fref_hz, vlock)
         d = (t_up + t_dn) / 2 * fref_hz
-        pn = pump_noise(work, header, netlist, vdd, vlock, F_LO, pump_harmonics(d) * fref_hz)
+        pn = pump_noise(work, header, netlist, vdd, vlock, F_LO, pump_harmonics(d) * fref_hz, subs)
+
+        def pa(key, x, fkey="f"):
+            return math.sqrt(float(_loglog(x, pn[fkey], pn[key]))) * 1e12
+
         res.update(pfd_on_ps=(t_up + t_dn) / 2 * 1e12, pump_duty=d,
-                   pump_on_pa_rthz_fref=math.sqrt(float(np.interp(fref_hz, pn["f"], pn["on"]))) * 1e12,
-                   pump_on_pa_rthz_1g=math.sqrt(float(np.interp(1e9, pn["f"], pn["on"]))) * 1e12,
-                   pump_idle_pa_rthz_fref=math.sqrt(float(np.interp(fref_hz, pn["f"], pn["idle"])))
-                   * 1e12)
-        return pump_spectrum(loop, lf, f, d, pn, fref_hz)
+                   servo_rail_margin_v=pn["margin_v"], servo_hold_ua=pn["pin_ua"],
+                   servo_offset_mv=pn["offset_mv"],
+                   servo_vbp_v=pn["idle_op"]["vbp"], servo_s2_v=pn["idle_op"]["s2"],
+                   pump_on_pa_rthz_10k=pa("on", 1e4), pump_on_pa_rthz_1m=pa("on", 1e6),
+                   pump_slow_pa_rthz_10k=pa("slow", 1e4, "f_slow"),
+                   pump_slow_pa_rthz_1m=pa("slow", 1e6, "f_slow"),
+                   servo_pa_rthz_10k=pa("servo", 1e4, "f_slow"),
+                   servo_pa_rthz_1m=pa("servo", 1e6, "f_slow"),
+                   pump_on_pa_rthz_fref=pa("on", fref_hz), pump_on_pa_rthz_1g=pa("on", 1e9),
+                   pump_idle_pa_rthz_fref=pa("idle", fref_hz))
+        return pump_spectrum(loop, lf, f, d, pn, fref_hz), servo_spectrum(loop, lf, f, d, pn)
 
     sp = part("pump", pump)
     if sp is not None:
-        spectra["pump"] = sp
+        spectra["pump"], spectra["servo"] = sp
 
     # --- filter resistor and the core's series R
     s_r, s_rl = filter_spectra(loop, lf, temp_c)
@@ -1102,17 +1383,21 @@ def budget(work, header, netlist, vdd, fref_hz, loop, temp_c=None, plot=True):
         spectra["divider"] = sd * gain_t
 
     # --- parts, in the budget's groups
-    groups = {"pump_pfd": ["pump", "pfd"], "filter": ["filter"], "osc": ["oscillator"],
+    groups = {"pump_pfd": ["pump", "servo", "pfd"], "filter": ["filter"], "osc": ["oscillator"],
               "div_refrx": ["divider", "refrx"]}
-    for k in ("pump", "pfd", "filter", "oscillator", "divider", "refrx"):
+    for k in ("pump", "servo", "pfd", "filter", "oscillator", "divider", "refrx"):
         if k in spectra:
             res["rj_%s_ps" % {"oscillator": "osc"}.get(k, k)] = _rj(spectra[k], f, f0) * 1e12
     for g, keys in groups.items():
         if all(k in spectra for k in keys):
             res["rj_%s_ps" % g] = _rj(sum(spectra[k] for k in keys), f, f0) * 1e12
+    # the reference's own noise is not the IP's: a stated floor through the loop, beside rj_ps
+    spectra["reference"] = reference_spectrum(loop, lf)
+    res["rj_ref_ps"] = _rj(spectra["reference"], f, f0) * 1e12
     if not missing:
-        total = sum(spectra[k] for k in ("pump", "pfd", "filter", "oscillator", "divider", "refrx"))
+        total = sum(spectra[k] for k in SOURCES)
         res["rj_ps"] = _rj(total, f, f0) * 1e12
+        res["rj_with_ref_ps"] = rj_with_reference(res["rj_ps"], spectra["reference"], f, f0)
         spectra["total"] = total
     res["missing"] = missing
     res["budget_s"] = time.time() - t_start
@@ -1120,7 +1405,8 @@ def budget(work, header, netlist, vdd, fref_hz, loop, temp_c=None, plot=True):
     if plot:
         note = "VDD %.3g V, %.4g C, fref %.5g MHz" % (vdd, temp_c, fref_hz / 1e6)
         if "rj_ps" in res:
-            note += ": rj %.3g ps (10 kHz..50 MHz)" % res["rj_ps"]
+            note += ": rj %.3g ps (10 kHz..50 MHz)\n%.3g ps with a %g dBc/Hz reference (not " \
+                "the IP's)" % (res["rj_ps"], res["rj_with_ref_ps"], REF_FLOOR_DBC)
         try:
             plot_sources(os.path.join(work, "phase_noise_by_source.png"), f, spectra, note)
             res["plot"] = os.path.join(work, "phase_noise_by_source.png")
@@ -1173,12 +1459,17 @@ def plot_sources(path, f, spectra, note):
     fig, ax = plt.subplots(figsize=(7, 4.5), dpi=100)
     names = [("total", "total", "k"), ("osc_free", "oscillator, free running", "0.6"),
              ("oscillator", "oscillator in the loop", "C0"), ("pump", "pump", "C1"),
+             ("servo", "pump's servo (A1, A2)", "C6"),
              ("pfd", "PFD", "C2"), ("filter", "filter R (and the core's R)", "C3"),
              ("divider", "dividers", "C4"), ("refrx", "REF receiver", "C5")]
     for key, label, col in names:
         if key in spectra:
             ax.semilogx(f, 10 * np.log10(np.maximum(spectra[key] / 2, 1e-30)), label=label,
                         color=col, ls="--" if key == "osc_free" else "-")
+    if "reference" in spectra:
+        ax.semilogx(f, 10 * np.log10(np.maximum(spectra["reference"] / 2, 1e-30)), color="0.4",
+                    ls=":", label="reference floor %g dBc/Hz (not the IP's, not in the total)"
+                    % REF_FLOOR_DBC)
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f) at the output (dBc/Hz)")
     ax.set_title("SPILOC phase noise by source (model/budget.py)\n%s" % note, fontsize=10)
@@ -1188,38 +1479,6 @@ def plot_sources(path, f, spectra, note):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
-
-
-# --------------------------------------------------------------------------- first calls of bench model
-
-def pfd_on_time(work, cells, vdd, fref, vlock):
-    """pfd_on_time_at() on $SIGNOFF_HEADER (the call benches/model.py makes today)."""
-    return pfd_on_time_at(work, _env("SIGNOFF_HEADER"), cells, vdd, fref, vlock)
-
-
-def control_path_jitter(work, cells, vdd, temp_c, fref, p, vlock, t_on):
-    """The pump's and the filter's part alone (the call benches/model.py makes today; budget()
-    holds every part). `p` holds icp, kvco, r, c1, c2, cpump, ccore, rv, cv, n."""
-    loop = {"icp_a": p["icp"], "kvco_hz_per_v": p["kvco"], "r_ohm": p["r"], "c1_f": p["c1"],
-            "c2_f": p["c2"], "c_pump_f": p["cpump"], "c_core_f": p["ccore"],
-            "r_loc_ohm": p["rv"], "c_loc_f": p["cv"], "n": p["n"]}
-    f = band_grid()
-    lf = loop_functions(loop, f)
-    d = t_on * fref
-    pn = pump_noise(work, _env("SIGNOFF_HEADER"), cells, vdd, vlock, F_LO, pump_harmonics(d) * fref)
-    s_p = pump_spectrum(loop, lf, f, d, pn, fref)
-    s_r, s_rl = filter_spectra(loop, lf, temp_c)
-    f0 = p["n"] * fref
-    return {"rj_pump_filter_ps": _rj(s_p + s_r + s_rl, f, f0) * 1e12,
-            "rj_filter_ps": _rj(s_r + s_rl, f, f0) * 1e12, "rj_pump_ps": _rj(s_p, f, f0) * 1e12,
-            "duty": d, "s_floor": float(np.interp(fref, pn["f"], pn["on"]))}
-
-
-def _env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise BenchError("environment variable %s is not set (run under signoff)" % name)
-    return v
 
 
 # --------------------------------------------------------------------------- CLI

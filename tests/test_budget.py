@@ -150,3 +150,99 @@ def test_loop_figures_from_a_model_bench_output(tmp_path):
     p.write_text("kvco_mhz_per_v = 100\n")
     with pytest.raises(bud.BenchError):
         bud.loop_from_figures(str(p))
+
+
+# ---- the pump at a real cycle's bias (design review M1) and the reference (M9)
+
+def test_rail_check_fails_with_a_servo_node_at_a_rail():
+    ok = {"vbp": 0.775, "s2": 1.051, "s2z": 1.051, "vdum": 0.897, "va1": 0.896}
+    assert bud.check_rail(ok, 1.71) == pytest.approx(1.71 - 1.051)
+    with pytest.raises(bud.ServoRailError) as e:         # PMOS sources off: VBP at VDD
+        bud.check_rail(dict(ok, vbp=1.71), 1.71)
+    assert e.value.margin_v == pytest.approx(0.0, abs=1e-12) and e.value.node == "vbp"
+    assert "servo_rail_margin_v" in str(e.value)
+    with pytest.raises(bud.ServoRailError):              # the integrator run down to 0.05 V
+        bud.check_rail(dict(ok, s2=0.05), 1.71)
+    with pytest.raises(bud.ServoRailError):              # a node that did not converge
+        bud.check_rail(dict(ok, s2=float("nan")), 1.71)
+    assert issubclass(bud.ServoRailError, bud.BenchError)
+
+
+def test_servo_devices_are_a1_a2_and_their_parts_not_the_second_stage():
+    for key in ("xcp.xm2a", "x_xcp_m2a", "xcp.xm1b", "xcp.xrs", "xcp.xrz", "xcp.xcb",
+                "xcp.xmxa2", "x_xcp_mnt", "xcp.xmps1"):
+        assert bud.SERVO_DEVICE_RE.match(bud.cp_device(key)), key
+    for key in ("xcp.xmsv", "xcp.xrd", "xcp.xmpd", "xcp.xmnb", "x_xcp_mn0", "xcp.xmsud",
+                "xcp.xmp2", "xcp.xmga1"):
+        assert not bud.SERVO_DEVICE_RE.match(bud.cp_device(key)), key
+    assert bud.cp_device("xbias.xmb6") is None
+
+
+def _noise_table(path, cols):
+    names = ["frequency"] + list(cols)
+    f = np.array([1e4, 1e5, 1e6])
+    rows = np.column_stack([f] + [cols[n] * np.ones(3) for n in cols])
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        np.savetxt(fh, rows)
+
+
+def test_device_noise_splits_the_servo_from_the_pump(tmp_path):
+    a2, rs, nb, bias = 3e-12, 1e-12, 4e-12, 2e-12        # A/rtHz
+    cols = {"inoise_spectrum": 1.0,
+            "onoise.m.x_xcp_m2a.msky130_fd_pr__nfet_01v8_lvt": a2,
+            "onoise.m.x_xcp_m2a.msky130_fd_pr__nfet_01v8_lvt.1overf": 0.9 * a2,
+            "onoise_r.x_xcp_rs.x0.rbody": rs, "onoise_r.x_xcp_rs.x0.rbody_thermal": rs,
+            "onoise.m.x_xcp_mnb.msky130_fd_pr__nfet_01v8": nb,
+            "onoise.m.xbias.xmb6.msky130_fd_pr__pfet_01v8": bias,
+            "onoise_spectrum": math.sqrt(a2 ** 2 + rs ** 2 + nb ** 2 + bias ** 2)}
+    p = tmp_path / "slow.txt"
+    _noise_table(str(p), cols)
+    f, total, dev = bud.device_noise(str(p))
+    pump, servo = bud.split_servo(dev)
+    np.testing.assert_allclose(servo, a2 ** 2 + rs ** 2)
+    np.testing.assert_allclose(pump, nb ** 2 + bias ** 2)
+    np.testing.assert_allclose(pump + servo, total)
+    cols["onoise_spectrum"] *= 2                          # parts that do not make the total
+    _noise_table(str(p), cols)
+    with pytest.raises(bud.BenchError):
+        bud.device_noise(str(p))
+
+
+def test_servo_source_is_a_slow_current_gated_like_the_pump_slow_part():
+    f = np.array([1e4, 1e5, 1e6])
+    lf = bud.loop_functions(LOOP, f)
+    d, s0 = 0.04, 9e-22                                   # (30 pA/rtHz)^2, flat
+    pn = {"f_slow": np.logspace(4, 7.7, 38), "servo": np.full(38, s0)}
+    got = bud.servo_spectrum(LOOP, lf, f, d, pn)
+    # hand: (d / (1 - d))^2 = (0.04 / 0.96)^2 = 1.7361e-3 of the current, through 2 pi N / Icp T
+    want = (2 * np.pi * 32 / 160e-6) ** 2 * np.abs(lf["t"]) ** 2 * 1.7361111e-3 * s0
+    np.testing.assert_allclose(got, want, rtol=1e-6)
+    with pytest.raises(bud.BenchError):
+        bud.slow_part(1.0)
+
+
+def test_the_closed_servo_current_replaces_the_on_state_slow_part():
+    f = bud.band_grid()
+    lf = bud.loop_functions(LOOP, f)
+    fs = np.logspace(4, 10, 61)
+    d, s_on, s_slow = 0.04, 1e-21, 4e-22
+    pn = {"f": fs, "on": np.full(len(fs), s_on), "idle": np.full(len(fs), 1e-40),
+          "f_slow": np.logspace(4, 7.7, 38), "slow": np.full(38, s_slow)}
+    s = bud.pump_spectrum(LOOP, lf, f, d, pn, 125e6)
+    # flat on-state noise folds d - d^2 of itself; the slow part is the closed servo's current
+    want = np.abs(2 * np.pi * 32 / LOOP["icp_a"] * lf["t"]) ** 2 \
+        * ((d - d * d) * s_on + (d / (1 - d)) ** 2 * s_slow)
+    np.testing.assert_allclose(s, want, rtol=1e-9)
+
+
+def test_rj_with_a_reference_floor_by_hand():
+    f = bud.band_grid()
+    lf = {"t": np.ones(len(f))}                           # the loop passes it all (a hand case)
+    s = bud.reference_spectrum({"n": 32}, lf, -150.0)
+    # -150 dBc/Hz: S = 2e-15 rad^2/Hz, x 32^2 = 2.048e-12; over 10 kHz..50 MHz 1.02380e-4 rad^2,
+    # 10.118 mrad, over 2 pi 4 GHz: 0.40259 ps; with an IP's 0.3 ps: sqrt(0.09 + 0.16208) ps
+    np.testing.assert_allclose(s, 2.048e-12, rtol=1e-12)
+    assert bud._rj(s, f, 4e9) * 1e12 == pytest.approx(0.40259, rel=1e-4)
+    assert bud.rj_with_reference(0.3, s, f, 4e9) == pytest.approx(0.50208, rel=1e-4)
+    assert bud.REF_FLOOR_DBC == -150.0

@@ -85,12 +85,38 @@ capacitance averaged over the oscillation cycle (the .ac is at the DC operating 
 ## budget.py: random jitter
 
 The budget's method and its parts are in `budget.py`'s own description: pump and PFD (.noise,
-gated by the on-time and folded from each harmonic of fref), the filter's and the core's
-resistors, the oscillator (impulse sensitivity from charge kicks, .noise at the cycle's bias
-points, slow noise on the varactor gates and VB_VAR, header flicker) and the dividers and REF
-receiver (second review, case 3), each through the loop's transfer functions. Bench `model` calls
-`budget()` at ss only, the corner of the jitter rows, and prints `rj_ps` (only when every source
-was computed) with its parts, and `phase_noise_by_source.png` (copied to `docs/phase_noise_ss.png`).
+gated by the on-time and folded from each harmonic of fref), the pump's servo, the filter's and
+the core's resistors, the oscillator (impulse sensitivity from charge kicks, .noise at the
+cycle's bias points, slow noise on the varactor gates and VB_VAR, header flicker) and the
+dividers and REF receiver (second review, case 3), each through the loop's transfer functions.
+Bench `model` calls `budget()` at ss only, the corner of the jitter rows, and prints `rj_ps`
+(only when every source was computed) with its parts, and `phase_noise_by_source.png` (copied to
+`docs/phase_noise_ss.png` by `make model`).
+
+The pump at a real cycle's bias (design review, "Review of the logic and model round", M1). The
+pump's servo (A1 buffers VCTRL onto VA1, RS to the dummy node; A2 integrates VDUM - VCTRL on CB,
+S2, and sets the PMOS gate VBP) crosses over far below fref, so it sees the cycle's average,
+whose balance is the idle state's (UP = DN = 0: no DC current in RS). So:
+- the idle state's operating point at the lock VCTRL is the servo's; the on-state's `.noise`
+  (UP = DN = 1) holds VBP, S2 and VDUM at those values for DC (1 MH to sources), as VCTRL is
+  held. Left free, the on-state cuts the servo's loop through RS and S2 rails (0.21 V or
+  1.40 V at ss), which took the old figure at a bias that never occurs;
+- `servo_rail_margin_v` is the least distance of VBP, S2, its zero node, VDUM and VA1 from
+  either rail in the on-state's operating point; under 0.1 V the budget raises
+  `ServoRailError` and the bench run fails;
+- the slow part of the pump's current is Iup - Idn with the servo closed (a 0 V probe between
+  the dummy switches and VDUM in a flattened copy of the cell, in the idle state), gated by
+  (d / (1 - d))^2: below the servo's crossover the servo makes UP follow DN, near it its
+  peaking shows. The on-state's own slow noise has the servo's loop open (its integrator
+  gain on A1's and A2's noise) and is used only for the part folded from fref's harmonics;
+- the servo's own devices (A1, A2, RS, CB, RZ and their bias; below the crossover A1's and A2's
+  noise over RS) are a source of their own, `rj_servo_ps`, in the pump's group
+  `rj_pump_pfd_ps` and in `rj_ps`.
+
+The reference's own noise is not the IP's and is not in `rj_ps`. Beside it the budget prints
+`rj_with_ref_ps`: `rj_ps` with a stated reference floor of -150 dBc/Hz at 125 MHz (flat)
+through the loop, 2 10^(L/10) N^2 |T|^2 with N = 32 (`rj_ref_ps` that part alone), for the
+datasheet (review M9). The plot draws that floor dotted, outside the total.
 
 ## step.cir: the phase step against the transistors
 
