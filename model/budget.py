@@ -1456,7 +1456,7 @@ def plot_sources(path, f, spectra, note):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(7, 4.5), dpi=100)
+    fig, ax = plt.subplots(figsize=(9.5, 4.5), dpi=100)
     names = [("total", "total", "k"), ("osc_free", "oscillator, free running", "0.6"),
              ("oscillator", "oscillator in the loop", "C0"), ("pump", "pump", "C1"),
              ("servo", "pump's servo (A1, A2)", "C6"),
@@ -1475,7 +1475,7 @@ def plot_sources(path, f, spectra, note):
     ax.set_title("SPILOC phase noise by source (model/budget.py)\n%s" % note, fontsize=10)
     ax.set_ylim(-170, -70)
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8, loc="lower left")
+    ax.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))   # off the curves
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

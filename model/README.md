@@ -118,6 +118,13 @@ The reference's own noise is not the IP's and is not in `rj_ps`. Beside it the b
 through the loop, 2 10^(L/10) N^2 |T|^2 with N = 32 (`rj_ref_ps` that part alone), for the
 datasheet (review M9). The plot draws that floor dotted, outside the total.
 
+Run (bench model at ss, 125 MHz, `signoff sim signoff/spiloc.toml model --corner ss --at
+fref_mhz=125 -j 1`, run of 2026-12-23, schematics; figures from its command.log): rj_ps 0.538 ps
+(0.594 ps from the same bench and cells before the change, on-state servo railed); rj_pump_ps
+0.436 (0.505), rj_servo_ps 0.042, rj_pump_pfd_ps 0.440 (0.507); servo_rail_margin_v 0.657 V
+(idle S2 1.053 V, VBP 0.773 V; free in the on-state S2 runs to 1.40 V: design review, M1),
+servo_offset_mv -0.61; rj_ref_ps 0.112, rj_with_ref_ps 0.549. 121.9 and 128.1 MHz not rerun.
+
 ## step.cir: the phase step against the transistors
 
 The behavioural loop with fixed codes and no logic (`vco.va`, the PFD, divider, pump and filter of
