@@ -118,12 +118,15 @@ The reference's own noise is not the IP's and is not in `rj_ps`. Beside it the b
 through the loop, 2 10^(L/10) N^2 |T|^2 with N = 32 (`rj_ref_ps` that part alone), for the
 datasheet (review M9). The plot draws that floor dotted, outside the total.
 
-Run (bench model at ss, 125 MHz, `signoff sim signoff/spiloc.toml model --corner ss --at
-fref_mhz=125 -j 1`, run of 2026-12-23, schematics; figures from its command.log): rj_ps 0.538 ps
-(0.594 ps from the same bench and cells before the change, on-state servo railed); rj_pump_ps
-0.436 (0.505), rj_servo_ps 0.042, rj_pump_pfd_ps 0.440 (0.507); servo_rail_margin_v 0.657 V
-(idle S2 1.053 V, VBP 0.773 V; free in the on-state S2 runs to 1.40 V: design review, M1),
-servo_offset_mv -0.61; rj_ref_ps 0.112, rj_with_ref_ps 0.549. 121.9 and 128.1 MHz not rerun.
+Runs (bench model at ss, `signoff sim signoff/spiloc.toml model --corner ss --at
+fref_mhz=F -j 1`, runs of 2026-12-23, schematics; figures from each run's command.log), at
+121.9 / 125 / 128.1 MHz: rj_ps 0.525 / 0.538 / 0.553 ps (0.580 / 0.594 / 0.610 in the CI check
+of commit 1089c0b, ci-1089, with the on-state's servo railed; 0.594 again at 125 MHz from the
+same bench on the cells of this commit before the change); rj_pump_ps 0.426 / 0.436 / 0.447
+(0.505 at 125 MHz before), rj_servo_ps 0.041 / 0.042 / 0.044; servo_rail_margin_v 0.655 /
+0.657 / 0.661 V (at 125 MHz idle S2 1.053 V, VBP 0.773 V; free in the on-state S2 runs to
+1.40 V: design review, M1), servo_offset_mv -0.61 at each; rj_ref_ps 0.111 / 0.112 / 0.114,
+rj_with_ref_ps 0.536 / 0.549 / 0.564 ps.
 
 ## step.cir: the phase step against the transistors
 
