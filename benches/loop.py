@@ -54,6 +54,13 @@ first FB edges, so cycle k is compared with cycle k; REF edges past the last FB 
 and the comparison stops at the shortest run:
     r(k) = phi_step(k) - phi_nostep(k) on each side,
     step_error_pct = 100 max_k |r_model(k) - r_tr(k)| / max_k |r_tr(k)|.
+Beside it, each side's settling time (review M5: step_error_pct divides by the 100 ps step, so a
+model whose bandwidth is off by 40 % can still come within 20 % of it cycle by cycle):
+    step_settle_ns, step_settle_model_ns: the time from the step (cycle 0) until |r(k)| falls below
+    SETTLE_PS = 10 ps and stays below it to the last compared cycle, linearly interpolated in |r|
+    between the last cycle at or above 10 ps and the next; nan (and a line on standard error that
+    says so) for a response still at or above 10 ps at the last compared cycle, never a zero;
+    step_settle_error_pct = 100 (model - transistors) / transistors, nan when either is nan.
 The static errors of both sides are printed beside it (static_tr_ps, static_model_ps): the model
 holds the pump's DC UP/DN difference and idle current, not its switching offset (row static_phase
 is bench pump's).
@@ -88,6 +95,7 @@ VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 REF_EDGE_10_90 = 300e-12      # REF from 50 ohm with 300 ps 10-90 % edges
 STEP_S = 100e-12              # the phase step: the step run's first REF edge this much EARLY
 STEP_CIR = os.path.join(ROOT, "model", "step.cir")
+SETTLE_PS = 10.0              # review M5: a step response has settled once |r| stays below this
 MIN_CYCLES = 20               # fewer REF cycles with an FB edge in either run: no comparison
 MODEL_TIMEOUT_S = 300         # one behavioural run (about a second at tt)
 
@@ -214,6 +222,13 @@ def main():
     fig("step_cycles", c["cycles"])
     fig("step_peak_tr_ps", c["peak_tr_ps"])
     fig("step_peak_model_ps", c["peak_model_ps"])
+    for side, key in (("transistors", "settle_tr_ns"), ("model", "settle_model_ns")):
+        if not np.isfinite(c[key]):
+            log("step response (%s) still at or above %.0f ps at the last compared cycle (%d): "
+                "its settling time is nan" % (side, SETTLE_PS, c["cycles"] - 1))
+    fig("step_settle_ns", c["settle_tr_ns"])
+    fig("step_settle_model_ns", c["settle_model_ns"])
+    fig("step_settle_error_pct", c["settle_error_pct"])
     fig("static_tr_ps", c["end_tr_ps"])
     fig("static_model_ps", c["end_model_ps"])
     for k in ("fosc_ghz", "kvco_mhz_per_v", "kvco2_mhz_per_v2", "icp_ua", "dicp_ua", "ileak_na",
@@ -377,8 +392,10 @@ def step_compare(ref_tr0, fb_tr0, ref_tr, fb_tr, ref_m0, fb_m0, ref_m, fb_m, fre
     error without it, cycle k against cycle k (so the start-up and the static error, common to
     both runs of a side, cancel): r(k) = phi_step(k) - phi_nostep(k), and
     step_error_pct = 100 max_k |r_m(k) - r_tr(k)| / max_k |r_tr(k)| over the cycles all four runs
-    have. Also the peaks, the largest difference (ps) and its cycle, and each side's static error
-    (the mean of the last n_end cycles of its run with no step)."""
+    have. Also the peaks, the largest difference (ps) and its cycle, each side's static error
+    (the mean of the last n_end cycles of its run with no step), and each side's settling time
+    below SETTLE_PS (settle_time; ns, nan when not settled within the compared cycles) with the
+    model's relative error on it (%, nan when either is nan)."""
     runs = [cycle_errors(r, f, fref) for r, f in ((ref_tr0, fb_tr0), (ref_tr, fb_tr),
                                                   (ref_m0, fb_m0), (ref_m, fb_m))]
     n = min(len(x) for x in runs)
@@ -391,12 +408,35 @@ def step_compare(ref_tr0, fb_tr0, ref_tr, fb_tr, ref_m0, fb_m0, ref_m, fb_m, fre
         raise BenchError("the transistors' response to the step is zero in every cycle")
     diff = np.abs(b - a)
     k = int(np.argmax(diff))
-    return {"step_error_pct": 100 * float(diff[k]) / peak, "max_diff_ps": float(diff[k]) * 1e12,
+    s_tr, s_m = settle_time(a, 1.0 / fref), settle_time(b, 1.0 / fref)
+    s_err = 100 * (s_m - s_tr) / s_tr if np.isfinite(s_tr) and np.isfinite(s_m) and s_tr > 0 \
+        else float("nan")
+    return {"settle_tr_ns": s_tr * 1e9, "settle_model_ns": s_m * 1e9, "settle_error_pct": s_err,
+            "step_error_pct": 100 * float(diff[k]) / peak, "max_diff_ps": float(diff[k]) * 1e12,
             "worst_cycle": k, "cycles": n, "peak_tr_ps": peak * 1e12,
             "peak_model_ps": float(np.max(np.abs(b))) * 1e12,
             "end_tr_ps": float(np.mean(t0[-n_end:])) * 1e12,
             "end_model_ps": float(np.mean(m0[-n_end:])) * 1e12,
             "phi_tr_ps": a * 1e12, "phi_model_ps": b * 1e12}
+
+
+def settle_time(resp, tref, limit=SETTLE_PS * 1e-12):
+    """Settling time (s) of a step response given by cycle (entry k at k tref after the step):
+    the time from cycle 0 at which |resp| falls below `limit` and stays below it to the last
+    entry, linearly interpolated in |resp| between the last cycle at or above the limit and the
+    next. 0 when every entry is below the limit; nan when the last entry is at or above it (the
+    response had not settled within the record)."""
+    a = np.abs(np.asarray(resp, float))
+    if len(a) == 0 or not np.all(np.isfinite(a)):
+        raise BenchError("settle_time: an empty response or one with a non-finite entry")
+    above = np.nonzero(a >= limit)[0]
+    if len(above) == 0:
+        return 0.0
+    k = int(above[-1])
+    if k == len(a) - 1:
+        return float("nan")
+    frac = (a[k] - limit) / (a[k] - a[k + 1])
+    return (k + frac) * tref
 
 
 def plot_lock(d, refe, fbe, corner, vdd, path, extra, cmp=None):
@@ -427,9 +467,12 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra, cmp=None):
         # each side's response to the step (with the step less without it), cycle k drawn at the
         # lock run's REF edge k
         k = np.arange(cmp["cycles"])
-        ax[2].plot(refe[k] * 1e9, cmp["phi_tr_ps"], "o-", ms=3, label="transistors")
+        ax[2].plot(refe[k] * 1e9, cmp["phi_tr_ps"], "o-", ms=3,
+                   label="transistors, below %.0f ps after %.0f ns" % (SETTLE_PS, cmp["settle_tr_ns"]))
         ax[2].plot(refe[k] * 1e9, cmp["phi_model_ps"], "s--", ms=3, mfc="none",
-                   label="behavioural model (model/step.cir), %.0f %% apart" % cmp["step_error_pct"])
+                   label="behavioural model (model/step.cir), %.0f %% apart, below %.0f ps after %.0f ns"
+                   % (cmp["step_error_pct"], SETTLE_PS, cmp["settle_model_ns"]))
+        ax[2].axhspan(-SETTLE_PS, SETTLE_PS, color="0.5", alpha=0.1)
         ax[2].set_ylabel("response to the step (ps)")
         ax[2].grid(True, alpha=0.3)
         ax[2].legend(fontsize=7, loc="upper right")
