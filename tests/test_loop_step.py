@@ -224,3 +224,77 @@ def test_logged_figure_reads_one_value_and_refuses_others(tmp_path):
     p.write_text("i_idle = nan\n")
     with pytest.raises(BenchError):
         loop.logged_figure(str(p), "i_idle")
+
+
+# --------------------------------------------------------------------------- settling times (M5)
+
+def test_settle_time_of_an_exponential_is_tau_ln_of_step_over_limit():
+    """100 ps decaying with 6 cycles: below 10 ps after 6 ln 10 = 13.8 cycles (interpolation in
+    |r| between cycles 13 and 14 reads within a tenth of a cycle)."""
+    r = 100e-12 * np.exp(-np.arange(40) / 6)
+    assert loop.settle_time(r, T) / T == pytest.approx(6 * np.log(10), abs=0.1)
+
+
+def test_settle_time_interpolates_between_the_cycles_around_the_limit():
+    r = np.array([100, 50, 20, 12, 8, 4, 2, 1, 0.5, 0.2]) * 1e-12
+    assert loop.settle_time(r, T) == pytest.approx(3.5 * T, rel=1e-9)    # 12 -> 8 ps: halfway
+
+
+def test_settle_time_waits_for_a_late_excursion_and_takes_either_sign():
+    """An undershoot past -10 ps after the first crossing counts: the time is the last one."""
+    r = np.array([100, 40, 5, -15, -10, -6, -2, 0, 1, 0]) * 1e-12
+    assert loop.settle_time(r, T) == pytest.approx(4 * T, rel=1e-9)    # -10 ps is not below: cycle 4
+    r[4] = -14e-12
+    assert loop.settle_time(r, T) == pytest.approx((4 + 4 / 8) * T, rel=1e-9)
+
+
+def test_a_response_never_below_the_limit_gives_nan_not_zero():
+    r = 100e-12 * np.exp(-np.arange(25) / 30)      # 43 ps at the last cycle
+    assert np.isnan(loop.settle_time(r, T))
+    r = np.array([100, 50, 20, 8, 5, 3, 12]) * 1e-12    # back above the limit at the end
+    assert np.isnan(loop.settle_time(r, T))
+
+
+def test_a_response_below_the_limit_throughout_settles_at_zero():
+    assert loop.settle_time(np.array([5, 3, -2, 1]) * 1e-12, T) == 0.0
+
+
+def test_settle_time_refuses_empty_or_non_finite_responses():
+    with pytest.raises(BenchError):
+        loop.settle_time([], T)
+    with pytest.raises(BenchError):
+        loop.settle_time(np.array([100, np.nan, 1]) * 1e-12, T)
+
+
+def test_a_forty_percent_bandwidth_error_within_the_step_error_shows_in_the_settling_time():
+    """Review M5's case: the model's response decays 40 % faster (bandwidth 1.4 times) with the
+    same 100 ps start; step_error_pct stays under the 20 % row while the settling times part
+    by 1/1.4 - 1 = -29 %."""
+    n = 40
+    k = np.arange(n)
+    base = nostep(n, 30, 6)
+    resp_tr = 100 * np.exp(-k / 6)
+    resp_m = 100 * np.exp(-k * 1.4 / 6)
+    r0, f0 = edges(base)
+    r1, f1 = edges(base + resp_tr)
+    q0, g0 = edges(base, t0=5.123e-9)
+    q1, g1 = edges(base + resp_m, t0=5.123e-9)
+    c = loop.step_compare(r0, f0, r1, f1, q0, g0, q1, g1, FREF)
+    assert c["step_error_pct"] < 20
+    assert c["settle_tr_ns"] == pytest.approx(6 * np.log(10) * T * 1e9, rel=0.01)
+    assert c["settle_model_ns"] == pytest.approx(6 / 1.4 * np.log(10) * T * 1e9, rel=0.01)
+    assert c["settle_error_pct"] == pytest.approx(100 * (1 / 1.4 - 1), abs=1.5)
+
+
+def test_step_compare_gives_nan_settling_when_a_side_has_not_settled():
+    n = 30
+    k = np.arange(n)
+    base = nostep(n, 30, 6)
+    r0, f0 = edges(base)
+    r1, f1 = edges(base + 100 * np.exp(-k / 6))
+    q0, g0 = edges(base)
+    q1, g1 = edges(base + 100 * np.exp(-k / 20))             # 23 ps at the last cycle
+    c = loop.step_compare(r0, f0, r1, f1, q0, g0, q1, g1, FREF)
+    assert np.isfinite(c["settle_tr_ns"])
+    assert np.isnan(c["settle_model_ns"])
+    assert np.isnan(c["settle_error_pct"])
