@@ -71,6 +71,22 @@ about 20 mV above the model's at tt: the fit runs about 2 MHz fast).
 
 Prints `name = number` lines only (figures of rows: locked, power_mw, step_error_pct).
 Exits non-zero when a simulation or a measurement fails.
+
+--settle CYCLES (review M4; outside CI, never in a sign-off bench: benches/loop_settle.py runs it
+with a header and netlist written as signoff writes them). Steps 1 to 3 as above, then in place of
+steps 4 to 6 one closed transistor run of CYCLES reference cycles, long enough for the filter zero's
+slow pole to settle, read the way bench pump reads its settled phase (benches/pump.py's
+settled_phase and judge_settled: the mean of the last 8 REF-to-FB errors, the slope of a line
+through the last 32, left_max = |slope| x 3 us, judged settled when left_max is at most 2 ps plus
+5 % of the error and the last 32 scatter by at most 1 ps rms about their line). C1 starts either
+at the fit's preset (--settle-from preset, as the lock run) or at the lock point
+(--settle-from lock): the open run is then SETTLE_OPEN_CYCLES long, and the FB frequency over its
+last half, f_open, gives C1's start vpre + (32 fref - 32 f_open) / KVCO (the oscillator in the
+loop against the fit's preset; the tank's start-up lift on VCTRL is in both runs alike).
+Figures (settle_...): the record's cycles and length, C1's start, the settled error, slope,
+left_max and its allowance, the scatter, settle_judged (1 when bench pump's rule calls it settled,
+0 when not; the reason on standard error), VCTRL and C1 at the end and C1's slope over the last 32
+cycles.
 """
 import argparse
 import concurrent.futures as cf
@@ -85,7 +101,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiloc_meas as sm  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, cells_file, const_bus, header_lines,  # noqa: E402
                         top_instance, common_sources, tran_lines, run_deck, check_bias,
-                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, hf_part, ROOT)
+                        trim_amp, band_freqs, vctrl_freqs, preset_and_gain, hf_part, ROOT,
+                        RUN_TIMEOUT_S)
 import model as blocks  # noqa: E402  (benches/model.py: pump_deck, lf_fit, core_ac)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import behav  # noqa: E402  (model/behav.py: compile_va, fill_params, absolute_includes, run_cmd)
@@ -98,6 +115,11 @@ STEP_CIR = os.path.join(ROOT, "model", "step.cir")
 SETTLE_PS = 10.0              # review M5: a step response has settled once |r| stays below this
 MIN_CYCLES = 20               # fewer REF cycles with an FB edge in either run: no comparison
 MODEL_TIMEOUT_S = 300         # one behavioural run (about a second at tt)
+SETTLE_OPEN_CYCLES = 20       # --settle-from lock: the open run's length (reference cycles); the
+                              # FB frequency is read over its second half, after the tank's start-up
+                              # lift on VCTRL has gone back into C1 (R C2 and the core: tens of ns)
+LOCK_RUN_CYCLES = 40          # the lock run's length that spiloc_fit.RUN_TIMEOUT_S was set for; the
+                              # settle run's time-out grows with its cycles in proportion
 
 
 def main():
@@ -107,7 +129,15 @@ def main():
                          "model/standin_cells.spice (development only; never in sign-off)")
     ap.add_argument("--cycles", type=int, default=40, help="reference cycles of the closed run")
     ap.add_argument("--plot", default="", help="write the lock transient PNG here as well")
+    ap.add_argument("--settle", type=int, default=0, metavar="CYCLES",
+                    help="review M4, outside CI: in place of the lock and step runs, one closed run "
+                         "of CYCLES reference cycles read for its settled phase as bench pump reads it")
+    ap.add_argument("--settle-from", choices=("preset", "lock"), default="preset",
+                    help="--settle: C1 starts at the fit's preset, or at the lock point from the open "
+                         "run's FB frequency")
     a = ap.parse_args()
+    if a.settle and a.settle < 40:
+        raise BenchError("--settle needs 40 cycles or more (the reading takes the last 32)")
 
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
@@ -141,6 +171,9 @@ def main():
     vpre, kvco = preset_and_gain(VCTRL_POINTS, fv, ftarget)
     fig("vctrl_preset_v", vpre)
     fig("kvco_mhz_per_v", kvco / 1e6)
+    if a.settle:
+        settle_run(work, cells, vdd, fref, amp_code, band, vpre, kvco, op, a.settle, a.settle_from)
+        return
 
     # 4 and 5. the loop: first the open run to the first FB edges, then the closed run
     tref = 1.0 / fref
@@ -237,6 +270,91 @@ def main():
     log("step response by cycle (ps), transistors: " + " ".join("%.1f" % x for x in c["phi_tr_ps"]))
     log("step response by cycle (ps), model:       " + " ".join("%.1f" % x for x in c["phi_model_ps"]))
     plot_lock(d, refe, fbe, corner, vdd, os.path.join(work, "lock_transient.png"), a.plot, c)
+
+
+def settle_run(work, cells, vdd, fref, amp_code, band, vpre, kvco, op, cycles, start):
+    """--settle (review M4): the open run (from the preset), C1's start, one closed run of
+    `cycles` reference cycles, its settled phase read by bench pump's rule. Prints settle_...
+    figures; raises BenchError when a run fails."""
+    import pump   # benches/pump.py: settled_phase, judge_settled, NotSettled (its rule, unchanged)
+    ftarget = N_DIV * fref
+    tref = 1.0 / fref
+    tr = REF_EDGE_10_90 / 0.8
+    t_rstb = 2e-9
+    common = const_bus("AMP", 5, amp_code, vdd) + const_bus("BAND", 4, band, vdd)
+    rstb = "PWL(0 0 %g 0 %g %g)" % (t_rstb, t_rstb + 50e-12, vdd)
+    c1_node = "v(xtop.xlf.n2)"
+    n_open = SETTLE_OPEN_CYCLES if start == "lock" else 1.7
+    t_open = t_rstb + n_open * tref
+    deck = header_lines("loop --settle: open, to find the first FB edges", cells)
+    deck += common_sources(vdd, en=0, hold=vdd, rstb=rstb)
+    deck += common + ["VREF REF 0 0", top_instance(), ".ic v(VCTRL)=%.6f" % vpre]
+    out = os.path.join(work, "settle_open.txt")
+    deck += tran_lines(t_open, ftarget, out, ["time", "v(fb)", "v(vctrl)", c1_node])
+    run_deck(work, "settle_open", deck, RUN_TIMEOUT_S)
+    check_bias(op, os.path.join(work, "settle_open.log"))
+    d = sm.read_table(out)
+    fbe = sm.crossings(d["time"], d["v(fb)"], vdd / 2, rising=True)
+    if len(fbe) < 2:
+        raise BenchError("the divider gave fewer than 2 FB edges in the open run")
+    v_c1 = vpre
+    if start == "lock":
+        w = fbe[fbe >= t_rstb + n_open / 2 * tref]
+        if len(w) < 5:
+            raise BenchError("the open run gave %d FB edges in its second half, 5 needed" % len(w))
+        f_open = N_DIV * (len(w) - 1) / (w[-1] - w[0])
+        t, v = d["time"], d["v(vctrl)"]
+        win = (t >= w[0]) & (t <= w[-1])
+        log("open run: oscillator %.6f GHz over FB edges %.1f..%.1f ns; VCTRL %.5f V mean there "
+            "(%+.2f mV across it), C1 %.5f V"
+            % (f_open / 1e9, w[0] * 1e9, w[-1] * 1e9, float(np.mean(v[win])),
+               1e3 * (v[win][-1] - v[win][0]), float(np.mean(d[c1_node][win]))))
+        v_c1 = vpre + (ftarget - f_open) / kvco
+        fig("settle_f_open_ghz", f_open / 1e9)
+    fig("settle_c1_start_v", v_c1)
+    td = ref_delay(fbe, tref, tr, 0.0)
+    t_stop = td + cycles * tref + 0.5e-9
+    deck = header_lines("loop --settle: closed, %d reference cycles, C1 from the %s" % (cycles, start), cells)
+    deck += common_sources(vdd, en=vdd, hold=0, rstb=rstb)
+    deck += common
+    deck += ["VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)" % (vdd, td, tr, tr, tref / 2 - tr, tref),
+             "RREF REFS REF 50", top_instance(), ".ic v(VCTRL)=%.6f" % v_c1]
+    out = os.path.join(work, "settle.txt")
+    deck += tran_lines(t_stop, ftarget, out, ["time", "v(ref)", "v(fb)", "v(vctrl)", c1_node])
+    dt = run_deck(work, "settle", deck, RUN_TIMEOUT_S * max(1.0, cycles / LOCK_RUN_CYCLES))
+    check_bias(op, os.path.join(work, "settle.log"))
+    fig("settle_run_s", dt)
+    d = sm.read_table(out)
+    t = d["time"]
+    ref = sm.rising_edges(t, d["v(ref)"], vdd / 2)
+    fb = sm.rising_edges(t, d["v(fb)"], vdd / 2)
+    ref = ref[ref <= fb[-1] + tref / 2]          # a last REF edge whose FB edge fell past the end
+    sp = pump.settled_phase(ref, fb)
+    err = sm.phase_errors(ref, fb)
+    fig("settle_cycles", sp["n"])
+    fig("settle_record_us", (ref[-1] - ref[0]) * 1e6)
+    fig("settle_spe_ps", sp["spe"] * 1e12)
+    fig("settle_slope_ps_per_us", sp["slope"] * 1e12 * 1e-6)
+    fig("settle_left_max_ps", sp["left_max"] * 1e12)
+    fig("settle_left_allowed_ps", (pump.TAIL_LEFT_MAX + pump.TAIL_LEFT_SHARE * abs(sp["spe"])) * 1e12)
+    fig("settle_rms_ps", sp["rms"] * 1e12)
+    fig("settle_last_span_ps", sp["last_span"] * 1e12)
+    try:
+        pump.judge_settled(sp)
+        fig("settle_judged", 1)
+    except BenchError as exc:                    # NotSettled, or a scatter above RMS_MAX
+        log("settle: by bench pump's rule: %s" % exc)
+        fig("settle_judged", 0)
+    tl = ref[-pump.N_DRIFT:]
+    c1 = np.interp(tl, t, d[c1_node])
+    fig("settle_c1_end_v", float(c1[-1]))
+    fig("settle_c1_slope_mv_per_us", float(np.polyfit(tl - tl[0], c1, 1)[0]) * 1e3 * 1e-6)
+    fig("settle_vctrl_end_v", float(np.mean(d["v(vctrl)"][t >= ref[-pump.N_LAST]])))
+    log("settle: REF-to-FB error (ps) every 8th cycle: "
+        + " ".join("%d:%.1f" % (k, e * 1e12) for k, e in list(enumerate(err))[::8]))
+    log("settle: REF-to-FB error (ps), last 32 cycles: " + " ".join("%.2f" % (e * 1e12) for e in err[-32:]))
+    c1m = [float(np.mean(d[c1_node][(t >= a) & (t < b)])) for a, b in zip(ref[:-1:8], ref[8::8])]
+    log("settle: C1 (V), mean over every 8 cycles: " + " ".join("%.5f" % x for x in c1m))
 
 
 def ref_delay(fb_open, tref, tr, step):

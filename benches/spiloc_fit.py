@@ -307,7 +307,10 @@ def bus_values(prefix, width, code, vdd):
     return {"V%s%d" % (prefix, width - 1 - i): vdd * bits(code, width)[i] for i in range(width)}
 
 
-def run_deck(work, name, lines):
+def run_deck(work, name, lines, timeout_s=None):
+    """ngspice -b on `lines` written to WORK/NAME.sp, its log beside it; fails on an error in
+    the log, a non-zero exit, or a run past timeout_s (default RUN_TIMEOUT_S). Returns seconds."""
+    timeout_s = RUN_TIMEOUT_S if timeout_s is None else timeout_s
     deck = os.path.join(work, name + ".sp")
     logf = os.path.join(work, name + ".log")
     with open(deck, "w") as f:
@@ -316,9 +319,9 @@ def run_deck(work, name, lines):
     try:
         with open(logf, "w") as lf:
             p = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=lf, stderr=subprocess.STDOUT,
-                               timeout=RUN_TIMEOUT_S)
+                               timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise BenchError("ngspice run %s timed out after %d s" % (name, RUN_TIMEOUT_S))
+        raise BenchError("ngspice run %s timed out after %d s" % (name, timeout_s))
     dt = time.time() - t0
     with open(logf) as f:
         text = f.read()
