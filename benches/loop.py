@@ -60,7 +60,12 @@ model whose bandwidth is off by 40 % can still come within 20 % of it cycle by c
     SETTLE_PS = 10 ps and stays below it to the last compared cycle, linearly interpolated in |r|
     between the last cycle at or above 10 ps and the next; nan (and a line on standard error that
     says so) for a response still at or above 10 ps at the last compared cycle, never a zero;
-    step_settle_error_pct = 100 (model - transistors) / transistors, nan when either is nan.
+    step_settle_error_pct = 100 (model - transistors) / transistors, nan when either is nan;
+    step_fall_ns, step_fall_model_ns, step_fall_error_pct: the same for the time at which |r(k)|
+    first falls below SETTLE_PS (nan when it never does). At tt the responses undershoot by 14 to
+    17 ps through the filter zero's slow pole and are still beyond 10 ps at the 40th cycle (run of
+    2026-12-23), so the settling times read nan there, and the first fall below 10 ps (about the
+    loop's rise time, in inverse proportion to its bandwidth) is what tells a bandwidth error.
 The static errors of both sides are printed beside it (static_tr_ps, static_model_ps): the model
 holds the pump's DC UP/DN difference and idle current, not its switching offset (row static_phase
 is bench pump's).
@@ -262,6 +267,13 @@ def main():
     fig("step_settle_ns", c["settle_tr_ns"])
     fig("step_settle_model_ns", c["settle_model_ns"])
     fig("step_settle_error_pct", c["settle_error_pct"])
+    for side, key in (("transistors", "fall_tr_ns"), ("model", "fall_model_ns")):
+        if not np.isfinite(c[key]):
+            log("step response (%s) never below %.0f ps in the compared cycles: its fall time is nan"
+                % (side, SETTLE_PS))
+    fig("step_fall_ns", c["fall_tr_ns"])
+    fig("step_fall_model_ns", c["fall_model_ns"])
+    fig("step_fall_error_pct", c["fall_error_pct"])
     fig("static_tr_ps", c["end_tr_ps"])
     fig("static_model_ps", c["end_model_ps"])
     for k in ("fosc_ghz", "kvco_mhz_per_v", "kvco2_mhz_per_v2", "icp_ua", "dicp_ua", "ileak_na",
@@ -512,8 +524,9 @@ def step_compare(ref_tr0, fb_tr0, ref_tr, fb_tr, ref_m0, fb_m0, ref_m, fb_m, fre
     step_error_pct = 100 max_k |r_m(k) - r_tr(k)| / max_k |r_tr(k)| over the cycles all four runs
     have. Also the peaks, the largest difference (ps) and its cycle, each side's static error
     (the mean of the last n_end cycles of its run with no step), and each side's settling time
-    below SETTLE_PS (settle_time; ns, nan when not settled within the compared cycles) with the
-    model's relative error on it (%, nan when either is nan)."""
+    below SETTLE_PS (settle_time; ns, nan when not settled within the compared cycles) and its
+    first fall below it (fall_time; ns, nan when never), each with the model's relative error on
+    it (%, nan when either is nan)."""
     runs = [cycle_errors(r, f, fref) for r, f in ((ref_tr0, fb_tr0), (ref_tr, fb_tr),
                                                   (ref_m0, fb_m0), (ref_m, fb_m))]
     n = min(len(x) for x in runs)
@@ -527,9 +540,10 @@ def step_compare(ref_tr0, fb_tr0, ref_tr, fb_tr, ref_m0, fb_m0, ref_m, fb_m, fre
     diff = np.abs(b - a)
     k = int(np.argmax(diff))
     s_tr, s_m = settle_time(a, 1.0 / fref), settle_time(b, 1.0 / fref)
-    s_err = 100 * (s_m - s_tr) / s_tr if np.isfinite(s_tr) and np.isfinite(s_m) and s_tr > 0 \
-        else float("nan")
-    return {"settle_tr_ns": s_tr * 1e9, "settle_model_ns": s_m * 1e9, "settle_error_pct": s_err,
+    f_tr, f_m = fall_time(a, 1.0 / fref), fall_time(b, 1.0 / fref)
+    return {"settle_tr_ns": s_tr * 1e9, "settle_model_ns": s_m * 1e9,
+            "settle_error_pct": rel_pct(s_m, s_tr),
+            "fall_tr_ns": f_tr * 1e9, "fall_model_ns": f_m * 1e9, "fall_error_pct": rel_pct(f_m, f_tr),
             "step_error_pct": 100 * float(diff[k]) / peak, "max_diff_ps": float(diff[k]) * 1e12,
             "worst_cycle": k, "cycles": n, "peak_tr_ps": peak * 1e12,
             "peak_model_ps": float(np.max(np.abs(b))) * 1e12,
@@ -555,6 +569,27 @@ def settle_time(resp, tref, limit=SETTLE_PS * 1e-12):
         return float("nan")
     frac = (a[k] - limit) / (a[k] - a[k + 1])
     return (k + frac) * tref
+
+
+def fall_time(resp, tref, limit=SETTLE_PS * 1e-12):
+    """The time (s) from cycle 0 at which |resp| first falls below `limit`, linearly interpolated
+    in |resp| between the cycle before and that cycle; 0 when cycle 0 is below it already; nan
+    when no cycle is."""
+    a = np.abs(np.asarray(resp, float))
+    if len(a) == 0 or not np.all(np.isfinite(a)):
+        raise BenchError("fall_time: an empty response or one with a non-finite entry")
+    below = np.nonzero(a < limit)[0]
+    if len(below) == 0:
+        return float("nan")
+    k = int(below[0])
+    if k == 0:
+        return 0.0
+    return (k - 1 + (a[k - 1] - limit) / (a[k - 1] - a[k])) * tref
+
+
+def rel_pct(x, ref):
+    """100 (x - ref) / ref; nan when either is nan or ref is not positive."""
+    return 100 * (x - ref) / ref if np.isfinite(x) and np.isfinite(ref) and ref > 0 else float("nan")
 
 
 def plot_lock(d, refe, fbe, corner, vdd, path, extra, cmp=None):
@@ -586,10 +621,10 @@ def plot_lock(d, refe, fbe, corner, vdd, path, extra, cmp=None):
         # lock run's REF edge k
         k = np.arange(cmp["cycles"])
         ax[2].plot(refe[k] * 1e9, cmp["phi_tr_ps"], "o-", ms=3,
-                   label="transistors, below %.0f ps after %.0f ns" % (SETTLE_PS, cmp["settle_tr_ns"]))
+                   label="transistors, first below %.0f ps after %.0f ns" % (SETTLE_PS, cmp["fall_tr_ns"]))
         ax[2].plot(refe[k] * 1e9, cmp["phi_model_ps"], "s--", ms=3, mfc="none",
-                   label="behavioural model (model/step.cir), %.0f %% apart, below %.0f ps after %.0f ns"
-                   % (cmp["step_error_pct"], SETTLE_PS, cmp["settle_model_ns"]))
+                   label="behavioural model (model/step.cir), %.0f %% apart, first below %.0f ps after %.0f ns"
+                   % (cmp["step_error_pct"], SETTLE_PS, cmp["fall_model_ns"]))
         ax[2].axhspan(-SETTLE_PS, SETTLE_PS, color="0.5", alpha=0.1)
         ax[2].set_ylabel("response to the step (ps)")
         ax[2].grid(True, alpha=0.3)

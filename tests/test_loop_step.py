@@ -298,3 +298,32 @@ def test_step_compare_gives_nan_settling_when_a_side_has_not_settled():
     assert np.isfinite(c["settle_tr_ns"])
     assert np.isnan(c["settle_model_ns"])
     assert np.isnan(c["settle_error_pct"])
+
+
+def test_fall_time_is_the_first_crossing_and_ignores_a_later_undershoot():
+    """bench loop's tt shape (run of 2026-12-23): down through 10 ps, then an undershoot of
+    -17 ps that outlasts the record: the settling time is nan, the first fall is not."""
+    r = np.array([100, 80, 50, 20, 12, 8, -5, -12, -17, -16, -15]) * 1e-12
+    assert loop.fall_time(r, T) == pytest.approx(4.5 * T, rel=1e-9)       # 12 -> 8 ps: halfway
+    assert np.isnan(loop.settle_time(r, T))
+
+
+def test_fall_time_nan_when_never_below_and_zero_when_below_at_once():
+    assert np.isnan(loop.fall_time(np.full(30, 25e-12), T))
+    assert loop.fall_time(np.array([5, 50, 3]) * 1e-12, T) == 0.0
+    with pytest.raises(BenchError):
+        loop.fall_time(np.array([100, np.inf]) * 1e-12, T)
+
+
+def test_fall_time_tells_a_forty_percent_bandwidth_error():
+    k = np.arange(40)
+    base = nostep(40, 30, 6)
+    r0, f0 = edges(base)
+    r1, f1 = edges(base + 100 * np.exp(-k / 6))
+    q0, g0 = edges(base)
+    q1, g1 = edges(base + 100 * np.exp(-k * 1.4 / 6))
+    c = loop.step_compare(r0, f0, r1, f1, q0, g0, q1, g1, FREF)
+    assert c["step_error_pct"] < 20
+    assert c["fall_error_pct"] == pytest.approx(100 * (1 / 1.4 - 1), abs=1.5)
+    assert loop.rel_pct(float("nan"), 1.0) != loop.rel_pct(float("nan"), 1.0)      # nan
+    assert np.isnan(loop.rel_pct(1.0, 0.0))
