@@ -325,5 +325,5 @@ def test_fall_time_tells_a_forty_percent_bandwidth_error():
     c = loop.step_compare(r0, f0, r1, f1, q0, g0, q1, g1, FREF)
     assert c["step_error_pct"] < 20
     assert c["fall_error_pct"] == pytest.approx(100 * (1 / 1.4 - 1), abs=1.5)
-    assert loop.rel_pct(float("nan"), 1.0) != loop.rel_pct(float("nan"), 1.0)      # nan
+    assert np.isnan(loop.rel_pct(float("nan"), 1.0))
     assert np.isnan(loop.rel_pct(1.0, 0.0))
