@@ -25,18 +25,22 @@
 * other sides (0.58 um an inner strip, finger width + 1.16 um an end strip).
 *
 * Measured (schematic with junctions; deck benches/cells/div_cml_chain.sp, run with
-* benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-22): #1 driven by an ideal antiphase
-* sine at 0 V DC, #1 -> #2, 15 fF a side on #2's outputs, ideal 20 uA IB.
+* benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-23): #1 driven by an ideal antiphase
+* sine at 0 V DC, #1 -> #2, 15 fF a side on #2's outputs, each IB fed by spiloc_bias itself
+* (IB_CML1, IB_CML2; review M9), not an ideal source.
+*   bias current into IB (the deck's ib1_ua, ib2_ua): tt 20.0 uA, ss 20.7 uA, ff 20.7 uA (the same
+*   within 0.01 uA for #1 and #2, at rest and averaged over each run's last 4 ns).
 *   divides by 2 (#1) and by 4 (#2 out) at 3.6, 4.0 and 4.4 GHz with 1.0 and 0.6 V peak a side, at
-*   tt, ss and ff (ratio 2.000 and 4.000 to 0.1 %).
-*   power at 4 GHz, 1 V pk (#1 / #2, IB not included): tt 2.19 / 2.10 mW, ss 2.00 / 1.86 mW,
-*   ff 2.35 / 2.25 mW.
-*   differential output peak at 4 GHz, 1 V pk (#1 / #2): tt 0.65 / 0.63 V, ss 0.71 / 0.69 V,
-*   ff 0.58 / 0.53 V; at 0.6 V pk: tt 0.63 / 0.62 V.
-*   input load on the tank at 4 GHz (small signal, inputs at rest): tt 15.6 fF with 147 kohm,
-*   ss 16.8 fF with 53 kohm, ff 14.7 fF with 147 kohm a side.
+*   tt, ss and ff (ratio 2.000 and 4.000 to 0.02 %).
+*   power at 4 GHz, 1 V pk (#1 / #2, IB not included): tt 2.16 / 2.07 mW, ss 2.02 / 1.87 mW,
+*   ff 2.39 / 2.28 mW.
+*   differential output peak at 4 GHz, 1 V pk (#1 / #2): tt 0.65 / 0.63 V, ss 0.72 / 0.70 V,
+*   ff 0.60 / 0.55 V; at 0.6 V pk: tt 0.63 / 0.62 V, ss 0.69 / 0.69 V, ff 0.58 / 0.55 V.
+*   input load on the tank at 4 GHz (small signal, inputs at rest): tt 15.6 fF with 149 kohm,
+*   ss 16.8 fF with 50 kohm, ff 14.7 fF with 142 kohm a side.
 * Not run since the junctions were added: clock-to-output delay, self-oscillation frequency,
-* sensitivity below 0.6 V peak, power-down current, IB +-20 %, start without a kick; mismatch,
+* sensitivity below 0.6 V peak, power-down current, IB +-20 % (the bias's own current stays within
+* 4 % of 20 uA at the three corners, above), start without a kick; mismatch,
 * extracted layout, supply ripple, large-signal input load.
 .subckt spiloc_div_cml VDD VSS INP INN OUTP OUTN IB PD
 * ---- bias: IB diode, x30 tails (0.6 mA each), PD clamp ----

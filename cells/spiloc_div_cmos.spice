@@ -24,9 +24,14 @@
 * Drain and source areas on every device, from its one finger: ad = as = w x 0.29 um (a contacted
 * diffusion strip: licon 0.17 um plus 0.06 um each side), pd = ps = 2 (w + 0.29) um; the same
 * rule on shared (series) diffusions, which over-counts them a little.
-* Measured (ngspice-45, runs of 2026-12-22, benches/cells/div_cmos_alone.sp through
-* benches/cells/run_cell_decks.py at tt, ss, ff; this cell alone, ideal differential sine at 1.5 V
-* common mode, 57 fF on FB (the PFD's FB input, below), 10 fF on FB8, RSTB rising at 5.2 ns):
+* Measured (ngspice-45, runs of 2026-12-23, benches/cells/div_cmos_alone.sp through
+* benches/cells/run_cell_decks.py at tt, ss, ff, with the spiloc_pfd of the tri-state detector
+* (review M2) for the FB load; this cell alone, ideal differential sine at 1.5 V common mode,
+* 57 fF on FB (the PFD's FB input, below), 10 fF on FB8, RSTB rising at 5.2 ns). The cell takes no
+* bias current: the bias reaches it only through div_cml #2's swing, 0.31 / 0.35 / 0.28 V a side
+* at tt / ss / ff on spiloc_bias's own current (benches/cells/div_cml_chain.sp, same day, 4 GHz
+* at 1 V peak): about the 0.30 V runs' input, far above the 0.08 V run's. Every figure below
+* equals the runs of 2026-12-22 to the digits given:
 *                                                           tt      ss      ff
 *   divides by 2 (FB8) and 8 (FB): 1.0 GHz 0.30 V a side,
 *     1.0 GHz 0.08 V a side, 1.1 GHz 0.30 V a side          yes     yes     yes

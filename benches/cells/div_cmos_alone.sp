@@ -13,6 +13,10 @@
 * FB's 10-90 % rise and fall times on its third edges (ps), the first FB rising edge (ns; RSTB
 * rises at 5.2 ns), the supply power averaged over 44..60 ns (the divider's supply only), and
 * FB's and FB8's highest level while RSTB is low (1 to 5 ns).
+* Bias: the cell takes no bias current. The bias's own current at the corner (review M9) reaches it
+* only through #2's output swing, its input here: benches/cells/div_cml_chain.sp, which runs the CML
+* dividers on spiloc_bias itself, prints that swing (sw2_v, differential peak: half of it a side),
+* and the 0.30 V and 0.08 V runs bracket it.
 * Run: python3 benches/cells/run_cell_decks.py --corner tt|ss|ff benches/cells/div_cmos_alone.sp
 .include cells/spiloc_div_cmos.spice
 .include cells/spiloc_pfd.spice
