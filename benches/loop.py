@@ -92,6 +92,11 @@ Figures (settle_...): the record's cycles and length, C1's start, the settled er
 left_max and its allowance, the scatter, settle_judged (1 when bench pump's rule calls it settled,
 0 when not; the reason on standard error), VCTRL and C1 at the end and C1's slope over the last 32
 cycles.
+At tt with the tri-state spiloc_pfd (review M2), 213 cycles (1.70 us), runs of 2026-12-23 with
+benches/loop_settle.py: from the preset (C1 1.0327 V) the error runs from -9 ps to -727 ps by
+cycle 48 and is -560 ps over the last 8, moving +129 ps/us; from the lock point (C1 1.0454 V)
+-11 ps, -749 ps and -565 ps, +132 ps/us. Not settled by bench pump's rule (left_max 388 and
+397 ps, allowed 30 ps). The lock run with the earlier detector ended at +36 ps (cycle 40).
 """
 import argparse
 import concurrent.futures as cf
