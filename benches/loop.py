@@ -337,7 +337,8 @@ def settle_run(work, cells, vdd, fref, amp_code, band, vpre, kvco, op, cycles, s
     td = ref_delay(fbe, tref, tr, 0.0)
     t_stop = td + cycles * tref + 0.5e-9
     deck = header_lines("loop --settle: closed, %d reference cycles, C1 from the %s" % (cycles, start), cells)
-    deck += common_sources(vdd, en=vdd, hold=0, rstb=rstb)
+    deck += common_sources(vdd, en="PWL(0 0 %g 0 %g %g)" % (T_EN_S, T_EN_S + 50e-12, vdd), hold=0,
+                           rstb=rstb)     # EN low until T_EN_S, as the bench's closed runs
     deck += common
     deck += ["VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)" % (vdd, td, tr, tr, tref / 2 - tr, tref),
              "RREF REFS REF 50", top_instance(), ".ic v(VCTRL)=%.6f" % v_c1]
