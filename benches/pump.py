@@ -32,6 +32,43 @@ $SIGNOFF_NETLIST (the leaf cells). Each step is one ngspice run on one thread.
             10-90 %). VCTRL and the filter start at V0 (.ic), REF and FB edges coincident; the
             loop runs RUN_CYCLES reference cycles, and again for LONG_CYCLES where the first
             record cannot tell its settled error (below).
+  5. acq:   at ss (ACQ_CORNERS, the slowest loop) and in the nominal run only (a mismatch sample
+            has SIGNOFF_SEED set, and its acquisition would repeat the nominal one's): the loop of
+            the 0.9 V point (ACQ_V0, the middle of the window: its band and gain hold, and the
+            start stays inside 0.4..1.4 V) started 1 % fast: VCTRL and C1's node at
+            V0 + 0.01 x 32 fref / KVCO (.ic; about 1.24 V at ss), the servo at its DC balance there
+            as at the other points, REF and FB edges coincident at t = 0, ACQ_CYCLES reference
+            cycles. acq_us is the time from t = 0 to the first REF edge of the first ACQ_RUN (8)
+            consecutive REF cycles with |REF-to-FB error| <= 30 ps and the FB period (between the
+            FB edges paired with the cycle's two REF edges) within 100 ppm of REF's; the run fails
+            when there are none, or when the record's last 8 cycles are not locked. FB edges are
+            read from the oscillator's phase node (fb_edges_from_phase), REF edges at the pin.
+            Then the behavioural model from the same start (model_acq_deck): the model's REF
+            receiver, tri-state detector and pump (model/xspice_blocks.cir; Icp the mean of the
+            UP and DN currents at V0 and the idle pump's capacitance, measured as bench model
+            does, benches/model.py pump_deck), the filter's R, C1, C2 fitted at the corner as
+            bench model does (benches/cells/lf_ac.sp), and the same core load and behavioural
+            oscillator; steps of at most 2 ps (its XSPICE bridges place edges on time steps).
+            acq_model_us beside acq_us, and acq_model_err_pct; the two are expected within
+            20 % (ACQ_AGREE), which is printed, not gated. What tells them apart is printed for
+            each (prefix acq_ and acq_model_): _f0_us (VCTRL first at V0: the frequency pulled
+            in), _slips (whole FB cycles gained over the record: cycle slips), _vctrl_min_v.
+            With 1 % the peak phase error stays well inside one reference period (the model's
+            run of this bench's development at ss: -0.70 ns), so a detector without frequency
+            memory (review M2) and a tri-state one act alike here: both work in their linear
+            range, and the time is the slow closed-loop pole's (R C1).
+  6. preset: in the nominal run at every corner (review M7): the servo's level in PRESET
+            (preset_level: .op of spiloc_bias and spiloc_cp in PRESET with spiloc_lf on VCTRL;
+            PRESET holds S2 at S2R, CB's node follows through RZ, VBP through MSV), printed as
+            preset_s2_v, preset_s2z_v, preset_vbp_v, preset_vctrl_v; then the loop deck of the
+            0.9 V point with S2 and CB's node started there (.ic), judged by the rule of the
+            points (rerun for LONG_CYCLES when it still moves; the run fails when the longer
+            record still moves, or when the servo's S2 does: below). spe_preset_ps_v09,
+            spe_preset_signed_ps_v09, spe_preset_diff_ps_v09 (against the point's own),
+            spe_preset_left_max_ps_v09, cycles_preset_v09; servo_settle_us_v09: the time after
+            which S2, averaged over each reference period, stays within 1 mV (SERVO_S2_TOL) of its
+            end value, once a line through its last 32 averages leaves at most 1 mV with modes up
+            to TAU_MAX; servo_s2_step_mv_v09: PRESET's S2 less the settled S2.
 
 Figures (`name = number`):
   spe_ps          the row static_phase: the LARGEST settled |REF-to-FB error| over the three
@@ -73,7 +110,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiloc_meas as sm  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, const_bus, header_lines, run_deck,  # noqa: E402
-                        band_freqs, vctrl_freqs)
+                        run_log, log_figures, band_freqs, vctrl_freqs, ROOT)
 
 N_DIV = 32
 POINTS = (0.4, 0.9, 1.4)            # VCTRL points of review R4
@@ -103,6 +140,26 @@ TAIL_LEFT_MAX = 2e-12               # left_max allowed at the end,
 TAIL_LEFT_SHARE = 0.05              # plus this share of the settled error
 SPUR_CYCLES = 32                    # settled window of the spur and ripple, reference cycles
 AC_FROM, AC_TO = 1e5, 2e9           # .ac range of the load fit
+# acquisition (step 5)
+ACQ_CORNERS = ("ss",)               # the corner of the slowest loop (largest R C1, lowest Icp)
+ACQ_V0 = 0.9                        # lock point: the middle point, where the 0.9 V point's band and
+                                    # gain hold, and the 1 % start (some 0.3 to 0.4 V above it) stays
+                                    # inside 0.4..1.4 V
+ACQ_OFFSET = 0.01                   # the oscillator starts 1 % fast: f = 1.01 x 32 fref
+ACQ_WINDOW = (0.4, 1.4)             # the start must lie inside the pump's compliance window
+ACQ_CYCLES = 600                    # reference cycles of the acquisition record (4.8 us at 125 MHz):
+                                    # about twice the lock time at ss (2.1 us on transistors, 2.3 us
+                                    # in the model, 1000-cycle development runs of this bench on the
+                                    # first cut's detector, 2026-12-23), so the record's end shows lock
+ACQ_PHASE_MAX = 30e-12              # locked cycle: |REF-to-FB error| at most 30 ps,
+ACQ_PPM_MAX = 100.0                 # and the FB period within 100 ppm of REF's,
+ACQ_RUN = 8                         # for 8 consecutive REF cycles
+ACQ_AGREE = 0.20                    # the model's acquisition time within 20 % of the transistors'
+MODEL_TMAX_S = 2e-12                # largest step of the model's acquisition deck: its XSPICE
+                                    # bridges place REF and FB edges on time steps (known traps)
+MODEL_TSTEP_S = 20e-12              # its output grid (.options interp): the phase node is smooth
+# servo from PRESET's level (step 6, review M7)
+SERVO_S2_TOL = 1e-3                 # S2, averaged over each REF cycle, within 1 mV of its end value
 
 
 def tag(v):
@@ -127,6 +184,83 @@ def settled_phase(ref_edges, fb_edges):
     return {"spe": float(np.mean(err[-N_LAST:])), "slope": float(line[0]),
             "left_max": abs(float(line[0])) * TAU_MAX, "rms": float(np.sqrt(np.mean(r * r))),
             "last_span": float(np.max(e) - np.min(e)), "n": int(len(ref))}
+
+
+def fb_edges_from_phase(t, ph, fref, t_mid):
+    """Rising FB edges of the behavioural oscillator, from its phase node: FB rises where
+    x = fref (t - t_mid) + ph / N_DIV passes a whole number (the BFB source's sin(2 pi x) crosses
+    zero upwards). x is interpolated linearly between the time points: ph is the integral of
+    VCTRL, so it is smooth, and the edges do not depend on where the solver put its steps."""
+    t, ph = np.asarray(t, float), np.asarray(ph, float)
+    x = fref * (t - t_mid) + ph / N_DIV
+    if len(x) < 2 or not np.all(np.diff(x) > 0):
+        raise sm.MeasureError("fb_edges_from_phase: the oscillator's phase does not advance")
+    ks = np.arange(math.ceil(x[0]), math.floor(x[-1]) + 1)
+    return np.interp(ks, x, t)
+
+
+def acquisition(ref_edges, fb_edges, fref, t_start=0.0):
+    """Acquisition from a record's edges. REF edges outside the span of the FB edges (by half a
+    period) are not scored; each scored REF edge k is paired with its nearest FB edge (error e_k,
+    + = FB late). Cycle k (REF edges k, k + 1) is locked when |e_k| <= ACQ_PHASE_MAX and the FB
+    period between the paired edges is within ACQ_PPM_MAX of REF's. Returns acq (s, from t_start
+    to the first REF edge of the first ACQ_RUN consecutive locked cycles; None when there are
+    none), first (its cycle), end_locked (the last ACQ_RUN cycles are locked), n (cycles scored),
+    err (the errors), ppm (FB period against REF's, by cycle)."""
+    ref = np.asarray(ref_edges, float)
+    fb = np.asarray(fb_edges, float)
+    if len(fb) < 2:
+        raise sm.MeasureError("acquisition: %d FB edges" % len(fb))
+    half = 0.5 / fref
+    ref = ref[(ref >= fb[0] - half) & (ref <= fb[-1] + half)]
+    if len(ref) < ACQ_RUN + 1:
+        raise sm.MeasureError("acquisition: %d scored REF edges, %d needed" % (len(ref), ACQ_RUN + 1))
+    err = sm.phase_errors(ref, fb)
+    near = ref + err
+    ppm = (np.diff(near) / np.diff(ref) - 1.0) * 1e6
+    good = (np.abs(err[:-1]) <= ACQ_PHASE_MAX) & (np.abs(ppm) <= ACQ_PPM_MAX)
+    runs = np.convolve(good.astype(int), np.ones(ACQ_RUN, int), "valid")
+    hits = np.nonzero(runs == ACQ_RUN)[0]
+    first = int(hits[0]) if len(hits) else None
+    return {"acq": None if first is None else float(ref[first] - t_start), "first": first,
+            "end_locked": bool(runs[-1] == ACQ_RUN), "n": int(len(good)), "err": err, "ppm": ppm}
+
+
+def judge_acquisition(acq, what):
+    """BenchError when the record never locked, or did not stay locked to its end."""
+    if acq["first"] is None:
+        raise BenchError("%s: not locked in %d cycles (no %d consecutive cycles with |error| <= %.3g ps "
+                         "and the FB period within %.3g ppm; at the end %.4g ps, %.4g ppm)"
+                         % (what, acq["n"], ACQ_RUN, ACQ_PHASE_MAX * 1e12, ACQ_PPM_MAX,
+                            acq["err"][-2] * 1e12, acq["ppm"][-1]))
+    if not acq["end_locked"]:
+        raise BenchError("%s: locked at %.4g us but not at the end of its %d cycles (%.4g ps, %.4g ppm)"
+                         % (what, acq["acq"] * 1e6, acq["n"], acq["err"][-2] * 1e12, acq["ppm"][-1]))
+
+
+def settle_time(t, x, t_from, t_to, fref, tol):
+    """How x (the servo's S2) settles: x averaged over each reference period from t_from; its end
+    value the mean of the last N_LAST averages; left_max = |slope| x TAU_MAX, the slope of a line
+    through the last N_DRIFT averages (what a mode up to TAU_MAX may still move, as in
+    settled_phase). Returns (time, end, first, left_max): time from t_from after which the
+    averages stay within tol of the end value, None when left_max exceeds tol (x still moves at
+    the record's end); first, the first period's average."""
+    t, x = np.asarray(t, float), np.asarray(x, float)
+    n = int(math.floor((t_to - t_from) * fref + 1e-9))
+    if n < N_DRIFT:
+        raise sm.MeasureError("settle_time: %d periods, %d needed" % (n, N_DRIFT))
+    if t_from < t[0] or t_from + n / fref > t[-1] * (1 + 1e-12):
+        raise sm.MeasureError("settle_time: window outside the data")
+    # the running integral of x (trapezoids), read at the period bounds
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))])
+    avg = np.diff(np.interp(t_from + np.arange(n + 1) / fref, t, integral)) * fref
+    end = float(np.mean(avg[-N_LAST:]))
+    left_max = abs(float(np.polyfit(np.arange(N_DRIFT) / fref, avg[-N_DRIFT:], 1)[0])) * TAU_MAX
+    if left_max > tol:
+        return None, end, float(avg[0]), left_max
+    out = np.nonzero(np.abs(avg - end) > tol)[0]
+    k = int(out[-1]) + 1 if len(out) else 0
+    return k / fref, end, float(avg[0]), left_max
 
 
 def tone(t, x, f, t_from, t_to, per_cycle=128):
@@ -240,8 +374,11 @@ def load_ac(work, cells, vdd, bands):
     return res
 
 
-def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES):
-    """The loop deck of one point (see the docstring, step 4)."""
+def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES, v_start=None, ics=None,
+              saves=()):
+    """The loop deck of one point (see the docstring, step 4). v_start: VCTRL and C1's node start
+    there instead of at V0 (the acquisition, step 5); ics: more initial conditions {node: volts}
+    (the servo's nodes from PRESET's level, step 6); saves: more vectors written."""
     tref = 1.0 / fref
     t_mid = REF_DELAY + REF_RAMP / 2          # first REF mid-rail crossing at the source
     deck = header_lines("pump: loop at VCTRL %.2f V" % v0, cells)
@@ -266,7 +403,10 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES):
         "CLA VCTRL 0 %.6g" % load["ca"],
     ]
     # VCTRL at V0 for the operating point (the filter's inner nodes follow through its resistors)
-    ics = ["v(VCTRL)=%g" % v0, "v(ph)=0"]
+    ic = ["v(VCTRL)=%g" % v0, "v(ph)=0"]
+    if v_start is not None:
+        ic = ["v(VCTRL)=%.6g" % v_start, "v(xlf.n2)=%.6g" % v_start, "v(ph)=0"]
+    ic += ["v(%s)=%.6g" % (node, x) for node, x in sorted((ics or {}).items())]
     for k, (rk, ck) in enumerate(load["branches"]):
         deck += ["RLB%d VCTRL nlb%d %.6g" % (k, k, rk), "CLB%d nlb%d 0 %.6g" % (k, k, ck)]
     if load["g"] > 0:
@@ -279,17 +419,100 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES):
         # FB = f/32: rising edges where fref (t - t_mid) + ph/32 is a whole number
         "BFB FB 0 V = %g * (1 + tanh(%g * sin(2 * pi * (%.10g * (time - %.10g) + v(ph) / %d))))"
         % (vdd / 2, FB_EDGE_GAIN, fref, t_mid, N_DIV),
-        ".ic " + " ".join(ics),
+        ".ic " + " ".join(ic),
     ]
     tstop = cycles * tref + REF_DELAY
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=12",
-             "save v(ref) v(fb) v(vctrl) v(ph)",
+             "save v(ref) v(fb) v(vctrl) v(ph)" + "".join(" " + v for v in saves),
              "tran 10p %.6g 0 %.4g" % (tstop, TMAX_S),
-             "wrdata %s v(ref) v(fb) v(vctrl) v(ph)" % out,
+             "wrdata %s v(ref) v(fb) v(vctrl) v(ph)" % out + "".join(" " + v for v in saves),
              "rusage traniter tranpoints trantime",
              ".endc", ".end"]
     return deck
+
+
+PRESET_NODES = ("xcp.s2", "xcp.s2z", "xcp.vbp", "xcp.s2r", "xcp.vdum", "vctrl")
+
+
+def preset_level(work, cells, vdd):
+    """The servo's level in PRESET (step 6): spiloc_bias and spiloc_cp with PRESET high, the
+    detector's outputs idle (EN low: UP = DN = 0), spiloc_lf on VCTRL, which A1 drives to VPRE.
+    PRESET holds S2 at S2R through its transmission gate, CB's node s2z follows through RZ (RZ CB
+    about 0.2 us) and VBP follows S2 through MSV; the sequencer holds PRESET through WAKE (1.5 us
+    at least), the trim and the band search, so the operating point is the level it leaves.
+    Returns {node: volts} for PRESET_NODES."""
+    deck = header_lines("pump: the servo's level in PRESET", cells)
+    deck += bias_lines(vdd)
+    deck += ["VHOLD HOLD 0 0", "VPRESET PRESET 0 %g" % vdd,
+             "VUP UP 0 0", "VUPB UPB 0 %g" % vdd, "VDN DN 0 0", "VDNB DNB 0 %g" % vdd]
+    deck += const_bus("ICP", 2, ICP_CODE, vdd)
+    deck += ["xcp VDD 0 UP UPB DN DNB VCTRL IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp",
+             "xlf VCTRL 0 spiloc_lf",
+             ".control", "set num_threads=1", "op"]
+    deck += ['echo "preset_%s = $&v(%s)"' % (n.replace("xcp.", ""), n) for n in PRESET_NODES]
+    deck += [".endc", ".end"]
+    text = run_log(work, "preset", deck)
+    v = log_figures(text, ["preset_" + n.replace("xcp.", "") for n in PRESET_NODES])
+    return {n: v["preset_" + n.replace("xcp.", "")] for n in PRESET_NODES}
+
+
+def model_acq_deck(vdd, fref, v0, kvco, load, v_start, icp, lf, c_pump, out, cycles):
+    """The behavioural model's acquisition from the same start (step 5): REF as in the loop
+    decks into the model's REF receiver (spiloc_rx_x), the model's tri-state detector
+    (spiloc_pfd_x, model/xspice_blocks.cir) and its pump (spiloc_cp_x, Icp as bench model
+    measures it), the filter's R, C1, C2 from benches/cells/lf_ac.sp at the corner, the pump's
+    idle capacitance, and the same core load and behavioural oscillator as the transistor deck
+    (FB into the detector through the model's 1 ps bridge)."""
+    tref = 1.0 / fref
+    t_mid = REF_DELAY + REF_RAMP / 2
+    deck = ["* pump: acquisition of the behavioural model (generated by benches/pump.py)",
+            ".param vdd = %g" % vdd,
+            ".include %s" % os.path.join(ROOT, "model", "xspice_blocks.cir"),
+            ".options method=trap interp",
+            "VREF REF 0 PULSE(0 %g %g %g %g %g %g)" % (vdd, REF_DELAY, REF_RAMP, REF_RAMP,
+                                                      tref / 2 - REF_RAMP, tref),
+            "Xrx REF refo_d spiloc_rx_x",
+            "Aen en_d bx_one",
+            "Afb [FB] [fb_d] bx_adc",
+            "Xpfd refo_d fb_d en_d up_d dn_d spiloc_pfd_x",
+            "Aupdn [up_d dn_d] [up dn] bx_dac_cp",
+            "VHOLD hold 0 0", "VPRESET preset 0 0", "VVPRE vpre 0 %g" % v0]
+    deck += const_bus("ICP", 2, ICP_CODE, vdd)
+    deck += ["Xcp up dn VCTRL hold preset ICP1 ICP0 vpre spiloc_cp_x icp=%.6g icp_code=%d vdd=%g"
+             % (icp, ICP_CODE, vdd),
+             # spiloc_lf as bench model holds it (lf_ac.sp at the corner), and the pump's capacitance
+             "R1 VCTRL n2 %.6g" % (lf["r_kohm"] * 1e3), "C1 n2 0 %.6g" % (lf["c1_pf"] * 1e-12),
+             "C2 VCTRL 0 %.6g" % (lf["c2_pf"] * 1e-12), "CPUMP VCTRL 0 %.6g" % c_pump,
+             "CLA VCTRL 0 %.6g" % load["ca"]]
+    for k, (rk, ck) in enumerate(load["branches"]):
+        deck += ["RLB%d VCTRL nlb%d %.6g" % (k, k, rk), "CLB%d nlb%d 0 %.6g" % (k, k, ck)]
+    if load["g"] > 0:
+        deck += ["RLG VCTRL 0 %.6g" % (1.0 / load["g"])]
+    deck += [
+        "BPH 0 ph I = %.8g * (v(VCTRL) - %g) * u(time)" % (kvco, v0),
+        "CPH ph 0 1",
+        "RPH ph 0 1e15",
+        "BFB FB 0 V = %g * (1 + tanh(%g * sin(2 * pi * (%.10g * (time - %.10g) + v(ph) / %d))))"
+        % (vdd / 2, FB_EDGE_GAIN, fref, t_mid, N_DIV),
+        ".ic v(VCTRL)=%.6g v(n2)=%.6g v(ph)=0" % (v_start, v_start),
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "save v(ref) v(vctrl) v(ph)",
+        "tran %.4g %.6g 0 %.4g" % (MODEL_TSTEP_S, cycles * tref + REF_DELAY, MODEL_TMAX_S),
+        "wrdata %s v(ref) v(vctrl) v(ph)" % out,
+        "rusage traniter tranpoints trantime",
+        ".endc", ".end"]
+    return deck
+
+
+def acq_record(path, vdd, fref):
+    """REF edges (v(ref) at the pin) and FB edges (from the phase node) of an acquisition record;
+    returns (acquisition(), table)."""
+    d = sm.read_table(path)
+    t = d["time"]
+    ref = sm.rising_edges(t, d["v(ref)"], vdd / 2)
+    fb = fb_edges_from_phase(t, d["v(ph)"], fref, REF_DELAY + REF_RAMP / 2)
+    return acquisition(ref, fb, fref), d
 
 
 class NotSettled(BenchError):
@@ -326,12 +549,13 @@ def measure_point(path, vdd, fref, kvco):
     return sp, beta, ripple
 
 
-def loop_point(run, measure, work, v0):
+def loop_point(run, measure, work, v0, stem="loop_", cycles_fig="cycles_"):
     """The loop at one point: run(name, out, cycles) makes the record, measure(out) judges it.
     A record that cannot tell its settled error (NotSettled) is made again over LONG_CYCLES and
-    judged by the same rule; prints cycles_vNN, the cycles of the record judged."""
+    judged by the same rule; prints cycles_vNN, the cycles of the record judged (the deck's
+    name and the figure's begin with stem and cycles_fig)."""
     for cycles, suffix in ((RUN_CYCLES, ""), (LONG_CYCLES, "_long")):
-        name = "loop_" + tag(v0) + suffix
+        name = stem + tag(v0) + suffix
         out = os.path.join(work, name + ".txt")
         run(name, out, cycles)
         try:
@@ -343,8 +567,93 @@ def loop_point(run, measure, work, v0):
             continue
         except sm.MeasureError as exc:
             raise BenchError("point %.2f V: %s" % (v0, exc))
-        fig("cycles_" + tag(v0), cycles)
+        fig(cycles_fig + tag(v0), cycles)
         return r
+
+
+def preset_case(work, cells, vdd, fref, v0, kvco, load, spe_point):
+    """Step 6 (review M7): the loop at v0 with the servo started from PRESET's level."""
+    lvl = preset_level(work, cells, vdd)
+    log("PRESET level: %s" % ", ".join("%s %.4f V" % (n, x) for n, x in lvl.items()))
+    fig("preset_s2_v", lvl["xcp.s2"])
+    fig("preset_s2z_v", lvl["xcp.s2z"])
+    fig("preset_vbp_v", lvl["xcp.vbp"])
+    fig("preset_vctrl_v", lvl["vctrl"])
+    ics = {"xcp.s2": lvl["xcp.s2"], "xcp.s2z": lvl["xcp.s2z"]}
+    saves = ("v(xcp.s2)", "v(xcp.vbp)")
+
+    def measure(out):
+        sp, _, _ = measure_point(out, vdd, fref, kvco)
+        d = sm.read_table(out)
+        t = d["time"]
+        t_to = math.floor(t[-1] * fref) / fref
+        ts, s2_end, s2_first, left = settle_time(t, d["v(xcp.s2)"], 0.0, t_to, fref, SERVO_S2_TOL)
+        if ts is None:
+            raise NotSettled("the servo's S2 still moves at the record's end: up to %.3g mV still "
+                             "to go with modes up to %.3g us (allowed %.3g mV)"
+                             % (left * 1e3, TAU_MAX * 1e6, SERVO_S2_TOL * 1e3))
+        return sp, ts, s2_end, s2_first
+
+    sp, ts, s2_end, s2_first = loop_point(
+        lambda name, out, cycles: run_deck(work, name, loop_deck(
+            cells, vdd, fref, v0, kvco, load, name, out, cycles, ics=ics, saves=saves)),
+        measure, work, v0, stem="preset_", cycles_fig="cycles_preset_")
+    log("VCTRL %.2f V from PRESET's servo level: spe %.2f ps (from the DC balance %.2f ps), S2 %.4f V "
+        "at the start (cycle mean) to %.4f V, settled within %.3g mV after %.3f us"
+        % (v0, sp["spe"] * 1e12, spe_point * 1e12, s2_first, s2_end, SERVO_S2_TOL * 1e3, ts * 1e6))
+    fig("spe_preset_ps_" + tag(v0), abs(sp["spe"]) * 1e12)
+    fig("spe_preset_signed_ps_" + tag(v0), sp["spe"] * 1e12)
+    fig("spe_preset_diff_ps_" + tag(v0), (sp["spe"] - spe_point) * 1e12)
+    fig("spe_preset_left_max_ps_" + tag(v0), sp["left_max"] * 1e12)
+    fig("servo_settle_us_" + tag(v0), ts * 1e6)
+    fig("servo_s2_step_mv_" + tag(v0), (lvl["xcp.s2"] - s2_end) * 1e3)
+
+
+def acquisition_case(work, cells, vdd, fref, kvco, load):
+    """Step 5: acquisition from 1 % fast on transistors, and the behavioural model from the same
+    start. Prints acq_us, acq_model_us and what tells them apart."""
+    import model as model_bench   # benches/model.py: the model's pump current and filter fit
+    v0 = ACQ_V0
+    f0 = N_DIV * fref
+    v_start = v0 + ACQ_OFFSET * f0 / kvco
+    if not ACQ_WINDOW[0] <= v_start <= ACQ_WINDOW[1]:
+        raise BenchError("acquisition: the start %.3f V for %.3g %% fast lies outside %.1f..%.1f V "
+                         "(KVCO %.4g MHz/V)" % (v_start, 100 * ACQ_OFFSET, ACQ_WINDOW[0],
+                                                ACQ_WINDOW[1], kvco / 1e6))
+    fig("acq_v0_v", v0)
+    fig("acq_v_start_v", v_start)
+    fig("acq_cycles", ACQ_CYCLES)
+    res = {}
+    out = os.path.join(work, "acq.txt")
+    run_deck(work, "acq", loop_deck(cells, vdd, fref, v0, kvco, load, "acq", out, ACQ_CYCLES,
+                                    v_start=v_start))
+    res["transistors"] = acq_record(out, vdd, fref)
+    i_up, i_dn, c_pump = model_bench.pump_deck(work, cells, vdd, v0)
+    icp = (i_up + i_dn) / 2
+    lf = model_bench.lf_fit(work, cells, v0)
+    log("model: Icp %.4g uA (UP %.4g, DN %.4g), pump %.4g pF; R %.4g kohm, C1 %.4g pF, C2 %.4g pF"
+        % (icp * 1e6, i_up * 1e6, i_dn * 1e6, c_pump * 1e12, lf["r_kohm"], lf["c1_pf"], lf["c2_pf"]))
+    fig("acq_model_icp_ua", icp * 1e6)
+    out = os.path.join(work, "acq_model.txt")
+    run_deck(work, "acq_model", model_acq_deck(vdd, fref, v0, kvco, load, v_start, icp, lf, c_pump,
+                                               out, ACQ_CYCLES))
+    res["model"] = acq_record(out, vdd, fref)
+    for what, (acq, d) in res.items():
+        key = "acq" if what == "transistors" else "acq_model"
+        t, vc = d["time"], d["v(vctrl)"]
+        below = np.nonzero(vc <= v0)[0]
+        fig(key + "_f0_us", t[below[0]] * 1e6 if len(below) else float("nan"))
+        fig(key + "_slips", round(float(d["v(ph)"][-1]) / N_DIV))
+        fig(key + "_vctrl_min_v", float(np.min(vc)))
+        judge_acquisition(acq, "acquisition (%s)" % what)
+        fig(key + "_us", acq["acq"] * 1e6)
+        log("acquisition (%s): locked from %.4g us (cycle %d), end error %.3g ps"
+            % (what, acq["acq"] * 1e6, acq["first"], acq["err"][-2] * 1e12))
+    a, m = res["transistors"][0]["acq"], res["model"][0]["acq"]
+    fig("acq_model_err_pct", 100 * (m / a - 1))
+    if abs(m / a - 1) > ACQ_AGREE:
+        log("acquisition: the model's %.4g us is %+.1f %% from the transistors' %.4g us, outside +-%.0f %%"
+            % (m * 1e6, 100 * (m / a - 1), a * 1e6, 100 * ACQ_AGREE))
 
 
 def main():
@@ -437,6 +746,14 @@ def main():
     fig("kvco_mhz_per_v", kvco[sworst] / 1e6)
     fig("beta", b_r2)
     fig("spur_beta_dbc", 20 * math.log10(b_r2 / 2))
+    # 5. and 6.: the nominal run only (a mismatch sample has SIGNOFF_SEED set)
+    nominal = os.environ.get("SIGNOFF_SEED", "") == ""
+    if nominal and ACQ_V0 in POINTS:
+        preset_case(work, cells, vdd, fref, ACQ_V0, kvco[ACQ_V0], loads[ACQ_V0], res[ACQ_V0][0]["spe"])
+        if corner in ACQ_CORNERS:
+            acquisition_case(work, cells, vdd, fref, kvco[ACQ_V0], loads[ACQ_V0])
+    elif nominal:
+        log("development run without the %.1f V point: no acquisition, no PRESET case" % ACQ_V0)
     fig("run_s", time.time() - t_start)
 
 

@@ -208,3 +208,111 @@ def test_band_for_inverse_square():
     for code in (0, 5, 7, 15):
         f = (x0 + (x15 - x0) * code / 15) ** -0.5
         assert pump.band_for(4.3e9, 3.6e9, f) == code
+
+
+# --------------------------------------------------------------------------- acquisition
+
+def test_acquisition_settling_record_locks_where_the_phase_meets_30ps():
+    # +5 ps settled, a 300 ps tail with tau 300 ns: the period meets 100 ppm (slope 1e-4) from
+    # tau ln 10 = 691 ns, the phase meets 30 ps from tau ln 12 = 745 ns: the later one counts
+    tau = 300e-9
+    ref, fb = edges(300, lambda t: 5e-12 + 300e-12 * np.exp(-t / tau))
+    a = pump.acquisition(ref, fb, FREF)
+    assert a["first"] is not None and a["end_locked"]
+    assert a["acq"] == pytest.approx(tau * math.log(12), abs=T)
+    assert abs(fb[a["first"]] - ref[a["first"]]) <= pump.ACQ_PHASE_MAX
+    assert abs(fb[a["first"] - 1] - ref[a["first"] - 1]) > pump.ACQ_PHASE_MAX
+    pump.judge_acquisition(a, "test")
+
+
+def test_acquisition_counts_from_the_start():
+    ref, fb = edges(100, lambda t: np.full_like(t, 3e-12))
+    a = pump.acquisition(ref, fb, FREF, t_start=0.5e-9)
+    assert a["first"] == 0
+    assert a["acq"] == pytest.approx(ref[0] - 0.5e-9)
+
+
+def test_acquisition_never_locks_with_fb_fast():
+    # FB 1 % fast all through: the error slips through whole periods and never rests
+    ref = 1e-9 + T * np.arange(400)
+    fb = 1e-9 + T / 1.01 * np.arange(404)
+    a = pump.acquisition(ref, fb, FREF)
+    assert a["first"] is None and not a["end_locked"]
+    with pytest.raises(pump.BenchError, match="not locked in"):
+        pump.judge_acquisition(a, "test")
+
+
+def test_acquisition_phase_within_30ps_but_period_off_is_not_lock():
+    # a triangle of +-24 ps, 1.6 ps a cycle (200 ppm of the period): every error meets 30 ps,
+    # no FB period meets 100 ppm
+    k = np.arange(300)
+    tri = 24e-12 - 1.6e-12 * np.abs((k % 60) - 30)
+    ref = 1e-9 + T * k
+    fb = ref + tri
+    a = pump.acquisition(ref, fb, FREF)
+    assert np.all(np.abs(a["err"]) <= pump.ACQ_PHASE_MAX)
+    assert np.all(np.abs(a["ppm"]) >= 199)
+    assert a["first"] is None
+    with pytest.raises(pump.BenchError):
+        pump.judge_acquisition(a, "test")
+
+
+def test_acquisition_needs_eight_cycles_in_a_row():
+    # seven locked cycles, one at 40 ps, then locked for good: lock counts from after the break
+    err = np.full(60, 2e-12)
+    err[:10] = 200e-12
+    err[17] = 40e-12
+    ref = 1e-9 + T * np.arange(60)
+    a = pump.acquisition(ref, ref + err, FREF)
+    assert a["first"] == 18
+
+
+def test_acquisition_lost_again_fails():
+    err = np.full(100, 2e-12)
+    err[80:] = 100e-12 * np.arange(1, 21)
+    ref = 1e-9 + T * np.arange(100)
+    a = pump.acquisition(ref, ref + err, FREF)
+    assert a["first"] == 0 and not a["end_locked"]
+    with pytest.raises(pump.BenchError, match="not at the end"):
+        pump.judge_acquisition(a, "test")
+
+
+def test_acquisition_ignores_a_ref_edge_whose_fb_edge_fell_past_the_end():
+    ref = 1e-9 + T * np.arange(50)
+    fb = ref[:-1] + 5e-12            # the last FB edge (5 ps after the last REF edge) is not there
+    a = pump.acquisition(ref, fb, FREF)
+    assert a["end_locked"] and a["n"] == 48
+
+
+def test_fb_edges_from_phase():
+    # ph grows 0.01 x 32 cycles a REF period (1 % fast): x = 1.01 fref t - fref t_mid passes
+    # whole numbers k at t = (k / fref + t_mid) / 1.01
+    t_mid = 1.2e-9
+    t = np.linspace(0, 200 * T, 20001)
+    ph = 0.32 * FREF * t
+    e = pump.fb_edges_from_phase(t, ph, FREF, t_mid)
+    k = np.arange(math.ceil(-FREF * t_mid), math.floor(1.01 * FREF * t[-1] - FREF * t_mid) + 1)
+    assert np.allclose(e, (k / FREF + t_mid) / 1.01, atol=1e-15, rtol=0)
+    with pytest.raises(sm.MeasureError):
+        pump.fb_edges_from_phase(t, -2 * 32 * FREF * t, FREF, t_mid)
+
+
+def test_settle_time_of_an_exponential():
+    # x = 5 mV e^(-t / 1 us) about 1.1 V: within 1 mV of its end from ln 5 us = 1.61 us
+    t = np.linspace(0, 8e-6, 80001)
+    x = 1.1 + 5e-3 * np.exp(-t / 1e-6)
+    ts, end, first, left = pump.settle_time(t, x, 0.0, 8e-6, FREF, 1e-3)
+    assert left < 1e-5
+    assert end == pytest.approx(1.1 + 5e-3 * math.exp(-8), abs=1e-5)
+    assert ts == pytest.approx(1e-6 * math.log(5), abs=2 * T)
+    assert first == pytest.approx(1.105, abs=1e-4)
+
+
+def test_settle_time_still_moving():
+    # 5 mV e^(-t / 3 us) read over 2 us: within 1 mV of its own end value from about 1 us, but its
+    # slope at the end (0.86 mV/us) leaves up to 2.6 mV to go with modes up to 3 us: not settled
+    t = np.linspace(0, 2e-6, 20001)
+    x = 1.1 + 5e-3 * np.exp(-t / 3e-6)
+    ts, end, first, left = pump.settle_time(t, x, 0.0, 2e-6, FREF, 1e-3)
+    assert ts is None
+    assert left == pytest.approx(5e-3 / 3e-6 * math.exp(-2 / 3) * pump.TAU_MAX, rel=0.05)
