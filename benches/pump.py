@@ -391,7 +391,10 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES, v_
         "VREFS refs 0 PULSE(0 %g %g %g %g %g %g)" % (vdd, REF_DELAY, REF_RAMP, REF_RAMP,
                                                     tref / 2 - REF_RAMP, tref),
         "RREF refs REF 50",
-        "VEN EN 0 %g" % vdd,
+        # EN low until 0.5 ns: spiloc_pfd's flops hold any state, so the operating point alone
+        # may leave them anywhere, even mid-rail (its header); EN low starts it from reset, as its
+        # own decks do, before REF's first edge (its ramp starts at REF_DELAY, 1 ns)
+        "VEN EN 0 PWL(0 0 0.5n 0 0.6n %g)" % vdd,
         "xpfd VDD 0 REF FB EN UP UPB DN DNB REFO spiloc_pfd",
         "CREFO REFO 0 20f",
         "VHOLD HOLD 0 0",

@@ -12,10 +12,16 @@
 .model bx_dac_cp dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=10p t_fall=10p)
 .model bx_one d_pullup(load=1e-15)
 
-* ---- spiloc_pfd's REF receiver: REFO = REF received (threshold mid-rail, 40 ps as the cell's
-* Schmitt receiver)
+* ---- spiloc_pfd's REF receiver: REFO = REF received (threshold mid-rail). Its delay, 183 ps, is
+* fitted so that REF's mid-rail crossing to UP's, through this receiver, the detector's flop
+* (20 ps) and the pump's bridge (half its 10 ps ramp), is the cell's REF->UP at tt: 208 ps
+* (cells/spiloc_pfd.spice, benches/cells/pfd_ontime.sp, runs of 2026-12-23; 258 ps at ss and
+* 165 ps at ff, which this corner-free model does not follow). REF->UP and FB->DN are equal, so
+* they drop out of the phase comparison; what they hold is the loop's delay (0.2 ns, under 0.3 deg
+* at a 3 MHz crossover) and REFO's timing for the logic (the cell's REF->REFO is not measured by
+* a kept deck; the model takes this delay for it). The first cut's 40 ps is withdrawn.
 .subckt spiloc_rx_x REF REFO_D
-.model rx_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=40p fall_delay=40p)
+.model rx_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=183p fall_delay=183p)
 Arx [REF] [REFO_D] rx_adc
 .ends spiloc_rx_x
 
@@ -32,16 +38,18 @@ A2 nq2_d nq1_d NULL rst_d FB_D nq2_d dv_ff
 .ends spiloc_div4_x
 
 * ---- spiloc_pfd: tri-state detector. Two flops with D = 1 on REFO and FB; UP AND DN clears
-* both after the reset delay (AND 200 ps + flop reset 30 ps: on-time about 0.25 ns, as the
-* cell's 230 ps); EN low holds them cleared. FB passes a receiver of the same 40 ps as REF's
-* (spiloc_rx_x): the cell receives FB through a copy of its REF Schmitt trigger (skew within 5 ps,
-* benches/cells/pfd_ontime.sp), so the flops compare the two after equal delays.
+* both after the reset delay (AND 211 ps + OR 1 ps + flop reset 30 ps = 242 ps: the cell's on-time
+* with coincident edges at tt, 242 ps; 321 ps at ss, 186 ps at ff; benches/cells/pfd_ontime.sp,
+* runs of 2026-12-23); EN low holds them cleared. FB passes a receiver of the same 183 ps as REF's
+* (spiloc_rx_x), so that FB_D's edge to DN's mid-rail crossing is the cell's FB->DN at tt, 208 ps
+* (skew REF->UP - FB->DN within 0.5 ps at tt, ss and ff, pfd_ontime.sp): the flops compare the
+* two after equal delays. The cell holds its state until reset (review M2), as these flops do.
 .subckt spiloc_pfd_x REFO_D FB_D EN_D UP_D DN_D
-.model pf_fbrx d_buffer(rise_delay=40p fall_delay=40p input_load=1e-15)
+.model pf_fbrx d_buffer(rise_delay=183p fall_delay=183p input_load=1e-15)
 Afbrx FB_D fbr_d pf_fbrx
 .model pf_ff d_dff(clk_delay=20p set_delay=20p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p
 + data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15)
-.model pf_and d_and(rise_delay=200p fall_delay=20p input_load=1e-15)
+.model pf_and d_and(rise_delay=211p fall_delay=20p input_load=1e-15)
 .model pf_or d_or(rise_delay=1p fall_delay=1p input_load=1e-15)
 .model pf_inv d_inverter(rise_delay=1p fall_delay=1p input_load=1e-15)
 Aone one_d bx_one

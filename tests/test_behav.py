@@ -94,8 +94,9 @@ def test_xspice_blocks(tmp_path):
                 if line.strip().startswith(name + " =")]
         assert len(vals) == 1, name
         fig[name] = vals[0]
-    # UP for the 1 ns phase difference plus the on-time; DN for the on-time alone (about 0.25 ns)
-    assert fig["dn_ns"] == pytest.approx(0.232, abs=0.005)
+    # UP for the 1 ns phase difference plus the on-time; DN for the on-time alone (AND 211 ps,
+    # OR 1 ps, flop reset 30 ps: the cell's 242 ps at tt, model/xspice_blocks.cir)
+    assert fig["dn_ns"] == pytest.approx(0.243, abs=0.005)
     assert fig["up_ns"] - fig["dn_ns"] == pytest.approx(1.0, abs=0.002)
     # net charge Icp x 1 ns = 0.2 pC on 1 pF
     assert fig["dv_pump"] == pytest.approx(0.2, rel=0.01)

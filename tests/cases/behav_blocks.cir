@@ -1,8 +1,8 @@
 * XSPICE blocks of the behavioural loop (model/xspice_blocks.cir) alone, for tests/test_behav.py.
 * The test writes the include's absolute path. Cases:
 *   PFD and pump: REF at 10 ns, FB 1 ns later at the pins; REF through the REF receiver and FB
-*     through the PFD's own matched receiver (40 ps each, as the cell's Schmitt triggers): UP about
-*     1.25 ns, DN the on-time (about 0.25 ns);
+*     through the PFD's own matched receiver (183 ps each, fitted to the cell's REF->UP and
+*     FB->DN at tt): UP about 1.24 ns, DN the on-time (about 0.24 ns);
 *     the pump (200 uA at code 1) puts Icp x 1 ns = 0.2 pC on a 1 pF VCTRL: +0.2 V.
 *   divider: FB8 at 500 MHz from 5 ns -> FB at 125 MHz (period 8 ns).
 *   detector (share 2 %): peak 1.00 V held, then 1.03 V -> RISING 1 at the next CLK edge;
