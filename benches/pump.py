@@ -36,7 +36,7 @@ $SIGNOFF_NETLIST (the leaf cells). Each step is one ngspice run on one thread.
             has SIGNOFF_SEED set, and its acquisition would repeat the nominal one's): the loop of
             the 0.9 V point (ACQ_V0, the middle of the window: its band and gain hold, and the
             start stays inside 0.4..1.4 V) started 1 % fast: VCTRL and C1's node at
-            V0 + 0.01 x 32 fref / KVCO (.ic; about 1.24 V at ss), the servo at its DC balance there
+            V0 + 0.01 x 32 fref / KVCO (.ic; about 1.26 V at ss), the servo at its DC balance there
             as at the other points, REF and FB edges coincident at t = 0, ACQ_CYCLES reference
             cycles. acq_us is the time from t = 0 to the first REF edge of the first ACQ_RUN (8)
             consecutive REF cycles with |REF-to-FB error| <= 30 ps and the FB period (between the
@@ -52,11 +52,19 @@ $SIGNOFF_NETLIST (the leaf cells). Each step is one ngspice run on one thread.
             acq_model_us beside acq_us, and acq_model_err_pct; the two are expected within
             20 % (ACQ_AGREE), which is printed, not gated. What tells them apart is printed for
             each (prefix acq_ and acq_model_): _f0_us (VCTRL first at V0: the frequency pulled
-            in), _slips (whole FB cycles gained over the record: cycle slips), _vctrl_min_v.
-            With 1 % the peak phase error stays well inside one reference period (the model's
-            run of this bench's development at ss: -0.70 ns), so a detector without frequency
-            memory (review M2) and a tri-state one act alike here: both work in their linear
-            range, and the time is the slow closed-loop pole's (R C1).
+            in), _slips (whole FB cycles gained over the record: cycle slips), _vctrl_min_v (the
+            undershoot), _peak_err_ps (the largest |error|). From 1 % the error peaks near 0.9 ns
+            after about 20 cycles with no cycle slip, well inside half a reference period, so a
+            detector without frequency memory (the first cut's, review M2) and a tri-state one
+            act alike here, both in their linear range: most of the time is the tail of the slow
+            closed-loop pole (R C1). Runs of 2026-12-23 at ss: with the first cut's detector
+            (a development run of this bench on the 0.9 V point alone, its gain from 0.8..0.9 V,
+            1000 cycles, the model's receivers then 40 ps) acq_us 2.15, acq_model_us 2.34
+            (+9.0 %); with the tri-state one (signoff sim, nominal, the whole bench, 600 cycles)
+            2.18 and 2.37 (+8.8 %). The model pulls the frequency in sooner (acq_model_f0_us
+            0.113 against 0.138 us), and yet its tail reaches 30 ps about 24 cycles later; its
+            pump is ideal, with Icp from currents held at V0, where the transistor pump works in
+            pulses from 1.26 V down. The difference is not traced further; it is inside ACQ_AGREE.
   6. preset: in the nominal run at every corner (review M7): the servo's level in PRESET
             (preset_level: .op of spiloc_bias and spiloc_cp in PRESET with spiloc_lf on VCTRL;
             PRESET holds S2 at S2R, CB's node follows through RZ, VBP through MSV), printed as
@@ -648,6 +656,7 @@ def acquisition_case(work, cells, vdd, fref, kvco, load):
         fig(key + "_f0_us", t[below[0]] * 1e6 if len(below) else float("nan"))
         fig(key + "_slips", round(float(d["v(ph)"][-1]) / N_DIV))
         fig(key + "_vctrl_min_v", float(np.min(vc)))
+        fig(key + "_peak_err_ps", float(np.max(np.abs(acq["err"]))) * 1e12)
         judge_acquisition(acq, "acquisition (%s)" % what)
         fig(key + "_us", acq["acq"] * 1e6)
         log("acquisition (%s): locked from %.4g us (cycle %d), end error %.3g ps"
