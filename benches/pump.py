@@ -53,11 +53,11 @@ $SIGNOFF_NETLIST (the leaf cells). Each step is one ngspice run on one thread.
             20 % (ACQ_AGREE), which is printed, not gated. What tells them apart is printed for
             each (prefix acq_ and acq_model_): _f0_us (VCTRL first at V0: the frequency pulled
             in), _slips (whole FB cycles gained over the record: cycle slips), _vctrl_min_v (the
-            undershoot), _peak_err_ps (the largest |error|). From 1 % the error peaks near 0.9 ns
-            after about 20 cycles with no cycle slip, well inside half a reference period, so a
-            detector without frequency memory (the first cut's, review M2) and a tri-state one
-            act alike here, both in their linear range: most of the time is the tail of the slow
-            closed-loop pole (R C1). Runs of 2026-12-23 at ss: with the first cut's detector
+            undershoot), _peak_err_ps (the largest |error|). From 1 % the error peaks at 0.93 ns
+            (transistors) and 0.79 ns (model) after about 20 cycles, with no cycle slip: well
+            inside half a reference period, so a detector without frequency memory (the first
+            cut's, review M2) and a tri-state one act alike here, both in their linear range:
+            most of the time is the tail of the slow closed-loop pole (R C1). Runs of 2026-12-23 at ss: with the first cut's detector
             (a development run of this bench on the 0.9 V point alone, its gain from 0.8..0.9 V,
             1000 cycles, the model's receivers then 40 ps) acq_us 2.15, acq_model_us 2.34
             (+9.0 %); with the tri-state one (signoff sim, nominal, the whole bench, 600 cycles)
@@ -620,6 +620,36 @@ def preset_case(work, cells, vdd, fref, v0, kvco, load, spe_point):
     fig("servo_s2_step_mv_" + tag(v0), (lvl["xcp.s2"] - s2_end) * 1e3)
 
 
+def plot_acquisition(res, fref, png, title):
+    """The acquisition records (res: {what: (acquisition(), table)}): the REF-to-FB error by REF
+    edge and VCTRL against time, with the lock times marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig_, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for (what, (acq, d)), colour in zip(res.items(), ("tab:blue", "tab:orange")):
+        k = np.arange(len(acq["err"]))
+        t_edge = (REF_DELAY + REF_RAMP / 2 + k / fref) * 1e6
+        ax[0].plot(t_edge, acq["err"] * 1e12, lw=0.8, color=colour,
+                   label="%s: locked %.2f us" % (what, acq["acq"] * 1e6))
+        ax[0].axvline(acq["acq"] * 1e6, color=colour, lw=0.6, ls="--")
+        t, v = d["time"], d["v(vctrl)"]
+        n = int(math.floor(t[-1] * fref))
+        integral = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+        avg = np.diff(np.interp(np.arange(n + 1) / fref, t, integral)) * fref
+        ax[1].plot((np.arange(n) + 0.5) / fref * 1e6, avg, lw=0.8, color=colour, label=what)
+    ax[0].axhspan(-ACQ_PHASE_MAX * 1e12, ACQ_PHASE_MAX * 1e12, color="0.85")
+    ax[0].set_ylabel("REF-to-FB error (ps)")
+    ax[0].legend(loc="lower right", fontsize=8)
+    ax[1].set_ylabel("VCTRL, mean a REF cycle (V)")
+    ax[1].set_xlabel("time (us)")
+    ax[1].legend(loc="upper right", fontsize=8)
+    ax[0].set_title(title, fontsize=9)
+    fig_.tight_layout()
+    fig_.savefig(png, dpi=80)
+    plt.close(fig_)
+
+
 def acquisition_case(work, cells, vdd, fref, kvco, load):
     """Step 5: acquisition from 1 % fast on transistors, and the behavioural model from the same
     start. Prints acq_us, acq_model_us and what tells them apart."""
@@ -661,6 +691,9 @@ def acquisition_case(work, cells, vdd, fref, kvco, load):
         fig(key + "_us", acq["acq"] * 1e6)
         log("acquisition (%s): locked from %.4g us (cycle %d), end error %.3g ps"
             % (what, acq["acq"] * 1e6, acq["first"], acq["err"][-2] * 1e12))
+    plot_acquisition(res, fref, os.path.join(work, "pump_acq.png"),
+                     "bench pump: acquisition from 1 %% fast at %s, transistors and model"
+                     % env("SIGNOFF_CORNER"))
     a, m = res["transistors"][0]["acq"], res["model"][0]["acq"]
     fig("acq_model_err_pct", 100 * (m / a - 1))
     if abs(m / a - 1) > ACQ_AGREE:
