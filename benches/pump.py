@@ -382,6 +382,24 @@ def load_ac(work, cells, vdd, bands):
     return res
 
 
+def core_and_osc_lines(load, kvco, v0, vdd, fref, t_mid):
+    """The core's fitted load on VCTRL (its two R-C branches and G; Ca is the caller's) and the
+    behavioural oscillator: ph in output cycles, d ph/dt = KVCO (VCTRL - V0) from t = 0, and
+    FB = f/32 with rising edges where fref (t - t_mid) + ph/32 is a whole number."""
+    lines = []
+    for k, (rk, ck) in enumerate(load["branches"]):
+        lines += ["RLB%d VCTRL nlb%d %.6g" % (k, k, rk), "CLB%d nlb%d 0 %.6g" % (k, k, ck)]
+    if load["g"] > 0:
+        lines += ["RLG VCTRL 0 %.6g" % (1.0 / load["g"])]
+    return lines + [
+        "BPH 0 ph I = %.8g * (v(VCTRL) - %g) * u(time)" % (kvco, v0),
+        "CPH ph 0 1",
+        "RPH ph 0 1e15",
+        "BFB FB 0 V = %g * (1 + tanh(%g * sin(2 * pi * (%.10g * (time - %.10g) + v(ph) / %d))))"
+        % (vdd / 2, FB_EDGE_GAIN, fref, t_mid, N_DIV),
+    ]
+
+
 def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES, v_start=None, ics=None,
               saves=()):
     """The loop deck of one point (see the docstring, step 4). v_start: VCTRL and C1's node start
@@ -418,20 +436,7 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES, v_
     if v_start is not None:
         ic = ["v(VCTRL)=%.6g" % v_start, "v(xlf.n2)=%.6g" % v_start, "v(ph)=0"]
     ic += ["v(%s)=%.6g" % (node, x) for node, x in sorted((ics or {}).items())]
-    for k, (rk, ck) in enumerate(load["branches"]):
-        deck += ["RLB%d VCTRL nlb%d %.6g" % (k, k, rk), "CLB%d nlb%d 0 %.6g" % (k, k, ck)]
-    if load["g"] > 0:
-        deck += ["RLG VCTRL 0 %.6g" % (1.0 / load["g"])]
-    deck += [
-        # behavioural oscillator: ph in output cycles, d ph/dt = KVCO (VCTRL - V0) from t = 0
-        "BPH 0 ph I = %.8g * (v(VCTRL) - %g) * u(time)" % (kvco, v0),
-        "CPH ph 0 1",
-        "RPH ph 0 1e15",
-        # FB = f/32: rising edges where fref (t - t_mid) + ph/32 is a whole number
-        "BFB FB 0 V = %g * (1 + tanh(%g * sin(2 * pi * (%.10g * (time - %.10g) + v(ph) / %d))))"
-        % (vdd / 2, FB_EDGE_GAIN, fref, t_mid, N_DIV),
-        ".ic " + " ".join(ic),
-    ]
+    deck += core_and_osc_lines(load, kvco, v0, vdd, fref, t_mid) + [".ic " + " ".join(ic)]
     tstop = cycles * tref + REF_DELAY
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=12",
@@ -496,16 +501,8 @@ def model_acq_deck(vdd, fref, v0, kvco, load, v_start, icp, lf, c_pump, out, cyc
              "R1 VCTRL n2 %.6g" % (lf["r_kohm"] * 1e3), "C1 n2 0 %.6g" % (lf["c1_pf"] * 1e-12),
              "C2 VCTRL 0 %.6g" % (lf["c2_pf"] * 1e-12), "CPUMP VCTRL 0 %.6g" % c_pump,
              "CLA VCTRL 0 %.6g" % load["ca"]]
-    for k, (rk, ck) in enumerate(load["branches"]):
-        deck += ["RLB%d VCTRL nlb%d %.6g" % (k, k, rk), "CLB%d nlb%d 0 %.6g" % (k, k, ck)]
-    if load["g"] > 0:
-        deck += ["RLG VCTRL 0 %.6g" % (1.0 / load["g"])]
+    deck += core_and_osc_lines(load, kvco, v0, vdd, fref, t_mid)
     deck += [
-        "BPH 0 ph I = %.8g * (v(VCTRL) - %g) * u(time)" % (kvco, v0),
-        "CPH ph 0 1",
-        "RPH ph 0 1e15",
-        "BFB FB 0 V = %g * (1 + tanh(%g * sin(2 * pi * (%.10g * (time - %.10g) + v(ph) / %d))))"
-        % (vdd / 2, FB_EDGE_GAIN, fref, t_mid, N_DIV),
         ".ic v(VCTRL)=%.6g v(n2)=%.6g v(ph)=0" % (v_start, v_start),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         "save v(ref) v(vctrl) v(ph)",

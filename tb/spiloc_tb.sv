@@ -775,6 +775,16 @@ module spiloc_tb;
     check(BAND == b0 && AMP == a0, "re-close on the same codes");
   endtask
 
+  // HOLD from LOCKED, the band in force dies (b), HOLD cleared: the held re-check re-closes
+  task automatic hold_and_kill_band(output int b);
+    set_ctrl(1'b0, 1'b1, 1'b0);
+    expect_state(HOLD_ST, 2000.0, "HOLD");
+    b = int'(BAND);
+    dead_band = b;
+    set_ctrl(1'b0, 1'b0, 1'b0);
+    expect_state(CLOSE, 3000.0, "re-close");
+  endtask
+
   task automatic case_close_timeout();
     int b;
     cname = "close_timeout_then_cal_fail";
@@ -799,12 +809,7 @@ module spiloc_tb;
     // a re-close that times out searches again (R7): HOLD, then the band dies
     cname = "reclose_timeout_search_again";
     dead_band = -1;
-    set_ctrl(1'b0, 1'b1, 1'b0);
-    expect_state(HOLD_ST, 2000.0, "HOLD");
-    b = int'(BAND);
-    dead_band = b;
-    set_ctrl(1'b0, 1'b0, 1'b0);
-    expect_state(CLOSE, 3000.0, "re-close");
+    hold_and_kill_band(b);
     expect_state(BAND_SEARCH, 9000.0, "re-close timeout searches again");
     wait_end(40000.0, s_end);
     check(s_end == LOCKED && int'(BAND) != b, "locks on another band after the search");
@@ -1018,8 +1023,9 @@ module spiloc_tb;
     check_lock_right("oscillator starts");
   endtask
 
-  // reset, and loss of REF, in each state
-  task automatic reach(input int s);
+  // reset, and loss of REF, in each state; early = 1 (the START cases): LOCKED once the cold start
+  // ends, and the other states soon after they are entered
+  task automatic reach(input int s, input bit early = 1'b0);
     bit ok;
     case (s)
       OFF: begin
@@ -1034,8 +1040,13 @@ module spiloc_tb;
         cold_start(150.0); wait_state(CAL_FAIL_ST, 40000.0, ok);
       end
       default: begin
-        cold_start(125.0); wait_state(s, 25000.0, ok);
-        #(s == BAND_SEARCH ? 2000 : s == AMP_TRIM ? 300 : 500);
+        cold_start(125.0);
+        if (early && s == LOCKED) wait_end(30000.0, s_end);
+        else begin
+          wait_state(s, 25000.0, ok);
+          if (early) #(s == BAND_SEARCH ? 1500 : 100);
+          else #(s == BAND_SEARCH ? 2000 : s == AMP_TRIM ? 300 : 500);
+        end
       end
     endcase
     check(st == s, $sformatf("reached %s (at %s)", SNAME[s], SNAME[st]));
@@ -1202,27 +1213,8 @@ module spiloc_tb;
   // and every change of the configuration in force in the whole bench; these cases put a START,
   // and writes of MANUAL and ICP, in each of the eight states, and HOLD with START in one write.
   task automatic reach_for_start(input int s);
-    bit ok;
-    case (s)
-      OFF: begin
-        cold_start(125.0); wait_end(30000.0, s_end); set_ctrl(1'b1, 1'b0, 1'b0); #1000;
-      end
-      HOLD_ST: begin
-        cold_start(125.0); wait_end(30000.0, s_end);
-        set_ctrl(1'b0, 1'b1, 1'b0); wait_state(HOLD_ST, 2000.0, ok);
-      end
-      CAL_FAIL_ST: begin
-        cold_start(150.0); wait_state(CAL_FAIL_ST, 40000.0, ok); fref_hz = 125.0e6;
-      end
-      LOCKED: begin
-        cold_start(125.0); wait_end(30000.0, s_end);
-      end
-      default: begin
-        cold_start(125.0); wait_state(s, 25000.0, ok);
-        #(s == BAND_SEARCH ? 1500 : 100);
-      end
-    endcase
-    check(st == s, $sformatf("reached %s (at %s)", SNAME[s], SNAME[st]));
+    reach(s, 1'b1);
+    if (s == CAL_FAIL_ST) fref_hz = 125.0e6;
   endtask
 
   task automatic case_start_each();
@@ -1326,12 +1318,7 @@ module spiloc_tb;
     use_table(0);
     cold_start(125.0);
     wait_end(30000.0, s_end);
-    set_ctrl(1'b0, 1'b1, 1'b0);
-    expect_state(HOLD_ST, 2000.0, "HOLD");
-    b = int'(BAND);
-    dead_band = b;
-    set_ctrl(1'b0, 1'b0, 1'b0);
-    expect_state(CLOSE, 3000.0, "re-close");
+    hold_and_kill_band(b);
     apb_write(4'd2, 8'(b)); apb_write(4'd0, 8'h08);      // MANUAL written in CLOSE
     ctrl_v = 8'h08;
     expect_state(BAND_SEARCH, 9000.0, "re-close timeout searches again (MANUAL not in force)");

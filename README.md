@@ -124,8 +124,12 @@ On a fresh machine these set everything up:
 - `make osc`: the oscillator bench at tt (tuning curves, `docs/osc_tuning_tt.png`).
 - `make band-tables`: the oscillator bench at every corner, its band tables copied into
   `tests/cases/band_table_*.csv` for the logic bench's band-search cases.
-- Any bench at one corner: `signoff sim signoff/spiloc.toml BENCH --corner tt` (BENCH one of loop,
-  osc, pump, model, logic).
+- Any bench at one corner: `make sim BENCH=loop CORNER=ss` (BENCH one of loop, osc, pump, model,
+  logic; optional `AT=fref_mhz=125` and `J=2`) runs `signoff sim signoff/spiloc.toml BENCH
+  --corner CORNER` in the project's venv; its figures are in
+  `build/sim/BENCH/spec/BENCH/CORNER/command.log`. A bare `signoff sim` runs the benches with the
+  system's `python3`, which may lack numpy or matplotlib (the bench then exits 1 and its rows get
+  no value).
 - A cell's own deck: `python3 benches/cells/run_cell_decks.py --corner tt benches/cells/DECK.sp`
   (the decks every cell header's figures name).
 

@@ -402,3 +402,60 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   Fix (`rtl/spiloc_regs.sv`, `rtl/spiloc_ctrl.sv`): START is a toggle inside the configuration
   word, so it arrives with everything written before it; a START not yet seen merges with the
   next. Bench case `start_order` checks it at four clock phases (12 failures on the old logic).
+
+## The logic and model round's review (M1 to M9)
+- **The detector had no frequency memory (review M2).** Cause: each flop's output node B was
+  precharged while its clock was low (XMUP4, XMDP4), so UP could be high only while REF was high:
+  a +-pi sawtooth. With FB 5 % slow at tt the mean UP - DN duty was +0.076 (-0.050 with FB 5 %
+  fast), and REF at 40 % duty with FB 5 ns late read as FB 3 ns ahead
+  (`benches/cells/pfd_freq.sp`, run of 2026-12-23 on the earlier cell). Fix: nothing precharges
+  B; each output holds from its clock's edge until reset, with weak keepers on B (from UP or DN)
+  and on A (from B, while the clock is high), and A's precharge 4 um so that A is ready soon
+  after a reset. Now +0.450 / -0.453 at tt (+0.400 / -0.406 at ss), UP's width equals the offset
+  at REF duty 40 and 60 %, states held 16 ns at 125 C within 0.6 mV (`pfd_freq.sp`,
+  `pfd_hold.sp`, runs of 2026-12-23).
+- **The new detector's flops could start with UP or DN on.** Cause: a flop that keeps any state
+  has no single operating point; at ff the decks' first operating point sat mid-rail (UP = DN =
+  1.01 V), and bench loop's lock run at tt started with UP on until the first edges: VCTRL
+  jumped 0.16 V, the run ended 714 ps late and not locked, and a 1.7 us run from the same start
+  (review M4) was still 560 ps late (bench loop at tt, and `benches/loop_settle.py`, runs of
+  2026-12-23). Fix: every deck and bench holds EN low until 0.5 ns, as the logic holds it low
+  until CLOSE; bench loop's lock run at tt then locks, 36.7 ps late as before (run of
+  2026-12-23).
+- **The jitter budget took the pump's noise at a bias that never occurs (review M1).** Cause: the
+  on-state `.noise` held UP = DN = 1 at DC, which sends no pump current through RS; the servo's
+  loop was open there and its integrator ran to its limit (S2 1.40 V at VCTRL 0.9 V at ss), and
+  the `.noise` integrated A1's and A2's noise on CB with the loop open (1.26 nA/sqrt(Hz) at
+  10 kHz, against 12 pA/sqrt(Hz) for Iup - Idn with the servo closed). Fix: the servo's nodes are
+  held at the idle operating point for DC in the on-state; the slow part is Iup - Idn with the
+  servo closed (a probe between the dummy switches and VDUM in the budget's flattened copy); the
+  servo's own noise is a source of its own; `servo_rail_margin_v` fails the run below 0.1 V.
+  rj_ps at ss: 0.580 / 0.594 / 0.610 to 0.525 / 0.538 / 0.553 ps at 121.9 / 125 / 128.1 MHz
+  (bench model, runs of 2026-12-23).
+- **START was lost in six states, and a live MANUAL turned a re-close's renewed search into
+  CAL_FAIL (review M3).** Cause: START was a one-cycle event acted on only in LOCKED and
+  CAL_FAIL, yet the status returned it as seen; MANUAL was read live at the CLOSE timeout. Fix:
+  the configuration is taken at a calibration's start; START is decided in every state, and the
+  status says "refused" where it cannot act (register CAL).
+- **ICP reached the pump while LOCKED (review M8).** Cause: the ICP register drove the pins
+  straight from pclk. Fix: ICP crosses in the configuration word and is taken at a calibration's
+  start.
+- **PRESET released after 32 cycles, shorter than R C1 (review M6).** Fix: 160 cycles (3.2 R C1
+  at ss at 128.1 MHz, by hand from the filter's and the preset switch's figures), counted from
+  the end of WAKE's bias wait, before every count at VPRE and every CLOSE after a preset. Cost:
+  the cold start's lock 9.2 to 10.75 us at tt (bench model, 125 MHz, runs of 2026-12-23).
+- **HOLD overtook a START written with it (pending logic-hold_start).** Cause: HOLD crossed on its
+  own two-flop synchroniser, faster than the word that carries START. Fix: HOLD travels in the
+  same word; START acts first, HOLD when the calibration reaches LOCKED.
+- **A railed manual band stays LOCKED 0.78 % off (bench logic, case `manual`).** The case's step
+  to 128.1 MHz on manual band 6 expected CAL_FAIL; band 6 railed at 1.4 V sits within the lock
+  detector's window of 32 x 128.1 MHz, where no loss of lock is seen (the blind spot REACH_EDGE
+  covers in the search, and nothing in MANUAL). The expectation had held only by the timing of
+  the detector's windows against the step, and missed once the preset grew. Not fixed: the
+  expectation stays in the bench as a listed miss (`known_misses`, pending
+  `logic-manual_edge_lock`), beside the invariant check (the flag within the detector's
+  acceptance, or CAL_FAIL) and a new step on band 7, which must end in CAL_FAIL and does.
+- **The servo's settle time first read a slowly moving S2 as settled (bench pump, review M7).**
+  Cause: each cycle's mean of S2 was compared only with its own end value, so a slow drift always
+  ends "within 1 mV" of itself. Fix: the settled phase's rule first (a line through the last 32
+  cycle means, times 3 us, within 1 mV), then the settle time.
