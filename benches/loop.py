@@ -92,11 +92,13 @@ Figures (settle_...): the record's cycles and length, C1's start, the settled er
 left_max and its allowance, the scatter, settle_judged (1 when bench pump's rule calls it settled,
 0 when not; the reason on standard error), VCTRL and C1 at the end and C1's slope over the last 32
 cycles.
-At tt with the tri-state spiloc_pfd (review M2), 213 cycles (1.70 us), runs of 2026-12-23 with
-benches/loop_settle.py: from the preset (C1 1.0327 V) the error runs from -9 ps to -727 ps by
-cycle 48 and is -560 ps over the last 8, moving +129 ps/us; from the lock point (C1 1.0454 V)
--11 ps, -749 ps and -565 ps, +132 ps/us. Not settled by bench pump's rule (left_max 388 and
-397 ps, allowed 30 ps). The lock run with the earlier detector ended at +36 ps (cycle 40).
+At tt with the tri-state spiloc_pfd (review M2), 214 cycles (1.70 us), runs of 2026-12-23 with
+benches/loop_settle.py on commit beeaba8 (the detector held in reset until 0.5 ns): from the
+preset (C1 1.0327 V) the error rises to +37 ps by cycle 32 and settles to +7.83 ps over the last 8
+(slope -0.41 ps/us, left_max 1.22 ps of the 2.39 ps allowed: settled by bench pump's rule; C1
+still moves +2.1 mV/us); from the lock point (C1 1.0454 V) +5.08 ps (+0.58 ps/us, left_max
+1.74 ps of 2.25 ps; C1 +0.15 mV/us). Runs of the same day that started the detector from its
+operating point (EN high from t = 0, UP on until the first edges) ended -560 ps late and moving.
 """
 import argparse
 import concurrent.futures as cf

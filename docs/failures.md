@@ -420,8 +420,8 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   jumped 0.16 V, the run ended 714 ps late and not locked, and a 1.7 us run from the same start
   (review M4) was still 560 ps late (bench loop at tt, and `benches/loop_settle.py`, runs of
   2026-12-23). Fix: every deck and bench holds EN low until 0.5 ns, as the logic holds it low
-  until CLOSE; bench loop's lock run at tt then locks, 36.7 ps late as before (run of
-  2026-12-23).
+  until CLOSE; bench loop's lock run at tt then locks, 36.7 ps late as before, and the 1.7 us
+  run settles at +7.8 ps from the preset and +5.1 ps from the lock point (runs of 2026-12-23).
 - **The jitter budget took the pump's noise at a bias that never occurs (review M1).** Cause: the
   on-state `.noise` held UP = DN = 1 at DC, which sends no pump current through RS; the servo's
   loop was open there and its integrator ran to its limit (S2 1.40 V at VCTRL 0.9 V at ss), and
