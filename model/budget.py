@@ -416,7 +416,9 @@ def pfd_on_time_at(work, header, netlist, vdd, fref, vlock):
     t0, per, cycles = 1e-9, 1 / fref, 5
     deck = _head("budget: PFD on-time with coincident edges", header, netlist)
     deck += _bias_pump_lines(vdd) + [
-        "VEN EN 0 %g" % vdd,
+        # EN low until 0.5 ns: spiloc_pfd's flops hold any state, so the operating point may
+        # leave UP or DN on; from reset the count of edges below starts from the first pair
+        "VEN EN 0 PWL(0 0 0.5n 0 0.6n %g)" % vdd,
         "VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)"
         % (vdd, t0 - REF_EDGE / 2, REF_EDGE, REF_EDGE, per / 2 - REF_EDGE, per),
         "RREF REFS REF 50",
@@ -767,8 +769,11 @@ def pfd_timing(work, header, netlist, vdd, fref, vlock, subs):
     t0 = 1e-9
     fixed = ["vdd", "refs", "fb", "en", "vctrl", "pd", "hold", "preset", "icp1", "icp0"]
     fixed_lines = ["VDD vdd 0 dc %g ac 1" % vdd, "VPD pd 0 0", "VHOLD hold 0 0", "VPRESET preset 0 0",
-                   "VEN en 0 %g" % vdd, "VVCTRL vctrl 0 %g" % vlock,
+                   "VVCTRL vctrl 0 %g" % vlock,
                    "RREF refs ref 50", "CREFO refo 0 20f"] + const_bus("ICP", 2, ICP_CODE, vdd)
+    # EN: low until 0.5 ns in the transient (spiloc_pfd's flops hold any state, so it starts
+    # from reset), high in the frozen noise decks, as the divider's RSTB below
+    en_tran, en_noise = "VEN en 0 PWL(0 0 0.5n 0 0.6n %g)" % vdd, "VEN en 0 %g" % vdd
     flat = flatten(subs, [
         ("xbias", "spiloc_bias", ["vdd", "0", "pd", "ib_cp", "ib_cml1", "ib_cml2", "ib_det",
                                   "ib_buf", "vb_var", "vpre"]),
@@ -787,7 +792,7 @@ def pfd_timing(work, header, netlist, vdd, fref, vlock, subs):
     nodes = sorted(flat.nodes - set(fixed) - {"0"})
     out = os.path.join(work, "bud_pfd_tran.txt")
     deck = _head("budget: PFD and pump edges, coincident REF and FB", header, netlist)
-    deck += fixed_lines + tr + flat.lines + [
+    deck += fixed_lines + [en_tran] + tr + flat.lines + [
         ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
         "set wr_vecnames", "option numdgt=12",
         "save %s" % " ".join("v(%s)" % n for n in nodes),
@@ -811,7 +816,7 @@ def pfd_timing(work, header, netlist, vdd, fref, vlock, subs):
     if len(tg) < 2:
         raise BenchError("the pump's switch gates do not switch after the PFD's edges")
     cand = edge_path(flat, data, ["ref", "fb"], tg, fixed, te - REF_EDGE, 0.6 * vdd)
-    fixed_noise = [l for l in fixed_lines] + ["VREFS refs 0 dc 0", "VFB fb 0 dc 0"]
+    fixed_noise = [l for l in fixed_lines] + [en_noise, "VREFS refs 0 dc 0", "VFB fb 0 dc 0"]
     # the FB pin is an ideal source in the noise decks (the divider's noise is its own part)
     res = frozen_timing(work, "bud_pfd_frz", header, netlist, fref, flat, fixed_noise, fixed,
                         cand, data)

@@ -36,12 +36,12 @@ colon (`review:R1` and so on).
 | L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.44 MHz (ci-1089) |
 | G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | not built: bench gate is a later issue (pending) |
 | G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | partly: the assertion holds (bench logic); bench gate is a later issue (pending) |
-| M1 | the jitter budget takes the pump's noise at a bias point that never occurs (servo railed) | `model/budget.py` at ss: the pump's `.noise` with the servo's nodes held at their idle values, the servo's own noise as a source, `servo_rail_margin_v` printed | not covered: the next issue (detector, pump noise, calibration's configuration); rj_ps of ci-1089 still takes the on-state `.noise` with UP = DN = 1 held (pending) |
-| M2 | the detector has no frequency memory, but the model's does | `benches/cells/pfd_freq.sp` (FB 5 % slow and fast; REF duty 40 and 60 %); bench `pump`'s acquisition from 1 % off against the model's (`acq_us`, `acq_model_us`) | not covered: the next issue; lock time, R7, S2, cal_fail and no_false_lock of ci-1089 stand on the model's tri-state detector (pending) |
-| M3 | START lost in six states; a live MANUAL flags a calibration that had not failed | bench `logic`: START in each state, MANUAL and ICP written in each state, HOLD with START | not covered: the next issue (pending) |
-| M4 | the lock run never shows the settled phase | the whole transistor loop at tt run long enough to settle, once outside CI | not covered: the next issue; the lock run ends 36 / 43 / 27 ps late and still moving (ci-1089), bench pump gives the settled error (pending) |
-| M5 | `step_error_pct` alone can pass a model with a 40 % bandwidth error | bench `loop` prints each response's time to fall below 10 ps beside `step_error_pct` | not covered: the next issue (pending) |
-| M6 | PRESET releases before C1 reaches VPRE | PRESET of three R C1 at ss, or C1 preset too; cold-start lock time rerun | not covered: the next issue (pending) |
-| M7 | bench pump starts the servo only at its DC balance | one bench `pump` case from the level PRESET leaves | not covered: the next issue (pending) |
-| M8 | ICP writable while LOCKED | ICP taken at a calibration's start (bench `logic`) | not covered: the next issue (pending) |
-| M9 | power-down entry sets AMP 0 while the retimer still gates; the budget states no reference noise; the dividers' corner runs use an ideal bias | bench `gate`; `rj_with_ref_ps`; the dividers' decks with the bias's own current | not covered: the next issue and bench gate (pending) |
+| M1 | the jitter budget takes the pump's noise at a bias point that never occurs (servo railed) | `model/budget.py` at ss: the pump's `.noise` with the servo's nodes (VBP, S2, VDUM) held at their idle values, the slow part Iup - Idn with the servo closed, the servo's own noise as a source, `servo_rail_margin_v` printed (the run fails below 0.1 V) | built: rj_ps at ss @RJ@ ps at 121.9 / 125 / 128.1 MHz (0.580 / 0.594 / 0.610 in ci-1089), servo @RJSERVO@ ps, servo_rail_margin_v @MARGIN@ V (@CI@); a servo stopped short of a rail by its output stage is not caught by the margin (pending `cp-servo_balance`) |
+| M2 | the detector has no frequency memory, but the model's does | `benches/cells/pfd_freq.sp` (FB 5 % slow and fast; REF duty 40 and 60 %) and `pfd_hold.sp` (16 ns at 125 C) at tt, ss, ff; bench `pump`'s acquisition from 1 % fast at ss against the model's (`acq_us`, `acq_model_us`) | partly: `spiloc_pfd` is tri-state: mean UP - DN duty +0.450 / -0.453 at tt, +0.400 / -0.406 at ss with FB 5 % slow / fast (+0.076 / -0.050 on the earlier cell), UP's width equals the offset at REF duty 40 and 60 % (runs of 2026-12-23); acq_us @ACQ@ against acq_model_us @ACQM@ (@ACQERR@ %, @CI@); from 1 % no cycle slips, so the acquisition does not exercise frequency memory (pending) |
+| M3 | START lost in six states; a live MANUAL flags a calibration that had not failed | bench `logic`: START in each of the eight states, MANUAL and ICP written in each state, HOLD with START, invariants asserted | built: the configuration is taken at a calibration's start; START is taken or refused in every state and register CAL says which (`rtl/README.md`); 0 failures, @COV@ % line coverage (@CI@); one expectation of case `manual` stays a listed miss (pending `logic-manual_edge_lock`) |
+| M4 | the lock run never shows the settled phase | the whole transistor loop at tt run for 214 cycles (1.70 us) from the preset and from the lock point, once outside CI (`benches/loop_settle.py`, bench loop `--settle`) | built: settled at +7.83 ps from the preset (C1 still moving +2.1 mV/us) and +5.08 ps from the lock point, against bench pump's @SPETT09@ ps at tt and 0.9 V (runs of 2026-12-23 on commit beeaba8; pump @CI@) |
+| M5 | `step_error_pct` alone can pass a model with a 40 % bandwidth error | bench `loop` prints each response's time to fall below 10 ps (`step_fall_ns`, `step_fall_model_ns`) and to settle (`step_settle_ns`) beside `step_error_pct` | built: fall @FALL@ (@CI@) |
+| M6 | PRESET releases before C1 reaches VPRE | PRESET of three R C1 at ss; cold-start lock time rerun | partly: PRESET high 160 REF/2 cycles (3.2 R C1 at ss at 128.1 MHz; bench logic asserts at least 150); cold start @LOCKUS@ us (@CI@); the preset's settling from a rail is hand arithmetic, not a kept deck (pending) |
+| M7 | bench pump starts the servo only at its DC balance | bench `pump`: one case at VCTRL 0.9 V from the level PRESET leaves (the servo's nodes from PRESET's operating point) | built: its settled error within @M7DIFF@ ps of the point's own at every corner, the servo settled in @M7SET@ us at ss / tt / ff (@CI@) |
+| M8 | ICP writable while LOCKED | ICP taken at a calibration's start (bench `logic`: ICP written in each state) | built: the pins change only at a calibration's start (bench logic, @CI@) |
+| M9 | power-down entry sets AMP 0 while the retimer still gates; the budget states no reference noise; the dividers' corner runs use an ideal bias | bench `gate`; `rj_with_ref_ps`; the dividers' decks on `spiloc_bias` | partly: the budget says the reference is not the IP's and prints rj_with_ref_ps @RJREF@ ps at ss (a -150 dBc/Hz floor, @CI@); the dividers' decks run on spiloc_bias (20.0 / 20.7 / 20.7 uA, every case divides, `benches/cells/div_cml_chain.sp`, runs of 2026-12-23); the power-down entry waits for bench gate (pending) |
