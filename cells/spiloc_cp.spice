@@ -97,8 +97,14 @@
 *   unit; a single device of minimum length and w >= 2 um is folded into nf = 2 (w > 6 um:
 *   nf = 2 ceil(w/12)) with its drain inner; the others are one finger. The switch nodes NU and ND
 *   carry the junctions of 80 source (sink) units and two switches: some tens of fF.
+* PRESET settling (review M6; benches/cells/cp_preset.sp, C1 and VCTRL started at either rail,
+*   spiloc_lf on VCTRL, runs of 2026-12-23): the last time C1 is 9 mV from its level 4.6 / 4.8 us
+*   at ss (from 0 V / from VDD), 3.5 / 3.7 us at tt, 2.5 / 2.6 us at ff; at 2.498 us (PRE_SETTLE,
+*   160 REF/2 cycles at 128.1 MHz) C1 is -70 / +80 mV off at ss, -32 / +42 tt, -9 / +11 ff, and
+*   VCTRL -19 / +23, -9 / +13, -2 / +3 mV. The preset's level sits +5 / -10 / -17 mV from
+*   VPRE at ss / tt / ff (A1's offset and its tail's drop).
 * Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
-* PRESET settling, supply current. Not run: noise of A2 on its own, preset at ff, layout.
+* supply current. Not run: noise of A2 on its own, layout.
 * Mismatch (bench pump's 20 samples at tt, ci-1089): the signed error at each sample's worst point,
 *   mean +5.8 ps, sigma 3.5 ps, 3 sigma -4.6 to +16.2 ps, the row static_phase_mismatch met
 *   (attempt 3; attempt 2: -39.8 to +40.8 ps).

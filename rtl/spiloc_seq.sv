@@ -69,17 +69,17 @@ module spiloc_seq #(
   parameter int SETTLE = 8,           // cycles after a band switch (128 ns)
   // PRE_SETTLE: PRESET high this many cycles before a count at VPRE or a CLOSE (review M6). C1
   // is charged through R and the pump's preset gate (XMXC1/XMXC2 in spiloc_cp, about 300 ohm at
-  // tt: 0.5 kohm allowed at ss) from A1, whose tail (40 uA at tt; about 32 uA at ss, scaled by
-  // IB_CP 16.3 / 20.5 uA) covers the largest current the step asks, 0.9 V / 23.6 kohm = 38 uA,
-  // all but the first 0.02 us (hand arithmetic: the pump's preset settling is not measured with
-  // a kept deck, spiloc_cp's header). At ss (spiloc_lf header, benches/cells/lf_ac.sp, run of
-  // 2026-12-22: R 23.06 kohm, C1 33.00 pF):
-  // tau = (23.06 + 0.5) kohm x 33.0 pF = 0.78 us, 3 tau = 2.33 us; at the highest accepted REF,
-  // 128.1 MHz, a REF/2 cycle is 15.61 ns: 149 cycles. 160 cycles = 2.50 us at 128.1 MHz
-  // (2.56 us at 125 MHz) = 3.2 tau: from either rail (0.94 V from VPRE at most) 37 mV remain,
-  // 4.9 MHz at 133 MHz/V (ss, 128.1 MHz: ci-1089), under a count (8.0 MHz). In WAKE the count
-  // starts after the bias wait (W_BIAS): VPRE settles within 1 % 0.68 us after PD falls at ss
-  // (spiloc_bias).
+  // tt) from A1. Sized by hand at ss (spiloc_lf header, benches/cells/lf_ac.sp, run of
+  // 2026-12-22: R 23.06 kohm, C1 33.00 pF, 0.5 kohm allowed for the gate): tau = 0.78 us,
+  // 3 tau = 2.33 us; at the highest accepted REF, 128.1 MHz, a REF/2 cycle is 15.61 ns: 149
+  // cycles. 160 cycles = 2.50 us at 128.1 MHz (2.56 us at 125 MHz) = 3.2 tau.
+  // Measured (benches/cells/cp_preset.sp, PRESET from C1 and VCTRL at either rail, runs of
+  // 2026-12-23): C1 settles slower than R C1 (about 1.0 us at ss: A1's output and its tail in
+  // series), so at 2.498 us C1 is still -70 / +80 mV from its level at ss (-32 / +42 mV tt,
+  // -9 / +11 mV ff), not the 37 mV of the hand figure; VCTRL, which the oscillator's count sees,
+  // is -19 / +23 mV off at ss (-9 / +13 tt, -2 / +3 ff): 3.0 MHz at 133 MHz/V (ss, 128.1 MHz),
+  // under a count (8.0 MHz). In WAKE the count starts after the bias wait (W_BIAS): VPRE
+  // settles within 1 % 0.68 us after PD falls at ss (spiloc_bias).
   parameter int PRE_SETTLE = 160,
   parameter int CAL_WIN = 64,         // 128 REF cycles: 512 counts at N = 32, 7.8 MHz a count
   parameter int TARGET = 512,

@@ -448,7 +448,11 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
 - **PRESET released after 32 cycles, shorter than R C1 (review M6).** Fix: 160 cycles (3.2 R C1
   at ss at 128.1 MHz, by hand from the filter's and the preset switch's figures), counted from
   the end of WAKE's bias wait, before every count at VPRE and every CLOSE after a preset. Cost:
-  the cold start's lock 9.2 to 10.75 us at tt (bench model, 125 MHz, runs of 2026-12-23).
+  the cold start's lock 9.2 to 10.75 us at tt (bench model, 125 MHz, runs of 2026-12-23). The
+  hand figure was optimistic: measured from either rail (`benches/cells/cp_preset.sp`, runs of
+  2026-12-23) C1 settles with about 1.0 us at ss, not R C1's 0.78 us, and is 70 to 80 mV off at
+  release (the hand figure said 37 mV); VCTRL, which the count sees, is 19 to 23 mV off, 3.0 MHz
+  at ss's gain, still under one count (7.8 MHz), so the 160 cycles stand.
 - **HOLD overtook a START written with it (pending logic-hold_start).** Cause: HOLD crossed on its
   own two-flop synchroniser, faster than the word that carries START. Fix: HOLD travels in the
   same word; START acts first, HOLD when the calibration reaches LOCKED.

@@ -31,9 +31,11 @@ REF/2's falling edge.
   high PRE_SETTLE = 160 cycles in a row, counted from the end of WAKE's bias wait: 2.50 us at
   128.1 MHz (the shortest REF/2 cycle), 3.2 times R C1 at ss (R 23.06 kohm and C1 33.00 pF from
   spiloc_lf's header, benches/cells/lf_ac.sp, run of 2026-12-22, plus 0.5 kohm allowed for the
-  pump's preset gate, about 300 ohm at tt: 0.78 us; 3 R C1 = 2.33 us = 149 cycles). From either
-  rail 37 mV remain, 4.9 MHz at ss's gain, under one count. The arithmetic is in `spiloc_seq`'s
-  parameter comment. Before: 32 cycles (0.5 us), shorter than R C1 at tt (0.57 us).
+  pump's preset gate, about 300 ohm at tt: 0.78 us; 3 R C1 = 2.33 us = 149 cycles). Measured
+  from either rail (`benches/cells/cp_preset.sp`, runs of 2026-12-23): C1 settles slower than
+  R C1 and is 70 to 80 mV off at release at ss, but VCTRL, which the count sees, is 19 to 23 mV
+  off, 3.0 MHz at ss's gain, under one count. The arithmetic and the figures are in
+  `spiloc_seq`'s parameter comment. Before: 32 cycles (0.5 us), shorter than R C1 at tt (0.57 us).
 - BAND_SEARCH: windows of 128 REF cycles (512 counts at N = 32, 7.8 MHz a count), 8 cycles to
   settle after each band switch (and the preset above); bisection for the bracketing pair, whose two counts are both
   taken during the search; the nearer band is chosen (R5, R6). Reach: REACH counts (register,
