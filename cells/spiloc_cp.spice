@@ -69,8 +69,10 @@
 *     to -7.9 mV at tt.
 *   Settled static phase error in the loop (bench pump: spiloc_pfd, this pump, spiloc_lf, the
 *     core's VCTRL load fitted from its .ac, a behavioural oscillator with the fitted gain; + = FB
-*     late), VCTRL 0.4 / 0.9 / 1.4 V: tt +5.8 / +4.8 / +6.4 ps, ss +1.9 / +3.3 / +1.9 ps,
-*     ff +8.7 / +5.0 / +8.2 ps (signoff run of the CI check of commit 1089c0b, ci-1089; before
+*     late), VCTRL 0.4 / 0.9 / 1.4 V, with the tri-state spiloc_pfd (review M2): tt +5.2 / +4.3 /
+*     +5.8 ps, ss +1.1 / +2.8 / +1.2 ps, ff +7.7 / +4.8 / +7.7 ps (signoff run of the CI check of
+*     commit 50fd0c5, ci-50fd). With the earlier detector tt +5.8 / +4.8 / +6.4 ps, ss +1.9 /
+*     +3.3 / +1.9 ps, ff +8.7 / +5.0 / +8.2 ps (the CI check of commit 1089c0b, ci-1089; before
 *     the junction areas +1.2 / +0.4 / +3.6, -3.8 / -1.6 / -1.3, +3.5 / +1.0 / +5.3 ps, bench
 *     pump as committed in 1089c0b on the cells of commit 748d2e0, signoff sim signoff/spiloc.toml
 *     pump).
@@ -105,9 +107,10 @@
 *   VPRE at ss / tt / ff (A1's offset and its tail's drop).
 * Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
 * supply current. Not run: noise of A2 on its own, layout.
-* Mismatch (bench pump's 20 samples at tt, ci-1089): the signed error at each sample's worst point,
-*   mean +5.8 ps, sigma 3.5 ps, 3 sigma -4.6 to +16.2 ps, the row static_phase_mismatch met
-*   (attempt 3; attempt 2: -39.8 to +40.8 ps).
+* Mismatch (bench pump's 20 samples at tt, ci-50fd, the tri-state detector): the signed error at
+*   each sample's worst point, mean +8.1 ps, sigma 2.5 ps, 3 sigma +0.7 to +15.5 ps, the row
+*   static_phase_mismatch met (with the earlier detector, ci-1089: mean +5.8, sigma 3.5, -4.6 to
+*   +16.2 ps, attempt 3; attempt 2: -39.8 to +40.8 ps).
 *
 .subckt spiloc_cp VDD VSS UP UPB DN DNB VCTRL IB ICP1 ICP0 HOLD PRESET VPRE
 

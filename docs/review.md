@@ -4,29 +4,30 @@ Each finding of the plan's design review (R1 to R12, in "SPILOC design review of
 the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan"),
 of the review of the first whole loop (L1 to L8, G1, G2, in the same document) and of the review
 of the logic and model round (M1 to M9, the same document), with the test
-or run that covers it and its status now. Run ci-1089 is the CI check's `signoff run` on a clean
-clone of commit 1089c0b, 2026-12-22 (see the README); figures are tt / ss / ff unless said. "Built" means the test exists and runs in
+or run that covers it and its status now. Run ci-50fd is the CI check's `signoff run` on a clean
+clone of commit 50fd0c5, 2026-12-23, and ci-1089 the one of commit 1089c0b, 2026-12-22 (see the
+README); rows whose figures did not move cite the earlier run; figures are tt / ss / ff unless said. "Built" means the test exists and runs in
 CI; a finding whose test is not built yet also stands in `signoff/pending` under a key with no
 colon (`review:R1` and so on).
 
 | id | finding (short) | test or run that covers it | status |
 |---|---|---|---|
 | R1 | loop-gain spread breaks bandwidth and peaking | bench `model`: `model/phase.cir` at the nine (corner, reference) cases with KVCO fitted at the lock VCTRL, Icp R printed, gain x0.5 and x2 | built: bandwidth 2.92 to 3.45 MHz, peaking at most 1.25 dB at the nine cases; Icp R 3.92 to 3.93 / 3.69 to 3.71 / 4.06 to 4.13 V; at x0.5 and x2 the bandwidth spans 1.45 to 6.51 MHz with peaking at most 2.15 dB (ss, 128.1 MHz, x2) (ci-1089) |
-| R2 | spur allocation misses by its own arithmetic | bench `pump` at ss: the 125 MHz ripple on VCTRL, fitted KVCO, beta and spur_dbc | built: ripple 0.16 mV, KVCO 67.9 MHz/V at 1.4 V, beta 8.5e-5, spur -87.3 dBc from the oscillator's phase and -87.4 dBc from beta: 0.13 dB apart (ci-1089) |
+| R2 | spur allocation misses by its own arithmetic | bench `pump` at ss: the 125 MHz ripple on VCTRL, fitted KVCO, beta and spur_dbc | built: ripple 0.16 mV, KVCO 67.9 MHz/V at 1.4 V, beta 8.7e-5, spur -87.1 dBc from the oscillator's phase and -87.2 dBc from beta: 0.14 dB apart (ci-50fd) |
 | R3 | band overlap sits at the row's minimum | bench `osc` at tt, ss, ff: step and span of all 15 adjacent pairs and `overlap_frac` | built: worst step/span 0.468 / 0.520 / 0.422, least overlap 0.547 / 0.494 / 0.593 (ci-1089) |
-| R4 | kit flip-flop PFD gives 38 to 50 ps static phase error at ss | the PFD alone with coincident edges (`benches/cells/pfd_ontime.sp`); bench `pump` at VCTRL 0.4, 0.9, 1.4 V | built: on-time 235 / 313 / 181 ps (fast-reset transistor PFD, no kit flops; `benches/cells/pfd_ontime.sp`, run 2026-12-22); settled error at ss +1.9, +3.3, +1.9 ps (ci-1089) |
+| R4 | kit flip-flop PFD gives 38 to 50 ps static phase error at ss | the PFD alone with coincident edges (`benches/cells/pfd_ontime.sp`); bench `pump` at VCTRL 0.4, 0.9, 1.4 V | built: on-time 242 / 321 / 186 ps (the tri-state transistor PFD of review M2, no kit flops; `benches/cells/pfd_ontime.sp`, runs of 2026-12-23); settled error at ss +1.1, +2.8, +1.2 ps (ci-50fd) |
 | R5 | band search cannot resolve a band | bench `model`: the cold start at 121.9, 125 and 128.1 MHz at each corner; bench `logic`: 121.9 to 128.1 MHz with each corner's band table | built: locks at all nine cases on the band the bench measured nearest (ff 125 MHz took band 13 against the bench's 12, both in reach); the counts are not logged by bench model |
 | R6 | band choice can skip the right band | bench `logic`: the target swept through every band boundary in 1 MHz steps with each corner's band table (`tests/cases/band_table_*.csv` from bench osc) | built: no failure; CAL_FAIL only at the outer edges (bench logic, 2026-12-22) |
 | R7 | closing the loop has no exit | bench `model` at 125 MHz: REF lost at 128.1 MHz and back at 121.9 MHz, REF moved during HOLD; bench `logic`: every entry to CLOSE ends in LOCKED or CAL_FAIL within the timeout (assertion) | built: both cases relock at every corner (`r7_lost_ok`, `r7_hold_ok` = 1, ci-1089); the assertion holds |
 | R8 | control hangs on the clock that fails | bench `logic`: PD after loss of REF, cold start with no REF (LOR within 2 us), runt REF pulses in HOLD | built in bench logic: LOR 1.31 us after reset with no REF; state and codes unchanged by 0.3 to 1 ns pulses in HOLD. The transistor-level PD current after loss of REF waits for bench gate |
 | R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down | partly: the assertion is built (bench logic); bench `gate` is a later issue (pending) |
 | R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1089) |
-| R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps, frequency error under 63 ppm (ci-1089); the junction areas of the pump took 6 ps of the margin at ss |
-| R12 | CI would run past its two hours | run times of each bench written in the README | partly: written (ci-1089); bench loop takes 14.5 to 17.5 minutes a corner and bench pump up to 18 minutes a run, over the plan's 10 minutes a run (pending) |
+| R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps (ci-50fd); the junction areas of the pump took 6 ps of the margin at ss (ci-1089) |
+| R12 | CI would run past its two hours | run times of each bench written in the README | partly: written (ci-50fd); bench loop takes 14.8 to 17.2 minutes a corner and bench pump up to 19.5 minutes a run, over the plan's 10 minutes a run (pending) |
 | S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | partly: fixed in the cell; bench `gate` is a later issue (pending) |
 | S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case is not run (pending) |
-| S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.59 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-1089) |
-| L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | built: attempt 3 (cross-coupled make-before-break drivers, detector sized for timing match), then junction areas in the pump (L7): settled error +5.8 / +4.8 / +6.4, +1.9 / +3.3 / +1.9, +8.7 / +5.0 / +8.2 ps at tt / ss / ff, VCTRL 0.4 / 0.9 / 1.4 V, within the 10 ps aimed at (ci-1089); over 20 mismatch samples 3 sigma -4.6 to +16.2 ps, row met (bench pump reads the settled error at the record's end and runs a point that still moves again for 500 cycles; its earlier tail fit read settled records as not settled, docs/failures.md); A1's offset is a UP/DN mismatch of +1.2 to +1.4 % at 1.4 V (pending `cp-a1_offset`); HOLD with the detector running parks both switch pairs (`benches/cells/cp_hold.sp`); the lock run's mean phase 36 / 43 / 27 ps is unfinished settling (README; review M4) |
+| S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.545 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-50fd) |
+| L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | built: attempt 3 (cross-coupled make-before-break drivers, detector sized for timing match), then junction areas in the pump (L7), then the tri-state detector (M2): settled error +5.2 / +4.3 / +5.8, +1.1 / +2.8 / +1.2, +7.7 / +4.8 / +7.7 ps at tt / ss / ff, VCTRL 0.4 / 0.9 / 1.4 V, within the 10 ps aimed at; over 20 mismatch samples 3 sigma +0.7 to +15.5 ps (mean +8.1, sigma 2.5), row met (ci-50fd; bench pump reads the settled error at the record's end and runs a point that still moves again for 500 cycles; its earlier tail fit read settled records as not settled, docs/failures.md); A1's offset is a UP/DN mismatch of +1.2 to +1.4 % at 1.4 V (pending `cp-a1_offset`); HOLD with the detector running parks both switch pairs (`benches/cells/cp_hold.sp`); the lock run's mean phase 36 / 43 / 26 ps is unfinished settling: at tt the loop run for 214 cycles settles at +7.8 ps (review M4) |
 | L2 | the varactors put the tank's second harmonic on the filter node | bench `loop` prints `vctrl_ripple_mv` (pump idle); `benches/cells/vco_core_vctrl_ripple.sp` | built: two RC sections of 1 kohm and 0.25 pF at the varactors' control node; 0.96 / 0.90 / 0.98 mV at the pump (ci-1089) |
 | L3 | the top's operating point needs a nodeset | `benches/cells/top_op_nonodeset.sp` (14 cases, every corner, no nodeset); `benches/cells/bias_start.sp` (supply ramp) | built: right at every corner with no nodeset (ff with ngspice's standard source stepping); the loop bench dropped its nodeset and checks the bias point; the bias settles in 1.13 / 1.21 / 1.05 us from a 1 us ramp, under the logic's WAKE of 100 REF/2 cycles (1.56 us at 128.1 MHz) |
 | L4 | the logic's REF/2 domain has no clean clock | `spiloc_pfd` port REFO; `rtl/spiloc_ctrl.sv` makes REF/2 from it | built |
@@ -36,12 +37,12 @@ colon (`review:R1` and so on).
 | L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.44 MHz (ci-1089) |
 | G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | not built: bench gate is a later issue (pending) |
 | G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | partly: the assertion holds (bench logic); bench gate is a later issue (pending) |
-| M1 | the jitter budget takes the pump's noise at a bias point that never occurs (servo railed) | `model/budget.py` at ss: the pump's `.noise` with the servo's nodes (VBP, S2, VDUM) held at their idle values, the slow part Iup - Idn with the servo closed, the servo's own noise as a source, `servo_rail_margin_v` printed (the run fails below 0.1 V) | built: rj_ps at ss @RJ@ ps at 121.9 / 125 / 128.1 MHz (0.580 / 0.594 / 0.610 in ci-1089), servo @RJSERVO@ ps, servo_rail_margin_v @MARGIN@ V (@CI@); a servo stopped short of a rail by its output stage is not caught by the margin (pending `cp-servo_balance`) |
-| M2 | the detector has no frequency memory, but the model's does | `benches/cells/pfd_freq.sp` (FB 5 % slow and fast; REF duty 40 and 60 %) and `pfd_hold.sp` (16 ns at 125 C) at tt, ss, ff; bench `pump`'s acquisition from 1 % fast at ss against the model's (`acq_us`, `acq_model_us`) | partly: `spiloc_pfd` is tri-state: mean UP - DN duty +0.450 / -0.453 at tt, +0.400 / -0.406 at ss with FB 5 % slow / fast (+0.076 / -0.050 on the earlier cell), UP's width equals the offset at REF duty 40 and 60 % (runs of 2026-12-23); acq_us @ACQ@ against acq_model_us @ACQM@ (@ACQERR@ %, @CI@); from 1 % no cycle slips, so the acquisition does not exercise frequency memory (pending) |
-| M3 | START lost in six states; a live MANUAL flags a calibration that had not failed | bench `logic`: START in each of the eight states, MANUAL and ICP written in each state, HOLD with START, invariants asserted | built: the configuration is taken at a calibration's start; START is taken or refused in every state and register CAL says which (`rtl/README.md`); 0 failures, @COV@ % line coverage (@CI@); one expectation of case `manual` stays a listed miss (pending `logic-manual_edge_lock`) |
-| M4 | the lock run never shows the settled phase | the whole transistor loop at tt run for 214 cycles (1.70 us) from the preset and from the lock point, once outside CI (`benches/loop_settle.py`, bench loop `--settle`) | built: settled at +7.83 ps from the preset (C1 still moving +2.1 mV/us) and +5.08 ps from the lock point, against bench pump's @SPETT09@ ps at tt and 0.9 V (runs of 2026-12-23 on commit beeaba8; pump @CI@) |
-| M5 | `step_error_pct` alone can pass a model with a 40 % bandwidth error | bench `loop` prints each response's time to fall below 10 ps (`step_fall_ns`, `step_fall_model_ns`) and to settle (`step_settle_ns`) beside `step_error_pct` | built: fall @FALL@ (@CI@) |
-| M6 | PRESET releases before C1 reaches VPRE | PRESET of three R C1 at ss; cold-start lock time rerun | partly: PRESET high 160 REF/2 cycles (3.2 R C1 at ss at 128.1 MHz; bench logic asserts at least 150); cold start @LOCKUS@ us (@CI@); the preset's settling from a rail is hand arithmetic, not a kept deck (pending) |
-| M7 | bench pump starts the servo only at its DC balance | bench `pump`: one case at VCTRL 0.9 V from the level PRESET leaves (the servo's nodes from PRESET's operating point) | built: its settled error within @M7DIFF@ ps of the point's own at every corner, the servo settled in @M7SET@ us at ss / tt / ff (@CI@) |
-| M8 | ICP writable while LOCKED | ICP taken at a calibration's start (bench `logic`: ICP written in each state) | built: the pins change only at a calibration's start (bench logic, @CI@) |
-| M9 | power-down entry sets AMP 0 while the retimer still gates; the budget states no reference noise; the dividers' corner runs use an ideal bias | bench `gate`; `rj_with_ref_ps`; the dividers' decks on `spiloc_bias` | partly: the budget says the reference is not the IP's and prints rj_with_ref_ps @RJREF@ ps at ss (a -150 dBc/Hz floor, @CI@); the dividers' decks run on spiloc_bias (20.0 / 20.7 / 20.7 uA, every case divides, `benches/cells/div_cml_chain.sp`, runs of 2026-12-23); the power-down entry waits for bench gate (pending) |
+| M1 | the jitter budget takes the pump's noise at a bias point that never occurs (servo railed) | `model/budget.py` at ss: the pump's `.noise` with the servo's nodes (VBP, S2, VDUM) held at their idle values, the slow part Iup - Idn with the servo closed, the servo's own noise as a source, `servo_rail_margin_v` printed (the run fails below 0.1 V) | built: rj_ps at ss 0.532 / 0.545 / 0.561 ps at 121.9 / 125 / 128.1 MHz (0.580 / 0.594 / 0.610 in ci-1089), servo 0.042 to 0.045 ps, servo_rail_margin_v 0.655 to 0.661 V (ci-50fd); a servo stopped short of a rail by its output stage is not caught by the margin (pending `cp-servo_balance`) |
+| M2 | the detector has no frequency memory, but the model's does | `benches/cells/pfd_freq.sp` (FB 5 % slow and fast; REF duty 40 and 60 %) and `pfd_hold.sp` (16 ns at 125 C) at tt, ss, ff; bench `pump`'s acquisition from 1 % fast at ss against the model's (`acq_us`, `acq_model_us`) | partly: `spiloc_pfd` is tri-state: mean UP - DN duty +0.450 / -0.453 at tt, +0.400 / -0.406 at ss with FB 5 % slow / fast (+0.076 / -0.050 on the earlier cell), UP's width equals the offset at REF duty 40 and 60 % (runs of 2026-12-23); acq_us 2.18 us against acq_model_us 2.37 us (+8.8 %, ci-50fd); from 1 % no cycle slips, so the acquisition does not exercise frequency memory (pending) |
+| M3 | START lost in six states; a live MANUAL flags a calibration that had not failed | bench `logic`: START in each of the eight states, MANUAL and ICP written in each state, HOLD with START, invariants asserted | built: the configuration is taken at a calibration's start; START is taken or refused in every state and register CAL says which (`rtl/README.md`); 0 failures, 98.49 % line coverage (ci-50fd); one expectation of case `manual` stays a listed miss (pending `logic-manual_edge_lock`) |
+| M4 | the lock run never shows the settled phase | the whole transistor loop at tt run for 214 cycles (1.70 us) from the preset and from the lock point, once outside CI (`benches/loop_settle.py`, bench loop `--settle`) | built: settled at +7.83 ps from the preset (C1 still moving +2.1 mV/us) and +5.08 ps from the lock point, against bench pump's +4.3 ps at tt and 0.9 V (runs of 2026-12-23 on commit beeaba8; pump ci-50fd) |
+| M5 | `step_error_pct` alone can pass a model with a 40 % bandwidth error | bench `loop` prints each response's time to fall below 10 ps (`step_fall_ns`, `step_fall_model_ns`) and to settle (`step_settle_ns`) beside `step_error_pct` | built: the first fall below 10 ps 133.5 / 138.9 / 115.8 ns on transistors, 127.8 / 126.5 / 113.4 ns on the model (-4.3 / -9.0 / -2.0 %); the settle times read nan at every corner (both responses undershoot and are still beyond 10 ps at the 40th cycle), so the fall is the figure that tells a bandwidth error (ci-50fd) |
+| M6 | PRESET releases before C1 reaches VPRE | PRESET of three R C1 at ss; the preset's settling from either rail measured (`benches/cells/cp_preset.sp`); cold-start lock time rerun | built: PRESET high 160 REF/2 cycles (3.2 R C1 at ss at 128.1 MHz; bench logic asserts at least 150); from either rail at ss C1 is 70 to 80 mV off at release and VCTRL 19 to 23 mV, 3.0 MHz at ss's gain, under one count (runs of 2026-12-23); cold start 10.50 to 11.39 us (8.6 to 10.3 before, ci-50fd) |
+| M7 | bench pump starts the servo only at its DC balance | bench `pump`: one case at VCTRL 0.9 V from the level PRESET leaves (the servo's nodes from PRESET's operating point) | built: its settled error within 0.06 ps of the point's own at every corner, the servo settled in 0.12 / 0.18 / 0.34 us at ss / tt / ff (ci-50fd) |
+| M8 | ICP writable while LOCKED | ICP taken at a calibration's start (bench `logic`: ICP written in each state) | built: the pins change only at a calibration's start (bench logic, ci-50fd) |
+| M9 | power-down entry sets AMP 0 while the retimer still gates; the budget states no reference noise; the dividers' corner runs use an ideal bias | bench `gate`; `rj_with_ref_ps`; the dividers' decks on `spiloc_bias` | partly: the budget says the reference is not the IP's and prints rj_with_ref_ps 0.544 / 0.557 / 0.572 ps at ss (a -150 dBc/Hz floor, ci-50fd); the dividers' decks run on spiloc_bias (20.0 / 20.7 / 20.7 uA, every case divides, `benches/cells/div_cml_chain.sp`, runs of 2026-12-23); the power-down entry waits for bench gate (pending) |

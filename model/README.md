@@ -126,7 +126,10 @@ same bench on the cells of this commit before the change); rj_pump_ps 0.426 / 0.
 (0.505 at 125 MHz before), rj_servo_ps 0.041 / 0.042 / 0.044; servo_rail_margin_v 0.655 /
 0.657 / 0.661 V (at 125 MHz idle S2 1.053 V, VBP 0.773 V; free in the on-state S2 runs to
 1.40 V: design review, M1), servo_offset_mv -0.61 at each; rj_ref_ps 0.111 / 0.112 / 0.114,
-rj_with_ref_ps 0.536 / 0.549 / 0.564 ps.
+rj_with_ref_ps 0.536 / 0.549 / 0.564 ps. In the CI check of commit 50fd0c5 (ci-50fd, the
+tri-state spiloc_pfd, the budget's detector decks started from reset, 2026-12-23): rj_ps 0.532 /
+0.545 / 0.561 ps, rj_pump_ps 0.435 / 0.445 / 0.457, rj_servo_ps 0.042 / 0.043 / 0.045,
+servo_rail_margin_v 0.655 / 0.657 / 0.661 V, rj_with_ref_ps 0.544 / 0.557 / 0.572 ps.
 
 ## step.cir: the phase step against the transistors
 
