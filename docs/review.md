@@ -42,7 +42,7 @@ colon (`review:R1` and so on).
 | M3 | START lost in six states; a live MANUAL flags a calibration that had not failed | bench `logic`: START in each of the eight states, MANUAL and ICP written in each state, HOLD with START, invariants asserted | built: the configuration is taken at a calibration's start; START is taken or refused in every state and register CAL says which (`rtl/README.md`); 0 failures, 98.49 % line coverage (ci-50fd); one expectation of case `manual` stays a listed miss (pending `logic-manual_edge_lock`) |
 | M4 | the lock run never shows the settled phase | the whole transistor loop at tt run for 214 cycles (1.70 us) from the preset and from the lock point, once outside CI (`benches/loop_settle.py`, bench loop `--settle`) | built: settled at +7.83 ps from the preset (C1 still moving +2.1 mV/us) and +5.08 ps from the lock point, against bench pump's +4.3 ps at tt and 0.9 V (runs of 2026-12-23 on commit beeaba8; pump ci-50fd) |
 | M5 | `step_error_pct` alone can pass a model with a 40 % bandwidth error | bench `loop` prints each response's time to fall below 10 ps (`step_fall_ns`, `step_fall_model_ns`) and to settle (`step_settle_ns`) beside `step_error_pct` | built: the first fall below 10 ps 133.5 / 138.9 / 115.8 ns on transistors, 127.8 / 126.5 / 113.4 ns on the model (-4.3 / -9.0 / -2.0 %); the settle times read nan at every corner (both responses undershoot and are still beyond 10 ps at the 40th cycle), so the fall is the figure that tells a bandwidth error (ci-50fd) |
-| M6 | PRESET releases before C1 reaches VPRE | PRESET of three R C1 at ss; the preset's settling from either rail measured (`benches/cells/cp_preset.sp`); cold-start lock time rerun | built: PRESET high 160 REF/2 cycles (3.2 R C1 at ss at 128.1 MHz; bench logic asserts at least 150); from either rail at ss C1 is 70 to 80 mV off at release and VCTRL 19 to 23 mV, 3.0 MHz at ss's gain, under one count (runs of 2026-12-23); cold start 10.50 to 11.39 us (8.6 to 10.3 before, ci-50fd) |
+| M6 | PRESET releases before C1 reaches VPRE | PRESET of three R C1 at ss; the preset's settling from either rail measured (`benches/cells/cp_preset.sp`); cold-start lock time rerun | built: PRESET high 160 REF/2 cycles (3.2 R C1 at ss at 128.1 MHz; bench logic asserts at least 150); from either rail at ss C1 is 70 to 80 mV off at release and VCTRL 19 to 23 mV, 3.0 MHz at ss's gain, under one count (runs of 2026-12-23); cold start 10.50 to 11.39 us (ci-50fd; 8.6 to 10.3 with 32 cycles in ci-1089) |
 | M7 | bench pump starts the servo only at its DC balance | bench `pump`: one case at VCTRL 0.9 V from the level PRESET leaves (the servo's nodes from PRESET's operating point) | built: its settled error within 0.06 ps of the point's own at every corner, the servo settled in 0.12 / 0.18 / 0.34 us at ss / tt / ff (ci-50fd) |
 | M8 | ICP writable while LOCKED | ICP taken at a calibration's start (bench `logic`: ICP written in each state) | built: the pins change only at a calibration's start (bench logic, ci-50fd) |
 | M9 | power-down entry sets AMP 0 while the retimer still gates; the budget states no reference noise; the dividers' corner runs use an ideal bias | bench `gate`; `rj_with_ref_ps`; the dividers' decks on `spiloc_bias` | partly: the budget says the reference is not the IP's and prints rj_with_ref_ps 0.544 / 0.557 / 0.572 ps at ss (a -150 dBc/Hz floor, ci-50fd); the dividers' decks run on spiloc_bias (20.0 / 20.7 / 20.7 uA, every case divides, `benches/cells/div_cml_chain.sp`, runs of 2026-12-23); the power-down entry waits for bench gate (pending) |
