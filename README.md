@@ -31,7 +31,9 @@ calibration that keeps its configuration (M3, M8). The CI check of the commit be
 (041e358) gave the same figures for every row but jitter, where the budget's detector deck
 started with UP on and no rj_ps was printed (exit 2, SIGNOFF FAIL; `docs/failures.md`). The
 commits after 50fd0c5 add the kept deck `benches/cells/cp_preset.sp` (a cell deck, run outside
-CI) and change comments, documents and plots only; CI was not run again on them. ci-1089, cited for figures
+CI) and change comments, documents and plots; the CI check of commit b80b610, on a clean clone
+the same way (exit 0, SIGNOFF OPEN, spec 3221 s, about 56 minutes in all), gave the same text for
+each of the 24 items of spec; the commit after it corrects the datasheet's register line only. ci-1089, cited for figures
 before this round, is the same check on commit 1089c0b, 2026-12-22. "Schematic" means the transistor
 netlists of `cells/`, not yet extracted; "model" the behavioural and phase-domain models fitted
 on them at the corner.

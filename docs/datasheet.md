@@ -24,9 +24,9 @@ clock, 100 fF a side); FB, FB8 (out, f/32 and f/8 to the logic); REFO (out, the 
 the logic); RISING, GATED (out, to the logic); VCTRL (filter node); TP TN (tank, probes only).
 Logic: rst_n, pclk and the register port (PSEL PENABLE PWRITE PADDR[3:0] PWDATA[7:0]
 PRDATA[7:0]); LOCK, LOR, CAL_FAIL flags; the analog controls above. Registers and their fields are
-in `rtl/README.md`: CTRL (PD, HOLD, START, MANUAL), the BAND, AMP and ICP overrides as written,
-and read-only CAL (MANUAL and ICP in force, START pending or refused), BAND_W and AMP_W (the codes
-in force on the pins).
+in `rtl/README.md`: CTRL (PD, HOLD, START, MANUAL); BAND and AMP (write: the override; read:
+the code in use) and ICP (as written); read-only CAL (MANUAL and ICP in force, START pending or
+refused), and BAND_W and AMP_W (the overrides as written).
 
 ## Modes
 | mode | how | what the IP does |
