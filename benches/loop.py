@@ -114,7 +114,7 @@ import spiloc_meas as sm  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, cells_file, const_bus, header_lines,  # noqa: E402
                         top_instance, common_sources, tran_lines, run_deck, check_bias,
                         trim_amp, band_freqs, vctrl_freqs, preset_and_gain, hf_part, ROOT,
-                        RUN_TIMEOUT_S)
+                        RUN_TIMEOUT_S, en_from_reset)
 import model as blocks  # noqa: E402  (benches/model.py: pump_deck, lf_fit, core_ac)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import behav  # noqa: E402  (model/behav.py: compile_va, fill_params, absolute_includes, run_cmd)
@@ -123,7 +123,6 @@ N_DIV = 32
 VCTRL_POINTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 REF_EDGE_10_90 = 300e-12      # REF from 50 ohm with 300 ps 10-90 % edges
 STEP_S = 100e-12              # the phase step: the step run's first REF edge this much EARLY
-T_EN_S = 0.5e-9                # the detector held in reset (EN low) until 0.5 ns in the closed runs
 STEP_CIR = os.path.join(ROOT, "model", "step.cir")
 SETTLE_PS = 10.0              # review M5: a step response has settled once |r| stays below this
 MIN_CYCLES = 20               # fewer REF cycles with an FB edge in either run: no comparison
@@ -219,10 +218,10 @@ def main():
     def closed(name, td):
         t_stop = td + a.cycles * tref + 0.5e-9
         deck = header_lines("loop: closed, from preset codes (%s run)" % name, cells)
-        # EN low until T_EN_S: the tri-state detector keeps any state, and the operating point can
-        # start it with UP or DN high or mid-rail (a 0.16 V kick on VCTRL before the first edges at
-        # tt, bench loop run of 2026-12-23); the logic likewise holds EN low until CLOSE
-        deck += common_sources(vdd, en="PWL(0 0 %g 0 %g %g)" % (T_EN_S, T_EN_S + 50e-12, vdd), hold=0,
+        # EN from reset (low until 0.5 ns): the tri-state detector keeps any state, and the
+        # operating point can start it with UP or DN high or mid-rail (a 0.16 V kick on VCTRL before
+        # the first edges at tt, bench loop run of 2026-12-23); the logic holds EN low until CLOSE
+        deck += common_sources(vdd, en=en_from_reset(vdd, rise_s=50e-12), hold=0,
                                rstb="PWL(0 0 %g 0 %g %g)" % (t_rstb, t_rstb + 50e-12, vdd))
         deck += common
         deck += ["VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)" % (vdd, td, tr, tr, tref / 2 - tr, tref),
@@ -339,8 +338,8 @@ def settle_run(work, cells, vdd, fref, amp_code, band, vpre, kvco, op, cycles, s
     td = ref_delay(fbe, tref, tr, 0.0)
     t_stop = td + cycles * tref + 0.5e-9
     deck = header_lines("loop --settle: closed, %d reference cycles, C1 from the %s" % (cycles, start), cells)
-    deck += common_sources(vdd, en="PWL(0 0 %g 0 %g %g)" % (T_EN_S, T_EN_S + 50e-12, vdd), hold=0,
-                           rstb=rstb)     # EN low until T_EN_S, as the bench's closed runs
+    deck += common_sources(vdd, en=en_from_reset(vdd, rise_s=50e-12), hold=0,
+                           rstb=rstb)     # EN from reset, as the bench's closed runs
     deck += common
     deck += ["VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)" % (vdd, td, tr, tr, tref / 2 - tr, tref),
              "RREF REFS REF 50", top_instance(), ".ic v(VCTRL)=%.6f" % v_c1]

@@ -118,7 +118,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiloc_meas as sm  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, const_bus, header_lines, run_deck,  # noqa: E402
-                        run_log, log_figures, band_freqs, vctrl_freqs, ROOT)
+                        en_from_reset, run_log, log_figures, band_freqs, vctrl_freqs, ROOT)
 
 N_DIV = 32
 POINTS = (0.4, 0.9, 1.4)            # VCTRL points of review R4
@@ -417,10 +417,9 @@ def loop_deck(cells, vdd, fref, v0, kvco, load, name, out, cycles=RUN_CYCLES, v_
         "VREFS refs 0 PULSE(0 %g %g %g %g %g %g)" % (vdd, REF_DELAY, REF_RAMP, REF_RAMP,
                                                     tref / 2 - REF_RAMP, tref),
         "RREF refs REF 50",
-        # EN low until 0.5 ns: spiloc_pfd's flops hold any state, so the operating point alone
-        # may leave them anywhere, even mid-rail (its header); EN low starts it from reset, as its
-        # own decks do, before REF's first edge (its ramp starts at REF_DELAY, 1 ns)
-        "VEN EN 0 PWL(0 0 0.5n 0 0.6n %g)" % vdd,
+        # EN from reset (spiloc_fit.en_from_reset), before REF's first edge (its ramp starts at
+        # REF_DELAY, 1 ns)
+        "VEN EN 0 %s" % en_from_reset(vdd),
         "xpfd VDD 0 REF FB EN UP UPB DN DNB REFO spiloc_pfd",
         "CREFO REFO 0 20f",
         "VHOLD HOLD 0 0",

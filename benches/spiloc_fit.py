@@ -244,6 +244,16 @@ def bias_op(work, cells, vdd, name="bias_op"):
     return bias
 
 
+T_EN_S = 0.5e-9               # spiloc_pfd held in reset (EN low) until 0.5 ns in every closed run
+
+
+def en_from_reset(vdd, rise_s=100e-12):
+    """EN's source value: low until T_EN_S, then a ramp of rise_s to VDD. spiloc_pfd's flops keep
+    any state, so the operating point alone may leave UP or DN on (even mid-rail); EN low starts
+    the detector from reset, as the logic holds it low until CLOSE."""
+    return "PWL(0 0 %g 0 %g %g)" % (T_EN_S, T_EN_S + rise_s, vdd)
+
+
 def common_sources(vdd, en, hold, rstb, icp=1):
     return [
         "VDD VDD 0 %g" % vdd,

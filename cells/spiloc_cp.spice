@@ -104,7 +104,7 @@
 *   at ss (from 0 V / from VDD), 3.5 / 3.7 us at tt, 2.5 / 2.6 us at ff; at 2.498 us (PRE_SETTLE,
 *   160 REF/2 cycles at 128.1 MHz) C1 is -70 / +80 mV off at ss, -32 / +42 tt, -9 / +11 ff, and
 *   VCTRL -19 / +23, -9 / +13, -2 / +3 mV. The preset's level sits +5 / -10 / -17 mV from
-*   VPRE at ss / tt / ff (A1's offset and its tail's drop).
+*   VPRE at ss / tt / ff (not traced to a device).
 * Not re-measured with a kept deck (first-cut figures withdrawn, review L5): held-VCTRL leakage,
 * supply current. Not run: noise of A2 on its own, layout.
 * Mismatch (bench pump's 20 samples at tt, ci-50fd, the tri-state detector): the signed error at

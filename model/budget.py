@@ -105,7 +105,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from spiloc_fit import run_log as _run, log_figures as _values, NUM  # noqa: E402
-from spiloc_fit import (BenchError, run_deck, const_bus, fixture, common_sources,  # noqa: E402
+from spiloc_fit import (BenchError, run_deck, const_bus, fixture, common_sources, en_from_reset,  # noqa: E402
                         point_runs, point_freq, FIT_RUN_NS)
 import spiloc_meas as sm  # noqa: E402
 
@@ -416,9 +416,8 @@ def pfd_on_time_at(work, header, netlist, vdd, fref, vlock):
     t0, per, cycles = 1e-9, 1 / fref, 5
     deck = _head("budget: PFD on-time with coincident edges", header, netlist)
     deck += _bias_pump_lines(vdd) + [
-        # EN low until 0.5 ns: spiloc_pfd's flops hold any state, so the operating point may
-        # leave UP or DN on; from reset the count of edges below starts from the first pair
-        "VEN EN 0 PWL(0 0 0.5n 0 0.6n %g)" % vdd,
+        # EN from reset, so the count of edges below starts from the first pair
+        "VEN EN 0 %s" % en_from_reset(vdd),
         "VREFS REFS 0 PULSE(0 %g %.6g %.4g %.4g %.6g %.6g)"
         % (vdd, t0 - REF_EDGE / 2, REF_EDGE, REF_EDGE, per / 2 - REF_EDGE, per),
         "RREF REFS REF 50",
@@ -771,9 +770,8 @@ def pfd_timing(work, header, netlist, vdd, fref, vlock, subs):
     fixed_lines = ["VDD vdd 0 dc %g ac 1" % vdd, "VPD pd 0 0", "VHOLD hold 0 0", "VPRESET preset 0 0",
                    "VVCTRL vctrl 0 %g" % vlock,
                    "RREF refs ref 50", "CREFO refo 0 20f"] + const_bus("ICP", 2, ICP_CODE, vdd)
-    # EN: low until 0.5 ns in the transient (spiloc_pfd's flops hold any state, so it starts
-    # from reset), high in the frozen noise decks, as the divider's RSTB below
-    en_tran, en_noise = "VEN en 0 PWL(0 0 0.5n 0 0.6n %g)" % vdd, "VEN en 0 %g" % vdd
+    # EN: from reset in the transient, high in the frozen noise decks (as the divider's RSTB)
+    en_tran, en_noise = "VEN en 0 %s" % en_from_reset(vdd), "VEN en 0 %g" % vdd
     flat = flatten(subs, [
         ("xbias", "spiloc_bias", ["vdd", "0", "pd", "ib_cp", "ib_cml1", "ib_cml2", "ib_det",
                                   "ib_buf", "vb_var", "vpre"]),

@@ -74,8 +74,8 @@ module spiloc_seq #(
   // 3 tau = 2.33 us; at the highest accepted REF, 128.1 MHz, a REF/2 cycle is 15.61 ns: 149
   // cycles. 160 cycles = 2.50 us at 128.1 MHz (2.56 us at 125 MHz) = 3.2 tau.
   // Measured (benches/cells/cp_preset.sp, PRESET from C1 and VCTRL at either rail, runs of
-  // 2026-12-23): C1 settles slower than R C1 (about 1.0 us at ss: A1's output and its tail in
-  // series), so at 2.498 us C1 is still -70 / +80 mV from its level at ss (-32 / +42 mV tt,
+  // 2026-12-23): C1 settles slower than R C1 (about 1.0 us at ss; the cause is not traced),
+  // so at 2.498 us C1 is still -70 / +80 mV from its level at ss (-32 / +42 mV tt,
   // -9 / +11 mV ff), not the 37 mV of the hand figure; VCTRL, which the oscillator's count sees,
   // is -19 / +23 mV off at ss (-9 / +13 tt, -2 / +3 ff): 3.0 MHz at 133 MHz/V (ss, 128.1 MHz),
   // under a count (8.0 MHz). In WAKE the count starts after the bias wait (W_BIAS): VPRE

@@ -425,8 +425,9 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   The jitter budget's two detector decks were missed: in the CI check of commit 041e358 its
   on-time deck at ss started with UP on, counted one rise short and found no fifth pulse, so the
   budget lacked the pump and printed no rj_ps (the row would have failed). They now hold EN low
-  until 0.5 ns in the transient and high in the frozen noise decks; the budget run alone on that
-  CI run's ss, 125 MHz folder then gave on-times of 319 / 322 ps and rj_ps 0.544 ps.
+  until 0.5 ns in the transient and high in the frozen noise decks: the on-time deck of that CI
+  run's ss, 125 MHz folder, rerun with EN from reset, gave 319 / 322 ps, and the budget's
+  development command on that folder rj_ps 0.544 ps (the next CI check, ci-50fd: 0.545 ps).
 - **The jitter budget took the pump's noise at a bias that never occurs (review M1).** Cause: the
   on-state `.noise` held UP = DN = 1 at DC, which sends no pump current through RS; the servo's
   loop was open there and its integrator ran to its limit (S2 1.40 V at VCTRL 0.9 V at ss), and
