@@ -33,7 +33,9 @@ started with UP on and no rj_ps was printed (exit 2, SIGNOFF FAIL; `docs/failure
 commits after 50fd0c5 add the kept deck `benches/cells/cp_preset.sp` (a cell deck, run outside
 CI) and change comments, documents and plots; the CI check of commit b80b610, on a clean clone
 the same way (exit 0, SIGNOFF OPEN, spec 3221 s, about 56 minutes in all), gave the same text for
-each of the 24 items of spec; the commit after it corrects the datasheet's register line only. ci-1089, cited for figures
+each of the 24 items of spec, and so did the check of commit 2bcf46d (one EN-from-reset source
+for the benches and the budget, the same waveforms; exit 0, SIGNOFF OPEN, spec 3272 s, about
+57 minutes); the commit after it changes this paragraph only. ci-1089, cited for figures
 before this round, is the same check on commit 1089c0b, 2026-12-22. "Schematic" means the transistor
 netlists of `cells/`, not yet extracted; "model" the behavioural and phase-domain models fitted
 on them at the corner.
