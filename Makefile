@@ -5,7 +5,11 @@
 #               (generated files: the logic bench's band search cases read them)
 #   make model  bench model at tt and at ss, 125 MHz: the behavioural cold start plot and the phase
 #               noise by source (docs/model_lock_tt.png, docs/phase_noise_ss.png)
-#   make test   the pytest cases, then the whole sign-off (signoff run signoff/spiloc.toml)
+#   make layout the oscillator core's layout (layout/spiloc_vco_core.tcl, Magic): build/layout/
+#               spiloc_vco_core.gds (never committed)
+#   make layout-png  its picture for the datasheet, docs/vco_core_layout.png (KLayout)
+#   make test   the pytest cases, the core's layout, then the whole sign-off: signoff run
+#               signoff/spiloc.toml and signoff run signoff/osc_core.toml (the drawn core alone)
 #   make sim BENCH=name [CORNER=tt|ss|ff|tt,ss] [AT=fref_mhz=125] [J=2]
 #               one bench of signoff/spiloc.toml (signoff sim) at the corners given (default: its
 #               rows' own) and at the parameter point or sweep given (AT=fref_mhz=121.9,125,128.1),
@@ -23,7 +27,7 @@ export PATH := $(VENV)/bin:$(PATH)
 SIM   := build/signoff/spiloc.sim
 J     ?= 2
 
-.PHONY: setup loop osc model band-tables sim test pytest signoff clean
+.PHONY: setup loop osc model band-tables sim test pytest signoff clean layout layout-png
 
 setup: $(VENV)/.installed
 
@@ -39,6 +43,7 @@ loop: setup
 osc: setup
 	signoff sim signoff/spiloc.toml osc --corner tt
 	cp $(SIM).osc/spec/osc/tt/osc_tuning.png docs/osc_tuning_tt.png
+	cp $(SIM).osc/spec/osc/tt/amp_trim.png docs/osc_amp_trim_tt.png
 
 model: setup
 	signoff sim signoff/spiloc.toml model --corner tt --at fref_mhz=125
@@ -62,11 +67,22 @@ sim: setup
 	signoff sim signoff/spiloc.toml $(BENCH) $(if $(CORNER),--corner $(CORNER)) $(if $(AT),--at $(AT)) \
 	  -j $(J) --out build/sim/$(BENCH)
 
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/spiloc_vco_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/spiloc_vco_core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot_gds.py build/layout/spiloc_vco_core.gds docs/vco_core_layout.png
+
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
-	signoff run signoff/spiloc.toml
+# both configurations run, then the status is the worse of the two (exit 1 or 2 fails)
+signoff: setup layout
+	rc=0; signoff run signoff/spiloc.toml || rc=$$?; \
+	signoff run signoff/osc_core.toml || { r=$$?; [ $$r -gt $$rc ] && rc=$$r; }; exit $$rc
 
 test: pytest signoff
 

@@ -8,9 +8,9 @@ then cells/spiloc_top.spice and cells/spiloc_coil.spice.
 
 Steps, each one ngspice run on one thread:
   1. amp:   the oscillator fixture of spiloc_fit (real tap loads and bias) at BAND 8,
-            VCTRL 0.9 V, AMP stepped 0..31; the kept code is the last one whose step still raised
-            the tank amplitude by the detector's threshold (benches/spiloc_trim.py, the trim the
-            sequencer makes with RISING).
+            VCTRL 0.9 V, one run a code AMP 0..31 from its own operating point; the kept code is
+            the last one whose step still raised the tank amplitude by the detector's threshold
+            (benches/spiloc_trim.py, the trim the sequencer makes with RISING).
   2. band:  the kept AMP, VCTRL 0.9 V (VPRE), one transient a band from its own operating point:
             the band whose frequency is nearest 32 x fref.
   3. vctrl: that band, one transient a VCTRL point over 0.5..1.3 V: the VCTRL preset for

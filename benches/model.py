@@ -6,8 +6,8 @@ SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_FREF_MHZ, ... set, works in $SIGNOFF_DIR, a
 deck on $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the leaf
 cells). Each step is one ngspice run on one thread:
 
-  0. amp:    the amplitude trim (spiloc_fit.trim_amp: BAND 8, VCTRL 0.9 V, AMP stepped 0..31,
-             the rule the sequencer makes with RISING): the AMP code every later run holds.
+  0. amp:    the amplitude trim (spiloc_fit.trim_amp: BAND 8, VCTRL 0.9 V, one run a code AMP
+             0..31, the rule the sequencer makes with RISING): the AMP code every later run holds.
   1. band:   the oscillator with its real tap loads and the bias (benches/spiloc_fit.py) at
              VCTRL 0.9 V (VPRE), at that AMP code: bands 0 and 15 first, then the bands that
              1/f^2 linear in the band code predicts near 32 x fref, until the pair that brackets

@@ -7,15 +7,23 @@ SIGNOFF_NETLIST (the listed cells).
 
 Deck: the one oscillator fixture of benches/spiloc_fit.py (core, coil, first divider with 20 fF
 a side on its outputs, output buffer enabled into 100 fF a side; the amplitude detector is not a
-cell of this bench, so its 15 fF a side stand-in), with the fixture's two options: the core on
-its own supply VDDC, so its current is measured alone, and ideal bias sources, VB_VAR and the
-20 uA currents held at spiloc_bias's operating point at the corner (spiloc_fit.bias_op).
+cell of this bench, so its stand-in, spiloc_fit.TAP_LOADS), with the fixture's two options: the
+core on its own supply VDDC, so its current is measured alone, and ideal bias sources, VB_VAR and
+the 20 uA currents held at spiloc_bias's operating point at the corner (spiloc_fit.bias_op).
+
+Run as bench core of signoff/osc_core.toml (benches/core.py, the core alone in the netlist: the
+drawn core's extraction), every tap is its stand-in and VB_VAR is held at CORE_VB_VAR, spiloc_bias's
+operating point at the corner as bias_op gives it in bench osc; the bench then prints
+range_margin_mhz too.
 
 Steps, each one ngspice run on one thread:
   1. bias_op: the bias's operating point.
-  2. trim: one transient at band 8, VCTRL 0.9 V, AMP stepped 0..31 (benches/spiloc_trim.py, the
-     trim the sequencer makes; spiloc_fit.trim_sweep): amplitude a, the core's current I and
-     d ln a / d ln I of each code's step (review L6), and the kept code.
+  2. trim: at band 8, VCTRL 0.9 V, one transient a code AMP 0..31, each from its own operating
+     point (benches/spiloc_trim.py, the trim the sequencer makes; spiloc_fit.trim_sweep):
+     amplitude a, the core's current I and d ln a / d ln I of each code's step (review L6), and
+     the kept code. The noise-to-carrier ratio per current, I / a^2 (tank noise about in
+     proportion to the current, carrier power to a^2; least where d ln a / d ln I = 0.5, the
+     regime boundary), is tabled beside them and, at tt, plotted (amp_trim.png).
   3. bands: per band one run steps VCTRL over its points (0.4 and 1.4 V; band 8 also 0.8, 0.9,
      1.0 V; at tt every band also 0.9 V and band 8 0.6 and 1.2 V for the plot), each from its own
      operating point; the tank is kicked (spiloc_fit.common_sources); trap, 50 steps a cycle at
@@ -30,7 +38,8 @@ over all runs. fwd_bias_v: the largest forward bias of a junction: p+ drains on 
 the nwell at VDD, n+ bank drains and varactor source/drain against the substrate (negative =
 none).
 
-Prints `name = number` lines: cover_low_ghz, cover_high_ghz, overlap_frac, stress_v, fwd_bias_v,
+Prints `name = number` lines: range_margin_mhz (how far the contiguous cover reaches beyond 3.9 GHz
+below and 4.1 GHz above, the smaller, in MHz), cover_low_ghz, cover_high_ghz, overlap_frac, stress_v, fwd_bias_v,
 kvco_mhz_per_v, step_span_max, step_span_0..14, f_b8_ghz (band 8 at 0.9 V), span_b8_mhz,
 amp_v (single-ended peak on TP, band 8, 0.9 V), core_current_ma and core_power_mw (band 8,
 0.9 V), amp_code (kept), and from the trim sweep: trim_amp_v and trim_core_ma at the kept code,
@@ -38,7 +47,8 @@ dlna_dlni_kept (the step into the kept code; code 0: the step to code 1), dlna_d
 step the trim refused), dlna_dlni_min and dlna_dlni_max over all steps.
 Writes into $SIGNOFF_DIR: amp_trim.csv (code, a, I, d ln a / d ln I; the table also on standard
 error), band_table.csv (frequency at VCTRL 0.4 and 1.4 V by band) and, at tt, the tuning plot
-osc_tuning.png (`make osc` copies it to docs/osc_tuning_tt.png).
+osc_tuning.png and the trim plot amp_trim.png (`make osc` copies them to docs/osc_tuning_tt.png
+and docs/osc_amp_trim_tt.png).
 Exit status: non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures as cf
@@ -59,6 +69,10 @@ VPOINTS_B8_TT = [0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4]   # band 8 at tt: its curve 
 F_HINT = 4.0e9                                  # sets the step: 50 a cycle at 4 GHz (5 ps)
 TSTOP, TFROM = 7e-9, 4e-9
 JOBS = max(1, min(4, int(os.environ.get("SPILOC_JOBS", "4"))))
+# VB_VAR (V) at the corner when spiloc_bias is not in the netlist (bench core): spiloc_bias's
+# operating point with the core's ladder current into it, as spiloc_fit.bias_op gives it in bench
+# osc (`signoff sim signoff/spiloc.toml osc`, 2026-12-23)
+CORE_VB_VAR = {"tt": 0.8942, "ss": 0.8363, "ff": 0.9362}
 
 CORNER = fit.env("SIGNOFF_CORNER")
 VDD = float(fit.env("SIGNOFF_VDD"))
@@ -70,7 +84,7 @@ NODES_G = ["gp1", "gp2", "gp3", "gn1", "gn2", "gn3"]             # varactor gate
 NODES_D = ["dp0", "dp1", "dp2", "dp3", "dn0", "dn1", "dn2", "dn3"]   # bank switch drains
 NODES_B = ["bd0", "bd1", "bd2", "bd3"]                            # bank switch gates
 VECTORS = (["v(tp)", "v(tn)", "i(vddc)", "v(vctrl)"]
-           + ["v(xvco.%s)" % n for n in ["vs", "vcv"] + NODES_G + NODES_D + NODES_B])
+           + ["v(xvco.%s)" % n for n in ["vs", "vbh", "vcv"] + NODES_G + NODES_D + NODES_B])
 
 
 def measure(out, vc):
@@ -86,10 +100,10 @@ def measure(out, vc):
         raise meas.MeasureError(f"oscillation not sustained: {a1:.3f} then {a2:.3f} V differential")
     if a2 > 1.05 * a1:
         fit.log(f"osc.py: warning: amplitude still growing ({a1:.3f} then {a2:.3f} V) at VCTRL {vc}")
-    vs, vcv = tab["v(xvco.vs)"], tab["v(xvco.vcv)"]
+    vs, vbh, vcv = tab["v(xvco.vs)"], tab["v(xvco.vbh)"], tab["v(xvco.vcv)"]
     # gate-to-channel voltage: largest of |Vgs|, |Vgd| over the window, per device group
     st = [np.abs(tn - vs), np.abs(tn - tp), np.abs(tp - vs), np.abs(tp - tn),        # cross pair
-          np.abs(vs)]                                                               # header (gate at 0)
+          np.abs(vs - vbh), VDD - vbh]                                              # header (gate VBH)
     st += [np.abs(tab[f"v(xvco.{g})"] - vcv) for g in NODES_G]                       # varactors
     for k in range(4):
         g = tab[f"v(xvco.bd{k})"]
@@ -129,29 +143,34 @@ def run_band(band, amp_code, bias):
 
 
 def amp_table(amps, cur):
-    """The trim sweep's table (L6): to standard error and amp_trim.csv; returns d ln a / d ln I."""
+    """The trim's table (L6): to standard error and amp_trim.csv; returns d ln a / d ln I and the
+    noise-to-carrier ratio per current I / a^2 relative to code 0's."""
     slope = fit.dlna_dlni(amps, cur)
+    ncr = [(i / a ** 2) / (cur[0] / amps[0] ** 2) for a, i in zip(amps, cur)]
     with open(os.path.join(WORK, "amp_trim.csv"), "w") as fh:
         fh.write(f"# amplitude trim sweep of the osc bench (benches/osc.py), corner {CORNER}, band 8, "
                  "VCTRL 0.9 V; dlna_dlni of code k is its step from code k-1\n")
-        fh.write("code,amp_v,core_current_ma,dlna_dlni\n")
-        for k, (a, i, s) in enumerate(zip(amps, cur, slope)):
-            fh.write(f"{k},{a:.5f},{i * 1e3:.4f},{s:.4f}\n")
-    fit.log("osc.py: trim sweep, code: a (V, a side) / I (mA, core) / d ln a / d ln I")
-    for k, (a, i, s) in enumerate(zip(amps, cur, slope)):
-        fit.log(f"  {k:2d}: {a:.4f} V  {i * 1e3:.3f} mA  {s:.3f}")
-    return slope
+        fh.write("code,amp_v,core_current_ma,dlna_dlni,ncr_rel\n")
+        for k, (a, i, s, n) in enumerate(zip(amps, cur, slope, ncr)):
+            fh.write(f"{k},{a:.5f},{i * 1e3:.4f},{s:.4f},{n:.4f}\n")
+    fit.log("osc.py: trim, code: a (V, a side) / I (mA, core) / d ln a / d ln I / I/a^2 (code 0 = 1)")
+    for k, (a, i, s, n) in enumerate(zip(amps, cur, slope, ncr)):
+        fit.log(f"  {k:2d}: {a:.4f} V  {i * 1e3:.3f} mA  {s:.3f}  {n:.3f}")
+    return slope, ncr
 
 
 def main():
     os.makedirs(WORK, exist_ok=True)
     if "spiloc_vco_core" not in fit.defined_cells(NETLIST):
         raise fit.BenchError("the netlist does not define spiloc_vco_core")
-    bias = fit.bias_op(WORK, NETLIST, VDD, name="osc_bias_op")
+    if "spiloc_bias" in fit.defined_cells(NETLIST):
+        bias = fit.bias_op(WORK, NETLIST, VDD, name="osc_bias_op")
+    else:
+        bias = {"vb_var": CORE_VB_VAR[CORNER], "ib_cml1": 20e-6, "ib_det": 20e-6, "ib_buf": 20e-6}
     fit.log("osc.py: corner %s; bias %s" % (CORNER, ", ".join(f"{k} {v:.4g}" for k, v in bias.items())))
     amps, cur, _ = fit.trim_sweep(WORK, NETLIST, VDD, F_HINT, name="osc_trim", core_supply=True, bias=bias)
     amp_code = trim.choose_amp(amps)
-    slope = amp_table(amps, cur)
+    slope, ncr = amp_table(amps, cur)
     fit.log(f"osc.py: kept code {amp_code}")
 
     table = {}
@@ -193,7 +212,8 @@ def main():
     fwd = max(r["fwd"] for b in range(16) for r in table[b][1])
     kept_step = slope[max(amp_code, 1)]
     next_step = slope[amp_code + 1] if amp_code + 1 < len(slope) else float("nan")
-    figs = [("cover_low_ghz", cover[0]), ("cover_high_ghz", cover[1]), ("overlap_frac", min(overl)),
+    margin = min(3.9 - cover[0], cover[1] - 4.1) * 1e3
+    figs = [("range_margin_mhz", margin), ("cover_low_ghz", cover[0]), ("cover_high_ghz", cover[1]), ("overlap_frac", min(overl)),
             ("stress_v", stress), ("fwd_bias_v", fwd), ("kvco_mhz_per_v", kvco), ("step_span_max", max(ss))]
     figs += [(f"step_span_{k}", ss[k]) for k in range(15)]
     figs += [("f_b8_ghz", f8[i9] / 1e9), ("span_b8_mhz", span[8] * 1e3), ("amp_v", r8[i9]["amp"]),
@@ -207,6 +227,7 @@ def main():
         fit.log(f"band {b:2d}: " + " ".join(f"{r['f'] / 1e9:.4f}" for r in table[b][1]) + " GHz")
     if CORNER == "tt":
         plot(table, amp_code)
+        plot_trim(amps, cur, ncr, amp_code)
     bad = [name for name, v in figs if not np.isfinite(v) and name != "dlna_dlni_next"]
     if bad:
         raise fit.BenchError("figures not finite: %s (4.0 GHz outside every band?)" % ", ".join(bad))
@@ -234,9 +255,37 @@ def plot(table, amp_code):
     fig.savefig(os.path.join(WORK, "osc_tuning.png"))
 
 
-if __name__ == "__main__":
+def plot_trim(amps, cur, ncr, amp_code):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    codes = np.arange(len(amps))
+    fig, ax = plt.subplots(figsize=(6, 4.2), dpi=90)
+    ax.plot(codes, amps, "o-", ms=3, color="C0", label="amplitude a (V, a side)")
+    ax.set_xlabel("AMP code")
+    ax.set_ylabel("amplitude a (V, a side)", color="C0")
+    ax2 = ax.twinx()
+    ax2.plot(codes, ncr, "s-", ms=3, color="C3", label="noise-to-carrier per current, I/a^2 (code 0 = 1)")
+    ax2.set_ylabel("I / a^2, relative to code 0", color="C3")
+    ax.axvline(amp_code, color="k", ls=":", lw=1)
+    ax.text(amp_code + 0.3, min(amps), f"kept {amp_code}", fontsize=8)
+    ax.set_title("spiloc_vco_core amplitude trim, tt, band 8, VCTRL 0.9 V (bench osc)", fontsize=9)
+    ax.grid(alpha=0.3)
+    h1, l1 = ax.get_legend_handles_labels()
+    h2, l2 = ax2.get_legend_handles_labels()
+    ax.legend(h1 + h2, l1 + l2, fontsize=7, loc="center right")
+    fig.tight_layout()
+    fig.savefig(os.path.join(WORK, "amp_trim.png"))
+
+
+def run():
     try:
         main()
     except (fit.BenchError, meas.MeasureError, ValueError) as e:
         print("osc.py: error: %s" % e, file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run())

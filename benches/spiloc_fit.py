@@ -10,12 +10,13 @@ loads: the first spiloc_div_cml (outputs loaded by 20 fF a side, the second divi
 spiloc_ampdet and spiloc_outbuf (enabled, 100 fF a side on CLKP/CLKN, in common_sources), fed by
 spiloc_bias. Options, for the osc bench: the core on its own supply VDDC (its current alone), and
 ideal bias sources (VB_VAR and the 20 uA currents held at the values of bias_op(), the bias's
-operating point at the corner). A tap cell the cells file does not define is replaced by a
-stand-in capacitor a side (divider 25 fF, detector 15 fF, buffer 20 fF).
+operating point at the corner). A tap cell the cells file does not define is replaced by its
+stand-in a side: the capacitance and parallel loss it presents under a 0.9 V swing at 4 GHz, at
+the corner (TAP_LOADS, from benches/cells/tap_load.sp).
 
 The fit steps, each one ngspice run on one thread:
-  trim_amp:   the oscillator in the fixture at BAND 8,
-              VCTRL 0.9 V, AMP stepped 0..31; the kept code by the trim rule of
+  trim_amp:   the oscillator in the fixture at BAND 8, VCTRL 0.9 V, one run a code (AMP 0..31)
+              from its own operating point; the kept code by the trim rule of
               benches/spiloc_trim.py (the rule the sequencer makes with RISING).
   band_freqs: one transient a band at a fixed VCTRL (VPRE, 0.9 V), each from its own operating
               point: the band table near the target.
@@ -42,6 +43,13 @@ FIT_MEASURE_NS = 2.0          # frequency from the rising zero crossings of its 
 C_OUT = 100e-15               # output load, a side
 RUN_TIMEOUT_S = 2700          # 45 minutes; a run that takes longer is a failure
 TP, TN = "v(tp)", "v(tn)"
+# What each tap presents to the tank, a side: (fF, kohm in parallel) under a 0.9 V swing at 4 GHz,
+# from benches/cells/tap_load.sp (python3 benches/cells/run_cell_decks.py --corner C, 2026-12-23).
+TAP_LOADS = {
+    "tt": {"div": (15.70, 27.78), "det": (5.86, 564.7), "buf": (10.61, 305.7)},
+    "ss": {"div": (16.65, 27.13), "det": (7.03, 643.9), "buf": (12.47, 281.5)},
+    "ff": {"div": (14.75, 27.78), "det": (4.83, 498.5), "buf": (8.95, 319.5)},
+}
 
 
 class BenchError(Exception):
@@ -174,19 +182,26 @@ def fixture(cells, vdd, core_supply=False, bias=None):
     lines += ["xvco %s 0 TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD "
               "spiloc_vco_core" % vddc,
               "xcoil TP TN 0 spiloc_coil"]
+    taps = TAP_LOADS[env("SIGNOFF_CORNER")]
+
+    def standin(tag, key, ib):
+        c, r = taps[key]
+        return ["C%sP TP 0 %gf" % (tag, c), "C%sN TN 0 %gf" % (tag, c),
+                "R%sP TP 0 %gk" % (tag, r), "R%sN TN 0 %gk" % (tag, r), "RIB%s %s 0 30k" % (tag, ib)]
     if "spiloc_div_cml" in have:
         lines += ["xdiv1 VDD 0 TP TN D1P D1N IB_CML1 PD spiloc_div_cml",
                   "CD1P D1P 0 20f", "CD1N D1N 0 20f"]      # the second divider's input, a side
     else:
-        lines += ["CDVP TP 0 25f", "CDVN TN 0 25f", "RIBD1 IB_CML1 0 30k"]
+        lines += standin("DV", "div", "IB_CML1")
     if "spiloc_ampdet" in have:
         lines += ["xdet VDD 0 TP TN DETCLK SAMPLE RISING IB_DET spiloc_ampdet"]
     else:
-        lines += ["CDTP TP 0 15f", "CDTN TN 0 15f", "RIBDT IB_DET 0 30k"]
+        lines += standin("DT", "det", "IB_DET")
     if "spiloc_outbuf" in have:
         lines += ["xbuf VDD 0 TP TN OEN CLR CLKP CLKN GATED IB_BUF spiloc_outbuf"]
     else:
-        lines += ["CBFP TP 0 20f", "CBFN TN 0 20f", "RIBBF IB_BUF 0 30k"]
+        lines += standin("BF", "buf", "IB_BUF")
+        lines += ["RCLKP CLKP 0 1meg", "RCLKN CLKN 0 1meg"]   # the output loads' nodes, else floating
     return lines
 
 
@@ -425,40 +440,47 @@ def point_freq(stem, k, tp, tn):
 
 # --------------------------------------------------------------------------- the fit steps
 
-def code_currents(t, i_supply, vdiff):
-    """Mean supply current of each code, over the whole tank cycles (rising zero crossings of
-    vdiff) inside the window where trim.amplitudes() reads that code's amplitude."""
-    out = []
-    for k in range(trim.N_CODES):
-        t1 = (trim.AMP_LEAD_NS + k * trim.AMP_STEP_NS) * 1e-9
-        e = sm.crossings(t, vdiff, 0.0, rising=True)
-        e = e[(e >= t1 - trim.AMP_READ_NS * 1e-9) & (e <= t1 - 0.05e-9)]
-        if len(e) < 2:
-            raise BenchError("fewer than 2 tank cycles to read the current of code %d" % k)
-        tt = np.linspace(e[0], e[-1], 2000)
-        out.append(float(np.mean(np.interp(tt, t, i_supply))))
-    return out
+def code_current(t, i_supply, vdiff):
+    """Mean supply current over the whole tank cycles (rising zero crossings of vdiff) inside the
+    window where trim.amplitude() reads the code's amplitude."""
+    e = sm.crossings(t, vdiff, 0.0, rising=True)
+    e = e[e >= t[-1] - trim.AMP_READ_NS * 1e-9]
+    if len(e) < 2:
+        raise BenchError("fewer than 2 tank cycles to read the current")
+    tt = np.linspace(e[0], e[-1], 2000)
+    return float(np.mean(np.interp(tt, t, i_supply)))
 
 
 def trim_sweep(work, cells, vdd, f_hint, name="amp", core_supply=False, bias=None):
-    """The amplitude trim sweep at BAND 8, VCTRL 0.9 V, AMP stepped 0..31 in one transient:
-    returns (amplitudes by code, supply current by code (A; the core's alone with core_supply,
-    else the bench's VDD), the deck's operating point as a dict of node voltages)."""
-    deck = fixture_deck("fit: amplitude by AMP code", cells, vdd, vctrl=0.9, band=8,
+    """The amplitude trim's codes at BAND 8, VCTRL 0.9 V: one transient a code (AMP 0..31), each
+    from its own operating point (benches/spiloc_trim.py). Returns (amplitudes by code, supply
+    current by code (A; the core's alone with core_supply, else the bench's VDD), the operating
+    point of code 0's run as a dict of node voltages)."""
+    deck = fixture_deck("fit: amplitude by AMP code", cells, vdd, vctrl=0.9, amp=0, band=8,
                         core_supply=core_supply, bias=bias)
-    deck += trim.amp_pwl_sources(vdd)
-    out = os.path.join(work, name + ".txt")
     isup = "i(vddc)" if core_supply else "i(vdd)"
-    deck += tran_lines(trim.sweep_stop_s(), f_hint, out, ["time", TP, TN, isup])
+    stem = os.path.join(work, name)
+    deck += point_runs(trim.CODE_RUN_NS * 1e-9, f_hint, stem, [TP, TN, isup],
+                       [trim.code_levels(c, vdd) for c in range(trim.N_CODES)])
     run_deck(work, name, deck)
     op = op_table(os.path.join(work, name + ".log"))
     checks = [("vb_var", 0.5, 1.3)] + ([("vpre", 0.6, 1.2)] if bias is None else [])
     for node, lo, hi in checks:
         if node not in op or not lo < op[node] < hi:
             raise BenchError("bias operating point off in the fit deck: %s = %s V" % (node, op.get(node)))
-    d = sm.read_table(out)
-    amps = trim.amplitudes(d["time"], d[TP] - d[TN])
-    return amps, code_currents(d["time"], -d[isup], d[TP] - d[TN]), op
+    amps, cur = [], []
+    for c in range(trim.N_CODES):
+        out = "%s_%d.txt" % (stem, c)
+        d = sm.read_table(out)
+        t = sm.scale_of(d)
+        vd = d[TP] - d[TN]
+        try:
+            amps.append(trim.amplitude(t, vd))
+        except ValueError as exc:
+            raise BenchError("AMP %d: %s" % (c, exc)) from exc
+        cur.append(code_current(t, -d[isup], vd))
+        os.remove(out)
+    return amps, cur, op
 
 
 def dlna_dlni(amps, currents):

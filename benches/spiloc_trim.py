@@ -9,42 +9,35 @@ fixed share of current a code (geometric steps, 4 to 6 %, 5 % planned), so the s
 no-swing level, close to proportional to the amplitude) with the held one through a 2.66 %
 divider. Its step table (benches/cells/ampdet_step.sp, 0.5 to 1.5 V a side) puts the share it
 turns at in 2.0..3.0 % at tt, 3.0..3.5 % at ss and 1.5..3.0 % at ff.
-A bench sweeps the code in one transient: code 0 for AMP_LEAD_NS (the tank starts from its kick),
-then one code every AMP_STEP_NS, and reads each code's amplitude over the last AMP_READ_NS of its
-step.
+A bench runs each code from its own operating point (one transient a code, CODE_RUN_NS long,
+the tank started by the fixture's kick) and reads that code's steady amplitude over the last
+AMP_READ_NS. The header's gate VBH is a mirror node of about 1.7 pF behind the DAC's last stage
+(time constant about 18 ns at code 0, spiloc_vco_core), so a sweep of a few ns a code in one
+transient would read each code before it settles; the sequencer gives a code 8 REF/2 cycles
+(128 ns).
 """
 import numpy as np
 
 RISE_THRESHOLD = 0.025  # share of the amplitude a step must add: half the header's 5 % current step;
                         # spiloc_ampdet's RISING decides on the same share
-AMP_LEAD_NS = 6.0       # code 0 is held this long first, for the tank to start
-AMP_STEP_NS = 4.0       # envelope settles in about 2Q/w = 0.8 ns, but the header's MSB change
-                        # (15 -> 16: four segments off, one on) dips the tank for about 2 ns
-AMP_READ_NS = 1.0
+CODE_RUN_NS = 10.0      # one code's transient: start-up from the kick, settled by about 6 ns
+AMP_READ_NS = 2.0       # amplitude read over the last 2 ns of the run
 N_CODES = 32
 
 
-def sweep_stop_s():
-    """Length of the sweep transient."""
-    return (AMP_LEAD_NS + (N_CODES - 1) * AMP_STEP_NS + 0.1) * 1e-9
+def amplitude(t, vdiff):
+    """Single-ended peak amplitude of one code's run, from the differential tank voltage over its
+    last AMP_READ_NS."""
+    t1 = float(t[-1])
+    m = (t >= t1 - AMP_READ_NS * 1e-9)
+    if m.sum() < 10 or t1 < CODE_RUN_NS * 1e-9 * 0.99:
+        raise ValueError("too short a record to read the amplitude (%d points to %.3g s)" % (m.sum(), t1))
+    return 0.25 * (float(np.max(vdiff[m])) - float(np.min(vdiff[m])))
 
 
-def code_start_ns(k):
-    """When code k is applied (code 0 from t = 0)."""
-    return 0.0 if k == 0 else AMP_LEAD_NS + (k - 1) * AMP_STEP_NS
-
-
-def amplitudes(t, vdiff):
-    """Single-ended peak amplitude at the end of each code's step, from the differential tank
-    voltage of the sweep transient."""
-    amps = []
-    for k in range(N_CODES):
-        t1 = (AMP_LEAD_NS + k * AMP_STEP_NS) * 1e-9
-        m = (t >= t1 - AMP_READ_NS * 1e-9) & (t <= t1 - 0.05e-9)
-        if m.sum() < 10:
-            raise ValueError("too few points to read the amplitude of code %d" % k)
-        amps.append(0.25 * (float(np.max(vdiff[m])) - float(np.min(vdiff[m]))))
-    return amps
+def code_levels(code, vdd):
+    """{source: level} for VAMP4..VAMP0 at one code (the fixture's constant AMP bus)."""
+    return {"VAMP%d" % bit: vdd * ((code >> bit) & 1) for bit in range(5)}
 
 
 def choose_amp(amps):
@@ -58,16 +51,3 @@ def choose_amp(amps):
         else:
             break
     return kept
-
-
-def amp_pwl_sources(vdd):
-    """SPICE sources VAMP4..VAMP0 on nets AMP4..AMP0 stepping the code 0, 1, ... 31 as above."""
-    lines = []
-    for bit in range(4, -1, -1):
-        levels = [vdd * ((c >> bit) & 1) for c in range(N_CODES)]
-        pts = ["0 %g" % levels[0]]
-        for k in range(1, N_CODES):
-            t = code_start_ns(k) * 1e-9
-            pts.append("%g %g %g %g" % (t - 20e-12, levels[k - 1], t, levels[k]))
-        lines.append("VAMP%d AMP%d 0 PWL(%s)" % (bit, bit, " ".join(pts)))
-    return lines

@@ -43,26 +43,21 @@ def test_threshold_is_strict():
     assert trim.choose_amp(amps) == 0
 
 
-def test_amplitudes_read_each_code_at_the_end_of_its_step():
-    # a synthetic sweep: a 4 GHz differential sine whose amplitude is 0.5 + 0.01 code a side
-    t = np.arange(0, trim.sweep_stop_s(), 2e-12)
-    code = np.zeros_like(t, dtype=int)
-    for k in range(1, trim.N_CODES):
-        code[t >= trim.code_start_ns(k) * 1e-9] = k
-    a = 0.5 + 0.01 * code
+def test_amplitude_reads_the_end_of_a_code_run():
+    # a synthetic run: a 4 GHz differential sine whose amplitude grows to 0.7 V a side; the
+    # reading is the last AMP_READ_NS, where it has settled
+    t = np.arange(0, trim.CODE_RUN_NS * 1e-9, 2e-12)
+    a = 0.7 * (1 - np.exp(-t / 1e-9))
     vdiff = 2 * a * np.sin(2 * np.pi * 4e9 * t)
-    amps = trim.amplitudes(t, vdiff)
-    assert len(amps) == trim.N_CODES
-    assert np.allclose(amps, 0.5 + 0.01 * np.arange(trim.N_CODES), rtol=2e-3)
+    assert trim.amplitude(t, vdiff) == pytest.approx(0.7, rel=2e-3)
 
 
-def test_amplitudes_refuse_a_short_record():
+def test_amplitude_refuses_a_short_record():
     t = np.arange(0, 5e-9, 2e-12)
     with pytest.raises(ValueError):
-        trim.amplitudes(t, np.sin(2 * np.pi * 4e9 * t))
+        trim.amplitude(t, np.sin(2 * np.pi * 4e9 * t))
 
 
-def test_amp_sources_step_every_bit():
-    lines = trim.amp_pwl_sources(1.8)
-    assert [l.split()[0] for l in lines] == ["VAMP4", "VAMP3", "VAMP2", "VAMP1", "VAMP0"]
-    assert all("PWL(" in l for l in lines)
+def test_code_levels_set_every_bit():
+    lv = trim.code_levels(0b10110, 1.8)
+    assert lv == {"VAMP4": 1.8, "VAMP3": 0.0, "VAMP2": 1.8, "VAMP1": 1.8, "VAMP0": 0.0}

@@ -469,3 +469,37 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   Cause: each cycle's mean of S2 was compared only with its own end value, so a slow drift always
   ends "within 1 mV" of itself. Fix: the settled phase's rule first (a line through the last 32
   cycle means, times 3 us, within 1 mV), then the settle time.
+
+## The oscillator core's final sizing (issue of the drawn core; review L6)
+- **The tank's swing follows its current with no knee below VDD.** A header in saturation with a
+  geometric DAC on its gate did not show d ln a / d ln I falling through 0.5 at any size tried
+  (header 50 to 176 fingers, L 0.3 to 1 um, 1.4 to 6.6 mA at tt): the slope stayed 0.6 to 0.85.
+  Cause: with the tank at 0 V DC the peak rides just under the pair's common source VS, and VS is
+  pushed up by the current itself; an ideal current source in place of the header (a development
+  run at tt, band 8, 5 nH coil) gave slope 0.86 from 1 to 7 mA and 0.55 only at 8 to 9 mA, with VS
+  at 1.7 to 1.8 V and the swing 1.9 to 2.0 V a side (about 15 mW and 3.4 V across the thin-oxide
+  pair). Not fixed: the drawn core takes as its knee the point where the header runs out of gate
+  drive, its swing then limited by VDD less the header's drop (listed: review-L6).
+- **Source switches cut the DAC's switched segments.** A switch in a segment's source dropped
+  about 13 mV at 26 uA, a sixth of a moderately inverted device's current, so stage 3 gave a step
+  of 0.6 % in place of 6 %. Fix: the switches in the segments' drains, where the drop only moves a
+  saturated device's Vds.
+- **Two drain switches never turned on.** They were pfets on nodes assumed near VDD - 0.7 V; the
+  pfet diodes' Vsg is about 1.05 V at L 0.5, so every stage node sits near 0.72 to 0.76 V and a
+  pfet there has 0.74 V of gate drive against a threshold near 0.9 V. Fix: nfet drain switches with
+  AMPk on the gate in every stage (no inverted bits).
+- **The trim read codes before the header settled.** The bench's sweep gave each code 4 ns in one
+  transient; the header's gate VBH (about 1.7 pF behind the DAC's last stage) settles with about
+  18 ns at code 0, so the sweep read codes mid-step (d ln a / d ln I from -0.7 to 2.2 between
+  neighbours). Fix: one run a code from its own operating point (benches/spiloc_trim.py); the
+  sequencer gives a code 128 ns.
+- **The saturated header carries its DAC's flicker into the tank (row jitter missed).** bench model
+  at ss, 125 MHz, on this sizing (`signoff sim signoff/spiloc.toml model --corner ss --at
+  fref_mhz=125`, 2026-12-23): rj_ps 3.15 ps against the row's 1.5 (0.545 with the first cut's
+  switched header), rj_osc_ps 3.11 of it, the varactor devices 0.13 and the tuning nodes 0.12, so
+  nearly all of it is the header's slow current noise through the tank's AM-to-PM. Cause: the
+  header's gate is a mirror node; the diode MHD (4 um2) and the DAC's 0.5 um2 units carry flicker
+  that the header multiplies by its ratio K = 56, where the first cut's header had its gate at
+  VSS. Not fixed: a filter on VBH slow enough to help (under 1 MHz) would not settle within the
+  sequencer's 128 ns a code; the ways open are a switched header whose widths step geometrically
+  (a thermometer decode), or a DAC of larger, slower devices with a longer trim step.
