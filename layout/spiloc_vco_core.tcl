@@ -360,7 +360,7 @@ set xd2 [lindex [lindex $D(XMP2,D) 0] end-1]
 STK $xg1 $yge m1 m4
 HW m4 $yge $xg1 $xd2 0.5
 V3 $xd2 $yge
-set ylb [expr {$yge + 0.8}]
+set ylb [expr {$yge + 0.9}]
 VW m1 $xg2 $yge $ylb 0.23
 STK $xg2 $ylb m1 m3
 HW m3 $ylb $xg2 $xd1 0.38

@@ -503,3 +503,6 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   VSS. Not fixed: a filter on VBH slow enough to help (under 1 MHz) would not settle within the
   sequencer's 128 ns a code; the ways open are a switched header whose widths step geometrically
   (a thermometer decode), or a DAC of larger, slower devices with a longer trim step.
+- **Metal3 risers of the two device rows of the drawn core collided (drc m3.2).** Cause: the pfet
+  and nfet rows shared one track channel, so risers from each row met in it. Fix: a channel for
+  each row, the two joined by metal3 columns at the west end (layout/spiloc_vco_core.tcl).
