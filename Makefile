@@ -67,10 +67,14 @@ sim: setup
 	signoff sim signoff/spiloc.toml $(BENCH) $(if $(CORNER),--corner $(CORNER)) $(if $(AT),--at $(AT)) \
 	  -j $(J) --out build/sim/$(BENCH)
 
+# Magic exits 0 after a Tcl error in the script: the old GDS goes first, and the script's last
+# line (BBOX, printed after gds write) must be in the log
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/spiloc_vco_core.gds
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/spiloc_vco_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep -q '^BBOX ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	test -s build/layout/spiloc_vco_core.gds
 
 layout-png: layout

@@ -11,10 +11,10 @@ divider. Its step table (benches/cells/ampdet_step.sp, 0.5 to 1.5 V a side) puts
 turns at in 2.0..3.0 % at tt, 3.0..3.5 % at ss and 1.5..3.0 % at ff.
 A bench runs each code from its own operating point (one transient a code, CODE_RUN_NS long,
 the tank started by the fixture's kick) and reads that code's steady amplitude over the last
-AMP_READ_NS. The header's gate VBH is a mirror node of about 1.7 pF behind the DAC's last stage
-(time constant about 18 ns at code 0, spiloc_vco_core), so a sweep of a few ns a code in one
-transient would read each code before it settles; the sequencer gives a code 8 REF/2 cycles
-(128 ns).
+AMP_READ_NS. The header's gate GH sits behind the DAC's mirror node VBH and a noise filter of
+about 160 ns (spiloc_vco_core's XRF and XCF), so a sweep of a few ns a code in one transient would
+read each code long before it settles; the sequencer gives a code 32 REF/2 cycles (512 ns) and
+reads RISING 448 ns after the step.
 """
 import numpy as np
 

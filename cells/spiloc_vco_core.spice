@@ -74,39 +74,41 @@ XCFN TN VSS sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ mirror of XCFP
 *** current by the same r. Each stage's switched segment is switched in its drain (a drop there
 *** moves only a saturated device's Vds; a drop in its source would cut its current), by an nfet
 *** with AMPk on its gate: every stage output sits near 0.7 V or below (the pfet diodes' Vsg is
-*** about 1.05 V at L 0.5).
+*** about 1.05 V).
 XMRS RT PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ reference switch: off in power-down, so no current anywhere in the DAC
 XRR NA0 RT VSS sky130_fd_pr__res_high_po_0p35 l=30 $ 30 kohm: I_REF = (VDD - VGS) / R, about 36 uA at tt; the header's code 0 about 1.9 mA
 XMPDA NA0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ holds the stage-0 gate at VSS in power-down
-* stage 0 (AMP0, x1.067): unit nfet 1/0.5 um; 15 units diode, 15 fixed, 1 switched
-XMA0 NA0 NA0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=15 ad=0.145 as=0.2 pd=1.29 ps=1.52 $ input diode, about 3 uA a unit: L 0.5 settles a stage in about 2 ns
-XMA0F NB1 NA0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=15 ad=0.145 as=0.2 pd=1.29 ps=1.52 $ fixed output, 1:1 with the diode
-XMA0S DA0 NA0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ switched output 1/15
+* stage 0 (AMP0, x1.067): unit nfet 1/2 um; 15 units diode, 15 fixed, 1 switched
+XMA0 NA0 NA0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input diode, about 2.5 uA a unit: L 2 (not 0.5) so each unit's thermal and flicker noise is a smaller share of its current (bench model's jitter budget at ss)
+XMA0F NB1 NA0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed output, 1:1 with the diode
+XMA0S DA0 NA0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switched output 1/15
 XMA0W NB1 AMP0 DA0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ drain switch, on at AMP0 = 1
-* stage 1 (AMP1, x1.133): unit pfet 2/0.5 um; 15 diode, 15 fixed, 2 switched
-XMB1 NB1 NB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=15 ad=0.29 as=0.39 pd=2.29 ps=2.62 $ input diode
-XMB1F NA2 NB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=15 ad=0.29 as=0.39 pd=2.29 ps=2.62 $ fixed output
-XMB1S DB1 NB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.29 as=1.16 pd=2.29 ps=5.16 $ switched output 2/15
+* stage 1 (AMP1, x1.133): unit pfet 4/1 um; 15 diode, 15 fixed, 2 switched
+XMB1 NB1 NB1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input diode
+XMB1F NA2 NB1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed output
+XMB1S DB1 NB1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switched output 2/15
 XMB1W DB1 AMP1 NA2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ drain switch, on at AMP1 = 1
 * stage 2 (AMP2, x1.286): unit nfet; 14 diode, 14 fixed, 4 switched
-XMA2 NA2 NA2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=14 ad=0.145 as=0.2071 pd=1.29 ps=1.5571 $ input diode
-XMA2F NB3 NA2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=14 ad=0.145 as=0.2071 pd=1.29 ps=1.5571 $ fixed output
-XMA2S DA2 NA2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.145 as=0.29 pd=1.29 ps=1.87 $ switched output 4/14
+XMA2 NA2 NA2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input diode
+XMA2F NB3 NA2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed output
+XMA2S DA2 NA2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switched output 4/14
 XMA2W NB3 AMP2 DA2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ drain switch, on at AMP2 = 1
 * stage 3 (AMP3, x1.650): unit pfet; 20 diode, 20 fixed, 13 switched
-XMB3 NB3 NB3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 ad=0.29 as=0.377 pd=2.29 ps=2.577 $ input diode
-XMB3F NA4 NB3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 ad=0.29 as=0.377 pd=2.29 ps=2.577 $ fixed output
-XMB3S DB3 NB3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=13 ad=0.2677 as=0.3123 pd=2.2677 ps=2.4 $ switched output 13/20
+XMB3 NB3 NB3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input diode
+XMB3F NA4 NB3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fixed output
+XMB3S DB3 NB3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switched output 13/20
 XMB3W DB3 AMP3 NA4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ drain switch, on at AMP3 = 1
 * stage 4 (AMP4, x2.727): unit nfet; 11 diode, 11 fixed, 19 switched
-XMA4 NA4 NA4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=22 ad=0.1845 as=0.1845 pd=1.3691 ps=1.46 $ input diode
-XMA4F VBH NA4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=22 ad=0.1845 as=0.1845 pd=1.3691 ps=1.46 $ fixed output
-XMA4S DA4 NA4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=38 ad=0.1526 as=0.1832 pd=1.3053 ps=1.4321 $ switched output 19/11
+XMA4 NA4 NA4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input diode
+XMA4F VBH NA4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed output
+XMA4S DA4 NA4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switched output 19/11
 XMA4W VBH AMP4 DA4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ drain switch, on at AMP4 = 1
-* header mirror: diode MHD and the header array MH, K = 48
+* header mirror: diode MHD and the header array MH, K = 56; MH's gate GH behind the RC filter XRF, XCF
 XMHD VBH VBH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ header diode: one finger of the header's own
-XMH VS VBH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=56 ad=0.58 as=0.6283 pd=4.29 ps=4.4433 $ header, 224 um by 1 um: its drop at full gate drive sets the knee near 0.9 V a side at tt (3.6 mA); L 1 for flicker and for a current that follows the DAC while saturated
-XMPDH VBH PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ pulls VBH to VDD in power-down: the header is fully off
+XMH VS GH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=56 ad=0.58 as=0.6283 pd=4.29 ps=4.4433 $ header, 224 um by 1 um: its drop at full gate drive sets the knee near 0.9 V a side at tt (3.6 mA); L 1 for flicker and for a current that follows the DAC while saturated
+XMPDH GH PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ pulls GH to VDD in power-down: the header is fully off at once
+XRF VBH GH VSS sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm: with XCF and MH's own gate (about 4 pF in all) a 160 ns pole that filters the DAC's noise above 1 MHz, where the loop no longer suppresses the oscillator's (rj_osc 3.1 -> 0.9 ps at ss); settles a code to 5 % in the sequencer's 448 ns
+XCF VDD GH VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 m=9 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 225 um2 pfet gate capacitor, about 2 pF while GH is below 0.5 V (the trim's codes); source, drain and well at VDD
 
 *** logic: PDB = not PD
 XMPD1 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ minimum inverter PD -> PDB

@@ -1042,7 +1042,9 @@ def osc_tuning_noise(work, header, netlist, vdd, vctrl, amp, band, subs, freqs, 
     nets = ["vdd", "0", "tp", "tn", "vctrl", "vb_varc", "amp4", "amp3", "amp2", "amp1", "amp0",
             "band3", "band2", "band1", "band0", "pd"]
     flat = flatten(subs, [("xvco", "spiloc_vco_core", nets)])
-    var = [(d, g) for d, g, s_, _ in flat.fets if d == s_ and d != g]
+    # varactors: drain = source on a node that is not a rail (a MOS capacitor with its channel on
+    # VDD or VSS, such as the header filter's XCF, tunes nothing)
+    var = [(d, g) for d, g, s_, _ in flat.fets if d == s_ and d != g and d not in ("vdd", "0")]
     chan = {d for d, _ in var}
     if len(chan) != 1:
         raise BenchError("expected one varactor channel node in the core, found %s" % sorted(chan))

@@ -7,11 +7,11 @@
 //             then CLR is released (request clr_rel, seen back as CLR low), then OEN rises; the
 //             output stays enabled from here on, gated only in power-down (R9). An oscillator
 //             that fails OSC_TRIES checks ends in CAL_FAIL with CLR held and OEN low.
-//  AMP_TRIM   BAND 8, VCTRL preset. One step every 8 cycles (L6): SAMPLE high for 4 cycles
+//  AMP_TRIM   BAND 8, VCTRL preset. One step every 32 cycles (L6): SAMPLE high for 4 cycles
 //             (changed on the falling edge of REF/2, never where the detector decides), AMP
-//             stepped one cycle after SAMPLE falls, RISING read from the detector's decision
-//             three edges (48 ns at 125 MHz, 46.8 ns at 128.1 MHz) after the step. The first step
-//             that does not raise the amplitude stops the trim; the code before it is kept.
+//             stepped one cycle after SAMPLE falls, RISING read 28 edges (448 ns at 125 MHz)
+//             after the step: the core's header gate settles with a 160 ns pole (its noise filter).
+//             The first step that does not raise the amplitude stops the trim; the code before it is kept.
 //  BAND_SEARCH VCTRL preset to VPRE. Bisection for p, the number of bands whose count is at or
 //             above TARGET (frequency falls with BAND): a band is counted (SETTLE, and PRESET
 //             high PRE_SETTLE cycles, then a window of 128 REF cycles) and [lo, hi) narrowed
@@ -132,7 +132,7 @@ module spiloc_seq #(
   // ---- registers
   logic [2:0]    ph, n_ph, n_state;
   logic [9:0]    tm, n_tm;
-  logic [2:0]    tph, n_tph;
+  logic [4:0]    tph, n_tph;
   logic          stepped, n_stepped;
   logic [3:0]    n_band, alt, n_alt;
   logic [4:0]    n_amp, lo, hi, n_lo, n_hi;
@@ -173,7 +173,7 @@ module spiloc_seq #(
 
   // the trim stops: the step read now did not raise the amplitude, or the top code is reached
   logic trim_stop;
-  assign trim_stop = (state == AMP_TRIM) && (tph == 3'd0) && stepped && (!rising || amp == 5'd31);
+  assign trim_stop = (state == AMP_TRIM) && (tph == 5'd0) && stepped && (!rising || amp == 5'd31);
 
   logic [3:0] mid;                                   // lo + hi <= 31: the sum fits 5 bits
   assign mid = 4'((lo + hi) >> 1);
@@ -236,13 +236,13 @@ module spiloc_seq #(
 
       AMP_TRIM: begin
         n_tph = tph + 1'b1;
-        n_samp_req = (n_tph < 3'd4);
+        n_samp_req = (n_tph < 5'd4);
         if (lost_ev) begin                                // REF gap: the hold is stale
           n_tph = '0; n_stepped = 1'b0; n_amp = '0; n_samp_req = 1'b1;
         end else if (trim_stop) begin
           if (!rising) n_amp = amp - 1'b1;                // keep the last code that raised it
           n_state = BAND_SEARCH; n_ph = S_INIT; n_samp_req = 1'b0;
-        end else if (tph == 3'd4) begin
+        end else if (tph == 5'd4) begin
           n_amp = amp + 1'b1; n_stepped = 1'b1;           // one cycle after SAMPLE fell
         end
       end

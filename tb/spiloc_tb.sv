@@ -625,7 +625,7 @@ module spiloc_tb;
       cname = $sformatf("amp_trim_knee_%0.0f", ks[i]);
       knee = ks[i];
       cold_start(125.0);
-      expect_state(BAND_SEARCH, 12000.0, "trim");
+      expect_state(BAND_SEARCH, 20000.0, "trim");
       check(int'(AMP) == trim_expect(knee), $sformatf("trim kept %0d, expected %0d", AMP, trim_expect(knee)));
       wait_end(25000.0, s_end);
       check(s_end == LOCKED, "locks after the trim");

@@ -500,9 +500,18 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   nearly all of it is the header's slow current noise through the tank's AM-to-PM. Cause: the
   header's gate is a mirror node; the diode MHD (4 um2) and the DAC's 0.5 um2 units carry flicker
   that the header multiplies by its ratio K = 56, where the first cut's header had its gate at
-  VSS. Not fixed: a filter on VBH slow enough to help (under 1 MHz) would not settle within the
-  sequencer's 128 ns a code; the ways open are a switched header whose widths step geometrically
-  (a thermometer decode), or a DAC of larger, slower devices with a longer trim step.
+  VSS. Fix, in two parts (development decks of 2026-12-23 on the header and its DAC alone at ss,
+  VS held at its mean in oscillation, noise weighted by the loop's error function): at the kept code
+  the DAC's last output sits in triode (VBH near 0.2 V), so more DAC current or a smaller K hardly
+  helped (3.1 -> 2.9 ps for three times the current); the DAC's units at L 2 (nfet) and 4/1 (pfet)
+  gave 1.55 ps, and an RC filter between VBH and the header's gate (XRF 40 kohm, XCF 2 pF plus the
+  header's own gate: a 160 ns pole, 1 MHz) 0.85 ps. The filter needs a slower trim: the sequencer
+  now gives a code 32 REF/2 cycles and reads RISING 448 ns after the step (lock_us 15.2 us at ss,
+  was 10.8). bench model at ss, 125 MHz (`signoff sim signoff/spiloc.toml model --corner ss --at
+  fref_mhz=125`, 2026-12-23, schematic): rj_ps 1.09 ps, rj_osc_ps 0.95.
+- **`make layout` passed on a failed layout script.** Magic exits 0 after a Tcl error, and the
+  target's `test -s` then found the previous GDS. Fix: the target deletes the GDS first and needs
+  the script's last line (BBOX, printed after `gds write`) in Magic's log.
 - **Metal3 risers of the two device rows of the drawn core collided (drc m3.2).** Cause: the pfet
   and nfet rows shared one track channel, so risers from each row met in it. Fix: a channel for
   each row, the two joined by metal3 columns at the west end (layout/spiloc_vco_core.tcl).

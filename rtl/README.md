@@ -23,10 +23,11 @@ REF/2's falling edge.
 ## Numbers (parameters of `spiloc_seq` and friends; REF/2 cycle 16 ns at 125 MHz)
 - WAKE 100 cycles (1.56 us at 128.1 MHz: at least 1.5 us at every accepted REF, L3), then an
   oscillator check (8-cycle count, at least 32 of 64), CLR release, OEN; 3 failed checks: CAL_FAIL.
-- AMP_TRIM at BAND 8, VCTRL preset: one step each 8 cycles; SAMPLE high 4 cycles, changed on the
+- AMP_TRIM at BAND 8, VCTRL preset: one step each 32 cycles; SAMPLE high 4 cycles, changed on the
   falling edge; AMP stepped half a cycle after SAMPLE falls; RISING taken from the detector's
-  decision 48 ns after the step (46.8 ns at 128.1 MHz); the first step that does not raise the
-  amplitude stops the trim and the code before it is kept (L6).
+  decision 448 ns after the step (437 ns at 128.1 MHz), where the core's header gate, behind its
+  160 ns noise filter, has settled to about 5 % of a step; the first step that does not raise the
+  amplitude stops the trim and the code before it is kept (L6). 32 codes take at most 16.4 us.
 - PRESET (review M6): a count at VPRE, and a CLOSE after a preset, wait until PRESET has been
   high PRE_SETTLE = 160 cycles in a row, counted from the end of WAKE's bias wait: 2.50 us at
   128.1 MHz (the shortest REF/2 cycle), 3.2 times R C1 at ss (R 23.06 kohm and C1 33.00 pF from
