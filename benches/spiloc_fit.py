@@ -182,10 +182,8 @@ def fixture(cells, vdd, core_supply=False, bias=None):
     lines += ["xvco %s 0 TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD "
               "spiloc_vco_core" % vddc,
               "xcoil TP TN 0 spiloc_coil"]
-    taps = TAP_LOADS[env("SIGNOFF_CORNER")]
-
     def standin(tag, key, ib):
-        c, r = taps[key]
+        c, r = TAP_LOADS[env("SIGNOFF_CORNER")][key]       # read only where a stand-in is used
         return ["C%sP TP 0 %gf" % (tag, c), "C%sN TN 0 %gf" % (tag, c),
                 "R%sP TP 0 %gk" % (tag, r), "R%sN TN 0 %gk" % (tag, r), "RIB%s %s 0 30k" % (tag, ib)]
     if "spiloc_div_cml" in have:

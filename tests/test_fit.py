@@ -55,13 +55,15 @@ def test_fixture_real_cells_and_bias(tmp_path):
     assert "VDDC" not in text and "VBVAR" not in text
 
 
-def test_fixture_own_supply_ideal_bias_and_standins(tmp_path):
+def test_fixture_own_supply_ideal_bias_and_standins(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")     # the stand-ins are the corner's (TAP_LOADS)
     cells = _cells(tmp_path, ["spiloc_vco_core", "spiloc_div_cml", "spiloc_outbuf"])
     bias = {"vb_var": 0.9, "ib_cml1": 20e-6, "ib_det": 20e-6, "ib_buf": 20e-6}
     text = "\n".join(loop.fixture(cells, 1.71, core_supply=True, bias=bias))
     assert "VDDC VDDC 0 1.71" in text and "xvco VDDC 0 TP TN" in text
     assert "VBVAR VB_VAR 0 0.9" in text and "xbias" not in text
-    assert "xdet" not in text and "CDTP TP 0 15f" in text      # detector stand-in
+    assert "xdet" not in text and "CDTP TP 0 5.86f" in text    # detector stand-in at tt
+    assert "RDTP TP 0 564.7k" in text
 
 
 def test_dlna_dlni_steps():
