@@ -64,8 +64,8 @@ XMP1 TP TN VS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=20 ad=0.58 as=0.754 pd=4.
 XMP2 TN TP VS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=20 ad=0.58 as=0.754 pd=4.29 ps=4.777 $ mirror of XMP1
 
 *** fixed tank capacitance: centres the bands between the ss and ff ends (top plate on the tank, bottom plate on VSS)
-XCFP TP VSS sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ 216 fF: centres the bands between the ss and ff ends on the schematic (bench osc); the knob that absorbs the drawn cell's wiring
-XCFN TN VSS sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ mirror of XCFP
+XCFP TP VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 112 fF: centres the bands of the drawn and extracted cell between the ss and ff ends (bench core); the knob that absorbs the layout's parasitics
+XCFN TN VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ mirror of XCFP
 
 *** header: a geometric DAC (review L6). The header MH, in saturation below the knee, carries
 *** K x I_REF x r^AMP (r = 1.065 by design, about 1.05 measured: the stages' outputs lose some

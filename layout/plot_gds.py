@@ -1,6 +1,6 @@
 """Draw build/layout/spiloc_vco_core.gds to docs/vco_core_layout.png (KLayout's Python module).
 
-Run by `make layout` with $PYTHON_EXE (the interpreter that has the klayout module)."""
+Run by `make layout-png` with $PYTHON_EXE (the interpreter that has the klayout module)."""
 import sys
 import klayout.db as db
 import klayout.lay as lay
@@ -11,4 +11,7 @@ view.load_layout(gds, True)
 view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
-view.save_image(png, 1400, 420)
+# the picture takes the cell's own proportions, about 640 pixels on its longer side
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 640.0 / max(box.width(), box.height())
+view.save_image(png, int(box.width() * scale) + 40, int(box.height() * scale) + 40)

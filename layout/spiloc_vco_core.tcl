@@ -4,51 +4,65 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/spiloc_vco_core.tcl
 # Writes build/layout/spiloc_vco_core.gds. The schematic LVS compares with: cells/spiloc_vco_core.spice.
 #
-# Floorplan (x = 0 is the tank's axis; P side at x < 0 is mirrored to the N side at x > 0):
-#   top edge      TP / TN on metal5, where the coil connects, over the tank capacitor rows
-#   tank rows     fixed, coupling and band MIMs (bottom plate up to the tank bus), under them the
-#                 varactor and band switch nfets, the cross pair in the middle
-#   middle        the header array MH (one row) under the cross pair, VS between them
-#   bottom        DAC, logic and band drivers: one nfet row, a track channel, one pfet row
-#   outer edges   the 50 kohm res_high_po columns (varactor gate bias, bank drain bias, ladder, I_REF)
+# Floorplan (x = 0 is the tank's axis; the P side at x < 0 is the mirror of the N side at x > 0;
+# y = 0 is the top edge, where the coil connects; the coil itself is not drawn):
+#   tank bus    TP / TN on metal4 along the top edge, metal5 over its inner 14 um (the coil's ports)
+#   centre      the cross pair under the bus, the header array MH in four rows under it (VS between
+#               them), its gate GH and its VDD on metal3 spines at its east end
+#   bank        beside the pair: four rows of identical unit cells (one unit MIM with its own 8.4 um
+#               switch under it), 8 / 4 / 2 / 1 units for BAND3..0, aligned at the outer end; each
+#               column's bottom plates reach the bus on one metal4 tooth; each row's drain line
+#               DPk / DNk ends at its own 50 kohm bar just outside the row
+#   staircase   under the shorter bank rows: the fixed MIM, its top plate on column 1's tooth
+#   varactors   under the bank: the coupling MIMs CV3, CV2, CV1 with a varactor under each, their
+#               bottom plates on a lower tank line fed by the fixed MIM's top plate lead; C_loc2 on
+#               the axis between the two varactor rows
+#   outer edge  the bank's bars, the VSS spine and band gate risers, the varactor gate bars
+#   link        metal4 tracks across the cell: the nets between the tank half and the DAC
+#   bottom      the DAC, logic and band drivers in eight rows facing four track channels; west of
+#               them the nets' joining columns and the input ports; east the reference, filter
+#               and ladder resistors and the VCTRL filter's first section
 # Routing: device straps on metal2, gates on metal1, vertical risers on metal3 (metal2 from the
-# pfet row), horizontal tracks on metal4, the tank on metal4/metal5.
+# upper row of a channel), horizontal tracks on metal4, the tank on metal4/metal5.
 
 # ------------------------------------------------------------------ size table
 # Every size the schematic gives; a size change is made here only (placement follows the boxes).
-# name     {w l nf}   (mos: w is a finger's width; nf = fingers = m x nf of the schematic)
 # mos: {w l m nf} as the schematic gives them (w is the device's width over its nf fingers);
 # drawn as m x nf fingers of w / nf in one generated device
 array set SZ {
   MP    {4 0.15 20 1}
-  MH    {4 1 56 1}     MHD  {4 1 1 1}    MPDH {1 0.15 1 1}
+  MH    {4 1 56 1}     MHD  {4 1 1 1}    MPDH {1 0.15 1 1}   MCF  {5 5 3 1}
   MRS   {1 0.15 1 1}   MPDA {0.42 0.15 1 1}
-  MA0   {1 0.5 15 1}   MA0F {1 0.5 15 1}  MA0S {1 0.5 1 1}   MA0W {1 0.15 1 1}
-  MB1   {2 0.5 15 1}   MB1F {2 0.5 15 1}  MB1S {2 0.5 2 1}   MB1W {1 0.15 1 1}
-  MA2   {1 0.5 14 1}   MA2F {1 0.5 14 1}  MA2S {1 0.5 4 1}   MA2W {1 0.15 1 1}
-  MB3   {2 0.5 20 1}   MB3F {2 0.5 20 1}  MB3S {2 0.5 13 1}  MB3W {2 0.15 1 1}
-  MA4   {1 0.5 22 1}   MA4F {1 0.5 22 1}  MA4S {1 0.5 38 1}  MA4W {2 0.15 1 1}
+  MA0   {1 2 15 1}     MA0F {1 2 15 1}    MA0S {1 2 1 1}     MA0W {1 0.15 1 1}
+  MB1   {4 1 15 1}     MB1F {4 1 15 1}    MB1S {4 1 2 1}     MB1W {1 0.15 1 1}
+  MA2   {1 2 14 1}     MA2F {1 2 14 1}    MA2S {1 2 4 1}     MA2W {1 0.15 1 1}
+  MB3   {4 1 20 1}     MB3F {4 1 20 1}    MB3S {4 1 13 1}    MB3W {2 0.15 1 1}
+  MA4   {1 2 11 1}     MA4F {1 2 11 1}    MA4S {1 2 19 1}    MA4W {2 0.15 1 1}
   MINVN {0.42 0.15 1 1} MINVP {0.84 0.15 1 1}
   MLS   {2 0.15 1 2}
   MV1   {2.46 0.5 2 1} MV2 {2.46 0.5 1 1}  MV3 {2.46 0.5 5 1}
-  MS0   {8.4 0.15 1 2} MS1 {8.4 0.15 2 2}  MS2 {8.4 0.15 4 2}  MS3 {8.4 0.15 8 2}
+  MSU   {8.4 0.15 1 2}
   MD0N  {1 0.15 1 1}   MD0P {2 0.15 1 2}
   MDN   {2 0.15 1 2}   MDP  {4 0.15 1 2}
   MU    {0.42 0.15 1 1} ML  {0.42 0.15 1 1}
 }
+# drawn in parts (LVS adds parallel devices): XCF's 9 fingers as three devices MCF of 3; the
+# 38 fingers of XMA4S as two devices MA4S of 19; XMA4 and XMA4F (22 each) as two devices of 11;
+# the bank switch XMSPk / XMSNk as 2^k unit switches MSU, one under each unit MIM
 # the header array's rows (MH's fingers split evenly between them)
-set NHR 2
-# MIMs: {w l nx ny}; a bank bit of m units is an nx x ny array (1, 1x2, 2x2, 4x2)
+set NHR 4
+# MIMs: {w l}, all square; the bank unit CB is drawn once for every unit (15 a side). CF, the
+# fixed MIM, keeps its centre and its top edge: a change of its size moves nothing else.
 array set CZ {
-  CF  {10.4 10.4 1 1}  CV1 {7.45 7.45 1 1}  CV2 {7.45 7.45 1 1}  CV3 {12.44 12.44 1 1}
-  CB0 {2.85 2.85 1 1}  CB1 {2.85 2.85 1 2}  CB2 {2.85 2.85 2 2}  CB3 {2.85 2.85 4 2}
-  CLOC {11 11 1 1}
+  CF  {7.5 7.5 1 1}    CV1 {7.45 7.45 1 1}  CV2 {7.45 7.45 1 1}  CV3 {12.44 12.44 1 1}
+  CB  {2.85 2.85 1 1}  CLOC {11 11 1 1}
 }
-# resistors: {type l count}
+# resistors: {type l count}, count bars side by side (RLOC: the two 1 kohm sections); the other
+# bars are drawn one at a time (RV three a side, RB four a side, RL the ladder's two halves)
 array set RZ {
-  RV   {0p35 50 3}   RB {0p35 50 4}   RL {0p35 50 2}   RR {0p35 30 1}   RLOC {1p41 3.2 2}
+  RV   {0p35 50 1}   RB {0p35 50 1}   RL {0p35 50 1}   RR {0p35 30 1}   RLOC {1p41 3.2 2}
+  RF   {0p35 40 1}
 }
-
 # ------------------------------------------------------------------ drawing primitives
 set TOP spiloc_vco_core
 drc off
@@ -140,9 +154,10 @@ proc mos {name type key cx cy orient ddir gdir} {
     HW m2 $yS [tcl::mathfunc::min {*}$sxl] [tcl::mathfunc::max {*}$sxl] $hs
     set D($name,D) [list $dx $yD m2]
     set D($name,S) [list $sxl $yS m2]
-    # source strap also brought out past the ring on the first stripe's side
+    # source strap also brought out past the ring on the first stripe's side (not for the bank's
+    # unit switch, whose inner stripe is its drain)
     set xw [expr {$sx > 0 ? $bx0 - 0.4 : $bx1 + 0.4}]
-    HW m2 $yS [lindex $sxl 0] $xw $hs
+    if {![info exists ::NOSX] || !$::NOSX} { HW m2 $yS [lindex $sxl 0] $xw $hs }
     set D($name,Sx) [list [list $xw] $yS m2]
   } else {
     # one finger: drain out on metal1 to the left (own frame), source to the right
@@ -216,7 +231,7 @@ proc up {net dev t {idx 0} {rl m3}} {
   foreach p [pts $dev $t $idx] {
     lassign $p x y lay
     set yt $TY($net)
-    set n0 [regsub {(_(P|N|MH[0-9]+|bar)|\.p)$} $net {}]
+    set n0 [regsub {(@.*|_(P|N|MH[0-9]+|bar)|\.p)$} $net {}]
     set e [expr {$rl eq "m3" ? 0.33 : 0.19}]
     seg $n0 $rl [expr {$x-0.19}] [expr {min($y,$yt)-$e}] [expr {$x+0.19}] [expr {max($y,$yt)+$e}]
     if {$rl eq "m2"} { seg $n0 m3 [expr {$x-0.19}] [expr {$yt-0.33}] [expr {$x+0.19}] [expr {$yt+0.33}] }
@@ -239,7 +254,7 @@ proc drawtracks {} {
     set xs $TX($net)
     HW m4 $TY($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $TW($net)
     set h [expr {$TW($net)/2.0}]
-    seg [regsub {(_(P|N|MH[0-9]+|bar)|\.p)$} $net {}] m4 [expr {[tcl::mathfunc::min {*}$xs]-$h}] [expr {$TY($net)-$h}] [expr {[tcl::mathfunc::max {*}$xs]+$h}] [expr {$TY($net)+$h}]
+    seg [regsub {(@.*|_(P|N|MH[0-9]+|bar)|\.p)$} $net {}] m4 [expr {[tcl::mathfunc::min {*}$xs]-$h}] [expr {$TY($net)-$h}] [expr {[tcl::mathfunc::max {*}$xs]+$h}] [expr {$TY($net)+$h}]
   }
 }
 # a port label on metal at (x, y) on a layer, with its place in the schematic's port order
@@ -343,7 +358,7 @@ mos XMP1 pfet_01v8 MP [expr {-$cxc}] $cyc 0 up up
 mos XMP2 pfet_01v8 MP $cxc $cyc h up up
 set ytie_cp [expr {$cyc - $D(XMP1,ring)}]
 
-# tank buses: metal4 plates over each device's drains, as wide as the side's MIM row; metal5 on top
+# the tank bus (metal4, drawn with the bank) along the top edge, over the pair's drains
 set ybus [expr {$cyc + 5.3}]
 # drain risers of the cross pair (all drain stripes but the one next to the gate lead)
 set nd [llength [lindex $D(XMP1,D) 0]]
@@ -373,7 +388,7 @@ up VS XMP1 S $sidx
 up VS XMP2 S $sidx
 
 # ---- header: MH's fingers in NHR rows of one array under the pair, centred on the axis
-# (each row: drains up to VS, gates up to VBH, sources down to VDD)
+# (each row: drains up to VS, gates up to GH, sources down to VDD)
 lassign $SZ(MH) w l m nf
 set SZ(MHr) [list $w $l [expr {$m/$NHR}] 1]
 set g [mkmos pfet_01v8 MHr up]
@@ -383,7 +398,7 @@ set hr {}
 for {set i 1} {$i <= $NHR} {incr i} { lappend hr MH$i }
 set MHL [lindex $hr end]
 foreach r $hr {
-  track VBH_$r $yrow 0.5
+  track GH_$r $yrow 0.5
   set cyh [expr {$yrow - 0.6 - 0.57 - $ryh}]
   mos $r pfet_01v8 MHr 0 $cyh 0 up up
   set nfh [llength [lindex $D($r,S) 0]]
@@ -396,23 +411,24 @@ foreach r $hr {
     if {$ok} { lappend di $i }
   }
   up $vsn $r D $di
-  up VBH_$r $r G
+  up GH_$r $r G
   set ytie [expr {$cyh - $ryh}]
   track VDD_$r [expr {$ytie - 0.9}] 1.0
   set si {}; for {set i 0} {$i < $nfh} {incr i} { lappend si $i }
   up VDD_$r $r S $si
   set yrow [expr {$ytie - 3.4}]
 }
-# the rows' VS, VBH and VDD lines joined at the array's ends (metal3 spines)
-set xe [expr {[lindex $D(MH1,bb) 0] - 0.6}]
+# the rows' VS, GH and VDD lines joined at the array's ends (metal3 spines)
+# the VS spine continues the pair's outermost VS riser down past the header rows
+set xe [lindex [lindex $D(XMP1,S) 0] 0]
 set xv [expr {[lindex $D(MH1,bb) 2] + 0.6}]
 addx VS $xe
 foreach r [lrange $hr 1 end] { addx VS_$r $xe; V3 $xe $TY(VS_$r) }
 V3 $xe $TY(VS)
 VW m3 $xe $yvs $TY(VS_$MHL) 0.6
-foreach r $hr { addx VBH_$r $xv; addx VDD_$r [expr {$xv + 1.2}] }
-VW m3 $xv $TY(VBH_MH1) $TY(VBH_$MHL) 0.38
-foreach r $hr { V3 $xv $TY(VBH_$r) }
+foreach r $hr { addx GH_$r $xv; addx VDD_$r [expr {$xv + 1.2}] }
+VW m3 $xv $TY(GH_MH1) $TY(GH_$MHL) 0.38
+foreach r $hr { V3 $xv $TY(GH_$r) }
 set xvd [expr {$xv + 1.2}]
 foreach r $hr { V3 $xvd $TY(VDD_$r) }
 VW m3 $xvd $TY(VDD_MH1) $TY(VDD_$MHL) 0.6
@@ -429,349 +445,521 @@ foreach r $hr {
 }
 set yhb $TY(VDD_$MHL)
 
-# ---- tank rows, P side (s = -1) and its mirror N side (s = +1)
-# MIMs along the bus, top-aligned 1.7 um under it: the fixed cap by the pair, then the bank
-# (largest next to the pair), then the coupling caps; under each its switch or varactor
-set ybar [expr {$ybus - 1.0 - 0.7}]
-set xin [expr {max([lindex $D(XMP2,bb) 2], [lindex $D(MH1,bb) 2]) + 2.6}]
-set yc_side -28.6
-set ysc {VCV -34.0 VSS -34.9 BD3 -35.8 BD2 -36.7 BD1 -37.6 BD0 -38.5}
-set yrt -21.0
-set xout 0
+# ---- bank: unit cells in rows; P side (s = -1, generators mirrored "h") and N side (s = +1).
+# A unit cell in its own frame (x outward, origin the MIM's): MIM at (0, 0), its top plate (DPk)
+# down a metal4 lead to a via stack at (-0.73, -3.05), the unit switch under it (inner stripe = drain
+# = DPk strap at that y, outer stripes = VSS strap 2.1 lower, gate out at the bottom onto the row's
+# BDk line); the bottom plate's metal4 strip (x 2.095) is the column's tooth up to the bus.
+set UPX 5.91
+set UPY 8.6
+set UXB 16.0
+set UY0 -4.0
+set bits {3 2 1 0}
+set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [lindex $CZ(CB) 0] l [lindex $CZ(CB) 1] nx 1 ny 1]
+set UG $g
+proc unit {name s ux uy} {
+  global UG TOP D
+  set o [expr {$s < 0 ? "h" : "0"}]
+  load $TOP
+  box 0 0 0 0
+  getcell $UG $o child 0 0 parent [sn $ux]um [sn $uy]um
+  identify $name
+  set xa [expr {$ux - $s*0.73}]
+  set yd [expr {$uy - 3.05}]
+  R m4 [expr {$xa-0.3}] [expr {$yd-0.19}] [expr {$xa+0.3}] [expr {$uy-0.5}]
+  V3 $xa $yd; V2 $xa $yd
+  R m3 [expr {$xa-0.19}] [expr {$yd-0.5}] [expr {$xa+0.19}] [expr {$yd+0.19}]
+  set ::NOSX 1
+  mos ${name}s nfet_01v8 MSU $xa [expr {$yd-1.05}] $o down down
+  set ::NOSX 0
+  # the ring's tie (metal1 on its top side) down the inner side to the VSS strap
+  set yv [expr {$yd - 2.1}]
+  set xt [expr {$xa - $s*1.05}]
+  VW m1 $xt [expr {$D(${name}s,tie)}] $yv 0.23
+  V1 $xt $yv
+  V2 $xa $yv
+  return [list $xa $yd $yv [lindex [lindex $D(${name}s,G) 0] 0] [lindex $D(${name}s,G) 1]]
+}
+set RBX {}
 foreach side {P N} s {-1 1} {
-  foreach {n y} $ysc { track ${n}_$side $y 0.5 }
-  set x [expr {$s*$xin}]
-  foreach key {CF CB3 CB2 CB1 CB0 CV3 CV2 CV1} {
-    set wm [mimw $key]
-    set yn [mimyn $key]
-    set cx [expr {$x + $s*$wm/2.0}]
-    if {$key eq "CF"} { set o [expr {$s < 0 ? "0" : "h"}] } else { set o [expr {$s < 0 ? "180" : "v"}] }
-    set cy [expr {$ybar - ($yn - 0.3)}]
-    mim X${key}$side $key $cx $cy $o
-    # north bar up into the tank bus
-    set nb [expr {$key eq "CF" ? "T" : "B"}]
-    lassign $C(X${key}$side,$nb) yy xa xb
-    R m4 $xa $yy $xb $ybus
-    addx T$side $xa; addx T$side $xb
-    set x [expr {$x + $s*($wm + 2.6)}]
+  foreach r {0 1 2 3} k $bits {
+    set n [expr {1 << $k}]
+    set uy [expr {$UY0 - $r*$UPY}]
+    set xas {}
+    for {set c [expr {8 - $n}]} {$c < 8} {incr c} {
+      set ux [expr {$s*($UXB + $c*$UPX)}]
+      lassign [unit U${side}${k}_$c $s $ux $uy] xa yd yv xg yg
+      lappend xas $xa
+      set UT($side,$c) [list [expr {$ux + $s*2.095}] $uy]
+    }
+    set U($side,$k) [list $xas $yd $yv $yg]
   }
-  set xout [expr {max($xout, abs($x))}]
-  # band switches under the bank (drains up to the MIM's top plate, gate and source down),
-  # varactors under the coupling caps (gate up to the MIM, source and drain down to VCV)
-  foreach k {0 1 2 3} {
-    set nm MS${side}$k
-    set cxm $C(XCB${k}$side,cx)
-    set g [mkmos nfet_01v8 MS$k down]
-    mos $nm nfet_01v8 MS$k $cxm $yc_side [expr {$s < 0 ? "0" : "h"}] up down
-    lassign $C(XCB${k}$side,T) yy xa xb
-    track D${side}${k}_bar $yy 0.6
-    up D${side}${k}_bar $nm D all
-    set nsx [llength [lindex $D($nm,S) 0]]
-    set si {}; for {set i 0} {$i < $nsx - 1} {incr i} { lappend si $i }
-    if {$si ne ""} { up VSS_$side $nm S $si }
-    up VSS_$side $nm Sx
-    up BD${k}_$side $nm G
+  # the columns' teeth: from each column's lowest unit strip up into the bus
+  for {set c 0} {$c < 8} {incr c} {
+    lassign $UT($side,$c) xt yt
+    R m4 [expr {$xt-0.24}] [expr {$yt-1.565}] [expr {$xt+0.24}] [expr {$ybus}]
   }
-  foreach k {1 2 3} {
-    set nm MV${side}$k
-    set cxm $C(XCV${k}$side,cx)
-    mos $nm nfet_01v8 MV$k $cxm $yc_side [expr {$s < 0 ? "0" : "h"}] up up
-    lassign $C(XCV${k}$side,T) yy xa xb
-    track G${side}${k}_bar $yy 0.6
-    up G${side}${k}_bar $nm G
+}
+# the outer end of the bank: one 50 kohm bar a row (top contact on the row's drain line), the
+# VSS spine (metal3) joining the rows' VSS lines, the BDk risers (metal3, down to the link
+# channel) from the rows' gate lines
+set xbo [expr {$UXB + 7*$UPX + 2.355}]
+foreach side {P N} s {-1 1} {
+  foreach r {0 1 2 3} k $bits {
+    lassign $U($side,$k) xas yd yv yg
+    # the smallest bit's bar innermost: no drain line crosses another row's bar, and the short
+    # rows' lines end soonest
+    set xr [expr {$s*($xbo + 1.6 + (3 - $r)*1.0)}]
+    set cyr [expr {$yd - [lindex $RZ(RB) 1]/2.0 - 1.0}]
+    res RB${side}$k RB $xr $cyr
+    STK $xr $yd m1 m2
+    set xin [lindex $xas 0]
+    HW m2 $yd $xin $xr 0.3
+    set xs [expr {$s*($xbo + 6.0)}]
+    HW m3 $yv $xin $xs 0.4
+    set xb [expr {$s*($xbo + 7.2 + $r*0.8)}]
+    HW m2 $yg $xin $xb 0.3
+    V2 $xb $yg
+    set BDX($side,$k) $xb
+  }
+  set xs [expr {$s*($xbo + 6.0)}]
+  set BVSS($side) $xs
+}
+
+# ---- tank bus: metal4 from the pair out over the bank's teeth; metal5 over its inner 14 um only,
+# where the coil's ports TP and TN sit (a full-length metal5 added 4 fF a side and nothing the
+# bank's Q needs: the bus's metal4 alone is 28 squares, about 1.3 ohm, against the bank's 160 ohm
+# reactance at 4 GHz)
+set XM5 14.0
+foreach side {P N} s {-1 1} {
+  R m4 [expr {$s*2.4}] [expr {$ybus-1.0}] [expr {$s*$xbo}] [expr {$ybus+1.0}]
+  R m5 [expr {$s*2.4}] [expr {$ybus-1.0}] [expr {$s*$XM5}] [expr {$ybus+1.0}]
+  for {set xx 3.4} {$xx < $XM5 - 1.0} {set xx [expr {$xx + 3.0}]} { SQ via4 [expr {$s*$xx}] $ybus 1.18 }
+}
+
+# ---- MIM helper: a generated single MIM with its capacitor's centre at (X, Y) in the parent;
+# s = -1 mirrors it (P side), so that its bottom-plate via strip lies on the outer side.
+# The generator's own geometry: capacitor centre 0.73 um west of the cell origin; bottom-plate
+# metal3 0.2 um beyond the capacitor, 1.66 um on the strip's side; the strip (metal4, 0.48 um)
+# 1.16 .. 1.64 um beyond the capacitor's edge.
+proc mim1 {name w x y s} {
+  global TOP M
+  set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w nx 1 ny 1]
+  load $TOP
+  box 0 0 0 0
+  getcell $g [expr {$s < 0 ? "h" : "0"}] child 0 0 parent [sn [expr {$x + $s*0.73}]]um [sn $y]um
+  identify $name
+  set h [expr {$w/2.0}]
+  set M($name,strip) [expr {$x + $s*($h + 1.4)}]
+  set M($name,top) [expr {$y + $h + 0.2}]
+  set M($name,bot) [expr {$y - $h - 0.2}]
+}
+
+# ---- the fixed MIM in the staircase under bank row 0: capacitor centred on column 1's tooth,
+# top edge fixed, so that a change of its size (CZ(CF)) moves nothing else. Its top plate (TP) on
+# one metal4 lead up into the tooth and down to the lower tank line; its bottom plate (VSS) east to
+# bank row 1's VSS line
+set CFX [expr {$UXB + $UPX + 2.095}]
+set CFT -13.5
+set YLT -38.3
+foreach side {P N} s {-1 1} {
+  set w [lindex $CZ(CF) 0]
+  set x [expr {$s*$CFX}]
+  set y [expr {$CFT - $w/2.0 - 0.2}]
+  mim1 XCF$side $w $x $y $s
+  R m4 [expr {$x-0.3}] [expr {$YLT}] [expr {$x+0.3}] [expr {$UY0 - 1.0}]
+  set xs $M(XCF$side,strip)
+  set xq [expr {$s*($CFX + 8.4)}]
+  HW m4 $y $xs $xq 0.48
+  V3 $xq $y
+  VW m3 $xq $y [lindex $U($side,2) 2] 0.4
+  HW m3 [lindex $U($side,2) 2] $xq [lindex [lindex $U($side,2) 0] 0] 0.4
+}
+
+# ---- the varactor row under the bank: coupling MIMs CV3, CV2, CV1 outward from the header, their
+# bottom plates (TP) up on their strips to the lower tank line, their top plates (GPk) down to the
+# varactor under each; the varactors' channels on VCV, their bodies on VSS; each GPk also goes
+# outward on its own metal4 track to its 50 kohm bar at the outer edge
+set CVT -39.3
+set yvr -56.6
+foreach side {P N} s {-1 1} {
+  track VCV_$side -60.4 0.5
+  track VSS_$side -61.2 0.5
+  track GP3_$side -62.2 0.5
+  track GP2_$side -63.0 0.5
+  track GP1_$side -63.8 0.5
+  set xl 14.0
+  set xs {}
+  foreach k {3 2 1} {
+    set w [lindex $CZ(CV$k) 0]
+    set xc [expr {$xl + $w/2.0}]
+    set y [expr {$CVT - $w/2.0 - 0.2}]
+    mim1 XCV$k$side $w [expr {$s*$xc}] $y $s
+    set xst $M(XCV$k$side,strip)
+    R m4 [expr {$xst-0.24}] $y [expr {$xst+0.24}] $YLT
+    lappend xs $xst
+    # the varactor under it, gate up into the top plate
+    set nm MV$side$k
+    mos $nm nfet_01v8 MV$k [expr {$s*$xc}] $yvr [expr {$s < 0 ? "h" : "0"}] up up
+    lassign [lindex [pts $nm G] 0] xg ye
+    STK $xg $ye m1 m4
+    R m4 [expr {$xg-0.3}] [expr {$ye-0.19}] [expr {$xg+0.3}] $y
     up VCV_$side $nm S all
     up VCV_$side $nm D all
+    # body tie: the ring's bottom side out past the ring to a VSS riser
+    lassign $D($nm,bb) bx0 by0 bx1 by1
+    set xo [expr {$s < 0 ? $bx0 - 1.5 : $bx1 + 1.5}]
+    HW m1 $D($nm,tie) [expr {$s < 0 ? $bx0 : $bx1}] $xo 0.23
+    STK $xo $D($nm,tie) m1 m3
+    VW m3 $xo $D($nm,tie) $TY(VSS_$side) 0.38
+    V3 $xo $TY(VSS_$side); addx VSS_$side $xo
+    # GPk: metal4 jog from the gate stack inward past the ring, metal3 down to its track
+    set xi [expr {$s < 0 ? $bx1 + 1.5 : $bx0 - 1.5}]
+    HW m4 $ye $xg $xi 0.6
+    V3 $xi $ye
+    R m3 [expr {$xi-0.19}] [expr {$ye-0.33}] [expr {$xi+0.19}] [expr {$ye+0.33}]
+    VW m3 $xi $ye $TY(GP${k}_$side) 0.38
+    V3 $xi $TY(GP${k}_$side); addx GP${k}_$side $xi
+    set xl [expr {$xl + $w + 1.66 + 0.2 + 1.4}]
   }
-  # the fixed cap's bottom plate to VSS
-  lassign $C(XCF$side,B) yy xa xb
-  set xx $C(XCF$side,cx)
-  V3 $xx $yy
-  VW m3 $xx $yy $TY(VSS_$side) 0.38
-  V3 $xx $TY(VSS_$side)
-  addx VSS_$side $xx
+  HW m4 $YLT [expr {$s*$CFX}] [lindex $xs end] 0.6
 }
-# metal5 over each bus, with via4 every 6 um; the coil's ports on it at the top edge
+
+# ---- the varactor gate bars at the outer edge (RV3, RV2, RV1 outward), top ends on the GPk tracks
+set yrvt -64.6
 foreach side {P N} s {-1 1} {
-  set xs $TX(T$side)
-  set xa [expr {$s < 0 ? [tcl::mathfunc::min {*}$xs] : 2.4}]
-  set xb [expr {$s < 0 ? -2.4 : [tcl::mathfunc::max {*}$xs]}]
-  R m5 $xa [expr {$ybus - 0.9}] $xb 0.0
-  for {set xx [expr {$xa + 1.0}]} {$xx < $xb - 0.9} {set xx [expr {$xx + 6.0}]} { SQ via4 $xx $ybus 1.18 }
+  foreach k {3 2 1} i {0 1 2} {
+    set x [expr {$s*($xbo + 11.4 + $i*1.0)}]
+    res RV$side$k RV $x [expr {$yrvt - [lindex $RZ(RV) 1]/2.0 - 1.0}]
+    STK $x $yrvt m1 m3
+    VW m3 $x $yrvt $TY(GP${k}_$side) 0.38
+    V3 $x $TY(GP${k}_$side); addx GP${k}_$side $x
+    set RVB($side,$k) [list $x $RS(RV$side$k,yb)]
+  }
 }
 
-# ---- bottom: pfet row (ties up on the VDD rail), track channel, nfet row (ties down on VSS)
-set ytieP -43.0
-track VDD [expr {$ytieP + 1.2}] 1.2
-# two channels: the pfet row's risers end in the upper one (tracks NET.p), the nfet row's in the
-# lower one; a net in both is joined by its own metal3 column west of the rows
-set chP {RT PD NB1 NA2 DB1 NB3 NA4 DB3 VBH PDB VLT BB0 BAND0 BD0 BB1 BAND1 BD1
-         BB2 BAND2 BD2 BB3 BAND3 BD3}
-set chN {VB_VAR VBV2 VDDC VCV VSSC BL0 BL1 BL2 BL3 RT VLT NA0 PD NB1 NA2 DB1 NB3 NA4 DB3 VBH
-         AMP0 AMP1 AMP2 AMP3 AMP4 PDB BB0 BAND0 BD0 BB1 BAND1 BD1 BB2 BAND2 BD2 BB3 BAND3 BD3}
-set tp 0.8
-set y [expr {$ytieP - 7.4}]
-foreach n $chP { track $n.p $y 0.46; set y [expr {$y - $tp}] }
-set y [expr {$y - 0.6}]
-foreach n $chN { track $n $y 0.46; set y [expr {$y - $tp}] }
-set ytieN [expr {$y + $tp - 4.8}]
-track VSS [expr {$ytieN - 1.2}] 1.2
+# ---- link channel: horizontal metal4 tracks across the whole width between the tank half and
+# the DAC; metal3 drops from above land on them, the DAC's nets join them at its west end
+set LINK {VSS VDD GH VB_VAR VBV2 BD3 BD2 BD1 BD0 BL3 BL2 BL1 BL0}
+set y -65.6
+foreach n $LINK { track $n $y 0.5; set y [expr {$y - 0.8}] }
+set ylb [expr {$y + 0.8}]
+proc drop {net x y {from m3}} {
+  # a metal3 drop from (x, y) to the net's link track
+  global TY
+  if {$from ne "m3"} { STK $x $y $from m3 }
+  VW m3 $x $y $TY($net) 0.38
+  V3 $x $TY($net); addx $net $x
+}
+foreach side {P N} s {-1 1} {
+  foreach r {0 1 2 3} k $bits {
+    drop BL$k [lindex $RS(RB$side$k,x) 0] $RS(RB$side$k,yb) m1
+    drop BD$k $BDX($side,$k) [lindex $U($side,$k) 3]
+  }
+  # the bank's VSS spine, joined by the varactors' VSS track
+  drop VSS $BVSS($side) [lindex $U($side,3) 2]
+  V3 $BVSS($side) $TY(VSS_$side); addx VSS_$side $BVSS($side)
+  foreach k {1 2 3} n {VB_VAR VBV2 VDD} { lassign $RVB($side,$k) x y; drop $n $x $y m1 }
+}
+# the header's gate and supply spines down to the link
+drop GH $xv $TY(GH_$MHL)
+drop VDD $xvd $TY(VDD_$MHL)
 
-# pfet row: the DAC's pfet stages | the header diode and pull-up, the logic, the band drivers
-set prow {
-  {MRS pfet_01v8 MRS} {MB1 pfet_01v8 MB1} {MB1F pfet_01v8 MB1F} {MB1S pfet_01v8 MB1S}
-  {MB3 pfet_01v8 MB3} {MB3F pfet_01v8 MB3F} {MB3S pfet_01v8 MB3S}
-  {MHD pfet_01v8 MHD} {MPDH pfet_01v8 MPDH} {MPD2 pfet_01v8 MINVP} {MLS pfet_01v8 MLS}
-  {MB0P pfet_01v8 MINVP} {MD0P pfet_01v8 MD0P} {MB1P pfet_01v8 MINVP} {MD1P pfet_01v8 MDP}
-  {MB2P pfet_01v8 MINVP} {MD2P pfet_01v8 MDP} {MB3P pfet_01v8 MINVP} {MD3P pfet_01v8 MDP}
-}
-set nprow1 6
-# nfet row: the DAC's nfet stages and the pfet stages' drain switches, the logic, the band drivers
-set nrow {
-  {MPDA nfet_01v8 MPDA} {MA0 nfet_01v8 MA0} {MA0F nfet_01v8 MA0F} {MA0W nfet_01v8 MA0W} {MA0S nfet_01v8 MA0S}
-  {MB1W nfet_01v8 MB1W}
-  {MA2 nfet_01v8 MA2} {MA2F nfet_01v8 MA2F} {MA2W nfet_01v8 MA2W} {MA2S nfet_01v8 MA2S}
-  {MB3W nfet_01v8 MB3W}
-  {MA4 nfet_01v8 MA4} {MA4F nfet_01v8 MA4F} {MA4W nfet_01v8 MA4W} {MA4S nfet_01v8 MA4S}
-  {MPD1 nfet_01v8 MINVN}
-  {MB0N nfet_01v8 MINVN} {MD0N nfet_01v8 MD0N} {MU0 nfet_01v8 MU} {ML0 nfet_01v8 ML}
-  {MB1N nfet_01v8 MINVN} {MD1N nfet_01v8 MDN} {MU1 nfet_01v8 MU} {ML1 nfet_01v8 ML}
-  {MB2N nfet_01v8 MINVN} {MD2N nfet_01v8 MDN} {MU2 nfet_01v8 MU} {ML2 nfet_01v8 ML}
-  {MB3N nfet_01v8 MINVN} {MD3N nfet_01v8 MDN} {MU3 nfet_01v8 MU} {ML3 nfet_01v8 ML}
-}
-# both rows start at the same west edge; the wider nfet row sets the channel's east end
-set xr0 -72.0
-# the pfet row in two parts, with room between them for the header's VBH lead
-set xpe [row [lrange $prow 0 [expr {$nprow1-1}]] $xr0 1 $ytieP 0 down down 2.0]
-# the header's VBH spine comes down through the gap; the second part starts past it
-set xvbh $xv
-if {$xpe > $xvbh - 1.0} { error "pfet row's first part ends at $xpe, past the header's VBH spine at $xvbh" }
-set xpe [row [lrange $prow $nprow1 end] [expr {$xvbh + 1.2}] 1 $ytieP 0 down down 2.0]
-set xne [row $nrow $xr0 1 $ytieN 0 up up 2.0]
-# one nwell over the pfet row, tied by the ring rail on its top
-R nwell [lindex $D(MRS,bb) 0] [expr {$ytieP - 7.0}] [lindex $D(MD3P,bb) 2] [expr {$ytieP + 0.45}]
-HW m1 $ytieP [lindex $D(MRS,bb) 0] [lindex $D(MD3P,bb) 2] 0.23
-HW m1 $ytieN [lindex $D(MPDA,bb) 0] [lindex $D(ML3,bb) 2] 0.23
-# the ring rails reach their supply at the rows' ends, clear of the devices' risers
-foreach {r t a b} [list $ytieP VDD MRS MD3P $ytieN VSS MPDA ML3] {
-  set x0 [expr {[lindex $D($a,bb) 0] - 1.6}]; set x1 [expr {[lindex $D($b,bb) 2] + 1.6}]
-  HW m1 $r $x0 $x1 0.23
-  foreach xx [list $x0 $x1] { STK $xx $r m1 m3; VW m3 $xx $r $TY($t) 0.38; V3 $xx $TY($t); addx $t $xx }
-}
+# ---- C_loc2 on the axis under the header, between the two varactor rows, so that the varactors'
+# 2f0 current at VCV closes within a few um: turned a quarter (strip south), its top plate (VCV)
+# takes both sides' VCV tracks, its bottom plate (VSS) goes down to the link's VSS track
+set w [lindex $CZ(CLOC) 0]
+set yc2 [expr {-52.3 - $w/2.0}]
+set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w nx 1 ny 1]
+load $TOP
+box 0 0 0 0
+getcell $g 90 child 0 0 parent 0um [sn [expr {$yc2 - 0.73}]]um
+identify XCLOC2
+foreach side {P N} { addx VCV_$side 0.0 }
+VW m3 0.0 [expr {$yc2 - $w/2.0 - 1.4}] $TY(VSS) 0.38
+V3 0.0 $TY(VSS); addx VSS 0.0
 
-# pfet row wiring (metal2 risers down into the channel, sources up to VDD)
-proc pu {net dev t {idx 0}} { up [expr {$net eq "VDD" ? "VDD" : "$net.p"}] $dev $t $idx m2 }
-proc allS {dev} { global D; set r {}; for {set i 0} {$i < [llength [lindex $D($dev,S) 0]]} {incr i} { lappend r $i }; return $r }
-proc allD {dev} { global D; set r {}; for {set i 0} {$i < [llength [lindex $D($dev,D) 0]]} {incr i} { lappend r $i }; return $r }
-foreach d {MB1 MB1F MB1S MB3 MB3F MB3S MLS MD0P MD1P MD2P MD3P} { pu VDD $d S [allS $d] }
-foreach d {MRS MHD MPDH MPD2 MB0P MB1P MB2P MB3P} { pu VDD $d S }
-pu RT MRS D;    pu PD MRS G
-pu NB1 MB1 D;   pu NB1 MB1 G;  pu NA2 MB1F D; pu NB1 MB1F G; pu DB1 MB1S D; pu NB1 MB1S G
-pu NB3 MB3 D;   pu NB3 MB3 G;  pu NA4 MB3F D; pu NB3 MB3F G; pu DB3 MB3S D; pu NB3 MB3S G
-pu VBH MHD D;   pu VBH MHD G;  pu VBH MPDH D; pu PDB MPDH G
-pu PDB MPD2 D;  pu PD MPD2 G;  pu VLT MLS D;  pu PD MLS G
-foreach k {0 1 2 3} { pu BB$k MB${k}P D; pu BAND$k MB${k}P G; pu BD$k MD${k}P D; pu BB$k MD${k}P G }
-
-# nfet row wiring (metal3 risers up into the channel, sources down to VSS)
-foreach d {MA0 MA0F MA2 MA2F MA2S MA4 MA4F MA4S} { up VSS $d S [allS $d] }
-foreach d {MD1N MD2N MD3N} { up VSS $d Sx }
-foreach d {MPDA MA0S MPD1 MB0N MB1N MB2N MB3N MD0N ML0 ML1 ML2 ML3} {
-  lassign [lindex [pts $d S] 0] xx yy l
-  STK $xx $yy $l m3; VW m3 $xx $yy $TY(VSS) 0.38; V3 $xx $TY(VSS); addx VSS $xx
-  seg VSS m3 [expr {$xx-0.19}] [expr {$TY(VSS)-0.33}] [expr {$xx+0.19}] [expr {$yy+0.33}]
+# ---- DAC, logic and band drivers: eight device rows facing four track channels under the link.
+# Rows facing a channel: the upper row's gates and drains come down on metal2, the lower row's go
+# up on metal3, both to metal4 tracks; back-to-back rows share a supply track. A net on more than
+# one track is joined by its own metal3 column west of the rows.
+#   rows: {name type tie-side} and devices {inst type key}
+set DROWS {
+  P1 pfet up   {{MRS pfet_01v8 MRS} {MB1 pfet_01v8 MB1} {MB1F pfet_01v8 MB1F} {MB1S pfet_01v8 MB1S}
+                {MB3 pfet_01v8 MB3}}
+  N1 nfet down {{MPDA nfet_01v8 MPDA} {MA0 nfet_01v8 MA0} {MA0F nfet_01v8 MA0F} {MA0W nfet_01v8 MA0W}
+                {MA0S nfet_01v8 MA0S} {MB1W nfet_01v8 MB1W}}
+  N2 nfet up   {{MA2 nfet_01v8 MA2} {MA2F nfet_01v8 MA2F} {MA2W nfet_01v8 MA2W} {MA2S nfet_01v8 MA2S}
+                {MB3W nfet_01v8 MB3W}}
+  N3 nfet down {{MA4a nfet_01v8 MA4} {MA4b nfet_01v8 MA4} {MA4Fa nfet_01v8 MA4F}
+                {MB2N nfet_01v8 MINVN} {MD2N nfet_01v8 MDN} {MU2 nfet_01v8 MU} {ML2 nfet_01v8 ML}}
+  N4 nfet up   {{MA4Fb nfet_01v8 MA4F} {MA4W nfet_01v8 MA4W} {MA4S nfet_01v8 MA4S}
+                {MB3N nfet_01v8 MINVN} {MD3N nfet_01v8 MDN} {MU3 nfet_01v8 MU} {ML3 nfet_01v8 ML}}
+  P2 pfet down {{MB3F pfet_01v8 MB3F} {MB3S pfet_01v8 MB3S} {MHD pfet_01v8 MHD} {MPDH pfet_01v8 MPDH}
+                {MCF1 pfet_01v8 MCF} {MPD2 pfet_01v8 MINVP} {MLS pfet_01v8 MLS}}
+  P3 pfet up   {{MCF2 pfet_01v8 MCF} {MCF3 pfet_01v8 MCF}
+                {MB0P pfet_01v8 MINVP} {MD0P pfet_01v8 MD0P} {MB1P pfet_01v8 MINVP} {MD1P pfet_01v8 MDP}
+                {MB2P pfet_01v8 MINVP} {MD2P pfet_01v8 MDP} {MB3P pfet_01v8 MINVP} {MD3P pfet_01v8 MDP}}
+  N5 nfet down {{MA4T nfet_01v8 MA4S} {MPD1 nfet_01v8 MINVN}
+                {MB0N nfet_01v8 MINVN} {MD0N nfet_01v8 MD0N} {MU0 nfet_01v8 MU} {ML0 nfet_01v8 ML}
+                {MB1N nfet_01v8 MINVN} {MD1N nfet_01v8 MDN} {MU1 nfet_01v8 MU} {ML1 nfet_01v8 ML}}
 }
-up NA0 MPDA D;  up PD MPDA G
-up NA0 MA0 D;   up NA0 MA0 G;  up NB1 MA0F D; up NA0 MA0F G
-up NB1 MA0W D;  up AMP0 MA0W G; up NA0 MA0S G
-up DB1 MB1W D;  up AMP1 MB1W G; up NA2 MB1W S
-up NA2 MA2 D;   up NA2 MA2 G;  up NB3 MA2F D; up NA2 MA2F G
-up NB3 MA2W D;  up AMP2 MA2W G; up NA2 MA2S G
-up DB3 MB3W D;  up AMP3 MB3W G; up NA4 MB3W S
-up NA4 MA4 D;   up NA4 MA4 G;  up VBH MA4F D; up NA4 MA4F G
-up VBH MA4W D;  up AMP4 MA4W G; up NA4 MA4S G
-up PDB MPD1 D;  up PD MPD1 G
+# channels: {upper row, lower row}; rows back to back share their supply track
+set DCH {c1 {P1 N1} c2 {N2 N3} c3 {N4 P2} c4 {P3 N5}}
+# connections: device terminal (D, S, G; index into its stripes) to a net; VDD / VSS go to the
+# row's own supply track, every other net to its track in the row's channel
+set DCON {
+  MRS D 0 RT  MRS G 0 PD  MRS S 0 VDD
+  MB1 D 0 NB1  MB1 G 0 NB1  MB1F D 0 NA2  MB1F G 0 NB1  MB1S D 0 DB1  MB1S G 0 NB1
+  MB3 D 0 NB3  MB3 G 0 NB3  MB3F D 0 NA4  MB3F G 0 NB3
+  MPDA D 0 NA0  MPDA G 0 PD  MPDA S 0 VSS
+  MA0 D 0 NA0  MA0 G 0 NA0  MA0F D 0 NB1  MA0F G 0 NA0
+  MA0W D 0 NB1  MA0W G 0 AMP0  MA0S G 0 NA0  MA0S S 0 VSS
+  MB1W D 0 DB1  MB1W G 0 AMP1  MB1W S 0 NA2
+  MA2 D 0 NA2  MA2 G 0 NA2
+  MA2F D 0 NB3  MA2F G 0 NA2  MA2W D 0 NB3  MA2W G 0 AMP2  MA2S G 0 NA2
+  MB3W D 0 DB3  MB3W G 0 AMP3  MB3W S 0 NA4
+  MA4a D 0 NA4  MA4a G 0 NA4  MA4b D 0 NA4  MA4b G 0 NA4
+  MA4Fa D 0 VBH  MA4Fa G 0 NA4  MA4Fb D 0 VBH  MA4Fb G 0 NA4  MA4W D 0 VBH  MA4W G 0 AMP4  MA4S D 0 DA4  MA4S G 0 NA4
+  MA4T D 0 DA4  MA4T G 0 NA4
+  MPD1 D 0 PDB  MPD1 G 0 PD  MPD1 S 0 VSS
+  MB3S D 0 DB3  MB3S G 0 NB3
+  MHD D 0 VBH  MHD G 0 VBH  MHD S 0 VDD  MPDH D 0 GH  MPDH G 0 PDB  MPDH S 0 VDD
+  MCF1 G 0 GH  MCF2 G 0 GH  MCF3 G 0 GH
+  MPD2 D 0 PDB  MPD2 G 0 PD  MPD2 S 0 VDD  MLS D 0 VLT  MLS G 0 PD
+}
 foreach k {0 1 2 3} {
-  up BB$k MB${k}N D; up BAND$k MB${k}N G; up BD$k MD${k}N D; up BB$k MD${k}N G
-  up VB_VAR MU$k D; up BB$k MU$k G; up BL$k ML$k D; up BD$k ML$k G
+  lappend DCON MB${k}N D 0 BB$k  MB${k}N G 0 BAND$k  MB${k}N S 0 VSS  MD${k}N D 0 BD$k  MD${k}N G 0 BB$k
+  lappend DCON MU$k D 0 VB_VAR  MU$k G 0 BB$k  ML$k D 0 BL$k  ML$k G 0 BD$k  ML$k S 0 VSS
+  lappend DCON MB${k}P D 0 BB$k  MB${k}P G 0 BAND$k  MB${k}P S 0 VDD  MD${k}P D 0 BD$k  MD${k}P G 0 BB$k
 }
-# one-finger pairs whose source and drain leads meet on metal1 (BLk)
-foreach {a b} {MU0 ML0 MU1 ML1 MU2 ML2 MU3 ML3} {
-  lassign [lindex [pts $a S] 0] xa ya; lassign [lindex [pts $b D] 0] xb yb
-  HW m1 $ya $xa $xb 0.23
+# the big devices' sources go to the rail on every stripe
+foreach d {MA0 MA0F MA2 MA2F MA2S MA4a MA4b MA4Fa MA4Fb MA4S MA4T} { lappend DCON $d S all VSS }
+foreach d {MB1 MB1F MB1S MB3 MB3F MB3S} { lappend DCON $d S all VDD }
+# the two-finger drivers' sources (the middle stripe, 0.48 um from the drains) through the
+# source strap's end outside the ring
+foreach d {MD1N MD2N MD3N} { lappend DCON $d Sx 0 VSS }
+foreach d {MLS MD0P MD1P MD2P MD3P} { lappend DCON $d Sx 0 VDD }
+foreach d {MCF1 MCF2 MCF3} { lappend DCON $d S all VDD $d D all VDD }
+lappend DCON MD0N S 0 VSS
+
+# row of each device, and the nets of each channel (upper row's nets first, shared in the middle)
+foreach {rn ty ts devs} $DROWS { set ROWDEV($rn) $devs; set ROWT($rn) [list $ty $ts]
+  foreach dv $devs { set ROWOF([lindex $dv 0]) $rn } }
+foreach {ch rr} $DCH { lassign $rr ru rl; set CHOF($ru) $ch; set CHOF($rl) $ch
+  set nu {}; set nl {}
+  foreach {dv t i n} $DCON {
+    if {$n eq "VDD" || $n eq "VSS"} continue
+    if {$ROWOF($dv) eq $ru && [lsearch $nu $n] < 0} { lappend nu $n }
+    if {$ROWOF($dv) eq $rl && [lsearch $nl $n] < 0} { lappend nl $n }
+  }
+  set l1 {}; set l2 {}; set l3 {}
+  foreach n $nu { if {[lsearch $nl $n] < 0} { lappend l1 $n } else { lappend l2 $n } }
+  foreach n $nl { if {[lsearch $nu $n] < 0} { lappend l3 $n } }
+  set CHN($ch) [concat $l1 $l2 $l3]
 }
-# a drain switch's source (one finger, metal1 lead east) to its mirror output's drain strap
-proc join4 {a b} {
+# a row's height from its tie line to its gate contacts
+proc rowh {rn} {
+  global ROWDEV ROWT
+  set h 0
+  foreach dv $ROWDEV($rn) {
+    lassign $dv nm ty key
+    set g [mkmos $ty $key [expr {[lindex $ROWT($rn) 1] eq "up" ? "down" : "up"}]]
+    lassign [cellname list property $g FIXED_BBOX] a b c d
+    set h [expr {max($h, 2.0*$d/200.0 + 0.46)}]
+  }
+  return $h
+}
+# vertical stack, top down: each channel's upper row ties up to a supply track (shared with the
+# row above when of the same type), its lower row ties down to the next
+set tp 1.0
+set y [expr {$ylb - 1.6}]
+set RAILS {}
+set rail 0
+set prev ""
+foreach {ch rr} $DCH {
+  lassign $rr ru rl
+  set rn [expr {[lindex $ROWT($ru) 0] eq "pfet" ? "VDD" : "VSS"}]
+  if {$prev ne $rn} {
+    if {$prev ne ""} { set y [expr {$y - 1.2}] }
+    track $rn@r$rail $y 0.8; lappend RAILS $rn@r$rail; incr rail
+  }
+  set RAILOF($ru) [lindex $RAILS end]
+  set TIE($ru) [expr {$y - 1.0}]
+  set y [expr {$TIE($ru) - [rowh $ru] - 0.6}]
+  set CHY($ch) $y
+  set y [expr {$y - $tp*[llength $CHN($ch)]}]
+  set TIE($rl) [expr {$y + $tp - 0.6 - [rowh $rl]}]
+  set y [expr {$TIE($rl) - 1.0}]
+  set prev [expr {[lindex $ROWT($rl) 0] eq "pfet" ? "VDD" : "VSS"}]
+  track $prev@r$rail $y 0.8; lappend RAILS $prev@r$rail; set RAILOF($rl) $prev@r$rail; incr rail
+}
+set ydb [expr {$y - 0.4}]
+# the rows, all from one west edge
+set xD0 -42.0
+foreach rn {P1 N1 N2 N3 N4 P2 P3 N5} {
+  lassign $ROWT($rn) ty ts
+  if {$ts eq "up"} { set dd down } else { set dd up }
+  set xend($rn) [row $ROWDEV($rn) $xD0 1 $TIE($rn) 0 $dd $dd 2.0]
+}
+# each channel's tracks, top down, written out: where a riser of the upper row (metal2, its
+# metal3 landing at its track) and one of the lower row (metal3) come within 0.75 um, the upper
+# row's net has the higher track (orders worked out by hand from the rows above and checked by drc)
+array set CHORD {
+  c1 {RT NB3 PD NB1 NA2 DB1 NA0 AMP0 AMP1}
+  c2 {NA2 NB3 AMP2 DB3 AMP3 NA4 VBH BB2 BAND2 BD2 VB_VAR BL2}
+  c3 {AMP4 DA4 BB3 BAND3 BD3 VB_VAR BL3 VBH NA4 NB3 DB3 GH PDB PD VLT}
+  c4 {GH BB2 BAND2 BD2 BB3 BAND3 BD3 BB0 BAND0 BB1 BD0 BAND1 BD1 DA4 NA4 PDB PD VB_VAR BL0 BL1}
+}
+foreach {ch rr} $DCH {
+  if {[lsort $CHORD($ch)] ne [lsort $CHN($ch)]} { error "channel $ch: track order {$CHORD($ch)} is not its nets {$CHN($ch)}" }
+  set y $CHY($ch)
+  foreach n $CHORD($ch) { track $n@$ch $y 0.46; set y [expr {$y - $tp}] }
+}
+# one nwell over each pfet row, from its tie line across the row
+foreach rn {P1 P2 P3} {
+  set devs $ROWDEV($rn)
+  set a [lindex [lindex $devs 0] 0]; set b [lindex [lindex $devs end] 0]
+  set up [expr {[lindex $ROWT($rn) 1] eq "up"}]
+  set yo [expr {$up ? $TIE($rn) - [rowh $rn] + 0.3 : $TIE($rn) + [rowh $rn] - 0.3}]
+  # out to the supply track's centre, so that two pfet rows back to back share one well
+  R nwell [expr {[lindex $D($a,bb) 0] - 0.2}] [expr {$TIE($rn) + ($up ? 1.0 : -1.0)}] [expr {[lindex $D($b,bb) 2] + 0.2}] $yo
+}
+# the rows' tie lines, and their ends down (or up) to the row's supply track
+foreach rn {P1 N1 N2 N3 N4 P2 P3 N5} {
+  set devs $ROWDEV($rn)
+  set a [lindex [lindex $devs 0] 0]; set b [lindex [lindex $devs end] 0]
+  set x0 [expr {[lindex $D($a,bb) 0] - 1.6}]; set x1 [expr {[lindex $D($b,bb) 2] + 1.6}]
+  HW m1 $TIE($rn) $x0 $x1 0.23
+  foreach xx [list $x0 $x1] {
+    STK $xx $TIE($rn) m1 m3; VW m3 $xx $TIE($rn) $TY($RAILOF($rn)) 0.38
+    V3 $xx $TY($RAILOF($rn)); addx $RAILOF($rn) $xx
+  }
+}
+# each supply track also on metal3 over its rows' span, so that the risers of both rows merge
+foreach rn {P1 N1 N2 N3 N4 P2 P3 N5} {
+  set devs $ROWDEV($rn)
+  set a [lindex [lindex $devs 0] 0]; set b [lindex [lindex $devs end] 0]
+  lappend RSPAN($RAILOF($rn)) [expr {[lindex $D($a,bb) 0] - 1.8}] [expr {[lindex $D($b,bb) 2] + 1.8}]
+}
+foreach r [array names RSPAN] { R m3 [tcl::mathfunc::min {*}$RSPAN($r)] [expr {$TY($r) - 0.4}] [tcl::mathfunc::max {*}$RSPAN($r)] [expr {$TY($r) + 0.4}] }
+# the connections: the upper row of a channel on metal2, the lower on metal3
+foreach {dv t i n} $DCON {
+  set rn $ROWOF($dv)
+  set ch $CHOF($rn)
+  set rl [expr {[lindex [dict get $DCH $ch] 0] eq $rn ? "m2" : "m3"}]
+  if {$n eq "VDD" || $n eq "VSS"} { set tr $RAILOF($rn) } else { set tr $n@$ch }
+  if {$i eq "all"} { set i {}; for {set j 0} {$j < [llength [lindex $D($dv,$t) 0]]} {incr j} { lappend i $j } }
+  up $tr $dv $t $i $rl
+}
+# short joins inside a row: a drain switch's source to its switched mirror's drain (DA0, DA2,
+# DA4), the bias line's pass and ground devices (BLk) on metal1 or metal2
+proc join2 {a b} {
   global D
   lassign [lindex [pts $a S] 0] xa ya la
   lassign [lindex [pts $b D 0] 0] xb yb lb
-  STK $xa $ya m1 m2
+  if {$la eq "m1" && $lb eq "m1" && abs($ya - $yb) < 0.01} { HW m1 $ya $xa $xb 0.23; return }
+  STK $xa $ya $la m2
+  if {$lb eq "m1"} { STK $xb $yb m1 m2 }
   VW m2 $xa $ya $yb 0.3
   HW m2 $yb $xa $xb 0.3
 }
-foreach {a b} {MA0W MA0S MA2W MA2S MA4W MA4S} {
-  if {$D($b,nf) == 1} {
-    lassign [lindex [pts $a S] 0] xa ya; lassign [lindex [pts $b D] 0] xb yb
-    HW m1 $ya $xa $xb 0.23
-  } else { join4 $a $b }
+foreach {a b} {MA0W MA0S MA2W MA2S MA4W MA4S MU0 ML0 MU1 ML1 MU2 ML2 MU3 ML3} { join2 $a $b }
+
+# ---- east of the rows: the reference, filter and ladder resistors (top end on its column, the
+# bottom end jogged 1 um east on metal2 to its own column), each column to its net's track
+set xE0 76.0
+set yEt -78.0
+foreach {nm key top bot} {RRE RR RT@c1 NA0@c1  RFE RF GH VBH@c3  RL2E RL VLT@c3 VBV2  RL1E RL VBV2 VB_VAR} {
+  set l [lindex $RZ($key) 1]
+  res $nm $key $xE0 [expr {$yEt - $l/2.0 - 1.0}]
+  set x $xE0; set yt $RS($nm,yt); set yb $RS($nm,yb)
+  STK $x $yt m1 m3; VW m3 $x $yt $TY($top) 0.38; V3 $x $TY($top); addx $top $x
+  STK $x $yb m1 m2; HW m2 $yb $x [expr {$x + 1.0}] 0.3
+  V2 [expr {$x + 1.0}] $yb; VW m3 [expr {$x + 1.0}] $yb $TY($bot) 0.38
+  V3 [expr {$x + 1.0}] $TY($bot); addx $bot [expr {$x + 1.0}]
+  set xE0 [expr {$xE0 + 2.0}]
 }
 
-# ---- links between the tank rows, the header and the channel (metal3 spines past the rows' ends)
-set xsp [expr {max($xout, abs($xne)) + 2.0}]
-# header: VBH and VDD spines down to the channel and the VDD rail
-VW m3 $xvbh $TY(VBH_$MHL) $TY(VBH.p) 0.38; V3 $xvbh $TY(VBH.p); addx VBH.p $xvbh
-seg VBH m3 [expr {$xvbh-0.19}] [expr {$TY(VBH.p)-0.33}] [expr {$xvbh+0.19}] [expr {$TY(VBH_$MHL)+0.33}]
-# the nets of both channels, each joined by its column west of the rows
-set xc [expr {$xr0 - 2.0}]
-foreach n $chP {
-  if {[lsearch $chN $n] < 0} continue
-  addx $n.p $xc; addx $n $xc
-  V3 $xc $TY($n.p); VW m3 $xc $TY($n.p) $TY($n) 0.38; V3 $xc $TY($n)
-  seg $n m3 [expr {$xc-0.19}] [expr {$TY($n)-0.33}] [expr {$xc+0.19}] [expr {$TY($n.p)+0.33}]
-  set xc [expr {$xc - 0.8}]
-}
-VW m3 $xvd $TY(VDD_$MHL) $TY(VDD) 0.6; V3 $xvd $TY(VDD); addx VDD $xvd
-# side channels to the bottom channel, west (P) and east (N) of the rows
-foreach side {P N} s {-1 1} {
-  set i 0
-  foreach {n y} $ysc {
-    set xx [expr {$s*($xsp - 8.0 + 1.0*$i)}]
-    set nt [expr {$n eq "VSS" ? "VSSC" : $n}]
-    addx ${n}_$side $xx; addx $nt $xx
-    V3 $xx $TY(${n}_$side); VW m3 $xx $TY(${n}_$side) $TY($nt) 0.38; V3 $xx $TY($nt)
-    incr i
-  }
-}
-# VSSC and VDDC (the channel's copies) to the rails, past the rows' ends
-foreach {n r} {VSSC VSS VDDC VDD} s {-1 1} {
-  set xx [expr {$s*($xsp - 9.5)}]
-  addx $n $xx; addx $r $xx
-  V3 $xx $TY($n); VW m3 $xx $TY($n) $TY($r) 0.38; V3 $xx $TY($r)
-}
-
-# ---- resistor columns at the outer edges: top ends at the tank rows' lead lines, bottom ends
-# in the channel
-set yrc [expr {$yrt + 0.8 - 26.0}]
-set xP [expr {-($xsp + 1.5)}]
-res RVP RV [expr {$xP - 1.3}] $yrc
-res RBP RB [expr {$xP - 1.3 - 1.25 - 2.0 - 1.7}] $yrc
-res RLP RL [expr {$xP - 1.3 - 1.25 - 4.0 - 3.4 - 0.9}] $yrc
-set xN [expr {$xsp + 1.5}]
-res RVN RV [expr {$xN + 1.3}] $yrc
-res RBN RB [expr {$xN + 1.3 + 1.25 + 2.0 + 1.7}] $yrc
-res RRN RR [expr {$xN + 1.3 + 1.25 + 4.0 + 3.4 + 0.5}] [expr {$yrc - 6.0}]
-# lead lines on metal2 from each top end to its MIM's top-plate bar (or varactor gate)
-proc rtop {rs k net bar side i xat} {
-  global RS TY C yrt TX
-  set x [lindex $RS($rs,x) $k]; set yt $RS($rs,yt)
-  set yl [expr {$yrt - 0.6*$i}]
-  STK $x $yt m1 m3
-  VW m3 $x $yt $yl 0.38
-  V2 $x $yl
-  lassign $C($bar,T) yb xa xb
-  set xe $xat
-  HW m2 $yl $x $xe 0.3
-  V2 $xe $yl; VW m3 $xe $yl $yb 0.38; V3 $xe $yb
-}
-proc rbot {rs k net} {
-  global RS TY
-  set x [lindex $RS($rs,x) $k]; set yb $RS($rs,yb)
-  STK $x $yb m1 m3
-  VW m3 $x $yb $TY($net) 0.38
-  V3 $x $TY($net)
-  addx $net $x
-}
-proc rto {rs k net dx} {
-  # top end down to the channel on metal3 beside the column
-  global RS TY
-  set x [lindex $RS($rs,x) $k]; set yt $RS($rs,yt)
-  STK $x $yt m1 m2
-  set xo [expr {$x + $dx}]
-  HW m2 $yt $x $xo 0.3
-  V2 $xo $yt
-  VW m3 $xo $yt $TY($net) 0.38
-  V3 $xo $TY($net)
-  addx $net $xo
-}
-foreach side {P N} {
-  foreach k {1 2 3} { rtop RV$side [expr {$k-1}] G${side}$k XCV$k$side $side [expr {$k-1}] [lindex [lindex $D(MV$side$k,G) 0] 0] }
-  foreach k {0 1 2 3} { rtop RB$side $k D${side}$k XCB$k$side $side [expr {3 + $k}] [lindex [lindex $D(MS$side$k,D) 0] 0] }
-  rbot RV$side 0 VB_VAR; rbot RV$side 1 VBV2; rbot RV$side 2 VDDC
-  foreach k {0 1 2 3} { rbot RB$side $k BL$k }
-}
-# ladder VDD - MLS - VLT - RL2 - VBV2 - RL1 - VB_VAR (P column), reference resistor (N column)
-rto RLP 0 VLT -2.0;  rbot RLP 0 VBV2
-rto RLP 1 VBV2 1.2;  rbot RLP 1 VB_VAR
-rto RRN 0 RT 1.2;    rbot RRN 0 NA0
-
-# ---- VCTRL filter east of the nfet row, under the channel: C_loc1 (VCF), RLOC1/RLOC2, C_loc2 (VCV)
-set hc [mimyn CLOC]
-set wc [mimw CLOC]
-set xf [expr {$xne + 3.0}]
-set yfc [expr {$TY(VSS) - 2.5 - $hc}]
-mim XCLOC1 CLOC [expr {$xf + $wc/2.0}] $yfc 0
-res RLOC RLOC [expr {$xf + $wc + 3.0}] $yfc
-mim XCLOC2 CLOC [expr {$xf + 1.5*$wc + 6.0}] $yfc 0
-# bottom plates (south bars) to VSS
-lassign $C(XCLOC1,B) yy1 xa1 xb1
-lassign $C(XCLOC2,B) yy2 xa2 xb2
-HW m4 $yy1 $xa1 $xb2 0.6
-set xx [expr {$xa1 + 0.6}]
-V3 $xx $yy1; VW m3 $xx $yy1 $TY(VSS) 0.38; V3 $xx $TY(VSS); addx VSS $xx
-# RLOC: bar 0 VCTRL (bottom) - VCF (top); bar 1 VCF (top) - VCV (bottom)
-set xr0 [lindex $RS(RLOC,x) 0]; set xr1 [lindex $RS(RLOC,x) 1]
-STK $xr0 $RS(RLOC,yt) m1 m2; STK $xr1 $RS(RLOC,yt) m1 m2
+# ---- the VCTRL filter's first section under the east resistors: C_loc1 (top plate VCF, strip
+# west) and the two 1 kohm bars (VCTRL - VCF - VCV), the second bar's end up a metal3 column
+# past the east bank's risers to the N side's VCV track
+set yf -150.0
+set w [lindex $CZ(CLOC) 0]
+set xc1 57.0
+set xrl [expr {$xc1 + $w/2.0 + 4.5}]
+mim1 XCLOC1 $w $xc1 $yf -1
+res RLOC RLOC $xrl $yf
+lassign $RS(RLOC,x) xr0 xr1
+STK $xr0 $RS(RLOC,yt) m1 m4; STK $xr1 $RS(RLOC,yt) m1 m2
 HW m2 $RS(RLOC,yt) $xr0 $xr1 0.5
+HW m4 $RS(RLOC,yt) $xc1 $xr0 0.6
 STK $xr1 $RS(RLOC,yb) m1 m4
-# VCF: C_loc1's top plate (north bar) to the joined top ends
-lassign $C(XCLOC1,T) yt1 xa xb
-STK $xr0 $RS(RLOC,yt) m2 m4
-HW m4 $yt1 $xb $xr0 0.6
-VW m4 $xr0 $RS(RLOC,yt) $yt1 0.6
-# VCV: C_loc2's top plate down to RLOC2's bottom end, and up to the channel's VCV track
-lassign $C(XCLOC2,T) yt2 xa xb
-set xvc [expr {$xr1 + 1.2}]
-HW m4 $yt2 $xa $xvc 0.6
-VW m4 $xvc $yt2 $RS(RLOC,yb) 0.6
+set xvc 70.1
 HW m4 $RS(RLOC,yb) $xr1 $xvc 0.6
-V3 $xvc $yt2; VW m3 $xvc $yt2 $TY(VCV) 0.38; V3 $xvc $TY(VCV); addx VCV $xvc
+V3 $xvc $RS(RLOC,yb)
+VW m3 $xvc $RS(RLOC,yb) $TY(VCV_N) 0.38
+V3 $xvc $TY(VCV_N); addx VCV_N $xvc
+STK $xr0 $RS(RLOC,yb) m1 m3
+R m3 [expr {$xr0-0.19}] [expr {$RS(RLOC,yb)-0.33}] [expr {$xr0+0.19}] [expr {$RS(RLOC,yb)+0.33}]
 set xvct $xr0; set yvct $RS(RLOC,yb)
+set yr4 $TY([lindex $RAILS end])
+foreach nm {XCLOC1} {
+  set xs $M($nm,strip)
+  VW m4 $xs $M($nm,top) $yr4 0.48
+  addx [lindex $RAILS end] $xs
+}
+
+# ---- join columns west of the rows: every net on more than one track
+set xJ [expr {$xD0 - 2.2}]
+set JN {}
+foreach tr [lsort [array names TY]] {
+  if {![regexp {^([A-Z0-9_]+)@(c|r)[0-9]+$} $tr -> n]} continue
+  if {[lsearch $JN $n] < 0} { lappend JN $n }
+}
+set PORTIN {AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD}
+foreach n $JN {
+  set trs {}
+  foreach tr [array names TY] { if {[regexp "^${n}@" $tr]} { lappend trs $tr } }
+  if {[lsearch $LINK $n] >= 0} { lappend trs $n }
+  if {[llength $trs] < 2} continue
+  set ys {}
+  foreach tr $trs { lappend ys $TY($tr); V3 $xJ $TY($tr); addx $tr $xJ }
+  VW m3 $xJ [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.38
+  set JX($n) $xJ
+  set xJ [expr {$xJ - 0.7}]
+}
+set xPort [expr {$xJ - 0.6}]
 
 # ---- tracks, labels, ports
-# the inputs' tracks run out to the channels' west end, where the ports sit
-foreach n {AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD VB_VAR} { addx $n [expr {$xc - 1.0}] }
+foreach n $PORTIN {
+  set trs [lsort [lmap tr [array names TY] { expr {[regexp "^${n}@" $tr] ? $tr : [continue]} }]]
+  set PT($n) [lindex $trs 0]
+  addx $PT($n) $xPort
+}
+foreach n {VB_VAR VDD VSS} { addx $n $xPort }
 drawtracks
-foreach {n t} {VS VS VBH VBH} { }
-# with LABEL_ALL set (set LABEL_ALL 1; source layout/spiloc_vco_core.tcl) every track is labelled
-# with its net, so that an extraction names every net (a check while drawing, not for sign-off)
 if {[info exists LABEL_ALL]} {
   foreach net [array names TX] {
-    set n0 [regsub {(_(P|N|MH[0-9]+)|\.p)$} $net {}]
-    set n0 [regsub {^([DG])(P|N)([0-9])_bar$} $n0 {\1\2\3}]
+    set n0 [regsub {(@.*|_(P|N|MH[0-9]+|bar)|\.p)$} $net {}]
     if {[lsearch $PORTS $n0] >= 0} continue
     lab $n0 [tcl::mathfunc::min {*}$TX($net)] $TY($net) metal4 0.3
   }
 }
-# ports on metal: the coil's pair on metal5 at the top edge, the rest on their metal4 tracks
 lab TP -3.5 -1.0 metal5 1.0
 lab TN 3.5 -1.0 metal5 1.0
-foreach n {VDD VSS VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD} {
-  lab $n [expr {[tcl::mathfunc::min {*}$TX($n)] - 0.1}] $TY($n) metal4 0.4
-}
-lab VCTRL $xvct $yvct metal1 0.2
+foreach n $PORTIN { lab $n [expr {$xPort + 0.1}] $TY($PT($n)) metal4 0.3 }
+foreach n {VB_VAR VDD VSS} { lab $n [expr {$xPort + 0.1}] $TY($n) metal4 0.3 }
+lab VCTRL $xvct $yvct metal3 0.3
 # inner nets the benches probe
-lab VS [expr {[tcl::mathfunc::min {*}$TX(VS)]}] $TY(VS) metal4 0.4
-lab VBH [expr {[tcl::mathfunc::min {*}$TX(VBH)]}] $TY(VBH) metal4 0.4
-lab VCV [expr {[tcl::mathfunc::min {*}$TX(VCV)]}] $TY(VCV) metal4 0.4
+lab VS [tcl::mathfunc::min {*}$TX(VS)] $TY(VS) metal4 0.4
+lab VCV 0.0 $TY(VCV_N) metal4 0.3
+lab VBH [tcl::mathfunc::min {*}$TX(VBH@c3)] $TY(VBH@c3) metal4 0.3
 foreach side {P N} {
-  foreach k {1 2 3} { lassign $C(XCV$k$side,T) yy xa xb; lab G$side$k [expr {($xa+$xb)/2.0}] $yy metal4 0.4 }
-  foreach k {0 1 2 3} { lassign $C(XCB$k$side,T) yy xa xb; lab D$side$k [expr {($xa+$xb)/2.0}] $yy metal4 0.4 }
+  foreach k {1 2 3} { lab G$side$k [tcl::mathfunc::max {*}$TX(GP${k}_$side)] $TY(GP${k}_$side) metal4 0.3 }
+  foreach k {0 1 2 3} { lassign $U($side,$k) xas yd; lab D$side$k [lindex $xas 0] $yd metal2 0.2 }
 }
-foreach k {0 1 2 3} { lab BD$k [expr {[tcl::mathfunc::min {*}$TX(BD$k)]}] $TY(BD$k) metal4 0.4 }
 
-select top cell
-# design check of the written-out wires: metal of two nets closer than the layer's spacing
-set fh [open build/layout/segments.txt w]
-foreach q $SEG { puts $fh $q }
-close $fh
 select top cell
 gds write build/layout/$TOP.gds
 puts "BBOX [box values]"

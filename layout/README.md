@@ -6,16 +6,43 @@ written out in the script, and every size sits in one table at its top. Run it w
 it writes build/layout/spiloc_vco_core.gds (never committed). `make layout-png` draws
 docs/vco_core_layout.png from that GDS (`plot_gds.py`, KLayout's Python module).
 
-Floorplan, from the top edge down (x = 0 is the tank's axis; the P side is mirrored to the N side):
-- TP and TN on metal5 over metal4 buses, where the coil connects. The coil itself is not drawn:
-  its pi model, cells/spiloc_coil.spice, stays outside.
-- The cross pair at the centre, with a row of MIMs on each side: fixed, bank 3..0, coupling 3..1.
-  Under each MIM sits its band switch or varactor.
-- The header MH as one array of two rows under the pair, with VS between them.
-- A pfet row, two track channels and an nfet row: the DAC, the logic and the band drivers.
-- The 50 kohm resistor columns at the outer edges, and the VCTRL filter east of the nfet row.
+Floorplan, from the top edge down (x = 0 is the tank's axis; the P side is the mirror of the N side):
+- TP and TN on a metal4 bus along the top edge, with metal5 over its inner 14 um, where the coil
+  connects. The coil itself is not drawn: its pi model, cells/spiloc_coil.spice, stays outside.
+- The cross pair at the centre under the bus, and the header MH under it in four rows of 14
+  fingers, VS between them; the header's gate GH and its VDD come down metal3 spines at its east end.
+- Beside the pair, the bank: four rows of identical unit cells, 8 / 4 / 2 / 1 units for BAND3..0,
+  aligned at the outer end. A unit is one 2.85 um MIM with its own 8.4 um switch under it (the
+  switch's inner stripe is its drain). Each column's bottom plates reach the bus on one metal4
+  tooth; each row's drain line ends on its own 50 kohm bar just outside the row (the smallest
+  bit's bar innermost, so that no drain line crosses another row's bar).
+- In the staircase under the shorter rows, the fixed MIM XCF: its capacitor is centred on column
+  1's tooth and its top edge is fixed, so that a change of its size in the table moves nothing else
+  (drawn at 7 and 9 um as well: the same outline, drc clean).
+- Under the bank, the coupling MIMs CV3, CV2, CV1 with a varactor under each; their bottom plates on
+  a lower tank line fed by the fixed MIM's top plate. Between the two varactor rows, on the axis,
+  C_loc2, whose top plate takes both sides' VCV tracks: the varactors' 2f0 current at VCV closes
+  there, not through the long lead to the first section.
+- At the outer edges: the bank's bars, the VSS spine and the band gate risers, the varactor gate bars.
+- A link channel of metal4 tracks across the cell (VSS, VDD, GH, VB_VAR, VBV2, BDk, BLk).
+- The DAC, the logic and the band drivers in eight device rows facing four track channels; west of
+  them the nets' joining columns and the input ports; east the reference, filter and ladder
+  resistors (XRR, XRF, XRL2, XRL1) and the first VCTRL section (XRLOC1, XCLOC1, XRLOC2).
 
-Check (2026-12-23): `signoff run signoff/osc_core.toml --only drc,lvs,pex` passed drc (the kit's
-KLayout deck and Magic's full rules), lvs and pex. Area: 51295 um2 (about 419 by 123 um).
-Extracted capacitance on TP and TN: 125.8 and 125.7 fF, counting every capacitor on the node.
-The spec row, bench core on this extraction, is not met yet (signoff/pending).
+Check (2026-12-23): `make layout`, then
+`signoff run -j 2 signoff/osc_core.toml --only drc,lvs,pex` (with `--out` to a scratch folder)
+passed drc (the kit's KLayout deck and Magic's full rules), lvs (107 devices and 16 ports match)
+and pex. Area: 28153 um2 (about 157 by 179 um; the first floorplan was 98999 um2, 798 by 124 um).
+Extracted wiring: 2430 fF in all (was 4859 fF).
+
+Counting every capacitor on the node, the extraction gives 125.5 fF on TP and 125.4 fF on TN (was
+125.8 and 125.6). Of TP's, 76 fF is the MIM cells' own: a generated MIM cell extracted alone gives
+0.95 fF between its plates and 1.0 fF from its bottom plate to the substrate at 2.85 um (15 units
+a side), 14.4 and 5.0 fF at 12.44 um (CV3), 5.5 and 2.6 fF at 7.45 um (CV2, CV1), and 10.2 and
+1.1 fF (between the plates, top plate to substrate) at 10.4 um for the fixed MIM, whose top plate
+is on the tank. Of the rest, 17.6 fF couples to VS, 5.7 fF to the other tank node (the pair),
+about 7 fF to VSS, 6 fF to VDD and 6 fF more to the drain nodes.
+On the bank's drain nodes it gives DP0..DP3 4.5, 8.5, 16.6 and 33.9 fF, and DN0..DN3 the same
+(was 60.6, 65.6, 74.6 and 75.9 fF): 4.5, 4.3, 4.2 and 4.2 fF a unit beside the 17 fF unit MIM.
+Bench core (the spec row on this extraction) has not been run on this drawing; its entries in
+signoff/pending describe the first floorplan's extraction.
