@@ -12,49 +12,53 @@
 *   PD     power down (1.8 V CMOS in), 1 = header fully off (no current in the core)
 *
 * Topology: cross-coupled pfet_01v8 pair, drains on the tank, common source VS fed by a PMOS header
-* in saturation whose gate VBH comes from a geometric DAC (five cascaded switched mirror stages on a
-* local 30 uA reference); nfet_01v8 varactors AC-coupled through MIM, gates biased through res_high_po
-* from VB_VAR, (VDD + VB_VAR)/2 and VDD (staggered slices), source and drain on VCV, fed from VCTRL
-* through two RC sections (review L2); bank of identical unit MIM cells (1/2/4/8 a side), each
-* switched by an nfet_01v8 to VSS whose drain, when off, is held at VB_VAR through res_high_po.
+* in saturation whose gate GH comes, through an RC noise filter, from a geometric DAC (five cascaded
+* switched mirror stages on a local reference of about 36 uA at tt); nfet_01v8 varactors
+* AC-coupled through MIM, gates biased through res_high_po from VB_VAR, (VDD + VB_VAR)/2 and VDD
+* (staggered slices), source and drain on VCV, fed from VCTRL through two RC sections (review L2);
+* bank of identical unit MIM cells (1/2/4/8 a side), each switched by an nfet_01v8 to VSS whose
+* drain, when off, is held at VB_VAR through res_high_po.
 * No n+ diffusion on TP/TN: only pfet p+ drains (nwell at VDD) and MIM plates touch the tank.
 *
-* Choices and what they traded (bench osc on this schematic, `signoff sim signoff/spiloc.toml osc
-* --corner tt,ss,ff`, 2026-12-23; development decks of that day for the sweeps of header size):
+* Choices and what they traded (bench osc, `signoff sim signoff/spiloc.toml osc -j 3`, on the
+* drawn core's extraction and with --schematic, 2026-12-23, commit 8a5a215's sizes; development decks
+* of that day for the sweeps of header size and of the DAC's noise):
 * - Coil 5 nH differential (spiloc_coil, Q 10) in place of 2 nH: the tank's parallel resistance
 *   rises from about 420 to 740 ohm, so the same swing costs about half the current; the tank's
-*   capacitance falls to about 0.66 pF a side, so the bank, varactors and pair take a larger share
-*   and the wiring of the drawn cell moves the frequency more.
+*   capacitance falls to about 0.6 pF a side, so the bank, varactors and pair take a larger share
+*   and the layout's parasitics move the frequency more (about -9 %, below).
 * - The pair 80 um a side (was 128 um): less capacitance; it still starts at AMP 0 at every corner.
 * - The header in saturation with a geometric DAC on its gate (review L6). The knee: with the tank at
 *   0 V DC the peak rides just under VS, which the current itself pushes up, so the swing follows
 *   the current (d ln a / d ln I 0.6 to 0.85) until the header runs out of gate drive; its size
-*   (224 um by 1 um) puts that near 0.9 V a side at tt, 3.6 mA. Beyond it each code adds under 2 %
+*   (224 um by 1 um) puts that near 0.85 V a side at tt, 3 mA. Beyond it each code adds under 2 %
 *   of current and 1 % of swing. A larger header moves the knee up toward VDD (1.7 V a side,
 *   about 15 mW and 3.4 V across the thin-oxide pair, in an ideal-current sweep); that was not taken.
+* - The header's gate behind an RC filter (XRF, XCF: 160 ns) and the DAC's units at L 2 (nfet) and
+*   4/1 (pfet): at the kept code the DAC's last stage sits in triode and its noise reached the tank
+*   through AM-to-PM (rj_ps 3.15 ps at ss with L 0.5 units and no filter; 1.09 ps now, bench model
+*   at ss, 125 MHz, on the schematic). The price: the sequencer gives a code 512 ns (was 128 ns).
+* - The fixed MIM XCFP/XCFN (7.5 um) centres the extraction's bands between the ss and ff ends.
 *
-* MEASURED (schematic with junctions; bench osc as above: the oscillator fixture of
-* benches/spiloc_fit.py with real spiloc_div_cml and spiloc_outbuf, the detector's stand-in, the
-* bias's operating point held by ideal sources, the core on its own supply; AMP the trim's kept code):
-*                          tt            ss            ff
-*   cover (GHz)            3.662..4.383  3.445..4.192  3.869..4.555  (limits <= 3.9, >= 4.1)
-*   band 8, VCTRL 0.9 V    3.962 GHz     3.754 GHz     4.157 GHz
-*   span band 8            97 MHz        90 MHz        101 MHz
-*   KVCO band 8 at 0.9 V   112 MHz/V     107 MHz/V     115 MHz/V
-*   step/span (max)        0.430         0.502         0.386     (limit 0.62)
-*   overlap_frac (min)     0.58          0.51          0.63      (limit >= 0.333)
-*   AMP kept               13            12            13
-*   amplitude TP, band 8   0.95 V        0.75 V        1.18 V    (single-ended peak)
-*   core current / power   3.55 / 6.40   2.91 / 4.98   4.36 / 8.25 mA / mW (band 8, 0.9 V)
-*   d ln a / d ln I kept   0.66          0.78          0.66      (the step into the kept code)
-*   stress_v               2.28 V        2.06 V        2.50 V    (stretch limit 1.95: MISSED)
-*   fwd_bias_v             0.06 V        0.08 V        0.04 V
-* Spare at the binding ends: 92 MHz above 4.1 GHz at ss, 31 MHz below 3.9 GHz at ff (the wiring of
-* the drawn cell lowers every band; the fixed capacitor is to absorb it).
-* Extraction (layout/spiloc_vco_core.tcl, bench core of signoff/osc_core.toml, 2026-12-23): every
-* band 8 % lower at tt (band 8 at 0.9 V 3.626 GHz), and the bank's steps uneven; not yet re-centred.
-* Jitter (bench model at ss, 125 MHz, 2026-12-23): rj_ps 3.15 ps, over the row's 1.5: the header's
-* DAC flicker through the tank's AM-to-PM (docs/failures.md). This sizing is not the product's yet.
+* MEASURED, extraction (parasitics "c") [schematic]; the oscillator fixture of benches/spiloc_fit.py
+* with real spiloc_div_cml and spiloc_outbuf, the detector's stand-in, the bias's operating point
+* held by ideal sources, the core on its own supply; AMP the trim's kept code:
+*                          tt              ss              ff
+*   cover (GHz)            3.669..4.372    3.462..4.201    3.833..4.470   (limits <= 3.9, >= 4.1)
+*                          [3.976..4.944]  [3.742..4.754]  [above 4.0]
+*   band 8, VCTRL 0.9 V    3.957 [4.368]   3.763 [4.147]   4.098 [4.537] GHz
+*   span band 8            95 [133]        89 [124]        96 [134] MHz
+*   KVCO band 8 at 0.9 V   115 [157]       109 [149]       111 [154] MHz/V
+*   step/span (max)        0.516 [0.414]   0.590 [0.493]   0.463 [0.375]
+*   overlap_frac (min)     0.50 [0.60]     0.43 [0.53]     0.55 [0.64]    (limit >= 0.333)
+*   AMP kept               9 [10]          10 [10]         11 [11]
+*   amplitude TP, band 8   0.83 [0.90]     0.69 [0.72]     1.04 [1.16] V  (single-ended peak)
+*   core current / power   2.91 / 5.24     2.51 / 4.30     3.93 / 7.44    mA / mW (band 8, 0.9 V)
+*   d ln a / d ln I kept   0.60 [0.64]     0.70 [0.68]     0.59 [0.63]    (the step into the kept code)
+*   stress_v               2.15 [2.24]     1.98 [2.05]     2.37 [2.49] V  (stretch limit 1.95: MISSED)
+*   fwd_bias_v             0.05            0.07            0.04 V
+* range_margin_mhz on the extraction: 231 / 101 / 67 (tt / ss / ff). The shift by band and corner:
+* docs/extraction_shift.md (make extraction-shift). The drawn cell: layout/spiloc_vco_core.tcl.
 * Not run since this sizing: start-up at ss band 15 VCTRL 0.4 V, PD current, supply pushing,
 * Monte Carlo of the DAC's steps.
 .subckt spiloc_vco_core VDD VSS TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD

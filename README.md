@@ -180,8 +180,8 @@ model, Q 10 at 4 GHz, scaled by the corner's `coil_l`).
 | cell | ports (in order) | what |
 |---|---|---|
 | `spiloc_bias` | VDD VSS PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE | constant-gm (K = 4) with start-up; 20 uA into each block; IB_CP = VDD/(2 R) with R the filter's resistor unit (Icp R tracks, R1); VB_VAR = Vth + VDD/8 buffered; VPRE = VDD/2 |
-| `spiloc_vco_core` | VDD VSS TP TN VCTRL VB_VAR AMP4..AMP0 BAND3..BAND0 PD | PMOS cross-coupled pair, PMOS header DAC, nfet varactor slices AC-coupled through MIM behind two RC sections on their control node (L2), 4-bit bank of unit MIM cells switched by nfets |
-| `spiloc_coil` | TP TN CT | pi model, 2.0 nH, Q 10 at 4 GHz, L times `{coil_l}` |
+| `spiloc_vco_core` | VDD VSS TP TN VCTRL VB_VAR AMP4..AMP0 BAND3..BAND0 PD | PMOS cross-coupled pair; PMOS header in saturation whose gate comes from a geometric DAC (five switched mirror stages, about 5 % a code, L6) through a 160 ns RC noise filter; nfet varactor slices AC-coupled through MIM behind two RC sections on their control node (L2); 4-bit bank of unit MIM cells switched by nfets. The one block SPILOC draws (`layout/spiloc_vco_core.tcl`); every bench simulates its extraction |
+| `spiloc_coil` | TP TN CT | pi model, 5 nH differential, Q 10 at 4 GHz, L times `{coil_l}` (not drawn) |
 | `spiloc_div_cml` (twice) | VDD VSS INP INN OUTP OUTN IB PD | CML divide-by-2, AC-coupled input |
 | `spiloc_div_cmos` | VDD VSS INP INN RSTB FB FB8 | CML-to-CMOS, TSPC /2 (FB8), two static /2 (FB), reset synchronised |
 | `spiloc_pfd` | VDD VSS REF FB EN UP UPB DN DNB REFO | Schmitt REF receiver and a matched FB receiver (a poly resistor for REF's ramp delay), tri-state PFD of dynamic flops with a reset delay, sized for UP/DN timing match (sigma 0.8 ps); REFO, the received REF, for the logic (L4) |

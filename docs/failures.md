@@ -509,6 +509,17 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   now gives a code 32 REF/2 cycles and reads RISING 448 ns after the step (lock_us 15.2 us at ss,
   was 10.8). bench model at ss, 125 MHz (`signoff sim signoff/spiloc.toml model --corner ss --at
   fref_mhz=125`, 2026-12-23, schematic): rj_ps 1.09 ps, rj_osc_ps 0.95.
+- **The first drawing's bank steps came out uneven, and every band fell 8 % (bench core, the
+  first floorplan).** Cause: the bank's drain nodes carried 60 to 76 fF of wiring each (long metal2
+  leads out to resistor columns at the cell's edges) against a 17 fF unit MIM, so the off state of
+  the small bits barely differed from the on state; and the drawn cell adds about 125 fF a side to
+  the tank (76 fF of it the MIM cells' own bottom-plate and fringe capacitance). Fix: a compact
+  floorplan of identical unit cells, each MIM with its own switch under it and a short drain line
+  to its row's bar (4.2 to 4.5 fF a unit), and the fixed MIM from 10.4 to 7.5 um, which re-centres
+  the extraction's bands (range_margin_mhz 231 / 101 / 67 at tt / ss / ff, bench osc on the
+  extraction, 2026-12-23). The extraction still lowers KVCO from about 150 to 110 MHz/V and each
+  band's span to 0.68 to 0.75 of the schematic's (docs/extraction_shift.md): the varactor gates'
+  wiring (17 to 32 fF a gate) divides the coupling MIMs' swing.
 - **`make layout` passed on a failed layout script.** Magic exits 0 after a Tcl error, and the
   target's `test -s` then found the previous GDS. Fix: the target deletes the GDS first and needs
   the script's last line (BBOX, printed after `gds write`) in Magic's log.

@@ -44,5 +44,9 @@ is on the tank. Of the rest, 17.6 fF couples to VS, 5.7 fF to the other tank nod
 about 7 fF to VSS, 6 fF to VDD and 6 fF more to the drain nodes.
 On the bank's drain nodes it gives DP0..DP3 4.5, 8.5, 16.6 and 33.9 fF, and DN0..DN3 the same
 (was 60.6, 65.6, 74.6 and 75.9 fF): 4.5, 4.3, 4.2 and 4.2 fF a unit beside the 17 fF unit MIM.
-Bench core (the spec row on this extraction) has not been run on this drawing; its entries in
-signoff/pending describe the first floorplan's extraction.
+Those figures are of the drawing with the fixed MIM at 10.4 um. On them the bands fell about 8 %
+(band 8 at 0.9 V: 3.661 GHz at tt against 3.993 on the schematic) and 4.0 GHz lay outside the cover
+at tt and ss, so the fixed MIM went to 7.5 um (both files): `make layout` and the same drc, lvs
+and pex run pass (2026-12-23), and bench core on that extraction (`signoff sim
+signoff/osc_core.toml core -j 3`, 2026-12-23) gives range_margin_mhz 230 / 100 / 68 at tt / ss / ff
+(cover 3.463 to 4.200 GHz at ss, 3.832 to 4.468 at ff).
