@@ -23,114 +23,90 @@ of work and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 ## Results
 
 Every row of the specification (locked in `signoff/spiloc.limits.toml`) with its figure and the
-run that made it. **ci-50fd** is `signoff run signoff/spiloc.toml` as `.ci/run` ran it on a clean
-clone of commit 50fd0c5 (HOME empty, CI=true, exit 0, SIGNOFF OPEN), 2026-12-23: every bench at
-every corner, bench pump's 20 mismatch samples at tt, and the planted faults. It is the first CI
-run with the tri-state detector (review M2), the pump's noise at its real bias (M1) and the
-calibration that keeps its configuration (M3, M8). The CI check of the commit before it
-(041e358) gave the same figures for every row but jitter, where the budget's detector deck
-started with UP on and no rj_ps was printed (exit 2, SIGNOFF FAIL; `docs/failures.md`). The
-commits after 50fd0c5 add the kept deck `benches/cells/cp_preset.sp` (a cell deck, run outside
-CI) and change comments, documents and plots; the CI check of commit b80b610, on a clean clone
-the same way (exit 0, SIGNOFF OPEN, spec 3221 s, about 56 minutes in all), gave the same text for
-each of the 24 items of spec, and so did the check of commit 2bcf46d (one EN-from-reset source
-for the benches and the budget, the same waveforms; exit 0, SIGNOFF OPEN, spec 3272 s, about
-57 minutes); the commit after it changes this paragraph only. ci-1089, cited for figures
-before this round, is the same check on commit 1089c0b, 2026-12-22. "Schematic" means the transistor
-netlists of `cells/`, not yet extracted; "model" the behavioural and phase-domain models fitted
-on them at the corner.
+run that made it. **ci-da57** is `.ci/run` on a clean clone of commit da57336 (HOME empty,
+CI=true), 2026-12-23: `signoff run signoff/spiloc.toml` (every bench at every corner, bench
+pump's 20 mismatch samples at tt, the planted faults; SIGNOFF OPEN, spec 5197 s) and `signoff run
+signoff/osc_core.toml` (the drawn core alone: drc, lvs, pex and bench core, SIGNOFF PASS); exit
+0, about 96 minutes in all. It is the first CI run on the drawn oscillator core:
+in every bench the core is its extraction (`layout/spiloc_vco_core.tcl`, Magic's extraction with
+parasitics "c"); the other blocks are their schematics. "Extraction" below means that netlist
+beside the other cells' schematics; "model" the behavioural and phase-domain models fitted on it
+at the corner. ci-50fd, cited in earlier rounds, was the same check on the schematic core of
+commit 50fd0c5.
 
 | row | limit | figure (tt / ss / ff unless said) | source | status |
 |---|---|---|---|---|
-| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.609 / 3.377 / 3.853 | schematic, ci-50fd | met; the extracted core is a later issue |
-| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.384 / 4.147 / 4.628 | schematic, ci-50fd | met |
-| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.547 / 0.494 / 0.593 | schematic, ci-50fd | met |
-| jitter (model.rj_ps) | at most 1.5 ps, ss | 0.532 / 0.545 / 0.561 at 121.9 / 125 / 128.1 MHz | model, ci-50fd | met (stretch 1.2 ps met too); down 0.048 to 0.049 ps (8 %) from 0.580 / 0.594 / 0.610 in ci-1089, before the pump's noise was taken at its real bias (review M1) |
-| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -87.1 at VCTRL 1.4 V (R2: -87.2 from beta, 0.16 mV at 125 MHz) | schematic, bench pump, ci-50fd | met |
-| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.7 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic, bench pump, ci-50fd | met |
-| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.7 to +15.5 (mean +8.1, sigma 2.5; 1 of the 60 points judged on a 500-cycle rerun) | schematic, bench pump, ci-50fd | met with the tri-state detector (attempt 3 of the earlier detector: -4.6 to +16.2 in ci-1089; attempts 1 and 2: -83.2 to +101.7 and -39.8 to +40.8) |
-| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.92 to 3.04 / 2.96 to 3.44 / 3.08 to 3.37 over the three references | model, ci-50fd | met |
-| peaking (model.peaking_db) | at most 2 dB | 1.02 to 1.03 / 0.84 to 0.86 / 1.18 to 1.25 | model, ci-50fd | met |
-| lock_time (model.lock_us) | at most 25 us | 10.50 to 11.03 / 10.75 to 11.39 / 10.50 to 10.75 | model with the logic, ci-50fd | met (8.6 to 10.3 in ci-1089: PRESET now lasts 160 REF/2 cycles, review M6) |
-| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-50fd | met |
-| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-50fd | met |
-| power (loop.power_mw) | at most 36 mW, tt | 26.7 (23.0 ss, 31.1 ff) | schematic, whole loop, ci-50fd | met |
-| model_match (loop.step_error_pct) | at most 20 % | 6.3 / 9.1 / 4.1 | schematic against model, ci-50fd | met; the first fall below 10 ps after the step 133.5 / 138.9 / 115.8 ns on transistors, 127.8 / 126.5 / 113.4 ns on the model (-4.3 / -9.0 / -2.0 %, review M5) |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | schematic, whole loop, ci-50fd | met |
+| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.669 / 3.462 / 3.833 | extraction, bench osc, ci-da57 | met |
+| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.372 / 4.201 / 4.470 | extraction, bench osc, ci-da57 | met |
+| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.500 / 0.426 / 0.552 | extraction, bench osc, ci-da57 | met |
+| core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 231 / 101 / 67 | extraction, bench core, ci-da57 | met |
+| jitter (model.rj_ps) | at most 1.5 ps, ss | 1.087 / 1.116 / 1.128 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-da57 | met (stretch 1.2 ps met too); up from 0.545 in ci-50fd: the header's DAC noise through AM-to-PM (rj_osc_ps 0.98 at 125 MHz), 3.15 ps before the header's RC filter (`docs/failures.md`) |
+| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -86.8 at VCTRL 1.4 V | schematic pump with the fitted gain, bench pump, ci-da57 | met |
+| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.7 (worst of VCTRL 0.4, 0.9, 1.4 V) | bench pump, ci-da57 | met |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.5 (mean +8.1, sigma 2.5) | bench pump, ci-da57 | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
+| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.65 to 3.35 / 3.13 to 3.43 / 2.88 to 3.28 over the three references | model, ci-da57 | met |
+| peaking (model.peaking_db) | at most 2 dB | 0.93 to 1.06 / 0.77 to 0.81 / 1.16 to 1.26 | model, ci-da57 | met |
+| lock_time (model.lock_us) | at most 25 us | 13.50 to 13.83 / 14.00 to 14.69 / 14.18 to 15.21 | model with the logic, ci-da57 | met (10.5 to 11.4 in ci-50fd: the trim now gives a code 512 ns, for the header's filter) |
+| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-da57 | met |
+| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-da57 | met |
+| power (loop.power_mw) | at most 36 mW, tt | 19.1 (16.4 ss, 23.2 ff) | whole loop with the extraction, ci-da57 | met |
+| model_match (loop.step_error_pct) | at most 20 % | 5.0 / 8.0 / 3.1 | whole loop with the extraction against the model, ci-da57 | met |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-da57 | met |
 | no_runt (gate.pulse_frac) | at least 0.8 | | | pending: bench gate is a later issue |
-| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-50fd | met (one case's expectation stands as a listed miss, `known_misses` = 1: `signoff/pending`, logic-manual_edge_lock) |
-| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-50fd | met |
+| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-da57 | met (one case's expectation stands as a listed miss, `known_misses` = 1: `signoff/pending`, logic-manual_edge_lock) |
+| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-da57 | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_electrical | 0 or better | | | pending: the logic's flow is a later issue |
-| jitter_stretch (stretch) | at most 1.2 ps, ss | 0.532 to 0.561 | model, ci-50fd | met |
+| jitter_stretch (stretch) | at most 1.2 ps, ss | 1.087 to 1.128 | model, ci-da57 | met |
 | supply_jitter (stretch) | at most 1 ps | | | not measured yet (later issue) |
-| oxide_stress (stretch, project's own) | at most 1.95 V | 2.36 / 2.15 / 2.56 | schematic, ci-50fd | missed (stretch) |
+| oxide_stress (stretch, project's own) | at most 1.95 V | 2.15 / 1.98 / 2.37 | extraction, bench osc, ci-da57 | missed (stretch) |
 
-Other figures of ci-50fd. Bench osc: the trim keeps AMP 3 / 5 / 0 (d ln a / d ln I at the kept
-code 0.79 / 0.86 / 0.72: the present header never reaches the voltage-limited regime, see
-`signoff/pending`); oscillator core 12.9 / 11.4 / 14.7 mW at the kept code; worst step/span of
-adjacent bands 0.468 / 0.520 / 0.422 (R3: at most 0.62). Bench model: KVCO at the lock point 104 to
-109 / 112 to 133 / 105 to 114 MHz/V, Icp R 3.92 to 3.93 / 3.69 to 3.71 / 4.06 to 4.13 V (R1:
-within +-6 %); bandwidth at loop gain x0.5 and x2: 1.45 to 1.73 MHz and 5.32 to 6.51 MHz, peaking
-at most 2.15 dB (ss, 128.1 MHz, x2; datasheet). The jitter budget at ss (review M1) takes the
-pump's on-state noise with the servo's nodes held at their idle operating point: the pump
-0.435 to 0.457 ps, the servo's own noise 0.042 to 0.045 ps, servo_rail_margin_v 0.655 to 0.661 V (the run fails
-below 0.1 V); the reference's own noise is not the IP's, and with a -150 dBc/Hz floor for it the
-figure is rj_with_ref_ps 0.544 / 0.557 / 0.572 ps (datasheet). Bench loop: VCTRL ripple with the pump idle
-0.95 / 0.89 / 0.97 mV (L2: at most 10 mV); the lock run's phase error over its last 8 cycles
-37 / 44 / 28 ps, within the lock judgement's 50 ps (R11), still settling: run long enough (review
-M4, `benches/loop_settle.py` at tt on commit beeaba8, 214 cycles, once outside CI, 2026-12-23)
-the transistor loop settles at +7.8 ps from the preset codes (C1 still moving +2.1 mV/us) and
-+5.1 ps from the lock point, beside bench pump's +4.3 ps at tt and VCTRL 0.9 V. Bench pump,
-settled error at VCTRL 0.4 / 0.9 / 1.4 V: tt +5.2 / +4.3 / +5.8, ss +1.1 / +2.8 / +1.2, ff +7.7 /
-+4.8 / +7.7 ps (review L1's aim: within 10 ps). Its acquisition at ss from the oscillator 1 %
-fast (review M2): acq_us 2.18 on transistors against acq_model_us 2.37 (+8.8 %, within the 20 %
-asked); from 1 % no cycle slips, so it does not tell frequency memory (pending pump-acq_linear).
-The servo started from the level PRESET leaves (review M7): settled error within 0.06 ps of the
-point's own, the servo settled in 0.18 / 0.12 / 0.34 us. PRESET from either rail (review M6,
-`benches/cells/cp_preset.sp`, runs of 2026-12-23): at its release after 160 REF/2 cycles at
-128.1 MHz, VCTRL is 19 to 23 mV off at ss (C1 70 to 80 mV), under one count of the band search. R7's two cases and S2's reference step
-relock at every corner (bench model at 125 MHz, `r7_lost_ok`, `r7_hold_ok`, `s2_ok`).
+The drawn core (`signoff run signoff/osc_core.toml` in ci-da57): drc (the kit's KLayout deck and
+Magic's full rules), lvs and pex pass; 28153 um2. The shift its extraction makes, band by band at
+each corner, is in `docs/extraction_shift.md` (`make extraction-shift`, a development run on
+commit 8a5a215, whose core is this one): every band 8 to 11 % lower than the schematic's
+(band 8 at 0.9 V 4.368 -> 3.957 GHz at tt), spans 0.68 to 0.75 of the schematic's, KVCO at band 8
+157 -> 115 MHz/V at tt, and the kept AMP code 10 -> 9 at tt (10 and 11 unchanged at ss and ff);
+its plot is `docs/osc_tuning_sch_ext.png`.
 
-Plots: `docs/loop_lock_tt.png` (the transistor loop's lock run and its response to a 100 ps
-reference step against the model's, bench loop at tt), `docs/model_lock_tt.png` (the behavioural
-cold start with the logic, bench model at tt, 125 MHz), `docs/phase_noise_ss.png` (phase noise by
-source, bench model at ss, 125 MHz), `docs/osc_tuning_tt.png` (the 16 tuning curves, bench osc
-at tt) and `docs/pump_acq_ss.png` (the acquisition from 1 % fast, transistors and model, bench
-pump at ss), all five from ci-50fd, on the cells of this commit.
+Other figures of ci-da57. Bench osc (extraction): the trim keeps AMP 9 / 10 / 11, d ln a / d ln I
+at the kept code 0.60 / 0.70 / 0.59 (the trim stops where the header runs out of gate drive, not at
+0.5: `signoff/pending`, review-L6); oscillator core 5.24 / 4.30 / 7.44 mW at the kept code; worst
+step/span of adjacent bands 0.516 / 0.590 / 0.463 (R3: at most 0.62). Bench model: KVCO at the lock
+point 95 to 120 / 118 to 131 / 99 to 112 MHz/V. The jitter budget at ss, 125 MHz: the pump and PFD
+0.456 ps, the filter 0.097, the dividers and REF receiver 0.264, the oscillator 0.979; with a
+-150 dBc/Hz reference floor rj_with_ref_ps 1.093 / 1.122 / 1.134 ps. Bench loop: VCTRL ripple with
+the pump idle 0.23 / 0.12 / 0.28 mV (L2: at most 10 mV). Bench pump: settled error at VCTRL 0.4 /
+0.9 / 1.4 V: tt +5.2 / +4.1 / +5.8, ss +1.1 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; its acquisition
+at ss from the oscillator 1 % fast acq_us 2.11 against acq_model_us 2.31. R7's two cases and S2's
+reference step relock at every corner (bench model at 125 MHz).
 
-Run times (R12), wall-clock in ci-50fd with the benches side by side on 8 cores: bench `loop`
-14.8 to 17.2 minutes a corner (fit, then the lock and step runs side by side, and the model's step
-in seconds); bench `pump` 7.9 to 19.5 minutes a run (23 runs: three corners and 20 mismatch
-samples at tt; 19.5 at ss with the acquisition and PRESET-start cases, 10.6 and 11.0 at tt and
-ff with the PRESET-start case; its loop decks run at reltol 1e-4, and a point whose record still
-moves at its end is run again for 500 cycles, which met 1 of the 60 sample points, 17.6
-minutes); bench `model` 2.8 to 6.1 minutes a run without the jitter budget or the event runs,
-6.3 and 7.8 at tt and ff, 125 MHz (R7's and S2's event runs), 8.5 and 8.8 at ss, 121.9 and
-128.1 MHz and 12.2 at ss, 125 MHz (the jitter budget, about 6 minutes, runs at ss at each
-reference), 15 runs; bench `osc` 1.6 to 2.1 minutes a corner (four ngspice processes); bench
-`logic` about 1.5 minutes; the four planted faults 91 s together. Sign-off's spec check took
-2878 s, and the whole `.ci/run` about 50 minutes. On a 2-core machine the same work would take
-roughly three to four times as long.
+Plots, all of ci-da57 (copied from its run folders): `docs/loop_lock_tt.png` (the transistor
+loop's lock run and its response to a 100 ps reference step against the model's, bench loop at tt),
+`docs/model_lock_tt.png` (the behavioural cold start with the logic, bench model at tt, 125 MHz),
+`docs/phase_noise_ss.png` (phase noise by source, bench model at ss, 125 MHz),
+`docs/osc_tuning_tt.png` and `docs/osc_amp_trim_tt.png` (the 16 tuning curves and the trim table,
+bench osc at tt) and `docs/pump_acq_ss.png` (the acquisition from 1 % fast, bench pump at ss);
+`docs/osc_tuning_sch_ext.png` (schematic and extraction) is of the development run of
+`make extraction-shift` on commit 8a5a215; `docs/vco_core_layout.png` is the drawn core
+(`make layout-png`).
+
+Run times (R12): sign-off's spec check took 5197 s in ci-da57 (2878 s in ci-50fd on the schematic
+core): the extracted core's netlist slows every transistor run; the drawn core's own check took
+395 s for bench core, and the whole `.ci/run` about 96 minutes. Bench by bench times of ci-50fd
+are in `signoff/pending` (budget-run_time).
 
 ## Status
 
-This round (the detector's frequency memory, the pump's noise at its real bias and a calibration
-that keeps its configuration: the review of the logic and model round, M1 to M9,
-`docs/review.md`) made `spiloc_pfd` a tri-state detector that holds its state until reset
-(`benches/cells/pfd_freq.sp`, `pfd_hold.sp`), refitted the model's detector to it, took the
-pump's noise at the cycle's bias with the servo as a source of its own, made the logic take its
-configuration at a calibration's start and decide START in every state (register CAL says
-whether it was taken or refused), lengthened PRESET to 160 REF/2 cycles, and added bench pump's
-acquisition and PRESET-start cases, bench loop's fall and settle times and `--settle` run, and
-the dividers' decks on the bias itself. The earlier rounds built the loop, the logic, the models
-and the pump bench and repaired the loop after its review (L1 to L8). Met at every corner on the
-schematic and the model: every row but the gate bench and the logic's flow (later issues) and
-the stretch rows listed, 18 of the 24 items of `signoff run`. The static phase error over
-mismatch took three attempts on the earlier detector (a servo on the dummy node itself; then
-cross-coupled make-before-break drivers in the pump and a detector sized for timing match,
-`docs/failures.md`) and stays met with the tri-state one. `signoff/pending` holds every row,
-bench, review finding and budget not met or not built, with its reason; `docs/failures.md` keeps
-each design failure met so far with its cause and fix.
+This round (the oscillator core drawn) gave the core its final sizing and its layout: a 5 nH coil,
+an 80 um pair, a header in saturation behind a geometric DAC whose noise an RC filter keeps out
+of the tank (the trim now gives a code 512 ns), the core drawn as a short Magic script
+(`layout/spiloc_vco_core.tcl`, one size table, placement and straight wires written out), its
+extraction in every bench, and the fixed capacitor re-centring the extraction's bands. Met at
+every corner on the extraction and the model: every row but the gate bench and the logic's flow
+(later issues) and the stretch rows listed, 18 of the 24 items of `signoff run`, and the drawn
+core's own row. `signoff/pending` holds every row, bench, review finding and budget not met or
+not built, with its reason; `docs/failures.md` keeps each design failure met so far with its
+cause and fix.
 
 ## Tools this project needs
 - `signoff` (the machine's tested sign-off command, on PATH): it judges every row of the

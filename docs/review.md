@@ -32,8 +32,8 @@ colon (`review:R1` and so on).
 | L3 | the top's operating point needs a nodeset | `benches/cells/top_op_nonodeset.sp` (14 cases, every corner, no nodeset); `benches/cells/bias_start.sp` (supply ramp) | built: right at every corner with no nodeset (ff with ngspice's standard source stepping); the loop bench dropped its nodeset and checks the bias point; the bias settles in 1.13 / 1.21 / 1.05 us from a 1 us ramp, under the logic's WAKE of 100 REF/2 cycles (1.56 us at 128.1 MHz) |
 | L4 | the logic's REF/2 domain has no clean clock | `spiloc_pfd` port REFO; `rtl/spiloc_ctrl.sv` makes REF/2 from it | built |
 | L5 | cell figures from decks that were not kept | every cell header names a deck under `benches/cells/` or a bench, and its run | built: headers rewritten from decks run 2026-12-22 (the bias at the corners' own temperatures); no machine path in any file |
-| L6 | the amplitude trim stops on an artefact | detector decides on a share; `benches/spiloc_trim.py` the same rule; bench `osc` prints a, I and d ln a / d ln I by code | partly: detector and trim decide on 2.5 %; its share turns at 2.0 to 3.0 % tt, 3.0 to 3.5 % ss, 1.5 to 3.0 % ff (`benches/cells/ampdet_step.sp`, pending); d ln a / d ln I stays 0.69 to 0.93 at every code: the header that crosses the regime boundary comes with the drawn core |
-| L7 | the schematics have no junction capacitance | drain and source areas on the 4 GHz path and the pump's switch nodes; bench `osc` re-centred | built: areas on the core, both dividers, the buffer, the detector and the pump (every device); range and overlap met at every corner with 47 MHz of margin at each binding end (ci-1089); the pump's held-VCTRL offset moved by +2.4 to +4.7 ps with its areas (`benches/cells/cp_offset.sp`, docs/failures.md) |
+| L6 | the amplitude trim stops on an artefact | detector decides on a share; `benches/spiloc_trim.py` the same rule; bench `osc` prints a, I and d ln a / d ln I by code | partly: detector and trim decide on 2.5 %; its share turns at 2.0 to 3.0 % tt, 3.0 to 3.5 % ss, 1.5 to 3.0 % ff (`benches/cells/ampdet_step.sp`, pending); the drawn core's header is a geometric DAC (about 5 % a code to code 15) and the trim keeps 9 / 10 / 11 on the extraction with d ln a / d ln I 0.60 / 0.70 / 0.59 there, where the header runs out of gate drive; the slope falls through 0.5 only near code 23 at tt, where a code adds under 1 % of current, so the fixed share stops the trim before it (ci-da57, pending review-L6) |
+| L7 | the schematics have no junction capacitance | drain and source areas on the 4 GHz path and the pump's switch nodes; bench `osc` re-centred | built: areas on the core, both dividers, the buffer, the detector and the pump (every device); range and overlap met at every corner on the drawn core's extraction, 101 MHz above 4.1 GHz at ss and 67 MHz below 3.9 GHz at ff (ci-da57); the pump's held-VCTRL offset moved by +2.4 to +4.7 ps with its areas (`benches/cells/cp_offset.sp`, docs/failures.md) |
 | L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.44 MHz (ci-1089) |
 | G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | not built: bench gate is a later issue (pending) |
 | G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | partly: the assertion holds (bench logic); bench gate is a later issue (pending) |
