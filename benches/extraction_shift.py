@@ -15,6 +15,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from logic import parse_band_table  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -22,16 +25,11 @@ def read_run(root, corner):
     d = os.path.join(root, "spec", "osc", corner)
     path = os.path.join(d, "band_table.csv")
     with open(path) as f:
-        lines = f.read().splitlines()
-    m = re.search(r"AMP (\d+)", lines[0])
-    if not m or lines[1] != "band,f_lo_hz,f_hi_hz":
-        raise SystemExit("%s: not a band table of bench osc" % path)
-    bands = {}
-    for l in lines[2:]:
-        b, lo, hi = l.split(",")
-        bands[int(b)] = (float(lo) / 1e9, float(hi) / 1e9)
-    if sorted(bands) != list(range(16)):
-        raise SystemExit("%s: bands missing" % path)
+        try:
+            table = parse_band_table(f.read())       # the logic bench's reader of the same file
+        except ValueError as e:
+            raise SystemExit("%s: %s" % (path, e))
+    bands = {b: (lo / 1e9, hi / 1e9) for b, (lo, hi) in enumerate(table)}
     fig = {}
     with open(os.path.join(d, "command.log")) as f:
         for l in f:

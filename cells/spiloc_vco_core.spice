@@ -109,7 +109,7 @@ XMA4S DA4 NA4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=38 ad=0.29 as=0.29 pd=2.
 XMA4W VBH AMP4 DA4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ drain switch, on at AMP4 = 1
 * header mirror: diode MHD and the header array MH, K = 56; MH's gate GH behind the RC filter XRF, XCF
 XMHD VBH VBH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ header diode: one finger of the header's own
-XMH VS GH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=56 ad=0.58 as=0.6283 pd=4.29 ps=4.4433 $ header, 224 um by 1 um: its drop at full gate drive sets the knee near 0.9 V a side at tt (3.6 mA); L 1 for flicker and for a current that follows the DAC while saturated
+XMH VS GH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=56 ad=0.58 as=0.6283 pd=4.29 ps=4.4433 $ header, 224 um by 1 um: its drop at full gate drive sets the knee near 0.85 V a side at tt (about 3 mA, bench osc on the extraction); L 1 for flicker and for a current that follows the DAC while saturated
 XMPDH GH PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ pulls GH to VDD in power-down: the header is fully off at once
 XRF VBH GH VSS sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm: with XCF and MH's own gate (about 4 pF in all) a 160 ns pole that filters the DAC's noise above 1 MHz, where the loop no longer suppresses the oscillator's (rj_osc 3.1 -> 0.9 ps at ss); settles a code to 5 % in the sequencer's 448 ns
 XCF VDD GH VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 m=9 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 225 um2 pfet gate capacitor, about 2 pF while GH is below 0.5 V (the trim's codes); source, drain and well at VDD

@@ -225,16 +225,11 @@ proc pts {dev t {idx 0}} {
 proc track {net y {w 0.5}} { global TY TW; set TY($net) $y; set TW($net) $w }
 proc addx {net x} { global TX; lappend TX($net) $x }
 # riser: metal3 (or metal2 with rl m2) from an access point to the net's track, via to metal4
-proc seg {net layer x0 y0 x1 y1} { global SEG; lappend SEG [list $net $layer $x0 $y0 $x1 $y1] }
 proc up {net dev t {idx 0} {rl m3}} {
   global TY
   foreach p [pts $dev $t $idx] {
     lassign $p x y lay
     set yt $TY($net)
-    set n0 [regsub {(@.*|_(P|N|MH[0-9]+|bar)|\.p)$} $net {}]
-    set e [expr {$rl eq "m3" ? 0.33 : 0.19}]
-    seg $n0 $rl [expr {$x-0.19}] [expr {min($y,$yt)-$e}] [expr {$x+0.19}] [expr {max($y,$yt)+$e}]
-    if {$rl eq "m2"} { seg $n0 m3 [expr {$x-0.19}] [expr {$yt-0.33}] [expr {$x+0.19}] [expr {$yt+0.33}] }
     if {$rl eq "m3"} {
       STK $x $y $lay m3
       VW m3 $x $y $yt 0.38
@@ -253,8 +248,6 @@ proc drawtracks {} {
   foreach net [array names TX] {
     set xs $TX($net)
     HW m4 $TY($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $TW($net)
-    set h [expr {$TW($net)/2.0}]
-    seg [regsub {(@.*|_(P|N|MH[0-9]+|bar)|\.p)$} $net {}] m4 [expr {[tcl::mathfunc::min {*}$xs]-$h}] [expr {$TY($net)-$h}] [expr {[tcl::mathfunc::max {*}$xs]+$h}] [expr {$TY($net)+$h}]
   }
 }
 # a port label on metal at (x, y) on a layer, with its place in the schematic's port order
@@ -271,60 +264,6 @@ proc lab {net x y layer {s 0.3}} {
     port class inout
   }
 }
-
-# MIM: NAME KEY CX CY ORIENT (0, 180, h, v). The generator draws unit columns whose plates reach
-# the array's north and south edges (ny > 1); a single unit gets its own metal4 leads. Here the top
-# plates are brought to a bar on the own-frame north side, the bottom plates to one on the south.
-proc mim {name key cx cy orient} {
-  global CZ C TOP
-  lassign $CZ($key) w l nx ny
-  set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l nx $nx ny $ny]
-  load $TOP
-  box 0 0 0 0
-  getcell $g $orient child 0 0 parent [sn $cx]um [sn $cy]um
-  identify $name
-  switch $orient { 0 {set sx 1; set sy 1} 180 {set sx -1; set sy -1} h {set sx -1; set sy 1} v {set sx 1; set sy -1} }
-  set dx [expr {$w + 3.06}]; set dy [expr {$l + 1.6}]
-  set llx [expr {(($nx-1)*$dx + 1.46)/2.0}]
-  set lly [expr {($ny-1)*$dy/2.0}]
-  set yN [expr {$lly + ($ny > 1 ? $dy/2.0 : $l/2.0 + 0.8)}]
-  set tops {}; set bots {}
-  for {set k 0} {$k < $nx} {incr k} {
-    set xc [expr {-$llx + $k*$dx}]
-    set xb [expr {$xc + $w/2.0 + 1.4}]
-    if {$ny == 1} {
-      # single unit: lead from the top plate north, from the bottom plate's via strip south
-      R m4 [expr {$cx + $sx*($xc-0.3)}] [expr {$cy}] [expr {$cx + $sx*($xc+0.3)}] [expr {$cy + $sy*($yN+0.8)}]
-      R m4 [expr {$cx + $sx*($xb-0.24)}] [expr {$cy}] [expr {$cx + $sx*($xb+0.24)}] [expr {$cy - $sy*($yN+0.8)}]
-    } else {
-      R m4 [expr {$cx + $sx*($xc-0.26)}] [expr {$cy + $sy*$yN}] [expr {$cx + $sx*($xc+0.26)}] [expr {$cy + $sy*($yN+0.8)}]
-      R m4 [expr {$cx + $sx*($xb-0.26)}] [expr {$cy - $sy*$yN}] [expr {$cx + $sx*($xb+0.26)}] [expr {$cy - $sy*($yN+0.8)}]
-    }
-    lappend tops [expr {$cx + $sx*$xc}]; lappend bots [expr {$cx + $sx*$xb}]
-  }
-  # bars, 0.6 um of metal4 beyond the leads
-  set x0 [expr {min([tcl::mathfunc::min {*}$tops],[tcl::mathfunc::min {*}$bots]) - 0.3}]
-  set x1 [expr {max([tcl::mathfunc::max {*}$tops],[tcl::mathfunc::max {*}$bots]) + 0.3}]
-  set yt [expr {$cy + $sy*($yN + 1.1)}]
-  set yb [expr {$cy - $sy*($yN + 1.1)}]
-  set hwm [expr {(($nx-1)*$dx + $w + 1.86)/2.0 - 0.3}]
-  HW m4 $yt [expr {$cx - $hwm}] [expr {$cx + $hwm}] 0.6
-  HW m4 $yb [expr {$cx - $hwm}] [expr {$cx + $hwm}] 0.6
-  # top-plate bar, bottom-plate bar: {y xmin xmax}
-  set C($name,T) [list $yt [expr {$cx - $hwm}] [expr {$cx + $hwm}]]
-  set C($name,B) [list $yb [expr {$cx - $hwm}] [expr {$cx + $hwm}]]
-  set C($name,w) [expr {($nx-1)*$dx + $w + 1.86}]
-  set C($name,cx) $cx
-  # the cap area's centre in the parent, and the half height to the bars
-  set C($name,yN) [expr {$yN + 1.0}]
-}
-proc mimw {key} { global CZ; lassign $CZ($key) w l nx ny; return [expr {($nx-1)*($w+3.06) + $w + 1.86}] }
-proc mimyn {key} { global CZ; lassign $CZ($key) w l nx ny
-  set dy [expr {$l + 1.6}]; set lly [expr {($ny-1)*$dy/2.0}]
-  return [expr {$lly + ($ny > 1 ? $dy/2.0 : $l/2.0 + 0.8) + 1.0}] }
-# own-frame x offset of the cap area's centre from the cell origin (the via strip sits east)
-proc mimxc {key} { global CZ; lassign $CZ($key) w l nx ny
-  set dx [expr {$w + 3.06}]; return [expr {-(($nx-1)*$dx + 1.46)/2.0 + ($nx-1)*$dx/2.0}] }
 
 # resistors: NAME KEY CX CY; nx bars side by side, 0.83 um (0p35) or 1.89 um (1p41) apart;
 # each bar's end contacts 1.0 um beyond its body; ends listed west to east
