@@ -8,6 +8,8 @@
 #               noise by source (docs/model_lock_tt.png, docs/phase_noise_ss.png)
 #   make layout the oscillator core's layout (layout/spiloc_vco_core.tcl, Magic): build/layout/
 #               spiloc_vco_core.gds (never committed)
+#   make extract  the core's own extraction with parallel fingers merged (layout/extract_core.tcl),
+#               which every bench simulates, and its capacitance beside signoff's own extraction
 #   make layout-png  its picture for the datasheet, docs/vco_core_layout.png (KLayout)
 #   make extraction-shift  bench osc on the core's schematic and on its extraction at tt, ss, ff:
 #               docs/extraction_shift.md and docs/osc_tuning_sch_ext.png (generated; LABEL= names the run)
@@ -30,7 +32,7 @@ export PATH := $(VENV)/bin:$(PATH)
 SIM   := build/signoff/spiloc.sim
 J     ?= 2
 
-.PHONY: setup loop osc model band-tables band-tables-copy extraction-shift sim test pytest signoff clean layout layout-png
+.PHONY: setup loop osc model band-tables band-tables-copy extraction-shift sim test pytest signoff clean layout layout-png extract
 
 setup: $(VENV)/.installed
 
@@ -39,22 +41,22 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-loop: setup
+loop: setup extract
 	signoff sim signoff/spiloc.toml loop --corner tt
 	cp $(SIM).loop/spec/loop/tt/lock_transient.png docs/loop_lock_tt.png
 
-osc: setup
+osc: setup extract
 	signoff sim signoff/spiloc.toml osc --corner tt
 	cp $(SIM).osc/spec/osc/tt/osc_tuning.png docs/osc_tuning_tt.png
 	cp $(SIM).osc/spec/osc/tt/amp_trim.png docs/osc_amp_trim_tt.png
 
-model: setup
+model: setup extract
 	signoff sim signoff/spiloc.toml model --corner tt --at fref_mhz=125
 	cp $(SIM).model/spec/model/tt_fref_mhz_125*/model_lock.png docs/model_lock_tt.png
 	signoff sim signoff/spiloc.toml model --corner ss --at fref_mhz=125
 	cp $(SIM).model/spec/model/ss_fref_mhz_125*/phase_noise_by_source.png docs/phase_noise_ss.png
 
-band-tables: setup
+band-tables: setup extract
 	signoff sim signoff/spiloc.toml osc
 	$(MAKE) band-tables-copy OSC_RUN=$(SIM).osc
 
@@ -70,7 +72,7 @@ band-tables-copy:
 # (generated). Without the layout's parasitics the schematic's bands lie above 4.0 GHz at ff, where
 # bench osc exits 1 after writing its band table and figures: that run's status is not a check here
 # (extraction_shift.py fails on a missing table or figure).
-extraction-shift: setup
+extraction-shift: setup extract
 	-signoff sim signoff/spiloc.toml osc --schematic -j 3 --out build/sim/osc_schematic
 	signoff sim signoff/spiloc.toml osc -j 3 --out build/sim/osc_extraction
 	$(PY) benches/extraction_shift.py build/sim/osc_schematic build/sim/osc_extraction \
@@ -82,7 +84,7 @@ $(error make sim: give BENCH=name, one [[bench]] of signoff/spiloc.toml)
 endif
 endif
 
-sim: setup
+sim: setup extract
 	signoff sim signoff/spiloc.toml $(BENCH) $(if $(CORNER),--corner $(CORNER)) $(if $(AT),--at $(AT)) \
 	  -j $(J) --out build/sim/$(BENCH)
 
@@ -96,6 +98,20 @@ layout:
 	grep -q '^BBOX ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	test -s build/layout/spiloc_vco_core.gds
 
+# the project's own extraction of the drawn core, flattened with parallel fingers merged, which
+# both configurations simulate (their extracted key): build/layout/spiloc_vco_core_merged.spice
+# (never committed); then signoff's own extraction (signoff extract with the extracted key emptied,
+# into build/extracted_own/) and the two capacitance totals side by side (layout/cap_total.py
+# fails where they differ by more than 1 %; tests/test_extraction.py holds the same bar)
+extract: setup layout
+	rm -f build/layout/spiloc_vco_core_merged.spice
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/extract_core.tcl > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	grep -q '^EXTRACTED ' build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
+	test -s build/layout/spiloc_vco_core_merged.spice
+	signoff extract signoff/osc_core.toml -D core_extracted= --to build/extracted_own spiloc_vco_core
+	$(PY) layout/cap_total.py build/layout/spiloc_vco_core_merged.spice build/extracted_own/spiloc_vco_core.spice
+
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot_gds.py build/layout/spiloc_vco_core.gds docs/vco_core_layout.png
 
@@ -103,11 +119,12 @@ pytest: setup
 	$(PY) -m pytest -q tests
 
 # both configurations run, then the status is the worse of the two (exit 1 or 2 fails)
-signoff: setup layout
+signoff: setup extract
 	rc=0; signoff run signoff/spiloc.toml || rc=$$?; \
 	signoff run signoff/osc_core.toml || { r=$$?; [ $$r -gt $$rc ] && rc=$$r; }; exit $$rc
 
-test: pytest signoff
+# the extraction first: a pytest case compares its capacitance with signoff's own
+test: extract pytest signoff
 
 clean:
 	rm -rf build

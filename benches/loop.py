@@ -8,9 +8,11 @@ then cells/spiloc_top.spice and cells/spiloc_coil.spice.
 
 Steps, each one ngspice run on one thread:
   1. amp:   the oscillator fixture of spiloc_fit (real tap loads and bias) at BAND 8,
-            VCTRL 0.9 V, one run a code AMP 0..31 from its own operating point; the kept code is
-            the last one whose step still raised the tank amplitude by the detector's threshold
-            (benches/spiloc_trim.py, the trim the sequencer makes with RISING).
+            VCTRL 0.9 V, one run a code from AMP 0 up, each from its own operating point; the
+            kept code is the last one whose step still raised the tank amplitude by the
+            detector's threshold (benches/spiloc_trim.py, the trim the sequencer makes with
+            RISING), and the sweep stops at the code after it, as the sequencer does (the bench
+            needs the kept code alone; bench osc and bench model run all 32).
   2. band:  the kept AMP, VCTRL 0.9 V (VPRE), one transient a band from its own operating point:
             the band whose frequency is nearest 32 x fref.
   3. vctrl: that band, one transient a VCTRL point over 0.5..1.3 V: the VCTRL preset for
@@ -162,7 +164,8 @@ def main():
         % (corner, vdd, fref / 1e6, ftarget / 1e9))
 
     # 1. amplitude trim at BAND 8, VCTRL 0.9 V (benches/spiloc_trim.py)
-    amp_code, amps, op = trim_amp(work, cells, vdd, ftarget)
+    # (the kept code alone is needed: the sweep stops near the first refused step, as the sequencer)
+    amp_code, amps, op = trim_amp(work, cells, vdd, ftarget, stop=True)
     # No .nodeset (review L3): the whole top's operating point is right at tt, ss and ff without
     # one (benches/cells/top_op_nonodeset.sp); check_bias below still guards that the loop decks
     # start from the fit's bias point, so a wrong solution fails the bench instead of hiding.

@@ -305,9 +305,9 @@ def tran_lines(tstop_s, f_hint, out, vectors):
     ]
 
 
-def point_runs(tstop_s, f_hint, out_stem, vectors, points):
+def point_runs(tstop_s, f_hint, out_stem, vectors, points, first=0):
     """A control block that runs one transient a point from a fresh operating point: `points`
-    is a list of {source name: dc value}; point k is written to OUT_STEM_k.txt. A tank whose
+    is a list of {source name: dc value}; point k is written to OUT_STEM_(first + k).txt. A tank whose
     varactor gates and off bank switches are biased through res_high_po takes tens of ns to
     settle after a step of VCTRL or BAND, so each point starts from its own operating point."""
     vectors = [v for v in vectors if v != "time"]
@@ -320,7 +320,7 @@ def point_runs(tstop_s, f_hint, out_stem, vectors, points):
         lines += ["alter %s dc = %g" % (src, val) for src, val in sorted(pt.items())]
         lines += ["save %s" % " ".join(vectors),
                   "tran %.4g %.6g 0 %.4g" % (tstep, tstop_s, tstep),
-                  "wrdata %s_%d.txt %s" % (out_stem, k, " ".join(vectors)),
+                  "wrdata %s_%d.txt %s" % (out_stem, first + k, " ".join(vectors)),
                   "destroy all"]
     lines += [".endc", ".end"]
     return lines
@@ -449,35 +449,50 @@ def code_current(t, i_supply, vdiff):
     return float(np.mean(np.interp(tt, t, i_supply)))
 
 
-def trim_sweep(work, cells, vdd, f_hint, name="amp", core_supply=False, bias=None):
+TRIM_CHUNK = 1                # codes a run when the sweep stops at the trim's first refused step
+                              # (one deck a code: about 1 s of start and operating point a deck)
+
+
+def trim_sweep(work, cells, vdd, f_hint, name="amp", core_supply=False, bias=None, stop=False):
     """The amplitude trim's codes at BAND 8, VCTRL 0.9 V: one transient a code (AMP 0..31), each
     from its own operating point (benches/spiloc_trim.py). Returns (amplitudes by code, supply
     current by code (A; the core's alone with core_supply, else the bench's VDD), the operating
-    point of code 0's run as a dict of node voltages)."""
+    point of code 0's run as a dict of node voltages).
+    With stop, the codes run TRIM_CHUNK a deck, and the sweep ends with the deck that holds the
+    first step the trim refuses (trim.first_refused), the code after the one the rule keeps, as
+    the sequencer stops there: the lists then end at that code. Each code's run is the same
+    either way (its own operating point, the same transient)."""
     deck = fixture_deck("fit: amplitude by AMP code", cells, vdd, vctrl=0.9, amp=0, band=8,
                         core_supply=core_supply, bias=bias)
     isup = "i(vddc)" if core_supply else "i(vdd)"
     stem = os.path.join(work, name)
-    deck += point_runs(trim.CODE_RUN_NS * 1e-9, f_hint, stem, [TP, TN, isup],
-                       [trim.code_levels(c, vdd) for c in range(trim.N_CODES)])
-    run_deck(work, name, deck)
-    op = op_table(os.path.join(work, name + ".log"))
-    checks = [("vb_var", 0.5, 1.3)] + ([("vpre", 0.6, 1.2)] if bias is None else [])
-    for node, lo, hi in checks:
-        if node not in op or not lo < op[node] < hi:
-            raise BenchError("bias operating point off in the fit deck: %s = %s V" % (node, op.get(node)))
-    amps, cur = [], []
-    for c in range(trim.N_CODES):
-        out = "%s_%d.txt" % (stem, c)
-        d = sm.read_table(out)
-        t = sm.scale_of(d)
-        vd = d[TP] - d[TN]
-        try:
-            amps.append(trim.amplitude(t, vd))
-        except ValueError as exc:
-            raise BenchError("AMP %d: %s" % (c, exc)) from exc
-        cur.append(code_current(t, -d[isup], vd))
-        os.remove(out)
+    chunk = TRIM_CHUNK if stop else trim.N_CODES
+    amps, cur, op = [], [], None
+    for first in range(0, trim.N_CODES, chunk):
+        codes = range(first, min(first + chunk, trim.N_CODES))
+        run = name if first == 0 else "%s_from%02d" % (name, first)
+        run_deck(work, run, deck + point_runs(trim.CODE_RUN_NS * 1e-9, f_hint, stem, [TP, TN, isup],
+                                              [trim.code_levels(c, vdd) for c in codes], first))
+        if op is None:
+            op = op_table(os.path.join(work, name + ".log"))
+            checks = [("vb_var", 0.5, 1.3)] + ([("vpre", 0.6, 1.2)] if bias is None else [])
+            for node, lo, hi in checks:
+                if node not in op or not lo < op[node] < hi:
+                    raise BenchError("bias operating point off in the fit deck: %s = %s V"
+                                     % (node, op.get(node)))
+        for c in codes:
+            out = "%s_%d.txt" % (stem, c)
+            d = sm.read_table(out)
+            t = sm.scale_of(d)
+            vd = d[TP] - d[TN]
+            try:
+                amps.append(trim.amplitude(t, vd))
+            except ValueError as exc:
+                raise BenchError("AMP %d: %s" % (c, exc)) from exc
+            cur.append(code_current(t, -d[isup], vd))
+            os.remove(out)
+        if stop and trim.first_refused(amps) is not None:
+            break
     return amps, cur, op
 
 
@@ -493,11 +508,12 @@ def dlna_dlni(amps, currents):
     return out
 
 
-def trim_amp(work, cells, vdd, f_hint, name="amp", core_supply=False, bias=None):
+def trim_amp(work, cells, vdd, f_hint, name="amp", core_supply=False, bias=None, stop=False):
     """The amplitude trim at BAND 8, VCTRL 0.9 V: returns (kept code, amplitudes by code, the
     fit deck's operating point as a dict of node voltages). The kept code follows the trim rule
-    of benches/spiloc_trim.py."""
-    amps, _, op = trim_sweep(work, cells, vdd, f_hint, name, core_supply, bias)
+    of benches/spiloc_trim.py. With stop, the sweep ends near the first refused step
+    (trim_sweep), and the amplitudes go no further."""
+    amps, _, op = trim_sweep(work, cells, vdd, f_hint, name, core_supply, bias, stop)
     return trim.choose_amp(amps), amps, op
 
 

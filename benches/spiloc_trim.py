@@ -40,6 +40,15 @@ def code_levels(code, vdd):
     return {"VAMP%d" % bit: vdd * ((code >> bit) & 1) for bit in range(5)}
 
 
+def first_refused(amps):
+    """The first code whose step the trim refuses (choose_amp stops there), or None while every
+    step in `amps` was taken."""
+    for c in range(1, len(amps)):
+        if not amps[c] > amps[c - 1] * (1.0 + RISE_THRESHOLD):
+            return c
+    return None
+
+
 def choose_amp(amps):
     """Step up from code 0; keep the last code whose step raised the amplitude by more than the
     share RISE_THRESHOLD of the amplitude before it (the detector's RISING); stop at the first

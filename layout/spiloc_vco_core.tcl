@@ -890,10 +890,11 @@ lab TN 3.5 -1.0 metal5 1.0
 foreach n $PORTIN { lab $n [expr {$xPort + 0.1}] $TY($PT($n)) metal4 0.3 }
 foreach n {VB_VAR VDD VSS} { lab $n [expr {$xPort + 0.1}] $TY($n) metal4 0.3 }
 lab VCTRL $xvct $yvct metal3 0.3
-# inner nets the benches probe
+# inner nets the benches probe (named in the project's own merged extraction too)
 lab VS [tcl::mathfunc::min {*}$TX(VS)] $TY(VS) metal4 0.4
 lab VCV 0.0 $TY(VCV_N) metal4 0.3
 lab VBH [tcl::mathfunc::min {*}$TX(VBH@c3)] $TY(VBH@c3) metal4 0.3
+foreach k {0 1 2 3} { lab BD$k [tcl::mathfunc::min {*}$TX(BD$k)] $TY(BD$k) metal4 0.3 }
 foreach side {P N} {
   foreach k {1 2 3} { lab G$side$k [tcl::mathfunc::max {*}$TX(GP${k}_$side)] $TY(GP${k}_$side) metal4 0.3 }
   foreach k {0 1 2 3} { lassign $U($side,$k) xas yd; lab D$side$k [lindex $xas 0] $yd metal2 0.2 }

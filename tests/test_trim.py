@@ -61,3 +61,21 @@ def test_amplitude_refuses_a_short_record():
 def test_code_levels_set_every_bit():
     lv = trim.code_levels(0b10110, 1.8)
     assert lv == {"VAMP4": 1.8, "VAMP3": 0.0, "VAMP2": 1.8, "VAMP1": 1.8, "VAMP0": 0.0}
+
+
+def test_first_refused_is_the_code_the_trim_stops_at():
+    amps = [0.5, 0.55, 0.60, 0.60, 0.70, 0.80] + [0.8] * 26
+    assert trim.first_refused(amps) == 3
+    assert trim.first_refused([0.5 * 1.05 ** c for c in range(32)]) is None
+
+
+@pytest.mark.parametrize("stop_at", [1, 3, 4, 9, 10, 11, 31])
+def test_a_sweep_cut_after_the_first_refused_step_keeps_the_same_code(stop_at):
+    # bench loop's sweep stops with the chunk that holds the first refused step: on the codes it
+    # ran, the rule keeps what it keeps on all 32
+    amps = [0.5 * 1.05 ** min(c, stop_at - 1) * 1.01 ** max(c - stop_at + 1, 0) for c in range(32)]
+    full = trim.choose_amp(amps)
+    cut = trim.first_refused(amps)
+    assert cut == stop_at
+    for end in range(cut + 1, 33):
+        assert trim.choose_amp(amps[:end]) == full == stop_at - 1

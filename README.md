@@ -120,12 +120,16 @@ cause and fix.
 
 ## Commands
 On a fresh machine these set everything up:
-- `make test`: the pytest cases (`tests/`), then `signoff run signoff/spiloc.toml`, every bench at
-  every corner, the four planted faults and the lock check. `.ci/run` installs what these use and
+- `make test`: the drawn core's layout and its merged extraction (`make extract`), the pytest
+  cases (`tests/`), then `signoff run signoff/spiloc.toml`, every bench at every corner, the four
+  planted faults and the lock check, and `signoff run signoff/osc_core.toml`. `.ci/run` installs what these use and
   calls `make test`.
 - `make loop`: the whole transistor loop at tt (`signoff sim signoff/spiloc.toml loop --corner
   tt`) and its lock plot `docs/loop_lock_tt.png`.
 - `make osc`: the oscillator bench at tt (tuning curves, `docs/osc_tuning_tt.png`).
+- `make extract`: the drawn core's own extraction, flattened with parallel fingers merged
+  (`layout/extract_core.tcl`), the netlist every bench simulates, and its capacitance beside
+  signoff's own extraction's (`layout/cap_total.py`, at most 1 % apart).
 - `make band-tables`: the oscillator bench at every corner, its band tables copied into
   `tests/cases/band_table_*.csv` for the logic bench's band-search cases.
 - Any bench at one corner: `make sim BENCH=loop CORNER=ss` (BENCH one of loop, osc, pump, model,

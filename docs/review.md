@@ -2,8 +2,9 @@
 
 Each finding of the plan's design review (R1 to R12, in "SPILOC design review of the plan"), of
 the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan"),
-of the review of the first whole loop (L1 to L8, G1, G2, in the same document) and of the review
-of the logic and model round (M1 to M9, the same document), with the test
+of the review of the first whole loop (L1 to L8, G1, G2, in the same document), of the review
+of the logic and model round (M1 to M9, the same document) and of the review of the drawn core
+(V1 to V5, the same document), with the test
 or run that covers it and its status now. Run ci-50fd is the CI check's `signoff run` on a clean
 clone of commit 50fd0c5, 2026-12-23, and ci-1089 the one of commit 1089c0b, 2026-12-22 (see the
 README); rows whose figures did not move cite the earlier run; figures are tt / ss / ff unless said. "Built" means the test exists and runs in
@@ -46,3 +47,8 @@ colon (`review:R1` and so on).
 | M7 | bench pump starts the servo only at its DC balance | bench `pump`: one case at VCTRL 0.9 V from the level PRESET leaves (the servo's nodes from PRESET's operating point) | built: its settled error within 0.06 ps of the point's own at every corner, the servo settled in 0.12 / 0.18 / 0.34 us at ss / tt / ff (ci-50fd) |
 | M8 | ICP writable while LOCKED | ICP taken at a calibration's start (bench `logic`: ICP written in each state) | built: the pins change only at a calibration's start (bench logic, ci-50fd) |
 | M9 | power-down entry sets AMP 0 while the retimer still gates; the budget states no reference noise; the dividers' corner runs use an ideal bias | bench `gate`; `rj_with_ref_ps`; the dividers' decks on `spiloc_bias` | partly: the budget says the reference is not the IP's and prints rj_with_ref_ps 0.544 / 0.557 / 0.572 ps at ss (a -150 dBc/Hz floor, ci-50fd); the dividers' decks run on spiloc_bias (20.0 / 20.7 / 20.7 uA, every case divides, `benches/cells/div_cml_chain.sp`, runs of 2026-12-23); the power-down entry waits for bench gate (pending) |
+| V1 | supply pushing -415 MHz/V at ss, 3.8 times KVCO: the header's reference follows VDD, varactor gates biased from VDD | bench `osc` prints `push_mhz_per_v` at the kept code, bands 0, 8 and 15, every corner; bench `model` prints `supply_dj_ps` | not built: the next oscillator issue (the header and biases; pending review-V1, stretch-supply_jitter) |
+| V2 | the header's DAC, not the tank, sets the phase noise (the oscillator 0.98 of 1.12 ps at ss) | bench `model` at ss prints `rj_osc_header_ps` (at most 0.3 ps) and the free-running phase noise at 1 MHz beside the tank's own | not built: the next oscillator issue (pending review-V2); rj_ps 1.115 ps at ss and 125 MHz on the merged extraction meets its row |
+| V3 | oxide stress above 1.95 V at the kept code, worst at varactor slice 3 | bench `osc` prints the stress by device group at every corner, bands 0, 8 and 15, VCTRL 0.4 and 1.4 V, at the kept code and the one above | not built: the next oscillator issue (pending review-V3, stretch-oxide_stress) |
+| V4 | the trim keeps a code that is not the regime boundary, and the benches keep one the transistor detector would not | bench `osc` prints at every corner the code the transistor detector keeps beside the ideal rule's, the current's step and d ln a / d ln I at the kept code (0.4 to 0.6) | not built: the next oscillator issue (pending review-V4, review-L6) |
+| V5 | CI at 96 of its 120 minutes on the device-per-finger extraction | the core's own Magic extraction with parallel fingers merged (`layout/extract_core.tcl`, `make extract`), named by signoff's `extracted` key in both configurations, its capacitance within 1 % of signoff's own (`layout/cap_total.py`, `tests/test_extraction.py`); bench loop's trim stops after the first refused step; `.ci/run` prints its elapsed time | CI_V5_STATUS |

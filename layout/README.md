@@ -6,6 +6,19 @@ written out in the script, and every size sits in one table at its top. Run it w
 it writes build/layout/spiloc_vco_core.gds (never committed). `make layout-png` draws
 docs/vco_core_layout.png from that GDS (`plot_gds.py`, KLayout's Python module).
 
+`extract_core.tcl` is the project's own extraction of the drawn core, the netlist that both
+configurations simulate (signoff's `extracted` key). Magic flattens the cell, extracts capacitance
+only (as signoff's parasitics "c") and writes the netlist with parallel fingers merged (`ext2spice
+merge conservative`: same terminals and size), ports in the schematic's order:
+build/layout/spiloc_vco_core_merged.spice (never committed). `make extract` runs it after `make
+layout`, then signoff's own extraction (`signoff extract` with the key emptied) and `cap_total.py`,
+which prints both capacitance totals and fails where they differ by more than 1 % (so does
+tests/test_extraction.py). On this drawing (`make extract`, 2026-12-23) both hold 2420.5 fF; the
+merged netlist has 69 MOS instances, signoff's 455 (a finger each), and every transient evaluates
+each instance. The layout script labels the inner nets the benches probe (VS, VCV, VBH, GP1..3,
+GN1..3, DP0..3, DN0..3, BD0..3), which signoff's extraction names from the schematic and Magic's
+only from labels.
+
 Floorplan, from the top edge down (x = 0 is the tank's axis; the P side is the mirror of the N side):
 - TP and TN on a metal4 bus along the top edge, with metal5 over its inner 14 um, where the coil
   connects. The coil itself is not drawn: its pi model, cells/spiloc_coil.spice, stays outside.
