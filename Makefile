@@ -20,6 +20,8 @@
 #               rows' own) and at the parameter point or sweep given (AT=fref_mhz=121.9,125,128.1),
 #               on J cores; logs and reports in build/sim/BENCH/ (each run's figures in its
 #               spec/BENCH/CORNER.../command.log). e.g. make sim BENCH=loop CORNER=ss
+# The targets that simulate (loop, osc, model, band-tables, extraction-shift, sim) make the core's
+# layout and merged extraction first (make extract), the netlist signoff gives every bench.
 # Every target sets up the Python environment first (.venv, from requirements.txt) and runs with
 # .venv/bin first in PATH, where the bench commands find `python3` with numpy, scipy and matplotlib
 # (signoff sim outside make finds the system's python3, which may lack them).

@@ -904,7 +904,8 @@ module spiloc_tb;
       wait_end(30000.0, s_end);
       check(s_end == CAL_FAIL_ST, "unreachable manual band: CAL_FAIL");
       // a reference step while locked on a manual band. Band b, railed at 1.4 V, ends within
-      // the lock detector's window of 128.1 MHz x 32 (0.76 % low with the tt table), where no
+      // the lock detector's window of 128.1 MHz x 32 (0.76 % low with the schematic core's tt
+      // table; with the extraction's table the step ends in CAL_FAIL, bench logic), where no
       // loss of lock is seen (the blind spot REACH_EDGE covers in the search): the loop may stay
       // LOCKED, the flag within the detector's acceptance (assertions 4 and 4b), or lose lock,
       // re-check and end in CAL_FAIL. (The case expected CAL_FAIL alone; it held only by the

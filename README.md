@@ -23,64 +23,105 @@ of work and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 ## Results
 
 Every row of the specification (locked in `signoff/spiloc.limits.toml`) with its figure and the
-run that made it. **ci-da57** is `.ci/run` on a clean clone of commit da57336 (HOME empty,
-CI=true), 2026-12-23: `signoff run signoff/spiloc.toml` (every bench at every corner, bench
-pump's 20 mismatch samples at tt, the planted faults; SIGNOFF OPEN, spec 5197 s) and `signoff run
-signoff/osc_core.toml` (the drawn core alone: drc, lvs, pex and bench core, SIGNOFF PASS); exit
-0, about 96 minutes in all. It is the first CI run on the drawn oscillator core:
-in every bench the core is its extraction (`layout/spiloc_vco_core.tcl`, Magic's extraction with
-parasitics "c"); the other blocks are their schematics. "Extraction" below means that netlist
-beside the other cells' schematics; "model" the behavioural and phase-domain models fitted on it
-at the corner. ci-50fd, cited in earlier rounds, was the same check on the schematic core of
-commit 50fd0c5.
+run that made it. **ci-5638** is `.ci/run` on a clean clone of commit 5638156 (HOME empty,
+CI=true, 8 cores), 2026-12-23/24: `signoff run signoff/spiloc.toml` (every bench at every corner,
+bench pump's 20 mismatch samples at tt, the planted faults; SIGNOFF OPEN, spec 18 of 24 items in
+3452 s, faults 4 of 4) and `signoff run signoff/osc_core.toml` (the drawn core alone: drc, lvs,
+pex and bench core, SIGNOFF PASS); exit 0, **60 min 55 s** in all, as `.ci/run` prints it. In
+every bench the oscillator core is the project's own Magic extraction of the drawn cell, flattened,
+capacitance only, with parallel fingers merged (`layout/extract_core.tcl`, `make extract`;
+signoff's `extracted` key); the other blocks are their schematics. "Extraction" below means that
+netlist beside the other cells' schematics; "model" the behavioural and phase-domain models
+fitted on it at the corner. ci-da57, the check of commit da57336 cited in the last round, ran the
+same benches on signoff's own device-per-finger extraction of the same drawing and took about 96
+minutes; ci-50fd was the same check on the schematic core of commit 50fd0c5.
 
 | row | limit | figure (tt / ss / ff unless said) | source | status |
 |---|---|---|---|---|
-| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.669 / 3.462 / 3.833 | extraction, bench osc, ci-da57 | met |
-| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.372 / 4.201 / 4.470 | extraction, bench osc, ci-da57 | met |
-| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.500 / 0.426 / 0.552 | extraction, bench osc, ci-da57 | met |
-| core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 231 / 101 / 67 | extraction, bench core, ci-da57 | met |
-| jitter (model.rj_ps) | at most 1.5 ps, ss | 1.087 / 1.116 / 1.128 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-da57 | met (stretch 1.2 ps met too); up from 0.545 in ci-50fd: the header's DAC noise through AM-to-PM (rj_osc_ps 0.98 at 125 MHz), 3.15 ps before the header's RC filter (`docs/failures.md`) |
-| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -86.8 at VCTRL 1.4 V | schematic pump with the fitted gain, bench pump, ci-da57 | met |
-| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.7 (worst of VCTRL 0.4, 0.9, 1.4 V) | bench pump, ci-da57 | met |
-| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.5 (mean +8.1, sigma 2.5) | bench pump, ci-da57 | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
-| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.65 to 3.35 / 3.13 to 3.43 / 2.88 to 3.28 over the three references | model, ci-da57 | met |
-| peaking (model.peaking_db) | at most 2 dB | 0.93 to 1.06 / 0.77 to 0.81 / 1.16 to 1.26 | model, ci-da57 | met |
-| lock_time (model.lock_us) | at most 25 us | 13.50 to 13.83 / 14.00 to 14.69 / 14.18 to 15.21 | model with the logic, ci-da57 | met (10.5 to 11.4 in ci-50fd: the trim now gives a code 512 ns, for the header's filter) |
-| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-da57 | met |
-| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-da57 | met |
-| power (loop.power_mw) | at most 36 mW, tt | 19.1 (16.4 ss, 23.2 ff) | whole loop with the extraction, ci-da57 | met |
-| model_match (loop.step_error_pct) | at most 20 % | 5.0 / 8.0 / 3.1 | whole loop with the extraction against the model, ci-da57 | met |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-da57 | met |
+| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.672 / 3.464 / 3.835 | extraction, bench osc, ci-5638 | met |
+| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.375 / 4.205 / 4.472 | extraction, bench osc, ci-5638 | met |
+| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.500 / 0.426 / 0.554 | extraction, bench osc, ci-5638 | met |
+| core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 234 / 104 / 66 | extraction, bench core, ci-5638 | met |
+| jitter (model.rj_ps) | at most 1.5 ps, ss | 1.090 / 1.115 / 1.129 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-5638 | met (stretch 1.2 ps met too); up from 0.545 in ci-50fd: the header's DAC noise through AM-to-PM (rj_osc_ps 0.977 at 125 MHz; review V2, pending) |
+| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -87.0 at VCTRL 1.4 V | schematic pump with the fitted gain, bench pump, ci-5638 | met |
+| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.7 (worst of VCTRL 0.4, 0.9, 1.4 V) | bench pump, ci-5638 | met |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.5 (mean +8.1, sigma 2.5) | bench pump, ci-5638 | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
+| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.74 to 3.36 / 3.14 to 3.47 / 2.89 to 3.29 over the three references | model, ci-5638 | met |
+| peaking (model.peaking_db) | at most 2 dB | 0.93 to 1.04 / 0.77 to 0.80 / 1.15 to 1.26 | model, ci-5638 | met |
+| lock_time (model.lock_us) | at most 25 us | 13.18 to 14.16 / 13.68 to 14.36 / 14.18 to 15.21 | model with the logic, ci-5638 | met (10.5 to 11.4 in ci-50fd: the trim gives a code 512 ns, for the header's filter) |
+| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-5638 | met |
+| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-5638 | met |
+| power (loop.power_mw) | at most 36 mW, tt | 19.1 (16.4 ss, 23.2 ff) | whole loop with the extraction, ci-5638 | met |
+| model_match (loop.step_error_pct) | at most 20 % | 5.3 / 8.1 / 3.2 | whole loop with the extraction against the model, ci-5638 | met |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-5638 | met |
 | no_runt (gate.pulse_frac) | at least 0.8 | | | pending: bench gate is a later issue |
-| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-da57 | met (one case's expectation stands as a listed miss, `known_misses` = 1: `signoff/pending`, logic-manual_edge_lock) |
-| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-da57 | met |
+| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-5638 | met; `known_misses` = 0: the manual case's listed miss (a railed manual band that stays LOCKED after a reference step) did not miss with the extraction's tt band table, where the step ends in CAL_FAIL; the blind spot stays (`signoff/pending`, logic-manual_edge_lock) |
+| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-5638 | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_electrical | 0 or better | | | pending: the logic's flow is a later issue |
-| jitter_stretch (stretch) | at most 1.2 ps, ss | 1.087 to 1.128 | model, ci-da57 | met |
-| supply_jitter (stretch) | at most 1 ps | | | not measured yet (later issue) |
-| oxide_stress (stretch, project's own) | at most 1.95 V | 2.15 / 1.98 / 2.37 | extraction, bench osc, ci-da57 | missed (stretch) |
+| jitter_stretch (stretch) | at most 1.2 ps, ss | 1.090 to 1.129 | model, ci-5638 | met |
+| supply_jitter (stretch) | at most 1 ps | | | not measured yet (the next oscillator issue: review V1) |
+| oxide_stress (stretch, project's own) | at most 1.95 V | 2.15 / 1.98 / 2.37 | extraction, bench osc, ci-5638 | missed (stretch; review V3) |
 
-The drawn core (`signoff run signoff/osc_core.toml` in ci-da57): drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex pass; 28153 um2. The shift its extraction makes, band by band at
-each corner, is in `docs/extraction_shift.md` (`make extraction-shift`, a development run on
-commit 8a5a215, whose core is this one): every band 8 to 11 % lower than the schematic's
-(band 8 at 0.9 V 4.368 -> 3.957 GHz at tt), spans 0.68 to 0.75 of the schematic's, KVCO at band 8
-157 -> 115 MHz/V at tt, and the kept AMP code 10 -> 9 at tt (10 and 11 unchanged at ss and ff);
-its plot is `docs/osc_tuning_sch_ext.png`.
+**The merged extraction.** Every bench simulates `build/layout/spiloc_vco_core_merged.spice`, which
+`make extract` writes after `make layout` (never committed). Magic flattens the drawn cell (a
+hierarchical extraction lost about 3 % of the coupling), extracts capacitance only and merges the
+fingers of each device into one instance with `M`: 69 MOS instances where signoff's own
+extraction (a finger each) has 455, and the same 2420.5 fF of capacitance (`layout/cap_total.py`
+prints both totals and fails past 1 %, as `tests/test_extraction.py` does; ci-5638's log: 0.000 %
+apart). signoff's lvs matches it to the schematic and pex passes it. The layout script labels the
+inner nets the benches probe (BD0..3 added), which Magic names only from labels. Once, outside
+CI, bench osc at tt on both netlists (`signoff sim signoff/spiloc.toml osc --corner tt` with and
+without `-D core_extracted=`, 2026-12-23, the drawing of commit 9a5dfdc): every band's ends within
+0.085 % (the largest difference of the 32 band-end frequencies), the kept AMP code 9 on both,
+cover 3.6722 to 4.3748 GHz merged against 3.6694 to 4.3715, KVCO at band 8 115.2 against 114.9
+MHz/V, core power 5.238 against 5.242 mW; the run took 3.0 minutes against 8.6 (its trim 122 s
+against 365 s).
 
-Other figures of ci-da57. Bench osc (extraction): the trim keeps AMP 9 / 10 / 11, d ln a / d ln I
+The figures that moved from ci-da57 (signoff's device-per-finger extraction) to ci-5638 (the
+merged extraction), every other row's figure within its last digit:
+
+| figure | ci-da57 | ci-5638 |
+|---|---|---|
+| cover (GHz), tt / ss / ff | 3.669-4.372 / 3.462-4.201 / 3.833-4.470 | 3.672-4.375 / 3.464-4.205 / 3.835-4.472 |
+| overlap_frac at ff | 0.552 | 0.554 |
+| range_margin_mhz (bench core) | 231 / 101 / 67 | 234 / 104 / 66 |
+| rj_ps at ss, 121.9 / 125 / 128.1 MHz | 1.087 / 1.116 / 1.128 | 1.090 / 1.115 / 1.129 |
+| spur_dbc at ss | -86.8 | -87.0 |
+| bw_mhz range, tt / ss / ff | 2.65-3.35 / 3.13-3.43 / 2.88-3.28 | 2.74-3.36 / 3.14-3.47 / 2.89-3.29 |
+| peaking_db range at tt | 0.93-1.06 | 0.93-1.04 |
+| lock_us range, tt / ss | 13.50-13.83 / 14.00-14.69 | 13.18-14.16 / 13.68-14.36 |
+| step_error_pct, tt / ss / ff | 5.0 / 8.0 / 3.1 | 5.3 / 8.1 / 3.2 |
+| KVCO at the lock point (MHz/V), tt / ss / ff | 95-120 / 118-131 / 99-112 | 99-121 / 119-132 / 99-113 |
+| oscillator's share of rj at ss, 125 MHz (ps) | 0.979 | 0.977 |
+| rj_with_ref_ps at ss | 1.093 / 1.122 / 1.134 | 1.096 / 1.121 / 1.134 |
+| VCTRL ripple, pump idle (mV) | 0.23 / 0.12 / 0.28 | 0.25 / 0.10 / 0.30 |
+| core power at ff (mW) | 7.44 | 7.43 |
+
+The drawn core (`signoff run signoff/osc_core.toml` in ci-5638): drc (the kit's KLayout deck and
+Magic's full rules), lvs and pex pass on the merged extraction; 28153 um2. The shift its
+extraction makes, band by band at each corner, is in `docs/extraction_shift.md` (`make
+extraction-shift`, a development run on commit 8a5a215, whose core is this one, on signoff's
+device-per-finger extraction): every band 8 to 11 % lower than the schematic's (band 8 at 0.9 V
+4.368 -> 3.957 GHz at tt), spans 0.68 to 0.75 of the schematic's, KVCO at band 8 157 -> 115 MHz/V
+at tt, and the kept AMP code 10 -> 9 at tt (10 and 11 unchanged at ss and ff); its plot is
+`docs/osc_tuning_sch_ext.png`.
+
+Other figures of ci-5638. Bench osc (extraction): the trim keeps AMP 9 / 10 / 11, d ln a / d ln I
 at the kept code 0.60 / 0.70 / 0.59 (the trim stops where the header runs out of gate drive, not at
-0.5: `signoff/pending`, review-L6); oscillator core 5.24 / 4.30 / 7.44 mW at the kept code; worst
-step/span of adjacent bands 0.516 / 0.590 / 0.463 (R3: at most 0.62). Bench model: KVCO at the lock
-point 95 to 120 / 118 to 131 / 99 to 112 MHz/V. The jitter budget at ss, 125 MHz: the pump and PFD
-0.456 ps, the filter 0.097, the dividers and REF receiver 0.264, the oscillator 0.979; with a
--150 dBc/Hz reference floor rj_with_ref_ps 1.093 / 1.122 / 1.134 ps. Bench loop: VCTRL ripple with
-the pump idle 0.23 / 0.12 / 0.28 mV (L2: at most 10 mV). Bench pump: settled error at VCTRL 0.4 /
-0.9 / 1.4 V: tt +5.2 / +4.1 / +5.8, ss +1.1 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; its acquisition
-at ss from the oscillator 1 % fast acq_us 2.11 against acq_model_us 2.31. R7's two cases and S2's
-reference step relock at every corner (bench model at 125 MHz).
+0.5: `signoff/pending`, review-L6 and review-V4); oscillator core 5.24 / 4.30 / 7.43 mW at the kept
+code; worst step/span of adjacent bands 0.516 / 0.590 / 0.462 (R3: at most 0.62). Bench model:
+KVCO at the lock point 99 to 121 / 119 to 132 / 99 to 113 MHz/V. The jitter budget at ss, 125 MHz:
+the pump and PFD 0.457 ps, the filter 0.098, the dividers and REF receiver 0.265, the oscillator
+0.977 (its devices 0.130, its tuning path 0.100, the rest the header's current noise: review V2);
+with a -150 dBc/Hz reference floor rj_with_ref_ps 1.096 / 1.121 / 1.134 ps. Bench loop: VCTRL
+ripple with the pump idle 0.25 / 0.10 / 0.30 mV (L2: at most 10 mV); the response to the 100 ps
+step first below 10 ps after 116.4 / 132.0 / 116.3 ns on transistors and 112.8 / 121.5 / 118.3 ns
+on the model (M5). Bench pump: settled error at VCTRL 0.4 / 0.9 / 1.4 V: tt +5.2 / +4.1 / +5.8, ss
++1.0 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; its acquisition at ss from the oscillator 1 % fast
+acq_us 2.11 against acq_model_us 2.31. R7's two cases and S2's reference step relock at every
+corner (bench model at 125 MHz).
 
-Plots, all of ci-da57 (copied from its run folders): `docs/loop_lock_tt.png` (the transistor
+Plots, all of ci-5638 (copied from its run folders): `docs/loop_lock_tt.png` (the transistor
 loop's lock run and its response to a 100 ps reference step against the model's, bench loop at tt),
 `docs/model_lock_tt.png` (the behavioural cold start with the logic, bench model at tt, 125 MHz),
 `docs/phase_noise_ss.png` (phase noise by source, bench model at ss, 125 MHz),
@@ -90,14 +131,41 @@ bench osc at tt) and `docs/pump_acq_ss.png` (the acquisition from 1 % fast, benc
 `make extraction-shift` on commit 8a5a215; `docs/vco_core_layout.png` is the drawn core
 (`make layout-png`).
 
-Run times (R12): sign-off's spec check took 5197 s in ci-da57 (2878 s in ci-50fd on the schematic
-core): the extracted core's netlist slows every transistor run; the drawn core's own check took
-395 s for bench core, and the whole `.ci/run` about 96 minutes. Bench by bench times of ci-50fd
-are in `signoff/pending` (budget-run_time).
+### Run times and each bench's minutes (R12, review V5)
+`.ci/run` took 60 min 55 s in ci-5638 (about 96 minutes in ci-da57 on the device-per-finger
+netlist, 50 to 57 in ci-50fd on the schematic core): setup, layout, extraction and pytest under a
+minute, sign-off's spec check 3452 s (5197 s in ci-da57), its faults 96 s, the drawn core's own
+check about 1.5 minutes. The spec check ran eight runs side by side on 8 cores (bench loop's runs
+with two ngspice runs each), 427 core-minutes of runs in its 57.5 minutes. Each run's
+time below is from its folder in ci-5638 (`build/signoff/spiloc/spec/BENCH/CORNER/`: from
+`command.log.cmd` written to `command.log` finished), and each bench's `minutes` (its time-out a
+run, in `signoff/spiloc.toml` and `signoff/osc_core.toml`) is at least twice its longest run:
+
+| bench | runs in ci-5638 | longest run | minutes |
+|---|---|---|---|
+| osc | 2.8 / 3.5 / 4.5 min at ss / tt / ff (the whole 32-code trim and 16 bands) | 4.5 | 20 |
+| loop | 16.1 / 15.1 / 18.1 min at tt / ss / ff (its lock and step runs side by side, 8 to 10 minutes each; the trim stops at the code after the kept one) | 18.1 | 60 |
+| pump | nominal 26.0 / 18.1 / 11.5 min at tt / ss / ff (tt: the 0.9 V point and the PRESET case run again for 500 cycles; ss: the acquisition); 20 mismatch samples at tt 7.6 to 14.7 min (four of them with a point run again) | 26.0 | 90 |
+| model | ss 11.6 to 14.8 min at 121.9 to 128.1 MHz (the jitter budget); tt and ff 5.0 to 11.4; at 100 and 150 MHz 6.0 to 8.5 | 14.8 | 45 |
+| logic | 1.4 min; the four planted faults' reruns of it 96 s in all | 1.4 | 10 |
+| core (osc_core) | 0.9 / 1.0 / 1.0 min at ss / tt / ff | 1.0 | 20 |
+
+The tail of the spec check is bench pump's mismatch samples, which signoff starts after the other
+runs: in its last 7.5 minutes fewer than eight runs were left (30 core-minutes idle, about 4
+minutes of the 57.5), the last sample alone for its last 1.5 minutes. Bench pump's three VCTRL
+points run one after another in each sample; run side by side they would shorten that tail (not
+done: `signoff/pending`, budget-run_time).
 
 ## Status
 
-This round (the oscillator core drawn) gave the core its final sizing and its layout: a 5 nH coil,
+This round (CI within 75 minutes) put every bench on the project's own extraction of the drawn
+core with parallel fingers merged (`make extract`): the same capacitance as signoff's
+device-per-finger netlist and a sixth of its MOS instances, every item met as before (18 of 24;
+the figures that moved are listed above), and `.ci/run` from about 96 to 61 minutes. Bench loop's
+trim stops at the code after the kept one, as the sequencer does. The review of the drawn core
+(V1 to V5, `docs/review.md`) leaves V1 to V4 to the next oscillator issue (pending).
+
+The round before (the oscillator core drawn) gave the core its final sizing and its layout: a 5 nH coil,
 an 80 um pair, a header in saturation behind a geometric DAC whose noise an RC filter keeps out
 of the tank (the trim now gives a code 512 ns), the core drawn as a short Magic script
 (`layout/spiloc_vco_core.tcl`, one size table, placement and straight wires written out), its

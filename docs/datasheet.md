@@ -5,10 +5,15 @@
 `signoff`), **model** (the phase-domain loop `model/phase.cir`, the jitter budget
 `model/budget.py` or the behavioural loop `model/loop.cir` with the logic in d_cosim, all fitted
 on the schematic or the extraction at the corner) or **extraction** (the drawn oscillator core,
-`layout/spiloc_vco_core.tcl`, extracted by Magic with parasitics "c", beside the other cells'
-schematics: every bench since ci-da57). Run ci-da57 is the CI check on a clean clone of commit
-da57336, 2026-12-23 (README), the first on the drawn core; ci-50fd the same check on commit
-50fd0c5, on the schematic core, for the figures not rerun since. Corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, res and cap
+`layout/spiloc_vco_core.tcl`, in the project's own Magic extraction, capacitance only, with
+parallel fingers merged (`layout/extract_core.tcl`, `make extract`: 69 MOS instances where
+signoff's own extraction has 455, the same 2420.5 fF), beside the other cells' schematics: the
+core in every bench of ci-5638). Run ci-5638 is the CI check, `.ci/run` on a clean clone of
+commit 5638156 (HOME empty, CI=true), 2026-12-23/24 (README): `signoff run signoff/spiloc.toml`
+SIGNOFF OPEN (spec 18 of 24 items in 3452 s, faults 4 of 4), `signoff run signoff/osc_core.toml`
+SIGNOFF PASS, exit 0, 60 min 55 s in all. ci-da57 was the same check on commit da57336, on
+signoff's device-per-finger extraction of the same drawing; ci-50fd the same check on commit
+50fd0c5, on the schematic core. Corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, res and cap
 high, coil +3 %), ff (1.89 V, -40 C, res and cap low, coil -3 %).
 
 ## Operating conditions (the specification's)
@@ -45,30 +50,30 @@ refused), and BAND_W and AMP_W (the overrides as written).
 ## Figures
 | figure | value | source |
 |---|---|---|
-| tuning range, 16 bands, VCTRL 0.4 to 1.4 V | 3.669 to 4.372 GHz tt; 3.462 to 4.201 ss; 3.833 to 4.470 ff | extraction of the drawn core, bench osc, ci-da57; plots `docs/osc_tuning_tt.png`, `docs/osc_amp_trim_tt.png` |
-| least band overlap (share of the narrower span) | 0.500 tt, 0.426 ss, 0.552 ff | extraction, bench osc, ci-da57 |
-| KVCO at the lock point | 95 to 120 MHz/V tt, 118 to 131 ss, 99 to 112 ff | extraction, bench model, ci-da57 |
-| closed-loop bandwidth (nine corner and reference cases) | 2.65 to 3.43 MHz | model on the extraction, ci-da57 |
-| peaking | 0.77 to 1.26 dB | model, ci-da57 |
-| bandwidth and peaking at loop gain x0.5 | 1.33 to 1.69 MHz, at most 2.01 dB | model, ci-da57 |
-| bandwidth and peaking at loop gain x2 | 5.26 to 6.49 MHz, at most 1.76 dB | model, ci-da57 |
-| phase margin, crossover | 60 to 65 deg, 1.7 to 2.2 MHz | model, ci-da57 |
-| integrated random jitter of the IP, 10 kHz to 50 MHz, ss | 1.087 / 1.116 / 1.128 ps at 121.9 / 125 / 128.1 MHz (at 125 MHz: pump and PFD 0.46, dividers and REF receiver 0.26, oscillator 0.98, filter 0.10) | model on the extraction, ci-da57; plot `docs/phase_noise_ss.png` |
-| the same with a reference of -150 dBc/Hz (the reference's noise is the system's, not the IP's) | 1.093 / 1.122 / 1.134 ps | model, ci-da57 |
-| reference spur, ss | -86.8 dBc (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic (PFD, pump, filter) with the gain fitted on the extraction, bench pump, ci-da57 |
-| static phase error, settled, no mismatch | within +7.7 ps at every corner, VCTRL 0.4 to 1.4 V (tt +5.2 / +4.1 / +5.8, ss +1.1 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; + = FB late) | bench pump, ci-da57 |
-| static phase error over mismatch | 20 samples at tt: 3 sigma +0.6 to +15.5 ps (mean +8.1, sigma 2.5) at each sample's worst point | bench pump, ci-da57 |
+| tuning range, 16 bands, VCTRL 0.4 to 1.4 V | 3.672 to 4.375 GHz tt; 3.464 to 4.205 ss; 3.835 to 4.472 ff | extraction of the drawn core, bench osc, ci-5638; plots `docs/osc_tuning_tt.png`, `docs/osc_amp_trim_tt.png` |
+| least band overlap (share of the narrower span) | 0.500 tt, 0.426 ss, 0.554 ff | extraction, bench osc, ci-5638 |
+| KVCO at the lock point | 99 to 121 MHz/V tt, 119 to 132 ss, 99 to 113 ff | extraction, bench model, ci-5638 |
+| closed-loop bandwidth (nine corner and reference cases) | 2.74 to 3.47 MHz | model on the extraction, ci-5638 |
+| peaking | 0.77 to 1.26 dB | model, ci-5638 |
+| bandwidth and peaking at loop gain x0.5 | 1.37 to 1.71 MHz, at most 2.01 dB | model, ci-5638 |
+| bandwidth and peaking at loop gain x2 | 5.41 to 6.52 MHz, at most 1.79 dB | model, ci-5638 |
+| phase margin, crossover | 60 to 65 deg, 1.8 to 2.2 MHz | model, ci-5638 |
+| integrated random jitter of the IP, 10 kHz to 50 MHz, ss | 1.090 / 1.115 / 1.129 ps at 121.9 / 125 / 128.1 MHz (at 125 MHz: pump and PFD 0.46, dividers and REF receiver 0.27, oscillator 0.98, filter 0.10) | model on the extraction, ci-5638; plot `docs/phase_noise_ss.png` |
+| the same with a reference of -150 dBc/Hz (the reference's noise is the system's, not the IP's) | 1.096 / 1.121 / 1.134 ps | model, ci-5638 |
+| reference spur, ss | -87.0 dBc (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic (PFD, pump, filter) with the gain fitted on the extraction, bench pump, ci-5638 |
+| static phase error, settled, no mismatch | within +7.7 ps at every corner, VCTRL 0.4 to 1.4 V (tt +5.2 / +4.1 / +5.8, ss +1.0 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; + = FB late) | bench pump, ci-5638 |
+| static phase error over mismatch | 20 samples at tt: 3 sigma +0.6 to +15.5 ps (mean +8.1, sigma 2.5) at each sample's worst point | bench pump, ci-5638 |
 | static phase error of the whole transistor loop, settled, tt | +7.8 ps from the preset codes, +5.1 ps from the lock point (214 cycles) | schematic, whole loop, `benches/loop_settle.py` on commit beeaba8, 2026-12-23 (outside CI) |
-| acquisition from the oscillator 1 % fast, ss | 2.11 us to within 30 ps and 100 ppm (behavioural model 2.31 us) | bench pump, ci-da57; plot `docs/pump_acq_ss.png` |
+| acquisition from the oscillator 1 % fast, ss | 2.11 us to within 30 ps and 100 ppm (behavioural model 2.31 us) | bench pump, ci-5638; plot `docs/pump_acq_ss.png` |
 | phase detector | tri-state: holds UP or DN from its clock's edge until reset; mean UP - DN duty +0.450 / -0.453 with FB 5 % slow / fast at tt (+0.400 / -0.406 at ss); on-time 242 / 321 / 186 ps at tt / ss / ff | schematic, `benches/cells/pfd_freq.sp` and `pfd_ontime.sp`, runs of 2026-12-23 |
-| cold start to lock, both calibrations | 13.5 to 15.2 us (the amplitude trim gives a code 512 ns) | model with the logic, ci-da57; plot `docs/model_lock_tt.png` |
-| unreachable reference (100, 150 MHz) | CAL_FAIL set, LOCK never high, every corner | model with the logic, ci-da57 |
-| lock from preset codes, about 40 reference cycles | locked at tt, ss and ff | whole loop with the extraction, bench loop, ci-da57; plot `docs/loop_lock_tt.png` |
-| model against transistors, 100 ps reference step | 5.0 % tt, 8.0 % ss, 3.1 % ff of the peak | whole loop with the extraction and model, bench loop, ci-da57 |
-| supply power, locked, output into 100 fF a side | 19.1 mW tt, 16.4 mW ss, 23.2 mW ff | whole loop with the extraction, bench loop, ci-da57 |
-| oscillator core at the kept AMP code | 5.24 mW tt, 4.30 ss, 7.44 ff (AMP 9 / 10 / 11) | extraction, bench osc, ci-da57 |
-| peak gate-to-channel voltage in the core | 2.15 V tt, 1.98 ss, 2.37 ff (stretch limit 1.95 V: missed) | extraction, bench osc, ci-da57 |
-| logic | 0 failures of bench logic (one expectation kept as a listed miss), 98.49 % line coverage | RTL, bench logic, ci-da57 |
+| cold start to lock, both calibrations | 13.2 to 15.2 us (the amplitude trim gives a code 512 ns) | model with the logic, ci-5638; plot `docs/model_lock_tt.png` |
+| unreachable reference (100, 150 MHz) | CAL_FAIL set, LOCK never high, every corner | model with the logic, ci-5638 |
+| lock from preset codes, about 40 reference cycles | locked at tt, ss and ff | whole loop with the extraction, bench loop, ci-5638; plot `docs/loop_lock_tt.png` |
+| model against transistors, 100 ps reference step | 5.3 % tt, 8.1 % ss, 3.2 % ff of the peak | whole loop with the extraction and model, bench loop, ci-5638 |
+| supply power, locked, output into 100 fF a side | 19.1 mW tt, 16.4 mW ss, 23.2 mW ff | whole loop with the extraction, bench loop, ci-5638 |
+| oscillator core at the kept AMP code | 5.24 mW tt, 4.30 ss, 7.43 ff (AMP 9 / 10 / 11) | extraction, bench osc, ci-5638 |
+| peak gate-to-channel voltage in the core | 2.15 V tt, 1.98 ss, 2.37 ff (stretch limit 1.95 V: missed) | extraction, bench osc, ci-5638 |
+| logic | 0 failures of bench logic (known_misses 0: the expectation kept as a listed miss was met), 98.49 % line coverage | RTL, bench logic, ci-5638 |
 | frequency, span, KVCO and kept AMP code shift by extraction, by band and corner | bands 8 to 11 % lower, spans 0.68 to 0.75 of the schematic's, KVCO at band 8 157 -> 115 MHz/V tt, kept AMP 10 -> 9 tt (unchanged at ss and ff): `docs/extraction_shift.md` | schematic and extraction, make extraction-shift on commit 8a5a215, 2026-12-23; plot `docs/osc_tuning_sch_ext.png` |
-| drawn core | 28153 um2; drc, lvs and pex pass; range_margin_mhz 231 / 101 / 67 tt / ss / ff | `signoff run signoff/osc_core.toml`, ci-da57; plot `docs/vco_core_layout.png` |
+| drawn core | 28153 um2; drc, lvs and pex pass; range_margin_mhz 234 / 104 / 66 tt / ss / ff | `signoff run signoff/osc_core.toml`, ci-5638; plot `docs/vco_core_layout.png` |
 | jitter added by supply ripple | not measured yet | later issue |

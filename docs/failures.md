@@ -464,7 +464,9 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   the detector's windows against the step, and missed once the preset grew. Not fixed: the
   expectation stays in the bench as a listed miss (`known_misses`, pending
   `logic-manual_edge_lock`), beside the invariant check (the flag within the detector's
-  acceptance, or CAL_FAIL) and a new step on band 7, which must end in CAL_FAIL and does.
+  acceptance, or CAL_FAIL) and a new step on band 7, which must end in CAL_FAIL and does. With the
+  extraction's tt band table (since commit da57336) the step on band 6 ends in CAL_FAIL and the
+  listed miss does not miss (known_misses = 0 in ci-5638): the blind spot stays, unexercised.
 - **The servo's settle time first read a slowly moving S2 as settled (bench pump, review M7).**
   Cause: each cycle's mean of S2 was compared only with its own end value, so a slow drift always
   ends "within 1 mV" of itself. Fix: the settled phase's rule first (a line through the last 32
@@ -526,3 +528,19 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
 - **Metal3 risers of the two device rows of the drawn core collided (drc m3.2).** Cause: the pfet
   and nfet rows shared one track channel, so risers from each row met in it. Fix: a channel for
   each row, the two joined by metal3 columns at the west end (layout/spiloc_vco_core.tcl).
+
+## CI within 75 minutes
+- **CI failed on a loaded machine with the device-per-finger extraction in every bench.** `.ci/run`
+  on a clean clone of commit 4dac7b5 took 6210 s and ended SIGNOFF FAIL: bench osc at ff passed
+  its 15 minutes and bench model at ss its 30, while the project's own ci-da57 of the same work had
+  passed in about 96 minutes. Cause: signoff's own extraction gives every finger its own device
+  (455 MOS instances in the core against the schematic's 69), each a BSIM4 instance in every
+  transient; the 32-code amplitude trim alone took 410 to 520 s a run. Fix: the project's own Magic
+  extraction, flattened, with parallel fingers merged (`layout/extract_core.tcl`, `make extract`),
+  named by signoff's `extracted` key; it holds all of Magic's capacitance (`layout/cap_total.py`)
+  and gives bench osc's band ends within 0.085 % at tt. Bench loop's trim stops at the code after
+  the kept one; bench minutes are at least twice the longest run. ci-5638: 60 min 55 s.
+- **The merged netlist lost a net the benches probe.** Magic names a net only from a label, where
+  signoff's extraction names it from the schematic: bench core failed for want of `xvco.bd0` in a
+  trial of the merge on commit 4dac7b5's drawing (reported with the issue "CI within 75 minutes"). Fix: the layout script labels BD0..3 beside the
+  other probed nets (VS, VCV, VBH, GP/GN, DP/DN).

@@ -24,7 +24,7 @@ colon (`review:R1` and so on).
 | R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down | partly: the assertion is built (bench logic); bench `gate` is a later issue (pending) |
 | R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1089) |
 | R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps (ci-50fd); the junction areas of the pump took 6 ps of the margin at ss (ci-1089) |
-| R12 | CI would run past its two hours | run times of each bench written in the README | partly: written (ci-50fd); bench loop takes 14.8 to 17.2 minutes a corner and bench pump up to 19.5 minutes a run, over the plan's 10 minutes a run (pending) |
+| R12 | CI would run past its two hours | run times of each bench and each bench's minutes written in the README; `.ci/run` prints its own elapsed time | partly: `.ci/run` 60 min 55 s on 8 cores (ci-5638, on the merged extraction; review V5); bench loop takes 15.1 to 18.1 minutes a corner, bench pump up to 26.0 minutes a run and bench model up to 14.8, over the plan's 10 minutes a run (pending) |
 | S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | partly: fixed in the cell; bench `gate` is a later issue (pending) |
 | S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case is not run (pending) |
 | S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.545 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-50fd) |
@@ -51,4 +51,4 @@ colon (`review:R1` and so on).
 | V2 | the header's DAC, not the tank, sets the phase noise (the oscillator 0.98 of 1.12 ps at ss) | bench `model` at ss prints `rj_osc_header_ps` (at most 0.3 ps) and the free-running phase noise at 1 MHz beside the tank's own | not built: the next oscillator issue (pending review-V2); rj_ps 1.115 ps at ss and 125 MHz on the merged extraction meets its row |
 | V3 | oxide stress above 1.95 V at the kept code, worst at varactor slice 3 | bench `osc` prints the stress by device group at every corner, bands 0, 8 and 15, VCTRL 0.4 and 1.4 V, at the kept code and the one above | not built: the next oscillator issue (pending review-V3, stretch-oxide_stress) |
 | V4 | the trim keeps a code that is not the regime boundary, and the benches keep one the transistor detector would not | bench `osc` prints at every corner the code the transistor detector keeps beside the ideal rule's, the current's step and d ln a / d ln I at the kept code (0.4 to 0.6) | not built: the next oscillator issue (pending review-V4, review-L6) |
-| V5 | CI at 96 of its 120 minutes on the device-per-finger extraction | the core's own Magic extraction with parallel fingers merged (`layout/extract_core.tcl`, `make extract`), named by signoff's `extracted` key in both configurations, its capacitance within 1 % of signoff's own (`layout/cap_total.py`, `tests/test_extraction.py`); bench loop's trim stops after the first refused step; `.ci/run` prints its elapsed time | CI_V5_STATUS |
+| V5 | CI at 96 of its 120 minutes on the device-per-finger extraction | the core's own Magic extraction with parallel fingers merged (`layout/extract_core.tcl`, `make extract`), named by signoff's `extracted` key in both configurations, its capacitance within 1 % of signoff's own (`layout/cap_total.py`, `tests/test_extraction.py`); bench loop's trim stops after the first refused step; `.ci/run` prints its elapsed time | built: `.ci/run` on a clean clone of commit 5638156 took 60 min 55 s on 8 cores (ci-5638; spec 3452 s against 5197 s in ci-da57), every item met as before (18 of 24, the figures that moved listed in the README), `signoff run signoff/osc_core.toml` SIGNOFF PASS on the merged extraction (lvs matches it to the schematic); both netlists hold 2420.5 fF, 69 MOS instances against 455; bench osc at tt on both: band ends within 0.085 %, the kept code 9 on both (2026-12-23); bench pump's mismatch samples are the check's tail (pending budget-run_time) |
