@@ -52,11 +52,6 @@ def first_refused(amps):
 def choose_amp(amps):
     """Step up from code 0; keep the last code whose step raised the amplitude by more than the
     share RISE_THRESHOLD of the amplitude before it (the detector's RISING); stop at the first
-    step that did not."""
-    kept = 0
-    for c in range(1, len(amps)):
-        if amps[c] > amps[c - 1] * (1.0 + RISE_THRESHOLD):
-            kept = c
-        else:
-            break
-    return kept
+    step that did not (first_refused: the one place the rule is written)."""
+    stop = first_refused(amps)
+    return (len(amps) if stop is None else stop) - 1
