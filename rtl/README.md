@@ -156,7 +156,9 @@ The rule (reviews M3, M8; the pending item logic-hold_start), kept by `spiloc_se
   value, or in the sequencer's reset; a count at VPRE or a CLOSE after a preset comes only after
   PRESET has been high 150 REF/2 cycles (3 R C1 at ss at 128.1 MHz).
 - Planted faults: `tests/faults/logic_*.patch` (hold_codes, cal_fail_unflagged, lock_dishonest,
-  lock_loss_ignored), each a deliberate test bug against `rtl/`.
+  lock_loss_ignored, output_gated), each a deliberate test bug against `rtl/`. output_gated (the
+  output enable made to wait for the lock flag, so the output is gated outside power-down, review
+  R9) gave failures = 2298 in bench logic (signoff sim on a patched copy, 2026-12-24).
 - `tb/spiloc_ctrl_cosim.sv`: one input vector `din[21:0]` and one output vector `dout[30:0]`
   for d_cosim; bit order in its header. Build:
   `ngspice vlnggen -- --top-module spiloc_ctrl_cosim tb/spiloc_ctrl_cosim.sv rtl/*.sv`.
