@@ -4,7 +4,8 @@
 A signoff command bench (signoff/spiloc.toml). It starts in the project's root with the corner in
 SIGNOFF_CORNER, SIGNOFF_VDD, ..., works in $SIGNOFF_DIR, and builds every deck on $SIGNOFF_HEADER
 (models, temperature, corner parameters, the seed and the mismatch switch of a sample) and
-$SIGNOFF_NETLIST (the leaf cells). Each step is one ngspice run on one thread.
+$SIGNOFF_NETLIST (the leaf cells). Each deck is one ngspice run on one thread; the loop decks of
+steps 4 to 6 run side by side (up to five at once), the others one after another.
 
   1. band:  the oscillator core in the shared fixture (spiloc_fit: its real tap loads and the
             bias) at BAND 0 and 15, VCTRL 0.9 V: the bank capacitance is linear in the code, so
@@ -108,6 +109,7 @@ records as up to 5 ps "left" (attempt 3's samples 7, 13 and 20 at tt; docs/failu
 Exits non-zero when a simulation or a measurement fails.
 """
 import argparse
+import concurrent.futures as cf
 import math
 import os
 import sys
@@ -578,8 +580,10 @@ def loop_point(run, measure, work, v0, stem="loop_", cycles_fig="cycles_"):
         return r
 
 
-def preset_case(work, cells, vdd, fref, v0, kvco, load, spe_point):
-    """Step 6 (review M7): the loop at v0 with the servo started from PRESET's level."""
+def preset_case(work, cells, vdd, fref, v0, kvco, load):
+    """Step 6 (review M7): the loop at v0 with the servo started from PRESET's level. Returns the
+    settled phase error (s); main prints its difference from the point's own run, which runs
+    beside it."""
     lvl = preset_level(work, cells, vdd)
     log("PRESET level: %s" % ", ".join("%s %.4f V" % (n, x) for n, x in lvl.items()))
     fig("preset_s2_v", lvl["xcp.s2"])
@@ -605,15 +609,15 @@ def preset_case(work, cells, vdd, fref, v0, kvco, load, spe_point):
         lambda name, out, cycles: run_deck(work, name, loop_deck(
             cells, vdd, fref, v0, kvco, load, name, out, cycles, ics=ics, saves=saves)),
         measure, work, v0, stem="preset_", cycles_fig="cycles_preset_")
-    log("VCTRL %.2f V from PRESET's servo level: spe %.2f ps (from the DC balance %.2f ps), S2 %.4f V "
-        "at the start (cycle mean) to %.4f V, settled within %.3g mV after %.3f us"
-        % (v0, sp["spe"] * 1e12, spe_point * 1e12, s2_first, s2_end, SERVO_S2_TOL * 1e3, ts * 1e6))
+    log("VCTRL %.2f V from PRESET's servo level: spe %.2f ps, S2 %.4f V at the start (cycle mean) "
+        "to %.4f V, settled within %.3g mV after %.3f us"
+        % (v0, sp["spe"] * 1e12, s2_first, s2_end, SERVO_S2_TOL * 1e3, ts * 1e6))
     fig("spe_preset_ps_" + tag(v0), abs(sp["spe"]) * 1e12)
     fig("spe_preset_signed_ps_" + tag(v0), sp["spe"] * 1e12)
-    fig("spe_preset_diff_ps_" + tag(v0), (sp["spe"] - spe_point) * 1e12)
     fig("spe_preset_left_max_ps_" + tag(v0), sp["left_max"] * 1e12)
     fig("servo_settle_us_" + tag(v0), ts * 1e6)
     fig("servo_s2_step_mv_" + tag(v0), (lvl["xcp.s2"] - s2_end) * 1e3)
+    return sp["spe"]
 
 
 def plot_acquisition(res, fref, png, title):
@@ -761,12 +765,33 @@ def main():
     mid = loads[min(POINTS, key=lambda v: abs(v - 0.9))]
     fig("load_ca_ff", mid["ca"] * 1e15)
     fig("load_c_ff", (mid["ca"] + sum(c for _, c in mid["branches"])) * 1e15)
-    # 4. the loop at each point
-    res = {}
-    for v0 in POINTS:
-        res[v0] = loop_point(lambda name, out, cycles: run_deck(
+    # 4. the loop at each point, and in the nominal run (a mismatch sample has SIGNOFF_SEED set)
+    # 5. and 6., all side by side: each is its own deck, one ngspice thread each, so a run's time
+    # is its longest deck's, not the sum (the mismatch samples, which signoff starts last, no
+    # longer leave cores idle at the check's end for three points one after another)
+    nominal = os.environ.get("SIGNOFF_SEED", "") == ""
+
+    def point(v0):
+        return loop_point(lambda name, out, cycles: run_deck(
             work, name, loop_deck(cells, vdd, fref, v0, kvco[v0], loads[v0], name, out, cycles)),
             lambda out: measure_point(out, vdd, fref, kvco[v0]), work, v0)
+
+    with cf.ThreadPoolExecutor(len(POINTS) + 2) as ex:
+        runs = {v0: ex.submit(point, v0) for v0 in POINTS}
+        preset = acq = None
+        if nominal and ACQ_V0 in POINTS:
+            preset = ex.submit(preset_case, work, cells, vdd, fref, ACQ_V0, kvco[ACQ_V0], loads[ACQ_V0])
+            if corner in ACQ_CORNERS:
+                acq = ex.submit(acquisition_case, work, cells, vdd, fref, kvco[ACQ_V0], loads[ACQ_V0])
+        elif nominal:
+            log("development run without the %.1f V point: no acquisition, no PRESET case" % ACQ_V0)
+        res = {v0: r.result() for v0, r in runs.items()}
+        spe_preset = preset.result() if preset is not None else None
+        if acq is not None:
+            acq.result()
+    if spe_preset is not None:
+        fig("spe_preset_diff_ps_" + tag(ACQ_V0), (spe_preset - res[ACQ_V0][0]["spe"]) * 1e12)
+    for v0 in POINTS:
         sp, beta, ripple = res[v0]
         log("VCTRL %.2f V: spe %.2f ps (last %d cycles; the last %d span %.3f ps, left_max %.3f ps), "
             "beta %.3g, ripple %.3g mV" % (v0, sp["spe"] * 1e12, N_LAST, N_DRIFT, sp["last_span"] * 1e12,
@@ -787,14 +812,6 @@ def main():
     fig("kvco_mhz_per_v", kvco[sworst] / 1e6)
     fig("beta", b_r2)
     fig("spur_beta_dbc", 20 * math.log10(b_r2 / 2))
-    # 5. and 6.: the nominal run only (a mismatch sample has SIGNOFF_SEED set)
-    nominal = os.environ.get("SIGNOFF_SEED", "") == ""
-    if nominal and ACQ_V0 in POINTS:
-        preset_case(work, cells, vdd, fref, ACQ_V0, kvco[ACQ_V0], loads[ACQ_V0], res[ACQ_V0][0]["spe"])
-        if corner in ACQ_CORNERS:
-            acquisition_case(work, cells, vdd, fref, kvco[ACQ_V0], loads[ACQ_V0])
-    elif nominal:
-        log("development run without the %.1f V point: no acquisition, no PRESET case" % ACQ_V0)
     fig("run_s", time.time() - t_start)
 
 

@@ -66,11 +66,15 @@ def env(name, default=None):
 
 
 def log(msg):
-    print(msg, file=sys.stderr, flush=True)
+    # one write a line: benches run decks side by side in threads, and print's separate write of
+    # the newline could let another thread's line in between
+    sys.stderr.write("%s\n" % msg)
+    sys.stderr.flush()
 
 
 def fig(name, value):
-    print("%s = %.6g" % (name, value), flush=True)
+    sys.stdout.write("%s = %.6g\n" % (name, value))
+    sys.stdout.flush()
 
 
 # --------------------------------------------------------------------------- netlist handling
