@@ -38,9 +38,9 @@ A2 nq2_d nq1_d NULL rst_d FB_D nq2_d dv_ff
 .ends spiloc_div4_x
 
 * ---- spiloc_pfd: tri-state detector. Two flops with D = 1 on REFO and FB; UP AND DN clears
-* both after the reset delay (AND 211 ps + OR 1 ps + flop reset 30 ps = 242 ps: the cell's on-time
-* with coincident edges at tt, 242 ps; 321 ps at ss, 186 ps at ff; benches/cells/pfd_ontime.sp,
-* runs of 2026-12-23); EN low holds them cleared. FB passes a receiver of the same 183 ps as REF's
+* both after the reset delay (AND 1 + 190 + 20 = 211 ps, OR 1 ps, flop reset 30 ps: 242 ps, the
+* cell's on-time with coincident edges at tt, 242 ps; 321 ps at ss, 186 ps at ff;
+* benches/cells/pfd_ontime.sp, runs of 2026-12-23); EN low holds them cleared. FB passes a receiver of the same 183 ps as REF's
 * (spiloc_rx_x), so that FB_D's edge to DN's mid-rail crossing is the cell's FB->DN at tt, 208 ps
 * (skew REF->UP - FB->DN within 0.5 ps at tt, ss and ff, pfd_ontime.sp): the flops compare the
 * two after equal delays. The cell holds its state until reset (review M2), as these flops do.
@@ -49,12 +49,23 @@ A2 nq2_d nq1_d NULL rst_d FB_D nq2_d dv_ff
 Afbrx FB_D fbr_d pf_fbrx
 .model pf_ff d_dff(clk_delay=20p set_delay=20p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p
 + data_load=1e-15 clk_load=1e-15 set_load=1e-15 reset_load=1e-15)
-.model pf_and d_and(rise_delay=211p fall_delay=20p input_load=1e-15)
+* The AND rises 211 ps after UP and DN are both high and falls 20 ps after either falls, made of
+* gates whose rise and fall delays are equal: an XSPICE gate does not cancel a pending output
+* event when a later input schedules an earlier one, so one AND of 211 ps rise and 20 ps fall,
+* whose inputs were both cleared by EN falling within the 211 ps, rose afterwards and held the
+* flops in reset for good (bench model at tt, r7_lost, 2026-12-24: UP and DN dead from EN's next
+* rise, the lock flag up with the oscillator 0.56 % off; docs/failures.md). both0 AND its copy
+* 190 ps late rises only when both have been high that long, as an inertial delay would.
+.model pf_and0 d_and(rise_delay=1p fall_delay=1p input_load=1e-15)
+.model pf_rdel d_buffer(rise_delay=190p fall_delay=190p input_load=1e-15)
+.model pf_and d_and(rise_delay=20p fall_delay=20p input_load=1e-15)
 .model pf_or d_or(rise_delay=1p fall_delay=1p input_load=1e-15)
 .model pf_inv d_inverter(rise_delay=1p fall_delay=1p input_load=1e-15)
 Aone one_d bx_one
 Aen EN_D nen_d pf_inv
-Aand [UP_D DN_D] both_d pf_and
+Aand0 [UP_D DN_D] both0_d pf_and0
+Ardel both0_d both0l_d pf_rdel
+Aand [both0_d both0l_d] both_d pf_and
 Aor [both_d nen_d] rst_d pf_or
 Aup one_d REFO_D NULL rst_d UP_D nup_d pf_ff
 Adn one_d fbr_d NULL rst_d DN_D ndn_d pf_ff

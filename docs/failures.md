@@ -544,3 +544,16 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   signoff's extraction names it from the schematic: bench core failed for want of `xvco.bd0` in a
   trial of the merge on commit 4dac7b5's drawing (reported with the issue "CI within 75 minutes"). Fix: the layout script labels BD0..3 beside the
   other probed nets (VS, VCV, VBH, GP/GN, DP/DN).
+
+## The logic's flow, the output gating bench and the remaining rows
+- **The behavioural detector died for good after loss of REF (bench model, R7's "lost" case).**
+  At tt and 125 MHz (signoff sim, 2026-12-24) the case ended with LOCK high and the oscillator
+  0.56 % off: after REF came back and the search chose band 9, UP and DN never rose again while EN
+  was high and both clocks ran, so VCTRL stayed at VPRE and the lock detector, whose +-1 count in
+  128 passes 0.56 %, saw no long pulse. In ci-5638 the same case passed, its event 0.3 us later.
+  Cause: the model's reset AND (`spiloc_pfd_x`) had 211 ps rise and 20 ps fall; EN fell with UP
+  and DN both high, cleared them within the 211 ps, and the AND's pending rise, which an XSPICE
+  gate does not cancel when a later input schedules an earlier fall, landed after its fall and
+  held both flops in reset. Fix: the AND is made of gates with equal rise and fall delays (a
+  211 ps rise as UP AND DN AND a 190 ps delayed copy, 21 ps fall); the same deck then relocks at
+  3.9008 GHz. The transistor detector has no such state.
