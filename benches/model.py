@@ -25,6 +25,15 @@ cells). Each step is one ngspice run on one thread:
              as Ccore at the pin, Rv in series to the varactor node and Cv there.
   7. phase:  a copy of model/phase.cir with these values written into its .param lines, run:
              bandwidth, peaking, crossover and phase margin, and the same at loop gain x0.5, x2.
+  7b. supply: at every corner, row supply_jitter (stretch): 20 mV of 10 MHz supply ripple, taken
+             as the peak of a sine (model/budget.py SUPPLY_PK_V), through the loop. The fixture
+             of step 1 at the lock's band, AMP and VCTRL at VDD -/+ 20 mV (the static pushing,
+             review V1: push_mhz_per_v), and one transient with the ripple on VDD and on every
+             level at VDD (the pushing at 10 MHz, phasor: push_rip_mhz_per_v, push_rip_deg);
+             the pump with its bias (.ac at the lock VCTRL, idle and on, weighted by the PFD's
+             on-time: pump_push_ua_per_v, into VCTRL per volt of VDD) and the core's own VCTRL
+             pin (core_push_ua_per_v); each path through the loop, added with their phases
+             (supply_jitter below; about 70 s at tt).
   8. budget: at ss only (the corner of the jitter rows), model/budget.py: the random jitter of
              the output, 10 kHz to 50 MHz, from the pump and PFD (.noise at a real cycle's
              bias, the servo's nodes held at their idle values; gated by the on-time and folded
@@ -80,7 +89,13 @@ Prints `name = number` lines: bw_mhz, peaking_db (rows bandwidth and peaking), f
 the same at x0.5 and x2 (bw_x0p5_mhz, peaking_x0p5_db, fc_x0p5_mhz, pm_x0p5_deg, bw_x2_mhz, ...),
 kvco_mhz_per_v, icp_ua, icp_up_ua, icp_dn_ua, icp_r_v (Icp x R, R1), r_kohm, c1_pf, c2_pf,
 c_pump_pf, c_core_pf, rv_kohm, cv_pf, core_fit_err_pct, band, vlock_v, f_band0_ghz,
-f_band15_ghz, target_ghz, in_reach; at ss rj_ps (row jitter, the IP's own, printed only when
+f_band15_ghz, target_ghz, in_reach; supply_dj_ps (row supply_jitter: rms jitter of the output's
+phase modulation, peak / sqrt(2) / (2 pi f_out)) and each path alone, supply_dj_osc_ps,
+supply_dj_pump_ps, supply_dj_core_pin_ps (the total is their phasor sum), supply_dj_static_ps
+(the same if the static pushing held at 10 MHz), push_mhz_per_v, push_f_lo_ghz, push_f_hi_ghz,
+push_rip_mhz_per_v, push_rip_deg, push_rip_resid_mhz, pump_push_ua_per_v, pump_push_deg,
+pump_push_idle_ua_per_v, pump_push_on_ua_per_v, pump_duty, core_push_ua_per_v, core_push_deg;
+at ss rj_ps (row jitter, the IP's own, printed only when
 every part was computed), rj_with_ref_ps (with a stated reference floor of -150 dBc/Hz through
 the loop, for the datasheet; rj_ref_ps that floor's part alone) and its parts rj_pump_pfd_ps,
 rj_filter_ps, rj_osc_ps, rj_div_refrx_ps and pieces rj_pump_ps, rj_servo_ps (the pump's servo),
@@ -96,6 +111,7 @@ r7_hold_ok, r7_hold_relock_us, s2_ok, s2_relock_us (relock time from the event; 
 Exits non-zero when a simulation or a measurement fails.
 """
 import argparse
+import cmath
 import math
 import os
 import shutil
@@ -110,6 +126,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spiloc_fit import run_log as ngspice, log_figures as figures  # noqa: E402
 from spiloc_fit import (BenchError, env, log, fig, header_lines, const_bus,  # noqa: E402
                         trim_amp, band_freqs, vctrl_freqs, preset_and_gain, ROOT)
+from spiloc_fit import (fixture_deck, point_runs, point_freq, run_deck, tran_lines,  # noqa: E402
+                        FIT_RUN_NS, TP, TN)
+import spiloc_meas as sm  # noqa: E402
 import spiloc_trim  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import budget  # noqa: E402
@@ -137,6 +156,10 @@ EVENT_GAP_S = 1e-6          # REF absent 1 us (R7 lost); HOLD held 1 us, REF ste
 EVENT_AFTER_LOCK_S = 2e-6   # the events start this long after the 125 MHz cold start locked
 F_TOL = 0.003               # a relocked run ends within 0.3 % of N x fref (the lock detector's
                             # window is 0.8 %)
+# the supply ripple (row supply_jitter): 20 mV of 10 MHz, taken as the PEAK of a sine
+# (budget.SUPPLY_PK_V, budget.SUPPLY_F_HZ); the pushing is read over VDD -/+ SUPPLY_DV
+SUPPLY_DV = 0.02
+RIP_SKIP_NS = 10            # the ripple's fit leaves out its first 10 ns (the fast levels' start)
 
 
 # --------------------------------------------------------------------------- small helpers
@@ -369,6 +392,182 @@ def core_ac(work, cells, vdd, amp, band, vctrl):
     log("model: varactor node %s; Ccore %.4g pF, Rv %.4g kohm, Cv %.4g pF, fit error %.2g %%"
         % (node, ccore * 1e12, rv / 1e3, cv * 1e12, err * 100))
     return {"c_core": ccore, "cv": cv, "rv": rv, "err": err}
+
+
+def supply_push(work, cells, vdd, amp, band, vctrl, f_hint, dv=SUPPLY_DV):
+    """The oscillator's supply pushing: the fixture (the core with its coil, taps and
+    spiloc_bias, benches/spiloc_fit.py) at the band, AMP code and VCTRL of the lock, one run at
+    VDD - dv and one at VDD + dv, each from its own operating point. Everything the fixture makes
+    from VDD moves with it: the header's reference and DAC, VB_VAR, the varactor gates' levels
+    (slice 2 off the ladder, slice 3 at VDD), the band drivers, and the logic levels of the code
+    buses and controls (driven from the IP's supply). VCTRL stays. Returns (f at VDD - dv,
+    f at VDD + dv, pushing Hz/V)."""
+    deck = fixture_deck("model: supply pushing at the lock point", cells, vdd, vctrl=vctrl,
+                        amp=amp, band=band)
+    at_vdd = []
+    for line in deck:
+        m = re.match(r"^(V\S+)\s+\S+\s+0\s+(?:dc\s+)?([-+0-9.eE]+)\s*$", line)
+        if m and abs(float(m.group(2)) - vdd) < 1e-9:
+            at_vdd.append(m.group(1))
+    if "VDD" not in at_vdd:
+        raise BenchError("the fixture's deck has no source VDD at %g V" % vdd)
+    stem = os.path.join(work, "push")
+    points = [{src: vdd + d for src in at_vdd} for d in (-dv, dv)]
+    deck += point_runs(FIT_RUN_NS * 1e-9, f_hint, stem, [TP, TN], points)
+    run_deck(work, "push", deck)
+    f_lo, f_hi = (point_freq(stem, k, TP, TN) for k in range(2))
+    log("model: supply pushing at band %d, AMP %d, VCTRL %.3f V: %.5f GHz at %.3f V, %.5f GHz at"
+        " %.3f V (sources moved with VDD: %s)" % (band, amp, vctrl, f_lo / 1e9, vdd - dv,
+                                                  f_hi / 1e9, vdd + dv, " ".join(at_vdd)))
+    return f_lo, f_hi, (f_hi - f_lo) / (2 * dv)
+
+
+def fit_ripple(edges, t0, f_rip, v_pk, t_from):
+    """The pushing phasor from the oscillator's rising edges under a supply ripple
+    v_pk sin(2 pi f_rip (t - t0)): each cycle's frequency 1/(e[k+1] - e[k]) at its middle, from
+    t_from on, fitted by least squares as a sin + b cos + c0 + c1 x + c2 x^2 (x = (t - t0) f_rip,
+    time in ripple periods). Returns ((a + j b)/v_pk Hz/V: the frequency's phasor against the
+    supply's, as an .ac gives it; rms residual Hz; the five coefficients)."""
+    e = np.asarray(edges, float)
+    tm, f = (e[1:] + e[:-1]) / 2, 1 / np.diff(e)
+    keep = tm > t_from
+    if keep.sum() < 100:
+        raise BenchError("too few oscillator cycles under the supply ripple (%d)" % keep.sum())
+    x = (tm[keep] - t0) * f_rip
+    a = np.stack([np.sin(2 * np.pi * x), np.cos(2 * np.pi * x), np.ones_like(x), x, x * x], 1)
+    c, *_ = np.linalg.lstsq(a, f[keep], rcond=None)
+    resid = float(np.sqrt(np.mean((f[keep] - a @ c) ** 2)))
+    return complex(c[0], c[1]) / v_pk, resid, c
+
+
+def supply_ripple_push(work, cells, vdd, amp, band, vctrl, f_hint, f_rip=budget.SUPPLY_F_HZ,
+                       v_pk=budget.SUPPLY_PK_V):
+    """The oscillator's pushing at the ripple's own frequency, from one transient of the fixture
+    (as supply_push: band, AMP code and VCTRL of the lock, VCTRL held) in which VDD and every
+    level at VDD carry v_pk sin(2 pi f_rip (t - t0)) from t0 = FIT_RUN_NS (the tank started and
+    settled) for one ripple period (trap, 50 steps a cycle of the oscillator). The static
+    pushing need not hold at 10 MHz: levels made from VDD sit behind RC filters (the header's
+    gate behind XRF and XCF, the varactor gates behind their 50 kohm), whose share then falls
+    and lags. Each cycle's
+    frequency (rising differential zero crossings) is fitted from t0 + RIP_SKIP_NS on, by least
+    squares, as a sin + b cos + a quadratic in time (the tank's own slow settling and the filters'
+    start from the operating point). Returns (complex pushing Hz/V, the phasor (a + j b)/v_pk
+    against the supply's sine; the fit's rms residual Hz)."""
+    t0 = FIT_RUN_NS * 1e-9
+    deck = fixture_deck("model: supply ripple on the oscillator at the lock point", cells, vdd,
+                        vctrl=vctrl, amp=amp, band=band)
+    out, moved = [], 0
+    for line in deck:
+        m = re.match(r"^(V\S+\s+\S+\s+0)\s+(?:dc\s+)?([-+0-9.eE]+)\s*$", line)
+        if m and abs(float(m.group(2)) - vdd) < 1e-9:
+            line = "%s SIN(%.9g %.6g %.6g %.6g)" % (m.group(1), vdd, v_pk, f_rip, t0)
+            moved += 1
+        out.append(line)
+    if not moved:
+        raise BenchError("the fixture's deck has no source at VDD for the ripple")
+    path = os.path.join(work, "push_rip.txt")
+    out += tran_lines(t0 + 1 / f_rip, f_hint, path, [TP, TN])
+    run_deck(work, "push_rip", out)
+    d = sm.read_table(path)
+    t = sm.scale_of(d)
+    e = sm.crossings(t, d[TP] - d[TN], 0.0, rising=True)
+    push, resid, c = fit_ripple(e, t0, f_rip, v_pk, t0 + RIP_SKIP_NS * 1e-9)
+    log("model: supply ripple %.3g mV peak at %.4g MHz on the oscillator: %.4g MHz sin + %.4g MHz"
+        " cos (%.4g MHz/V at %.1f deg), slow part %.4g MHz %+.4g MHz/period %+.4g MHz/period^2,"
+        " rms residual %.3g MHz" % (v_pk * 1e3, f_rip / 1e6, c[0] / 1e6, c[1] / 1e6,
+                                    abs(push) / 1e6, math.degrees(cmath.phase(push)), c[2] / 1e6,
+                                    c[3] / 1e6, c[4] / 1e6, resid / 1e6))
+    return push, resid
+
+
+def core_supply(work, cells, vdd, amp, band, vctrl, f_hz):
+    """The current the core (with spiloc_bias and its coil, as core_ac builds it) pushes into its
+    VCTRL pin per volt of supply ripple at f_hz, VCTRL held at the lock point (.ac at the
+    operating point, one frequency): the varactor gates' levels made from VDD (slice 3 through
+    its 50 kohm from VDD, slice 2 off the ladder, slice 1 from VB_VAR) couple through the
+    varactors into their shared node and out through Rv. VDD and the code buses at VDD carry the
+    ripple. Returns complex A/V (current into VCTRL)."""
+    deck = header_lines("model: supply ripple into the core's VCTRL pin (.ac)", cells)
+    deck += budget.ripple_lines([
+        "VDD VDD 0 %g" % vdd,
+        "VPD PD 0 0",
+        "VVCTRL VCTRL 0 %g" % vctrl,
+        "xbias VDD 0 PD IB_CP IB_CML1 IB_CML2 IB_DET IB_BUF VB_VAR VPRE spiloc_bias",
+        "xvco VDD 0 TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD "
+        "spiloc_vco_core",
+        "xcoil TP TN 0 spiloc_coil",
+        "RIB0 IB_CP 0 30k", "RIB1 IB_CML1 0 30k", "RIB2 IB_CML2 0 30k", "RIB3 IB_DET 0 30k",
+        "RIB4 IB_BUF 0 30k",
+    ] + const_bus("AMP", 5, amp, vdd) + const_bus("BAND", 4, band, vdd), vdd)
+    deck += [".control", "set num_threads=1",
+             "ac lin 1 %.6g %.6g" % (f_hz, f_hz),
+             # i(vvctrl) flows from VCTRL through the source to ground: into VCTRL from the core
+             "let y_re = real(i(vvctrl))", "let y_im = imag(i(vvctrl))",
+             'echo "core_re = $&y_re"', 'echo "core_im = $&y_im"', ".endc", ".end"]
+    v = figures(ngspice(work, "sup_core", deck), ["core_re", "core_im"])
+    return complex(v["core_re"], v["core_im"])
+
+
+def supply_jitter(work, cells, vdd, fref, amp, band, vlock, loop):
+    """Row supply_jitter: the rms jitter that 20 mV (PEAK of a sine: budget.SUPPLY_PK_V) of
+    10 MHz ripple on the IP's supply adds at the output, through the loop of `loop` (budget's
+    loop dict). Three paths, each measured on transistors at the corner and the lock point, each
+    a phasor against the supply's sine, added with their phases (budget.supply_modulation):
+      oscillator: the frequency the ripple moves (supply_ripple_push, at 10 MHz), left by the
+                  loop as 2 pi push v / s x 1/(1 + G);
+      pump:       the current the pump (with its bias) pushes into VCTRL per volt at 10 MHz
+                  (budget.pump_supply, .ac at the lock VCTRL), the cycle's average of its idle
+                  and on-states: (1 - d) Y_idle + d Y_on, d = the PFD's on-time (coincident
+                  edges, budget.pfd_on_time_at) x fref; a current into VCTRL is read as the
+                  pump's own, (2 pi N / Icp) x G/(1 + G). The .ac reads like the circuit: the
+                  servo (crossover under 1 MHz) and the bias's filters stand still at 10 MHz, the
+                  sinks' reference IB_CP = VDD/(2 RB) moves with VDD, and capacitance couples the
+                  supply into VCTRL, each in one linear run, where a transient would have to
+                  average out the 125 MHz pulses;
+      core pin:   the current the core pushes into its own VCTRL pin (core_supply), as the pump's.
+    Also the static pushing over VDD -/+ 20 mV (supply_push, as review V1 measured it), and
+    supply_dj_static_ps: the jitter if that static pushing held at 10 MHz (it does not: 80
+    against -352 MHz/V at tt; the header's gate, most of the static pushing by review V1, sits
+    behind its filter, the likely reason, not traced by device). The shares are each path alone; the total is their
+    phasor sum, not the sum of the shares. Returns the printed figures.
+    Bench model at fref 125 MHz (signoff sim, 2026-12-24, the drawn core's merged extraction):
+      tt: supply_dj_ps 5.65 (oscillator 5.03, pump 1.35, core pin 0.34); pushing -352 MHz/V
+          static, 80.3 MHz/V at 117 deg at 10 MHz (static alone would give 21.0 ps); pump
+          16.1 uA/V idle, 106 uA/V on, duty 0.030; core pin 4.7 uA/V.
+      ss: supply_dj_ps 5.19 (4.24, 1.56, 0.27); -332 MHz/V static, 68.7 MHz/V at 100 deg
+          (static 19.2 ps); pump 18.3 uA/V idle, 94 uA/V on, duty 0.040; core pin 3.6 uA/V.
+    The idle pump's share is mostly capacitive: a development deck at tt (not kept) with the
+    servo A2's PMOS pair's nwell on its tail instead of VDD gave 7.8 uA/V, not 16.1."""
+    f_rip, v_pk = budget.SUPPLY_F_HZ, budget.SUPPLY_PK_V
+    f0 = loop["n"] * fref
+    f_lo, f_hi, push_dc = supply_push(work, cells, vdd, amp, band, vlock, f0)
+    push_rip, resid = supply_ripple_push(work, cells, vdd, amp, band, vlock, f0)
+    header = env("SIGNOFF_HEADER")
+    t_up, t_dn = budget.pfd_on_time_at(work, header, cells, vdd, fref, vlock)
+    duty = (t_up + t_dn) / 2 * fref
+    ps = budget.pump_supply(work, header, cells, vdd, vlock, f_rip)
+    y_pump = (1 - duty) * ps["idle"] + duty * ps["on"]
+    y_core = core_supply(work, cells, vdd, amp, band, vlock, f_rip)
+    osc = budget.supply_modulation(loop, f_rip, v_pk, push_rip, 0)["osc"]
+    pump = budget.supply_modulation(loop, f_rip, v_pk, 0, y_pump)["vctrl"]
+    core = budget.supply_modulation(loop, f_rip, v_pk, 0, y_core)["vctrl"]
+    static = budget.supply_modulation(loop, f_rip, v_pk, push_dc, y_pump + y_core)["total"]
+    rms = budget.sine_pm_rms_ps
+    log("model: supply ripple through the loop (rad peak at the output): oscillator %s, pump %s,"
+        " core pin %s, total %s" % tuple("%.4g at %.0f deg" % (abs(z), math.degrees(cmath.phase(z)))
+                                         for z in (osc, pump, core, osc + pump + core)))
+    deg = lambda z: math.degrees(cmath.phase(z))     # noqa: E731
+    return [("push_mhz_per_v", push_dc / 1e6), ("push_f_lo_ghz", f_lo / 1e9),
+            ("push_f_hi_ghz", f_hi / 1e9),
+            ("push_rip_mhz_per_v", abs(push_rip) / 1e6), ("push_rip_deg", deg(push_rip)),
+            ("push_rip_resid_mhz", resid / 1e6),
+            ("pump_push_ua_per_v", abs(y_pump) * 1e6), ("pump_push_deg", deg(y_pump)),
+            ("pump_push_idle_ua_per_v", abs(ps["idle"]) * 1e6),
+            ("pump_push_on_ua_per_v", abs(ps["on"]) * 1e6), ("pump_duty", duty),
+            ("core_push_ua_per_v", abs(y_core) * 1e6), ("core_push_deg", deg(y_core)),
+            ("supply_dj_ps", rms(osc + pump + core, f0)), ("supply_dj_osc_ps", rms(osc, f0)),
+            ("supply_dj_pump_ps", rms(pump, f0)), ("supply_dj_core_pin_ps", rms(core, f0)),
+            ("supply_dj_static_ps", rms(static, f0))]
 
 
 def run_phase(work, params):
@@ -647,6 +846,13 @@ def main():
     fig("rv_kohm", core["rv"] / 1e3)
     fig("cv_pf", core["cv"] * 1e12)
     fig("core_fit_err_pct", core["err"] * 100)
+    # 7b: the supply ripple's jitter (row supply_jitter, stretch) at every corner
+    sloop = {"icp_a": icp, "kvco_hz_per_v": kvco, "r_ohm": lf["r_kohm"] * 1e3,
+             "c1_f": lf["c1_pf"] * 1e-12, "c2_f": lf["c2_pf"] * 1e-12, "c_pump_f": c_pump,
+             "c_core_f": core["c_core"], "r_loc_ohm": core["rv"], "c_loc_f": core["cv"],
+             "n": N_DIV}
+    for k, v in supply_jitter(work, cells, vdd, fref, a.amp, band, vlock, sloop):
+        fig(k, v)
     # 8: the random-jitter budget (model/budget.py), at the slow corner only: the row jitter (and
     # its stretch row) is judged there, and a model run computes nothing it does not use
     if corner == "ss":

@@ -1420,6 +1420,89 @@ def budget(work, header, netlist, vdd, fref_hz, loop, temp_c=None, plot=True):
     return res
 
 
+# --------------------------------------------------------------------------- supply ripple
+
+SUPPLY_F_HZ = 10e6                 # row supply_jitter: the ripple's frequency, 10 MHz
+SUPPLY_PK_V = 20e-3                # and its size, 20 mV taken as the PEAK of a sine (14.1 mV rms)
+
+
+def ripple_lines(lines, vdd):
+    """`lines` with every voltage source that sits at the supply's level (`Vx a 0 <vdd>`: VDD
+    itself, and the logic levels the IP's own supply drives) given an AC value of 1: the ripple
+    reaches them all. Sources already carrying an AC value are left as they are."""
+    out = []
+    for l in lines:
+        m = re.match(r"^(V\S+\s+\S+\s+0)\s+(?:dc\s+)?%s\s*$" % NUM, l, re.I)
+        if m and abs(float(m.group(2)) - vdd) < 1e-9:
+            l = "%s dc %.9g ac 1" % (m.group(1), vdd)
+        out.append(l)
+    return out
+
+
+def pump_supply(work, header, netlist, vdd, vlock, f_hz=SUPPLY_F_HZ):
+    """The current that spiloc_cp (fed by spiloc_bias) pushes into VCTRL per volt of supply
+    ripple at f_hz, VCTRL held at the lock point (the short-circuit current: a Norton source on
+    the loop's VCTRL node), in the two states of a locked cycle (the pump's noise is taken the
+    same way, pump_noise): idle (UP = DN = 0, the servo closed at its own operating point) and
+    on (UP = DN = 1, the servo's nodes VBP, S2, VDUM held at their idle values for DC only: at
+    f_hz the 1 MH holds are open). VDD and every logic level at VDD (UPB, DNB, the ICP code)
+    carry the ripple. .ac, one frequency a state. Returns {"idle", "on"} (complex A/V, current
+    into VCTRL per volt of VDD) and "idle_op" (the servo's nodes)."""
+    lines = ripple_lines(_bias_pump_lines(vdd), vdd)
+    fr = "ac lin 1 %.6g %.6g" % (f_hz, f_hz)
+    out = {}
+    deck = _head("budget: supply ripple into VCTRL, pump idle (servo closed)", header, netlist)
+    deck += lines + ripple_lines(_state_lines(vdd, 0, 0), vdd) + [
+        "xcp VDD 0 UP UPB DN DNB PCP IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp"] \
+        + _pump_sense(vlock) + [".control", "set num_threads=1", "op"] \
+        + _echo_nodes("xcp", ".", SERVO_WATCH) + [
+            fr, "let y_re = real(i(vsense))", "let y_im = imag(i(vsense))",
+            'echo "sup_re = $&y_re"', 'echo "sup_im = $&y_im"', ".endc", ".end"]
+    v = _values(_run(work, "sup_pump_idle", deck),
+                ["srv_%s" % n for n in SERVO_WATCH] + ["sup_re", "sup_im"])
+    idle_op = {n: v["srv_%s" % n] for n in SERVO_WATCH}
+    out["idle"], out["idle_op"] = complex(v["sup_re"], v["sup_im"]), idle_op
+    deck = _head("budget: supply ripple into VCTRL, pump on (servo nodes held at idle for DC)",
+                 header, netlist)
+    deck += lines + ripple_lines(_state_lines(vdd, 1, 1), vdd) + [
+        "xcp VDD 0 UP UPB DN DNB PCP IB_CP ICP1 ICP0 HOLD PRESET VPRE spiloc_cp"]
+    for k, n in enumerate(SERVO_HELD):
+        deck += ["LHOLD%d xcp.%s hold%d %g" % (k, n, k, L_PIN),
+                 "VHOLD%d hold%d 0 %.9g" % (k, k, idle_op[n])]
+    deck += _pump_sense(vlock) + [".control", "set num_threads=1", "op"] \
+        + _echo_nodes("xcp", ".", SERVO_WATCH) + [
+            fr, "let y_re = real(i(vsense))", "let y_im = imag(i(vsense))",
+            'echo "sup_re = $&y_re"', 'echo "sup_im = $&y_im"', ".endc", ".end"]
+    v = _values(_run(work, "sup_pump_on", deck),
+                ["srv_%s" % n for n in SERVO_WATCH] + ["sup_re", "sup_im"])
+    check_rail({n: v["srv_%s" % n] for n in SERVO_WATCH}, vdd)
+    out["on"] = complex(v["sup_re"], v["sup_im"])
+    return out
+
+
+def supply_modulation(loop, f_hz, v_pk, push_hz_per_v, i_vctrl_a_per_v):
+    """The output's phase modulation from a supply sine of peak v_pk at f_hz, through the loop
+    (loop_functions), each path a complex phasor (rad, peak) so that they add with their phases:
+      oscillator: the pushing moves the frequency by push v; its phase 2 pi push v / s is what
+                  the loop leaves of it, times E = 1/(1 + G) (high-pass);
+      VCTRL:      a current i = i_vctrl v into the VCTRL node acts as the pump's own current,
+                  i = Icp/(2 pi) th_eq, so th_osc = (2 pi N / Icp) T i (T = G/(1 + G); the same as
+                  Z Hv (2 pi KVCO / s) i / (1 + G)).
+    push_hz_per_v and i_vctrl_a_per_v may be complex (their phase against the supply's sine).
+    Returns {"osc", "vctrl", "total"} (complex rad, peak)."""
+    lf = loop_functions(loop, np.array([float(f_hz)]))
+    s, e, t = lf["s"][0], lf["e"][0], lf["t"][0]
+    th_osc = 2 * np.pi * push_hz_per_v * v_pk / s * e
+    th_vctrl = 2 * np.pi * loop["n"] / loop["icp_a"] * t * i_vctrl_a_per_v * v_pk
+    return {"osc": complex(th_osc), "vctrl": complex(th_vctrl), "total": complex(th_osc + th_vctrl)}
+
+
+def sine_pm_rms_ps(th_pk, f0):
+    """rms time jitter (ps) of a sinusoidal phase modulation of peak |th_pk| rad on a carrier
+    f0: |th_pk| / sqrt(2) / (2 pi f0)."""
+    return abs(th_pk) / math.sqrt(2) / (2 * math.pi * f0) * 1e12
+
+
 def _header_temp(header):
     with open(header) as f:
         m = re.search(r"(?im)^\s*\.temp\s+" + NUM, f.read())
