@@ -13,6 +13,7 @@
 #   make layout-png  its picture for the datasheet, docs/vco_core_layout.png (KLayout)
 #   make extraction-shift  bench osc on the core's schematic and on its extraction at tt, ss, ff:
 #               docs/extraction_shift.md and docs/osc_tuning_sch_ext.png (generated; LABEL= names the run)
+#   make flow   the logic through the OpenROAD flow, DRC, LVS and timing (bench flow) in build/flow; docs/ctrl_layout.png
 #   make test   the pytest cases, the core's layout, then the whole sign-off: signoff run
 #               signoff/spiloc.toml and signoff run signoff/osc_core.toml (the drawn core alone)
 #   make sim BENCH=name [CORNER=tt|ss|ff|tt,ss] [AT=fref_mhz=125] [J=2]
@@ -34,7 +35,7 @@ export PATH := $(VENV)/bin:$(PATH)
 SIM   := build/signoff/spiloc.sim
 J     ?= 2
 
-.PHONY: setup loop osc model band-tables band-tables-copy extraction-shift sim test pytest signoff clean layout layout-png extract
+.PHONY: setup loop osc model band-tables band-tables-copy extraction-shift sim test pytest signoff clean layout layout-png extract flow
 
 setup: $(VENV)/.installed
 
@@ -79,6 +80,10 @@ extraction-shift: setup extract
 	signoff sim signoff/spiloc.toml osc -j 3 --out build/sim/osc_extraction
 	$(PY) benches/extraction_shift.py build/sim/osc_schematic build/sim/osc_extraction \
 	  docs/extraction_shift.md docs/osc_tuning_sch_ext.png "$(LABEL)"
+
+flow: setup
+	python3 benches/flow.py --work build/flow
+	cp build/flow/ctrl_layout.png docs/ctrl_layout.png
 
 ifneq ($(filter sim,$(MAKECMDGOALS)),)
 ifeq ($(strip $(BENCH)),)
