@@ -95,7 +95,7 @@ set_input_delay -clock REF2 -min 0.0 [get_ports RISING]
 set ana_out [get_ports {PD RSTB EN HOLD PRESET ICP* AMP* BAND* OEN CLR DETCLK SAMPLE LOCK LOR CAL_FAIL}]
 set_max_delay 5.0 -to $ana_out
 # rst_n: asynchronous reset, asserted at once everywhere, released through the reset
-# synchronisers (u_x_rst_*) and, for the REF/2 toggle itself, directly. Bound 5 ns to every pin.
+# synchronisers (u_x_rst_*; the REF/2 toggle's through u_x_rst_ref on REFO). Bound 5 ns to every pin.
 # GATED: the buffer's flag, asynchronous, into the two-flop synchroniser u_x_gated (pclk).
 # Both have no clock: their arrival is taken at the port (input delay 0 against pclk, which
 # only starts the path), and the bound is on the data path alone.

@@ -6,6 +6,7 @@
 // sequencer and the lock detector, and out as DETCLK; FB (f/32) for lor; FB8 (f/8) for the two
 // counters; pclk (50 MHz) for the registers, the power control and the watchdog.
 // Crossings (every one a cell of spiloc_sync.sv, named here):
+//   u_x_rst_ref  reset            rst_n -> REFO (the REF/2 toggle itself)
 //   u_x_rst_r2   reset            rst_n -> REF/2 (plain: divider of REF, handshake ends)
 //   u_x_rst_seq  reset            rst_n and power control's run -> REF/2 (sequencer, lockdet)
 //   u_x_rst_p    reset            rst_n -> pclk
@@ -76,11 +77,14 @@ module spiloc_ctrl #(
   output logic       CAL_FAIL
 );
   // ---- REF/2 and REF/16
-  logic       ref2;
+  // The toggle's reset is released on REFO through its own synchroniser: rst_n's release is
+  // asynchronous to REFO and would otherwise meet REFO's edge at the toggle (found with the flow).
+  logic       ref2, rst_ref_n;
   logic [2:0] rdiv;
-  always_ff @(posedge REFO or negedge rst_n)
-    if (!rst_n) ref2 <= 1'b0;
-    else        ref2 <= ~ref2;
+  spiloc_rst_sync u_x_rst_ref (.clk(REFO), .arst_n(rst_n), .rst_n(rst_ref_n));
+  always_ff @(posedge REFO or negedge rst_ref_n)
+    if (!rst_ref_n) ref2 <= 1'b0;
+    else            ref2 <= ~ref2;
   assign DETCLK = ref2;
 
   // ---- resets
