@@ -6,8 +6,12 @@ SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_FREF_MHZ, ... set, works in $SIGNOFF_DIR, a
 deck on $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the leaf
 cells). Each step is one ngspice run on one thread:
 
-  0. amp:    the amplitude trim (spiloc_fit.trim_amp: BAND 8, VCTRL 0.9 V, one run a code AMP
-             0..31, the rule the sequencer makes with RISING): the AMP code every later run holds.
+  0. amp:    the amplitude trim (spiloc_fit.trim_amp: BAND 8, VCTRL 0.9 V, one run a code from
+             AMP 0, the rule the sequencer makes with RISING): the AMP code every later run holds.
+             The sweep ends at the first step the rule refuses, the highest code the sequencer
+             ever sets (it then keeps the code below); the behavioural oscillator's table holds
+             the codes above it at that code's amplitude, which its trim never reaches (its
+             detector decides on the same share). With --amp all 32 codes are run.
   1. band:   the oscillator with its real tap loads and the bias (benches/spiloc_fit.py) at
              VCTRL 0.9 V (VPRE), at that AMP code: bands 0 and 15 first, then the bands that
              1/f^2 linear in the band code predicts near 32 x fref, until the pair that brackets
@@ -767,7 +771,9 @@ def main():
 
     # 0: the trim: amplitudes by code (the behavioural oscillator's too), the AMP code it keeps
     # (or the one held by --amp), and VPRE of the corner from its operating point
-    kept, amps, op = trim_amp(work, cells, vdd, ftarget)
+    kept, amps, op = trim_amp(work, cells, vdd, ftarget, stop=a.amp is None)
+    fig("amp_codes_run", len(amps))
+    amps = list(amps) + [amps[-1]] * (spiloc_trim.N_CODES - len(amps))
     vpre = op["vpre"]
     if a.amp is None:
         a.amp = kept

@@ -557,3 +557,22 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   held both flops in reset. Fix: the AND is made of gates with equal rise and fall delays (a
   211 ps rise as UP AND DN AND a 190 ps delayed copy, 21 ps fall); the same deck then relocks at
   3.9008 GHz. The transistor detector has no such state.
+- **Supply ripple reaches VCTRL through the pump (row supply_jitter, stretch).** Bench model
+  (signoff sim, 2026-12-24, 125 MHz): 16.1 uA/V of 10 MHz ripple flows into the held VCTRL from the
+  idle pump at tt (18.3 at ss), 1.35 ps of the row's 5.65 on its own. Cause: mostly capacitance
+  from VDD to VCTRL; about half is the servo amplifier A2's PMOS input pair (XM2C, gate on VCTRL)
+  with its nwell on VDD (a development deck with that nwell on the pair's tail node gave 7.8 uA/V;
+  not kept); the rest is not traced. Fix: not made in this issue (no cell change); with the header
+  and biases (the next oscillator issue).
+- **The oscillator's pushing at 10 MHz is not its static pushing.** At tt the core moves
+  -352 MHz/V for a static step of VDD and 80 MHz/V, lagging 63 deg, at 10 MHz (bench model,
+  2026-12-24): the header's VDD-made reference sits behind its filter, and what is left at 10 MHz
+  is likely the faster paths (the varactor gate levels made from VDD; not traced device by
+  device). The static figure would give 21.0 ps; the row's figure uses the 10 MHz one (5.03 ps
+  of the oscillator's part), and both are printed. Fix: the header and biases (review V1).
+- **The REF/2 toggle was reset straight by rst_n.** While writing the flow's SDC (2026-12-24), the
+  toggle that makes REF/2 (spiloc_ctrl's ref2, the clock of the sequencer and the lock detector)
+  was found cleared by rst_n itself, whose release is asynchronous to REFO: a release near REFO's
+  edge could leave the toggle metastable. Fix: its reset goes through its own synchroniser on REFO
+  (u_x_rst_ref, named in the module's list of crossings and in the SDC); bench logic then gave
+  failures = 0, coverage 98.49 %, known_misses = 0 (signoff sim, 2026-12-24).
