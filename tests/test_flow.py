@@ -1,5 +1,6 @@
-"""pytest cases of the flow bench's report parsers (benches/flow.py) on hand-made inputs in
-tests/cases (flow_*); no flow runs here."""
+"""pytest cases of the flow bench's report parsers (benches/flow.py) on the project's inputs in
+tests/cases (flow_*) and on variants of them made here (a line removed, changed or cut, each
+named where it is made: tests/cases is held under 200 kB); no flow runs here."""
 import importlib.util
 import os
 
@@ -26,11 +27,24 @@ def test_sta_ok():
     assert fig["corner"] == "slow"
 
 
-@pytest.mark.parametrize("name", ["flow_sta_no_setup.log", "flow_sta_error.log",
-                                  "flow_sta_untimed.log"])
-def test_sta_bad(name):
+def sta_variant(kind):
+    """flow_sta_ok.log with its setup slack line removed (no_setup), with the timer's infinity
+    as the worst setup slack: nothing timed (untimed), or with an error of the session (error)."""
+    ok = read("flow_sta_ok.log")
+    line = "spl setup_slack_ns = 0.1470\n"
+    assert line in ok
+    if kind == "no_setup":
+        return ok.replace(line, "")
+    if kind == "untimed":
+        return ok.replace(line, "spl setup_slack_ns = 100000000000000000000.0000\n")
+    return ok.replace("spl clocks = 27\n",
+                      "Error: sta.tcl, 17 spiloc_ctrl.sdc: no cell matches u_x_gated.s1$_DFF*\nspl clocks = 27\n")
+
+
+@pytest.mark.parametrize("kind", ["no_setup", "error", "untimed"])
+def test_sta_bad(kind):
     with pytest.raises(flow.BenchError):
-        flow.parse_sta(read(name))
+        flow.parse_sta(sta_variant(kind))
 
 
 def test_sta_empty():
@@ -58,9 +72,29 @@ def test_lvs_match():
     assert flow.parse_netgen(read("flow_lvs_match.rpt")) == 0
 
 
+def lvs_variant(kind):
+    """flow_lvs_match.rpt changed: one device and one net fewer in the second netlist, one pin of
+    the top cell unmatched and the final result a mismatch (mismatch); or cut before the top
+    cell's counts and final result (truncated)."""
+    text = read("flow_lvs_match.rpt")
+    if kind == "truncated":
+        return text[:text.index("Number of devices:")]
+    for old, new in (("Number of devices: 2530                    |Number of devices: 2530",
+                      "Number of devices: 2530                    |Number of devices: 2529"),
+                     ("Number of nets: 2662                       |Number of nets: 2662",
+                      "Number of nets: 2662                       |Number of nets: 2661"),
+                     ("Netlists match uniquely.", "Netlists do not match."),
+                     ("pclk                                       |pclk",
+                      "pclk                                       |(no matching pin)"),
+                     ("Final result: Circuits match uniquely.", "Final result: Netlists do not match.")):
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
 def test_lvs_mismatch():
     # one device, one net, one pin of the top cell: 3
-    assert flow.parse_netgen(read("flow_lvs_mismatch.rpt")) == 3
+    assert flow.parse_netgen(lvs_variant("mismatch")) == 3
 
 
 def test_lvs_final_only_mismatch():
@@ -70,7 +104,7 @@ def test_lvs_final_only_mismatch():
     assert flow.parse_netgen(text) >= 1
 
 
-@pytest.mark.parametrize("text", [read("flow_lvs_truncated.rpt"), ""])
+@pytest.mark.parametrize("text", [lvs_variant("truncated"), ""])
 def test_lvs_bad(text):
     with pytest.raises(flow.BenchError):
         flow.parse_netgen(text)

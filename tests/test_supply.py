@@ -1,6 +1,6 @@
 """Row supply_jitter's arithmetic (model/budget.py: supply_modulation, sine_pm_rms_ps,
 ripple_lines; benches/model.py: fit_ripple), without ngspice. The loop is the one bench model
-measured at tt (tests/cases/supply_loop_tt.txt)."""
+measured at tt (tests/cases/supply_loop_tt.figures)."""
 import math
 import os
 import sys
@@ -21,7 +21,7 @@ F_RIP, V_PK = bud.SUPPLY_F_HZ, bud.SUPPLY_PK_V
 
 
 def loop_tt():
-    return bud.loop_from_figures(os.path.join(CASES, "supply_loop_tt.txt"))
+    return bud.loop_from_figures(os.path.join(CASES, "supply_loop_tt.figures"))
 
 
 def test_the_ripple_is_20_mv_peak_at_10_mhz():
