@@ -25,6 +25,13 @@
 * two C2MOS latches transparent while CP is low (retimer) -> EN, ENB. EN and ENB change only while
 * CP is low and CN is high, when the NAND output is held high by CP and the NOR output low by
 * CN, so every output pulse is whole. Gated state: CLKP LOW, CLKN HIGH.
+* Race (review G1): a latch pull-up clocked by CP opens near CP = 1.35 V, while the NAND's CP nfet
+* still conducts, so EN rising there could start a sliver of a pulse. Latch A's pull-up (the
+* enabling edge of EN) is clocked by CND = not CN, the CN side's inverter, which falls one stage
+* after CP: EN starts to rise only once CP is low. The pull-down (EN falling, the last pulse is
+* already ending) keeps CPB. The flops' stage 3 carries no clear device in series (under CLR,
+* flop 1's B1 is low whenever CKF is high, and XMB2R holds flop 2's B2 high), so Q2B arrives
+* ~50 ps earlier (benches/cells/gate_retime.sp, 2026-12-24).
 * GATED = not EN. CLR clears both flops and forces EN low and ENB high, statically
 * (no clock needed).
 *
@@ -37,23 +44,37 @@
 * width x diffusion length summed over the strips; perimeter = the gate edges (w) plus the strips'
 * other sides (0.58 um an inner strip, finger width + 1.16 um an end strip).
 * With the junctions the first sizes failed at ss with 0.6 V peak (docs/failures.md): the flops'
-* stage-2 nfets are now 2 um and the Y2 cross pair minimum.
+* stage-2 nfets are now 2 um and the Y2 cross pair minimum. Bench gate (2026-12-24) found the
+* enable cut at tt: Q2B arrived 32 ps after CP fell (155 ps after CKF through the stacked clear
+* devices), EN rose slowly during CP low and was caught at mid-rail when CP rose (a CLKN runt to
+* 0.43 VDD): the stacks above, and latch A 1.5x with its pull-up on CND. A clamp of X1P/X1N under CLR
+* (to end the 0.5 mA in power-down) cost the 0.6 V-peak case at ss and 4.1 GHz its duty (0.46/0.52,
+* 20-80 % rise lost) and was taken out (docs/failures.md).
 *
 * Measured (schematic with junctions; deck benches/cells/outbuf_steady.sp, run with
-* benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-22; tank = ideal antiphase sines at
-* 0 V DC, 100 fF a side, OEN=1 CLR=0, IB an ideal 20 uA): duty CLKP/CLKN, high level, 20-80 % rise,
-* power of all of VDD with IB's 20 uA
-*   tt 4.0 GHz 1.0 Vpk: 0.465/0.465, 1.78 V, 49 ps, 8.08 mW; 3.9 GHz 0.6 Vpk: 0.470/0.464;
-*      4.1 GHz 0.6 Vpk: 0.469/0.458, 8.11 mW; 3.6 GHz 1.4 Vpk: 0.473/0.477
-*   ss 4.0 GHz 1.0 Vpk: 0.464/0.474, 1.62 V (of 1.71), 57 ps, 6.92 mW; 3.9 GHz 0.6 Vpk:
-*      0.499/0.445, CLKN high 1.61 V; 4.1 GHz 0.6 Vpk: 0.468/0.494; 3.6 GHz 1.4 Vpk: 0.476/0.485
-*   ff 4.0 GHz 1.0 Vpk: 0.452/0.444, 1.92 V, 42 ps, 9.14 mW; 4.1 GHz 0.6 Vpk: 0.449/0.441
+* benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-24, after the G1 fix; tank = ideal
+* antiphase sines at 0 V DC, 100 fF a side, OEN=1 CLR=0, IB an ideal 20 uA): duty CLKP/CLKN, high
+* level, 20-80 % rise, power of all of VDD with IB's 20 uA
+*   tt 4.0 GHz 1.0 Vpk: 0.465/0.467, 1.78 V, 49 ps, 8.11 mW; 3.9 GHz 0.6 Vpk: 0.469/0.466;
+*      4.1 GHz 0.6 Vpk: 0.468/0.460, 8.14 mW; 3.6 GHz 1.4 Vpk: 0.473/0.478
+*   ss 4.0 GHz 1.0 Vpk: 0.464/0.474, 1.62 V (of 1.71), 57 ps, 6.95 mW; 3.9 GHz 0.6 Vpk:
+*      0.497/0.447, CLKN high 1.61 V; 4.1 GHz 0.6 Vpk: 0.472/0.485; 3.6 GHz 1.4 Vpk: 0.475/0.487
+*   ff 4.0 GHz 1.0 Vpk: 0.450/0.446, 1.92 V, 42 ps, 9.17 mW; 4.1 GHz 0.6 Vpk: 0.448/0.443
+*   4.4 GHz 1.0 Vpk: tt 0.457/0.454, 49 ps, 8.58 mW; ff 0.442/0.437, 42 ps, 9.87 mW; ss 0.396/0.515,
+*      59 ps, 7.14 mW (beyond the core's reach at ss: band 0 tops at 4.20 GHz on the extraction)
+*   (before the fix, 2026-12-22: within 0.009 of these duties and 0.03 mW of these powers)
 *   tank load at 4 GHz, inputs at rest (small signal): 10.5 fF a side at tt (12.3 ss, 8.9 ff), in
 *   parallel with 459 kohm (524 ss, 398 ff)
-* Not run since the junctions were added (earlier runs were in decks not kept): OEN toggled at
-* phases across the cycle (shortest pulse, latency; bench gate, not built), CLR from every retimer
-* state, static current with CLR high, 4.4 GHz (beyond the ss tank's reach, not in the deck);
-* mismatch, supply noise, a real tank, layout parasitics.
+*   retimer (benches/cells/gate_retime.sp, same tank, 2026-12-24): Q2B's enabling edge 112 / 155 /
+*   87 ps after the capturing CKF edge at tt / ss / ff (156 / 204 / 123 before the fix); latch A
+*   opens when CP falls, about 125 ps after CKF.
+* Bench gate (benches/gate.py: the core's extraction, coil, bias, the logic's sequences and the
+* retimer's phase sweep; signoff sim, 2026-12-24): the logic's sequences at tt give pulses of 0.867
+* to 0.928 of the half period, but the G1 sweep cuts the last CLKN pulse for a disable switched 2
+* to 62 ps after CP's fall (60 ps from the real phase); at ss every enable cuts the first pulse
+* (row no_runt missed: docs/failures.md). No output crossing with CLR high, GATED at 0.995 VDD
+* or more when CLR rises; 0.24 mA (tt) in power-down with the tank stopped; OEN to GATED 0.52 /
+* 0.81 ns (tt / ss). Not run: mismatch, supply noise, layout parasitics.
 .subckt spiloc_outbuf VDD VSS INP INN OEN CLR CLKP CLKN GATED IB
 
 *** Bias: IB diode and CML tail mirror
@@ -124,9 +145,8 @@ XMB1N1 B1 A1 B1S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=
 XMB1N2 B1S CKF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ TSPC stage 2 foot: 2 um so B falls before stage 3 opens (its pull-down glitched the output low at ss with junctions, L7)
 XMC1P Q1B B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-up
 XMC1N1 Q1B CKF C1S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3, open while CKF high
-XMC1N2 C1S B1 C1T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-down
-XMC1N3 C1T CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ clear: cuts the pull-down
-XMC1R Q1B CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ clear: holds Q1B high (disabled)
+XMC1N2 C1S B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-down; no clear device in series: with OEN low, B1 falls whenever CKF is high
+XMC1R Q1B CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ clear: holds Q1B high (disabled); the pull-down never conducts with OEN low
 
 *** Synchroniser flop 2 (TSPC, CKF rising): Q2I = OEN two cycles late; CLR forces Q2I (and Q2) low
 XMA2P1 A2S Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 1, D pull-up
@@ -134,12 +154,12 @@ XMA2P2 A2 CKF A2S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16
 XMA2N1 A2 Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ TSPC stage 1, D pull-down
 XMB2P B2 CKF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 2 precharge while CKF low
 XMB2N1 B2 A2 B2S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ TSPC stage 2 evaluate: 2 um so B falls before stage 3 opens (its pull-down glitched the output low at ss with junctions, L7)
+XMB2R B2 CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ clear: holds B2 high, so stage 3's pull-up stays off however long the clock stops (A2 is low under CLR: no fight)
 XMB2N2 B2S CKF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ TSPC stage 2 foot: 2 um so B falls before stage 3 opens (its pull-down glitched the output low at ss with junctions, L7)
-XMC2P1 C2S B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ TSPC stage 3 pull-up, 2-stack: drives the 4.5 um Q2B inverter
-XMC2P2 Q2I CLR C2S VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ clear: cuts the pull-up
+XMC2P1 Q2I B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ TSPC stage 3 pull-up, alone: the 2-stack with the clear pfet made the enabling edge 50 ps late (G1); off under CLR (XMB2R)
 XMC2N1 Q2I CKF C2T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3, open while CKF high
 XMC2N2 C2T B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-down
-XMC2R Q2I CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ clear: holds Q2I low (disabled)
+XMC2R Q2I CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ clear: holds Q2I low (disabled); XMB2R keeps the pull-up off
 * static buffers: the dynamic TSPC node drives one inverter only; Q2 has a full period to reach the latches
 XMQBN Q2B Q2I VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ Q2B: drives latch A data (4.5 um) and the Q2 inverter
 XMQBP Q2B Q2I VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ Q2B inverter, p/n 2
@@ -151,14 +171,14 @@ XMQP Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4
 * kept even when CP and CN are not complementary (start-up, a stopping tank). A dummy inverter on CN keeps the CP/CN loads equal.
 XMCBN CPB CP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ local complement of CP for the latches (~5 um load)
 XMCBP CPB CP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ CPB inverter, p/n 2
-XMCDN CND CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ dummy twin of XMCBN on CN (load balance; CN no longer clocks the latches)
-XMCDP CND CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ dummy twin of XMCBP
+XMCDN CND CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ CND = not CN: CP one stage late, clocks latch A's pull-up (G1); twin of XMCBN, so CP and CN carry equal loads
+XMCDP CND CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ twin of XMCBP
 * (EN from Q2B, ENB from Q2), each held by a clocked keeper from the other while CP is high.
 * CP fall -> EN/ENB is one stage, so it settles well inside the CP-low half period at ss.
-XMLAP1 LAP Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ latch A clocked inverter, data: EN rise into ~6 um in ~25 ps
-XMLAP2 EN CP LAP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ latch A, on while CP low
-XMLAN2 EN CPB LAN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ latch A, on while CPB high
-XMLAN1 LAN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ latch A clocked inverter, data
+XMLAP1 LAP Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ latch A clocked inverter, data: 1.5x, as EN now starts one stage later (3 um rose in ~70 ps at tt)
+XMLAP2 EN CND LAP VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ latch A, on while CND low: opens after CP is low (G1), closes ~20 ps after CP rises, before Q2B can move (>= 60 ps at ff)
+XMLAN2 EN CPB LAN VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=2 ad=0.32625 as=1.305 pd=2.83 ps=6.82 $ latch A, on while CPB high; 1.5x with the pull-up
+XMLAN1 LAN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=2 ad=0.32625 as=1.305 pd=2.83 ps=6.82 $ latch A clocked inverter, data
 XMLBP1 LBP Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ latch B clocked inverter, data: ENB into the NOR's 6 um pfet
 XMLBP2 ENB CP LBP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ latch B, on while CP low
 XMLBN2 ENB CPB LBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ latch B, on while CPB high

@@ -218,4 +218,51 @@ let trp_ps_f4100_a600 = tr * 1e12
 let p_mw_f4100_a600 = pav
 print dutyp_f4100_a600 dutyn_f4100_a600 hip_f4100_a600 lop_f4100_a600 hin_f4100_a600 trp_ps_f4100_a600 p_mw_f4100_a600
 destroy all
+* case f4400_a1000
+alterparam fin=4400e6
+alterparam apk=1000e-3
+reset
+tran 2.5p 7n 0 2.5p
+let q = -i(vdd) * v(vdd) * 1e3
+let cp = v(clkp) / v(vdd)
+let cn = v(clkn) / v(vdd)
+meas tran r1p when cp=0.5 rise=1 td=4n
+meas tran r2p when cp=0.5 rise=5 td=4n
+meas tran f1p when cp=0.5 fall=1 td=4n
+meas tran f2p when cp=0.5 fall=5 td=4n
+meas tran r1n when cn=0.5 rise=1 td=4n
+meas tran r2n when cn=0.5 rise=5 td=4n
+meas tran f1n when cn=0.5 fall=1 td=4n
+meas tran f2n when cn=0.5 fall=5 td=4n
+meas tran hip max v(clkp) from=4n to=7n
+meas tran lop min v(clkp) from=4n to=7n
+meas tran hin max v(clkn) from=4n to=7n
+meas tran lon min v(clkn) from=4n to=7n
+meas tran t10 when cp=0.2 rise=2 td=4n
+meas tran t90a when cp=0.8 rise=2 td=4n
+meas tran t90b when cp=0.8 rise=3 td=4n
+meas tran pav avg q from=4n to=7n
+let tp = (r2p - r1p) / 4
+let tn = (r2n - r1n) / 4
+let hp = (f1p - r1p + f2p - r2p) / 2
+if hp < 0
+let hp = hp + tp
+end
+let hn = (f1n - r1n + f2n - r2n) / 2
+if hn < 0
+let hn = hn + tn
+end
+let dutyp_f4400_a1000 = hp / tp
+let dutyn_f4400_a1000 = hn / tn
+let hip_f4400_a1000 = hip
+let lop_f4400_a1000 = lop
+let hin_f4400_a1000 = hin
+let tr = t90a - t10
+if tr < 0
+let tr = t90b - t10
+end
+let trp_ps_f4400_a1000 = tr * 1e12
+let p_mw_f4400_a1000 = pav
+print dutyp_f4400_a1000 dutyn_f4400_a1000 hip_f4400_a1000 lop_f4400_a1000 hin_f4400_a1000 trp_ps_f4400_a1000 p_mw_f4400_a1000
+destroy all
 .endc

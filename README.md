@@ -185,23 +185,29 @@ cause and fix.
   behavioural oscillator), Verilator with `verilator_coverage` (the logic's bench and, through
   `ngspice vlnggen`, the logic in the behavioural loop), GNU make, and Python 3 with numpy, scipy,
   matplotlib and pytest (installed into `.venv` by the Makefile from `requirements.txt`).
+- For the logic's flow (bench `flow`): Yosys with read_slang, OpenROAD and the OpenROAD flow
+  scripts in `$FLOW_HOME` (platform sky130hd), Magic, Netgen, and a Python (`$PYTHON_EXE`) with
+  the klayout module for the layout's picture. The flow's own `make lvs` fails as installed, so
+  the bench runs Magic's extraction and Netgen itself (`flow/lvs_extract.tcl`).
 
 ## Commands
 On a fresh machine these set everything up:
 - `make test`: the drawn core's layout and its merged extraction (`make extract`), the pytest
-  cases (`tests/`), then `signoff run signoff/spiloc.toml`, every bench at every corner, the four
+  cases (`tests/`), then `signoff run signoff/spiloc.toml`, every bench at every corner, the five
   planted faults and the lock check, and `signoff run signoff/osc_core.toml`. `.ci/run` installs what these use and
   calls `make test`.
 - `make loop`: the whole transistor loop at tt (`signoff sim signoff/spiloc.toml loop --corner
   tt`) and its lock plot `docs/loop_lock_tt.png`.
 - `make osc`: the oscillator bench at tt (tuning curves, `docs/osc_tuning_tt.png`).
+- `make flow`: the logic through the OpenROAD flow, DRC, LVS and timing (bench `flow`) in
+  `build/flow`, and its picture `docs/ctrl_layout.png`.
 - `make extract`: the drawn core's own extraction, flattened with parallel fingers merged
   (`layout/extract_core.tcl`), the netlist every bench simulates, and its capacitance beside
   signoff's own extraction's (`layout/cap_total.py`, at most 1 % apart).
 - `make band-tables`: the oscillator bench at every corner, its band tables copied into
   `tests/cases/band_table_*.csv` for the logic bench's band-search cases.
-- Any bench at one corner: `make sim BENCH=loop CORNER=ss` (BENCH one of loop, osc, pump, model,
-  logic; optional `AT=fref_mhz=125` and `J=2`) runs `signoff sim signoff/spiloc.toml BENCH
+- Any bench at one corner: `make sim BENCH=loop CORNER=ss` (BENCH one of loop, osc, gate, pump,
+  model, logic, flow; optional `AT=fref_mhz=125` and `J=2`) runs `signoff sim signoff/spiloc.toml BENCH
   --corner CORNER` in the project's venv; its figures are in
   `build/sim/BENCH/spec/BENCH/CORNER/command.log`. A bare `signoff sim` runs the benches with the
   system's `python3`, which may lack numpy or matplotlib (the bench then exits 1 and its rows get
@@ -215,8 +221,10 @@ On a fresh machine these set everything up:
 | `loop` (`benches/loop.py`) | fits the transistor oscillator at the corner (trim, band, VCTRL preset), runs about 40 reference cycles of the whole transistor loop from the preset codes with and without a 100 ps reference step, and the behavioural model (`model/step.cir`) with the same presets and step; each response's first fall below 10 ps beside step_error_pct (M5); `--settle` (outside CI, `benches/loop_settle.py`) runs the loop long enough to settle (M4) | locked, power_mw, step_error_pct |
 | `osc` (`benches/osc.py`) | tuning curves of the 16 bands over VCTRL 0.4 to 1.4 V with the real tap loads; the trim table (amplitude, current, d ln a / d ln I by code) | cover_low_ghz, cover_high_ghz, overlap_frac, stress_v |
 | `pump` (`benches/pump.py`) | PFD, pump, filter and bias on transistors with a behavioural oscillator whose gain is fitted on the transistor core; settled static phase error at VCTRL 0.4, 0.9, 1.4 V; the 125 MHz spur; at 0.9 V a case with the servo started from the level PRESET leaves (M7); at ss the acquisition from 1 % fast against the behavioural model's (`acq_us`, `acq_model_us`, M2) | spe_ps, spe_signed_ps, spur_dbc |
-| `model` (`benches/model.py`) | measures Icp, the filter, the core's control network, the band table and KVCO at the corner, runs `model/phase.cir`, the jitter budget `model/budget.py` (at ss), and the behavioural cold start `model/loop.cir` with the logic in d_cosim, with R7's and S2's cases | bw_mhz, peaking_db, rj_ps, lock_us, locked, cal_fail |
+| `model` (`benches/model.py`) | measures Icp, the filter, the core's control network, the band table and KVCO at the corner, runs `model/phase.cir`, the jitter budget `model/budget.py` (at ss), the supply ripple's jitter (the oscillator's pushing at 10 MHz and the pump's supply coupling, supply_dj_ps), and the behavioural cold start `model/loop.cir` with the logic in d_cosim, with R7's and S2's cases | bw_mhz, peaking_db, rj_ps, lock_us, locked, cal_fail, supply_dj_ps |
+| `gate` (`benches/gate.py`) | buffer, core (the extraction), coil and bias on transistors, OEN, CLR, PD and AMP driven as the logic drives them: a cold start from a 1 us supply ramp with the retimer in either state, the 1.9 us wake and power-down exit, power-down entry and short enables at AMP 0 and at the kept code, and the G1 sweep: the synchroniser's switching set from -60 to +10 ps of CP's fall in 2 ps steps and over a whole period, by restarting recorded states | pulse_frac (and each case's), g1_margin_ps, gated_crossings, g2_crossings, pd_current_ma |
 | `logic` (`benches/logic.py`) | the Verilator bench `tb/spiloc_tb.sv` of `rtl/` with its analog model, directed cases and assertions, and line coverage; a case that fails its expectation but is kept as a listed miss is counted in `known_misses` and named, and fails nothing | failures, line_cov_pct |
+| `flow` (`benches/flow.py`) | `spiloc_ctrl` through the OpenROAD flow on sky130hd (`flow/config.mk`, the SDC `flow/spiloc_ctrl.sdc` naming every clock and crossing), OpenSTA on the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, Magic DRC, Magic extraction and Netgen LVS, the layout's picture | setup_slack_ns, hold_slack_ns, drc_errors, lvs_errors, electrical_violations |
 
 ## Blocks and ports
 One hand-written SPICE subcircuit a leaf under `cells/`, kit devices only, each device with the
@@ -254,7 +262,9 @@ and fit (`spiloc_fit.py`), the trim rule (`spiloc_trim.py`), the measurement mod
 (`spiloc_meas.py`) and the cells' own decks (`benches/cells/`); `model/` the behavioural loop
 (`vco.va`, `ref.va`, `xspice_blocks.cir`, `loop.cir`, `step.cir`, `behav.py`), the phase-domain
 loop (`phase.cir`), the jitter budget (`budget.py`) and the first loop's stand-ins; `rtl/` the
-logic; `tb/` its bench and d_cosim wrapper; `flow/`, `layout/` (later issues); `signoff/` the
+logic; `tb/` its bench and d_cosim wrapper; `flow/` the logic's OpenROAD flow (configuration, SDC,
+its STA, DRC and LVS scripts, the picture); `layout/` the oscillator core's Magic script and its
+extraction; `signoff/` the
 locked limits copies, `spiloc.toml` and `pending`; `tests/` pytest, its inputs in `tests/cases/`
 and the planted faults in `tests/faults/`; `docs/` the review table (`review.md`), design failures
 (`failures.md`), datasheet and plots.

@@ -576,3 +576,39 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   edge could leave the toggle metastable. Fix: its reset goes through its own synchroniser on REFO
   (u_x_rst_ref, named in the module's list of crossings and in the SDC); bench logic then gave
   failures = 0, coverage 98.49 %, known_misses = 0 (signoff sim, 2026-12-24).
+- **Bench gate's restarted decks kicked the oscillator.** The sweep's decks start from a recorded
+  state with uic; a node left out of `.ic` starts at 0 V. The first state lists came from the log's
+  initial solution, which leaves out Magic's unlabelled nets of the drawn core (a_..._...#, the
+  header's filtered gate among them), and the decks left out the nodes their sources drive (the
+  supply): the restarted tank grew from 0.63 V to 1.0 V a side in 1.5 ns and the buffer saw a 1 A
+  spike, so every swept pulse was wrong (signoff sim at tt, 2026-12-24). Fix: the names come from
+  a `save all` raw file's variable list and every node, driven ones too, gets its `.ic` (the
+  restart then holds 0.6 V); the cold-start comparison of the two retimer states reads the nodes
+  that hold state (the midpoints of stacks that are off float by up to 0.47 V).
+- **The output's enable cuts pulses at ss (row no_runt; attempts 1 and 2 of 3).** Bench gate
+  (signoff sim, 2026-12-24): at ss every enable of the logic's sequences (en, blip, power-down
+  exit) gives a first pulse under 90 % of VDD. The synchroniser's output switches 229 ps after CP's
+  fall in a 263 ps period, so EN reaches only 0.8 VDD before CP rises; the first gate pulses are
+  short and the taper chain, slow at ss from the tank's 0.44 V (AMP 0) or 0.66 V (the kept code) a
+  side, passes a partial pulse: the chain starts from rest, its cross-coupled pairs holding the
+  gated state, and the first pulse loses more than the steady ones (which reach only 0.94 VDD at
+  ss and 4 GHz). Attempt 1 (kept): the G1 fix, latch A's pull-up on CND and the flops' clear
+  devices out of their stacks. Attempt 2 (development variants, not kept; benches/cells/
+  gate_retime.sp with the ideal 1.0 V tank, then bench gate on a copy of the project): latch A's
+  pull-up doubled brought EN to 0.98 VDD before CP rose, and the first pulse still peaked at 0.89
+  VDD; the taper's stage 1 doubled and stage 2 1.5x with their pairs (about +1 mW) passed the
+  ideal deck at ss (0.846 of the half period, peak 0.935 VDD), but bench gate at ss still cut the
+  first pulse (CLKP 0.84 VDD for 80 ps at the kept code; power-down exit 0.888 and one short
+  enable 0.910 did pass); ENB made from EN by an inverter in place of latch B (faster for the
+  disable) left the sweep's restarts switching GATED three times, and was not judged. At tt the
+  same sweep finds a second span, for the disable: Q2I switched 2 to 62 ps after CP's fall reaches
+  ENB through Q2B, Q2 and latch B (about 110 ps) too late and the last CLKN pulse is cut; the real
+  switching phase is 60 ps away. Cause: a retimer whose data reaches transparent latches near their
+  opening at ss (Q2B 87 to 155 ps after CKF over the corners), into a taper chain whose first pulse
+  from rest is weak at ss. Fix: not made in this issue; the row stays pending with these figures.
+- **Two tests failed on main after the flow's commit.** tests/test_meas.py holds tests/cases to
+  200 kB and to .txt files that tests/cases/make_cases.py writes; the flow's cases took it to
+  214.8 kB and the supply figures were a .txt (found running pytest before CI, 2026-12-24; no CI
+  had run on those commits). Fix: the flow's failing STA and LVS reports are made in the test from
+  the passing ones, the kept reports shortened, the supply figures renamed; bench gate's pulse
+  cases are built in its test (199,972 bytes).

@@ -21,11 +21,11 @@ colon (`review:R1` and so on).
 | R6 | band choice can skip the right band | bench `logic`: the target swept through every band boundary in 1 MHz steps with each corner's band table (`tests/cases/band_table_*.csv` from bench osc) | built: no failure; CAL_FAIL only at the outer edges (bench logic, 2026-12-22) |
 | R7 | closing the loop has no exit | bench `model` at 125 MHz: REF lost at 128.1 MHz and back at 121.9 MHz, REF moved during HOLD; bench `logic`: every entry to CLOSE ends in LOCKED or CAL_FAIL within the timeout (assertion) | built: both cases relock at every corner (`r7_lost_ok`, `r7_hold_ok` = 1, ci-1089); the assertion holds |
 | R8 | control hangs on the clock that fails | bench `logic`: PD after loss of REF, cold start with no REF (LOR within 2 us), runt REF pulses in HOLD | built in bench logic: LOR 1.31 us after reset with no REF; state and codes unchanged by 0.3 to 1 ns pulses in HOLD. The transistor-level PD current after loss of REF waits for bench gate |
-| R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down | partly: the assertion is built (bench logic); bench `gate` is a later issue (pending) |
+| R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down; planted fault output_gated_outside_power_down (bench logic catches it) | partly: the assertion and the fault are built; bench `gate` runs every sequence on transistors at every corner (no output crossing with CLR high), but the enable cuts the first pulse at ss and the G1 sweep finds a span at tt (row no_runt pending, `docs/failures.md`) |
 | R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1089) |
 | R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps (ci-50fd); the junction areas of the pump took 6 ps of the margin at ss (ci-1089) |
 | R12 | CI would run past its two hours | run times of each bench and each bench's minutes written in the README; `.ci/run` prints its own elapsed time | partly: `.ci/run` 60 min 55 s on 8 cores (ci-5638, on the merged extraction; review V5); bench loop takes 15.1 to 18.1 minutes a corner, bench pump up to 26.0 minutes a run and bench model up to 14.8, over the plan's 10 minutes a run (pending) |
-| S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | partly: fixed in the cell; bench `gate` is a later issue (pending) |
+| S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | built: bench `gate` ramps the supply with the retimer in each state; CLR clears both to the same state nodes and outputs (cold_state_diff_mv, a few mV; signoff sim 2026-12-24 at tt) |
 | S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case is not run (pending) |
 | S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.545 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-50fd) |
 | L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | built: attempt 3 (cross-coupled make-before-break drivers, detector sized for timing match), then junction areas in the pump (L7), then the tri-state detector (M2): settled error +5.2 / +4.3 / +5.8, +1.1 / +2.8 / +1.2, +7.7 / +4.8 / +7.7 ps at tt / ss / ff, VCTRL 0.4 / 0.9 / 1.4 V, within the 10 ps aimed at; over 20 mismatch samples 3 sigma +0.7 to +15.5 ps (mean +8.1, sigma 2.5), row met (ci-50fd; bench pump reads the settled error at the record's end and runs a point that still moves again for 500 cycles; its earlier tail fit read settled records as not settled, docs/failures.md); A1's offset is a UP/DN mismatch of +1.2 to +1.4 % at 1.4 V (pending `cp-a1_offset`); HOLD with the detector running parks both switch pairs (`benches/cells/cp_hold.sp`); the lock run's mean phase 36 / 43 / 26 ps is unfinished settling: at tt the loop run for 214 cycles settles at +7.8 ps (review M4) |
@@ -36,8 +36,8 @@ colon (`review:R1` and so on).
 | L6 | the amplitude trim stops on an artefact | detector decides on a share; `benches/spiloc_trim.py` the same rule; bench `osc` prints a, I and d ln a / d ln I by code | partly: detector and trim decide on 2.5 %; its share turns at 2.0 to 3.0 % tt, 3.0 to 3.5 % ss, 1.5 to 3.0 % ff (`benches/cells/ampdet_step.sp`, pending); the drawn core's header is a geometric DAC (about 5 % a code to code 15) and the trim keeps 9 / 10 / 11 on the extraction with d ln a / d ln I 0.60 / 0.70 / 0.59 there, where the header runs out of gate drive; the slope falls through 0.5 only near code 23 at tt, where a code adds under 1 % of current, so the fixed share stops the trim before it (ci-da57, pending review-L6) |
 | L7 | the schematics have no junction capacitance | drain and source areas on the 4 GHz path and the pump's switch nodes; bench `osc` re-centred | built: areas on the core, both dividers, the buffer, the detector and the pump (every device); range and overlap met at every corner on the drawn core's extraction, 101 MHz above 4.1 GHz at ss and 67 MHz below 3.9 GHz at ff (ci-da57); the pump's held-VCTRL offset moved by +2.4 to +4.7 ps with its areas (`benches/cells/cp_offset.sp`, docs/failures.md) |
 | L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.44 MHz (ci-1089) |
-| G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | not built: bench gate is a later issue (pending) |
-| G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | partly: the assertion holds (bench logic); bench gate is a later issue (pending) |
+| G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | partly: the sweep is built (restarts of recorded states, the synchroniser switched from -60 to +10 ps of CP's fall in 2 ps steps, and over a whole period); the rising enable's race is fixed at its cause (latch A's pull-up on CND; at least 0.818 of the half period over the window at tt), but at ss every enable phase cuts the first pulse and at tt the disable has a 60 ps span after CP's fall (latch B's path), 60 ps from the real phase (pending) |
+| G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | built: the assertion holds (bench logic); bench `gate` raises CLR as the logic does, GATED is at 0.995 VDD or more there and no output crosses mid-rail from CLR's rise on (g2_crossings 0 at tt and ss, signoff sim 2026-12-24) |
 | M1 | the jitter budget takes the pump's noise at a bias point that never occurs (servo railed) | `model/budget.py` at ss: the pump's `.noise` with the servo's nodes (VBP, S2, VDUM) held at their idle values, the slow part Iup - Idn with the servo closed, the servo's own noise as a source, `servo_rail_margin_v` printed (the run fails below 0.1 V) | built: rj_ps at ss 0.532 / 0.545 / 0.561 ps at 121.9 / 125 / 128.1 MHz (0.580 / 0.594 / 0.610 in ci-1089), servo 0.042 to 0.045 ps, servo_rail_margin_v 0.655 to 0.661 V (ci-50fd); a servo stopped short of a rail by its output stage is not caught by the margin (pending `cp-servo_balance`) |
 | M2 | the detector has no frequency memory, but the model's does | `benches/cells/pfd_freq.sp` (FB 5 % slow and fast; REF duty 40 and 60 %) and `pfd_hold.sp` (16 ns at 125 C) at tt, ss, ff; bench `pump`'s acquisition from 1 % fast at ss against the model's (`acq_us`, `acq_model_us`) | partly: `spiloc_pfd` is tri-state: mean UP - DN duty +0.450 / -0.453 at tt, +0.400 / -0.406 at ss with FB 5 % slow / fast (+0.076 / -0.050 on the earlier cell), UP's width equals the offset at REF duty 40 and 60 % (runs of 2026-12-23); acq_us 2.18 us against acq_model_us 2.37 us (+8.8 %, ci-50fd); from 1 % no cycle slips, so the acquisition does not exercise frequency memory (pending) |
 | M3 | START lost in six states; a live MANUAL flags a calibration that had not failed | bench `logic`: START in each of the eight states, MANUAL and ICP written in each state, HOLD with START, invariants asserted | built: the configuration is taken at a calibration's start; START is taken or refused in every state and register CAL says which (`rtl/README.md`); 0 failures, 98.49 % line coverage (ci-50fd); one expectation of case `manual` stays a listed miss (pending `logic-manual_edge_lock`) |
