@@ -76,7 +76,11 @@ g1_glitches (sweep decks whose GATED switched more than once; a restart from a m
 that as well as a real glitch), q2i_phase_ps (that phase after CP's fall), snap_tp_diff_mv_amp0
 and _kept (the two snapshots' tank difference; at most 50 mV);
 gated_crossings (mid-rail crossings of CLKP or CLKN while CLR is high, and after CLR falls until
-the enable, over the chain and the short decks; must be 0), g2_crossings (from CLR's rise on, with
+the enable, over the chain and the short decks; must be 0), cold_s0_clear_edges and
+cold_s1_clear_edges (outputs that CLR moved, with the tank stopped, from the state's static level
+to the gated level with one edge: no pulse; from the enabled state both do),
+cold_ramp_crossings (crossings of CLKP or CLKN, each over the ramping VDD, while VDD is over
+0.3 V: the outputs waking up with the supply, printed, not judged), g2_crossings (from CLR's rise on, with
 GATED high, in the entries and the cold start; must be 0), g2_gated_at_clr (GATED / VDD at CLR's
 rise, least over the cases raising CLR on GATED), latency_en_ns, latency_dis_ns (OEN to GATED,
 most over the cases), pd_current_ma (buffer current with CLR and PD high and the tank stopped, most
@@ -391,7 +395,19 @@ def chain():
         t, d = table(out)
         g = float(np.interp(t_clr, t, d["v(gated)"])) / VDD
         res["cold_s%d_gated_at_clr" % s] = g
-        res["cold_s%d_clr_crossings" % s] = sum(crossings(t, d[v], VDD, t_clr, tstop) for v in ("v(clkp)", "v(clkn)"))
+        # from the enabled state the stopped outputs sit at the levels the stopped CP and CN give;
+        # CLR moves each to its gated level (CLKP low, CLKN high) with one edge and no pulse: those
+        # edges are cold_s1_clear_edges; any other crossing after CLR is a gated crossing
+        clr_x, clear_edges = 0, 0
+        for v, gated_high in (("v(clkp)", False), ("v(clkn)", True)):
+            x = crossings(t, d[v], VDD, t_clr, tstop)
+            ends_gated = (d[v][-1] > VDD / 2) == gated_high
+            if x == 1 and ends_gated:
+                clear_edges += 1
+            else:
+                clr_x += x
+        res["cold_s%d_clr_crossings" % s] = clr_x
+        res["cold_s%d_clear_edges" % s] = clear_edges
         ends[s] = read_state(os.path.join(WORK, name + ".state"), names)
     # the nodes that hold the retimer's state and the outputs; the midpoints of stacks that are
     # off float (a 0.47 V spread at tt) and hold nothing
@@ -659,7 +675,8 @@ def main():
     fit.fig("latency_dis_ns", max(lat_dis))
     fit.fig("pd_current_ma", max(pd_ma))
     fit.fig("run_current_ma", short_res[("run", 0)]["run_ma"])
-    for k in ("cold_state_diff_mv", "cold_ramp_crossings", "cold_gated_after_ramp", "cold_s1_gated_at_clr", "f_ghz"):
+    for k in ("cold_state_diff_mv", "cold_ramp_crossings", "cold_gated_after_ramp", "cold_s1_gated_at_clr",
+              "cold_s0_clear_edges", "cold_s1_clear_edges", "f_ghz"):
         fit.fig(k, chain_res[k])
     fit.fig("amp_code", kept)
 

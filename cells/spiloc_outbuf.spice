@@ -72,9 +72,11 @@
 * retimer's phase sweep; signoff sim, 2026-12-24): the logic's sequences at tt give pulses of 0.867
 * to 0.928 of the half period, but the G1 sweep cuts the last CLKN pulse for a disable switched 2
 * to 62 ps after CP's fall (60 ps from the real phase); at ss every enable cuts the first pulse
-* (row no_runt missed: docs/failures.md). No output crossing with CLR high, GATED at 0.995 VDD
-* or more when CLR rises; 0.24 mA (tt) in power-down with the tank stopped; OEN to GATED 0.52 /
-* 0.81 ns (tt / ss). Not run: mismatch, supply noise, layout parasitics.
+* (row no_runt missed: docs/failures.md); at ff every case and the sweep's window pass (0.866).
+* No output pulse with CLR high (from the enabled state each output moves to its gated level with
+* one edge), GATED at 0.995 VDD or more when CLR rises; 0.24 mA (tt) in power-down with the tank
+* stopped; OEN to GATED at most 0.52 ns (enable) and 0.81 ns (disable) at tt, 0.81 and 1.07 ns at
+* ss. Not run: mismatch, supply noise, layout parasitics.
 .subckt spiloc_outbuf VDD VSS INP INN OEN CLR CLKP CLKN GATED IB
 
 *** Bias: IB diode and CML tail mirror

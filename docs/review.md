@@ -25,7 +25,7 @@ colon (`review:R1` and so on).
 | R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1089) |
 | R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps (ci-50fd); the junction areas of the pump took 6 ps of the margin at ss (ci-1089) |
 | R12 | CI would run past its two hours | run times of each bench and each bench's minutes written in the README; `.ci/run` prints its own elapsed time | partly: `.ci/run` 60 min 55 s on 8 cores (ci-5638, on the merged extraction; review V5); bench loop takes 15.1 to 18.1 minutes a corner, bench pump up to 26.0 minutes a run and bench model up to 14.8, over the plan's 10 minutes a run (pending) |
-| S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | built: bench `gate` ramps the supply with the retimer in each state; CLR clears both to the same state nodes and outputs (cold_state_diff_mv, a few mV; signoff sim 2026-12-24 at tt) |
+| S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | built: bench `gate` ramps the supply with the retimer in each state; CLR clears both to the same state nodes and outputs (cold_state_diff_mv 29 mV at ff, on a dynamic node of the first flop; signoff sim 2026-12-24), and from the enabled state each output moves to its gated level with one edge (cold_s1_clear_edges) |
 | S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case is not run (pending) |
 | S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.545 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-50fd) |
 | L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | built: attempt 3 (cross-coupled make-before-break drivers, detector sized for timing match), then junction areas in the pump (L7), then the tri-state detector (M2): settled error +5.2 / +4.3 / +5.8, +1.1 / +2.8 / +1.2, +7.7 / +4.8 / +7.7 ps at tt / ss / ff, VCTRL 0.4 / 0.9 / 1.4 V, within the 10 ps aimed at; over 20 mismatch samples 3 sigma +0.7 to +15.5 ps (mean +8.1, sigma 2.5), row met (ci-50fd; bench pump reads the settled error at the record's end and runs a point that still moves again for 500 cycles; its earlier tail fit read settled records as not settled, docs/failures.md); A1's offset is a UP/DN mismatch of +1.2 to +1.4 % at 1.4 V (pending `cp-a1_offset`); HOLD with the detector running parks both switch pairs (`benches/cells/cp_hold.sp`); the lock run's mean phase 36 / 43 / 26 ps is unfinished settling: at tt the loop run for 214 cycles settles at +7.8 ps (review M4) |
