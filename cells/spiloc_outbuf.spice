@@ -69,14 +69,14 @@
 *   87 ps after the capturing CKF edge at tt / ss / ff (156 / 204 / 123 before the fix); latch A
 *   opens when CP falls, about 125 ps after CKF.
 * Bench gate (benches/gate.py: the core's extraction, coil, bias, the logic's sequences and the
-* retimer's phase sweep; signoff sim, 2026-12-24): the logic's sequences at tt give pulses of 0.867
-* to 0.928 of the half period, but the G1 sweep cuts the last CLKN pulse for a disable switched 2
+* retimer's phase sweep; signoff sim, 2026-12-24, and ci-f11e): the logic's sequences at tt give
+* pulses of 0.867 to 0.925 of the half period, but the G1 sweep cuts the last CLKN pulse for a disable switched 2
 * to 62 ps after CP's fall (60 ps from the real phase); at ss every enable cuts the first pulse
 * (row no_runt missed: docs/failures.md); at ff every case and the sweep's window pass (0.866).
 * No output pulse with CLR high (from the enabled state each output moves to its gated level with
 * one edge), GATED at 0.995 VDD or more when CLR rises; 0.24 mA (tt) in power-down with the tank
-* stopped; OEN to GATED at most 0.52 ns (enable) and 0.81 ns (disable) at tt, 0.81 and 1.07 ns at
-* ss. Not run: mismatch, supply noise, layout parasitics.
+* stopped; OEN to GATED at most 0.68 ns (enable) and 0.81 ns (disable) at tt, 0.81 and 1.07 ns at
+* ss (ci-f11e, README). Not run: mismatch, supply noise, layout parasitics.
 .subckt spiloc_outbuf VDD VSS INP INN OEN CLR CLKP CLKN GATED IB
 
 *** Bias: IB diode and CML tail mirror

@@ -23,44 +23,50 @@ of work and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 ## Results
 
 Every row of the specification (locked in `signoff/spiloc.limits.toml`) with its figure and the
-run that made it. **ci-5638** is `.ci/run` on a clean clone of commit 5638156 (HOME empty,
-CI=true, 8 cores), 2026-12-23/24: `signoff run signoff/spiloc.toml` (every bench at every corner,
-bench pump's 20 mismatch samples at tt, the planted faults; SIGNOFF OPEN, spec 18 of 24 items in
-3452 s, faults 4 of 4) and `signoff run signoff/osc_core.toml` (the drawn core alone: drc, lvs,
-pex and bench core, SIGNOFF PASS); exit 0, **60 min 55 s** in all, as `.ci/run` prints it. In
+run that made it. **ci-f11e** is `.ci/run` on a clean clone of commit f11e5d3 (HOME empty,
+CI=true, 8 cores), 2026-12-24: `signoff run signoff/spiloc.toml` (every bench at every corner,
+bench pump's 20 mismatch samples at tt, the planted faults; SIGNOFF OPEN, spec 23 of 24 items in
+5785 s, the one open item no_runt, listed in `signoff/pending`; faults 5 of 5 in 108 s) and
+`signoff run signoff/osc_core.toml` (the drawn core alone: drc, lvs, pex and bench core, SIGNOFF
+PASS); exit 0, **100 min 6 s** in all, as `.ci/run` prints it: over the 75 minutes this project
+keeps (under CI's 120; `signoff/pending`, budget-ci_time). Every row that ci-5638 (commit 5638156,
+60 min 55 s, the last round's check) met is met again with the figures below, within their last
+digit of ci-5638's but the spur at ss (-87.0 then) and the static phase at ff (7.7 then). In
 every bench the oscillator core is the project's own Magic extraction of the drawn cell, flattened,
 capacitance only, with parallel fingers merged (`layout/extract_core.tcl`, `make extract`;
 signoff's `extracted` key); the other blocks are their schematics. "Extraction" below means that
 netlist beside the other cells' schematics; "model" the behavioural and phase-domain models
-fitted on it at the corner. ci-da57, the check of commit da57336 cited in the last round, ran the
-same benches on signoff's own device-per-finger extraction of the same drawing and took about 96
-minutes; ci-50fd was the same check on the schematic core of commit 50fd0c5.
+fitted on it at the corner. ci-da57, the check of commit da57336, ran the same benches on
+signoff's own device-per-finger extraction of the same drawing and took about 96 minutes; ci-50fd
+was the same check on the schematic core of commit 50fd0c5. `signoff run --release` was not tried
+in this round: with no_runt open it cannot pass, and no row is yet recorded out of reach.
 
 | row | limit | figure (tt / ss / ff unless said) | source | status |
 |---|---|---|---|---|
-| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.672 / 3.464 / 3.835 | extraction, bench osc, ci-5638 | met |
-| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.375 / 4.205 / 4.472 | extraction, bench osc, ci-5638 | met |
-| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.500 / 0.426 / 0.554 | extraction, bench osc, ci-5638 | met |
-| core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 234 / 104 / 66 | extraction, bench core, ci-5638 | met |
-| jitter (model.rj_ps) | at most 1.5 ps, ss | 1.090 / 1.115 / 1.129 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-5638 | met (stretch 1.2 ps met too); up from 0.545 in ci-50fd: the header's DAC noise through AM-to-PM (rj_osc_ps 0.977 at 125 MHz; review V2, pending) |
-| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -87.0 at VCTRL 1.4 V | schematic pump with the fitted gain, bench pump, ci-5638 | met |
-| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.7 (worst of VCTRL 0.4, 0.9, 1.4 V) | bench pump, ci-5638 | met |
-| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.5 (mean +8.1, sigma 2.5) | bench pump, ci-5638 | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
-| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.74 to 3.36 / 3.14 to 3.47 / 2.89 to 3.29 over the three references | model, ci-5638 | met |
-| peaking (model.peaking_db) | at most 2 dB | 0.93 to 1.04 / 0.77 to 0.80 / 1.15 to 1.26 | model, ci-5638 | met |
-| lock_time (model.lock_us) | at most 25 us | 13.18 to 14.16 / 13.68 to 14.36 / 14.18 to 15.21 | model with the logic, ci-5638 | met (10.5 to 11.4 in ci-50fd: the trim gives a code 512 ns, for the header's filter) |
-| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-5638 | met |
-| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-5638 | met |
-| power (loop.power_mw) | at most 36 mW, tt | 19.1 (16.4 ss, 23.2 ff) | whole loop with the extraction, ci-5638 | met |
-| model_match (loop.step_error_pct) | at most 20 % | 5.3 / 8.1 / 3.2 | whole loop with the extraction against the model, ci-5638 | met |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-5638 | met |
-| no_runt (gate.pulse_frac) | at least 0.8 | | | pending: bench gate is a later issue |
-| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-5638 | met; `known_misses` = 0: the manual case's listed miss (a railed manual band that stays LOCKED after a reference step) did not miss with the extraction's tt band table, where the step ends in CAL_FAIL; the blind spot stays (`signoff/pending`, logic-manual_edge_lock) |
-| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-5638 | met |
-| flow_setup, flow_hold, flow_drc, flow_lvs, flow_electrical | 0 or better | | | pending: the logic's flow is a later issue |
-| jitter_stretch (stretch) | at most 1.2 ps, ss | 1.090 to 1.129 | model, ci-5638 | met |
-| supply_jitter (stretch) | at most 1 ps | | | not measured yet (the next oscillator issue: review V1) |
-| oxide_stress (stretch, project's own) | at most 1.95 V | 2.15 / 1.98 / 2.37 | extraction, bench osc, ci-5638 | missed (stretch; review V3) |
+| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.672 / 3.464 / 3.835 | extraction, bench osc, ci-f11e | met |
+| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.375 / 4.205 / 4.472 | extraction, bench osc, ci-f11e | met |
+| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.500 / 0.426 / 0.554 | extraction, bench osc, ci-f11e | met |
+| core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 234 / 104 / 66 | extraction, bench core, ci-f11e | met |
+| jitter (model.rj_ps) | at most 1.5 ps, ss | 1.090 / 1.116 / 1.129 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-f11e | met (stretch 1.2 ps met too); up from 0.545 in ci-50fd: the header's DAC noise through AM-to-PM (rj_osc_ps 0.977 at 125 MHz; review V2, pending) |
+| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -86.8 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic pump with the fitted gain, bench pump, ci-f11e | met |
+| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.9 (worst of VCTRL 0.4, 0.9, 1.4 V) | bench pump, ci-f11e | met |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.6 | bench pump, ci-f11e | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
+| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.74 to 3.36 / 3.14 to 3.47 / 2.89 to 3.29 over the three references | model, ci-f11e | met |
+| peaking (model.peaking_db) | at most 2 dB | 0.93 to 1.04 / 0.77 to 0.80 / 1.15 to 1.26 | model, ci-f11e | met |
+| lock_time (model.lock_us) | at most 25 us | 13.18 to 14.16 / 13.68 to 14.36 / 14.18 to 15.21 | model with the logic, ci-f11e | met (10.5 to 11.4 in ci-50fd: the trim gives a code 512 ns, for the header's filter) |
+| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-f11e | met |
+| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-f11e | met |
+| power (loop.power_mw) | at most 36 mW, tt | 19.1 (16.4 ss, 23.2 ff) | whole loop with the extraction, ci-f11e | met |
+| model_match (loop.step_error_pct) | at most 20 % | 5.3 / 8.2 / 3.2 | whole loop with the extraction against the model, ci-f11e | met |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-f11e | met |
+| no_runt (gate.pulse_frac) | at least 0.8 | 0 / 0 / 0.866 | extraction (core) with the buffer and bias, bench gate, ci-f11e | missed at tt and ss (attempts 1 and 2, pending): at ss every enable cuts the first pulse (EN reaches 0.8 VDD before CP rises, and the taper chain passes a partial first pulse); at tt the logic's sequences give 0.867 to 0.925 but the G1 sweep finds a 63 ps span of disable phases after CP's fall (latch B's path), 60 ps from the real phase; ff met (`docs/failures.md`) |
+| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-f11e | met; `known_misses` = 0: the manual case's listed miss (a railed manual band that stays LOCKED after a reference step) did not miss with the extraction's tt band table, where the step ends in CAL_FAIL; the blind spot stays (`signoff/pending`, logic-manual_edge_lock) |
+| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-f11e | met |
+| flow_setup, flow_hold (flow.setup_slack_ns, hold_slack_ns) | at least 0 ns | setup +0.0293 ns (slow: ss, 100 C, 1.60 V), hold +0.0127 ns (fast: ff, -40 C, 1.95 V) | the logic placed and routed on sky130hd (2561 instances, 26,703 um2 at 48 %), bench flow, ci-f11e | met |
+| flow_drc, flow_lvs, flow_electrical | 0 | 0 / 0 / 0 (Magic DRC; Magic extraction and Netgen; slew, capacitance and fanout at both corners) | bench flow, ci-f11e | met; the flow's own `make lvs` fails as installed, so the bench runs Magic and Netgen itself |
+| jitter_stretch (stretch) | at most 1.2 ps, ss | 1.090 to 1.129 | model, ci-f11e | met |
+| supply_jitter (model.supply_dj_ps; stretch) | at most 1 ps | 5.31 to 5.92 / 4.98 to 5.29 / 6.56 to 7.39 over the three references | model with the oscillator's pushing at 10 MHz and the pump's supply coupling measured on the extraction and schematics, ci-f11e | missed (stretch; review V1: the header and biases are the next oscillator issue) |
+| oxide_stress (stretch, project's own) | at most 1.95 V | 2.15 / 1.98 / 2.37 | extraction, bench osc, ci-f11e | missed (stretch; review V3) |
 
 **The merged extraction.** Every bench simulates `build/layout/spiloc_vco_core_merged.spice`, which
 `make extract` writes after `make layout` (never committed). Magic flattens the drawn cell (a
@@ -132,47 +138,58 @@ bench osc at tt) and `docs/pump_acq_ss.png` (the acquisition from 1 % fast, benc
 (`make layout-png`).
 
 ### Run times and each bench's minutes (R12, review V5)
-`.ci/run` took 60 min 55 s in ci-5638 (about 96 minutes in ci-da57 on the device-per-finger
-netlist, 50 to 57 in ci-50fd on the schematic core): setup, layout, extraction and pytest under a
-minute, sign-off's spec check 3452 s (5197 s in ci-da57), its faults 96 s, the drawn core's own
-check about 1.5 minutes. The spec check ran eight runs side by side on 8 cores (bench loop's runs
-with two ngspice runs each), 427 core-minutes of runs in its 57.5 minutes. Each run's
-time below is from its folder in ci-5638 (`build/signoff/spiloc/spec/BENCH/CORNER/`: from
-`command.log.cmd` written to `command.log` finished), and each bench's `minutes` (its time-out a
-run, in `signoff/spiloc.toml` and `signoff/osc_core.toml`) is at least twice its longest run:
+`.ci/run` took 100 min 6 s in ci-f11e (60 min 55 s in ci-5638): setup, layout, extraction and
+pytest about a minute, sign-off's spec check 5785 s (3452 s in ci-5638), its faults 108 s, the
+drawn core's own check about 1.5 minutes. That is over the 75 minutes this project keeps
+(`signoff/pending`, budget-ci_time): signoff ran eight runs side by side on 8 cores, and with bench
+pump's points side by side (up to 5 ngspice runs a run), bench gate's 3 and bench loop's 2 the
+machine carried up to 16 ngspice processes (a load of 15 to 19), so every run took about twice
+its time on an idle machine; bench gate, which signoff started 29 minutes in, ended last, its
+cold start and wake chain (one ngspice run after another on one thread, about 20 minutes alone)
+taking 58 to 59 of its 58 to 60 minutes (the other decks run beside it). Each run's time below is from its folder in ci-f11e
+(`build/signoff/spiloc/spec/BENCH/CORNER/`: from `command.log.cmd` written to `command.log`
+finished), and each bench's `minutes` (its time-out a run, in `signoff/spiloc.toml` and
+`signoff/osc_core.toml`) is at least twice its longest run:
 
-| bench | runs in ci-5638 | longest run | minutes |
+| bench | runs in ci-f11e | longest run | minutes |
 |---|---|---|---|
-| osc | 2.8 / 3.5 / 4.5 min at ss / tt / ff (the whole 32-code trim and 16 bands) | 4.5 | 20 |
-| loop | 16.1 / 15.1 / 18.1 min at tt / ss / ff (its lock and step runs side by side, 8 to 10 minutes each; the trim stops at the code after the kept one) | 18.1 | 60 |
-| pump | nominal 26.0 / 18.1 / 11.5 min at tt / ss / ff (tt: the 0.9 V point and the PRESET case run again for 500 cycles; ss: the acquisition); 20 mismatch samples at tt 7.6 to 14.7 min (four of them with a point run again) | 26.0 | 90 |
-| model | ss 11.6 to 14.8 min at 121.9 to 128.1 MHz (the jitter budget); tt and ff 5.0 to 11.4; at 100 and 150 MHz 6.0 to 8.5 | 14.8 | 45 |
-| logic | 1.4 min; the four planted faults' reruns of it 96 s in all | 1.4 | 10 |
-| core (osc_core) | 0.9 / 1.0 / 1.0 min at ss / tt / ff | 1.0 | 20 |
-
-The tail of the spec check is bench pump's mismatch samples, which signoff starts after the other
-runs: in its last 7.5 minutes fewer than eight runs were left (30 core-minutes idle, about 4
-minutes of the 57.5), the last sample alone for its last 1.5 minutes. Bench pump's three VCTRL
-points run one after another in each sample; run side by side they would shorten that tail (not
-done: `signoff/pending`, budget-run_time).
+| osc | 6.0 / 7.4 / 8.5 min at ss / tt / ff | 8.5 | 20 |
+| gate | 59.6 / 58.3 / 59.7 min at tt / ss / ff | 59.7 | 120 |
+| loop | 35.2 / 35.3 / 40.8 min at tt / ss / ff | 40.8 | 90 |
+| pump | nominal 8.1 / 15.7 / 6.9 min at tt / ss / ff; 20 mismatch samples at tt 7.5 to 27.2 min | 27.2 | 90 |
+| model | ss 18.4 to 24.5 min at 121.9 to 128.1 MHz (the jitter budget); tt and ff 7.0 to 13.8; at 100 and 150 MHz 4.5 to 14.1 | 24.5 | 50 |
+| logic | 2.5 min; the five planted faults' reruns of it 108 s in all | 2.5 | 10 |
+| flow | 9.2 min (the flow 8.2) | 9.2 | 20 |
+| core (osc_core) | 1.1 / 1.0 / 1.0 min at tt / ss / ff | 1.1 | 20 |
 
 ## Status
 
-This round (CI within 75 minutes) put every bench on the project's own extraction of the drawn
-core with parallel fingers merged (`make extract`): the same capacitance as signoff's
-device-per-finger netlist and a sixth of its MOS instances, every item met as before (18 of 24;
-the figures that moved are listed above), and `.ci/run` from about 96 to 61 minutes. Bench loop's
-trim stops at the code after the kept one, as the sequencer does. The review of the drawn core
-(V1 to V5, `docs/review.md`) leaves V1 to V4 to the next oscillator issue (pending).
+This round (the logic's flow, the output gating bench and the remaining rows) added the logic's
+OpenROAD flow and its bench: every flow_* row met (setup +0.029 ns, hold +0.013 ns, DRC, LVS and
+electrical 0), the REF/2 toggle's reset synchronised (found writing the SDC), `docs/ctrl_layout.png`.
+Bench gate runs the output buffer on the drawn core, coil and bias as the logic drives it, with
+G1's sweep: row no_runt is met at ff and missed at tt and ss after two recorded attempts (the
+first pulse after an enable at ss; a span of disable phases at tt), and stays pending. Bench model
+prints the stretch row supply_jitter (5 to 7.4 ps against 1 ps: the oscillator's pushing, review
+V1). A fifth planted fault (the output gated outside power-down) is caught by bench logic. Every
+other row is met as in ci-5638, 23 of the 24 items of `signoff run`. CI took 100 minutes, over
+the 75 this project keeps (`signoff/pending`, budget-ci_time). `signoff run --release` was not
+tried. Found and fixed on the way: the behavioural detector's reset AND (it stuck after loss of
+REF), two tests that failed on main since the flow's cases, and bench gate's restarts, which
+first left the core's unlabelled nets out of their initial state (`docs/failures.md`).
+
+The round before (CI within 75 minutes) put every bench on the project's own extraction of the
+drawn core with parallel fingers merged (`make extract`): the same capacitance as signoff's
+device-per-finger netlist and a sixth of its MOS instances, and `.ci/run` from about 96 to 61
+minutes. The review of the drawn core (V1 to V5, `docs/review.md`) leaves V1 to V4 to the next
+oscillator issue (pending).
 
 The round before (the oscillator core drawn) gave the core its final sizing and its layout: a 5 nH coil,
 an 80 um pair, a header in saturation behind a geometric DAC whose noise an RC filter keeps out
 of the tank (the trim now gives a code 512 ns), the core drawn as a short Magic script
 (`layout/spiloc_vco_core.tcl`, one size table, placement and straight wires written out), its
-extraction in every bench, and the fixed capacitor re-centring the extraction's bands. Met at
-every corner on the extraction and the model: every row but the gate bench and the logic's flow
-(later issues) and the stretch rows listed, 18 of the 24 items of `signoff run`, and the drawn
-core's own row. `signoff/pending` holds every row, bench, review finding and budget not met or
+extraction in every bench, and the fixed capacitor re-centring the extraction's bands.
+`signoff/pending` holds every row, bench, review finding and budget not met or
 not built, with its reason; `docs/failures.md` keeps each design failure met so far with its
 cause and fix.
 

@@ -8,10 +8,14 @@ on the schematic or the extraction at the corner) or **extraction** (the drawn o
 `layout/spiloc_vco_core.tcl`, in the project's own Magic extraction, capacitance only, with
 parallel fingers merged (`layout/extract_core.tcl`, `make extract`: 69 MOS instances where
 signoff's own extraction has 455, the same 2420.5 fF), beside the other cells' schematics: the
-core in every bench of ci-5638). Run ci-5638 is the CI check, `.ci/run` on a clean clone of
-commit 5638156 (HOME empty, CI=true), 2026-12-23/24 (README): `signoff run signoff/spiloc.toml`
-SIGNOFF OPEN (spec 18 of 24 items in 3452 s, faults 4 of 4), `signoff run signoff/osc_core.toml`
-SIGNOFF PASS, exit 0, 60 min 55 s in all. ci-da57 was the same check on commit da57336, on
+core in every bench of ci-5638 and ci-f11e). Run ci-5638 is the CI check, `.ci/run` on a clean
+clone of commit 5638156 (HOME empty, CI=true), 2026-12-23/24 (README): `signoff run
+signoff/spiloc.toml` SIGNOFF OPEN (spec 18 of 24 items in 3452 s, faults 4 of 4), `signoff run
+signoff/osc_core.toml` SIGNOFF PASS, exit 0, 60 min 55 s in all. Run ci-f11e is the same check of
+commit f11e5d3, 2026-12-24, with benches gate and flow added: SIGNOFF OPEN (spec 23 of 24 items,
+no_runt open; faults 5 of 5), osc_core SIGNOFF PASS, exit 0, 100 min 6 s; every figure below
+from ci-5638 was met again in ci-f11e within its last digit, but the spur (-86.8 dBc) and the
+static phase at ff (+7.9 ps). ci-da57 was the same check on commit da57336, on
 signoff's device-per-finger extraction of the same drawing; ci-50fd the same check on commit
 50fd0c5, on the schematic core. Corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, res and cap
 high, coil +3 %), ff (1.89 V, -40 C, res and cap low, coil -3 %).
@@ -73,7 +77,10 @@ refused), and BAND_W and AMP_W (the overrides as written).
 | supply power, locked, output into 100 fF a side | 19.1 mW tt, 16.4 mW ss, 23.2 mW ff | whole loop with the extraction, bench loop, ci-5638 |
 | oscillator core at the kept AMP code | 5.24 mW tt, 4.30 ss, 7.43 ff (AMP 9 / 10 / 11) | extraction, bench osc, ci-5638 |
 | peak gate-to-channel voltage in the core | 2.15 V tt, 1.98 ss, 2.37 ff (stretch limit 1.95 V: missed) | extraction, bench osc, ci-5638 |
-| logic | 0 failures of bench logic (known_misses 0: the expectation kept as a listed miss was met), 98.49 % line coverage | RTL, bench logic, ci-5638 |
+| logic | 0 failures of bench logic (known_misses 0: the expectation kept as a listed miss was met), 98.49 % line coverage | RTL, bench logic, ci-5638 and ci-f11e |
 | frequency, span, KVCO and kept AMP code shift by extraction, by band and corner | bands 8 to 11 % lower, spans 0.68 to 0.75 of the schematic's, KVCO at band 8 157 -> 115 MHz/V tt, kept AMP 10 -> 9 tt (unchanged at ss and ff): `docs/extraction_shift.md` | schematic and extraction, make extraction-shift on commit 8a5a215, 2026-12-23; plot `docs/osc_tuning_sch_ext.png` |
 | drawn core | 28153 um2; drc, lvs and pex pass; range_margin_mhz 234 / 104 / 66 tt / ss / ff | `signoff run signoff/osc_core.toml`, ci-5638; plot `docs/vco_core_layout.png` |
-| jitter added by supply ripple | not measured yet | later issue |
+| jitter added by 20 mV of 10 MHz supply ripple (stretch limit 1 ps: missed) | 5.31 to 5.92 ps tt, 4.98 to 5.29 ss, 6.56 to 7.39 ff over the three references; static pushing -336 to -387 MHz/V tt, -306 to -354 ss, -411 to -472 ff at the lock point | model with the oscillator's pushing at 10 MHz and the pump's supply coupling measured on the extraction and schematics, bench model, ci-f11e |
+| output gating, shortest pulse while the retimed enable switches (row no_runt, at least 0.8 of the half period: missed at tt and ss) | tt 0 (the logic's sequences 0.867 to 0.925; a disable switched 2 to 62 ps after CP's fall cuts the last CLKN pulse, 60 ps from the real phase), ss 0 (every enable cuts the first pulse), ff 0.866 | extraction (core) with the buffer and bias, bench gate, ci-f11e |
+| output gating, clear and power-down | no output pulse with CLR high, GATED at 0.995 VDD or more when CLR rises; OEN to GATED at most 0.68 / 0.81 / 0.63 ns on enable and 0.81 / 1.07 / 0.60 ns on disable at tt / ss / ff; buffer current in power-down with the tank stopped 0.24 / 0.21 / 0.34 mA | bench gate, ci-f11e |
+| the logic placed and routed (sky130hd) | 2561 instances, 26,703 um2 at 48 %; setup slack +0.0293 ns (ss, 100 C, 1.60 V), hold +0.0127 ns (ff, -40 C, 1.95 V); DRC 0, LVS 0 (Magic and Netgen), slew, capacitance and fanout violations 0 | bench flow, ci-f11e; plot `docs/ctrl_layout.png` |

@@ -612,3 +612,12 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   had run on those commits). Fix: the flow's failing STA and LVS reports are made in the test from
   the passing ones, the kept reports shortened, the supply figures renamed; bench gate's pulse
   cases are built in its test (199,972 bytes).
+- **CI took 100 minutes with benches gate and flow (ci-f11e).** The spec check ran 5785 s against
+  3452 s in ci-5638: signoff runs eight runs side by side, and bench pump's points side by side
+  (up to 5 ngspice runs a run, added last round to shorten its tail), bench gate's 3 and bench
+  loop's 2 put up to 16 ngspice processes on 8 cores, so every run took about twice its idle time
+  (bench loop 35 to 41 minutes against 15 to 18); bench gate, started 29 minutes in, ended last,
+  its one-thread cold start and wake chain taking 58 to 59 minutes. Each bench's minutes were set
+  to at least twice these runs (loop 90, gate 120, model 50). Fix: not made in this issue; runs
+  whose threads fit the cores and bench gate's chain started first are the next step (pending,
+  budget-ci_time).

@@ -24,7 +24,7 @@ colon (`review:R1` and so on).
 | R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down; planted fault output_gated_outside_power_down (bench logic catches it) | partly: the assertion and the fault are built; bench `gate` runs every sequence on transistors at every corner (no output crossing with CLR high), but the enable cuts the first pulse at ss and the G1 sweep finds a span at tt (row no_runt pending, `docs/failures.md`) |
 | R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1089) |
 | R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps (ci-50fd); the junction areas of the pump took 6 ps of the margin at ss (ci-1089) |
-| R12 | CI would run past its two hours | run times of each bench and each bench's minutes written in the README; `.ci/run` prints its own elapsed time | partly: `.ci/run` 60 min 55 s on 8 cores (ci-5638, on the merged extraction; review V5); bench loop takes 15.1 to 18.1 minutes a corner, bench pump up to 26.0 minutes a run and bench model up to 14.8, over the plan's 10 minutes a run (pending) |
+| R12 | CI would run past its two hours | run times of each bench and each bench's minutes written in the README; `.ci/run` prints its own elapsed time | partly: `.ci/run` 100 min 6 s on 8 cores in ci-f11e with benches gate and flow added (60 min 55 s in ci-5638), under CI's 120 and over the 75 this project keeps; each bench's minutes at least twice its longest run there (pending: budget-ci_time, budget-run_time) |
 | S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | built: bench `gate` ramps the supply with the retimer in each state; CLR clears both to the same state nodes and outputs (cold_state_diff_mv 29 mV at ff, on a dynamic node of the first flop; signoff sim 2026-12-24), and from the enabled state each output moves to its gated level with one edge (cold_s1_clear_edges) |
 | S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case is not run (pending) |
 | S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.545 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-50fd) |
