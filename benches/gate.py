@@ -251,9 +251,8 @@ def sources(vdd, pd, oen, clr, amp_steps, vctrl=0.9, band=8):
     for b in range(5):
         lv = [(tt, VDD * ((c >> b) & 1)) for tt, c in amp_steps]
         lines.append("VAMP%d AMP%d 0 %s" % (b, b, pwl(lv) if len(set(v for _, v in lv)) > 1 else "%g" % lv[0][1]))
-    for b in range(4):
-        lines.append("VBAND%d BAND%d 0 %s" % (b, b, s(VDD * ((band >> b) & 1)) if isinstance(vdd, (int, float))
-                                               else s(vdd) if (band >> b) & 1 else "0"))
+    for b in range(4):                                  # a band bit that is 1 follows the supply
+        lines.append("VBAND%d BAND%d 0 %s" % (b, b, s(vdd) if (band >> b) & 1 else "0"))
     return lines
 
 
@@ -359,16 +358,15 @@ def table(path):
 
 # --------------------------------------------------------------------------- the chain (long part)
 
-def chain():
-    """Cold start and power-down exit: cold_ramp, cold_s0/s1, wake_a, wake_b. Returns the
+def chain(names):
+    """Cold start and power-down exit: cold_ramp, cold_s0/s1, wake_a, wake_b, their states over
+    `names` (the circuit's nodes: every deck of this bench is the same circuit). Returns the
     case results."""
     res = {}
     ramp = "PWL(0 0 %g %g)" % (RAMP, VDD)
     t1 = RAMP + 5e-9
     lines = circuit("gate: cold start, supply ramp") + sources(ramp, ramp, 0, 0, [(0, 0)],
                                                                 vctrl="PWL(0 0 %g 0.9)" % RAMP)
-    # the state's names are those of this very circuit: read from a one-step run first
-    names = state_names(lines, "names")
     out = run("cold_ramp", lines + control(t1, os.path.join(WORK, "cold_ramp.txt"), PROBES,
                                            os.path.join(WORK, "cold_ramp.state"), names))
     t, d = table(out)
@@ -577,13 +575,12 @@ def main():
         if c not in have:
             raise fit.BenchError("the netlist does not define %s" % c)
     figs = {}
+    # the names of the circuit's nodes, for the chain's states and the snapshots: a one-step run
+    names = state_names(circuit("gate: names") + sources(VDD, 0, 0, 0, [(0, 0)]), "names")
     with cf.ThreadPoolExecutor(JOBS) as ex:
-        f_chain = ex.submit(chain)
+        f_chain = ex.submit(chain, names)
         f_trim = ex.submit(fit.trim_sweep, WORK, NETLIST, VDD, F_HINT, "gate_trim", False, None, True)
         shorts = {("run", 0): ex.submit(short_case, 0, "run"), ("blip", 0): ex.submit(short_case, 0, "blip")}
-        # the names of the circuit's nodes, for the snapshots: a one-step run of a short deck
-        lines = circuit("gate: names") + sources(VDD, 0, 0, 0, [(0, 0)])
-        names = state_names(lines, "names_short")
         amps, _, _ = f_trim.result()
         kept = trim.choose_amp(amps)
         fit.log("gate.py: trim amplitudes %s, kept code %d" % (" ".join("%.3f" % a for a in amps), kept))
@@ -600,12 +597,15 @@ def main():
             figs["snap_tp_diff_mv_%s" % ("amp0" if code == 0 else "kept")] = tp_diff * 1e3
             if tp_diff > 0.05:
                 raise fit.BenchError("the two snapshots at AMP %d are not at the same tank phase (%.0f mV)" % (code, tp_diff * 1e3))
-            # CP's first falling edge in the window, and the window's period
-            cpf = edges(tt0, s0[1]["xbuf.cp"], VDD, rising=False)
-            cpf = cpf[cpf > tt0[0] + 0.55 / F_HINT]
+            # CP's first falling edge in the window, and the tank's period there (the map covers
+            # one real period, not the 4 GHz hint's)
+            cpf_all = edges(tt0, s0[1]["xbuf.cp"], VDD, rising=False)
+            if len(cpf_all) < 2:
+                raise fit.BenchError("fewer than two CP falling edges in the snapshot window")
+            per = float(cpf_all[1] - cpf_all[0])
+            cpf = cpf_all[cpf_all > tt0[0] + 0.55 / F_HINT]
             if len(cpf) < 1:
                 raise fit.BenchError("no CP falling edge in the snapshot window")
-            per = 1.0 / F_HINT
             ph = list(FINE)
             if code == kept:
                 ph += list(np.arange(N_MAP) * per / N_MAP - 0.5 * per)

@@ -621,3 +621,9 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   to at least twice these runs (loop 90, gate 120, model 50). Fix: not made in this issue; runs
   whose threads fit the cores and bench gate's chain started first are the next step (pending,
   budget-ci_time).
+- **Bench gate's phase map spanned the 4 GHz hint's period, not the tank's.** Its 40 phases were
+  set over 250 ps while the tank ran at 3.81 GHz at ss (263 ps) and 4.24 GHz at ff (236 ps), so
+  the map missed or doubled part of the period; g1_unsafe_ps already used the measured period.
+  Fix: the map takes the period of CP's falling edges in the snapshot (signoff sim at tt, ss, ff,
+  2026-12-24: pulse_frac unchanged, 0 / 0 / 0.866; unsafe span 63 / 259 / 49 ps, margin 60 / 3 /
+  82 ps; found reading the diff after ci-f11e, which ran the earlier map).
