@@ -34,8 +34,9 @@ Decks (each one ngspice run on one thread; at most JOBS = 3 at once, each its ow
 $SIGNOFF_DIR). The long part is simulated once, as a chain of decks, each starting from the last
 time point of the one before (uic, .ic of every node, the coil's currents by its instance):
   cold_ramp   the 1 us supply ramp and 5 ns after the release (tank stopped).
-  cold_s0, cold_s1  from cold_ramp's end with the retimer (both flops and both latches) set by .ic
-              to gated (s0) and to enabled (s1), the two states it can power up in: CLR rises as
+  cold_s0, cold_s1  from cold_ramp's end with the retimer (both flops, the master latch and both
+              latches) set by .ic to gated (s0) and to enabled (s1), the two states it can power
+              up in: CLR rises as
               the logic raises it for that state; 15 ns after CLR, the buffer's nodes of the two
               runs must agree on the retimer's state nodes and the outputs (cold_state_diff_mv):
               CLR has cleared both alike. The chain goes on from cold_s0.
@@ -43,8 +44,9 @@ time point of the one before (uic, .ic of every node, the coil's currents by its
               OEN rises (at an arbitrary phase of the tank), 30 ns more: power-down exit at AMP 0
               (the sequencer holds AMP 0 in WAKE).
 Short decks from their own operating point (tank kicked at t = 0, settled by 9 ns; the trim's own
-runs do the same), at AMP 0 and at the kept code (benches/spiloc_fit.py trim_sweep(stop=True) at
-BAND 8, as bench loop keeps it):
+runs do the same; GATED's edges and the outputs' crossings of the first 5 ns, the retimer clocking
+OEN = 0 in from that point, are not judged), at AMP 0 and at the kept code
+(benches/spiloc_fit.py trim_sweep(stop=True) at BAND 8, as bench loop keeps it):
   run_<code>  OEN low (gated), OEN rises at 12 ns + 37 ps (enable), falls at 24 ns + 113 ps
               with AMP to 0 (entry), CLR and PD 40 ns later, 60 ns more with the tank stopped:
               the buffer's current in power-down from the last 20 ns.
@@ -53,12 +55,15 @@ BAND 8, as bench loop keeps it):
   snap_<code>_<0|1>  OEN held low (gated) or high (enabled), 2 ps steps, every node written over
               one tank period from 9.5 ns: the states the sweep starts from.
   g1_<code>_<en|dis>_<k>  the fine sweep (G1): from snap's state at a time t_k of its window, the
-              synchroniser (both TSPC flops, up to Q2I) set to the other state's values at the same
-              t_k (the two snapshots are at the same tank phase), OEN held at the new value: the
-              retimer's data switches at t_k, and its latches and gates run from there for 1.5 ns.
-              t_k sweeps the synchroniser's switching time relative to CP's falling edge (the
-              latches' opening, review G1) from -60 to +10 ps in 2 ps steps at both codes, and over
-              one whole period in 40 steps at the kept code (the map of safe arrival phases);
+              nodes that drive the data of the latches opening at CP's fall set to the other
+              state's values at the same t_k (the two snapshots are at the same tank phase), OEN
+              held at the new value, and the retimer runs from there for 1.5 ns. The fine window
+              (G1's edge, from -60 to +10 ps of CP's falling edge in 2 ps steps at both codes)
+              switches the synchroniser (both TSPC flops, up to Q2I) and the master latch with its
+              buffers (Q2B to MQB): the latches' data switches at t_k, as Q2B did in the
+              two-latch retimer, whose synchroniser drove the latches directly. The map (one whole
+              period in 40 steps at the kept code) switches the synchroniser alone: the phases at
+              which Q2I may switch, the master's setup window among them;
               g1_<code>_base_<0|1> restart a snapshot unchanged, and must show no gating edge.
 Pulses: a pulse is the time between two successive crossings of mid-rail (VDD/2) by CLKP or CLKN,
 high or low; one that does not reach 90 % (a high pulse) or 10 % (a low pulse) counts as 0;
@@ -124,9 +129,14 @@ SWEEP_NS = 1.5e-9
 FINE = np.arange(-60e-12, 10.1e-12, 2e-12)
 N_MAP = 40
 WINDOW = 1.5e-9                                    # pulses within this of GATED's edge
-SYNC_NODES = ("a1s", "a1", "b1", "b1s", "q1b", "c1s", "c1t", "a2s", "a2", "b2", "b2s", "q2i", "c2s", "c2t")
+# the synchroniser's nodes (both TSPC flops up to Q2I; C1T and C2S left the flops' stage-3 stacks
+# with the G1 fix, and a name the circuit lacks is an error)
+SYNC_NODES = ("a1s", "a1", "b1", "b1s", "q1b", "c1s", "a2s", "a2", "b2", "b2s", "q2i", "c2t")
+# the retimer's master latch and its buffers: with the synchroniser, all that drives the data of the
+# latches that open at CP's fall (review G1's edge); the fine window switches these too
+MASTER_NODES = ("q2b", "mmp", "mmn", "mq", "mqb", "mkp", "mkn")
 GLITCHES = []                                      # sweep decks whose GATED switched more than once
-RETIMER_NODES = {"q1b": 1, "q2i": 0, "q2b": 1, "q2": 0, "en": 0, "enb": 1, "gated": 1}   # s0 (gated), x VDD
+RETIMER_NODES = {"q1b": 1, "q2i": 0, "q2b": 1, "mq": 0, "mqb": 1, "en": 0, "enb": 1, "gated": 1}   # s0 (gated), x VDD
 PROBES = ["v(clkp)", "v(clkn)", "v(gated)", "v(oen)", "v(clr)", "v(tp)", "v(tn)", "i(vmb)", "v(vdd)",
           "v(xbuf.cp)", "v(xbuf.q2i)", "v(xbuf.en)", "v(xbuf.enb)"]
 
@@ -381,8 +391,9 @@ def chain(names):
         st2 = dict(st)
         for n, lv in RETIMER_NODES.items():
             key = "xbuf." + n if n != "gated" else n
-            if key in st2:                   # q2 is a node of the two-latch retimer only
-                st2[key] = VDD * (lv if s == 0 else 1 - lv)
+            if key not in st2:
+                raise fit.BenchError("the state lacks the retimer's node %s" % key)
+            st2[key] = VDD * (lv if s == 0 else 1 - lv)
         t_clr = (CLR_AFTER_GATED if s == 0 else CLR_AFTER_TIMEOUT) - 5e-9   # deck time (release at -5 ns)
         tstop = t_clr + 15e-9
         name = "cold_s%d" % s
@@ -409,8 +420,8 @@ def chain(names):
         ends[s] = read_state(os.path.join(WORK, name + ".state"), names)
     # the nodes that hold the retimer's state and the outputs; the midpoints of stacks that are
     # off float (a 0.47 V spread at tt) and hold nothing
-    held = ["xbuf." + n for n in ("a1", "b1", "q1b", "a2", "b2", "q2i", "q2b", "en", "enb")] + ["gated", "clkp", "clkn"]
-    held += [n for n in ("xbuf.q2",) if n in ends[0]]
+    held = ["xbuf." + n for n in ("a1", "b1", "q1b", "a2", "b2", "q2i", "q2b", "mq", "mqb", "en", "enb")]
+    held += ["gated", "clkp", "clkn"]
     miss = [n for n in held if n not in ends[0]]
     if miss:
         raise fit.BenchError("the state lacks %s" % ", ".join(miss))
@@ -475,7 +486,10 @@ def short_case(code, kind):
     r = {"half": half}
     fall = edges(t, d["v(gated)"], VDD, rising=False)
     rise = edges(t, d["v(gated)"], VDD, rising=True)
-    fall, rise = fall[fall > 1e-9], rise[rise > 1e-9]
+    # edges in the first 5 ns are the start-up from the deck's operating point, before the tank
+    # swings (the flops and the master latch clock OEN = 0 in; at ff the retimer's master took until
+    # 1.07 ns): the same 5 ns from which gated crossings are counted below
+    fall, rise = fall[fall > 5e-9], rise[rise > 5e-9]
     r["gated_crossings"] = sum(crossings(t, v, VDD, t_clr, tstop) for v in sig)
     r["g2_gated_at_clr"] = float(np.interp(t_clr, t, d["v(gated)"])) / VDD
     # before the enable: gated since start-up (the flops clocked OEN = 0 in)
@@ -524,15 +538,17 @@ def snap(code, s, names):
     return t, {n: d[vec(n)] for n in names}
 
 
-def sweep_deck(code, direction, k, t_k, src, dst, names):
-    """From snapshot `src` at t_k, with the synchroniser's nodes from `dst` (or none)."""
+def sweep_deck(code, direction, k, t_k, src, dst, names, switched=SYNC_NODES):
+    """From snapshot `src` at t_k, with the nodes `switched` (the synchroniser's, or the
+    synchroniser's and the master latch's) from `dst` (or none)."""
     ts, a = src
     st = {n: float(np.interp(t_k, ts, a[n])) for n in names}
     if dst is not None:
         td, b = dst
-        for n in SYNC_NODES:
-            if "xbuf." + n in b:
-                st["xbuf." + n] = float(np.interp(t_k, td, b["xbuf." + n]))
+        for n in switched:
+            if "xbuf." + n not in b:
+                raise fit.BenchError("the snapshot lacks the retimer's node xbuf.%s" % n)
+            st["xbuf." + n] = float(np.interp(t_k, td, b["xbuf." + n]))
     oen = st["oen"] if dst is None else float(np.interp(t_k, dst[0], dst[1]["oen"]))
     name = "g1_%02d_%s_%s" % (code, direction, k)
     lines = circuit("gate: G1 sweep at AMP %d, %s %s" % (code, direction, k), coil_il(st)) + sources(
@@ -613,8 +629,11 @@ def main():
                 t_k = cpf[0] + p
                 if not tt0[0] <= t_k <= tt0[-1]:
                     raise fit.BenchError("sweep phase %.1f ps outside the snapshot window" % (p * 1e12))
-                sweeps.append((code, "en", k, p, ex.submit(sweep_deck, code, "en", k, t_k, s0, s1, names)))
-                sweeps.append((code, "dis", k, p, ex.submit(sweep_deck, code, "dis", k, t_k, s1, s0, names)))
+                # the fine window switches the latches' data (synchroniser and master) at t_k;
+                # the map, the synchroniser alone
+                sw = SYNC_NODES + MASTER_NODES if k < len(FINE) else SYNC_NODES
+                sweeps.append((code, "en", k, p, ex.submit(sweep_deck, code, "en", k, t_k, s0, s1, names, sw)))
+                sweeps.append((code, "dis", k, p, ex.submit(sweep_deck, code, "dis", k, t_k, s1, s0, names, sw)))
             for s, src in ((0, s0), (1, s1)):
                 sweeps.append((code, "base", s, 0.0, ex.submit(sweep_deck, code, "base", s, cpf[0], src, None, names)))
         chain_res = f_chain.result()

@@ -34,6 +34,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiloc_meas as sm  # noqa: E402
+import spiloc_slots  # noqa: E402
 import spiloc_trim as trim  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -148,8 +149,10 @@ def header_lines(title, cells):
         ".include %s" % os.path.join(ROOT, "cells", "spiloc_top.spice"),
         ".include %s" % os.path.join(ROOT, "cells", "spiloc_coil.spice"),
         # trap (known traps). No bypass: with it the varactor gates drifted 0.26 V in 40 ns and
-        # pulled 30 uA from VCTRL, an artefact of skipped device evaluations (docs/failures.md)
-        ".options method=trap",
+        # pulled 30 uA from VCTRL, an artefact of skipped device evaluations (docs/failures.md).
+        # KLU: the same equations, solved 15 to 17 % faster than Sparse 1.3 on the gate and loop
+        # decks (20 ns of each, ngspice 45, 2026-12-24); no deck built here runs .noise (known traps)
+        ".options method=trap klu",
     ]
 
 
@@ -335,16 +338,17 @@ def bus_values(prefix, width, code, vdd):
 
 
 def run_deck(work, name, lines, timeout_s=None):
-    """ngspice -b on `lines` written to WORK/NAME.sp, its log beside it; fails on an error in
-    the log, a non-zero exit, or a run past timeout_s (default RUN_TIMEOUT_S). Returns seconds."""
+    """ngspice -b on `lines` written to WORK/NAME.sp, its log beside it, once one of the machine's
+    ngspice slots is free (benches/spiloc_slots.py); fails on an error in the log, a non-zero exit,
+    or a run past timeout_s (default RUN_TIMEOUT_S). Returns the run's seconds, not the wait's."""
     timeout_s = RUN_TIMEOUT_S if timeout_s is None else timeout_s
     deck = os.path.join(work, name + ".sp")
     logf = os.path.join(work, name + ".log")
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n")
-    t0 = time.time()
     try:
-        with open(logf, "w") as lf:
+        with spiloc_slots.machine_slot(), open(logf, "w") as lf:
+            t0 = time.time()
             p = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=lf, stderr=subprocess.STDOUT,
                                timeout=timeout_s)
     except subprocess.TimeoutExpired:

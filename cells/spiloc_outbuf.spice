@@ -21,8 +21,9 @@
 * carry the same rise/fall (common-mode) timing error, and holding them complementary pulls
 * each single-ended duty back towards 50 %. The gated state is complementary too, so the
 * cross-coupling never fights it.
-* Enable: OEN -> two TSPC flops on CKF (phase of CP) rising, the synchroniser -> Q2 ->
-* two C2MOS latches transparent while CP is low (retimer) -> EN, ENB. EN and ENB change only while
+* Enable: OEN -> two TSPC flops on CKF (phase of CN) rising, the synchroniser -> Q2B -> a master
+* latch transparent while CP is high -> MQ, MQB -> two C2MOS latches transparent while CP is low
+* (the retimer: a flop on CP's fall) -> EN, ENB. EN and ENB change only while
 * CP is low and CN is high, when the NAND output is held high by CP and the NOR output low by
 * CN, so every output pulse is whole. Gated state: CLKP LOW, CLKN HIGH.
 * Race (review G1): a latch pull-up clocked by CP opens near CP = 1.35 V, while the NAND's CP nfet
@@ -51,32 +52,35 @@
 * (to end the 0.5 mA in power-down) cost the 0.6 V-peak case at ss and 4.1 GHz its duty (0.46/0.52,
 * 20-80 % rise lost) and was taken out (docs/failures.md).
 *
-* Measured (schematic with junctions; deck benches/cells/outbuf_steady.sp, run with
-* benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-24, after the G1 fix; tank = ideal
-* antiphase sines at 0 V DC, 100 fF a side, OEN=1 CLR=0, IB an ideal 20 uA): duty CLKP/CLKN, high
-* level, 20-80 % rise, power of all of VDD with IB's 20 uA
-*   tt 4.0 GHz 1.0 Vpk: 0.465/0.467, 1.78 V, 49 ps, 8.11 mW; 3.9 GHz 0.6 Vpk: 0.469/0.466;
-*      4.1 GHz 0.6 Vpk: 0.468/0.460, 8.14 mW; 3.6 GHz 1.4 Vpk: 0.473/0.478
-*   ss 4.0 GHz 1.0 Vpk: 0.464/0.474, 1.62 V (of 1.71), 57 ps, 6.95 mW; 3.9 GHz 0.6 Vpk:
-*      0.497/0.447, CLKN high 1.61 V; 4.1 GHz 0.6 Vpk: 0.472/0.485; 3.6 GHz 1.4 Vpk: 0.475/0.487
-*   ff 4.0 GHz 1.0 Vpk: 0.450/0.446, 1.92 V, 42 ps, 9.17 mW; 4.1 GHz 0.6 Vpk: 0.448/0.443
-*   4.4 GHz 1.0 Vpk: tt 0.457/0.454, 49 ps, 8.58 mW; ff 0.442/0.437, 42 ps, 9.87 mW; ss 0.396/0.515,
-*      59 ps, 7.14 mW (beyond the core's reach at ss: band 0 tops at 4.20 GHz on the extraction)
-*   (before the fix, 2026-12-22: within 0.009 of these duties and 0.03 mW of these powers)
+* Measured (schematic with junctions; deck benches/cells/outbuf_steady.sp, read from 7 to 10 ns, run
+* with benches/cells/run_cell_decks.py at tt, ss and ff on 2026-12-24 with the master latch; tank =
+* ideal antiphase sines at 0 V DC, 100 fF a side, OEN=1 CLR=0, IB an ideal 20 uA): duty CLKP/CLKN,
+* high level, 20-80 % rise, power of all of VDD with IB's 20 uA
+*   tt 4.0 GHz 1.0 Vpk: 0.466/0.466, 1.78 V, 49 ps, 8.22 mW; 4.4 GHz: 0.457/0.455, 8.69 mW
+*   ss 4.0 GHz 1.0 Vpk: 0.478/0.465, 1.62 V (of 1.71), 57 ps, 7.03 mW; 3.9 GHz 0.6 Vpk:
+*      0.495/0.454; 4.1 GHz 0.6 Vpk: 0.535/0.407 (0.472/0.485 with the two-latch retimer: the
+*      master adds 4 um of gate to CP and none to CN; not balanced yet, signoff/pending);
+*      4.4 GHz 1.0 Vpk: 0.489/0.420, 7.19 mW (beyond the core's reach at ss)
+*   ff 4.0 GHz 1.0 Vpk: 0.453/0.443, 1.92 V, 42 ps, 9.29 mW; 4.4 GHz: 0.445/0.433, 9.94 mW
 *   tank load at 4 GHz, inputs at rest (small signal): 10.5 fF a side at tt (12.3 ss, 8.9 ff), in
 *   parallel with 459 kohm (524 ss, 398 ff)
-*   retimer (benches/cells/gate_retime.sp, same tank, 2026-12-24): Q2B's enabling edge 112 / 155 /
-*   87 ps after the capturing CKF edge at tt / ss / ff (156 / 204 / 123 before the fix); latch A
-*   opens when CP falls, about 125 ps after CKF.
+*   retimer (benches/cells/gate_retime.sp, same tank, 2026-12-24): Q2B's enabling edge 101 / 140 /
+*   78 ps after the capturing CKF edge (CP's fall) at tt / ss / ff; the master takes it while CP is
+*   high (from about 125 ps on) and the latches pass it at the next fall of CP. The enable's first
+*   pulse at 4.0 GHz: 0.896 / 0 / 0.886 of the half period (at ss and 4.0 GHz it peaks under 0.9 VDD:
+*   the output's steady pulses reach only 0.95 VDD there; in development variants of the master the
+*   first pulse from rest came out 8 to 10 ps shorter through the taper: docs/failures.md).
 * Bench gate (benches/gate.py: the core's extraction, coil, bias, the logic's sequences and the
-* retimer's phase sweep; signoff sim, 2026-12-24, and ci-f11e): the logic's sequences at tt give
-* pulses of 0.867 to 0.925 of the half period, but the G1 sweep cuts the last CLKN pulse for a disable switched 2
-* to 62 ps after CP's fall (60 ps from the real phase); at ss every enable cuts the first pulse
-* (row no_runt missed: docs/failures.md); at ff every case and the sweep's window pass (0.866).
-* No output pulse with CLR high (from the enabled state each output moves to its gated level with
-* one edge), GATED at 0.995 VDD or more when CLR rises; 0.24 mA (tt) in power-down with the tank
-* stopped; OEN to GATED at most 0.68 ns (enable) and 0.81 ns (disable) at tt, 0.81 and 1.07 ns at
-* ss (ci-f11e, README). Not run: mismatch, supply noise, layout parasitics.
+* retimer's phase sweep; signoff sim at tt, ss, ff, 2026-12-24, with the master latch): pulse_frac
+* 0.854 / 0 / 0.869. The logic's sequences give 0.887 to 0.931 at tt, 0.819 to 0.952 at ss, 0.870
+* to 0.882 at ff; the fine sweep (the latches' data switched from -60 to +10 ps of CP's fall) 0.854
+* and 0.871 at tt, 0.878 at ff, and at ss every enable of the window cuts the first pulse (row
+* no_runt missed at ss after three attempts: docs/failures.md). The synchroniser alone over a whole
+* period cuts a pulse in 51 / 113 / 0 ps of it (the master's setup), 57 / 67 / 122 ps from the
+* phase at which it really switches. No output pulse with CLR high, GATED at 0.996 VDD or more when
+* CLR rises; 0.24 mA (tt) in power-down with the tank stopped; OEN to GATED at most 1.01 ns
+* (enable) and 0.86 ns (disable) at tt, 1.51 and 1.35 ns at ss. Not run: mismatch, supply noise,
+* layout parasitics.
 .subckt spiloc_outbuf VDD VSS INP INN OEN CLR CLKP CLKN GATED IB
 
 *** Bias: IB diode and CML tail mirror
@@ -127,11 +131,11 @@ XMX3AN CN CP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 
 XMX3AP CN CP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ cross pair at CP/CN
 XMX3BN CP CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ cross pair at CP/CN
 XMX3BP CP CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ cross pair at CP/CN
-* flop clock CKF (phase of CP) from its own inverter; a dummy twin keeps Y2P and Y2N loads equal
-XM4NN CKF Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ drives the 8 clock gates of the two TSPC flops
-XM4NP CKF Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ p/n 2
-XM4PN CKD Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ dummy twin of XM4NN (load balance)
-XM4PP CKD Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ dummy twin of XM4NP
+* flop clock CKF (phase of CN: rises when CP falls) from its own inverter; a dummy twin keeps Y2P and Y2N loads equal
+XM4NN CKF Y2P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ drives the 8 clock gates of the two TSPC flops; on the CN side so Q2B moves half a period before the master closes
+XM4NP CKF Y2P VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ p/n 2
+XM4PN CKD Y2N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ dummy twin of XM4NN (load balance)
+XM4PP CKD Y2N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ dummy twin of XM4NP
 XCKD CKD VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF: about the flops' clock gate load
 
 *** Control input
@@ -150,7 +154,7 @@ XMC1N1 Q1B CKF C1S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4
 XMC1N2 C1S B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-down; no clear device in series: with OEN low, B1 falls whenever CKF is high
 XMC1R Q1B CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ clear: holds Q1B high (disabled); the pull-down never conducts with OEN low
 
-*** Synchroniser flop 2 (TSPC, CKF rising): Q2I = OEN two cycles late; CLR forces Q2I (and Q2) low
+*** Synchroniser flop 2 (TSPC, CKF rising): Q2I = OEN two cycles late; CLR forces Q2I low
 XMA2P1 A2S Q1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 1, D pull-up
 XMA2P2 A2 CKF A2S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ TSPC stage 1, open while CKF low
 XMA2N1 A2 Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ TSPC stage 1, D pull-down
@@ -162,29 +166,45 @@ XMC2P1 Q2I B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 p
 XMC2N1 Q2I CKF C2T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3, open while CKF high
 XMC2N2 C2T B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ TSPC stage 3 pull-down
 XMC2R Q2I CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.29 as=0.29 pd=2.16 ps=2.16 $ clear: holds Q2I low (disabled); XMB2R keeps the pull-up off
-* static buffers: the dynamic TSPC node drives one inverter only; Q2 has a full period to reach the latches
-XMQBN Q2B Q2I VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ Q2B: drives latch A data (4.5 um) and the Q2 inverter
+* static buffer: the dynamic TSPC node drives one inverter only
+XMQBN Q2B Q2I VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ Q2B: drives the master latch's data (6 um)
 XMQBP Q2B Q2I VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=1.74 pd=3.58 ps=8.32 $ Q2B inverter, p/n 2
-XMQN Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ Q2: drives latch B data (6 um)
-XMQP Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ Q2 inverter, p/n 2
 
-*** Retimer: two C2MOS latches, transparent while CP low, give EN and ENB directly
+*** Master latch, transparent while CP high: MQ = not Q2B, held while CP low (attempt 3 of no_runt)
+* Q2B moves 78 to 139 ps after CP falls (flops on CKF, the CN phase: benches/cells/gate_retime.sp),
+* so the master takes it during or before CP's high phase and has settled before it closes at CP's
+* fall; the latches below then open on a settled MQ and MQB, so EN and ENB switch one stage after CP
+* falls (the two-latch retimer let Q2B reach latch A 24 ps after it opened at ss, and EN was at 0.8
+* VDD when CP rose). Its clocks are CP and the local CPB, as the latches'.
+XMMP1 MMP Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ master data pull-up: MQ drives latch B's data and MQB (12 um)
+XMMP2 MQ CPB MMP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ master, on while CP high
+XMMN2 MQ CP MMN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ master, on while CP high
+XMMN1 MMN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ master data pull-down
+XMMBN MQB MQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ MQB = not MQ: drives latch A's data (6.75 um) and the keeper
+XMMBP MQB MQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ MQB inverter, p/n 2
+XMMKP1 MKP MQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ master keeper from MQB: half the master's size
+XMMKP2 MQ CP MKP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ keeper on while CP low
+XMMKN2 MQ CPB MKN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ keeper on while CP low
+XMMKN1 MKN MQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ keeper
+XMRM MQ CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ clear: MQ low (gated) with the clock stopped in either phase; beats the keeper's 2 um pfet stack
+
+*** Retimer's slave: two C2MOS latches, transparent while CP low, give EN and ENB directly
 * Their clocks are CP and a local CPB = not CP, never CN, so every latch is either transparent or
 * kept even when CP and CN are not complementary (start-up, a stopping tank). A dummy inverter on CN keeps the CP/CN loads equal.
 XMCBN CPB CP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ local complement of CP for the latches (~5 um load)
 XMCBP CPB CP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ CPB inverter, p/n 2
 XMCDN CND CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ CND = not CN: CP one stage late, clocks latch A's pull-up (G1); twin of XMCBN, so CP and CN carry equal loads
 XMCDP CND CN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ twin of XMCBP
-* (EN from Q2B, ENB from Q2), each held by a clocked keeper from the other while CP is high.
+* (EN from MQB, ENB from MQ), each held by a clocked keeper from the other while CP is high.
 * CP fall -> EN/ENB is one stage, so it settles well inside the CP-low half period at ss.
-XMLAP1 LAP Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ latch A clocked inverter, data: 1.5x, as EN now starts one stage later (3 um rose in ~70 ps at tt)
-XMLAP2 EN CND LAP VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ latch A, on while CND low: opens after CP is low (G1), closes ~20 ps after CP rises, before Q2B can move (>= 60 ps at ff)
+XMLAP1 LAP MQB VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ latch A clocked inverter, data: 1.5x, as EN now starts one stage later (3 um rose in ~70 ps at tt)
+XMLAP2 EN CND LAP VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=2.61 pd=5.08 ps=11.32 $ latch A, on while CND low: opens after CP is low (G1), closes ~20 ps after CP rises; MQB moves only while CP is high
 XMLAN2 EN CPB LAN VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=2 ad=0.32625 as=1.305 pd=2.83 ps=6.82 $ latch A, on while CPB high; 1.5x with the pull-up
-XMLAN1 LAN Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=2 ad=0.32625 as=1.305 pd=2.83 ps=6.82 $ latch A clocked inverter, data
-XMLBP1 LBP Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ latch B clocked inverter, data: ENB into the NOR's 6 um pfet
+XMLAN1 LAN MQB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=2 ad=0.32625 as=1.305 pd=2.83 ps=6.82 $ latch A clocked inverter, data
+XMLBP1 LBP MQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ latch B clocked inverter, data: ENB into the NOR's 6 um pfet
 XMLBP2 ENB CP LBP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=2.32 pd=4.58 ps=10.32 $ latch B, on while CP low
 XMLBN2 ENB CPB LBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ latch B, on while CPB high
-XMLBN1 LBN Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ latch B clocked inverter, data
+XMLBN1 LBN MQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=1.16 pd=2.58 ps=6.32 $ latch B clocked inverter, data
 XMKAP1 KAP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper of EN from ENB, minimum
 XMKAP2 EN CPB KAP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper on while CPB low
 XMKAN2 EN CP KAN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2 $ keeper on while CP high

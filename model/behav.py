@@ -40,6 +40,7 @@ Command line (a run by hand; figures on standard output as `name = number`):
     python3 model/behav.py --params fit.json --work DIR --fref-mhz 125 [--tstop-us 30]
 """
 import argparse
+import contextlib
 import glob
 import json
 import math
@@ -238,7 +239,14 @@ def need_tool(name):
 
 
 def run_cmd(cmd, cwd, logname, timeout):
-    with open(os.path.join(cwd, logname), "w") as lf:
+    """cmd in cwd, its output in logname; an ngspice run first takes one of the machine's slots
+    (benches/spiloc_slots.py)."""
+    slot = contextlib.nullcontext()
+    if os.path.basename(cmd[0]) == "ngspice":
+        sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+        import spiloc_slots
+        slot = spiloc_slots.machine_slot()
+    with slot, open(os.path.join(cwd, logname), "w") as lf:
         try:
             r = subprocess.run(cmd, cwd=cwd, stdout=lf, stderr=subprocess.STDOUT,
                                stdin=subprocess.DEVNULL, timeout=timeout)

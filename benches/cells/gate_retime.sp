@@ -1,12 +1,13 @@
 * gate_retime: spiloc_outbuf's retimer on an ideal tank, the enable switched once each way.
 * Run from the project's root: python3 benches/cells/run_cell_decks.py --corner tt benches/cells/gate_retime.sp
-* (the development deck of the G1 fix, kept; run at tt, ss and ff on 2026-12-24.)
+* (the development deck of the G1 fix and of the master latch, kept; run at tt, ss and ff on 2026-12-24.)
 * INP/INN: ideal antiphase sines at 0 V DC, 1.0 V peak a side, 4 GHz, then 4.4 GHz (suffix _44);
 * CLR high until 0.5 ns; OEN
 * rises at 12.013 ns and falls at 16.1 ns (arbitrary phases); 100 fF on CLKP and CLKN; IB an ideal
 * 20 uA. Trap, 2.5 ps fixed step. Printed:
 *   q2b_en_ps, q2b_dis_ps  Q2B's mid-rail crossing after the CKF rising edge that captured it (the
-*                          synchroniser's delay; latch A opens when CP falls, about 125 ps on)
+*                          synchroniser's delay; CKF rises as CP falls, and the master latch takes
+*                          Q2B while CP is high, from about 125 ps on)
 * and writes CLKP, CLKN, GATED to build/cells/gate_retime_f4000.txt and _f4400.txt (overwritten at
 * each corner), for the pulse check of benches/gate.py (pulses()).
 .include cells/spiloc_outbuf.spice

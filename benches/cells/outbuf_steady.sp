@@ -2,8 +2,11 @@
 * Run from the project's root: python3 benches/cells/run_cell_decks.py --corner tt benches/cells/outbuf_steady.sp
 * INP/INN: ideal antiphase sines at 0 V DC, APK peak a side, at FIN (as the tank); OEN = 1, CLR = 0;
 * 100 fF on CLKP and on CLKN; IB an ideal 20 uA from VDD. Trap, 2.5 ps fixed step (100 a cycle at
-* 4 GHz), 7 ns, read from 4 to 7 ns. Printed for each case C = fFIN_aAPK (FIN in MHz, APK in mV):
-*   dutyp_C, dutyn_C   time above VDD/2 over the period, CLKP and CLKN (mean of the 1st and 5th cycle after 4 ns)
+* 4 GHz), 10 ns, read from 7 to 10 ns: the retimer's master latch passes the enable only once CP
+* swings high, and from t = 0 the CML chain's coupling takes 3 to 4 ns at ss to swing CP fully (the
+* 4 ns of the two-latch retimer left the output stopped at ss, 4.1 and 4.4 GHz, 2026-12-24).
+* Printed for each case C = fFIN_aAPK (FIN in MHz, APK in mV):
+*   dutyp_C, dutyn_C   time above VDD/2 over the period, CLKP and CLKN (mean of the 1st and 5th cycle after 7 ns)
 *   hip_C, lop_C       CLKP's highest and lowest level (V); hin_C as hip for CLKN
 *   trp_ps_C           CLKP's 20-80 % rise time (ps), the first whole rise after 4 ns
 *   p_mw_C             power from VDD, IB's 20 uA included
@@ -34,26 +37,26 @@ destroy all
 alterparam fin=4000e6
 alterparam apk=1000e-3
 reset
-tran 2.5p 7n 0 2.5p
+tran 2.5p 10n 0 2.5p
 let q = -i(vdd) * v(vdd) * 1e3
 let cp = v(clkp) / v(vdd)
 let cn = v(clkn) / v(vdd)
-meas tran r1p when cp=0.5 rise=1 td=4n
-meas tran r2p when cp=0.5 rise=5 td=4n
-meas tran f1p when cp=0.5 fall=1 td=4n
-meas tran f2p when cp=0.5 fall=5 td=4n
-meas tran r1n when cn=0.5 rise=1 td=4n
-meas tran r2n when cn=0.5 rise=5 td=4n
-meas tran f1n when cn=0.5 fall=1 td=4n
-meas tran f2n when cn=0.5 fall=5 td=4n
-meas tran hip max v(clkp) from=4n to=7n
-meas tran lop min v(clkp) from=4n to=7n
-meas tran hin max v(clkn) from=4n to=7n
-meas tran lon min v(clkn) from=4n to=7n
-meas tran t10 when cp=0.2 rise=2 td=4n
-meas tran t90a when cp=0.8 rise=2 td=4n
-meas tran t90b when cp=0.8 rise=3 td=4n
-meas tran pav avg q from=4n to=7n
+meas tran r1p when cp=0.5 rise=1 td=7n
+meas tran r2p when cp=0.5 rise=5 td=7n
+meas tran f1p when cp=0.5 fall=1 td=7n
+meas tran f2p when cp=0.5 fall=5 td=7n
+meas tran r1n when cn=0.5 rise=1 td=7n
+meas tran r2n when cn=0.5 rise=5 td=7n
+meas tran f1n when cn=0.5 fall=1 td=7n
+meas tran f2n when cn=0.5 fall=5 td=7n
+meas tran hip max v(clkp) from=7n to=10n
+meas tran lop min v(clkp) from=7n to=10n
+meas tran hin max v(clkn) from=7n to=10n
+meas tran lon min v(clkn) from=7n to=10n
+meas tran t10 when cp=0.2 rise=2 td=7n
+meas tran t90a when cp=0.8 rise=2 td=7n
+meas tran t90b when cp=0.8 rise=3 td=7n
+meas tran pav avg q from=7n to=10n
 let tp = (r2p - r1p) / 4
 let tn = (r2n - r1n) / 4
 let hp = (f1p - r1p + f2p - r2p) / 2
@@ -81,26 +84,26 @@ destroy all
 alterparam fin=3900e6
 alterparam apk=600e-3
 reset
-tran 2.5p 7n 0 2.5p
+tran 2.5p 10n 0 2.5p
 let q = -i(vdd) * v(vdd) * 1e3
 let cp = v(clkp) / v(vdd)
 let cn = v(clkn) / v(vdd)
-meas tran r1p when cp=0.5 rise=1 td=4n
-meas tran r2p when cp=0.5 rise=5 td=4n
-meas tran f1p when cp=0.5 fall=1 td=4n
-meas tran f2p when cp=0.5 fall=5 td=4n
-meas tran r1n when cn=0.5 rise=1 td=4n
-meas tran r2n when cn=0.5 rise=5 td=4n
-meas tran f1n when cn=0.5 fall=1 td=4n
-meas tran f2n when cn=0.5 fall=5 td=4n
-meas tran hip max v(clkp) from=4n to=7n
-meas tran lop min v(clkp) from=4n to=7n
-meas tran hin max v(clkn) from=4n to=7n
-meas tran lon min v(clkn) from=4n to=7n
-meas tran t10 when cp=0.2 rise=2 td=4n
-meas tran t90a when cp=0.8 rise=2 td=4n
-meas tran t90b when cp=0.8 rise=3 td=4n
-meas tran pav avg q from=4n to=7n
+meas tran r1p when cp=0.5 rise=1 td=7n
+meas tran r2p when cp=0.5 rise=5 td=7n
+meas tran f1p when cp=0.5 fall=1 td=7n
+meas tran f2p when cp=0.5 fall=5 td=7n
+meas tran r1n when cn=0.5 rise=1 td=7n
+meas tran r2n when cn=0.5 rise=5 td=7n
+meas tran f1n when cn=0.5 fall=1 td=7n
+meas tran f2n when cn=0.5 fall=5 td=7n
+meas tran hip max v(clkp) from=7n to=10n
+meas tran lop min v(clkp) from=7n to=10n
+meas tran hin max v(clkn) from=7n to=10n
+meas tran lon min v(clkn) from=7n to=10n
+meas tran t10 when cp=0.2 rise=2 td=7n
+meas tran t90a when cp=0.8 rise=2 td=7n
+meas tran t90b when cp=0.8 rise=3 td=7n
+meas tran pav avg q from=7n to=10n
 let tp = (r2p - r1p) / 4
 let tn = (r2n - r1n) / 4
 let hp = (f1p - r1p + f2p - r2p) / 2
@@ -128,26 +131,26 @@ destroy all
 alterparam fin=3600e6
 alterparam apk=1400e-3
 reset
-tran 2.5p 7n 0 2.5p
+tran 2.5p 10n 0 2.5p
 let q = -i(vdd) * v(vdd) * 1e3
 let cp = v(clkp) / v(vdd)
 let cn = v(clkn) / v(vdd)
-meas tran r1p when cp=0.5 rise=1 td=4n
-meas tran r2p when cp=0.5 rise=5 td=4n
-meas tran f1p when cp=0.5 fall=1 td=4n
-meas tran f2p when cp=0.5 fall=5 td=4n
-meas tran r1n when cn=0.5 rise=1 td=4n
-meas tran r2n when cn=0.5 rise=5 td=4n
-meas tran f1n when cn=0.5 fall=1 td=4n
-meas tran f2n when cn=0.5 fall=5 td=4n
-meas tran hip max v(clkp) from=4n to=7n
-meas tran lop min v(clkp) from=4n to=7n
-meas tran hin max v(clkn) from=4n to=7n
-meas tran lon min v(clkn) from=4n to=7n
-meas tran t10 when cp=0.2 rise=2 td=4n
-meas tran t90a when cp=0.8 rise=2 td=4n
-meas tran t90b when cp=0.8 rise=3 td=4n
-meas tran pav avg q from=4n to=7n
+meas tran r1p when cp=0.5 rise=1 td=7n
+meas tran r2p when cp=0.5 rise=5 td=7n
+meas tran f1p when cp=0.5 fall=1 td=7n
+meas tran f2p when cp=0.5 fall=5 td=7n
+meas tran r1n when cn=0.5 rise=1 td=7n
+meas tran r2n when cn=0.5 rise=5 td=7n
+meas tran f1n when cn=0.5 fall=1 td=7n
+meas tran f2n when cn=0.5 fall=5 td=7n
+meas tran hip max v(clkp) from=7n to=10n
+meas tran lop min v(clkp) from=7n to=10n
+meas tran hin max v(clkn) from=7n to=10n
+meas tran lon min v(clkn) from=7n to=10n
+meas tran t10 when cp=0.2 rise=2 td=7n
+meas tran t90a when cp=0.8 rise=2 td=7n
+meas tran t90b when cp=0.8 rise=3 td=7n
+meas tran pav avg q from=7n to=10n
 let tp = (r2p - r1p) / 4
 let tn = (r2n - r1n) / 4
 let hp = (f1p - r1p + f2p - r2p) / 2
@@ -175,26 +178,26 @@ destroy all
 alterparam fin=4100e6
 alterparam apk=600e-3
 reset
-tran 2.5p 7n 0 2.5p
+tran 2.5p 10n 0 2.5p
 let q = -i(vdd) * v(vdd) * 1e3
 let cp = v(clkp) / v(vdd)
 let cn = v(clkn) / v(vdd)
-meas tran r1p when cp=0.5 rise=1 td=4n
-meas tran r2p when cp=0.5 rise=5 td=4n
-meas tran f1p when cp=0.5 fall=1 td=4n
-meas tran f2p when cp=0.5 fall=5 td=4n
-meas tran r1n when cn=0.5 rise=1 td=4n
-meas tran r2n when cn=0.5 rise=5 td=4n
-meas tran f1n when cn=0.5 fall=1 td=4n
-meas tran f2n when cn=0.5 fall=5 td=4n
-meas tran hip max v(clkp) from=4n to=7n
-meas tran lop min v(clkp) from=4n to=7n
-meas tran hin max v(clkn) from=4n to=7n
-meas tran lon min v(clkn) from=4n to=7n
-meas tran t10 when cp=0.2 rise=2 td=4n
-meas tran t90a when cp=0.8 rise=2 td=4n
-meas tran t90b when cp=0.8 rise=3 td=4n
-meas tran pav avg q from=4n to=7n
+meas tran r1p when cp=0.5 rise=1 td=7n
+meas tran r2p when cp=0.5 rise=5 td=7n
+meas tran f1p when cp=0.5 fall=1 td=7n
+meas tran f2p when cp=0.5 fall=5 td=7n
+meas tran r1n when cn=0.5 rise=1 td=7n
+meas tran r2n when cn=0.5 rise=5 td=7n
+meas tran f1n when cn=0.5 fall=1 td=7n
+meas tran f2n when cn=0.5 fall=5 td=7n
+meas tran hip max v(clkp) from=7n to=10n
+meas tran lop min v(clkp) from=7n to=10n
+meas tran hin max v(clkn) from=7n to=10n
+meas tran lon min v(clkn) from=7n to=10n
+meas tran t10 when cp=0.2 rise=2 td=7n
+meas tran t90a when cp=0.8 rise=2 td=7n
+meas tran t90b when cp=0.8 rise=3 td=7n
+meas tran pav avg q from=7n to=10n
 let tp = (r2p - r1p) / 4
 let tn = (r2n - r1n) / 4
 let hp = (f1p - r1p + f2p - r2p) / 2
@@ -222,26 +225,26 @@ destroy all
 alterparam fin=4400e6
 alterparam apk=1000e-3
 reset
-tran 2.5p 7n 0 2.5p
+tran 2.5p 10n 0 2.5p
 let q = -i(vdd) * v(vdd) * 1e3
 let cp = v(clkp) / v(vdd)
 let cn = v(clkn) / v(vdd)
-meas tran r1p when cp=0.5 rise=1 td=4n
-meas tran r2p when cp=0.5 rise=5 td=4n
-meas tran f1p when cp=0.5 fall=1 td=4n
-meas tran f2p when cp=0.5 fall=5 td=4n
-meas tran r1n when cn=0.5 rise=1 td=4n
-meas tran r2n when cn=0.5 rise=5 td=4n
-meas tran f1n when cn=0.5 fall=1 td=4n
-meas tran f2n when cn=0.5 fall=5 td=4n
-meas tran hip max v(clkp) from=4n to=7n
-meas tran lop min v(clkp) from=4n to=7n
-meas tran hin max v(clkn) from=4n to=7n
-meas tran lon min v(clkn) from=4n to=7n
-meas tran t10 when cp=0.2 rise=2 td=4n
-meas tran t90a when cp=0.8 rise=2 td=4n
-meas tran t90b when cp=0.8 rise=3 td=4n
-meas tran pav avg q from=4n to=7n
+meas tran r1p when cp=0.5 rise=1 td=7n
+meas tran r2p when cp=0.5 rise=5 td=7n
+meas tran f1p when cp=0.5 fall=1 td=7n
+meas tran f2p when cp=0.5 fall=5 td=7n
+meas tran r1n when cn=0.5 rise=1 td=7n
+meas tran r2n when cn=0.5 rise=5 td=7n
+meas tran f1n when cn=0.5 fall=1 td=7n
+meas tran f2n when cn=0.5 fall=5 td=7n
+meas tran hip max v(clkp) from=7n to=10n
+meas tran lop min v(clkp) from=7n to=10n
+meas tran hin max v(clkn) from=7n to=10n
+meas tran lon min v(clkn) from=7n to=10n
+meas tran t10 when cp=0.2 rise=2 td=7n
+meas tran t90a when cp=0.8 rise=2 td=7n
+meas tran t90b when cp=0.8 rise=3 td=7n
+meas tran pav avg q from=7n to=10n
 let tp = (r2p - r1p) / 4
 let tn = (r2n - r1n) / 4
 let hp = (f1p - r1p + f2p - r2p) / 2

@@ -239,7 +239,7 @@ On a fresh machine these set everything up:
 | `osc` (`benches/osc.py`) | tuning curves of the 16 bands over VCTRL 0.4 to 1.4 V with the real tap loads; the trim table (amplitude, current, d ln a / d ln I by code) | cover_low_ghz, cover_high_ghz, overlap_frac, stress_v |
 | `pump` (`benches/pump.py`) | PFD, pump, filter and bias on transistors with a behavioural oscillator whose gain is fitted on the transistor core; settled static phase error at VCTRL 0.4, 0.9, 1.4 V; the 125 MHz spur; at 0.9 V a case with the servo started from the level PRESET leaves (M7); at ss the acquisition from 1 % fast against the behavioural model's (`acq_us`, `acq_model_us`, M2) | spe_ps, spe_signed_ps, spur_dbc |
 | `model` (`benches/model.py`) | measures Icp, the filter, the core's control network, the band table and KVCO at the corner, runs `model/phase.cir`, the jitter budget `model/budget.py` (at ss), the supply ripple's jitter (the oscillator's pushing at 10 MHz and the pump's supply coupling, supply_dj_ps), and the behavioural cold start `model/loop.cir` with the logic in d_cosim, with R7's and S2's cases | bw_mhz, peaking_db, rj_ps, lock_us, locked, cal_fail, supply_dj_ps |
-| `gate` (`benches/gate.py`) | buffer, core (the extraction), coil and bias on transistors, OEN, CLR, PD and AMP driven as the logic drives them: a cold start from a 1 us supply ramp with the retimer in either state, the 1.9 us wake and power-down exit, power-down entry and short enables at AMP 0 and at the kept code, and the G1 sweep: the synchroniser's switching set from -60 to +10 ps of CP's fall in 2 ps steps and over a whole period, by restarting recorded states | pulse_frac (and each case's), g1_margin_ps, gated_crossings, g2_crossings, pd_current_ma |
+| `gate` (`benches/gate.py`) | buffer, core (the extraction), coil and bias on transistors, OEN, CLR, PD and AMP driven as the logic drives them: a cold start from a 1 us supply ramp with the retimer in either state, the 1.9 us wake and power-down exit, power-down entry and short enables at AMP 0 and at the kept code, and the G1 sweep, by restarting recorded states: the latches' data (the synchroniser and the master latch) switched from -60 to +10 ps of CP's fall in 2 ps steps, and the synchroniser alone over a whole period (the map) | pulse_frac (and each case's), g1_margin_ps, gated_crossings, g2_crossings, pd_current_ma |
 | `logic` (`benches/logic.py`) | the Verilator bench `tb/spiloc_tb.sv` of `rtl/` with its analog model, directed cases and assertions, and line coverage; a case that fails its expectation but is kept as a listed miss is counted in `known_misses` and named, and fails nothing | failures, line_cov_pct |
 | `flow` (`benches/flow.py`) | `spiloc_ctrl` through the OpenROAD flow on sky130hd (`flow/config.mk`, the SDC `flow/spiloc_ctrl.sdc` naming every clock and crossing), OpenSTA on the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, Magic DRC, Magic extraction and Netgen LVS, the layout's picture | setup_slack_ns, hold_slack_ns, drc_errors, lvs_errors, electrical_violations |
 

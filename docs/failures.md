@@ -606,6 +606,44 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   switching phase is 60 ps away. Cause: a retimer whose data reaches transparent latches near their
   opening at ss (Q2B 87 to 155 ps after CKF over the corners), into a taper chain whose first pulse
   from rest is weak at ss. Fix: not made in this issue; the row stays pending with these figures.
+- **Attempt 3 of no_runt: the retimer made a flop on CP's fall (kept); ss still missed.** The
+  synchroniser's flops now clock on CKF from the CN side (CKF rises as CP falls), and a master latch,
+  transparent while CP is high, sits between Q2B and the two latches that open at CP's fall: Q2B
+  moves 78 to 140 ps after CP falls (benches/cells/gate_retime.sp), the master has settled before
+  it closes, and EN and ENB switch one stage after CP falls at every corner. Bench gate (signoff sim
+  at tt, ss, ff, 2026-12-24): pulse_frac 0.854 / 0 / 0.869, from 0 / 0 / 0.866; at ss the logic's
+  sequences pass (0.819 to 0.952; en, entry and power-down exit all cut before) but every enable of
+  the fine window cuts the first pulse. With the master, bench gate's fine window switches the
+  master's nodes with the synchroniser's, so that the latches' data switches at each phase of the
+  window, as Q2B did when the synchroniser drove the latches; switched alone, the synchroniser
+  sweeps through the master's own setup window, which every flop has (at tt 0 over the window with
+  the synchroniser alone; the map keeps that sweep over a whole period and prints its unsafe span,
+  51 / 113 / 0 ps at tt / ss / ff, 57 / 67 / 122 ps from the phase at which Q2I really switches).
+  Development variants at ss on the ideal tank (gate_retime.sp's sources at 3.8 and 4.0 GHz, 0.44,
+  0.66 and 1.0 V peak), none kept: the master clocked by CN in place of the local CPB (CPB lagged
+  CP by 40 ps at ss, and the master then took two high phases to pass Q2B), with latch A 2x and
+  latch B's pull-down 2x, passed bench gate's fine window and every case at tt (0.881) but at ss
+  its steady output at AMP 0 was cut (a restart of the enabled snapshot, g1_00_base_1); the master
+  1.5x with MQ buffered for latch B: the same at ss; the taper 1.5 to 2x, the output stage 2x, the
+  NAND and NOR 1.5x, the clock drivers 1.5x, alone and together: each cut either the enable or the
+  disable at ss. On the ideal tank at ss and 4.0 GHz the kept design also cuts the enable's first
+  pulse (the frequency the loop locks at ss; bench gate runs BAND 8 at 3.81 GHz). Cause: at ss the
+  buffer's steady pulses reach only 0.95 VDD at 4 GHz (57 ps 20-80 % into 100 fF), and a first
+  pulse from rest comes out 8 to 10 ps shorter through the taper (a development deck of the CN
+  variant: GPO 126 ps, DPA 118, DPB 117, CLKP 104 against 127 to 135 steady), so it peaks at 0.89
+  to 0.91 VDD. Fix: not made; the row stays open at ss with this best figure (signoff/pending).
+  The master adds 4 um of gate to CP and none to CN: the duty at ss, 4.1 GHz and 0.6 V peak moved
+  from 0.472/0.485 to 0.535/0.407 (pending, outbuf-duty_ss).
+- **Bench gate's short decks judged the retimer's start-up.** Their GATED edges were judged from
+  1 ns on; with the master latch the retimer clocks OEN = 0 in from the deck's operating point at
+  1.07 ns at ff, and run_00 failed on an edge that is no part of the logic's sequence. Fix: edges
+  and crossings of the first 5 ns are the start-up (as the crossings already were); the enable is at
+  12 ns.
+- **The buffer's steady deck read the start-up at ss.** benches/cells/outbuf_steady.sp read from 4
+  to 7 ns of a run from t = 0; the master latch passes the enable only once CP swings high, and at
+  ss the CML chain's coupling takes 3 to 4 ns to swing CP fully, so at 4.1 and 4.4 GHz the output
+  was still stopped in the window (power 5.4 to 5.6 mW, against 6.9 to 7.2). Fix: the deck runs
+  10 ns and reads from 7 ns.
 - **Two tests failed on main after the flow's commit.** tests/test_meas.py holds tests/cases to
   200 kB and to .txt files that tests/cases/make_cases.py writes; the flow's cases took it to
   214.8 kB and the supply figures were a .txt (found running pytest before CI, 2026-12-24; no CI
@@ -618,9 +656,14 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   loop's 2 put up to 16 ngspice processes on 8 cores, so every run took about twice its idle time
   (bench loop 35 to 41 minutes against 15 to 18); bench gate, started 29 minutes in, ended last,
   its one-thread cold start and wake chain taking 58 to 59 minutes. Each bench's minutes were set
-  to at least twice these runs (loop 90, gate 120, model 50). Fix: not made in this issue; runs
-  whose threads fit the cores and bench gate's chain started first are the next step (pending,
-  budget-ci_time).
+  to at least twice these runs (loop 90, gate 120, model 50). Fix (2026-12-24, after ci-f11e):
+  every ngspice run of a bench first takes one of the machine's slots, one a core
+  (benches/spiloc_slots.py: a lock on one of N files), so the eight runs side by side never put
+  more than eight ngspice processes on the cores, and the decks built on the shared header solve
+  with KLU (20 ns of bench gate's wake deck 15 % faster, of bench loop's step deck 17 %, of bench
+  pump's loop deck 3 %; bench osc at tt gave the same figures to the printed digits). Signoff's
+  order of runs (the limits' rows) is not the project's to change, so bench gate's chain still
+  starts after the runs of the rows above no_runt. The CI check after the fix is in the README.
 - **Bench gate's phase map spanned the 4 GHz hint's period, not the tank's.** Its 40 phases were
   set over 250 ps while the tank ran at 3.81 GHz at ss (263 ps) and 4.24 GHz at ff (236 ps), so
   the map missed or doubled part of the period; g1_unsafe_ps already used the measured period.

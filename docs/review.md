@@ -21,7 +21,7 @@ colon (`review:R1` and so on).
 | R6 | band choice can skip the right band | bench `logic`: the target swept through every band boundary in 1 MHz steps with each corner's band table (`tests/cases/band_table_*.csv` from bench osc) | built: no failure; CAL_FAIL only at the outer edges (bench logic, 2026-12-22) |
 | R7 | closing the loop has no exit | bench `model` at 125 MHz: REF lost at 128.1 MHz and back at 121.9 MHz, REF moved during HOLD; bench `logic`: every entry to CLOSE ends in LOCKED or CAL_FAIL within the timeout (assertion) | built: both cases relock at every corner (`r7_lost_ok`, `r7_hold_ok` = 1, ci-1089); the assertion holds |
 | R8 | control hangs on the clock that fails | bench `logic`: PD after loss of REF, cold start with no REF (LOR within 2 us), runt REF pulses in HOLD | built in bench logic: LOR 1.31 us after reset with no REF; state and codes unchanged by 0.3 to 1 ns pulses in HOLD. The transistor-level PD current after loss of REF waits for bench gate |
-| R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down; planted fault output_gated_outside_power_down (bench logic catches it) | partly: the assertion and the fault are built; bench `gate` runs every sequence on transistors at every corner (no output crossing with CLR high), but the enable cuts the first pulse at ss and the G1 sweep finds a span at tt (row no_runt pending, `docs/failures.md`) |
+| R9 | output gated outside power-down, or runt | bench `gate` over power-down entry and exit and cold start; logic assertion that the enable is low only in power-down; planted fault output_gated_outside_power_down (bench logic catches it) | partly: the assertion and the fault are built; bench `gate` runs every sequence on transistors at every corner (no output crossing with CLR high); with the master latch (no_runt's attempt 3) row no_runt is met at tt (0.854) and ff (0.869), and at ss the logic's sequences pass (0.819 to 0.952) but the fine window's enables cut the first pulse (signoff sim at tt, ss, ff, 2026-12-24; pending, `docs/failures.md`) |
 | R10 | device stress at the amplitude knee | bench `osc` prints `stress_v` and `fwd_bias_v` at the trimmed code | built: stress 2.36 / 2.15 / 2.56 V (stretch limit 1.95 V missed, listed); forward bias 0.06 / 0.08 / 0.04 V (ci-1089) |
 | R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps (ci-50fd); the junction areas of the pump took 6 ps of the margin at ss (ci-1089) |
 | R12 | CI would run past its two hours | run times of each bench and each bench's minutes written in the README; `.ci/run` prints its own elapsed time | partly: `.ci/run` 100 min 6 s on 8 cores in ci-f11e with benches gate and flow added (60 min 55 s in ci-5638), under CI's 120 and over the 75 this project keeps; each bench's minutes at least twice its longest run there (pending: budget-ci_time, budget-run_time) |
@@ -36,7 +36,7 @@ colon (`review:R1` and so on).
 | L6 | the amplitude trim stops on an artefact | detector decides on a share; `benches/spiloc_trim.py` the same rule; bench `osc` prints a, I and d ln a / d ln I by code | partly: detector and trim decide on 2.5 %; its share turns at 2.0 to 3.0 % tt, 3.0 to 3.5 % ss, 1.5 to 3.0 % ff (`benches/cells/ampdet_step.sp`, pending); the drawn core's header is a geometric DAC (about 5 % a code to code 15) and the trim keeps 9 / 10 / 11 on the extraction with d ln a / d ln I 0.60 / 0.70 / 0.59 there, where the header runs out of gate drive; the slope falls through 0.5 only near code 23 at tt, where a code adds under 1 % of current, so the fixed share stops the trim before it (ci-da57, pending review-L6) |
 | L7 | the schematics have no junction capacitance | drain and source areas on the 4 GHz path and the pump's switch nodes; bench `osc` re-centred | built: areas on the core, both dividers, the buffer, the detector and the pump (every device); range and overlap met at every corner on the drawn core's extraction, 101 MHz above 4.1 GHz at ss and 67 MHz below 3.9 GHz at ff (ci-da57); the pump's held-VCTRL offset moved by +2.4 to +4.7 ps with its areas (`benches/cells/cp_offset.sp`, docs/failures.md) |
 | L8 | the loop's crossover is 2.15 MHz, not 2.8 | `model/phase.cir` at the nine cases of R1 | built: R 19.2 kohm, C1 29.4 pF, C2 0.21 pF at tt; crossover 1.8 to 2.2 MHz, phase margin 58 to 64 deg, bandwidth 2.92 to 3.44 MHz (ci-1089) |
-| G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | partly: the sweep is built (restarts of recorded states, the synchroniser switched from -60 to +10 ps of CP's fall in 2 ps steps, and over a whole period); the rising enable's race is fixed at its cause (latch A's pull-up on CND; at least 0.818 of the half period over the window at tt), but at ss every enable phase cuts the first pulse and at tt the disable has a 60 ps span after CP's fall (latch B's path), 60 ps from the real phase (pending) |
+| G1 | the output retimer can race its own clock | bench `gate`: a fine sweep of the enable's phase around CP's edge | partly: the sweep is built (restarts of recorded states; the latches' data, the synchroniser and the master latch, switched from -60 to +10 ps of CP's fall in 2 ps steps; the synchroniser alone over a whole period); the race is fixed at its cause (latch A's pull-up on CND, and a master latch that settles the latches' data half a period before they open): the window passes at tt (0.854) and ff (0.878); the synchroniser's map finds the master's setup window (51 / 113 / 0 ps at tt / ss / ff), 57 / 67 / 122 ps from the phase at which it really switches; at ss every enable of the window cuts the first pulse (signoff sim, 2026-12-24; pending) |
 | G2 | the static clear can cut a pulse | bench `logic`: CLR rises only while GATED is high (assertion); bench `gate` | built: the assertion holds (bench logic); bench `gate` raises CLR as the logic does, GATED is at 0.995 VDD or more there and no output crosses mid-rail from CLR's rise on (g2_crossings 0 at tt and ss, signoff sim 2026-12-24) |
 | M1 | the jitter budget takes the pump's noise at a bias point that never occurs (servo railed) | `model/budget.py` at ss: the pump's `.noise` with the servo's nodes (VBP, S2, VDUM) held at their idle values, the slow part Iup - Idn with the servo closed, the servo's own noise as a source, `servo_rail_margin_v` printed (the run fails below 0.1 V) | built: rj_ps at ss 0.532 / 0.545 / 0.561 ps at 121.9 / 125 / 128.1 MHz (0.580 / 0.594 / 0.610 in ci-1089), servo 0.042 to 0.045 ps, servo_rail_margin_v 0.655 to 0.661 V (ci-50fd); a servo stopped short of a rail by its output stage is not caught by the margin (pending `cp-servo_balance`) |
 | M2 | the detector has no frequency memory, but the model's does | `benches/cells/pfd_freq.sp` (FB 5 % slow and fast; REF duty 40 and 60 %) and `pfd_hold.sp` (16 ns at 125 C) at tt, ss, ff; bench `pump`'s acquisition from 1 % fast at ss against the model's (`acq_us`, `acq_model_us`) | partly: `spiloc_pfd` is tri-state: mean UP - DN duty +0.450 / -0.453 at tt, +0.400 / -0.406 at ss with FB 5 % slow / fast (+0.076 / -0.050 on the earlier cell), UP's width equals the offset at REF duty 40 and 60 % (runs of 2026-12-23); acq_us 2.18 us against acq_model_us 2.37 us (+8.8 %, ci-50fd); from 1 % no cycle slips, so the acquisition does not exercise frequency memory (pending) |
