@@ -59,7 +59,7 @@ in this round: with no_runt open it cannot pass, and no row is yet recorded out 
 | power (loop.power_mw) | at most 36 mW, tt | 19.1 (16.4 ss, 23.2 ff) | whole loop with the extraction, ci-f11e | met |
 | model_match (loop.step_error_pct) | at most 20 % | 5.3 / 8.2 / 3.2 | whole loop with the extraction against the model, ci-f11e | met |
 | lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-f11e | met |
-| no_runt (gate.pulse_frac) | at least 0.8 | 0 / 0 / 0.866 | extraction (core) with the buffer and bias, bench gate, ci-f11e | missed at tt and ss (attempts 1 and 2, pending): at ss every enable cuts the first pulse (EN reaches 0.8 VDD before CP rises, and the taper chain passes a partial first pulse); at tt the logic's sequences give 0.867 to 0.925 but the G1 sweep finds a 63 ps span of disable phases after CP's fall (latch B's path), 60 ps from the real phase; ff met (`docs/failures.md`) |
+| no_runt (gate.pulse_frac) | at least 0.8 | 0.854 / 0 / 0.869 | extraction (core) with the buffer and bias, bench gate, ci-e015 | met at tt and ff; missed at ss after three attempts (the third, kept: a master latch on CP's high phase before the retimer's latches): at ss the logic's sequences give 0.819 to 0.952 but every enable of G1's fine window cuts the first pulse, whose peak has no margin at ss (pending, `docs/failures.md`) |
 | logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-f11e | met; `known_misses` = 0: the manual case's listed miss (a railed manual band that stays LOCKED after a reference step) did not miss with the extraction's tt band table, where the step ends in CAL_FAIL; the blind spot stays (`signoff/pending`, logic-manual_edge_lock) |
 | logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-f11e | met |
 | flow_setup, flow_hold (flow.setup_slack_ns, hold_slack_ns) | at least 0 ns | setup +0.0293 ns (slow: ss, 100 C, 1.60 V), hold +0.0127 ns (fast: ff, -40 C, 1.95 V) | the logic placed and routed on sky130hd (2561 instances, 26,703 um2 at 48 %), bench flow, ci-f11e | met |
@@ -138,7 +138,7 @@ bench osc at tt) and `docs/pump_acq_ss.png` (the acquisition from 1 % fast, benc
 (`make layout-png`).
 
 ### Run times and each bench's minutes (R12, review V5)
-`.ci/run` took 100 min 6 s in ci-f11e (60 min 55 s in ci-5638): setup, layout, extraction and
+`.ci/run` took 66 min 30 s in ci-e015 (runs a bench's 8 at once, each ngspice run holding one of the machine's slots: gate 25.7 to 29.6 minutes a run, loop 13.4 to 14.1, pump 3.4 to 18.4, model 3.0 to 16.9, osc 5.5 to 6.5, flow 9.0, logic 2.0), 100 min 6 s in ci-f11e (60 min 55 s in ci-5638): setup, layout, extraction and
 pytest about a minute, sign-off's spec check 5785 s (3452 s in ci-5638), its faults 108 s, the
 drawn core's own check about 1.5 minutes. That is over the 75 minutes this project keeps
 (`signoff/pending`, budget-ci_time): signoff ran eight runs side by side on 8 cores, and with bench
@@ -164,34 +164,21 @@ finished), and each bench's `minutes` (its time-out a run, in `signoff/spiloc.to
 
 ## Status
 
-This round (the logic's flow, the output gating bench and the remaining rows) added the logic's
-OpenROAD flow and its bench: every flow_* row met (setup +0.029 ns, hold +0.013 ns, DRC, LVS and
-electrical 0), the REF/2 toggle's reset synchronised (found writing the SDC), `docs/ctrl_layout.png`.
-Bench gate runs the output buffer on the drawn core, coil and bias as the logic drives it, with
-G1's sweep: row no_runt is met at ff and missed at tt and ss after two recorded attempts (the
-first pulse after an enable at ss; a span of disable phases at tt), and stays pending. Bench model
-prints the stretch row supply_jitter (5 to 7.4 ps against 1 ps: the oscillator's pushing, review
-V1). A fifth planted fault (the output gated outside power-down) is caught by bench logic. Every
-other row is met as in ci-5638, 23 of the 24 items of `signoff run`. CI took 100 minutes, over
-the 75 this project keeps (`signoff/pending`, budget-ci_time). `signoff run --release` was not
-tried. Found and fixed on the way: the behavioural detector's reset AND (it stuck after loss of
-REF), two tests that failed on main since the flow's cases, and bench gate's restarts, which
-first left the core's unlabelled nets out of their initial state (`docs/failures.md`).
-
-The round before (CI within 75 minutes) put every bench on the project's own extraction of the
-drawn core with parallel fingers merged (`make extract`): the same capacitance as signoff's
-device-per-finger netlist and a sixth of its MOS instances, and `.ci/run` from about 96 to 61
-minutes. The review of the drawn core (V1 to V5, `docs/review.md`) leaves V1 to V4 to the next
-oscillator issue (pending).
-
-The round before (the oscillator core drawn) gave the core its final sizing and its layout: a 5 nH coil,
-an 80 um pair, a header in saturation behind a geometric DAC whose noise an RC filter keeps out
-of the tank (the trim now gives a code 512 ns), the core drawn as a short Magic script
-(`layout/spiloc_vco_core.tcl`, one size table, placement and straight wires written out), its
-extraction in every bench, and the fixed capacitor re-centring the extraction's bands.
-`signoff/pending` holds every row, bench, review finding and budget not met or
-not built, with its reason; `docs/failures.md` keeps each design failure met so far with its
-cause and fix.
+This round (attempt 3 of row no_runt, and CI within 75 minutes): **ci-e015** is `.ci/run` on a
+clean clone of commit e015c85 (HOME empty): exit 0 in **66 min 30 s** (spec check 3801 s, faults 5
+of 5 in 91 s), spiloc SIGNOFF OPEN with only no_runt open (23 of 24 items), osc_core SIGNOFF PASS.
+The output buffer's retimer is now a flop on CP's fall (a master latch transparent while CP is high,
+the synchroniser on the CN phase): no_runt is met at tt (0.854) and ff (0.869) and still missed at
+ss, where the enables of G1's fine window cut the first pulse; it stays open after three recorded
+attempts (`docs/failures.md`). CI fell from 100 to 66.5 minutes: every bench's ngspice run takes
+one of the machine's slots (one a core, `benches/spiloc_slots.py`) and the shared deck header
+solves with KLU. `signoff run signoff/osc_core.toml --release`: SIGNOFF PASS (2026-12-24, 3.4
+minutes). `signoff run signoff/spiloc.toml --release` was not run: a release runs every check (as
+long as CI) and allows no open item, and `signoff/pending` holds open rows (no_runt at ss, the
+review's V1 to V4, the stretch rows); the limits copy is locked, so no row is written out_of_reach.
+The table's other figures are ci-f11e's unless a row names ci-e015; in ci-e015 (KLU, the new
+retimer) power was 19.2 mW at tt (19.1 in ci-f11e), jitter 1.090 to 1.128 ps at ss, spur -87.0
+dBc, bandwidth 2.74 to 3.47 MHz, supply_jitter 4.97 to 7.39 ps, every other binding row met.
 
 ## Tools this project needs
 - `signoff` (the machine's tested sign-off command, on PATH): it judges every row of the

@@ -81,6 +81,6 @@ refused), and BAND_W and AMP_W (the overrides as written).
 | frequency, span, KVCO and kept AMP code shift by extraction, by band and corner | bands 8 to 11 % lower, spans 0.68 to 0.75 of the schematic's, KVCO at band 8 157 -> 115 MHz/V tt, kept AMP 10 -> 9 tt (unchanged at ss and ff): `docs/extraction_shift.md` | schematic and extraction, make extraction-shift on commit 8a5a215, 2026-12-23; plot `docs/osc_tuning_sch_ext.png` |
 | drawn core | 28153 um2; drc, lvs and pex pass; range_margin_mhz 234 / 104 / 66 tt / ss / ff | `signoff run signoff/osc_core.toml`, ci-5638; plot `docs/vco_core_layout.png` |
 | jitter added by 20 mV of 10 MHz supply ripple (stretch limit 1 ps: missed) | 5.31 to 5.92 ps tt, 4.98 to 5.29 ss, 6.56 to 7.39 ff over the three references; static pushing -336 to -387 MHz/V tt, -306 to -354 ss, -411 to -472 ff at the lock point | model with the oscillator's pushing at 10 MHz and the pump's supply coupling measured on the extraction and schematics, bench model, ci-f11e |
-| output gating, shortest pulse while the retimed enable switches (row no_runt, at least 0.8 of the half period: missed at tt and ss) | tt 0 (the logic's sequences 0.867 to 0.925; a disable switched 2 to 62 ps after CP's fall cuts the last CLKN pulse, 60 ps from the real phase), ss 0 (every enable cuts the first pulse), ff 0.866 | extraction (core) with the buffer and bias, bench gate, ci-f11e |
+| output gating, shortest pulse while the retimed enable switches (row no_runt, at least 0.8 of the half period: missed at ss) | tt 0.854, ss 0 (the logic's sequences 0.819 to 0.952; every enable of G1's fine window cuts the first pulse), ff 0.869; the synchroniser's unsafe phases 51 / 113 / 0 ps, 57 / 67 / 122 ps from its real phase; OEN to GATED at most 0.98 / 1.34 / 0.77 ns (enable) and 0.86 / 1.35 / 0.86 ns (disable) | extraction (core) with the buffer and bias, bench gate, ci-e015 |
 | output gating, clear and power-down | no output pulse with CLR high, GATED at 0.995 VDD or more when CLR rises; OEN to GATED at most 0.68 / 0.81 / 0.63 ns on enable and 0.81 / 1.07 / 0.60 ns on disable at tt / ss / ff; buffer current in power-down with the tank stopped 0.24 / 0.21 / 0.34 mA | bench gate, ci-f11e |
 | the logic placed and routed (sky130hd) | 2561 instances, 26,703 um2 at 48 %; setup slack +0.0293 ns (ss, 100 C, 1.60 V), hold +0.0127 ns (ff, -40 C, 1.95 V); DRC 0, LVS 0 (Magic and Netgen), slew, capacitance and fanout violations 0 | bench flow, ci-f11e; plot `docs/ctrl_layout.png` |
