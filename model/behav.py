@@ -51,6 +51,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import spiloc_slots  # noqa: E402  (benches/spiloc_slots.py: the machine's ngspice slots)
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 LOOP_CIR = os.path.join(HERE, "loop.cir")
@@ -241,11 +244,7 @@ def need_tool(name):
 def run_cmd(cmd, cwd, logname, timeout):
     """cmd in cwd, its output in logname; an ngspice run first takes one of the machine's slots
     (benches/spiloc_slots.py)."""
-    slot = contextlib.nullcontext()
-    if os.path.basename(cmd[0]) == "ngspice":
-        sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-        import spiloc_slots
-        slot = spiloc_slots.machine_slot()
+    slot = spiloc_slots.machine_slot() if os.path.basename(cmd[0]) == "ngspice" else contextlib.nullcontext()
     with slot, open(os.path.join(cwd, logname), "w") as lf:
         try:
             r = subprocess.run(cmd, cwd=cwd, stdout=lf, stderr=subprocess.STDOUT,
