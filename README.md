@@ -49,8 +49,8 @@ in this round: with no_runt open it cannot pass, and no row is yet recorded out 
 | core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 234 / 104 / 66 | extraction, bench core, ci-f11e | met |
 | jitter (model.rj_ps) | at most 1.5 ps, ss | 1.090 / 1.116 / 1.129 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-f11e | met (stretch 1.2 ps met too); up from 0.545 in ci-50fd: the header's DAC noise through AM-to-PM (rj_osc_ps 0.977 at 125 MHz; review V2, pending) |
 | ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -86.8 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic pump with the fitted gain, bench pump, ci-f11e | met |
-| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.9 (worst of VCTRL 0.4, 0.9, 1.4 V) | bench pump, ci-f11e | met |
-| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.6 | bench pump, ci-f11e | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
+| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.9 (worst of VCTRL 0.4, 0.9, 1.4 V), with REF's 300 ps edges and an ideal FB source with 80 ps edges; the divider's own FB edges (68 / 81 / 57 ps) would move it by about +3.4 / -0.3 / +6.4 ps (pending pfd-fb_edge_skew, an estimate) | bench pump, ci-f11e | met |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.6, with the same 300 ps REF and 80 ps FB edges (about +3.4 ps more with the divider's 68 ps at tt, pfd-fb_edge_skew's estimate) | bench pump, ci-f11e | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
 | bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.74 to 3.36 / 3.14 to 3.47 / 2.89 to 3.29 over the three references | model, ci-f11e | met |
 | peaking (model.peaking_db) | at most 2 dB | 0.93 to 1.04 / 0.77 to 0.80 / 1.15 to 1.26 | model, ci-f11e | met |
 | lock_time (model.lock_us) | at most 25 us | 13.18 to 14.16 / 13.68 to 14.36 / 14.18 to 15.21 | model with the logic, ci-f11e | met (10.5 to 11.4 in ci-50fd: the trim gives a code 512 ns, for the header's filter) |

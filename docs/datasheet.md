@@ -26,7 +26,15 @@ high, coil +3 %), ff (1.89 V, -40 C, res and cap low, coil -3 %).
 | supply VDD | 1.71 V | 1.8 V | 1.89 V |
 | temperature | -40 C | 25 C | 125 C |
 | reference, through 50 ohm | 121.9 MHz | 125 MHz | 128.1 MHz |
+| reference edges, 0 to VDD from 50 ohm, 10-90 % | | 300 ps | |
 | output, N = 32 | 3.9 GHz | 4.0 GHz | 4.1 GHz |
+
+The reference's edge is part of the operating conditions: `spiloc_pfd` delays its FB path to match
+REF's 300 ps 10-90 % ramp (its header), and the static phase error follows that edge. The static
+phase figures below hold at 300 ps; a reference with 100 ps or with 1 ns edges fails the static
+phase row (tt, VCTRL 0.9 V, pump and detector on the real bias: development runs reported with
+the project's issue on the reference's edges, not a committed deck; no bench of the project sweeps
+REF's edge).
 
 ## Pins of `spiloc_top` (analog top) and `spiloc_ctrl` (logic)
 Analog top: VDD VSS; REF (in, 50 ohm driven); PD, RSTB, EN, HOLD, PRESET, ICP1..0, AMP4..0,
@@ -44,7 +52,7 @@ refused), and BAND_W and AMP_W (the overrides as written).
 |---|---|---|
 | power-down | CTRL.PD = 1 (acts from pclk, with or without REF) | output gated first (OEN low, retimed on the oscillator clock), then GATED, then CLR and the analog powered down |
 | start-up | CTRL.PD = 0 or reset released | WAKE (bias and oscillator on, 100 REF/2 cycles), amplitude trim at band 8, band search, loop closure; LOCK when the f/8 count matches over 4 windows |
-| locked | after start-up | LOCK high; lock lost with REF present re-closes or searches again (S2) |
+| locked | after start-up | LOCK high. LOCK is a frequency count: the f/8 count within one count in 128 of its target over 4 windows (0.78 %), not a phase test. Lock lost with REF present re-closes or searches again (S2), but a loop railed within 0.78 % of the target, as after a large temperature change since calibration, keeps LOCK high and is not searched again; CTRL.START recalibrates |
 | recalibrate | CTRL.START = 1 | in every state but power-down the calibration restarts at once (a count in progress is dropped); refused in HOLD while HOLD stays set; CAL says which |
 | hold | CTRL.HOLD = 1 (waits for LOCKED) | pump off, VCTRL held, every state and code flop frozen |
 | loss of reference | no REF edge in 16 FB cycles, or the pclk watchdog | LOR high, pump held, LOCK low; on REF's return the loop counts with VCTRL held and re-closes or searches |
@@ -65,8 +73,8 @@ refused), and BAND_W and AMP_W (the overrides as written).
 | integrated random jitter of the IP, 10 kHz to 50 MHz, ss | 1.090 / 1.115 / 1.129 ps at 121.9 / 125 / 128.1 MHz (at 125 MHz: pump and PFD 0.46, dividers and REF receiver 0.27, oscillator 0.98, filter 0.10) | model on the extraction, ci-5638; plot `docs/phase_noise_ss.png` |
 | the same with a reference of -150 dBc/Hz (the reference's noise is the system's, not the IP's) | 1.096 / 1.121 / 1.134 ps | model, ci-5638 |
 | reference spur, ss | -87.0 dBc (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic (PFD, pump, filter) with the gain fitted on the extraction, bench pump, ci-5638 |
-| static phase error, settled, no mismatch | within +7.7 ps at every corner, VCTRL 0.4 to 1.4 V (tt +5.2 / +4.1 / +5.8, ss +1.0 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; + = FB late) | bench pump, ci-5638 |
-| static phase error over mismatch | 20 samples at tt: 3 sigma +0.6 to +15.5 ps (mean +8.1, sigma 2.5) at each sample's worst point | bench pump, ci-5638 |
+| static phase error, settled, no mismatch | within +7.7 ps at every corner, VCTRL 0.4 to 1.4 V (tt +5.2 / +4.1 / +5.8, ss +1.0 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; + = FB late), measured with REF's 300 ps edges and an ideal FB source with 80 ps 10-90 % edges; `spiloc_div_cmos` drives FB with 68 / 81 / 57 ps edges (tt / ss / ff), estimated to move these by about +3.4 / -0.3 / +6.4 ps (`signoff/pending`, pfd-fb_edge_skew; not run in the whole loop) | bench pump, ci-5638 |
+| static phase error over mismatch | 20 samples at tt: 3 sigma +0.6 to +15.5 ps (mean +8.1, sigma 2.5) at each sample's worst point, with REF's 300 ps edges and the ideal FB source's 80 ps edges (the divider's own 68 ps at tt: about +3.4 ps more, pfd-fb_edge_skew's estimate) | bench pump, ci-5638 |
 | static phase error of the whole transistor loop, settled, tt | +7.8 ps from the preset codes, +5.1 ps from the lock point (214 cycles) | schematic, whole loop, `benches/loop_settle.py` on commit beeaba8, 2026-12-23 (outside CI) |
 | acquisition from the oscillator 1 % fast, ss | 2.11 us to within 30 ps and 100 ppm (behavioural model 2.31 us) | bench pump, ci-5638; plot `docs/pump_acq_ss.png` |
 | phase detector | tri-state: holds UP or DN from its clock's edge until reset; mean UP - DN duty +0.450 / -0.453 with FB 5 % slow / fast at tt (+0.400 / -0.406 at ss); on-time 242 / 321 / 186 ps at tt / ss / ff | schematic, `benches/cells/pfd_freq.sp` and `pfd_ontime.sp`, runs of 2026-12-23 |

@@ -26,7 +26,7 @@ colon (`review:R1` and so on).
 | R11 | the lock row cannot use the lock flag | bench `loop` judges lock from REF and FB edges over the last 8 of about 40 cycles | built: locked at every corner, phase error 37 / 44 / 28 ps (ci-50fd); the junction areas of the pump took 6 ps of the margin at ss (ci-1089) |
 | R12 | CI would run past its two hours | run times of each bench and each bench's minutes written in the README; `.ci/run` prints its own elapsed time | partly: `.ci/run` 100 min 6 s on 8 cores in ci-f11e with benches gate and flow added (60 min 55 s in ci-5638), under CI's 120 and over the 75 this project keeps; each bench's minutes at least twice its longest run there (pending: budget-ci_time, budget-run_time) |
 | S1 | the output retimer has no reset | static clear CLR and flag GATED in `spiloc_outbuf`; bench `gate` with both initial retimer states | built: bench `gate` ramps the supply with the retimer in each state; CLR clears both to the same state nodes and outputs (cold_state_diff_mv 29 mV at ff, on a dynamic node of the first flop; signoff sim 2026-12-24), and from the enabled state each output moves to its gated level with one edge (cold_s1_clear_edges) |
-| S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case is not run (pending) |
+| S2 | losing lock while REF is present has no way out of LOCKED | bench `logic` (reference step while locked); bench `model` at 125 MHz: REF stepped 121.9 to 128.1 MHz while locked | built for the reference step: relocks at every corner (`s2_ok` = 1, ci-1089); the temperature-drift case fails: a band calibrated at one end of the temperature range does not reach 32 fref at the other, and the loop rails with LOCK high (no bench runs it; pending) |
 | S3 | the jitter figure leaves out the divider and REF receiver | `model/budget.py`: REF receiver, PFD and divider noise over edge slope, through the loop | built: at ss, 125 MHz, dividers 0.26 ps and REF receiver 0.02 ps of a total 0.545 ps; the budget's edge paths cross resistors too since the detector's FB receiver has one (ci-50fd) |
 | L1 | static phase error 80 % of its row before mismatch | bench `pump`: settled error at every corner and VCTRL 0.4, 0.9, 1.4 V, and over 20 mismatch samples; the lock run prints its mean phase | built: attempt 3 (cross-coupled make-before-break drivers, detector sized for timing match), then junction areas in the pump (L7), then the tri-state detector (M2): settled error +5.2 / +4.3 / +5.8, +1.1 / +2.8 / +1.2, +7.7 / +4.8 / +7.7 ps at tt / ss / ff, VCTRL 0.4 / 0.9 / 1.4 V, within the 10 ps aimed at; over 20 mismatch samples 3 sigma +0.7 to +15.5 ps (mean +8.1, sigma 2.5), row met (ci-50fd; bench pump reads the settled error at the record's end and runs a point that still moves again for 500 cycles; its earlier tail fit read settled records as not settled, docs/failures.md); A1's offset is a UP/DN mismatch of +1.2 to +1.4 % at 1.4 V (pending `cp-a1_offset`); HOLD with the detector running parks both switch pairs (`benches/cells/cp_hold.sp`); the lock run's mean phase 36 / 43 / 26 ps is unfinished settling: at tt the loop run for 214 cycles settles at +7.8 ps (review M4) |
 | L2 | the varactors put the tank's second harmonic on the filter node | bench `loop` prints `vctrl_ripple_mv` (pump idle); `benches/cells/vco_core_vctrl_ripple.sp` | built: two RC sections of 1 kohm and 0.25 pF at the varactors' control node; 0.96 / 0.90 / 0.98 mV at the pump (ci-1089) |
@@ -52,3 +52,8 @@ colon (`review:R1` and so on).
 | V3 | oxide stress above 1.95 V at the kept code, worst at varactor slice 3 | bench `osc` prints the stress by device group at every corner, bands 0, 8 and 15, VCTRL 0.4 and 1.4 V, at the kept code and the one above | not built: the next oscillator issue (pending review-V3, stretch-oxide_stress) |
 | V4 | the trim keeps a code that is not the regime boundary, and the benches keep one the transistor detector would not | bench `osc` prints at every corner the code the transistor detector keeps beside the ideal rule's, the current's step and d ln a / d ln I at the kept code (0.4 to 0.6) | not built: the next oscillator issue (pending review-V4, review-L6) |
 | V5 | CI at 96 of its 120 minutes on the device-per-finger extraction | the core's own Magic extraction with parallel fingers merged (`layout/extract_core.tcl`, `make extract`), named by signoff's `extracted` key in both configurations, its capacitance within 1 % of signoff's own (`layout/cap_total.py`, `tests/test_extraction.py`); bench loop's trim stops after the first refused step; `.ci/run` prints its elapsed time | built: `.ci/run` on a clean clone of commit 5638156 took 60 min 55 s on 8 cores (ci-5638; spec 3452 s against 5197 s in ci-da57), every item met as before (18 of 24, the figures that moved listed in the README), `signoff run signoff/osc_core.toml` SIGNOFF PASS on the merged extraction (lvs matches it to the schematic); both netlists hold 2420.5 fF, 69 MOS instances against 455; bench osc at tt on both: band ends within 0.085 %, the kept code 9 on both (2026-12-23); bench pump's mismatch samples are the check's tail (pending budget-run_time) |
+| B1 | the retimer misses its window at ss (a latch clocked from a late local clock) | a kept deck prints each enable-path node's slack at every corner, 3.9 and 4.1 GHz, and over 20 mismatch samples at ss | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B1) |
+| B2 | the driver's first pulse from rest is a runt at ss, whatever the enable does | the first pulse after an ideal enable at least 0.9 of the half period and 0.95 VDD at ss and 4.1 GHz; steady duty 47 to 53 % | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B2) |
+| B3 | bench gate never runs the slow corner's lock frequency | bench gate at ss and ff also at the band of 4.1 GHz (ff also 3.9), the lowest kept amplitude, the steady duty printed | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B3) |
+| B4 | the supply's jitter leaves out the output path | bench model prints `supply_dj_buf_ps` beside `supply_dj_ps` at every corner, every path a phasor | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B4) |
+| B5 | the logic is timed at the hot slow corner only | bench flow prints setup and hold slack at the hot slow, cold slow and fast Liberty | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B5) |
