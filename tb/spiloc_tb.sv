@@ -13,6 +13,8 @@
 //              32 fref, within 0.4..1.4 V (rails outside it; tau 250 ns); REF absent with the loop
 //              closed: down to the rail; else held. A "dead band" rails and reads 150 MHz high
 //              with the loop closed (a stimulus for the CLOSE timeouts).
+//   header     the tank amplitude a follows a(AMP) through the header gate's filter (spiloc_vco_core's
+//              XRF and XCF): first order, tau 160 ns, from the value it had when AMP changed.
 //   detector   a(code) rises by 5 % a code below the knee and flattens above it; on a rising
 //              DETCLK edge with SAMPLE high the hold moves 80 % of the way to the present peak
 //              (four edges settle it); with SAMPLE low, RISING = a > hold x 1.025 (the share),
@@ -184,13 +186,27 @@ module spiloc_tb;
     end
   end
 
-  // ---------------------------------------------------------------- detector and buffer
-  always @(AMP) t_amp = $realtime;
+  // ---------------------------------------------------------------- header, detector and buffer
+  // the amplitude the header gives: a_hdr settles toward a_tgt = a(AMP) with tau HDR_TAU_NS;
+  // hdr_at() advances it to the present time (the settling is continuous across an AMP change)
+  localparam real HDR_TAU_NS = 160.0;
+  real     a_hdr = 0.8, a_tgt = 0.8;
+  realtime t_hdr = 0.0;
+  function automatic real hdr_at();
+    a_hdr = a_tgt + (a_hdr - a_tgt) * $exp(-($realtime - t_hdr) / HDR_TAU_NS);
+    t_hdr = $realtime;
+    return a_hdr;
+  endfunction
+  always @(AMP) begin
+    t_amp = $realtime;
+    void'(hdr_at());
+    a_tgt = amp_of(int'(AMP));
+  end
   int samp_edges = 0;
   always @(posedge DETCLK) begin
     real a_now;
     bit  r;
-    a_now = osc_on ? amp_of(int'(AMP)) : 0.0;
+    a_now = osc_on ? hdr_at() : 0.0;
     if (!osc_on) r = 1'b0;
     else if (!SAMPLE && ($realtime - t_amp) < 40.0) r = 1'(($urandom_range(0, 1)));
     else r = !SAMPLE && (a_now > hold_v * 1.025);
@@ -429,6 +445,17 @@ module spiloc_tb;
     pre_was = PRESET; pre_st = st; win_was = dut.win_cal;
   end
 
+  // (9) every trim keeps the code the detector's share gives (trim_expect): after a power-up, a
+  // START (the oscillator running on the code kept before it) or a REF gap in the trim alike
+  int trim_prev = 0, n_trims = 0;
+  always @(negedge DETCLK) begin
+    if (dut.rst_seq_n && trim_prev == AMP_TRIM && st == BAND_SEARCH) begin
+      n_trims++;
+      check(int'(AMP) == trim_expect(knee), $sformatf("the trim kept AMP %0d, expected %0d", AMP, trim_expect(knee)));
+    end
+    trim_prev = st;
+  end
+
   // ---------------------------------------------------------------- register port
   logic [7:0] ctrl_v = 8'h00;
   task automatic apb_write(input logic [3:0] a, input logic [7:0] d);
@@ -631,6 +658,25 @@ module spiloc_tb;
       check(s_end == LOCKED, "locks after the trim");
     end
     knee = 7.0;
+  endtask
+
+  // a REF gap during the trim, the header at AMP 5 (28 % above AMP 0 with the knee at 7): the
+  // trim restarts from AMP 0 and must keep the same code as without the gap (monitor 9)
+  task automatic case_trim_gap();
+    bit ok;
+    realtime t0;
+    cname = "amp_trim_ref_gap";
+    use_table(0); knee = 7.0;
+    cold_start(125.0);
+    expect_state(AMP_TRIM, 5000.0, "cold start");
+    t0 = $realtime;
+    wait ((st == AMP_TRIM && AMP == 5'd5) || $realtime - t0 > 5000.0);
+    check(st == AMP_TRIM && AMP == 5'd5, "the trim reached AMP 5");
+    #300;
+    ref_on = 1'b0; #600; ref_on = 1'b1;
+    expect_state(BAND_SEARCH, 20000.0, "the trim after the gap");
+    wait_end(25000.0, s_end);
+    check_lock_right("after a REF gap in the trim");
   endtask
 
   task automatic case_fail_ref(input real mhz, input int c);
@@ -1252,6 +1298,13 @@ module spiloc_tb;
       wait_end(40000.0, s_end);
       #300;
       check_lock_right($sformatf("after START in %s", SNAME[s]));
+      // LOCKED and CAL_FAIL are reached from a power-up whose trim kept a0: the calibration a
+      // START reruns there, with the oscillator on a0, keeps the same code
+      if (s == LOCKED || s == CAL_FAIL_ST) begin
+        check(int'(a0) == trim_expect(knee), $sformatf("the power-up's trim kept AMP %0d, expected %0d", a0, trim_expect(knee)));
+        check(AMP == a0, $sformatf("START in %s from AMP %0d: the trim kept AMP %0d, not the power-up's %0d",
+                                   SNAME[s], a0, AMP, a0));
+      end
       start_cal();                                        // one more from LOCKED, for the status
       start_wait(cal);
       check(!cal[5], "START from LOCKED taken");
@@ -1386,8 +1439,8 @@ module spiloc_tb;
     cname = "start_states";
     for (int s = 0; s < 8; s++)
       check(start_in_state[s], $sformatf("no START decided in %s", SNAME[s]));
-    $display("INFO [%s] STARTs decided: %0d taken, %0d refused; %0d preset checks", cname,
-             n_start_taken, n_start_refused, n_pre_checks);
+    $display("INFO [%s] STARTs decided: %0d taken, %0d refused; %0d preset checks; %0d trims checked", cname,
+             n_start_taken, n_start_refused, n_pre_checks, n_trims);
   endtask
 
   // every transition of the sequencer seen at least once
@@ -1416,6 +1469,7 @@ module spiloc_tb;
     use_table(0);
     if (only == "" || only == "cold")   case_cold_start();
     if (only == "" || only == "trim")   case_trim();
+    if (only == "" || only == "trim")   case_trim_gap();
     if (only == "" || only == "fail")
       for (int c = 0; c < 3; c++) if (tab_ok[c] || c == 0) begin
         case_fail_ref(100.0, c); case_fail_ref(150.0, c);
