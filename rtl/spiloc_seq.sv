@@ -7,11 +7,14 @@
 //             then CLR is released (request clr_rel, seen back as CLR low), then OEN rises; the
 //             output stays enabled from here on, gated only in power-down (R9). An oscillator
 //             that fails OSC_TRIES checks ends in CAL_FAIL with CLR held and OEN low.
-//  AMP_TRIM   BAND 8, VCTRL preset. One step every 32 cycles (L6): SAMPLE high for 4 cycles
-//             (changed on the falling edge of REF/2, never where the detector decides), AMP
+//  AMP_TRIM   BAND 8, VCTRL preset, from AMP 0. One step every 32 cycles (L6): SAMPLE high for 4
+//             cycles (changed on the falling edge of REF/2, never where the detector decides), AMP
 //             stepped one cycle after SAMPLE falls, RISING read 28 edges (448 ns at 125 MHz)
 //             after the step: the core's header gate settles with a 160 ns pole (its noise filter).
 //             The first step that does not raise the amplitude stops the trim; the code before it is kept.
+//             The first SAMPLE is requested on the calibration's first edge after WAKE (AMP 0 since
+//             power-up), and AMP_DROP cycles after AMP fell to 0 with the oscillator running on
+//             another code (a START; a REF gap in the trim): T_DROP, then the steps (T_STEP).
 //  BAND_SEARCH VCTRL preset to VPRE. Bisection for p, the number of bands whose count is at or
 //             above TARGET (frequency falls with BAND): a band is counted (SETTLE, and PRESET
 //             high PRE_SETTLE cycles, then a window of 128 REF cycles) and [lo, hi) narrowed
@@ -81,6 +84,18 @@ module spiloc_seq #(
   // under a count (8.0 MHz). In WAKE the count starts after the bias wait (W_BIAS): VPRE
   // settles within 1 % 0.68 us after PD falls at ss (spiloc_bias).
   parameter int PRE_SETTLE = 160,
+  // AMP_DROP: cycles from AMP's fall to 0 with the oscillator running (a START, a REF gap in the
+  // trim) to the first SAMPLE request, so the hold takes the amplitude of AMP 0, not the header's
+  // remains of the code before (its gate behind the 160 ns filter, XRF and XCF in
+  // spiloc_vco_core). Measured on the drawn core (benches/cells/start_trim_step.sp, runs of
+  // 2026-12-25 at tt and ff): the fall from the kept code to AMP 0 is 27 % (tt, AMP 9) and 30 %
+  // (ff, AMP 11) of the amplitude, settling with tau 162 / 143 ns, and the step AMP 0 -> 1 adds
+  // 4.0 / 3.3 %, where the detector turns at 2 to 3 % (spiloc_ampdet's header): the remains must
+  // be a small part of its 2.5 % share, 0.1 % of the amplitude (1/25 of it).
+  // t = 160 ns x ln(0.30 / 0.001) = 160 ns x 5.70 = 913 ns = 58.5 cycles at 128.1 MHz (the
+  // shortest cycle, 15.61 ns). 64 cycles = 999 ns at 128.1 MHz (1.02 us at 125 MHz) = 6.2 tau:
+  // remains 0.30 x exp(-6.24) = 0.06 %, and 0.1 % for a filter up to 175 ns.
+  parameter int AMP_DROP = 64,
   parameter int CAL_WIN = 64,         // 128 REF cycles: 512 counts at N = 32, 7.8 MHz a count
   parameter int TARGET = 512,
   parameter int CLOSE_TO = 500,       // 8 us at 125 MHz
@@ -126,6 +141,7 @@ module spiloc_seq #(
                          CLOSE = 3'd4, LOCKED = 3'd5, HOLD = 3'd6, CAL_FAIL = 3'd7;
   // sub-phases
   localparam logic [2:0] W_BIAS = 3'd0, W_CHECK = 3'd1, W_CLR = 3'd2, W_OEN = 3'd3;
+  localparam logic [2:0] T_DROP = 3'd0, T_STEP = 3'd1;
   localparam logic [2:0] S_INIT = 3'd0, S_SET = 3'd1, S_SETTLE = 3'd2, S_COUNT = 3'd3,
                          S_PICK = 3'd4, S_CHK = 3'd5, S_CHKC = 3'd6, S_PRE = 3'd7;
 
@@ -235,15 +251,22 @@ module spiloc_seq #(
       endcase
 
       AMP_TRIM: begin
-        n_tph = tph + 1'b1;
-        n_samp_req = (n_tph < 5'd4);
         if (lost_ev) begin                                // REF gap: the hold is stale
-          n_tph = '0; n_stepped = 1'b0; n_amp = '0; n_samp_req = 1'b1;
-        end else if (trim_stop) begin
-          if (!rising) n_amp = amp - 1'b1;                // keep the last code that raised it
-          n_state = BAND_SEARCH; n_ph = S_INIT; n_samp_req = 1'b0;
-        end else if (tph == 5'd4) begin
-          n_amp = amp + 1'b1; n_stepped = 1'b1;           // one cycle after SAMPLE fell
+          n_ph = T_DROP; n_tm = '0; n_stepped = 1'b0; n_amp = '0;
+        end else if (ph == T_DROP) begin                  // AMP 0 settles (AMP_DROP)
+          n_tm = tm + 1'b1;
+          if (tm == 10'(AMP_DROP - 1)) begin
+            n_ph = T_STEP; n_tph = '0; n_samp_req = 1'b1;
+          end
+        end else begin
+          n_tph = tph + 1'b1;
+          n_samp_req = (n_tph < 5'd4);
+          if (trim_stop) begin
+            if (!rising) n_amp = amp - 1'b1;              // keep the last code that raised it
+            n_state = BAND_SEARCH; n_ph = S_INIT; n_samp_req = 1'b0;
+          end else if (tph == 5'd4) begin
+            n_amp = amp + 1'b1; n_stepped = 1'b1;         // one cycle after SAMPLE fell
+          end
         end
       end
 
@@ -350,15 +373,18 @@ module spiloc_seq #(
     endcase
 
     // a fresh calibration: the configuration is taken here and held until the next one; then
-    // the trims, or MANUAL's codes after a preset
+    // the trims, or MANUAL's codes after a preset. The trim's first SAMPLE: at once after WAKE
+    // (AMP 0 since power-up), else (a START) after AMP_DROP cycles at AMP 0
     if (cal_go) begin
       n_manual_q = manual; n_icp = icp_w;
       if (manual) begin
         n_state = BAND_SEARCH; n_ph = S_PRE; n_tm = '0; n_band = band_ovr; n_amp = amp_ovr;
         n_fresh = 1'b1; n_alt_ok = 1'b0;
       end else begin
-        n_state = AMP_TRIM; n_tph = '0; n_stepped = 1'b0; n_amp = '0;
-        n_band = 4'(TRIM_BAND); n_samp_req = 1'b1;
+        n_state = AMP_TRIM; n_tph = '0; n_stepped = 1'b0; n_amp = '0; n_tm = '0;
+        n_band = 4'(TRIM_BAND);
+        if (state == WAKE) begin n_ph = T_STEP; n_samp_req = 1'b1; end
+        else                     n_ph = T_DROP;
       end
     end
 

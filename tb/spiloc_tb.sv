@@ -682,8 +682,8 @@ module spiloc_tb;
   task automatic case_fail_ref(input real mhz, input int c);
     cname = $sformatf("cal_fail_%0.0f_MHz_%s", mhz, CNAME[c]);
     use_table(c);
-    lock_seen = 1'b0;
     cold_start(mhz);
+    lock_seen = 1'b0;                                     // from the reset's release (LOCK falls with it)
     wait_end(40000.0, s_end);
     check(s_end == CAL_FAIL_ST && CAL_FAIL, $sformatf("ends in %s", s_end < 0 ? "nothing" : SNAME[s_end]));
     #3000;
@@ -1056,9 +1056,9 @@ module spiloc_tb;
   task automatic case_osc_dead();
     cname = "osc_dead";
     use_table(0);
-    lock_seen = 1'b0;
     fref_hz = 125.0e6; ref_on = 1'b1; osc_never = 1'b1;
     reset_pulse();
+    lock_seen = 1'b0;
     expect_state(CAL_FAIL_ST, 8000.0, "oscillator never starts");
     check(CAL_FAIL && CLR && !OEN && !lock_seen, "flagged, CLR held, OEN low");
     #500;
@@ -1418,10 +1418,11 @@ module spiloc_tb;
       #300;
       check_lock_right($sformatf("phase %0d: after HOLD", k));
     end
-    // during a calibration: HOLD and START in one write in BAND_SEARCH
+    // during a calibration: HOLD and START in one write in BAND_SEARCH (a START's trim: 64 cycles
+    // at AMP 0, then 8 steps of 32 cycles, 5.1 us at 125 MHz)
     cname = "hold_start_in_search";
     start_cal();
-    expect_state(BAND_SEARCH, 5000.0, "calibration");
+    expect_state(BAND_SEARCH, 7000.0, "calibration");
     #1000;
     last_dec_state = -1;
     start_expect(1'b1, 1'b1, "HOLD and START in BAND_SEARCH");

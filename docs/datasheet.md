@@ -45,7 +45,7 @@ refused), and BAND_W and AMP_W (the overrides as written).
 | power-down | CTRL.PD = 1 (acts from pclk, with or without REF) | output gated first (OEN low, retimed on the oscillator clock), then GATED, then CLR and the analog powered down |
 | start-up | CTRL.PD = 0 or reset released | WAKE (bias and oscillator on, 100 REF/2 cycles), amplitude trim at band 8, band search, loop closure; LOCK when the f/8 count matches over 4 windows |
 | locked | after start-up | LOCK high; lock lost with REF present re-closes or searches again (S2) |
-| recalibrate | CTRL.START = 1 | in every state but power-down the calibration restarts at once (a count in progress is dropped); refused in HOLD while HOLD stays set; CAL says which |
+| recalibrate | CTRL.START = 1 | in every state but power-down the calibration restarts at once (a count in progress is dropped): AMP 0 for 64 REF/2 cycles (1.02 us at 125 MHz) while the header settles, then the amplitude trim and the rest as at start-up; refused in HOLD while HOLD stays set; CAL says which |
 | hold | CTRL.HOLD = 1 (waits for LOCKED) | pump off, VCTRL held, every state and code flop frozen |
 | loss of reference | no REF edge in 16 FB cycles, or the pclk watchdog | LOR high, pump held, LOCK low; on REF's return the loop counts with VCTRL held and re-closes or searches |
 | failed calibration | target beyond every band's reach | CAL_FAIL high, loop open, LOCK never high |

@@ -670,3 +670,22 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   Fix: the map takes the period of CP's falling edges in the snapshot (signoff sim at tt, ss, ff,
   2026-12-24: pulse_frac unchanged, 0 / 0 / 0.866; unsafe span 63 / 259 / 49 ps, margin 60 / 3 /
   82 ps; found reading the diff after ci-f11e, which ran the earlier map).
+
+## The trim after a START (issue 30)
+- **A START reran the amplitude trim on a stale sample and kept AMP 0.** On a calibration's
+  start `spiloc_seq` set AMP 0 and requested SAMPLE on the same edge, so the hold took the tank
+  8 to 72 ns after AMP fell, while the header's gate, behind its 160 ns filter, still carried
+  most of the kept code's current; AMP 1's amplitude stayed under the hold and the trim kept
+  AMP 0. A REF gap in the trim (AMP 0 and SAMPLE at once) did the same. On transistors
+  (`benches/cells/start_trim_step.sp`, 2026-12-25): from AMP 9 at tt the hold took 0.739 V a side
+  and RISING read 0.626 V, low; from AMP 11 at ff 0.902 against 0.752 V, low. The power-up was
+  right: AMP sits at 0 through WAKE. Bench logic passed because its detector model took a new
+  code's amplitude at once and its START cases checked states, not the kept code. Fix: bench
+  logic's amplitude follows the header with tau 160 ns and every trim must keep the share's code
+  (1118 failures on the old sequencer, signoff sim 2026-12-25); the first SAMPLE after AMP falls
+  to 0 with the oscillator running waits AMP_DROP = 64 cycles (999 ns at 128.1 MHz, 6.2 tau: the
+  27 to 30 % fall's remains 0.06 %), the power-up's first SAMPLE unchanged. After it: the deck's
+  hold 0.593 / 0.721 V, RISING 1 at tt and ff; bench logic 0 failures; bench model at tt and
+  125 MHz (signoff sim) printed the same figures with both sequencers (lock_us 14.14 us, R7's and
+  S2's relock times); bench flow met (setup +0.108 ns, hold +0.032 ns); a START's calibration
+  takes 1.02 us longer at 125 MHz.

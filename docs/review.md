@@ -4,7 +4,7 @@ Each finding of the plan's design review (R1 to R12, in "SPILOC design review of
 the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan"),
 of the review of the first whole loop (L1 to L8, G1, G2, in the same document), of the review
 of the logic and model round (M1 to M9, the same document) and of the review of the drawn core
-(V1 to V5, the same document), with the test
+(V1 to V5, the same document) and of issue 30 (I30, a filed issue), with the test
 or run that covers it and its status now. Run ci-50fd is the CI check's `signoff run` on a clean
 clone of commit 50fd0c5, 2026-12-23, and ci-1089 the one of commit 1089c0b, 2026-12-22 (see the
 README); rows whose figures did not move cite the earlier run; figures are tt / ss / ff unless said. "Built" means the test exists and runs in
@@ -52,3 +52,4 @@ colon (`review:R1` and so on).
 | V3 | oxide stress above 1.95 V at the kept code, worst at varactor slice 3 | bench `osc` prints the stress by device group at every corner, bands 0, 8 and 15, VCTRL 0.4 and 1.4 V, at the kept code and the one above | not built: the next oscillator issue (pending review-V3, stretch-oxide_stress) |
 | V4 | the trim keeps a code that is not the regime boundary, and the benches keep one the transistor detector would not | bench `osc` prints at every corner the code the transistor detector keeps beside the ideal rule's, the current's step and d ln a / d ln I at the kept code (0.4 to 0.6) | not built: the next oscillator issue (pending review-V4, review-L6) |
 | V5 | CI at 96 of its 120 minutes on the device-per-finger extraction | the core's own Magic extraction with parallel fingers merged (`layout/extract_core.tcl`, `make extract`), named by signoff's `extracted` key in both configurations, its capacitance within 1 % of signoff's own (`layout/cap_total.py`, `tests/test_extraction.py`); bench loop's trim stops after the first refused step; `.ci/run` prints its elapsed time | built: `.ci/run` on a clean clone of commit 5638156 took 60 min 55 s on 8 cores (ci-5638; spec 3452 s against 5197 s in ci-da57), every item met as before (18 of 24, the figures that moved listed in the README), `signoff run signoff/osc_core.toml` SIGNOFF PASS on the merged extraction (lvs matches it to the schematic); both netlists hold 2420.5 fF, 69 MOS instances against 455; bench osc at tt on both: band ends within 0.085 %, the kept code 9 on both (2026-12-23); bench pump's mismatch samples are the check's tail (pending budget-run_time) |
+| I30 | after a START the trim sampled the unsettled header, kept AMP 0 | bench `logic` (every trim keeps the share's code); `benches/cells/start_trim_step.sp`, tt and ff | built: first SAMPLE 64 cycles after AMP 0; RISING 1; logic 0 failures (2026-12-25) |

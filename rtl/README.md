@@ -28,6 +28,13 @@ REF/2's falling edge.
   decision 448 ns after the step (437 ns at 128.1 MHz), where the core's header gate, behind its
   160 ns noise filter, has settled to about 5 % of a step; the first step that does not raise the
   amplitude stops the trim and the code before it is kept (L6). 32 codes take at most 16.4 us.
+  The trim starts from AMP 0. After WAKE (AMP 0 since power-up) its first SAMPLE is requested on
+  its first edge. After a START, or a REF gap in the trim, AMP falls to 0 with the oscillator
+  running on another code, and the first SAMPLE waits AMP_DROP = 64 cycles (0.999 us at
+  128.1 MHz, 1.02 us at 125 MHz, 6.2 times the header's 160 ns filter) so the hold takes AMP 0's
+  amplitude: the fall is 27 to 30 % of the amplitude (`benches/cells/start_trim_step.sp`, tt and
+  ff), and its remains are then 0.06 %, a small part of the detector's 2.5 % share (the
+  arithmetic in `spiloc_seq`'s parameter comment).
 - PRESET (review M6): a count at VPRE, and a CLOSE after a preset, wait until PRESET has been
   high PRE_SETTLE = 160 cycles in a row, counted from the end of WAKE's bias wait: 2.50 us at
   128.1 MHz (the shortest REF/2 cycle), 3.2 times R C1 at ss (R 23.06 kohm and C1 33.00 pF from
@@ -123,7 +130,7 @@ The rule (reviews M3, M8; the pending item logic-hold_start), kept by `spiloc_se
   |---|---|
   | OFF | refused (held in power-down or reset; the power-up's WAKE calibrates anyway) |
   | WAKE | taken: WAKE runs on (bias wait, oscillator check and CLR release are not repeated); the calibration at its end takes the configuration then |
-  | AMP_TRIM, BAND_SEARCH, CLOSE, LOCKED | taken: the calibration restarts at once; a count in progress is aborted and its result dropped, and the lock detector stops (its enable falls on the next edge, which aborts its window and clears it) |
+  | AMP_TRIM, BAND_SEARCH, CLOSE, LOCKED | taken: the calibration restarts at once (AMP 0; the trim's first SAMPLE after 64 cycles, above); a count in progress is aborted and its result dropped, and the lock detector stops (its enable falls on the next edge, which aborts its window and clears it) |
   | HOLD | taken if it comes with HOLD cleared (the calibration restarts instead of the held re-check); refused while HOLD stays set (the freeze, R8) |
   | CAL_FAIL | taken: the calibration restarts (WAKE again after a dead oscillator) |
 - One CTRL write with HOLD and START: START first, then HOLD when the calibration reaches LOCKED
@@ -154,7 +161,10 @@ The rule (reviews M3, M8; the pending item logic-hold_start), kept by `spiloc_se
   edge, no count in progress is used and the lock detector stops; the configuration in force
   (MANUAL, ICP; in MANUAL the codes) changes only on a calibration's start, to the written
   value, or in the sequencer's reset; a count at VPRE or a CLOSE after a preset comes only after
-  PRESET has been high 150 REF/2 cycles (3 R C1 at ss at 128.1 MHz).
+  PRESET has been high 150 REF/2 cycles (3 R C1 at ss at 128.1 MHz); every trim keeps the code
+  the model's 2.5 % share gives, its amplitude following AMP through the header's 160 ns filter,
+  after a power-up, a START (start_in_LOCKED and start_in_CAL_FAIL also compare it with the
+  power-up's code) or a REF gap in the trim (case amp_trim_ref_gap, `+only=trim`).
 - Planted faults: `tests/faults/logic_*.patch` (hold_codes, cal_fail_unflagged, lock_dishonest,
   lock_loss_ignored, output_gated), each a deliberate test bug against `rtl/`. output_gated (the
   output enable made to wait for the lock flag, so the output is gated outside power-down, review
