@@ -4,7 +4,7 @@ Each finding of the plan's design review (R1 to R12, in "SPILOC design review of
 the second review of the plan (cases S1 to S3, filed as "Cases from a second review of the plan"),
 of the review of the first whole loop (L1 to L8, G1, G2, in the same document), of the review
 of the logic and model round (M1 to M9, the same document) and of the review of the drawn core
-(V1 to V5, the same document), with the test
+(V1 to V5, the same document) and of the filed issue "A START reruns the amplitude trim on a stale sample" (T1), with the test
 or run that covers it and its status now. Run ci-50fd is the CI check's `signoff run` on a clean
 clone of commit 50fd0c5, 2026-12-23, and ci-1089 the one of commit 1089c0b, 2026-12-22 (see the
 README); rows whose figures did not move cite the earlier run; figures are tt / ss / ff unless said. "Built" means the test exists and runs in
@@ -57,3 +57,4 @@ colon (`review:R1` and so on).
 | B3 | bench gate never runs the slow corner's lock frequency | bench gate at ss and ff also at the band of 4.1 GHz (ff also 3.9), the lowest kept amplitude, the steady duty printed | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B3) |
 | B4 | the supply's jitter leaves out the output path | bench model prints `supply_dj_buf_ps` beside `supply_dj_ps` at every corner, every path a phasor | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B4) |
 | B5 | the logic is timed at the hot slow corner only | bench flow prints setup and hold slack at the hot slow, cold slow and fast Liberty | not built in this tree: the output path's round (a second cut of `spiloc_outbuf`, its decks, bench gate's 4.1 GHz cases, the supply paths, the cold slow Liberty) ran the whole check past CI's 120 minutes and did not land (pending review-B5) |
+| T1 | after a START the trim sampled the unsettled header, kept AMP 0 | bench `logic` (every trim keeps the share's code); `benches/cells/start_trim_step.sp`, tt and ff | built: first SAMPLE 64 cycles after AMP 0; RISING 1; logic 0 failures (2026-12-25) |
