@@ -1,7 +1,9 @@
 # SPILOC: the project's entry points.
 #   make loop   the whole transistor loop at tt (bench loop), its figures and the lock plot
 #   make osc    the oscillator bench at tt (tuning curves of all 16 bands, and their plot)
-#   make band-tables  the osc bench at tt, ss, ff; copies each corner's band table into tests/cases/
+#   make band-tables  the osc bench at every row's corners (tt, ss, ff at their own supply and
+#               temperature and at the 12 crossings of rows *_pvt); copies each corner's own band
+#               table into tests/cases/
 #               (make band-tables-copy OSC_RUN=folder: the copy alone, from a finished osc run)
 #               (generated files: the logic bench's band search cases read them)
 #   make model  bench model at tt and at ss, 125 MHz: the behavioural cold start plot and the phase
@@ -11,7 +13,8 @@
 #   make extract  the core's own extraction with parallel fingers merged (layout/extract_core.tcl),
 #               which every bench simulates, and its capacitance beside signoff's own extraction
 #   make layout-png  its picture for the datasheet, docs/vco_core_layout.png (KLayout)
-#   make extraction-shift  bench osc on the core's schematic and on its extraction at tt, ss, ff:
+#   make extraction-shift  bench osc on the core's schematic and on its extraction at tt, ss, ff
+#               (each run also takes in the 12 crossings of rows *_pvt; the table reads the corners'):
 #               docs/extraction_shift.md and docs/osc_tuning_sch_ext.png (generated; LABEL= names the run)
 #   make flow   the logic through the OpenROAD flow, DRC, LVS and timing (bench flow) in build/flow; docs/ctrl_layout.png
 #   make test   the pytest cases, the core's layout, then the whole sign-off: signoff run

@@ -16,7 +16,7 @@
 * switched mirror stages on a local reference of about 36 uA at tt); nfet_01v8 varactors
 * AC-coupled through MIM, gates biased through res_high_po from VB_VAR, (VDD + VB_VAR)/2 and VDD
 * (staggered slices), source and drain on VCV, fed from VCTRL through two RC sections (review L2);
-* bank of identical unit MIM cells (1/2/4/8 a side), each switched by an nfet_01v8 to VSS whose
+* bank of unit MIM cells (1/2/4/8 a side, one MIM size a bit), each switched by an nfet_01v8 to VSS whose
 * drain, when off, is held at VB_VAR through res_high_po.
 * No n+ diffusion on TP/TN: only pfet p+ drains (nwell at VDD) and MIM plates touch the tank.
 *
@@ -38,27 +38,39 @@
 *   4/1 (pfet): at the kept code the DAC's last stage sits in triode and its noise reached the tank
 *   through AM-to-PM (rj_ps 3.15 ps at ss with L 0.5 units and no filter; 1.09 ps now, bench model
 *   at ss, 125 MHz, on the schematic). The price: the sequencer gives a code 512 ns (was 128 ns).
-* - The fixed MIM XCFP/XCFN (7.5 um) centres the extraction's bands between the ss and ff ends.
+* - The bank's units (3.01 to 3.09 um, one size a bit) and the fixed MIM XCFP/XCFN (7.26 um) set
+*   the extraction's bands between the ends of the supply and temperature crossings: the supply
+*   pushing is negative (review V1), so the low end binds at ff, 1.71 V, -40 C and the high end at
+*   ss, 1.89 V, 125 C (rows range_low_pvt, range_high_pvt, band_overlap_pvt; bench osc,
+*   2026-12-25, figures below).
 *
 * MEASURED, extraction (parasitics "c") [schematic]; the oscillator fixture of benches/spiloc_fit.py
 * with real spiloc_div_cml and spiloc_outbuf, the detector's stand-in, the bias's operating point
-* held by ideal sources, the core on its own supply; AMP the trim's kept code:
+* held by ideal sources, the core on its own supply; AMP the trim's kept code; each corner at its
+* own supply and temperature (bench osc: `signoff sim signoff/spiloc.toml osc -j 5` on the
+* extraction, and --schematic at each corner with --at, 2026-12-25):
 *                          tt              ss              ff
-*   cover (GHz)            3.669..4.372    3.462..4.201    3.833..4.470   (limits <= 3.9, >= 4.1)
-*                          [3.976..4.944]  [3.742..4.754]  [above 4.0]
-*   band 8, VCTRL 0.9 V    3.957 [4.368]   3.763 [4.147]   4.098 [4.537] GHz
-*   span band 8            95 [133]        89 [124]        96 [134] MHz
-*   KVCO band 8 at 0.9 V   115 [157]       109 [149]       111 [154] MHz/V
-*   step/span (max)        0.516 [0.414]   0.590 [0.493]   0.463 [0.375]
-*   overlap_frac (min)     0.50 [0.60]     0.43 [0.53]     0.55 [0.64]    (limit >= 0.333)
-*   AMP kept               9 [10]          10 [10]         11 [11]
-*   amplitude TP, band 8   0.83 [0.90]     0.69 [0.72]     1.04 [1.16] V  (single-ended peak)
-*   core current / power   2.91 / 5.24     2.51 / 4.30     3.93 / 7.44    mA / mW (band 8, 0.9 V)
-*   d ln a / d ln I kept   0.60 [0.64]     0.70 [0.68]     0.59 [0.63]    (the step into the kept code)
-*   stress_v               2.15 [2.24]     1.98 [2.05]     2.37 [2.49] V  (stretch limit 1.95: MISSED)
-*   fwd_bias_v             0.05            0.07            0.04 V
-* range_margin_mhz on the extraction: 231 / 101 / 67 (tt / ss / ff). The shift by band and corner:
-* docs/extraction_shift.md (make extraction-shift). The drawn cell: layout/spiloc_vco_core.tcl.
+*   cover (GHz)            3.604..4.377    3.398..4.213    3.774..4.482   (limits <= 3.9, >= 4.1)
+*                          [3.906..4.978]  [3.671..4.790]  [4.104..5.094, above 4.0]
+*   band 8, VCTRL 0.9 V    3.921 [4.337]   3.731 [4.117]   4.068 [4.507] GHz
+*   span band 8            93 [131]        87 [122]        94 [132] MHz
+*   KVCO band 8 at 0.9 V   111 [155]       106 [148]       110 [153] MHz/V
+*   step/span (max)        0.485 [0.484]   0.551 [0.541]   0.436 [0.453]
+*   overlap_frac (min)     0.53 [0.54]     0.46 [0.48]     0.58 [0.57]    (limit >= 0.333)
+*   AMP kept               10 [10]         11 [10]         11 [11]
+*   amplitude TP, band 8   0.83 [0.88]     0.69 [0.70]     1.03 [1.15] V  (single-ended peak)
+*   core current / power   3.03 / 5.46     2.60 / 4.45     3.97 / 7.50    mA / mW (band 8, 0.9 V)
+*   d ln a / d ln I kept   0.62 [0.65]     0.67 [0.70]     0.60 [0.64]    (the step into the kept code)
+*   stress_v               2.16 [2.25]     2.00 [2.05]     2.37 [2.49] V  (stretch limit 1.95: MISSED)
+*   fwd_bias_v             0.06            0.09            0.05 V
+* The same run over the crossings of 1.71 and 1.89 V with -40 and 125 C (12 runs on the extraction):
+* the cover's low end at most 3.868 GHz (ff, 1.71 V, -40 C; AMP 6 there), the high end at least
+* 4.131 GHz (ss, 1.89 V, 125 C; AMP 13), overlap_frac at least 0.412 and step/span at most 0.606
+* (ss, 1.89 V, 125 C), stress_v at most 2.39 V (ss, 1.89 V, -40 C).
+* The trim's kept code sits on a knife's edge at tt and ss: the step into it raises the amplitude
+* 2.500 % and 2.519 % against the rule's 2.5 %. range_margin_mhz on the extraction: 277 / 113 / 126
+* (tt / ss / ff). The shift by band and corner: docs/extraction_shift.md. The drawn cell:
+* layout/spiloc_vco_core.tcl.
 * Not run since this sizing: start-up at ss band 15 VCTRL 0.4 V, PD current, supply pushing,
 * Monte Carlo of the DAC's steps.
 .subckt spiloc_vco_core VDD VSS TP TN VCTRL VB_VAR AMP4 AMP3 AMP2 AMP1 AMP0 BAND3 BAND2 BAND1 BAND0 PD
@@ -68,8 +80,8 @@ XMP1 TP TN VS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=20 ad=0.58 as=0.754 pd=4.
 XMP2 TN TP VS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=20 ad=0.58 as=0.754 pd=4.29 ps=4.777 $ mirror of XMP1
 
 *** fixed tank capacitance: centres the bands between the ss and ff ends (top plate on the tank, bottom plate on VSS)
-XCFP TP VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 112 fF: centres the bands of the drawn and extracted cell between the ss and ff ends (bench core); the knob that absorbs the layout's parasitics
-XCFN TN VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ mirror of XCFP
+XCFP TP VSS sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26 $ 111 fF: centres the extracted cell's bands between the ss end at 1.89 V, 125 C and the ff end at 1.71 V, -40 C (bench osc, rows range_low_pvt, range_high_pvt); the knob that absorbs the layout's parasitics
+XCFN TN VSS sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26 $ mirror of XCFP
 
 *** header: a geometric DAC (review L6). The header MH, in saturation below the knee, carries
 *** K x I_REF x r^AMP (r = 1.065 by design, about 1.05 measured: the stages' outputs lose some
@@ -152,16 +164,22 @@ XRVN1 GN1 VB_VAR VSS sky130_fd_pr__res_high_po_0p35 l=50 $ as XRVP1
 XRVN2 GN2 VBV2 VSS sky130_fd_pr__res_high_po_0p35 l=50 $ as XRVP1
 XRVN3 GN3 VDD VSS sky130_fd_pr__res_high_po_0p35 l=50 $ as XRVP1
 
-*** band bank: unit = about 17 fF MIM (2.85 um a side) + nfet switch 8.4 um (Q about 20 at 4 GHz);
-*** unit sized for step/span under 0.62 at every corner (bench osc: 0.43 tt, 0.50 ss, 0.39 ff)
-XCBP0 DP0 TP sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=1 $ BAND0: 1 unit
-XCBP1 DP1 TP sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=2 $ BAND1: 2 units
-XCBP2 DP2 TP sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 $ BAND2: 4 units
-XCBP3 DP3 TP sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=8 $ BAND3: 8 units
-XCBN0 DN0 TN sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=1 $ mirror
-XCBN1 DN1 TN sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=2 $ mirror
-XCBN2 DN2 TN sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 $ mirror
-XCBN3 DN3 TN sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=8 $ mirror
+*** band bank: unit = MIM of 20.4 to 21.4 fF (kit model, area and perimeter) + nfet switch 8.4 um
+*** (Q about 20 at 4 GHz). The units' MIMs (3.01 to 3.09 um a side) make the bank reach 3.9 GHz at
+*** ff, 1.71 V, -40 C, where the negative supply pushing raises every band, with step/span under
+*** 0.62 at every corner and crossing (0.61 at ss, 1.89 V, 125 C). Each bit's unit is sized apart:
+*** equal 2.85 um units gave the larger bits more per unit (1, 2.06, 4.18, 8.54 units, the MSB
+*** step 1.3 units: bench osc at ss, 1.89 V, 125 C, 2026-12-25; the cause is not traced), so
+*** BAND1..3's units are 1 %, 1.6 % and 2.6 % narrower than BAND0's and the bands step evenly
+*** (53 down to 35 MHz from band 0 to 15 there)
+XCBP0 DP0 TP sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09 m=1 $ BAND0: 1 unit, 21.4 fF
+XCBP1 DP1 TP sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=2 $ BAND1: 2 units of 21.1 fF
+XCBP2 DP2 TP sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 m=4 $ BAND2: 4 units of 20.8 fF
+XCBP3 DP3 TP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 m=8 $ BAND3: 8 units of 20.4 fF
+XCBN0 DN0 TN sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09 m=1 $ mirror
+XCBN1 DN1 TN sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06 m=2 $ mirror
+XCBN2 DN2 TN sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 m=4 $ mirror
+XCBN3 DN3 TN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 m=8 $ mirror
 XMSP0 DP0 BD0 VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 m=1 nf=2 ad=1.218 as=4.872 pd=8.98 ps=19.12 $ unit switch 8.4 um as 2 fingers, drain inner: Q about 20 with the unit MIM; its off drain junction lowers the step
 XMSP1 DP1 BD1 VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 m=2 nf=2 ad=1.218 as=4.872 pd=8.98 ps=19.12 $ 2 units
 XMSP2 DP2 BD2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 m=4 nf=2 ad=1.218 as=4.872 pd=8.98 ps=19.12 $ 4 units

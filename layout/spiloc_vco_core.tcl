@@ -9,8 +9,8 @@
 #   tank bus    TP / TN on metal4 along the top edge, metal5 over its inner 14 um (the coil's ports)
 #   centre      the cross pair under the bus, the header array MH in four rows under it (VS between
 #               them), its gate GH and its VDD on metal3 spines at its east end
-#   bank        beside the pair: four rows of identical unit cells (one unit MIM with its own 8.4 um
-#               switch under it), 8 / 4 / 2 / 1 units for BAND3..0, aligned at the outer end; each
+#   bank        beside the pair: four rows of unit cells (one unit MIM, its side set by its bit, with its
+#               own 8.4 um switch under it), 8 / 4 / 2 / 1 units for BAND3..0, aligned at the outer end; each
 #               column's bottom plates reach the bus on one metal4 tooth; each row's drain line
 #               DPk / DNk ends at its own 50 kohm bar just outside the row
 #   staircase   under the shorter bank rows: the fixed MIM, its top plate on column 1's tooth
@@ -51,12 +51,15 @@ array set SZ {
 # the bank switch XMSPk / XMSNk as 2^k unit switches MSU, one under each unit MIM
 # the header array's rows (MH's fingers split evenly between them)
 set NHR 4
-# MIMs: {w l}, all square; the bank unit CB is drawn once for every unit (15 a side). CF, the
-# fixed MIM, keeps its centre and its top edge: a change of its size moves nothing else.
+# MIMs: {w l}, all square. CF, the fixed MIM, keeps its centre and its top edge: a change of its
+# size moves nothing else.
 array set CZ {
-  CF  {7.5 7.5 1 1}    CV1 {7.45 7.45 1 1}  CV2 {7.45 7.45 1 1}  CV3 {12.44 12.44 1 1}
-  CB  {2.85 2.85 1 1}  CLOC {11 11 1 1}
+  CF  {7.26 7.26 1 1}    CV1 {7.45 7.45 1 1}  CV2 {7.45 7.45 1 1}  CV3 {12.44 12.44 1 1}
+  CLOC {11 11 1 1}
 }
+# the bank's unit MIM, its side by bit (BAND0..BAND3), drawn once for each of the bit's units
+# (1 / 2 / 4 / 8 a side); each unit's bottom-plate strip stays on its column's tooth
+array set CBW {0 3.09 1 3.06 2 3.04 3 3.01}
 # resistors: {type l count}, count bars side by side (RLOC: the two 1 kohm sections); the other
 # bars are drawn one at a time (RV three a side, RB four a side, RL the ladder's two halves)
 array set RZ {
@@ -386,25 +389,35 @@ set yhb $TY(VDD_$MHL)
 
 # ---- bank: unit cells in rows; P side (s = -1, generators mirrored "h") and N side (s = +1).
 # A unit cell in its own frame (x outward, origin the MIM's): MIM at (0, 0), its top plate (DPk)
-# down a metal4 lead to a via stack at (-0.73, -3.05), the unit switch under it (inner stripe = drain
+# down a metal4 lead to a via stack at (-0.73, -3.2), the unit switch under it (inner stripe = drain
 # = DPk strap at that y, outer stripes = VSS strap 2.1 lower, gate out at the bottom onto the row's
-# BDk line); the bottom plate's metal4 strip (x 2.095) is the column's tooth up to the bus.
-set UPX 5.91
+# BDk line); the bottom plate's metal4 strip (x UTX, 2.095 at 2.85 um) is the column's tooth up to the bus.
+# UPX: the column pitch keeps a unit's MIM 1.34 um from the next unit's bottom plate (capm.11) for
+# units up to 3.10 um; the stack 3.2 um under the MIM's centre keeps its metal3 1.2 um from the
+# bottom plate (capm.2b_a) up to 3.22 um
+set UPX 6.1
 set UPY 8.6
 set UXB 16.0
 set UY0 -4.0
 set bits {3 2 1 0}
-set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [lindex $CZ(CB) 0] l [lindex $CZ(CB) 1] nx 1 ny 1]
-set UG $g
-proc unit {name s ux uy} {
-  global UG TOP D
+# the teeth sit on the widest unit's strip (UTX); a narrower unit's cell moves out by half the
+# difference, so that its strip lies on the same tooth (its top plate still covers the lead)
+set CBMAX 0
+foreach k {0 1 2 3} {
+  set UG($k) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $CBW($k) l $CBW($k) nx 1 ny 1]
+  if {$CBW($k) > $CBMAX} { set CBMAX $CBW($k) }
+}
+set UTX [expr {$CBMAX/2.0 + 0.67}]
+proc unit {name s ux uy k} {
+  global UG TOP D CBW CBMAX
   set o [expr {$s < 0 ? "h" : "0"}]
   load $TOP
   box 0 0 0 0
-  getcell $UG $o child 0 0 parent [sn $ux]um [sn $uy]um
+  set uo [expr {$ux + $s*($CBMAX - $CBW($k))/2.0}]
+  getcell $UG($k) $o child 0 0 parent [sn $uo]um [sn $uy]um
   identify $name
   set xa [expr {$ux - $s*0.73}]
-  set yd [expr {$uy - 3.05}]
+  set yd [expr {$uy - 3.2}]
   R m4 [expr {$xa-0.3}] [expr {$yd-0.19}] [expr {$xa+0.3}] [expr {$uy-0.5}]
   V3 $xa $yd; V2 $xa $yd
   R m3 [expr {$xa-0.19}] [expr {$yd-0.5}] [expr {$xa+0.19}] [expr {$yd+0.19}]
@@ -427,9 +440,9 @@ foreach side {P N} s {-1 1} {
     set xas {}
     for {set c [expr {8 - $n}]} {$c < 8} {incr c} {
       set ux [expr {$s*($UXB + $c*$UPX)}]
-      lassign [unit U${side}${k}_$c $s $ux $uy] xa yd yv xg yg
+      lassign [unit U${side}${k}_$c $s $ux $uy $k] xa yd yv xg yg
       lappend xas $xa
-      set UT($side,$c) [list [expr {$ux + $s*2.095}] $uy]
+      set UT($side,$c) [list [expr {$ux + $s*$UTX}] $uy]
     }
     set U($side,$k) [list $xas $yd $yv $yg]
   }
@@ -498,7 +511,7 @@ proc mim1 {name w x y s} {
 # top edge fixed, so that a change of its size (CZ(CF)) moves nothing else. Its top plate (TP) on
 # one metal4 lead up into the tooth and down to the lower tank line; its bottom plate (VSS) east to
 # bank row 1's VSS line
-set CFX [expr {$UXB + $UPX + 2.095}]
+set CFX [expr {$UXB + $UPX + $UTX}]
 set CFT -13.5
 set YLT -38.3
 foreach side {P N} s {-1 1} {
@@ -834,7 +847,7 @@ STK $xr0 $RS(RLOC,yt) m1 m4; STK $xr1 $RS(RLOC,yt) m1 m2
 HW m2 $RS(RLOC,yt) $xr0 $xr1 0.5
 HW m4 $RS(RLOC,yt) $xc1 $xr0 0.6
 STK $xr1 $RS(RLOC,yb) m1 m4
-set xvc 70.1
+set xvc [expr {$xbo + 10.375}]   ;# between the BDk risers and the varactor gate bars, both set from xbo
 HW m4 $RS(RLOC,yb) $xr1 $xvc 0.6
 V3 $xvc $RS(RLOC,yb)
 VW m3 $xvc $RS(RLOC,yb) $TY(VCV_N) 0.38

@@ -54,8 +54,8 @@ refused), and BAND_W and AMP_W (the overrides as written).
 ## Figures
 | figure | value | source |
 |---|---|---|
-| tuning range, 16 bands, VCTRL 0.4 to 1.4 V | 3.672 to 4.375 GHz tt; 3.464 to 4.205 ss; 3.835 to 4.472 ff | extraction of the drawn core, bench osc, ci-5638; plots `docs/osc_tuning_tt.png`, `docs/osc_amp_trim_tt.png` |
-| least band overlap (share of the narrower span) | 0.500 tt, 0.426 ss, 0.554 ff | extraction, bench osc, ci-5638 |
+| tuning range, 16 bands, VCTRL 0.4 to 1.4 V | 3.604 to 4.377 GHz tt; 3.398 to 4.213 ss; 3.774 to 4.482 ff; over the crossings of 1.71 and 1.89 V with -40 and 125 C, the low end at most 3.868 GHz (ff, 1.71 V, -40 C) and the high end at least 4.131 GHz (ss, 1.89 V, 125 C) | extraction of the drawn core, bench osc, `signoff sim signoff/spiloc.toml osc -j 5` (2026-12-25); plots `docs/osc_tuning_tt.png`, `docs/osc_amp_trim_tt.png` |
+| least band overlap (share of the narrower span) | 0.531 tt, 0.465 ss, 0.580 ff; at least 0.412 over the crossings (ss, 1.89 V, 125 C) | extraction, bench osc, the same run |
 | KVCO at the lock point | 99 to 121 MHz/V tt, 119 to 132 ss, 99 to 113 ff | extraction, bench model, ci-5638 |
 | closed-loop bandwidth (nine corner and reference cases) | 2.74 to 3.47 MHz | model on the extraction, ci-5638 |
 | peaking | 0.77 to 1.26 dB | model, ci-5638 |
@@ -75,11 +75,11 @@ refused), and BAND_W and AMP_W (the overrides as written).
 | lock from preset codes, about 40 reference cycles | locked at tt, ss and ff | whole loop with the extraction, bench loop, ci-5638; plot `docs/loop_lock_tt.png` |
 | model against transistors, 100 ps reference step | 5.3 % tt, 8.1 % ss, 3.2 % ff of the peak | whole loop with the extraction and model, bench loop, ci-5638 |
 | supply power, locked, output into 100 fF a side | 19.1 mW tt, 16.4 mW ss, 23.2 mW ff | whole loop with the extraction, bench loop, ci-5638 |
-| oscillator core at the kept AMP code | 5.24 mW tt, 4.30 ss, 7.43 ff (AMP 9 / 10 / 11) | extraction, bench osc, ci-5638 |
-| peak gate-to-channel voltage in the core | 2.15 V tt, 1.98 ss, 2.37 ff (stretch limit 1.95 V: missed) | extraction, bench osc, ci-5638 |
+| oscillator core at the kept AMP code | 5.46 mW tt, 4.45 ss, 7.50 ff (AMP 10 / 11 / 11) | extraction, bench osc, the same run |
+| peak gate-to-channel voltage in the core | 2.16 V tt, 2.00 ss, 2.37 ff (stretch limit 1.95 V: missed) | extraction, bench osc, the same run |
 | logic | 0 failures of bench logic (known_misses 0: the expectation kept as a listed miss was met), 98.49 % line coverage | RTL, bench logic, ci-5638 and ci-f11e |
-| frequency, span, KVCO and kept AMP code shift by extraction, by band and corner | bands 8 to 11 % lower, spans 0.68 to 0.75 of the schematic's, KVCO at band 8 157 -> 115 MHz/V tt, kept AMP 10 -> 9 tt (unchanged at ss and ff): `docs/extraction_shift.md` | schematic and extraction, make extraction-shift on commit 8a5a215, 2026-12-23; plot `docs/osc_tuning_sch_ext.png` |
-| drawn core | 28153 um2; drc, lvs and pex pass; range_margin_mhz 234 / 104 / 66 tt / ss / ff | `signoff run signoff/osc_core.toml`, ci-5638; plot `docs/vco_core_layout.png` |
+| frequency, span, KVCO and kept AMP code shift by extraction, by band and corner | bands 7.7 to 11.7 % lower, spans 0.66 to 0.75 of the schematic's, KVCO at band 8 155 -> 111 MHz/V tt, kept AMP 10 -> 11 ss (unchanged at tt and ff): `docs/extraction_shift.md` | schematic and extraction, bench osc at each corner's own conditions, runs of 2026-12-25 (benches/extraction_shift.py); plot `docs/osc_tuning_sch_ext.png` |
+| drawn core | 28392 um2; drc, lvs and pex pass; range_margin_mhz 274 / 111 / 127 tt / ss / ff | `signoff run signoff/osc_core.toml` (2026-12-25, SIGNOFF PASS); plot `docs/vco_core_layout.png` |
 | jitter added by 20 mV of 10 MHz supply ripple (stretch limit 1 ps: missed) | 5.31 to 5.92 ps tt, 4.98 to 5.29 ss, 6.56 to 7.39 ff over the three references; static pushing -336 to -387 MHz/V tt, -306 to -354 ss, -411 to -472 ff at the lock point | model with the oscillator's pushing at 10 MHz and the pump's supply coupling measured on the extraction and schematics, bench model, ci-f11e |
 | output gating, shortest pulse while the retimed enable switches (row no_runt, at least 0.8 of the half period: missed at ss) | tt 0.854, ss 0 (the logic's sequences 0.819 to 0.952; every enable of G1's fine window cuts the first pulse), ff 0.869; the synchroniser's unsafe phases 51 / 113 / 0 ps, 57 / 67 / 122 ps from its real phase; OEN to GATED at most 0.98 / 1.34 / 0.77 ns (enable) and 0.86 / 1.35 / 0.86 ns (disable) | extraction (core) with the buffer and bias, bench gate, ci-e015 |
 | output gating, clear and power-down | no output pulse with CLR high, GATED at 0.995 VDD or more when CLR rises; OEN to GATED at most 0.68 / 0.81 / 0.63 ns on enable and 0.81 / 1.07 / 0.60 ns on disable at tt / ss / ff; buffer current in power-down with the tank stopped 0.24 / 0.21 / 0.34 mA | bench gate, ci-f11e |

@@ -670,3 +670,33 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   Fix: the map takes the period of CP's falling edges in the snapshot (signoff sim at tt, ss, ff,
   2026-12-24: pulse_frac unchanged, 0 / 0 / 0.866; unsafe span 63 / 259 / 49 ps, margin 60 / 3 /
   82 ps; found reading the diff after ci-f11e, which ran the earlier map).
+
+## The tuning range at the supply and temperature crossings (issue 31)
+- **The range missed its low end at ff, -40 C, 1.71 V.** Bench osc on the extraction of the drawn
+  core with 2.85 um bank units and a 7.5 um fixed MIM (`signoff sim signoff/spiloc.toml osc
+  --corner ff --at vdd=1.71 --at temp=-40`, 2026-12-25): cover_low_ghz 3.935 against at most 3.9;
+  at ss, 125 C, 1.89 V cover_high_ghz 4.116 (16 MHz spare) and overlap_frac 0.370 at the MSB step.
+  Cause: the supply pushing is negative (review V1), so a low supply raises every band on top of
+  the fast corner's (band 8 at 0.9 V 4.235 GHz at 1.71 V against 4.098 at ff's own 1.89 V, the
+  trim keeping AMP 6 against 11), and the benches ran each corner at its own supply and
+  temperature only. The two ends left 19 MHz too little range, so re-centring alone could not
+  mend it, and equal units made the MSB step 1.3 units, which left no room to widen the bank.
+  Fix: rows range_low_pvt, range_high_pvt and band_overlap_pvt (signoff/spiloc.toml) hold bench
+  osc's cover and overlap at the four crossings at tt, ss and ff; the bank's units sized by bit
+  (3.09 / 3.06 / 3.04 / 3.01 um for BAND0..3), which widens the bank by 12 to 14 % (band 0 to
+  band 15 at 0.4 V: 568 -> 645 MHz at ff, -40 C, 1.71 V) and steps the bands evenly; the fixed
+  MIM 7.26 um (was 7.5) re-centres them; the unit pitch 6.1 um (was 5.91) and the MIM's via stack
+  0.15 um lower keep the larger MIMs' spacing (drc capm.11 and capm.2b_a failed at 5.91 um).
+  Attempts (development runs of bench osc at the two ends, 2026-12-25): 1, units 3.03 / 3.00 /
+  2.98 / 2.95 um and fixed MIM 7.4 um: 3.886 and 4.120 GHz, overlap 0.435 (14 and 20 MHz spare);
+  2, the kept sizes (`signoff sim signoff/spiloc.toml osc -j 5`, 2026-12-25, all 15 runs):
+  cover_low_ghz at most 3.868 (ff, -40 C, 1.71 V: 32 MHz spare), cover_high_ghz at least 4.131
+  (ss, 125 C, 1.89 V: 31 MHz spare), overlap_frac at least 0.412 (there); at the corners' own
+  conditions KVCO at band 8 111 / 106 / 110 MHz/V (was 115 / 109 / 111), the kept AMP code 10 /
+  11 / 11 (was 9 / 10 / 11: the step into it is 2.500 % and 2.519 % against the trim's 2.5 %),
+  stress_v 2.164 / 1.999 / 2.373 V (was 2.15 / 1.98 / 2.37: not worse by a tenth);
+  `signoff run signoff/osc_core.toml`: SIGNOFF PASS. Bench model at 125 MHz (`signoff sim
+  signoff/spiloc.toml model --corner tt --at fref_mhz=125`, and ss, 2026-12-25): supply_dj_ps 5.43
+  tt, 5.04 ss (5.31 to 5.92 and 4.98 to 5.29 over the three references in ci-f11e: not worse by a
+  tenth), rj_ps 1.097 at ss, bandwidth 3.29 / 2.98 MHz, peaking 0.95 / 0.82 dB; bench loop at tt
+  (`signoff sim signoff/spiloc.toml loop --corner tt`): locked, power 19.22 mW, step error 4.36 %.

@@ -52,3 +52,4 @@ colon (`review:R1` and so on).
 | V3 | oxide stress above 1.95 V at the kept code, worst at varactor slice 3 | bench `osc` prints the stress by device group at every corner, bands 0, 8 and 15, VCTRL 0.4 and 1.4 V, at the kept code and the one above | not built: the next oscillator issue (pending review-V3, stretch-oxide_stress) |
 | V4 | the trim keeps a code that is not the regime boundary, and the benches keep one the transistor detector would not | bench `osc` prints at every corner the code the transistor detector keeps beside the ideal rule's, the current's step and d ln a / d ln I at the kept code (0.4 to 0.6) | not built: the next oscillator issue (pending review-V4, review-L6) |
 | V5 | CI at 96 of its 120 minutes on the device-per-finger extraction | the core's own Magic extraction with parallel fingers merged (`layout/extract_core.tcl`, `make extract`), named by signoff's `extracted` key in both configurations, its capacitance within 1 % of signoff's own (`layout/cap_total.py`, `tests/test_extraction.py`); bench loop's trim stops after the first refused step; `.ci/run` prints its elapsed time | built: `.ci/run` on a clean clone of commit 5638156 took 60 min 55 s on 8 cores (ci-5638; spec 3452 s against 5197 s in ci-da57), every item met as before (18 of 24, the figures that moved listed in the README), `signoff run signoff/osc_core.toml` SIGNOFF PASS on the merged extraction (lvs matches it to the schematic); both netlists hold 2420.5 fF, 69 MOS instances against 455; bench osc at tt on both: band ends within 0.085 %, the kept code 9 on both (2026-12-23); bench pump's mismatch samples are the check's tail (pending budget-run_time) |
+| I31 | issue 31: range missed at ff, 1.71 V, -40 C; the crossings were not run | bench `osc` rows range_low_pvt, range_high_pvt, band_overlap_pvt: four crossings, every corner | built: ends 3.868 / 4.131 GHz, overlap at least 0.412 (signoff sim, 2026-12-25) |
