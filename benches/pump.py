@@ -334,7 +334,7 @@ def fit_load(freq, y, taus=None):
 
 def band_for(f0_hz, f15_hz, f_need_hz):
     """The band code 0..15 nearest to giving f_need, with 1/f^2 linear in the code between the
-    measured ends (the bank is made of identical unit capacitors)."""
+    measured ends (the bank's units, sized by bit, step its capacitance in about equal parts)."""
     x0, x15, xn = f0_hz ** -2, f15_hz ** -2, f_need_hz ** -2
     return int(np.clip(round(15 * (xn - x0) / (x15 - x0)), 0, 15))
 

@@ -696,7 +696,9 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   11 / 11 (was 9 / 10 / 11: the step into it is 2.500 % and 2.519 % against the trim's 2.5 %),
   stress_v 2.164 / 1.999 / 2.373 V (was 2.15 / 1.98 / 2.37: not worse by a tenth);
   `signoff run signoff/osc_core.toml`: SIGNOFF PASS. Bench model at 125 MHz (`signoff sim
-  signoff/spiloc.toml model --corner tt --at fref_mhz=125`, and ss, 2026-12-25): supply_dj_ps 5.43
-  tt, 5.04 ss (5.31 to 5.92 and 4.98 to 5.29 over the three references in ci-f11e: not worse by a
-  tenth), rj_ps 1.097 at ss, bandwidth 3.29 / 2.98 MHz, peaking 0.95 / 0.82 dB; bench loop at tt
-  (`signoff sim signoff/spiloc.toml loop --corner tt`): locked, power 19.22 mW, step error 4.36 %.
+  signoff/spiloc.toml model --corner tt --at fref_mhz=125`, and ss and ff, 2026-12-25):
+  supply_dj_ps 5.43 / 5.04 / 6.84 ps (5.31 to 5.92, 4.98 to 5.29 and 6.56 to 7.39 over the three
+  references in ci-f11e: not worse by a tenth), rj_ps 1.097 at ss, bandwidth 3.29 / 2.98 / 2.87
+  MHz, peaking 0.95 / 0.82 / 1.25 dB; bench loop (`signoff sim signoff/spiloc.toml loop --corner
+  tt`, and ss and ff): locked at each, power 19.22 / 16.68 / 23.36 mW, step error 4.36 / 9.56 /
+  3.76 %; bench gate at tt and ff: pulse_frac 0.860 / 0.871.
