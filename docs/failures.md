@@ -701,4 +701,5 @@ Each failure met while building SPILOC, with its cause and fix, a few lines each
   references in ci-f11e: not worse by a tenth), rj_ps 1.097 at ss, bandwidth 3.29 / 2.98 / 2.87
   MHz, peaking 0.95 / 0.82 / 1.25 dB; bench loop (`signoff sim signoff/spiloc.toml loop --corner
   tt`, and ss and ff): locked at each, power 19.22 / 16.68 / 23.36 mW, step error 4.36 / 9.56 /
-  3.76 %; bench gate at tt and ff: pulse_frac 0.860 / 0.871.
+  3.76 %; bench gate at tt and ff: pulse_frac 0.860 / 0.871; bench pump at tt (`signoff sim
+  signoff/spiloc.toml pump --corner tt --samples 0`): spe_ps 5.77 ps.
