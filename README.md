@@ -22,58 +22,64 @@ of work and its locked limits file, copied at `signoff/spiloc.limits.toml`).
 
 ## Results
 
-Every row of the specification (locked in `signoff/spiloc.limits.toml`) with its figure and the
-run that made it. **ci-f11e** is `.ci/run` on a clean clone of commit f11e5d3 (HOME empty,
-CI=true, 8 cores), 2026-12-24: `signoff run signoff/spiloc.toml` (every bench at every corner,
-bench pump's 20 mismatch samples at tt, the planted faults; SIGNOFF OPEN, spec 23 of 24 items in
-5785 s, the one open item no_runt, listed in `signoff/pending`; faults 5 of 5 in 108 s) and
-`signoff run signoff/osc_core.toml` (the drawn core alone: drc, lvs, pex and bench core, SIGNOFF
-PASS); exit 0, **100 min 6 s** in all, as `.ci/run` prints it: over the 75 minutes this project
-keeps (under CI's 120; `signoff/pending`, budget-ci_time). Every row that ci-5638 (commit 5638156,
-60 min 55 s, the last round's check) met is met again with the figures below, within their last
-digit of ci-5638's but the spur at ss (-87.0 then) and the static phase at ff (7.7 then). In
+Every row of the specification (locked in `signoff/spiloc.limits.toml`) and the project's own
+rows (`signoff/spiloc.toml`) with its figure and the run that made it. **ci-8ea3** is `.ci/run` on
+a clean clone of commit 8ea380a (HOME empty, CI=true, 8 cores), 2026-12-25: `signoff run
+signoff/spiloc.toml` (every bench at every corner, bench osc also at the 12 crossings of supply
+and temperature, bench pump's 20 mismatch samples at tt, the planted faults; SIGNOFF OPEN, spec 26
+of 27 items in 3668 s, the one open item no_runt, listed in `signoff/pending`; faults 5 of 5 in
+106 s) and `signoff run signoff/osc_core.toml` (the drawn core alone: drc, lvs, pex and bench
+core, SIGNOFF PASS); exit 0, **64 min 45 s** in all, as `.ci/run` prints it, under the 75 minutes
+this project keeps. The drawn core there is the one whose bank units are sized by bit (the range
+at the supply and temperature crossings, `docs/failures.md`), and the sequencer waits for the
+header before a START's first amplitude sample (the trim after a START, `docs/failures.md`). In
 every bench the oscillator core is the project's own Magic extraction of the drawn cell, flattened,
 capacitance only, with parallel fingers merged (`layout/extract_core.tcl`, `make extract`;
 signoff's `extracted` key); the other blocks are their schematics. "Extraction" below means that
 netlist beside the other cells' schematics; "model" the behavioural and phase-domain models
 fitted on it at the corner. ci-da57, the check of commit da57336, ran the same benches on
-signoff's own device-per-finger extraction of the same drawing and took about 96 minutes; ci-50fd
-was the same check on the schematic core of commit 50fd0c5. `signoff run --release` was not tried
-in this round: with no_runt open it cannot pass, and no row is yet recorded out of reach.
+signoff's own device-per-finger extraction of an earlier drawing and took about 96 minutes;
+ci-50fd was the same check on the schematic core of commit 50fd0c5. `signoff run --release` was
+not tried in this round: with no_runt open it cannot pass, and no row is yet recorded out of reach.
+The output path's review (B1 to B5) is not answered in this tree (`signoff/pending`, review-B1 to
+review-B5).
 
 | row | limit | figure (tt / ss / ff unless said) | source | status |
 |---|---|---|---|---|
-| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.672 / 3.464 / 3.835 | extraction, bench osc, ci-f11e | met |
-| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.375 / 4.205 / 4.472 | extraction, bench osc, ci-f11e | met |
-| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.500 / 0.426 / 0.554 | extraction, bench osc, ci-f11e | met |
-| core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 234 / 104 / 66 | extraction, bench core, ci-f11e | met |
-| jitter (model.rj_ps) | at most 1.5 ps, ss | 1.090 / 1.116 / 1.129 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-f11e | met (stretch 1.2 ps met too); up from 0.545 in ci-50fd: the header's DAC noise through AM-to-PM (rj_osc_ps 0.977 at 125 MHz; review V2, pending) |
-| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -86.8 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic pump with the fitted gain, bench pump, ci-f11e | met |
-| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.8 / 7.9 (worst of VCTRL 0.4, 0.9, 1.4 V), with REF's 300 ps edges and an ideal FB source with 80 ps edges; the divider's own FB edges (68 / 81 / 57 ps) would move it by about +3.4 / -0.3 / +6.4 ps (pending pfd-fb_edge_skew, an estimate) | bench pump, ci-f11e | met |
-| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.6, with the same 300 ps REF and 80 ps FB edges (about +3.4 ps more with the divider's 68 ps at tt, pfd-fb_edge_skew's estimate) | bench pump, ci-f11e | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
-| bandwidth (model.bw_mhz) | 2 to 4 MHz | 2.74 to 3.36 / 3.14 to 3.47 / 2.89 to 3.29 over the three references | model, ci-f11e | met |
-| peaking (model.peaking_db) | at most 2 dB | 0.93 to 1.04 / 0.77 to 0.80 / 1.15 to 1.26 | model, ci-f11e | met |
-| lock_time (model.lock_us) | at most 25 us | 13.18 to 14.16 / 13.68 to 14.36 / 14.18 to 15.21 | model with the logic, ci-f11e | met (10.5 to 11.4 in ci-50fd: the trim gives a code 512 ns, for the header's filter) |
-| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-f11e | met |
-| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-f11e | met |
-| power (loop.power_mw) | at most 36 mW, tt | 19.1 (16.4 ss, 23.2 ff) | whole loop with the extraction, ci-f11e | met |
-| model_match (loop.step_error_pct) | at most 20 % | 5.3 / 8.2 / 3.2 | whole loop with the extraction against the model, ci-f11e | met |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-f11e | met |
-| no_runt (gate.pulse_frac) | at least 0.8 | 0.854 / 0 / 0.869 | extraction (core) with the buffer and bias, bench gate, ci-e015 | met at tt and ff; missed at ss after three attempts (the third, kept: a master latch on CP's high phase before the retimer's latches): at ss the logic's sequences give 0.819 to 0.952 but every enable of G1's fine window cuts the first pulse, whose peak has no margin at ss (pending, `docs/failures.md`) |
-| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-f11e | met; `known_misses` = 0: the manual case's listed miss (a railed manual band that stays LOCKED after a reference step) did not miss with the extraction's tt band table, where the step ends in CAL_FAIL; the blind spot stays (`signoff/pending`, logic-manual_edge_lock) |
-| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.49 | bench logic (RTL), ci-f11e | met |
-| flow_setup, flow_hold (flow.setup_slack_ns, hold_slack_ns) | at least 0 ns | setup +0.0293 ns (slow: ss, 100 C, 1.60 V), hold +0.0127 ns (fast: ff, -40 C, 1.95 V) | the logic placed and routed on sky130hd (2561 instances, 26,703 um2 at 48 %), bench flow, ci-f11e | met |
-| flow_drc, flow_lvs, flow_electrical | 0 | 0 / 0 / 0 (Magic DRC; Magic extraction and Netgen; slew, capacitance and fanout at both corners) | bench flow, ci-f11e | met; the flow's own `make lvs` fails as installed, so the bench runs Magic and Netgen itself |
-| jitter_stretch (stretch) | at most 1.2 ps, ss | 1.090 to 1.129 | model, ci-f11e | met |
-| supply_jitter (model.supply_dj_ps; stretch) | at most 1 ps | 5.31 to 5.92 / 4.98 to 5.29 / 6.56 to 7.39 over the three references | model with the oscillator's pushing at 10 MHz and the pump's supply coupling measured on the extraction and schematics, ci-f11e | missed (stretch; review V1: the header and biases are the next oscillator issue) |
-| oxide_stress (stretch, project's own) | at most 1.95 V | 2.15 / 1.98 / 2.37 | extraction, bench osc, ci-f11e | missed (stretch; review V3) |
+| range_low (osc.cover_low_ghz) | at most 3.9 GHz | 3.604 / 3.398 / 3.774 | extraction, bench osc, ci-8ea3 | met |
+| range_high (osc.cover_high_ghz) | at least 4.1 GHz | 4.377 / 4.213 / 4.482 | extraction, bench osc, ci-8ea3 | met |
+| band_overlap (osc.overlap_frac) | at least 0.3333 | 0.531 / 0.465 / 0.579 | extraction, bench osc, ci-8ea3 | met |
+| core_range_margin (core.range_margin_mhz; signoff/osc_core.toml) | at least 0 MHz | 274 / 111 / 127 | extraction, bench core, ci-8ea3 | met |
+| jitter (model.rj_ps) | at most 1.5 ps, ss | 1.144 / 1.097 / 1.041 at 121.9 / 125 / 128.1 MHz | model on the extraction, ci-8ea3 | met (stretch 1.2 ps met too); the header's DAC noise through AM-to-PM sets most of it (review V2, pending) |
+| ref_spur (pump.spur_dbc) | at most -45 dBc, ss | -86.5 (worst of VCTRL 0.4, 0.9, 1.4 V) | schematic pump with the fitted gain, bench pump, ci-8ea3 | met |
+| static_phase (pump.spe_ps) | at most 30 ps | 5.8 / 2.7 / 7.7 (worst of VCTRL 0.4, 0.9, 1.4 V), with REF's 300 ps edges and an ideal FB source with 80 ps edges; the divider's own FB edges (68 / 81 / 57 ps) would move it by about +3.4 / -0.3 / +6.4 ps (pending pfd-fb_edge_skew, an estimate) | bench pump, ci-8ea3 | met |
+| static_phase_mismatch (pump.spe_signed_ps) | -30 to 30 ps, 3 sigma of 20 samples | +0.6 to +15.5, with the same 300 ps REF and 80 ps FB edges (about +3.4 ps more with the divider's 68 ps at tt, pfd-fb_edge_skew's estimate) | bench pump, ci-8ea3 | met with the tri-state detector (attempt 3; earlier detector's attempts in `docs/failures.md`) |
+| bandwidth (model.bw_mhz) | 2 to 4 MHz | 3.03 to 3.55 / 2.60 to 3.43 / 2.83 to 3.33 over the three references | model, ci-8ea3 | met |
+| peaking (model.peaking_db) | at most 2 dB | 0.90 to 1.00 / 0.77 to 0.88 / 1.15 to 1.28 | model, ci-8ea3 | met |
+| lock_time (model.lock_us) | at most 25 us | 13.50 to 15.01 / 14.18 to 14.88 / 14.81 to 15.54 | model with the logic, ci-8ea3 | met |
+| cal_fail_flagged (model.cal_fail) | 1 at 100 and 150 MHz | 1 at both, every corner | model with the logic, ci-8ea3 | met |
+| no_false_lock (model.locked) | 0 at 100 and 150 MHz | 0 at both, every corner | model with the logic, ci-8ea3 | met |
+| power (loop.power_mw) | at most 36 mW, tt | 19.2 | whole loop with the extraction, ci-8ea3 | met |
+| model_match (loop.step_error_pct) | at most 20 % | 4.4 / 9.6 / 3.8 | whole loop with the extraction against the model, ci-8ea3 | met |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 / 1 / 1 | whole loop with the extraction, ci-8ea3 | met |
+| no_runt (gate.pulse_frac) | at least 0.8 | 0.860 / 0 / 0.871 | extraction (core) with the buffer and bias, bench gate, ci-8ea3 | met at tt and ff; missed at ss after three attempts (the third, kept: a master latch on CP's high phase before the retimer's latches): at ss the logic's sequences give 0.819 to 0.952 but every enable of G1's fine window cuts the first pulse, whose peak has no margin at ss (pending, `docs/failures.md`) |
+| logic_failures (logic.failures) | 0 | 0 | bench logic (RTL), ci-8ea3 | met; `known_misses` = 0: the manual case's listed miss (a railed manual band that stays LOCKED after a reference step) did not miss with the extraction's tt band table, where the step ends in CAL_FAIL; the blind spot stays (`signoff/pending`, logic-manual_edge_lock) |
+| logic_coverage (logic.line_cov_pct) | at least 90 % | 98.52 | bench logic (RTL), ci-8ea3 | met |
+| flow_setup, flow_hold (flow.setup_slack_ns, hold_slack_ns) | at least 0 ns | setup +0.1076 ns (slow: ss, 100 C, 1.60 V), hold +0.0320 ns (fast: ff, -40 C, 1.95 V) | the logic placed and routed on sky130hd, bench flow, ci-8ea3 | met |
+| flow_drc, flow_lvs, flow_electrical | 0 | 0 / 0 / 0 (Magic DRC; Magic extraction and Netgen; slew, capacitance and fanout at both corners) | bench flow, ci-8ea3 | met; the flow's own `make lvs` fails as installed, so the bench runs Magic and Netgen itself |
+| jitter_stretch (stretch) | at most 1.2 ps, ss | 1.041 to 1.144 | model, ci-8ea3 | met |
+| supply_jitter (model.supply_dj_ps; stretch) | at most 1 ps | 5.28 to 6.14 / 4.70 to 5.39 / 6.26 to 7.21 over the three references | model with the oscillator's pushing at 10 MHz and the pump's supply coupling measured on the extraction and schematics, ci-8ea3 | missed (stretch; review V1: the header and biases are the next oscillator issue) |
+| oxide_stress (stretch, project's own) | at most 1.95 V | 2.16 / 2.00 / 2.37 (up to 2.39 over the crossings, osc development run of 2026-12-25) | extraction, bench osc, ci-8ea3 | missed (stretch; review V3) |
+| range_low_pvt (osc.cover_low_ghz; project's own) | at most 3.9 GHz at the four crossings of 1.71 / 1.89 V and -40 / 125 C, each corner | at most 3.868 (ff, 1.71 V, -40 C: 32 MHz spare); tt 3.537 to 3.659, ss 3.361 to 3.441, ff 3.720 to 3.868 | extraction, bench osc, ci-8ea3 | met |
+| range_high_pvt (osc.cover_high_ghz; project's own) | at least 4.1 GHz at the same crossings | at least 4.131 (ss, 1.89 V, 125 C: 31 MHz spare); tt 4.258 to 4.495, ss 4.131 to 4.365, ff 4.395 to 4.656 | extraction, bench osc, ci-8ea3 | met |
+| band_overlap_pvt (osc.overlap_frac; project's own) | at least 0.3333 at the same crossings | at least 0.412 (ss, 1.89 V, 125 C) | extraction, bench osc, ci-8ea3 | met |
 
 **The merged extraction.** Every bench simulates `build/layout/spiloc_vco_core_merged.spice`, which
 `make extract` writes after `make layout` (never committed). Magic flattens the drawn cell (a
 hierarchical extraction lost about 3 % of the coupling), extracts capacitance only and merges the
 fingers of each device into one instance with `M`: 69 MOS instances where signoff's own
-extraction (a finger each) has 455, and the same 2420.5 fF of capacitance (`layout/cap_total.py`
-prints both totals and fails past 1 %, as `tests/test_extraction.py` does; ci-5638's log: 0.000 %
+extraction (a finger each) has 455, and the same 2430.8 fF of capacitance (`layout/cap_total.py`
+prints both totals and fails past 1 %, as `tests/test_extraction.py` does; ci-8ea3's log: 0.000 %
 apart). signoff's lvs matches it to the schematic and pex passes it. The layout script labels the
 inner nets the benches probe (BD0..3 added), which Magic names only from labels. Once, outside
 CI, bench osc at tt on both netlists (`signoff sim signoff/spiloc.toml osc --corner tt` with and
@@ -103,82 +109,75 @@ merged extraction), every other row's figure within its last digit:
 | VCTRL ripple, pump idle (mV) | 0.23 / 0.12 / 0.28 | 0.25 / 0.10 / 0.30 |
 | core power at ff (mW) | 7.44 | 7.43 |
 
-The drawn core (`signoff run signoff/osc_core.toml` in ci-5638): drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex pass on the merged extraction; 28153 um2. The shift its
-extraction makes, band by band at each corner, is in `docs/extraction_shift.md` (`make
-extraction-shift`, a development run on commit 8a5a215, whose core is this one, on signoff's
-device-per-finger extraction): every band 8 to 11 % lower than the schematic's (band 8 at 0.9 V
-4.368 -> 3.957 GHz at tt), spans 0.68 to 0.75 of the schematic's, KVCO at band 8 157 -> 115 MHz/V
-at tt, and the kept AMP code 10 -> 9 at tt (10 and 11 unchanged at ss and ff); its plot is
+The drawn core (`signoff run signoff/osc_core.toml` in ci-8ea3): drc (the kit's KLayout deck and
+Magic's full rules), lvs and pex pass on the merged extraction; 28392 um2, 2430.8 fF in both
+extractions. The shift its extraction makes, band by band at each corner, is in
+`docs/extraction_shift.md` (`benches/extraction_shift.py` on development runs of bench osc on the
+schematic and on the extraction of this drawing, 2026-12-25); its plot is
 `docs/osc_tuning_sch_ext.png`.
 
-Other figures of ci-5638. Bench osc (extraction): the trim keeps AMP 9 / 10 / 11, d ln a / d ln I
-at the kept code 0.60 / 0.70 / 0.59 (the trim stops where the header runs out of gate drive, not at
-0.5: `signoff/pending`, review-L6 and review-V4); oscillator core 5.24 / 4.30 / 7.43 mW at the kept
-code; worst step/span of adjacent bands 0.516 / 0.590 / 0.462 (R3: at most 0.62). Bench model:
-KVCO at the lock point 99 to 121 / 119 to 132 / 99 to 113 MHz/V. The jitter budget at ss, 125 MHz:
-the pump and PFD 0.457 ps, the filter 0.098, the dividers and REF receiver 0.265, the oscillator
-0.977 (its devices 0.130, its tuning path 0.100, the rest the header's current noise: review V2);
-with a -150 dBc/Hz reference floor rj_with_ref_ps 1.096 / 1.121 / 1.134 ps. Bench loop: VCTRL
-ripple with the pump idle 0.25 / 0.10 / 0.30 mV (L2: at most 10 mV); the response to the 100 ps
-step first below 10 ps after 116.4 / 132.0 / 116.3 ns on transistors and 112.8 / 121.5 / 118.3 ns
-on the model (M5). Bench pump: settled error at VCTRL 0.4 / 0.9 / 1.4 V: tt +5.2 / +4.1 / +5.8, ss
-+1.0 / +2.8 / +1.2, ff +7.7 / +4.6 / +7.6 ps; its acquisition at ss from the oscillator 1 % fast
-acq_us 2.11 against acq_model_us 2.31. R7's two cases and S2's reference step relock at every
-corner (bench model at 125 MHz).
+Other figures of ci-8ea3. Bench osc (extraction): the trim keeps AMP 10 / 11 / 11, d ln a / d ln I
+at the kept code 0.62 / 0.67 / 0.60 (the trim stops where the header runs out of gate drive, not at
+0.5: `signoff/pending`, review-L6 and review-V4); oscillator core 5.46 / 4.45 / 7.50 mW at the kept
+code; worst step/span of adjacent bands 0.485 / 0.551 / 0.437 (R3: at most 0.62); KVCO at band 8
+111 / 106 / 110 MHz/V. The jitter budget at ss, 125 MHz (bench model): the pump and PFD 0.435 ps,
+the filter 0.092, the dividers and REF receiver 0.254, the oscillator 0.970 (its devices 0.135, its
+tuning path 0.116, the rest the header's current noise: review V2); with a -150 dBc/Hz reference
+floor rj_with_ref_ps 1.102 at 125 MHz. Bench loop: VCTRL ripple with the pump idle 0.31 / 0.23 /
+0.32 mV (L2: at most 10 mV). Bench pump: settled error at VCTRL 0.4 / 0.9 / 1.4 V: tt +5.2 / +4.1 /
++5.8, ss +0.9 / +2.7 / +1.2, ff +7.7 / +4.6 / +7.6 ps; its acquisition at ss from the oscillator
+1 % fast acq_us 2.11 against acq_model_us 2.31. R7's two cases and S2's reference step relock at
+every corner (bench model at 125 MHz).
 
-Plots, all of ci-5638 (copied from its run folders): `docs/loop_lock_tt.png` (the transistor
-loop's lock run and its response to a 100 ps reference step against the model's, bench loop at tt),
-`docs/model_lock_tt.png` (the behavioural cold start with the logic, bench model at tt, 125 MHz),
-`docs/phase_noise_ss.png` (phase noise by source, bench model at ss, 125 MHz),
-`docs/osc_tuning_tt.png` and `docs/osc_amp_trim_tt.png` (the 16 tuning curves and the trim table,
-bench osc at tt) and `docs/pump_acq_ss.png` (the acquisition from 1 % fast, bench pump at ss);
-`docs/osc_tuning_sch_ext.png` (schematic and extraction) is of the development run of
-`make extraction-shift` on commit 8a5a215; `docs/vco_core_layout.png` is the drawn core
-(`make layout-png`).
+Plots: `docs/loop_lock_tt.png` (the transistor loop's lock run and its response to a 100 ps
+reference step against the model's, bench loop at tt), `docs/model_lock_tt.png` (the behavioural
+cold start with the logic, bench model at tt, 125 MHz), `docs/phase_noise_ss.png` (phase noise by
+source, bench model at ss, 125 MHz), `docs/osc_tuning_tt.png` and `docs/osc_amp_trim_tt.png` (the
+16 tuning curves and the trim table, bench osc at tt) and `docs/pump_acq_ss.png` (the acquisition
+from 1 % fast, bench pump at ss) are copied from ci-8ea3's run folders; `docs/osc_tuning_sch_ext.png`
+(schematic and extraction) is of the development runs named above; `docs/vco_core_layout.png` is
+the drawn core (`make layout-png`).
 
 ### Run times and each bench's minutes (R12, review V5)
-`.ci/run` took 66 min 30 s in ci-e015 (runs a bench's 8 at once, each ngspice run holding one of the machine's slots: gate 25.7 to 29.6 minutes a run, loop 13.4 to 14.1, pump 3.4 to 18.4, model 3.0 to 16.9, osc 5.5 to 6.5, flow 9.0, logic 2.0), 100 min 6 s in ci-f11e (60 min 55 s in ci-5638): setup, layout, extraction and
-pytest about a minute, sign-off's spec check 5785 s (3452 s in ci-5638), its faults 108 s, the
-drawn core's own check about 1.5 minutes. That is over the 75 minutes this project keeps
-(`signoff/pending`, budget-ci_time): signoff ran eight runs side by side on 8 cores, and with bench
-pump's points side by side (up to 5 ngspice runs a run), bench gate's 3 and bench loop's 2 the
-machine carried up to 16 ngspice processes (a load of 15 to 19), so every run took about twice
-its time on an idle machine; bench gate, which signoff started 29 minutes in, ended last, its
-cold start and wake chain (one ngspice run after another on one thread, about 20 minutes alone)
-taking 58 to 59 of its 58 to 60 minutes (the other decks run beside it). Each run's time below is from its folder in ci-f11e
-(`build/signoff/spiloc/spec/BENCH/CORNER/`: from `command.log.cmd` written to `command.log`
-finished), and each bench's `minutes` (its time-out a run, in `signoff/spiloc.toml` and
-`signoff/osc_core.toml`) is at least twice its longest run:
+`.ci/run` took 64 min 45 s in ci-8ea3 (66 min 30 s in ci-e015, 100 min 6 s in ci-f11e): setup,
+layout, extraction and pytest about a minute, sign-off's spec check 3668 s, its faults 106 s, the
+drawn core's own check about 1.5 minutes. signoff runs eight bench runs side by side on 8 cores,
+and each ngspice run takes one of the machine's slots (one a core, `benches/spiloc_slots.py`).
+Each run's time below is from its folder in ci-8ea3 (`build/signoff/spiloc/spec/BENCH/CORNER/`:
+from `command.log.cmd` written to `command.log` finished), and each bench's `minutes` (its
+time-out a run, in `signoff/spiloc.toml` and `signoff/osc_core.toml`) is at least twice its
+longest run:
 
-| bench | runs in ci-f11e | longest run | minutes |
+| bench | runs in ci-8ea3 | longest run | minutes |
 |---|---|---|---|
-| osc | 6.0 / 7.4 / 8.5 min at ss / tt / ff | 8.5 | 20 |
-| gate | 59.6 / 58.3 / 59.7 min at tt / ss / ff | 59.7 | 120 |
-| loop | 35.2 / 35.3 / 40.8 min at tt / ss / ff | 40.8 | 90 |
-| pump | nominal 8.1 / 15.7 / 6.9 min at tt / ss / ff; 20 mismatch samples at tt 7.5 to 27.2 min | 27.2 | 90 |
-| model | ss 18.4 to 24.5 min at 121.9 to 128.1 MHz (the jitter budget); tt and ff 7.0 to 13.8; at 100 and 150 MHz 4.5 to 14.1 | 24.5 | 50 |
-| logic | 2.5 min; the five planted faults' reruns of it 108 s in all | 2.5 | 10 |
-| flow | 9.2 min (the flow 8.2) | 9.2 | 20 |
-| core (osc_core) | 1.1 / 1.0 / 1.0 min at tt / ss / ff | 1.1 | 20 |
+| osc | 5.3 / 5.3 / 5.0 min at tt / ss / ff; the 12 crossings of rows *_pvt 3.3 to 6.7 min | 6.7 | 40 |
+| gate | 28.5 / 26.3 / 26.7 min at tt / ss / ff | 28.5 | 120 |
+| loop | 11.8 / 10.8 / 14.8 min at tt / ss / ff | 14.8 | 90 |
+| pump | nominal 5.2 / 10.0 / 5.6 min at tt / ss / ff; 20 mismatch samples at tt 4.3 to 12.8 min | 12.8 | 90 |
+| model | ss 12.9 to 17.1 min at 121.9 to 128.1 MHz (the jitter budget); tt and ff 4.8 to 13.1; at 100 and 150 MHz 3.0 to 6.6 | 17.1 | 50 |
+| logic | 2.1 min; the five planted faults' reruns of it 106 s in all | 2.1 | 10 |
+| flow | 9.6 min | 9.6 | 20 |
+| core (osc_core) | about 1 min a corner (the drawn core's check, 63 s for its three runs) | 1.1 | 20 |
 
 ## Status
 
-This round (attempt 3 of row no_runt, and CI within 75 minutes): **ci-e015** is `.ci/run` on a
-clean clone of commit e015c85 (HOME empty): exit 0 in **66 min 30 s** (spec check 3801 s, faults 5
-of 5 in 91 s), spiloc SIGNOFF OPEN with only no_runt open (23 of 24 items), osc_core SIGNOFF PASS.
-The output buffer's retimer is now a flop on CP's fall (a master latch transparent while CP is high,
-the synchroniser on the CN phase): no_runt is met at tt (0.854) and ff (0.869) and still missed at
-ss, where the enables of G1's fine window cut the first pulse; it stays open after three recorded
-attempts (`docs/failures.md`). CI fell from 100 to 66.5 minutes: every bench's ngspice run takes
-one of the machine's slots (one a core, `benches/spiloc_slots.py`) and the shared deck header
-solves with KLU. `signoff run signoff/osc_core.toml --release`: SIGNOFF PASS (2026-12-24, 3.4
-minutes). `signoff run signoff/spiloc.toml --release` was not run: a release runs every check (as
-long as CI) and allows no open item, and `signoff/pending` holds open rows (no_runt at ss, the
-review's V1 to V4, the stretch rows); the limits copy is locked, so no row is written out_of_reach.
-The table's other figures are ci-f11e's unless a row names ci-e015; in ci-e015 (KLU, the new
-retimer) power was 19.2 mW at tt (19.1 in ci-f11e), jitter 1.090 to 1.128 ps at ss, spur -87.0
-dBc, bandwidth 2.74 to 3.47 MHz, supply_jitter 4.97 to 7.39 ps, every other binding row met.
+This round: the open issues on the trim after a START, the tuning range at the crossings of
+supply and temperature, and three documents' figures. **ci-8ea3** (above) is the check of this
+round's code: exit 0 in 64 min 45 s, spiloc SIGNOFF OPEN with only no_runt open (26 of 27 items),
+faults 5 of 5, osc_core SIGNOFF PASS.
+- The trim after a START: `spiloc_seq` now waits AMP_DROP = 64 REF/2 cycles at AMP 0 before a
+  START's (or a REF gap's) first amplitude sample, so the hold takes AMP 0's settled amplitude
+  (`benches/cells/start_trim_step.sp` at tt and ff: RISING 1, where the old timing gave 0); bench
+  logic's detector model follows the header with its 160 ns filter and checks the code every trim
+  keeps. The power-up path is unchanged (lock_time above).
+- The range at the crossings: rows range_low_pvt, range_high_pvt and band_overlap_pvt run bench
+  osc at 1.71 / 1.89 V and -40 / 125 C at every corner; the bank's units are sized by bit and the
+  fixed MIM re-centres the bands, the layout redrawn (osc_core SIGNOFF PASS).
+- Row no_runt stays open at ss after three recorded attempts (`docs/failures.md`); the output
+  path's review (B1 to B5) is not answered in this tree.
+- `signoff run signoff/spiloc.toml --release` was not run: a release allows no open item, and
+  `signoff/pending` holds open rows (no_runt at ss, the review's V1 to V4 and B1 to B5, the stretch
+  rows); the limits copy is locked, so no row is written out_of_reach.
 
 ## Tools this project needs
 - `signoff` (the machine's tested sign-off command, on PATH): it judges every row of the

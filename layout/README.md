@@ -13,7 +13,7 @@ merge conservative`: same terminals and size), ports in the schematic's order:
 build/layout/spiloc_vco_core_merged.spice (never committed). `make extract` runs it after `make
 layout`, then signoff's own extraction (`signoff extract` with the key emptied) and `cap_total.py`,
 which prints both capacitance totals and fails where they differ by more than 1 % (so does
-tests/test_extraction.py). On this drawing (`make extract`, 2026-12-23) both hold 2420.5 fF; the
+tests/test_extraction.py). On this drawing (`make extract` in ci-8ea3, 2026-12-25) both hold 2430.8 fF; the
 merged netlist has 69 MOS instances, signoff's 455 (a finger each), and every transient evaluates
 each instance. The layout script labels the inner nets the benches probe (VS, VCV, VBH, GP1..3,
 GN1..3, DP0..3, DN0..3, BD0..3), which signoff's extraction names from the schematic and Magic's
