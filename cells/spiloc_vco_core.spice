@@ -68,8 +68,8 @@
 * 4.131 GHz (ss, 1.89 V, 125 C; AMP 13), overlap_frac at least 0.412 and step/span at most 0.606
 * (ss, 1.89 V, 125 C), stress_v at most 2.39 V (ss, 1.89 V, -40 C).
 * The trim's kept code sits on a knife's edge at tt and ss: the step into it raises the amplitude
-* 2.500 % and 2.519 % against the rule's 2.5 %. range_margin_mhz on the extraction: 277 / 113 / 126
-* (tt / ss / ff). The shift by band and corner: docs/extraction_shift.md. The drawn cell:
+* 2.500 % and 2.519 % against the rule's 2.5 %. range_margin_mhz on the extraction: 274 / 111 / 127
+* (tt / ss / ff; bench core in ci-8ea3). The shift by band and corner: docs/extraction_shift.md. The drawn cell:
 * layout/spiloc_vco_core.tcl.
 * Not run since this sizing: start-up at ss band 15 VCTRL 0.4 V, PD current, supply pushing,
 * Monte Carlo of the DAC's steps.
