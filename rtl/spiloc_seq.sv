@@ -88,9 +88,9 @@ module spiloc_seq #(
   // trim) to the first SAMPLE request, so the hold takes the amplitude of AMP 0, not the header's
   // remains of the code before (its gate behind the 160 ns filter, XRF and XCF in
   // spiloc_vco_core). Measured on the drawn core (benches/cells/start_trim_step.sp, runs of
-  // 2026-12-25 at tt and ff): the fall from the kept code to AMP 0 is 27 % (tt, AMP 9) and 30 %
-  // (ff, AMP 11) of the amplitude, settling with tau 162 / 143 ns, and the step AMP 0 -> 1 adds
-  // 4.0 / 3.3 %, where the detector turns at 2 to 3 % (spiloc_ampdet's header): the remains must
+  // 2026-12-25 at tt and ff): the fall from the kept code to AMP 0 is 30 % (tt, AMP 10; ff, AMP 11)
+  // of the amplitude, settling with tau 157 / 122 ns, and the step AMP 0 -> 1 adds
+  // 4.2 / 3.4 %, where the detector turns at 2 to 3 % (spiloc_ampdet's header): the remains must
   // be a small part of its 2.5 % share, 0.1 % of the amplitude (1/25 of it).
   // t = 160 ns x ln(0.30 / 0.001) = 160 ns x 5.70 = 913 ns = 58.5 cycles at 128.1 MHz (the
   // shortest cycle, 15.61 ns). 64 cycles = 999 ns at 128.1 MHz (1.02 us at 125 MHz) = 6.2 tau:

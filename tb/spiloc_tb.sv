@@ -663,7 +663,6 @@ module spiloc_tb;
   // a REF gap during the trim, the header at AMP 5 (28 % above AMP 0 with the knee at 7): the
   // trim restarts from AMP 0 and must keep the same code as without the gap (monitor 9)
   task automatic case_trim_gap();
-    bit ok;
     realtime t0;
     cname = "amp_trim_ref_gap";
     use_table(0); knee = 7.0;

@@ -8,7 +8,7 @@
 * TAP_LOADS, from benches/cells/tap_load.sp; the corner told by coil_l: 1.0 tt, 1.03 ss, 0.97 ff);
 * the other IB pins into 30 kohm; BAND 8; VCTRL = VPRE (an ideal follower of spiloc_bias's VPRE);
 * DETCLK (CLK) 62.5 MHz, rising edges at 8 + 16 k ns (125 MHz REF). The core starts from its
-* operating point at the trim's kept code K (bench osc on the extraction: 9 tt, 10 ss, 11 ff), its
+* operating point at the trim's kept code K (bench osc on the extraction, ci-8ea3: 10 tt, 11 ss, 11 ff), its
 * header settled there, the tank kicked at 10 ps. E_k is the k-th rising edge after the START's
 * edge E_0 = 72 ns; spiloc_seq's timing, from AMP's change at E_0 (K -> 0):
 *   SAMPLE requested at E_W, high from E_W + 8 ns to E_(W+4) + 8 ns (changed on falling edges),
@@ -23,22 +23,23 @@
 * constant from the rms over 2 ns at 200 and 400 ns and at the end of SAMPLE.
 * A peak is a quarter of the differential peak-to-peak over the 2 ns (8 cycles) before the time.
 * Trap, 5 ps fixed step (50 a 4 GHz cycle).
-* Runs of 2026-12-25 (python3 benches/cells/run_cell_decks.py --corner tt|ff, on commit 83d48f5's
-* merged extraction, the two corners side by side: 482 s tt, 458 s ff):
+* Runs of 2026-12-25 (python3 benches/cells/run_cell_decks.py --corner tt|ff, the two corners side
+* by side, on the merged extraction of the core whose bank units are sized by bit, as in ci-8ea3):
 *                       peak_kept  peak_200  peak_400  peak_samp  peak_read  rising  tau_ns
-*   tt, K 9   old       0.817                          0.739      0.626      0
-*             new       0.817      0.659     0.612     0.593      0.617      1       162
-*   ff, K 11  old       1.025                          0.902      0.752      0
-*             new       1.025      0.790     0.737     0.721      0.745      1       143
-* (V a side.) Old: the hold takes the tank 8 to 72 ns after the fall, 25 % at both corners
+*   tt, K 10  old       0.823                          0.739      0.611      0
+*             new       0.823      0.651     0.599     0.578      0.602      1       157
+*   ff, K 11  old       1.014                          0.891      0.742      0
+*             new       1.014      0.780     0.726     0.711      0.735      1       122
+* (V a side.) Old: the hold takes the tank 8 to 72 ns after the fall, 28 % (tt) and 25 % (ff)
 * above AMP 0's amplitude, and AMP 1's amplitude stays under it: the trim keeps AMP 0. New: the
-* fall from K to AMP 0 is 27 % (tt) and 30 % (ff); the hold takes AMP 0's amplitude and AMP 1
-* adds 4.0 % (tt) and 3.3 % (ff): RISING 1, the trim goes on. Not run at ss.
+* fall from K to AMP 0 is 30 % at both corners; the hold takes AMP 0's amplitude and AMP 1 adds
+* 4.2 % (tt) and 3.4 % (ff): RISING 1, the trim goes on. (On the earlier core, commit 83d48f5's
+* extraction, with K 9 at tt: the same decisions, the fall 27 % / 30 %, tau 162 / 143 ns.) Not run at ss.
 .include build/layout/spiloc_vco_core_merged.spice
 .include cells/spiloc_coil.spice
 .include cells/spiloc_bias.spice
 .include cells/spiloc_ampdet.spice
-.param kept = {coil_l < 0.99 ? 11 : coil_l > 1.01 ? 10 : 9}
+.param kept = {coil_l < 0.99 ? 11 : coil_l > 1.01 ? 11 : 10}
 .param k1 = {floor(kept / 2) - 2 * floor(kept / 4)}
 .param k0 = {kept - 2 * floor(kept / 2)}
 .param cdiv = {coil_l < 0.99 ? 14.75e-15 : coil_l > 1.01 ? 16.65e-15 : 15.70e-15}
