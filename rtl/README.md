@@ -32,7 +32,7 @@ REF/2's falling edge.
   its first edge. After a START, or a REF gap in the trim, AMP falls to 0 with the oscillator
   running on another code, and the first SAMPLE waits AMP_DROP = 64 cycles (0.999 us at
   128.1 MHz, 1.02 us at 125 MHz, 6.2 times the header's 160 ns filter) so the hold takes AMP 0's
-  amplitude: the fall is 27 to 30 % of the amplitude (`benches/cells/start_trim_step.sp`, tt and
+  amplitude: the fall is 30 % of the amplitude on the present core (`benches/cells/start_trim_step.sp`, tt and
   ff), and its remains are then 0.06 %, a small part of the detector's 2.5 % share (the
   arithmetic in `spiloc_seq`'s parameter comment).
 - PRESET (review M6): a count at VPRE, and a CLOSE after a preset, wait until PRESET has been
